@@ -1,0 +1,39 @@
+# snip-pass: `make` builds the library into build/ and installs the views into lib/;
+# `make test` rebuilds everything from source and runs the sign-off tests (CI runs this).
+PYTHON_BOOT ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+export TMPDIR ?= /tmp
+export TERM ?= xterm
+
+.PHONY: all library test block clean venv
+
+all: library
+
+$(STAMP): requirements.txt
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(STAMP)
+
+library: $(STAMP)
+	$(PY) -m snippass.build --install
+
+block: $(STAMP)
+	$(PY) -m snippass.block
+
+# Build, block, tests; the gap list is printed whatever happened, and the first failure's
+# status is the target's status.
+test: $(STAMP)
+	@rc=0; \
+	$(PY) -m snippass.build || rc=$$?; \
+	if [ $$rc -eq 0 ]; then $(PY) -m snippass.block || rc=$$?; fi; \
+	$(PY) -m pytest -q tests || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
+	$(PY) -m snippass.gaps; \
+	exit $$rc
+
+clean:
+	rm -rf build

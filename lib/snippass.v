@@ -1,0 +1,51 @@
+// type: leap_xor2
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : leap_xor2_1
+//   cell_description : snip-pass pass-transistor cell
+//   specify delays   : Liberty cell_rise/cell_fall at slew 0.6408 ns / load 0.108 pF
+//*****************************************************************
+
+module leap_xor2_1 (X, A, B);
+
+	output X;
+	input A, B;
+
+	// Function
+
+	assign X = (A^B);
+
+	// Timing
+
+	specify
+		if ((B == 1'b0))
+			(posedge A => (X : A)) = (0.652124,2.44693);
+		if ((B == 1'b0))
+			(negedge A => (X : A)) = (0.652124,2.44693);
+		if ((B == 1'b1))
+			(posedge A => (X : A)) = (0.641438,2.59542);
+		if ((B == 1'b1))
+			(negedge A => (X : A)) = (0.641438,2.59542);
+		ifnone
+			(posedge A => (X : A)) = (0.652124,2.59542);
+		ifnone
+			(negedge A => (X : A)) = (0.652124,2.59542);
+		if ((A == 1'b0))
+			(posedge B => (X : B)) = (0.747983,2.33903);
+		if ((A == 1'b0))
+			(negedge B => (X : B)) = (0.747983,2.33903);
+		if ((A == 1'b1))
+			(posedge B => (X : B)) = (0.742323,2.21948);
+		if ((A == 1'b1))
+			(negedge B => (X : B)) = (0.742323,2.21948);
+		ifnone
+			(posedge B => (X : B)) = (0.747983,2.33903);
+		ifnone
+			(negedge B => (X : B)) = (0.747983,2.33903);
+	endspecify
+
+endmodule
+`endcelldefine
+

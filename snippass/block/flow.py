@@ -1,0 +1,231 @@
+"""Run the parity block through OpenROAD-flow-scripts (ihp-sg13g2) and sign it off.
+
+Everything the flow needs is generated into the run folder (config.mk, Verilog, SDC, master
+CDL); the flow runs with WORK_HOME = <run>/flow, so nothing is written into $FLOW_HOME.
+Sign-off: kit DRC (no density) on 6_final.gds, kit LVS (deep) against 6_final.cdl plus the
+CDL of every master used, and a count of tree-cell instances in the final netlist.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from .. import kit
+from ..errors import NoKitError, SpecError, StageError
+from ..verify.drc import DrcResult, run_drc
+from ..verify.lvs import LvsResult, run_lvs
+from .parity import Xor2Pins, parity_sdc, parity_verilog, tree_instances
+
+HERE = Path(__file__).resolve().parent
+PLATFORM = "ihp-sg13g2"
+DESIGN = "parity16"
+N_INPUTS = 16
+SEED = 42
+DIE_UM = 140
+MARGIN_UM = 20  # core 100 um, 20 um inside the die (smallest that the platform PDN accepts)
+PERIOD_NS = 4.0
+IO_DELAY_NS = 0.5
+CORNERS = ("typ", "slow", "fast")
+
+
+@dataclass(frozen=True)
+class BlockResult:
+    design: str
+    cell: str
+    cell_counts: dict[str, int]  # instance count per cell master in the final netlist
+    drc: DrcResult
+    lvs: LvsResult
+    core_area_um2: float  # placeable core (rows), from the flow's final report
+    die_area_um2: float
+    cell_area_um2: float  # total standard-cell area placed
+    setup_ws_ns: float  # worst setup slack at the typical corner
+    hold_ws_ns: float
+    run_dir: Path
+    gds: Path
+    cdl: Path
+    netlist: Path
+    seconds: dict[str, float] = field(default_factory=dict)  # wall time per step
+
+    @property
+    def tree_count(self) -> int:
+        return self.cell_counts.get(self.cell, 0)
+
+    @property
+    def ok(self) -> bool:
+        return self.drc.clean and self.lvs.match and self.tree_count == tree_instances(N_INPUTS)
+
+    def summary(self) -> str:
+        counts = ", ".join(f"{k}:{v}" for k, v in sorted(self.cell_counts.items()))
+        times = ", ".join(f"{k} {v:.0f}s" for k, v in self.seconds.items())
+        return (f"block {self.design} ({self.cell} x{self.tree_count}): {self.drc.summary()}; "
+                f"{self.lvs.summary()}; core {self.core_area_um2:.0f} um2, cells {self.cell_area_um2:.0f} um2, "
+                f"setup ws {self.setup_ws_ns:.3f} ns, hold ws {self.hold_ws_ns:.3f} ns; masters {counts}; {times}")
+
+
+def flow_home() -> Path:
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise NoKitError(f"FLOW_HOME ({home}) has no OpenROAD-flow-scripts Makefile")
+    if not (Path(home) / "platforms" / PLATFORM).is_dir():
+        raise NoKitError(f"FLOW_HOME has no platform {PLATFORM}")
+    return Path(home)
+
+
+def _write(path: Path, text: str) -> Path:
+    """Write via a temp file and rename, so no half-written file is left behind."""
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
+
+
+def cdl_subckts(text: str) -> dict[str, str]:
+    """Subcircuit blocks of a CDL/SPICE text by name (upper-case .SUBCKT ... .ENDS)."""
+    blocks: dict[str, str] = {}
+    current: list[str] | None = None
+    name = ""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper() == ".SUBCKT":
+            name, current = words[1], [line]
+        elif current is not None:
+            current.append(line)
+            if words and words[0].upper() == ".ENDS":
+                blocks[name] = "\n".join(current) + "\n"
+                current = None
+    return blocks
+
+
+def count_masters(netlist_v: Path) -> dict[str, int]:
+    """Instances per master in the flow's final Verilog (`master inst (` lines)."""
+    counts: dict[str, int] = {}
+    body = netlist_v.read_text()
+    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", body, re.M):
+        master = m.group(1)
+        if master in ("module", "input", "output", "inout", "wire", "reg", "assign"):
+            continue
+        counts[master] = counts.get(master, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def _final_metrics(report_json: Path) -> dict[str, float]:
+    keys = ("finish__design__core__area", "finish__design__die__area",
+            "finish__design__instance__area__stdcell", "finish__timing__setup__ws",
+            "finish__timing__hold__ws")
+    if not report_json.is_file():
+        raise StageError(f"block: flow wrote no {report_json}")
+    data = json.loads(report_json.read_text())
+    missing = [k for k in keys if k not in data]
+    if missing:
+        raise StageError(f"block: {report_json} lacks {missing}")
+    return {k: float(data[k]) for k in keys}
+
+
+def _check_inputs(cell: str, lef: Path | None, gds: Path | None, libs: dict[str, Path] | None,
+                  cdl: Path | None) -> None:
+    ours = [lef, gds, libs, cdl]
+    if cell.startswith("sg13g2_"):
+        if any(x is not None for x in ours):
+            raise SpecError(f"block: kit cell {cell} takes no lef/gds/libs/cdl")
+        return
+    if any(x is None for x in ours):
+        raise SpecError(f"block: cell {cell} needs lef, gds, libs and cdl")
+    for p in (lef, gds, cdl, *libs.values()):
+        if not Path(p).is_file():
+            raise StageError(f"block: input file missing: {p}")
+    bad = sorted(set(libs) - set(CORNERS))
+    if bad or "typ" not in libs:
+        raise SpecError(f"block: libs corners must include 'typ' and be among {CORNERS}, got {sorted(libs)}")
+
+
+def _flow_env() -> dict[str, str]:
+    env = dict(os.environ)
+    env["TMPDIR"] = "/tmp"  # abc hangs on a long TMPDIR
+    if env.get("TERM", "dumb") in ("", "dumb"):
+        env["TERM"] = "xterm"  # ... and where TERM is unset or dumb
+    return env
+
+
+def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[str, Path] | None = None,
+              cdl: Path | None = None, run_dir: Path | None = None, cell: str = "leap_xor2_1",
+              pins: Xor2Pins = Xor2Pins(), num_cores: int | None = None) -> BlockResult:
+    """Parity-16 tree of `cell` through ORFS, then DRC, deep LVS and an instance count.
+
+    A kit cell (name starting sg13g2_) is run with lef/gds/libs/cdl left None.
+    """
+    _check_inputs(cell, lef, gds, libs, cdl)
+    home = flow_home()
+    kit_cdl = kit.stdcell_cdl()
+    run_dir = Path(run_dir) if run_dir is not None else kit.run_dir("block", DESIGN)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = run_dir.resolve()
+    cores = max(1, min(num_cores or os.cpu_count() or 1, os.cpu_count() or 1))
+    seconds: dict[str, float] = {}
+
+    # --- generated inputs -------------------------------------------------------------
+    verilog = _write(run_dir / f"{DESIGN}.v", parity_verilog(design=DESIGN, cell=cell, pins=pins,
+                                                            n_inputs=N_INPUTS))
+    sdc = _write(run_dir / f"{DESIGN}.sdc", parity_sdc(period_ns=PERIOD_NS, io_delay_ns=IO_DELAY_NS))
+    kit_blocks = cdl_subckts(kit_cdl.read_text())
+    our_blocks = cdl_subckts(Path(cdl).read_text()) if cdl else {}
+    if cdl and cell not in our_blocks:
+        raise SpecError(f"block: {cdl} has no .SUBCKT {cell}")
+    clash = sorted(set(kit_blocks) & set(our_blocks))
+    if clash:
+        raise SpecError(f"block: our CDL redefines kit cells {clash}")
+    masters = {**kit_blocks, **our_blocks}
+    masters_cdl = _write(run_dir / "masters.cdl", "".join(masters[k] for k in sorted(masters)))
+    libs = libs or {}
+    fields = dict(
+        design=DESIGN, verilog=verilog, sdc=sdc, die_um=DIE_UM, margin_um=MARGIN_UM,
+        core_hi_um=DIE_UM - MARGIN_UM, place_density="0.35",
+        lefs=Path(lef).resolve() if lef else "", gds=Path(gds).resolve() if gds else "",
+        typ_libs=Path(libs["typ"]).resolve() if "typ" in libs else "",
+        slow_libs=Path(libs["slow"]).resolve() if "slow" in libs else "",
+        fast_libs=Path(libs["fast"]).resolve() if "fast" in libs else "",
+        masters_cdl=masters_cdl, dont_touch_tcl=HERE / "dont_touch.tcl", seed=SEED, num_cores=cores)
+    config = _write(run_dir / "config.mk", Template((HERE / "config.mk.in").read_text()).substitute(fields))
+
+    # --- the flow ---------------------------------------------------------------------
+    work = run_dir / "flow"
+    work.mkdir(exist_ok=True)
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    final_gds, final_cdl, final_v = results / "6_final.gds", results / "6_final.cdl", results / "6_final.v"
+    make = [kit.tool("make"), "-f", str(home / "Makefile"), f"DESIGN_CONFIG={config}",
+            f"FLOW_HOME={home}", f"WORK_HOME={work}"]
+    t0 = time.monotonic()
+    with open(run_dir / "flow.log", "w") as log:
+        proc = subprocess.run([*make, "finish", str(final_cdl)], cwd=work, env=_flow_env(),
+                              stdout=log, stderr=subprocess.STDOUT)
+    seconds["flow"] = time.monotonic() - t0
+    if proc.returncode != 0 or not (final_gds.is_file() and final_cdl.is_file() and final_v.is_file()):
+        raise StageError(f"block: ORFS failed (exit {proc.returncode}); see {run_dir}/flow.log")
+
+    cell_counts = count_masters(final_v)
+
+    # --- LVS netlist: the flow's CDL + the masters it uses -----------------------------
+    used = [m for m in cell_counts if m in masters]
+    lvs_cdl = _write(run_dir / f"{DESIGN}_lvs.cdl",
+                     final_cdl.read_text() + "\n" + "".join(masters[m] for m in sorted(used)))
+
+    t0 = time.monotonic()
+    drc = run_drc(final_gds, DESIGN, run_dir / "drc", extra_args=(f"--mp={cores}",))
+    seconds["drc"] = time.monotonic() - t0
+    t0 = time.monotonic()
+    lvs = run_lvs(final_gds, lvs_cdl, DESIGN, run_dir / "lvs", deep=True)
+    seconds["lvs"] = time.monotonic() - t0
+
+    metrics = _final_metrics(work / "logs" / PLATFORM / DESIGN / "base" / "6_report.json")
+    return BlockResult(design=DESIGN, cell=cell, cell_counts=cell_counts, drc=drc, lvs=lvs,
+                       core_area_um2=metrics["finish__design__core__area"],
+                       die_area_um2=metrics["finish__design__die__area"],
+                       cell_area_um2=metrics["finish__design__instance__area__stdcell"],
+                       setup_ws_ns=metrics["finish__timing__setup__ws"],
+                       hold_ws_ns=metrics["finish__timing__hold__ws"],
+                       run_dir=run_dir, gds=final_gds, cdl=lvs_cdl, netlist=final_v, seconds=seconds)

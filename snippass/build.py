@@ -1,0 +1,368 @@
+"""`make` = `python -m snippass.build`: every shipped cell from its truth table to its views.
+
+Stages per cell, each a plain function writing into build/<stage>/<cell>/:
+  netlist -> layout -> drc -> lvs -> pex -> sim (+ leakage) -> liberty
+then library-wide: gds, abutment DRC, kit XOR, views (cdl, lef, lib, v, datasheets),
+figures.json. A failing stage raises StageError: the build stops with one line naming it.
+The block (OpenROAD) runs as its own target (`python -m snippass.build --block`).
+`--install` copies the views into lib/ (the committed copies).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+from .errors import SnipError, StageError
+from .layout.gds import layout_cell, merge_gds
+from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
+from .logic.spec import CellSpec, function_expr, load_spec
+from .verify import abut, drc, leakage, lvs, netmap, pex, sim, xor_kit
+from .views import datasheet, lef, liberty, verilog
+
+# The library: the cells `make` ships, and the kit cell each is measured against.
+CELLS = {"leap_xor2_1": "sg13g2_xor2_1"}
+CORNERS = ("typ", "slow")
+LIB_NAME = "snippass"
+# Standby node check: a pass node that should be high must sit within this of VDD.
+NODE_MARGIN_V = 0.05
+FANOUT = 4
+
+
+def views_dir() -> Path:
+    return kit.BUILD / "views"
+
+
+def lib_file(corner: str) -> str:
+    return f"{LIB_NAME}_{sim.corner_of(corner).liberty_name}.lib"
+
+
+@dataclass
+class CellResult:
+    name: str
+    kit_cell: str
+    spec: CellSpec
+    netlist: Netlist
+    cdl: Path
+    gds: Path
+    pex: Path
+    width_um: float
+    height_um: float
+    transistors: int
+    drc_errors: int
+    lvs_match: bool
+    timing: dict = field(default_factory=dict)      # corner -> CellTiming
+    leak: dict = field(default_factory=dict)        # corner -> {vector: LeakRow}
+    kit_leak: dict = field(default_factory=dict)
+    stalls: dict = field(default_factory=dict)      # corner -> [flags]
+    settled: dict = field(default_factory=dict)     # corner -> {vector: outputs}
+
+
+def pass_nodes(nl: Netlist) -> list[str]:
+    """Nets a keeper restores: drains of the feedback PMOS (the tree roots)."""
+    return sorted({d.d for d in nl.devices if d.role == "keeper"})
+
+
+def stage_netlist(spec: CellSpec) -> tuple[Netlist, Path, Path]:
+    d = kit.run_dir("netlist", spec.name)
+    nl = cell_netlist(spec)
+    cdl, spice = d / f"{spec.name}.cdl", d / f"{spec.name}.spice"
+    write_cdl(nl, cdl)
+    write_spice(nl, spice)
+    return nl, cdl, spice
+
+
+def stage_signoff(name: str, gds: Path, cdl: Path) -> tuple[int, bool]:
+    """Kit DRC and LVS of one cell, side by side (each its own run folder)."""
+    with ThreadPoolExecutor(2) as ex:
+        f_drc = ex.submit(drc.run_drc, gds, name, kit.run_dir("drc", name))
+        f_lvs = ex.submit(lvs.run_lvs, gds, cdl, name, kit.run_dir("lvs", name))
+        d, v = f_drc.result(), f_lvs.result()
+    if not d.clean:
+        raise StageError(d.summary())
+    if not v.match:
+        raise StageError(v.summary())
+    return d.errors, v.match
+
+
+def stage_pex(nl: Netlist, gds: Path, cdl: Path) -> Path:
+    out = pex.extract(gds, cdl, nl.name, kit.run_dir("pex", nl.name))
+    if not netmap.rename_nets(out, nl):
+        raise StageError(f"extracted netlist of {nl.name} is not the schematic circuit")
+    return out
+
+
+def kit_subckt(cell: str) -> tuple[Path, list[str]]:
+    """The kit's own SPICE netlist and port order for a comparison cell."""
+    path = kit.stdcell_spice()
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) > 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
+            return path, parts[2:]
+    raise StageError(f"kit cell {cell} not in {path}")
+
+
+def stage_sim(res: CellResult) -> None:
+    """Settled outputs and standby leakage on the extracted netlist, ours and the kit's."""
+    nl, spec = res.netlist, res.spec
+    kit_sp, kit_ports = kit_subckt(res.kit_cell)
+    for c in CORNERS:
+        load = sim.fanout_load_pf(c, FANOUT)
+        res.settled[c] = sim.settled_outputs(res.pex, nl.name, list(nl.ports), spec.inputs, spec.outputs,
+                                             c, load, kit.run_dir("sim", f"{nl.name}/{c}"))
+        res.leak[c] = leakage.standby(res.pex, nl.name, list(nl.ports), spec.inputs, c,
+                                      kit.run_dir("leakage", f"{nl.name}/{c}"), watch_nodes=pass_nodes(nl))
+        res.kit_leak[c] = leakage.standby(kit_sp, res.kit_cell, kit_ports, spec.inputs, c,
+                                          kit.run_dir("leakage", f"{res.kit_cell}/{c}"))
+        res.stalls[c] = leakage.stall_check(res.leak[c], sim.corner_of(c).vdd_v, NODE_MARGIN_V)
+        if res.stalls[c]:
+            raise StageError(f"{nl.name} {c}: " + "; ".join(res.stalls[c]))
+        want = {v: res.spec.table[v] for v in res.spec.table}
+        if res.settled[c] != want:
+            bad = [v for v in want if res.settled[c].get(v) != want[v]]
+            raise StageError(f"{nl.name} {c}: extracted netlist gives wrong outputs at vectors {bad}")
+
+
+def cell_info(spec: CellSpec, area_um2: float) -> liberty.CellInfo:
+    """What characterisation needs to know of a cell."""
+    return liberty.CellInfo(spec.name, tuple(spec.inputs), tuple(spec.outputs), dict(spec.table),
+                            {o: function_expr(spec, o, "liberty") for o in spec.outputs}, area_um2)
+
+
+def stage_liberty(res: CellResult) -> None:
+    spec = res.spec
+    info = cell_info(spec, round(res.width_um * res.height_um, 4))
+    for c in CORNERS:
+        res.timing[c] = liberty.characterise(res.pex, spec.name, list(res.netlist.ports), info, c,
+                                             kit.run_dir("liberty", f"{spec.name}/{c}"))
+
+
+def build_cell(name: str) -> CellResult:
+    spec = load_spec(name)
+    nl, cdl, _ = stage_netlist(spec)
+    gds, info = layout_cell(nl, kit.run_dir("layout", name))
+    drc_errors, lvs_ok = stage_signoff(name, gds, cdl)
+    res = CellResult(name, CELLS[name], spec, nl, cdl, gds, stage_pex(nl, gds, cdl), info.width_um,
+                     info.height_um, info.transistors, drc_errors, lvs_ok)
+    stage_sim(res)
+    stage_liberty(res)
+    return res
+
+
+def stage_library(results: list[CellResult]) -> dict:
+    """Library GDS, abutment DRC, kit XOR, and every view into build/views/."""
+    # Views are written to a scratch folder and moved into place only when all are good.
+    final = views_dir()
+    out = final.with_name("views.partial")
+    if out.exists():
+        shutil.rmtree(out)
+    (out / "datasheets").mkdir(parents=True)
+    names = [r.name for r in results]
+    gds = merge_gds([r.gds for r in results], kit.BUILD / "gds" / f"{LIB_NAME}.gds")
+    ab_gds, ab_top = abut.abutment_gds(gds, names, kit.run_dir("drc", "abutment") / "abutment.gds")
+    ab = drc.run_drc(ab_gds, ab_top, ab_gds.parent)
+    if not ab.clean:
+        raise StageError("abutment " + ab.summary())
+    copies = xor_kit.xor_against_kit(gds, names)
+    if copies:
+        raise StageError(f"cells equal to kit cells: {copies}")
+    write_cdl_library([r.netlist for r in results], out / f"{LIB_NAME}.cdl")
+    pin_dirs = {r.name: {**{p: ("INPUT", "SIGNAL") for p in r.spec.inputs},
+                         **{p: ("OUTPUT", "SIGNAL") for p in r.spec.outputs},
+                         "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")} for r in results}
+    lef.write_lef(gds, names, out / f"{LIB_NAME}.lef", pin_dirs)
+    problems = lef.check_lef(out / f"{LIB_NAME}.lef", gds)
+    if problems:
+        raise StageError(f"LEF check: {problems[0]}")
+    for c in CORNERS:
+        liberty.write_liberty([r.timing[c] for r in results], c, out / lib_file(c),
+                              library_name=lib_file(c)[:-4])
+    funcs = {r.name: {o: function_expr(r.spec, o, "verilog") for o in r.spec.outputs} for r in results}
+    verilog.write_verilog(names, out / lib_file("typ"), out / f"{LIB_NAME}.v", funcs)
+    problems = verilog.check_verilog_delays(out / f"{LIB_NAME}.v", out / lib_file("typ"))
+    if problems:
+        raise StageError(f"Verilog delays: {problems[0]}")
+    figures = {"abutment_drc_errors": ab.errors, "cells": {}}
+    for r in results:
+        fig = cell_figures(r)
+        figures["cells"][r.name] = fig
+        datasheet.write_datasheet(datasheet_info(r, fig), out / "datasheets" / f"{r.name}.md")
+    out.rename(final)
+    (kit.BUILD / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
+    return figures
+
+
+def cell_figures(r: CellResult) -> dict:
+    """Every figure the datasheet shows and the gap list judges, as plain data."""
+    vec = sim.vector_str
+    leak = {c: {vec(v): round(row.power_pw, 3) for v, row in sorted(r.leak[c].items())} for c in CORNERS}
+    kleak = {c: {vec(v): round(row.power_pw, 3) for v, row in sorted(r.kit_leak[c].items())} for c in CORNERS}
+    return {
+        "name": r.name, "kit_cell": r.kit_cell, "family": r.spec.family, "drive": r.spec.drive,
+        "function": {o: function_expr(r.spec, o, "liberty") for o in r.spec.outputs},
+        "inputs": list(r.spec.inputs), "outputs": list(r.spec.outputs),
+        "transistors": r.transistors,
+        "width_um": round(r.width_um, 3), "height_um": round(r.height_um, 3),
+        "width_sites": int(round(r.width_um / _site_um())),
+        "area_um2": round(r.width_um * r.height_um, 4),
+        "drc_errors": r.drc_errors, "lvs": "match" if r.lvs_match else "mismatch",
+        "leakage_pw": leak, "kit_leakage_pw": kleak,
+        "leakage_limit_pw": {c: max(kleak[c].values()) for c in CORNERS},
+        "leakage_ok": {c: max(leak[c].values()) <= max(kleak[c].values()) for c in CORNERS},
+        "delay": delay_point(r),
+        "settled": {c: {vec(v): "".join(map(str, o)) for v, o in sorted(r.settled[c].items())} for c in CORNERS},
+        "pass_nodes_v": {c: {vec(v): {n: round(x, 4) for n, x in row.nodes_v.items()}
+                             for v, row in sorted(r.leak[c].items())} for c in CORNERS},
+    }
+
+
+# The delay arc every datasheet shows: first input to first output, other inputs low,
+# at the second slew and second load of the table (a point on both our grid and the kit's).
+DATASHEET_POINT = (1, 1)
+
+
+def kit_table_value(kit_cell: str, corner: str, pin: str, output: str, when: str, table: str,
+                    slew_ns: float, load_pf: float) -> float:
+    """A kit Liberty table entry at an exact index point."""
+    group = liberty.kit_cell_group(kit_cell, corner)
+    opin = next(p for p in group.get_groups("pin") if p.args[0] == output)
+    for t in opin.get_groups("timing"):
+        if str(t["related_pin"]).strip('"') == pin and str(t.get("when", "")).strip('"') == when:
+            tab = t.get_group(table)
+            i1 = [float(x) for x in str(tab["index_1"][0]).strip('"').split(",")]
+            i2 = [float(x) for x in str(tab["index_2"][0]).strip('"').split(",")]
+            vals = tab.get_array("values")
+            return float(vals[_index_of(i1, slew_ns)][_index_of(i2, load_pf)])
+    raise StageError(f"kit {kit_cell} has no arc {pin}->{output} when {when}")
+
+
+def _index_of(xs: list[float], x: float) -> int:
+    for i, v in enumerate(xs):
+        if abs(v - x) <= 1e-9 + 1e-6 * abs(x):
+            return i
+    raise StageError(f"{x} is not a kit table index point ({xs})")
+
+
+def delay_point(r: CellResult, corner: str = "typ") -> dict:
+    t = r.timing[corner]
+    pin, out = r.spec.inputs[0], r.spec.outputs[0]
+    side = {p: 0 for p in r.spec.inputs if p != pin}
+    slew, load = t.slews_ns[DATASHEET_POINT[0]], t.loads_pf[DATASHEET_POINT[1]]
+    when = "&".join(f"!{p}" for p in side)
+    ours = {k: liberty.table_value(t, pin=pin, output=out, side=side, table=k, slew_ns=slew, load_pf=load)
+            for k in ("cell_rise", "cell_fall")}
+    kit_v = {k: kit_table_value(r.kit_cell, corner, pin, out, when, k, slew, load)
+             for k in ("cell_rise", "cell_fall")}
+    return {"output": out, "related_pin": pin, "corner": corner, "when": when, "slew_ns": slew,
+            "load_pf": load, "ours_rise_ns": ours["cell_rise"], "ours_fall_ns": ours["cell_fall"],
+            "kit_rise_ns": kit_v["cell_rise"], "kit_fall_ns": kit_v["cell_fall"]}
+
+
+def datasheet_info(r: CellResult, fig: dict) -> dict:
+    """The datasheet's dict (views/datasheet.py documents the keys) from the cell figures."""
+    kit_sp, _ = kit_subckt(r.kit_cell)
+    kit_tr = _count_devices(kit.stdcell_cdl(), r.kit_cell)
+    kit_w = _kit_width_sites(r.kit_cell)
+    leak = {}
+    for c in CORNERS:
+        cc = sim.corner_of(c)
+        leak[c] = {"conditions": f"{cc.vdd_v:.2f} V {cc.temp_c:g} C",
+                   "vectors": [{"vector": v, "ours_pw": fig["leakage_pw"][c][v],
+                                "kit_pw": fig["kit_leakage_pw"][c][v]} for v in sorted(fig["leakage_pw"][c])]}
+    caps = r.timing["typ"].pin_cap_pf
+    pins = [{"name": p, "direction": "input", "use": "signal", "capacitance_pf": max(caps[p])}
+            for p in r.spec.inputs]
+    pins += [{"name": p, "direction": "output", "use": "signal"} for p in r.spec.outputs]
+    pins += [{"name": "VDD", "direction": "inout", "use": "power"},
+             {"name": "VSS", "direction": "inout", "use": "ground"}]
+    funcs = "; ".join(f"{o} = {function_expr(r.spec, o, 'verilog')}" for o in r.spec.outputs)
+    return {"name": r.name, "description": f"{r.spec.family.upper()} pass-transistor cell, drive {r.spec.drive}.",
+            "function": funcs, "pins": pins, "transistors": r.transistors,
+            "width_sites": fig["width_sites"],
+            "kit": {"name": r.kit_cell, "transistors": kit_tr, "width_sites": kit_w},
+            "leakage": leak, "delay": fig["delay"],
+            "drc": f"clean ({r.drc_errors} items)", "lvs": "match" if r.lvs_match else "mismatch"}
+
+
+def _count_devices(cdl: Path, cell: str) -> int:
+    inside, n = False, 0
+    for line in cdl.read_text().splitlines():
+        parts = line.split()
+        if parts[:1] == [".SUBCKT"]:
+            inside = len(parts) > 1 and parts[1] == cell
+        elif parts[:1] == [".ENDS"]:
+            inside = False
+        elif inside and parts and parts[0][0] in "MX":
+            n += 1
+    return n
+
+
+def _kit_width_sites(cell: str) -> int:
+    import klayout.db as kdb
+    from .rules import load_rules
+    r = load_rules()
+    ly = kdb.Layout()
+    ly.read(str(kit.stdcell_gds()))
+    box = ly.cell(cell).bbox_per_layer(ly.layer(*r.layer("prBoundary")))
+    return int(round(box.width() * ly.dbu / r.site_um))
+
+
+def _site_um() -> float:
+    from .rules import load_rules
+    return load_rules().site_um
+
+
+def install() -> None:
+    """Copy the regenerated views into lib/ (what is committed)."""
+    src = views_dir()
+    for f in sorted(src.rglob("*")):
+        if f.is_file():
+            dst = kit.LIB / f.relative_to(src)
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(f, dst)
+
+
+def build(cells: list[str]) -> list[CellResult]:
+    unknown = [c for c in cells if c not in CELLS]
+    if unknown:
+        raise SnipError(f"unknown cell(s): {', '.join(unknown)} (known: {', '.join(CELLS)})")
+    kit.pdk_root()
+    # Cells build side by side; each stage inside bounds its own parallel jobs by the cores.
+    workers = max(1, min(len(cells), (os.cpu_count() or 1) // 4))
+    with ThreadPoolExecutor(workers) as ex:
+        return list(ex.map(build_cell, cells))
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="snippass.build", description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", help="cells to build (default: the whole library)")
+    ap.add_argument("--install", action="store_true", help="copy views into lib/")
+    args = ap.parse_args(argv)
+    t0 = time.monotonic()
+    # A failed build must not leave the last good views looking current.
+    for stale in (views_dir(), kit.BUILD / "figures.json"):
+        if stale.is_dir():
+            shutil.rmtree(stale)
+        elif stale.exists():
+            stale.unlink()
+    try:
+        results = build(args.cells or list(CELLS))
+        stage_library(results)
+        if args.install:
+            install()
+    except SnipError as e:
+        print(f"snippass: {e}", file=sys.stderr)
+        return 2
+    print(f"snippass: built {', '.join(r.name for r in results)} in {time.monotonic() - t0:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

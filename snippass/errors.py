@@ -1,0 +1,24 @@
+"""One exception type per kind of bad input; the CLI prints each as one line."""
+
+
+class SnipError(Exception):
+    """Base: printed as `snippass: <message>` and exit status 2."""
+
+
+class NoKitError(SnipError):
+    """The process kit is missing or incomplete (reported as `nokit`)."""
+
+    def __init__(self, what: str):
+        super().__init__(f"nokit: {what}")
+
+
+class SpecError(SnipError):
+    """A cell spec (truth table) is malformed."""
+
+
+class UnknownCellError(SnipError):
+    """A cell name is not in cells/."""
+
+
+class StageError(SnipError):
+    """A sign-off stage failed (DRC, LVS, simulation, ...)."""

@@ -1,0 +1,63 @@
+"""The gap list: every figure not yet met, in GAPS.md (the one list; CI prints it).
+
+A row's first cell is its id. `misses(figures)` computes which ids the current build misses;
+the test requires the two sets to be equal, so a missed figure without a row fails CI, and so
+does a row whose figure is now met (stale). No release while a row remains.
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+from pathlib import Path
+
+from . import kit
+
+GAPS = kit.REPO / "GAPS.md"
+KIT_CORNERS = ("typ", "slow", "fast")  # the kit's 1.2 V Liberty corners
+
+
+def rows(path: Path = GAPS) -> dict[str, str]:
+    out = {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"^\|\s*`([^`]+)`\s*\|(.*)\|\s*$", line)
+        if m:
+            out[m.group(1)] = m.group(2).strip()
+    return out
+
+
+def misses(figures: dict, corners: tuple[str, ...]) -> dict[str, str]:
+    """id -> what is missed, from build/figures.json and the corners characterised."""
+    out = {}
+    for c in KIT_CORNERS:
+        if c not in corners:
+            out[f"corner/{c}"] = f"{c} corner not characterised"
+    for name, f in sorted(figures["cells"].items()):
+        for c, ok in sorted(f["leakage_ok"].items()):
+            if not ok:
+                worst = max(f["leakage_pw"][c].values())
+                out[f"leakage/{name}/{c}"] = (f"worst vector {worst:.3f} pW above kit "
+                                              f"{f['kit_cell']} worst {f['leakage_limit_pw'][c]:.3f} pW")
+    return out
+
+
+def main() -> int:
+    listed = rows()
+    print("== Gap list (GAPS.md): figures not yet met; no release while a row remains ==")
+    if not listed:
+        print("(empty)")
+    for k, v in listed.items():
+        print(f"- {k}: {v}")
+    fig = kit.BUILD / "figures.json"
+    if fig.exists():
+        from .build import CORNERS
+        now = misses(json.loads(fig.read_text()), CORNERS)
+        for k in sorted(set(now) - set(listed)):
+            print(f"! missed but not listed: {k}: {now[k]}")
+        for k in sorted(set(listed) - set(now)):
+            print(f"! listed but now met (stale row): {k}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

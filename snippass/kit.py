@@ -1,0 +1,81 @@
+"""Where the IHP SG13G2 kit and the tools live. Every path into $PDK_ROOT goes through here.
+
+A missing or incomplete kit raises NoKitError (one line starting with `nokit:`), never a
+quiet pass.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+from .errors import NoKitError
+
+KIT_NAME = "ihp-sg13g2"
+REPO = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("SNIPPASS_BUILD", REPO / "build"))
+CELLS = REPO / "cells"
+LIB = REPO / "lib"
+GDS_LIB = "snippass"
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NoKitError("PDK_ROOT is not set")
+    kit = Path(root) / KIT_NAME
+    if not kit.is_dir():
+        raise NoKitError(f"{kit} does not exist (PDK_ROOT={root})")
+    return kit
+
+
+def kit_file(rel: str) -> Path:
+    """A file inside the kit, e.g. kit_file('libs.tech/klayout/tech/drc/run_drc.py')."""
+    p = pdk_root() / rel
+    if not p.exists():
+        raise NoKitError(f"kit file missing: {p}")
+    return p
+
+
+def stdcell_gds() -> Path:
+    return kit_file("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+
+
+def stdcell_spice() -> Path:
+    return kit_file("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def stdcell_cdl() -> Path:
+    return kit_file("libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
+
+
+def stdcell_lib(corner: str) -> Path:
+    return kit_file(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib")
+
+
+def drc_rules_json() -> Path:
+    return kit_file("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+
+
+def kit_python() -> str:
+    """The Python that has klayout and runs the kit's run_drc.py / run_lvs.py."""
+    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    if not exe or not Path(exe).exists():
+        raise NoKitError("PYTHON_EXE (kit Python with klayout) not found")
+    return exe
+
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise NoKitError(f"tool '{name}' not on PATH")
+    return path
+
+
+def run_dir(stage: str, cell: str) -> Path:
+    """One run folder per stage and cell, wiped fresh: build/<stage>/<cell>/."""
+    d = BUILD / stage / cell
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d

@@ -1,0 +1,45 @@
+"""Layout stage: one GDS per cell in its run folder, then one library GDS of all cells."""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..logic.netlist import Netlist
+from ..rules import load_rules
+from .draw import CellLayout, draw_cell
+
+
+def _new_layout() -> kdb.Layout:
+    ly = kdb.Layout()
+    ly.dbu = load_rules().dbu_um
+    return ly
+
+
+def _write(ly: kdb.Layout, path: Path) -> None:
+    # Fixed timestamps so the same layout gives the same bytes.
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    tmp = path.with_suffix(".tmp.gds")
+    ly.write(str(tmp), opt)
+    tmp.replace(path)
+
+
+def layout_cell(netlist: Netlist, run_dir: Path) -> tuple[Path, CellLayout]:
+    ly = _new_layout()
+    info = draw_cell(netlist, ly)
+    gds = run_dir / f"{netlist.name}.gds"
+    _write(ly, gds)
+    (run_dir / "layout.json").write_text(json.dumps(asdict(info), indent=1, sort_keys=True) + "\n")
+    return gds, info
+
+
+def merge_gds(cells: list[Path], out: Path) -> Path:
+    ly = _new_layout()
+    for path in cells:
+        ly.read(str(path))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    _write(ly, out)
+    return out

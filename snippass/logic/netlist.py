@@ -1,0 +1,251 @@
+"""Transistor netlist of a cell from its spec: LEAP = NMOS pass tree + regenerator.
+
+LEAP (reference chapter 2.2.2, fig. 2.32): the tree is the reduced OBDD (with unary leaves) of
+the COMPLEMENT of the output, because the regenerator inverts. Each decision node is a net; its
+0-branch is an NMOS gated by the complemented variable, its 1-branch an NMOS gated by the
+variable. Leaves are inputs (follower), inverted inputs (inverter leaf) or VDD/VSS. One inverter
+per needed complement, shared by gates and leaves. Regenerator: output inverter (tree root ->
+output) and a feedback PMOS keeper (gate = output, VDD -> root) that lifts the root from
+VDD-Vth to VDD.
+"""
+from __future__ import annotations
+
+import os
+import tempfile
+from collections.abc import Sequence
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import StageError
+from . import obdd
+from .spec import CellSpec
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+MODEL = {"nmos": NMOS, "pmos": PMOS}
+
+# Device roles: input inverters (make the complements A_n ...), output inverter (tree root ->
+# output), tree NMOS, and the feedback PMOS keeper. build.py finds pass nodes by 'keeper'.
+ROLES = ("in_inv_n", "in_inv_p", "out_inv_n", "out_inv_p", "pass", "keeper")
+
+# (width_um, length_um) per device role, per (family, drive).
+SIZES: dict[tuple[str, int], dict[str, tuple[float, float]]] = {
+    ("leap", 1): {
+        "in_inv_n": (0.74, 0.13),
+        "in_inv_p": (1.12, 0.13),
+        "out_inv_n": (0.74, 0.13),
+        "out_inv_p": (1.12, 0.13),
+        "pass": (0.74, 0.13),    # tree NMOS
+        "keeper": (0.30, 0.13),  # weak, so the tree can pull the root down against it
+    },
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str      # MN<i> / MP<i>
+    kind: str      # 'nmos' | 'pmos'
+    d: str
+    g: str
+    s: str
+    b: str
+    w_um: float
+    l_um: float
+    role: str      # one of ROLES (for layout and checks)
+
+
+@dataclass(frozen=True)
+class Netlist:
+    name: str
+    family: str
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    ports: tuple[str, ...]          # kit order: outputs, inputs, VDD, VSS
+    devices: tuple[Device, ...]
+
+    def nets(self) -> list[str]:
+        """Every net: ports first, then internal nets in order of first use."""
+        seen = list(self.ports)
+        for dev in self.devices:
+            for n in (dev.d, dev.g, dev.s, dev.b):
+                if n not in seen:
+                    seen.append(n)
+        return seen
+
+    def internal_nets(self) -> list[str]:
+        return [n for n in self.nets() if n not in self.ports]
+
+
+class _Names:
+    """Readable internal net names, never equal (case-insensitively) to a port or each other."""
+
+    def __init__(self, taken: Sequence[str]):
+        self.used = {t.upper() for t in taken}
+
+    def fresh(self, want: str) -> str:
+        name = want
+        while name.upper() in self.used:
+            name += "_"
+        self.used.add(name.upper())
+        return name
+
+
+def leap_netlist(spec: CellSpec, *, order: Sequence[str] | None = None) -> Netlist:
+    """LEAP netlist of every output of a spec (one tree and regenerator per output)."""
+    if spec.family != "leap":
+        raise StageError(f"{spec.name}: family {spec.family!r} netlists are not implemented yet")
+    return _leap(spec, order)
+
+
+def cell_netlist(spec: CellSpec, *, order: Sequence[str] | None = None) -> Netlist:
+    """Netlist for the spec's family."""
+    if spec.family == "leap":
+        return _leap(spec, order)
+    raise StageError(f"{spec.name}: family {spec.family!r} netlists are not implemented yet")
+
+
+def _leap(spec: CellSpec, order: Sequence[str] | None) -> Netlist:
+    size = SIZES.get((spec.family, spec.drive))
+    if size is None:
+        raise StageError(f"{spec.name}: no device sizes for family {spec.family} drive {spec.drive}")
+    ports = tuple(spec.outputs) + tuple(spec.inputs) + ("VDD", "VSS")
+    names = _Names(ports)
+    trees = {o: obdd.output_obdd(spec, o, order=order, complement=True) for o in spec.outputs}
+
+    # which complemented signals the trees need: gates of 0-branches and inverter leaves
+    need: set[str] = set()
+    for g in trees.values():
+        for n, a in g.nodes(data=True):
+            if a["kind"] == "var" or (a["kind"] == "leaf" and a["inverted"]):
+                need.add(a["var"])
+        if g.nodes[g.graph["root"]]["kind"] == "const":
+            raise StageError(f"{spec.name}: an output is constant; a LEAP cell needs a function "
+                             f"of its inputs (use a tie cell)")
+    comp = {x: names.fresh(f"{x}_n") for x in spec.inputs if x in need}
+
+    devs: list[tuple] = []  # (kind, d, g, s, b, role)
+
+    def inverter(inp: str, out: str, stage: str) -> None:
+        devs.append(("nmos", out, inp, "VSS", "VSS", f"{stage}_inv_n"))
+        devs.append(("pmos", out, inp, "VDD", "VDD", f"{stage}_inv_p"))
+
+    for x in spec.inputs:
+        if x in comp:
+            inverter(x, comp[x], "in")
+
+    for out in spec.outputs:
+        g = trees[out]
+        net: dict[str, str] = {}
+        for n, a in g.nodes(data=True):  # canonical order: breadth first from the root
+            if a["kind"] == "var":
+                net[n] = names.fresh(f"n{_tree_count(names)}")
+            elif a["kind"] == "const":
+                net[n] = "VDD" if a["value"] else "VSS"
+            else:
+                net[n] = comp[a["var"]] if a["inverted"] else a["var"]
+        for n, a in g.nodes(data=True):
+            if a["kind"] != "var":
+                continue
+            lo, hi = obdd.children(g, n)
+            x = a["var"]
+            devs.append(("nmos", net[n], comp[x], net[lo], "VSS", "pass"))
+            devs.append(("nmos", net[n], x, net[hi], "VSS", "pass"))
+        root = net[g.graph["root"]]
+        inverter(root, out, "out")
+        if g.nodes[g.graph["root"]]["kind"] == "var":
+            # keeper only on a pass node; a root that is an input or inverter output is full swing
+            devs.append(("pmos", root, out, "VDD", "VDD", "keeper"))
+
+    devices, count = [], {"nmos": 0, "pmos": 0}
+    for kind, d, gate, s, b, role in devs:
+        w, l = size[role]
+        name = ("MN" if kind == "nmos" else "MP") + str(count[kind])
+        count[kind] += 1
+        devices.append(Device(name, kind, d, gate, s, b, w, l, role))
+    return Netlist(spec.name, spec.family, tuple(spec.inputs), tuple(spec.outputs), ports,
+                   tuple(devices))
+
+
+def _tree_count(names: _Names) -> int:
+    """Next free tree-node index: n0, n1, ... across all outputs of the cell."""
+    i = 0
+    while f"N{i}" in names.used:
+        i += 1
+    return i
+
+
+# ---------------------------------------------------------------------------------------------
+# Writers. Fixed float formatting so reruns are byte-identical.
+
+def fmt_len(um: float) -> str:
+    """Kit CDL style: below 1 um in nm with two decimals (740.00n), else um (1.12u, 1.000u)."""
+    nm = round(um * 1000.0, 6)
+    if nm < 1000.0:
+        return f"{nm:.2f}n"
+    s = f"{um:.3f}"
+    if s.endswith("0") and not s.endswith(".000"):
+        s = s[:-1]
+    return s + "u"
+
+
+def cdl_text(nl: Netlist) -> str:
+    pininfo = ([f"{p}:I" for p in nl.inputs] + [f"{p}:O" for p in nl.outputs]
+               + ["VDD:B", "VSS:B"])
+    lines = [
+        "*" * 72,
+        "* Library Name: snippass",
+        f"* Cell Name:    {nl.name}",
+        "* View Name:    schematic",
+        "*" * 72,
+        "",
+        f".SUBCKT {nl.name} {' '.join(nl.ports)}",
+        "*.PININFO " + " ".join(pininfo),
+    ]
+    for d in nl.devices:
+        lines.append(f"{d.name} {d.d} {d.g} {d.s} {d.b} {MODEL[d.kind]} m=1 "
+                     f"w={fmt_len(d.w_um)} l={fmt_len(d.l_um)} ng=1")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def spice_text(nl: Netlist) -> str:
+    """Same circuit for ngspice: the kit's MOS models are subcircuits, so devices are X lines."""
+    lines = [f"* {nl.name}: {nl.family} cell, generated by snippass from its spec",
+             f".subckt {nl.name} {' '.join(nl.ports)}"]
+    for d in nl.devices:
+        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {MODEL[d.kind]} "
+                     f"w={fmt_len(d.w_um)} l={fmt_len(d.l_um)} ng=1 m=1")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def _write(path: str | Path, text: str) -> Path:
+    """Write through a temp file in the same folder, then rename: no half-written output."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w", newline="\n") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def write_cdl(netlist: Netlist, path: str | Path) -> Path:
+    return _write(path, cdl_text(netlist))
+
+
+def write_spice(netlist: Netlist, path: str | Path) -> Path:
+    return _write(path, spice_text(netlist))
+
+
+def write_cdl_library(netlists: Sequence[Netlist], path: str | Path) -> Path:
+    """Several cells in one CDL file, in the order given (names must be distinct)."""
+    seen = [n.name for n in netlists]
+    dup = sorted({n for n in seen if seen.count(n) > 1})
+    if dup:
+        raise StageError(f"CDL library would define {', '.join(dup)} twice")
+    return _write(path, "\n".join(cdl_text(n) for n in netlists))

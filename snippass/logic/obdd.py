@@ -1,0 +1,193 @@
+"""OBDD of one output, its reduction and the unary-function leaves (reference chapter 2.2.1).
+
+Graph form (networkx.MultiDiGraph, so a node whose two branches meet keeps both edges):
+  node attrs  kind='var'   var=<input name>          decision node
+              kind='const' value=0|1                 terminal '0' / '1'
+              kind='leaf'  var=<input>, inverted=bool unary leaf: follower "x" or inverter "x'"
+  edge key    0 or 1 = the branch (value of the node's variable)
+  graph attrs root=<node>, order=tuple of variables root first
+Node names are canonical after every step: constants '0'/'1', leaves 'x' / "x'", decision nodes
+v0, v1, ... numbered breadth first from the root, 0-branch before 1-branch.
+"""
+from __future__ import annotations
+
+import itertools
+from collections.abc import Mapping, Sequence
+
+import networkx as nx
+
+from ..errors import SpecError
+from .spec import CellSpec
+
+
+def _child(g: nx.MultiDiGraph, node: str, branch: int) -> str:
+    for _, v, k in g.out_edges(node, keys=True):
+        if k == branch:
+            return v
+    raise KeyError((node, branch))
+
+
+def children(g: nx.MultiDiGraph, node: str) -> tuple[str, str]:
+    """(0-child, 1-child) of a decision node."""
+    return _child(g, node, 0), _child(g, node, 1)
+
+
+def build_obdd(truth: Mapping[tuple[int, ...], int], variables: Sequence[str],
+               order: Sequence[str]) -> nx.MultiDiGraph:
+    """The full ordered decision tree with its terminals merged (chapter figure 2.27a).
+
+    truth maps a bit vector in `variables` order to 0/1; `order` lists the variables root first.
+    """
+    variables, order = list(variables), list(order)
+    if sorted(order) != sorted(variables):
+        raise SpecError(f"order {order} is not a permutation of {variables}")
+    pos = [variables.index(x) for x in order]
+    g = nx.MultiDiGraph(root="", order=tuple(order))
+    g.add_node("0", kind="const", value=0)
+    g.add_node("1", kind="const", value=1)
+
+    def grow(path: tuple[int, ...]) -> str:
+        if len(path) == len(order):
+            vec = [0] * len(variables)
+            for p, b in zip(pos, path):
+                vec[p] = b
+            return str(int(truth[tuple(vec)]))
+        name = f"{order[len(path)]}@{''.join(map(str, path))}"
+        g.add_node(name, kind="var", var=order[len(path)])
+        for b in (0, 1):
+            g.add_edge(name, grow(path + (b,)), key=b)
+        return name
+
+    g.graph["root"] = grow(())
+    return canonical(g)
+
+
+def reduce_obdd(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
+    """Apply the chapter's two rules until neither applies: merge nodes with the same variable
+    and the same children; remove a node whose two children are the same node."""
+    g = g.copy()
+    changed = True
+    while changed:
+        changed = False
+        # rule 1: isomorphic decision nodes -> one node
+        groups: dict[tuple, list[str]] = {}
+        for n in sorted(g.nodes):
+            if g.nodes[n]["kind"] == "var":
+                groups.setdefault((g.nodes[n]["var"],) + children(g, n), []).append(n)
+        for same in groups.values():
+            keep, *drop = same
+            for d in drop:
+                _redirect(g, d, keep)
+                changed = True
+        # rule 2: a node whose 0- and 1-branch agree is not a decision
+        for n in sorted(g.nodes):
+            if n in g and g.nodes[n]["kind"] == "var":
+                lo, hi = children(g, n)
+                if lo == hi:
+                    _redirect(g, n, lo)
+                    changed = True
+    _prune(g)
+    return canonical(g)
+
+
+def apply_unary(g: nx.MultiDiGraph, *, last_only: bool = False) -> nx.MultiDiGraph:
+    """Replace a decision node whose children are the constants by a unary leaf (chapter fig.
+    2.28): children (0, 1) -> follower "x", (1, 0) -> inverter "x'". The input then drives the
+    transistor source directly. With last_only, only nodes over the last variable are replaced."""
+    g = g.copy()
+    last = g.graph["order"][-1]
+    for n in sorted(g.nodes):
+        a = g.nodes[n]
+        if a["kind"] != "var" or (last_only and a["var"] != last):
+            continue
+        lo, hi = children(g, n)
+        if {lo, hi} == {"0", "1"}:
+            inv = lo == "1"
+            leaf = a["var"] + ("'" if inv else "")
+            g.add_node(leaf, kind="leaf", var=a["var"], inverted=inv)
+            _redirect(g, n, leaf)
+    _prune(g)
+    return canonical(g)
+
+
+def output_obdd(spec: CellSpec, output: str, *, order: Sequence[str] | None = None,
+                complement: bool = False, reduce: bool = True, unary: bool = True,
+                last_only: bool = False) -> nx.MultiDiGraph:
+    """OBDD of one output of a spec (or of its complement), reduced and with unary leaves."""
+    col = spec.output_column(output)
+    if complement:
+        col = {v: 1 - x for v, x in col.items()}
+    g = build_obdd(col, spec.inputs, order if order is not None else spec.order)
+    if reduce:
+        g = reduce_obdd(g)
+        if unary:
+            g = apply_unary(g, last_only=last_only)
+    return g
+
+
+def evaluate(g: nx.MultiDiGraph, assignment: Mapping[str, int]) -> int:
+    """Walk the diagram for one input assignment (checks a diagram against its table)."""
+    n = g.graph["root"]
+    while True:
+        a = g.nodes[n]
+        if a["kind"] == "const":
+            return a["value"]
+        if a["kind"] == "leaf":
+            return assignment[a["var"]] ^ int(a["inverted"])
+        n = _child(g, n, assignment[a["var"]])
+
+
+def decision_nodes(g: nx.MultiDiGraph) -> list[str]:
+    return [n for n in g.nodes if g.nodes[n]["kind"] == "var"]
+
+
+def pass_transistors(g: nx.MultiDiGraph) -> int:
+    """One pass transistor per branch of a decision node (chapter: as many as arcs)."""
+    return 2 * len(decision_nodes(g))
+
+
+def _redirect(g: nx.MultiDiGraph, old: str, new: str) -> None:
+    """Point every edge into `old` at `new`, then drop `old` (and its out-edges)."""
+    for u, _, k in list(g.in_edges(old, keys=True)):
+        g.remove_edge(u, old, key=k)
+        g.add_edge(u, new, key=k)
+    if g.graph["root"] == old:
+        g.graph["root"] = new
+    g.remove_node(old)
+
+
+def _prune(g: nx.MultiDiGraph) -> None:
+    keep = {g.graph["root"]} | nx.descendants(g, g.graph["root"])
+    g.remove_nodes_from([n for n in list(g.nodes) if n not in keep])
+
+
+def canonical(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
+    """Rename decision nodes v0.. breadth first (0-branch first); insert nodes in that order so
+    iteration order is the same on every run."""
+    root = g.graph["root"]
+    seen, queue, bfs = {root}, [root], []
+    while queue:
+        n = queue.pop(0)
+        bfs.append(n)
+        if g.nodes[n]["kind"] == "var":
+            for c in children(g, n):
+                if c not in seen:
+                    seen.add(c)
+                    queue.append(c)
+    names, i = {}, itertools.count()
+    for n in bfs:
+        a = g.nodes[n]
+        if a["kind"] == "var":
+            names[n] = f"v{next(i)}"
+        elif a["kind"] == "const":
+            names[n] = str(a["value"])
+        else:
+            names[n] = a["var"] + ("'" if a["inverted"] else "")
+    h = nx.MultiDiGraph(root=names[root], order=tuple(g.graph["order"]))
+    for n in bfs:
+        h.add_node(names[n], **g.nodes[n])
+    for n in bfs:
+        if g.nodes[n]["kind"] == "var":
+            for b, c in enumerate(children(g, n)):
+                h.add_edge(names[n], names[c], key=b)
+    return h

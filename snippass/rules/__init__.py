@@ -1,0 +1,2 @@
+"""The one rule table: kit template figures (measured) + DRC values (from the kit deck)."""
+from .table import Rules, load_rules  # noqa: F401

@@ -1,0 +1,44 @@
+"""Kit LVS: run the kit's run_lvs.py and read the verdict from its log, never its exit code.
+
+KIT-NOTES: run_lvs.py exits 0 even when netlists do not match; `--ignore_top_ports_mismatch`
+is never passed, so a lost pin fails the top port check.
+"""
+from __future__ import annotations
+
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit
+from ..errors import StageError
+
+MATCH = "Congratulations! Netlists match."
+MISMATCH = "Netlists don't match"
+
+
+@dataclass(frozen=True)
+class LvsResult:
+    topcell: str
+    match: bool
+    log: Path
+
+    def summary(self) -> str:
+        return f"LVS {self.topcell}: {'match' if self.match else 'MISMATCH'} ({self.log})"
+
+
+def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, *, deep: bool = False) -> LvsResult:
+    deck = kit.kit_file("libs.tech/klayout/tech/lvs/run_lvs.py")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = [kit.kit_python(), str(deck), f"--layout={Path(gds).resolve()}", f"--netlist={Path(cdl).resolve()}",
+           f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}"]
+    if deep:
+        cmd.append("--run_mode=deep")
+    log_path = run_dir / "lvs_run.txt"
+    with open(log_path, "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
+    text = log_path.read_text(errors="replace")
+    matched = MATCH in text and MISMATCH not in text and "| Status           | PASS" in text
+    failed = MISMATCH in text or "| Status           | FAIL" in text
+    if not matched and not failed:
+        raise StageError(f"LVS of {topcell} gave no verdict; see {log_path}")
+    return LvsResult(topcell, matched, log_path)

@@ -1,0 +1,38 @@
+"""Magic C-only parasitic extraction (pex.tcl beside this file).
+
+R extraction (extresist) crashes on the kit's antenna diodes (KIT-NOTES), so this is C only.
+A Tcl error inside a Magic batch stops it silently: success is judged by the output file.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+from pathlib import Path
+
+from .. import kit
+from ..errors import StageError
+
+TCL = Path(__file__).with_name("pex.tcl")
+
+
+def extract(gds: Path, cdl: Path, cell: str, run_dir: Path) -> Path:
+    """Write run_dir/<cell>.pex.spice: devices sg13_lv_nmos/pmos with w/l/ad/as/pd/ps + C."""
+    rc = kit.kit_file("libs.tech/magic/ihp-sg13g2.magicrc")
+    out = run_dir / f"{cell}.pex.spice"
+    # netgen/magic will not read a file named .cdl: give Magic a .spice copy.
+    cdl_copy = run_dir / f"{cell}.schematic.spice"
+    cdl_copy.write_text(Path(cdl).read_text())
+    script = run_dir / "run.tcl"
+    script.write_text(
+        f"set gds {{{Path(gds).resolve()}}}\nset cdl {{{cdl_copy.resolve()}}}\n"
+        f"set cell {cell}\nset out {{{out.resolve()}}}\nsource {{{TCL}}}\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root().parent))
+    # setarch -R: no address randomisation, so the C lines come out in the same order every run.
+    cmd = ["setarch", os.uname().machine, "-R", kit.tool("magic"), "-dnull", "-noconsole",
+           "-rcfile", str(rc), str(script)]
+    with open(run_dir / "magic.log", "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir, env=env,
+                       stdin=subprocess.DEVNULL)
+    if not out.exists() or ".subckt" not in out.read_text().lower():
+        raise StageError(f"extraction of {cell} wrote no netlist; see {run_dir}/magic.log")
+    return out

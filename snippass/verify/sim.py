@@ -1,0 +1,301 @@
+"""Functional simulation: settle every input vector in ngspice and read the outputs as bits.
+
+Also the shared ngspice plumbing (corners, .spiceinit, deck header, parallel runs) that the
+leakage and Liberty stages use. The circuit under test is any SPICE subcircuit file (our
+schematic, Magic's extraction, or the kit's stdcell netlist) plus its subckt name and port order.
+"""
+from __future__ import annotations
+
+import itertools
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit
+from ..errors import SpecError, StageError
+
+SUPPLY_PORTS = ("VDD", "VPWR")
+GROUND_PORTS = ("VSS", "VGND")
+# A settled node between these fractions of VDD is neither 0 nor 1.
+LOW_FRAC = 0.2
+HIGH_FRAC = 0.8
+NGSPICE_TIMEOUT_S = 600
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    model_section: str  # section of cornerMOSlv.lib
+    vdd_v: float
+    temp_c: float
+    liberty_name: str  # as in the kit's Liberty file names
+
+
+CORNERS: dict[str, Corner] = {
+    "typ": Corner("typ", "mos_tt", 1.20, 25.0, "typ_1p20V_25C"),
+    "slow": Corner("slow", "mos_ss", 1.08, 125.0, "slow_1p08V_125C"),
+}
+
+Vector = tuple[int, ...]
+
+
+def corner_of(corner: str | Corner) -> Corner:
+    if isinstance(corner, Corner):
+        return corner
+    if corner not in CORNERS:
+        raise SpecError(f"unknown corner '{corner}' (known: {', '.join(sorted(CORNERS))})")
+    return CORNERS[corner]
+
+
+def all_vectors(n_inputs: int) -> list[Vector]:
+    """Every input vector, first input is the most significant bit (truth-table order)."""
+    return [tuple(v) for v in itertools.product((0, 1), repeat=n_inputs)]
+
+
+def vector_str(vector: Vector) -> str:
+    return "".join(str(b) for b in vector)
+
+
+def fmt(x: float) -> str:
+    """Fixed float formatting for decks and reports (byte-identical reruns)."""
+    return format(x, ".6g")
+
+
+# ---------------------------------------------------------------- kit data read at run time
+
+def kit_pin_cap_pf(cell: str, pin: str, corner: str | Corner = "typ") -> float:
+    """Input pin `capacitance` of a kit cell from the kit's Liberty (read with a regex: fast)."""
+    c = corner_of(corner)
+    text = kit.stdcell_lib(c.liberty_name).read_text()
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        raise StageError(f"cell {cell} not in kit Liberty {c.liberty_name}")
+    m = re.compile(r"pin \(" + re.escape(pin) + r"\) \{[^}]*?\bcapacitance : ([0-9.eE+-]+);",
+                   re.S).search(text, start)
+    if not m:
+        raise StageError(f"pin {pin} of {cell} has no capacitance in kit Liberty")
+    return float(m.group(1))
+
+
+def fanout_load_pf(corner: str | Corner = "typ", fanout: int = 4) -> float:
+    """A realistic output load: `fanout` inputs of the kit's sg13g2_inv_1."""
+    return fanout * kit_pin_cap_pf("sg13g2_inv_1", "A", corner)
+
+
+# ---------------------------------------------------------------- deck plumbing
+
+def write_spiceinit(folder: Path) -> None:
+    """ngspice reads .spiceinit from its working directory: one thread, PSP OSDI models."""
+    lines = ["set ngbehavior=hsa", "set num_threads=1"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi"):
+        lines.append(f"osdi '{kit.kit_file(str(Path('libs.tech/ngspice/osdi') / name))}'")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def rails(ports: list[str] | tuple[str, ...]) -> tuple[str, str]:
+    sup = [p for p in ports if p.upper() in SUPPLY_PORTS]
+    gnd = [p for p in ports if p.upper() in GROUND_PORTS]
+    if len(sup) != 1 or len(gnd) != 1:
+        raise SpecError(f"ports {list(ports)} need exactly one supply (VDD) and one ground (VSS)")
+    return sup[0], gnd[0]
+
+
+def check_ports(ports, inputs, outputs) -> None:
+    missing = [p for p in list(inputs) + list(outputs) if p not in ports]
+    if missing:
+        raise SpecError(f"pins {missing} are not ports of the subckt (ports: {list(ports)})")
+    rails(ports)
+
+
+def deck_header(netlist: Path, corner: Corner, title: str) -> list[str]:
+    models = kit.kit_file("libs.tech/ngspice/models/cornerMOSlv.lib")
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise StageError(f"netlist {netlist} does not exist")
+    return [
+        f"* {title}",
+        f".lib '{models}' {corner.model_section}",
+        f".include '{netlist}'",
+        f".temp {fmt(corner.temp_c)}",
+        # gear: currents read from transients do not ring (trap rings by ~15 nA)
+        ".options method=gear",
+    ]
+
+
+def dut_lines(subckt: str, ports, corner: Corner) -> list[str]:
+    """The DUT as instance XDUT with top-level nets named like its ports, and the rails."""
+    sup, gnd = rails(ports)
+    return [
+        f"V{sup} {sup} 0 {fmt(corner.vdd_v)}",
+        f"V{gnd} {gnd} 0 0",
+        f"XDUT {' '.join(ports)} {subckt}",
+    ]
+
+
+def control_block(analysis: str, results: list[tuple[str, str]], measures: list[str] = ()) -> list[str]:
+    """Run, then write each result `name = value` to results.txt (one print each: a failed
+    measure then only loses its own line, which read_results reports by name)."""
+    lines = [".control", analysis]
+    lines += list(measures)
+    for name, expr in results:
+        if expr != name:
+            lines.append(f"let {name} = {expr}")
+    for name, _ in results:
+        lines.append(f"print {name} >> results.txt")
+    lines += [".endc", ".end"]
+    return lines
+
+
+def run_ngspice(job_dir: Path) -> dict[str, float]:
+    """Run job_dir/deck.sp in batch mode in job_dir; return results.txt as a dict."""
+    write_spiceinit(job_dir)
+    res = job_dir / "results.txt"
+    if res.exists():
+        res.unlink()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(job_dir / "ngspice.log", "w") as log:
+        proc = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=job_dir, stdout=log,
+                              stderr=subprocess.STDOUT, env=env, timeout=NGSPICE_TIMEOUT_S)
+    if proc.returncode != 0:
+        raise StageError(f"ngspice failed (exit {proc.returncode}) in {job_dir}, see ngspice.log")
+    return read_results(res)
+
+
+def read_results(path: Path) -> dict[str, float]:
+    out: dict[str, float] = {}
+    if not path.exists():
+        return out
+    for line in path.read_text().splitlines():
+        m = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)", line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def need(results: dict[str, float], names, job_dir: Path) -> None:
+    missing = [n for n in names if n.lower() not in results]
+    if missing:
+        raise StageError(f"ngspice gave no value for {missing} in {job_dir} (see ngspice.log)")
+
+
+def cpu_slots() -> int:
+    """os.cpu_count(), narrowed to the CPUs this process may use (taskset, containers)."""
+    n = os.cpu_count() or 1
+    if hasattr(os, "sched_getaffinity"):
+        n = min(n, len(os.sched_getaffinity(0)))
+    return max(1, n)
+
+
+def run_jobs(jobs: dict[str, list[str]], run_dir: Path) -> dict[str, dict[str, float]]:
+    """Write each deck into run_dir/<job>/deck.sp and run them as parallel ngspice processes,
+    at most os.cpu_count() at once (each has one thread)."""
+    run_dir = Path(run_dir)
+    dirs = {}
+    for name in sorted(jobs):
+        d = run_dir / name
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "deck.sp").write_text("\n".join(jobs[name]) + "\n")
+        dirs[name] = d
+    workers = max(1, min(cpu_slots(), len(dirs)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run_ngspice, d) for name, d in dirs.items()}
+        return {name: futures[name].result() for name in sorted(futures)}
+
+
+def input_sources(inputs, levels: dict[str, str]) -> list[str]:
+    return [f"V{p} {p} 0 {levels[p]}" for p in inputs]
+
+
+# ---------------------------------------------------------------- functional check
+
+def to_bit(volts: float, vdd_v: float, what: str) -> int:
+    if volts >= HIGH_FRAC * vdd_v:
+        return 1
+    if volts <= LOW_FRAC * vdd_v:
+        return 0
+    raise StageError(f"{what} settles at {volts:.3f} V: undefined "
+                     f"(between {LOW_FRAC:.0%} and {HIGH_FRAC:.0%} of VDD={vdd_v} V)")
+
+
+def settled_outputs(netlist: Path, subckt: str, ports, inputs, outputs, corner: str | Corner,
+                    load_pf: float, run_dir: Path, *, settle_ns: float = 3.0) -> dict[Vector, Vector]:
+    """Apply every input vector (coming from its complement, 50 ps edges), with load_pf on
+    each output, and return the settled output bits per vector."""
+    c = corner_of(corner)
+    check_ports(ports, inputs, outputs)
+    t0, edge = 0.1, 0.05
+    t_end = t0 + edge + settle_ns
+    jobs = {}
+    for vec in all_vectors(len(inputs)):
+        levels = {}
+        for p, b in zip(inputs, vec):
+            a, z = (0.0, c.vdd_v) if b else (c.vdd_v, 0.0)
+            levels[p] = (f"pwl(0 {fmt(a)} {fmt(t0)}n {fmt(a)} {fmt(t0 + edge)}n {fmt(z)})")
+        lines = deck_header(netlist, c, f"settled outputs {subckt} {vector_str(vec)} {c.name}")
+        lines += dut_lines(subckt, ports, c) + input_sources(inputs, levels)
+        lines += [f"CL{o} {o} 0 {fmt(load_pf)}p" for o in outputs]
+        meas = [f"meas tran o{i} find v({o}) at={fmt(t_end)}n" for i, o in enumerate(outputs)]
+        # a second sample half a ns earlier: the output must already be there (settled)
+        meas += [f"meas tran e{i} find v({o}) at={fmt(t_end - 0.5)}n" for i, o in enumerate(outputs)]
+        res = [(f"o{i}", f"o{i}") for i in range(len(outputs))]
+        res += [(f"e{i}", f"e{i}") for i in range(len(outputs))]
+        lines += control_block(f"tran 2p {fmt(t_end + 0.05)}n 0 10p", res, meas)
+        jobs[f"vec_{vector_str(vec)}_{c.name}"] = lines
+    results = run_jobs(jobs, run_dir)
+    out: dict[Vector, Vector] = {}
+    for vec in all_vectors(len(inputs)):
+        name = f"vec_{vector_str(vec)}_{c.name}"
+        r = results[name]
+        need(r, [f"o{i}" for i in range(len(outputs))] + [f"e{i}" for i in range(len(outputs))],
+             Path(run_dir) / name)
+        bits = []
+        for i, o in enumerate(outputs):
+            what = f"{subckt} output {o} at vector {vector_str(vec)} ({c.name})"
+            b = to_bit(r[f"o{i}"], c.vdd_v, what)
+            if to_bit(r[f"e{i}"], c.vdd_v, what + " 0.5 ns before the end") != b:
+                raise StageError(f"{what} is still moving at the end of the run")
+            bits.append(b)
+        out[vec] = tuple(bits)
+    return out
+
+
+def verilog_outputs(verilog_path: Path, module: str, inputs, outputs, run_dir: Path) -> dict[Vector, Vector]:
+    """Run a Verilog model with Icarus over every input vector; return its outputs as bits.
+    An x or z output is an error (the model must be fully specified)."""
+    run_dir = Path(run_dir)
+    verilog_path = Path(verilog_path).resolve()
+    if not verilog_path.is_file():
+        raise StageError(f"Verilog model {verilog_path} does not exist")
+    vecs = all_vectors(len(inputs))
+    tb = ["`timescale 1ns/1ps", "module snippass_tb;"]
+    tb += [f"  reg {p};" for p in inputs] + [f"  wire {o};" for o in outputs]
+    conns = ", ".join(f".{p}({p})" for p in list(inputs) + list(outputs))
+    tb += [f"  {module} dut ({conns});", "  initial begin"]
+    for vec in vecs:
+        tb += ["    " + " ".join(f"{p} = 1'b{b};" for p, b in zip(inputs, vec)), "    #1;"]
+        fmt_s = " ".join(["%b"] * len(outputs))
+        tb.append(f'    $display("VEC {vector_str(vec)} {fmt_s}", {", ".join(outputs)});')
+    tb += ["    $finish;", "  end", "endmodule"]
+    (run_dir / "tb.v").write_text("\n".join(tb) + "\n")
+    comp = subprocess.run([kit.tool("iverilog"), "-g2005", "-o", "tb.vvp", "tb.v", str(verilog_path)],
+                          cwd=run_dir, capture_output=True, text=True)
+    if comp.returncode != 0:
+        raise StageError(f"iverilog failed on {verilog_path.name}: {comp.stderr.strip().splitlines()[:1]}")
+    sim = subprocess.run([kit.tool("vvp"), "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "vvp.out").write_text(sim.stdout + sim.stderr)
+    if sim.returncode != 0:
+        raise StageError(f"vvp failed on {verilog_path.name} (exit {sim.returncode})")
+    out: dict[Vector, Vector] = {}
+    for line in sim.stdout.splitlines():
+        parts = line.split()
+        if len(parts) == 2 + len(outputs) and parts[0] == "VEC":
+            vec = tuple(int(ch) for ch in parts[1])
+            if any(b not in ("0", "1") for b in parts[2:]):
+                raise StageError(f"Verilog model {module} gives {parts[2:]} at vector {parts[1]}")
+            out[vec] = tuple(int(b) for b in parts[2:])
+    if set(out) != set(vecs):
+        raise StageError(f"Verilog model {module} did not report every vector (see vvp.out)")
+    return out

@@ -1,0 +1,16 @@
+# test spec written for tests/test_logic_*.py
+name: chap_xyz
+family: leap
+drive: 1
+inputs: [X, Y, Z]
+outputs: [F]
+order: [X, Y, Z]
+truth_table:
+  - "000:0"
+  - "001:0"
+  - "010:0"
+  - "011:0"
+  - "100:0"
+  - "101:1"
+  - "110:1"
+  - "111:0"

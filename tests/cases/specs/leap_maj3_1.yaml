@@ -1,0 +1,16 @@
+# test spec written for tests/test_logic_*.py
+name: leap_maj3_1
+family: leap
+drive: 1
+inputs: [A, B, C]
+outputs: [X]
+order: [A, B, C]
+truth_table:
+  - "000:0"
+  - "001:0"
+  - "010:0"
+  - "011:1"
+  - "100:0"
+  - "101:1"
+  - "110:1"
+  - "111:1"

@@ -1,0 +1,12 @@
+# test spec written for tests/test_logic_*.py
+name: leap_xnor2_1
+family: leap
+drive: 1
+inputs: [A, B]
+outputs: [Y]
+order: [A, B]
+truth_table:
+  - "00:1"
+  - "01:0"
+  - "10:0"
+  - "11:1"

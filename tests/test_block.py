@@ -1,0 +1,78 @@
+"""Block stage: a 16-input parity tree of leap_xor2_1 through ORFS, kit DRC, deep LVS."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from snippass import kit
+from snippass.block import run_block
+from snippass.block.flow import cdl_subckts, count_masters
+from snippass.block.parity import Xor2Pins, parity_verilog
+from snippass.errors import SpecError, StageError
+
+CELL = "leap_xor2_1"
+
+
+@pytest.fixture(scope="module")
+def leap_views() -> dict[str, object]:
+    """Our cell's views from the build outputs (the build writes them; a missing one fails)."""
+    views = {
+        "gds": kit.BUILD / "gds" / f"{kit.GDS_LIB}.gds",
+        "lef": kit.LIB / f"{kit.GDS_LIB}.lef",
+        "cdl": kit.LIB / f"{kit.GDS_LIB}.cdl",
+        "libs": {"typ": kit.LIB / f"{kit.GDS_LIB}_typ_1p20V_25C.lib",
+                 "slow": kit.LIB / f"{kit.GDS_LIB}_slow_1p08V_125C.lib"},
+    }
+    files = [views["gds"], views["lef"], views["cdl"], *views["libs"].values()]
+    missing = [str(p) for p in files if not Path(p).is_file()]
+    assert not missing, f"build outputs missing (run the build first): {missing}"
+    return views
+
+
+@pytest.fixture(scope="module")
+def block(leap_views):
+    return run_block(**leap_views, run_dir=kit.run_dir("block", "parity16"), cell=CELL)
+
+
+def test_verilog_instantiates_fifteen_xor2():
+    text = parity_verilog(design="parity16", cell=CELL, pins=Xor2Pins())
+    assert text.count(f"  {CELL} x") == 15
+    assert ".A(q0), .B(q1), .X(p0_0)" in text
+    assert "y <= p3_0;" in text
+
+
+def test_verilog_rejects_bad_names():
+    with pytest.raises(SpecError):
+        parity_verilog(design="parity16", cell="bad-name", pins=Xor2Pins())
+    with pytest.raises(SpecError):
+        parity_verilog(design="parity16", cell=CELL, pins=Xor2Pins(), n_inputs=12)
+
+
+def test_count_masters_and_subckts(tmp_path):
+    v = tmp_path / "n.v"
+    v.write_text("module top (a, y);\n  input a;\n  output y;\n  wire n;\n"
+                 f"  {CELL} x0_0 (.A(a), .B(a), .X(n));\n  sg13g2_buf_1 \\b$1  (.A(n), .X(y));\nendmodule\n")
+    assert count_masters(v) == {CELL: 1, "sg13g2_buf_1": 1}
+    blocks = cdl_subckts(".SUBCKT a X A VDD VSS\nM0 X A VSS VSS n\n.ENDS\n.subckt b Y VDD VSS\n.ends\n")
+    assert sorted(blocks) == ["a", "b"]
+
+
+def test_missing_view_is_a_clear_error(tmp_path):
+    with pytest.raises(StageError, match="input file missing"):
+        run_block(lef=tmp_path / "no.lef", gds=tmp_path / "no.gds", libs={"typ": tmp_path / "no.lib"},
+                  cdl=tmp_path / "no.cdl", run_dir=tmp_path / "run", cell=CELL)
+
+
+def test_block_drc_clean(block):
+    assert block.drc.clean, block.drc.summary()
+
+
+def test_block_lvs_match(block):
+    assert block.lvs.match, block.lvs.summary()
+
+
+def test_block_keeps_fifteen_leap_xor2(block):
+    assert block.cell_counts.get(CELL, 0) == 15, block.cell_counts
+    assert "sg13g2_xor2_1" not in block.cell_counts
+    assert block.setup_ws_ns > 0, block.summary()

@@ -1,0 +1,28 @@
+"""Bad input at the command line: one line naming the problem, a failing status, no output."""
+import os
+import subprocess
+import sys
+
+from snippass import kit
+
+
+def _build(*args, env=None, build_dir=None):
+    e = dict(os.environ, **(env or {}))
+    e["SNIPPASS_BUILD"] = str(build_dir)
+    return subprocess.run([sys.executable, "-m", "snippass.build", *args], capture_output=True, text=True,
+                          cwd=kit.REPO, env=e)
+
+
+def test_missing_kit_is_nokit(tmp_path):
+    p = _build(env={"PDK_ROOT": str(tmp_path / "nowhere")}, build_dir=tmp_path / "b")
+    assert p.returncode != 0
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "nokit" in lines[0], p.stderr
+    assert not (tmp_path / "b" / "views").exists()
+
+
+def test_unknown_cell_is_one_line(tmp_path):
+    p = _build("leap_nosuch_9", build_dir=tmp_path / "b")
+    assert p.returncode != 0
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "unknown cell" in lines[0] and "leap_nosuch_9" in lines[0], p.stderr

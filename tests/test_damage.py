@@ -1,0 +1,138 @@
+"""Each check must fail on a damaged copy: every sign-off stage is shown to bite."""
+import json
+import re
+import shutil
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from snippass import build, kit
+from snippass.errors import StageError
+from snippass.logic.netlist import cell_netlist
+from snippass.logic.spec import load_spec
+from snippass.rules import load_rules
+from snippass.verify import leakage, pex, resim, sim
+from snippass.verify.drc import run_drc
+from snippass.verify.lvs import run_lvs
+from snippass.views import lef
+
+CELL = "leap_xor2_1"
+
+
+def _layout() -> tuple[kdb.Layout, kdb.Cell]:
+    ly = kdb.Layout()
+    ly.read(str(kit.BUILD / "layout" / CELL / f"{CELL}.gds"))
+    return ly, ly.cell(CELL)
+
+
+def _write(ly: kdb.Layout, path: Path) -> Path:
+    ly.write(str(path))
+    return path
+
+
+def _cdl() -> Path:
+    return kit.BUILD / "netlist" / CELL / f"{CELL}.cdl"
+
+
+def _layer(ly, name):
+    return ly.layer(*load_rules().layer(name))
+
+
+def test_metal1_spacing_cut_is_caught_by_drc(tmp_path):
+    r = load_rules()
+    ly, cell = _layout()
+    m1 = _layer(ly, "Metal1")
+    space, grid = r.dbu(r.M1_b), r.dbu(r.grid)
+    boxes = sorted(s.bbox() for s in cell.shapes(m1).each())
+    # Two wires exactly one spacing apart, side by side: widen one by a grid step.
+    pair = next((a, b) for a in boxes for b in boxes
+                if b.left - a.right == space and min(a.top, b.top) > max(a.bottom, b.bottom))
+    a, b = pair
+    cell.shapes(m1).insert(kdb.Box(a.right, max(a.bottom, b.bottom), a.right + grid, min(a.top, b.top)))
+    res = run_drc(_write(ly, tmp_path / "d.gds"), CELL, tmp_path / "drc")
+    assert res.by_rule.get("M1.b", 0) >= 1, res.summary()
+
+
+def test_removed_only_contact_is_caught_by_lvs(tmp_path):
+    ly, cell = _layout()
+    cont, poly = _layer(ly, "Cont"), _layer(ly, "GatPoly")
+    polys = kdb.Region(cell.shapes(poly))
+    # A contact on a gate pad is the only contact of that gate net.
+    pad_conts = [s for s in cell.shapes(cont).each() if polys.interacting(kdb.Region(s.bbox())).count()]
+    assert pad_conts
+    cell.shapes(cont).erase(sorted(pad_conts, key=lambda s: (s.bbox().left, s.bbox().bottom))[-1])
+    res = run_lvs(_write(ly, tmp_path / "d.gds"), _cdl(), CELL, tmp_path / "lvs")
+    assert not res.match
+
+
+def _cut_pass_node(tmp_path) -> Path:
+    """Remove the via that joins the pass node to the output inverter's gate pad."""
+    ly, cell = _layout()
+    vias = json.loads((kit.BUILD / "layout" / CELL / "layout.json").read_text())["vias"]
+    node = build.pass_nodes(cell_netlist(load_spec(CELL)))[0]
+    polys = kdb.Region(cell.shapes(_layer(ly, "GatPoly")))
+    via_layer = _layer(ly, "Via1")
+    target = [(x, y) for n, x, y in vias if n == node
+              and polys.interacting(kdb.Region(kdb.Box(x - 1, 0, x + 1, load_rules().dbu(load_rules().height_um)))).count()]
+    assert target, "pass node has a via on a gate column"
+    for s in list(cell.shapes(via_layer).each()):
+        if (s.bbox().center().x, s.bbox().center().y) in target:
+            cell.shapes(via_layer).erase(s)
+    return _write(ly, tmp_path / "cut.gds")
+
+
+def test_inner_node_cut_is_caught_by_lvs_and_simulation(tmp_path):
+    gds = _cut_pass_node(tmp_path)
+    assert not run_lvs(gds, _cdl(), CELL, tmp_path / "lvs").match
+    spec = load_spec(CELL)
+    nl = cell_netlist(spec)
+    (tmp_path / "pex").mkdir()
+    ext = pex.extract(gds, _cdl(), CELL, tmp_path / "pex")
+    try:
+        got = sim.settled_outputs(ext, CELL, list(nl.ports), spec.inputs, spec.outputs, "typ",
+                                  sim.fanout_load_pf("typ"), tmp_path / "sim")
+    except StageError:
+        return  # an undefined output is a caught failure too
+    assert got != dict(spec.table), "simulation of the cut cell still gives the truth table"
+
+
+def test_lef_pin_moved_off_its_shape_is_caught(tmp_path):
+    text = (kit.LIB / "snippass.lef").read_text()
+    m = re.search(r"(PIN A\b.*?RECT )([\d.]+)", text, re.S)
+    moved = text[:m.start(2)] + f"{float(m.group(2)) + 1.0:.3f}" + text[m.end(2):]
+    (tmp_path / "moved.lef").write_text(moved)
+    assert lef.check_lef(tmp_path / "moved.lef", kit.BUILD / "gds" / "snippass.gds")
+
+
+def test_halved_delay_is_caught_by_resimulation(tmp_path, figures):
+    src = (kit.LIB / build.lib_file("typ")).read_text()
+
+    def halve(m):
+        nums = re.sub(r"[\d.eE+-]+", lambda n: format(float(n.group(0)) / 2, ".6g"), m.group(2))
+        return m.group(1) + nums
+
+    bad = re.sub(r'(cell_rise \(\w+\) \{.*?values \()(.*?\))', halve, src, flags=re.S)
+    assert bad != src
+    (tmp_path / "halved.lib").write_text(bad)
+    spec = load_spec(CELL)
+    info = build.cell_info(spec, figures["cells"][CELL]["area_um2"])
+    chk = resim.check_arc(tmp_path / "halved.lib", kit.BUILD / "pex" / CELL / f"{CELL}.pex.spice",
+                          list(cell_netlist(spec).ports), info, "typ", tmp_path / "resim",
+                          pin="A", output="X", side={"B": 0}, table="cell_rise")
+    assert not chk.ok, chk.summary()
+
+
+@pytest.mark.parametrize("corner", build.CORNERS)
+def test_removed_keeper_is_flagged_by_standby_check(tmp_path, corner):
+    spec = load_spec(CELL)
+    nl = cell_netlist(spec)
+    node = build.pass_nodes(nl)[0]
+    src = (kit.BUILD / "pex" / CELL / f"{CELL}.pex.spice").read_text().splitlines()
+    keeper = [l for l in src if "sg13_lv_pmos" in l and l.split()[2] in spec.outputs and node in l.split()[1:5]]
+    assert len(keeper) == 1
+    (tmp_path / "nokeeper.spice").write_text("\n".join(l for l in src if l not in keeper) + "\n")
+    rows = leakage.standby(tmp_path / "nokeeper.spice", CELL, list(nl.ports), spec.inputs, corner,
+                           tmp_path / "leak", watch_nodes=[node])
+    flags = leakage.stall_check(rows, sim.corner_of(corner).vdd_v, build.NODE_MARGIN_V)
+    assert flags, "a pass node left at VDD-Vth must be flagged"

@@ -1,0 +1,56 @@
+"""The generator beyond the shipped cell: more truth tables through layout, kit DRC and LVS.
+
+These cells are not shipped (their figures are not characterised); they prove the placer,
+router and drawer are general, not tuned to one cell.
+"""
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from snippass import kit
+from snippass.errors import StageError
+from snippass.layout.gds import layout_cell
+from snippass.logic.netlist import cell_netlist, write_cdl
+from snippass.logic.spec import load_spec
+from snippass.verify.drc import run_drc
+from snippass.verify.lvs import run_lvs
+
+SPECS = Path(__file__).parent / "cases" / "specs"
+ROUTABLE = ["leap_inv_1", "leap_buf_1", "leap_xnor2_1", "leap_mux2_1", "chap_xyz"]
+
+
+def _signoff(name: str) -> tuple[str, int, bool]:
+    nl = cell_netlist(load_spec(SPECS / f"{name}.yaml"))
+    d = kit.run_dir("layout_test", name)
+    gds, _ = layout_cell(nl, d)
+    write_cdl(nl, d / f"{name}.cdl")
+    drc = run_drc(gds, name, d / "drc")
+    lvs = run_lvs(gds, d / f"{name}.cdl", name, d / "lvs")
+    return name, drc.errors, lvs.match
+
+
+def test_more_cells_drc_lvs_clean():
+    with ThreadPoolExecutor(max(1, min(len(ROUTABLE), (os.cpu_count() or 2) // 2))) as ex:
+        results = list(ex.map(_signoff, ROUTABLE))
+    bad = [r for r in results if r[1] or not r[2]]
+    assert not bad, f"(cell, DRC errors, LVS match): {bad}"
+
+
+def test_layout_is_deterministic(tmp_path):
+    nl = cell_netlist(load_spec("leap_xor2_1"))
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    a, _ = layout_cell(nl, tmp_path / "a")
+    b, _ = layout_cell(nl, tmp_path / "b")
+    assert a.read_bytes() == b.read_bytes()
+
+
+def test_unroutable_cell_is_one_line_error(tmp_path):
+    # and2's nets need two Metal2 rows each: beyond this router (the z3 router's issue).
+    nl = cell_netlist(load_spec(SPECS / "leap_and2_1.yaml"))
+    with pytest.raises(StageError) as e:
+        layout_cell(nl, tmp_path)
+    assert "routing" in str(e.value) and "\n" not in str(e.value)
+    assert not list(tmp_path.glob("*.gds")), "no half-written GDS"

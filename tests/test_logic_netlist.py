@@ -1,0 +1,230 @@
+"""LEAP netlists from specs: device list, CDL/SPICE text, and a brute-force switch-level
+evaluation of the generated circuit against the truth table for every input vector."""
+import itertools
+import random
+import re
+from pathlib import Path
+
+import pytest
+
+from snippass.errors import StageError
+from snippass.logic.netlist import (cell_netlist, cdl_text, fmt_len, leap_netlist,
+                                    spice_text, write_cdl, write_cdl_library, write_spice)
+from snippass.logic.spec import function_expr, load_spec, vectors
+
+SPECS = Path(__file__).parent / "cases" / "specs"
+LEAP_CASES = ["leap_and2_1", "leap_mux2_1", "leap_xnor2_1", "chap_xyz", "leap_maj3_1",
+              "leap_ha_1", "leap_nand3b_1", "leap_inv_1", "leap_buf_1"]
+
+
+def spec_of(name):
+    return load_spec(name) if name == "leap_xor2_1" else load_spec(SPECS / f"{name}.yaml")
+
+
+# ---------------------------------------------------------------------------------------------
+# switch-level simulator: a transistor conducts when its gate is known and on; a net takes the
+# value of the fixed nets (rails, inputs) it reaches through conducting channels. Paths through
+# the keeper are weak: they count only when no strong path reaches the net.
+
+def conducts(dev, val):
+    g = val.get(dev.g)
+    return g is not None and (g == 1 if dev.kind == "nmos" else g == 0)
+
+
+def reach(net, devices, val, fixed, skip_weak):
+    """Fixed nets reached from `net` through conducting channels: {fixed net: weak?}."""
+    found, seen, stack = {}, {net: False}, [(net, False)]
+    while stack:
+        n, weak = stack.pop()
+        for d in devices:
+            if n not in (d.d, d.s) or not conducts(d, val):
+                continue
+            w = weak or d.role == "keeper"
+            if w and skip_weak:
+                continue
+            other = d.s if n == d.d else d.d
+            if other in fixed:
+                found[other] = min(found.get(other, True), w)
+            elif other not in seen or (seen[other] and not w):
+                seen[other] = w
+                stack.append((other, w))
+    return found
+
+
+def simulate(nl, vec):
+    fixed = {"VDD": 1, "VSS": 0, **dict(zip(nl.inputs, vec))}
+    val = dict(fixed)
+    free = [n for n in nl.nets() if n not in fixed]
+    for _ in range(4 * len(free) + 4):
+        new = dict(fixed)
+        for n in free:
+            found = reach(n, nl.devices, val, fixed, skip_weak=False)
+            strong = {fixed[f] for f, weak in found.items() if not weak}
+            weak = {fixed[f] for f, weak in found.items() if weak}
+            assert len(strong) <= 1, f"short on {n} for {vec}: {found}"
+            vals = strong or weak
+            assert len(vals) <= 1, f"weak fight on {n} for {vec}"
+            new[n] = vals.pop() if vals else val.get(n)
+        if new == val:
+            break
+        val = new
+    else:
+        raise AssertionError(f"no steady state for {vec}")
+    return val
+
+
+def check_against_table(spec, nl):
+    roots = {}
+    for d in nl.devices:
+        if d.role == "inv_n" and d.d in nl.outputs:
+            roots[d.d] = d.g
+    for v in vectors(spec):
+        val = simulate(nl, v)
+        for k, out in enumerate(spec.outputs):
+            assert val[out] == spec.table[v][k], (spec.name, out, v)
+            root = roots[out]
+            assert val[root] == 1 - spec.table[v][k]
+            if any(d.role == "keeper" and d.d == root for d in nl.devices):
+                # the tree alone (no keeper) connects the root to exactly one leaf
+                tree = [d for d in nl.devices if d.role == "pass"]
+                stops = {"VDD", "VSS", *nl.inputs, *_inverter_outputs(nl)}
+                leaves = reach(root, tree, val, stops, skip_weak=True)
+                assert len(leaves) == 1, (spec.name, v, leaves)
+        assert all(val[n] in (0, 1) for n in nl.nets()), (spec.name, v)
+
+
+def _inverter_outputs(nl):
+    return {d.d for d in nl.devices if d.role == "inv_n"}
+
+
+# ---------------------------------------------------------------------------------------------
+
+def test_xor2_devices():
+    nl = leap_netlist(load_spec("leap_xor2_1"))
+    assert nl.ports == ("X", "A", "B", "VDD", "VSS")
+    assert len(nl.devices) == 9
+    roles = [d.role for d in nl.devices]
+    assert roles.count("inv_n") == 3 and roles.count("inv_p") == 3
+    assert roles.count("pass") == 2 and roles.count("keeper") == 1
+    assert nl.internal_nets() == ["A_n", "B_n", "n0"]
+    assert len(nl.nets()) == 8  # 5 ports + A_n, B_n, n0
+    got = {(d.kind, d.d, d.g, d.s, d.b, d.w_um, d.l_um) for d in nl.devices}
+    assert got == {
+        ("nmos", "A_n", "A", "VSS", "VSS", 0.74, 0.13), ("pmos", "A_n", "A", "VDD", "VDD", 1.12, 0.13),
+        ("nmos", "B_n", "B", "VSS", "VSS", 0.74, 0.13), ("pmos", "B_n", "B", "VDD", "VDD", 1.12, 0.13),
+        ("nmos", "n0", "A_n", "B_n", "VSS", 0.74, 0.13), ("nmos", "n0", "A", "B", "VSS", 0.74, 0.13),
+        ("nmos", "X", "n0", "VSS", "VSS", 0.74, 0.13), ("pmos", "X", "n0", "VDD", "VDD", 1.12, 0.13),
+        ("pmos", "n0", "X", "VDD", "VDD", 0.30, 0.13),
+    }
+    assert [d.name for d in nl.devices if d.kind == "nmos"] == [f"MN{i}" for i in range(5)]
+    assert [d.name for d in nl.devices if d.kind == "pmos"] == [f"MP{i}" for i in range(4)]
+
+
+@pytest.mark.parametrize("name", ["leap_xor2_1"] + LEAP_CASES)
+def test_switch_level_matches_truth_table(name):
+    spec = spec_of(name)
+    check_against_table(spec, leap_netlist(spec))
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(["X", "Y", "Z"])))
+def test_switch_level_any_order(order):
+    spec = spec_of("chap_xyz")
+    nl = leap_netlist(spec, order=order)
+    check_against_table(spec, nl)
+    assert sum(d.role == "pass" for d in nl.devices) in (4, 6)
+
+
+def test_random_functions(tmp_path):
+    rng = random.Random(1234)
+    for k in range(12):
+        n = 3 + k % 2
+        rows = {v: rng.randint(0, 1) for v in itertools.product((0, 1), repeat=n)}
+        if len(set(rows.values())) == 1:
+            rows[(0,) * n] ^= 1
+        ins = ["A", "B", "C", "D"][:n]
+        order = ins[:]
+        rng.shuffle(order)
+        name = f"leap_rand{k}_1"
+        p = tmp_path / f"{name}.yaml"
+        p.write_text(f"name: {name}\nfamily: leap\ndrive: 1\ninputs: [{', '.join(ins)}]\n"
+                     f"outputs: [Y]\norder: [{', '.join(order)}]\ntruth_table:\n"
+                     + "".join(f'  - "{"".join(map(str, v))}:{y}"\n' for v, y in rows.items()))
+        spec = load_spec(p)
+        check_against_table(spec, leap_netlist(spec))
+        assert function_expr(spec, "Y")
+
+
+def test_sharing_and_leaf_cases():
+    # mux2 in order S, A0, A1: the tree carries !X, so its leaves are inverter leaves A0', A1'
+    nl = leap_netlist(spec_of("leap_mux2_1"))
+    assert nl.internal_nets() == ["A0_n", "A1_n", "S_n", "n0"]
+    assert len(nl.devices) == 11
+    assert sum(d.role == "pass" for d in nl.devices) == 2
+    # inverter cell: complement is a follower leaf, root is the input itself, no keeper
+    inv = leap_netlist(spec_of("leap_inv_1"))
+    assert [(d.role, d.d, d.g) for d in inv.devices] == [("inv_n", "Y", "A"), ("inv_p", "Y", "A")]
+    # two outputs: two trees, two regenerators, shared input inverters
+    ha = leap_netlist(spec_of("leap_ha_1"))
+    assert sum(d.role == "keeper" for d in ha.devices) == 2
+    assert sorted(d.d for d in ha.devices if d.role == "inv_n") == ["A_n", "B_n", "C", "S"]
+
+
+def test_net_names_avoid_ports():
+    nl = leap_netlist(spec_of("leap_nand3b_1"))
+    upper = [n.upper() for n in nl.nets()]
+    assert len(upper) == len(set(upper))
+    assert "A_n_" in nl.nets() and "A_N" in nl.ports
+
+
+def test_cpl_and_constant_are_stage_errors():
+    with pytest.raises(StageError, match="'cpl' netlists are not implemented"):
+        cell_netlist(spec_of("cpl_xor2_1"))
+    with pytest.raises(StageError, match="constant"):
+        leap_netlist(spec_of("leap_tielo_1"))
+
+
+def test_fmt_len_kit_style():
+    assert [fmt_len(x) for x in (0.74, 0.13, 0.30, 1.12, 1.0, 2.24, 1.045)] == [
+        "740.00n", "130.00n", "300.00n", "1.12u", "1.000u", "2.24u", "1.045u"]
+
+
+def test_cdl_text_kit_style(tmp_path):
+    nl = leap_netlist(load_spec("leap_xor2_1"))
+    p = write_cdl(nl, tmp_path / "leap_xor2_1.cdl")
+    text = p.read_text()
+    lines = text.splitlines()
+    assert ".SUBCKT leap_xor2_1 X A B VDD VSS" in lines
+    assert "*.PININFO A:I B:I X:O VDD:B VSS:B" in lines
+    assert "MN0 A_n A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1" in lines
+    assert "MP3 n0 X VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1" in lines
+    assert lines[-1] == ".ENDS"
+    dev = re.compile(r"M[NP]\d+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos m=1 w=\S+ l=\S+ ng=1\Z")
+    assert sum(bool(dev.match(l)) for l in lines) == 9
+    # round trip: the CDL describes exactly the netlist's devices
+    parsed = {tuple(l.split()[:6]) for l in lines if dev.match(l)}
+    assert parsed == {(d.name, d.d, d.g, d.s, d.b, f"sg13_lv_{d.kind}") for d in nl.devices}
+    # byte-identical rerun, nothing else left in the folder
+    write_cdl(leap_netlist(load_spec("leap_xor2_1")), tmp_path / "again.cdl")
+    assert (tmp_path / "again.cdl").read_bytes() == p.read_bytes()
+    assert sorted(x.name for x in tmp_path.iterdir()) == ["again.cdl", "leap_xor2_1.cdl"]
+
+
+def test_spice_text(tmp_path):
+    nl = leap_netlist(load_spec("leap_xor2_1"))
+    lines = write_spice(nl, tmp_path / "x.spice").read_text().splitlines()
+    assert ".subckt leap_xor2_1 X A B VDD VSS" in lines
+    assert "XMN2 n0 A_n B_n VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1" in lines
+    assert "XMP2 X n0 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1" in lines
+    assert sum(l.startswith("XM") for l in lines) == 9 and lines[-1] == ".ends"
+
+
+def test_cdl_library(tmp_path):
+    nls = [leap_netlist(spec_of(n)) for n in ("leap_xor2_1", "leap_and2_1", "leap_mux2_1")]
+    text = write_cdl_library(nls, tmp_path / "lib.cdl").read_text()
+    assert re.findall(r"^\.SUBCKT (\S+)", text, re.M) == ["leap_xor2_1", "leap_and2_1",
+                                                           "leap_mux2_1"]
+    assert text.count(".ENDS") == 3
+    assert cdl_text(nls[1]) in text
+    with pytest.raises(StageError, match="twice"):
+        write_cdl_library([nls[0], nls[0]], tmp_path / "dup.cdl")
+    assert not (tmp_path / "dup.cdl").exists()

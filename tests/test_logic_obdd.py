@@ -1,0 +1,114 @@
+"""OBDD, the chapter's two reduction rules and unary leaves, on the chapter's worked example
+F = X.(Y xor Z) (reference 2.2.1, figures 2.26-2.29) and on the test specs."""
+import itertools
+from pathlib import Path
+
+import networkx as nx
+import pytest
+
+from snippass.logic import obdd
+from snippass.logic.spec import load_spec, vectors
+
+SPECS = Path(__file__).parent / "cases" / "specs"
+F = {v: v[0] & (v[1] ^ v[2]) for v in itertools.product((0, 1), repeat=3)}
+VARS = ["X", "Y", "Z"]
+
+
+def kinds(g):
+    out = {"var": 0, "const": 0, "leaf": 0}
+    for _, a in g.nodes(data=True):
+        out[a["kind"]] += 1
+    return out
+
+
+def same_function(g, truth=F, variables=VARS):
+    return all(obdd.evaluate(g, dict(zip(variables, v))) == truth[v] for v in truth)
+
+
+def test_full_obdd_of_chapter_example():
+    g = obdd.build_obdd(F, VARS, ["X", "Y", "Z"])
+    # figure 2.27a: a complete tree of 7 decision nodes and one '0' and one '1'
+    assert kinds(g) == {"var": 7, "const": 2, "leaf": 0}
+    assert g.number_of_edges() == 14
+    assert [g.nodes[n]["var"] for n in obdd.decision_nodes(g)] == list("XYYZZZZ")
+    assert same_function(g)
+
+
+def test_reduction_rules_chapter_example():
+    g = obdd.reduce_obdd(obdd.build_obdd(F, VARS, ["X", "Y", "Z"]))
+    # figure 2.27b: X=0 branch collapses to '0'; X=1 keeps Y and two Z nodes
+    assert kinds(g) == {"var": 4, "const": 2, "leaf": 0}
+    root = g.graph["root"]
+    lo, hi = obdd.children(g, root)
+    assert g.nodes[root]["var"] == "X" and lo == "0" and g.nodes[hi]["var"] == "Y"
+    assert same_function(g)
+    # reduced means neither rule applies any more
+    sig = [(a["var"],) + obdd.children(g, n) for n, a in g.nodes(data=True) if a["kind"] == "var"]
+    assert len(sig) == len(set(sig)) and all(s[1] != s[2] for s in sig)
+
+
+def test_unary_leaves_chapter_example():
+    g = obdd.apply_unary(obdd.reduce_obdd(obdd.build_obdd(F, VARS, ["X", "Y", "Z"])))
+    # figure 2.28b: the two Z nodes become follower Z and inverter Z'; 4 transistors (fig 2.29)
+    assert kinds(g) == {"var": 2, "const": 1, "leaf": 2}
+    assert sorted(n for n, a in g.nodes(data=True) if a["kind"] == "leaf") == ["Z", "Z'"]
+    y = obdd.children(g, g.graph["root"])[1]
+    assert obdd.children(g, y) == ("Z", "Z'")
+    assert obdd.pass_transistors(g) == 4
+    assert same_function(g)
+
+
+def test_other_order_costs_six_transistors():
+    # figure 2.29: a worse order for the same function needs 6 transistors
+    g = obdd.apply_unary(obdd.reduce_obdd(obdd.build_obdd(F, VARS, ["Y", "Z", "X"])))
+    assert obdd.pass_transistors(g) == 6
+    assert same_function(g)
+
+
+def test_every_order_is_correct_and_weight_order_is_best():
+    cost = {}
+    for order in itertools.permutations(VARS):
+        g = obdd.apply_unary(obdd.reduce_obdd(obdd.build_obdd(F, VARS, order)))
+        assert same_function(g)
+        cost[order] = obdd.pass_transistors(g)
+    assert cost[("X", "Y", "Z")] == cost[("X", "Z", "Y")] == min(cost.values()) == 4
+
+
+def test_last_only_restricts_unary_leaves():
+    # F = X.Y with order X, Y, Z: the Y node has constant children but Y is not last
+    t = {v: v[0] & v[1] for v in itertools.product((0, 1), repeat=3)}
+    r = obdd.reduce_obdd(obdd.build_obdd(t, VARS, VARS))
+    assert obdd.pass_transistors(obdd.apply_unary(r)) == 2
+    assert obdd.pass_transistors(obdd.apply_unary(r, last_only=True)) == 4
+    assert same_function(obdd.apply_unary(r), t)
+
+
+def test_deterministic_names():
+    a = obdd.output_obdd(load_spec(SPECS / "leap_mux2_1.yaml"), "X")
+    b = obdd.output_obdd(load_spec(SPECS / "leap_mux2_1.yaml"), "X")
+    assert list(a.nodes(data=True)) == list(b.nodes(data=True))
+    assert list(a.edges(keys=True)) == list(b.edges(keys=True))
+    assert a.graph["root"] == "v0"
+    # mux in order S, A0, A1: one S node choosing between follower leaves A0 and A1
+    assert list(a.nodes) == ["v0", "A0", "A1"]
+    m = obdd.output_obdd(load_spec(SPECS / "leap_maj3_1.yaml"), "X")
+    assert [n for n in m.nodes if n.startswith("v")] == ["v0", "v1", "v2"]
+
+
+@pytest.mark.parametrize("name", ["leap_and2_1", "leap_mux2_1", "leap_xnor2_1", "chap_xyz",
+                                  "leap_maj3_1", "leap_ha_1", "leap_nand3b_1", "leap_inv_1"])
+@pytest.mark.parametrize("complement", [False, True])
+def test_output_obdd_matches_table(name, complement):
+    s = load_spec(SPECS / f"{name}.yaml")
+    for k, out in enumerate(s.outputs):
+        g = obdd.output_obdd(s, out, complement=complement)
+        assert isinstance(g, nx.MultiDiGraph)
+        for v in vectors(s):
+            assert obdd.evaluate(g, dict(zip(s.inputs, v))) == s.table[v][k] ^ complement
+
+
+def test_xor2_obdd():
+    g = obdd.output_obdd(load_spec("leap_xor2_1"), "X", complement=True)
+    # XNOR in order A, B: one A node, inverter leaf B' on its 0-branch, follower B on its 1-branch
+    assert list(g.nodes) == ["v0", "B'", "B"]
+    assert obdd.children(g, "v0") == ("B'", "B")

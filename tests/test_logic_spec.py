@@ -1,0 +1,103 @@
+"""Spec loading, strict checks and the boolean expression of an output."""
+import itertools
+import re
+from pathlib import Path
+
+import pytest
+
+from snippass.errors import SpecError, UnknownCellError
+from snippass.logic.spec import function_expr, load_spec, vectors
+
+SPECS = Path(__file__).parent / "cases" / "specs"
+
+
+def test_xor2_loads_by_name():
+    s = load_spec("leap_xor2_1")
+    assert (s.name, s.family, s.drive) == ("leap_xor2_1", "leap", 1)
+    assert s.inputs == ["A", "B"] and s.outputs == ["X"] and s.order == ["A", "B"]
+    assert s.table == {(0, 0): (0,), (0, 1): (1,), (1, 0): (1,), (1, 1): (0,)}
+
+
+def test_vectors_fixed_order():
+    s = load_spec(SPECS / "leap_mux2_1.yaml")
+    assert vectors(s) == list(itertools.product((0, 1), repeat=3))
+    assert list(s.table) == vectors(s)
+
+
+def test_unknown_cell():
+    with pytest.raises(UnknownCellError, match="no_such_cell"):
+        load_spec("no_such_cell")
+
+
+BAD = {
+    "bad_dup_row": "repeats input vector 01",
+    "bad_missing_row": "lacks input vector",
+    "bad_bits": "not \"bits:outbits\"",
+    "bad_width": "needs 2 input and 1 output",
+    "bad_family": "unknown family 'pmos'",
+    "bad_order": "not a permutation",
+    "bad_order_dup": "not a permutation",
+    "bad_vdd_pin": "reserved name 'VDD'",
+    "bad_pin_name": "illegal name '2B'",
+    "bad_in_out": "both input and output",
+    "bad_drive": "drive must be a positive integer",
+    "bad_name_mismatch": "does not match the file name",
+    "bad_unquoted": "must be a quoted",
+    "bad_extra_key": "unknown key",
+    "bad_dup_key": "duplicate key 'family'",
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_malformed_spec_one_line_error(case):
+    path = SPECS / f"{case}.yaml"
+    with pytest.raises(SpecError) as e:
+        load_spec(path)
+    msg = str(e.value)
+    assert "\n" not in msg
+    assert msg.startswith(str(path) + ": ")
+    assert BAD[case] in msg
+
+
+def _eval(expr: str, env: dict) -> int:
+    """Evaluate a Liberty expression with Python operators (^ only appears between names)."""
+    py = expr.replace("!", " not ").replace("*", " and ").replace("+", " or ")
+    return int(bool(eval(py, {}, dict(env))))
+
+
+@pytest.mark.parametrize("name,expected", [
+    ("leap_and2_1", "(A*B)"),
+    ("leap_xnor2_1", "!(A^B)"),
+    ("leap_inv_1", "!(A)"),
+    ("leap_mux2_1", "(A0*!S)+(A1*S)"),
+    ("leap_maj3_1", "(A*B)+(A*C)+(B*C)"),
+    ("chap_xyz", "(X*(Y^Z))"),
+    ("leap_nand3b_1", "!(!A_N*A*B)"),
+    ("leap_buf_1", "A"),
+    ("leap_tielo_1", "0"),
+])
+def test_function_expr_liberty(name, expected):
+    s = load_spec(SPECS / f"{name}.yaml")
+    assert function_expr(s, s.outputs[0]) == expected
+
+
+def test_function_expr_xor_and_verilog():
+    s = load_spec("leap_xor2_1")
+    assert function_expr(s, "X") == "(A^B)"
+    assert function_expr(s, "X", syntax="verilog") == "(A^B)"
+    x = load_spec(SPECS / "leap_xnor2_1.yaml")
+    assert function_expr(x, "Y", syntax="verilog") == "~(A^B)"
+    t = load_spec(SPECS / "leap_tielo_1.yaml")
+    assert function_expr(t, "Y", syntax="verilog") == "1'b0"
+
+
+@pytest.mark.parametrize("name", ["leap_and2_1", "leap_xnor2_1", "leap_mux2_1", "leap_ha_1",
+                                  "chap_xyz", "leap_maj3_1", "leap_nand3b_1", "leap_inv_1"])
+def test_function_expr_matches_table(name):
+    s = load_spec(SPECS / f"{name}.yaml")
+    for out in s.outputs:
+        expr = function_expr(s, out)
+        assert re.fullmatch(r"[A-Za-z0-9_!*+^() ]+", expr)
+        for v in vectors(s):
+            env = dict(zip(s.inputs, v))
+            assert _eval(expr, env) == s.table[v][s.outputs.index(out)], (out, v, expr)

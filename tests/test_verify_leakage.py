@@ -1,0 +1,69 @@
+"""Standby leakage per vector, the keeper check, and the bench against the kit's Liberty."""
+import re
+from pathlib import Path
+
+import pytest
+
+from snippass import kit
+from snippass.verify import leakage, sim
+from snippass.views.liberty import kit_cell_group
+
+CASES = Path(__file__).parent / "cases"
+PORTS = ["X", "A", "B", "VDD", "VSS"]
+INPUTS = ["A", "B"]
+
+
+def rows_of(netlist, subckt, corner, tag, watch=()):
+    return leakage.standby(netlist, subckt, PORTS, INPUTS, corner,
+                           kit.run_dir("leakage", f"{tag}_{corner}"), watch_nodes=watch)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_keeperless_pass_node_is_flagged(corner):
+    vdd = sim.CORNERS[corner].vdd_v
+    good = rows_of(CASES / "leap_xor2_1_sch.spice", "leap_xor2_1", corner, "sch", ("P",))
+    bad = rows_of(CASES / "leap_xor2_1_nokeeper_sch.spice", "leap_xor2_1", corner, "nokeeper", ("P",))
+    assert leakage.stall_check(good, vdd) == []
+    flags = leakage.stall_check(bad, vdd)
+    # P is high (XNOR) at 00 and 11: both vectors flagged, node visibly below VDD
+    assert any(f.startswith("vector 00: node P high") for f in flags)
+    assert any(f.startswith("vector 11: node P high") for f in flags)
+    assert all(bad[v].nodes_v["P"] < vdd - 0.1 for v in [(0, 0), (1, 1)])
+    # the half-on output inverter draws far more than the kept cell
+    limit = 2 * max(r.i_vdd_na for r in good.values())
+    assert leakage.stall_check(good, vdd, i_vdd_limit_na=limit) == []
+    assert any("supply current" in f for f in leakage.stall_check(bad, vdd, i_vdd_limit_na=limit))
+
+
+def test_totals_add_up():
+    rows = rows_of(CASES / "leap_xor2_1_sch.spice", "leap_xor2_1", "typ", "sch_sum", ("P", "An", "Bn"))
+    for vec, r in rows.items():
+        assert r.power_pw == pytest.approx(1.2 * r.i_vdd_na * 1e3 + r.input_power_pw, rel=1e-6)
+        assert r.input_power_pw >= 0
+        if vec == (0, 0):
+            assert r.input_power_pw == 0  # nothing held high, no gate leakage from inputs
+        assert r.nodes_v["An"] == pytest.approx(1.2 * (1 - vec[0]), abs=0.01)
+
+
+def kit_liberty_leakage(corner):
+    cell = kit_cell_group("sg13g2_xor2_1", corner)
+    out = {}
+    for g in cell.get_groups("leakage_power"):
+        lits = dict((m.group(2), 0 if m.group(1) else 1)
+                    for m in re.finditer(r"(!?)([A-Z])", str(g["when"]).strip('"')))
+        out[(lits["A"], lits["B"])] = float(g["value"])
+    return out
+
+
+@pytest.mark.parametrize("corner,lo,hi", [("typ", 0.92, 0.98), ("slow", 0.96, 1.02)])
+def test_kit_xor_bench_matches_kit_liberty(corner, lo, hi):
+    rows = rows_of(kit.stdcell_spice(), "sg13g2_xor2_1", corner, "kit")
+    lib = kit_liberty_leakage(corner)
+    assert set(lib) == set(rows)
+    for vec in rows:
+        assert lo <= rows[vec].power_pw / lib[vec] <= hi, (vec, rows[vec].power_pw, lib[vec])
+
+
+def test_margin_is_checked():
+    with pytest.raises(Exception, match="node_margin_v"):
+        leakage.stall_check({}, 1.2, node_margin_v=0.7)
