@@ -23,14 +23,13 @@ library: $(STAMP)
 	$(PY) -m snippass.build --install
 
 block: $(STAMP)
-	$(PY) -m snippass.block
+	$(PY) -m pytest -q tests/test_block.py
 
-# Build, block, tests; the gap list is printed whatever happened, and the first failure's
-# status is the target's status.
+# Rebuild from source, then every test (the block included); the gap list is printed
+# whatever happened, and the first failure's status is the target's status.
 test: $(STAMP)
 	@rc=0; \
 	$(PY) -m snippass.build || rc=$$?; \
-	if [ $$rc -eq 0 ]; then $(PY) -m snippass.block || rc=$$?; fi; \
 	$(PY) -m pytest -q tests || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
 	$(PY) -m snippass.gaps; \
 	exit $$rc

@@ -40,8 +40,8 @@ MACRO leap_xor2_1
     NETEXPR "VDD VDD!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0.935 2.34 1.145 3.56 ;
-        RECT 4.055 2.34 4.265 3.56 ;
+        RECT 0.935 3.02 1.145 3.56 ;
+        RECT 4.055 3.02 4.265 3.56 ;
         RECT 0 3.56 5.28 4 ;
     END
   END VDD
@@ -53,7 +53,7 @@ MACRO leap_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
-        RECT 0.155 0.22 0.365 1.1 ;
+        RECT 0.155 0.22 0.365 0.76 ;
         RECT 4.055 0.22 4.265 1.1 ;
     END
   END VSS
@@ -67,27 +67,27 @@ MACRO leap_xor2_1
       RECT 3.275 0.5 3.485 3.28 ;
       RECT 2.885 1.31 3.095 1.74 ;
       RECT 0.155 1.335 0.365 3.28 ;
-      RECT 4.445 1.57 4.655 2.035 ;
       RECT 1.715 1.745 1.925 3.28 ;
+      RECT 4.445 1.745 4.655 2.19 ;
     LAYER Via1 ;
-      RECT 1.725 0.565 1.915 0.755 ;
-      RECT 3.675 0.565 3.865 0.755 ;
-      RECT 0.555 0.975 0.745 1.165 ;
-      RECT 2.115 0.975 2.305 1.165 ;
+      RECT 1.725 0.975 1.915 1.165 ;
+      RECT 3.675 0.975 3.865 1.165 ;
       RECT 0.165 1.385 0.355 1.575 ;
       RECT 0.945 1.385 1.135 1.575 ;
       RECT 2.895 1.385 3.085 1.575 ;
       RECT 1.725 1.795 1.915 1.985 ;
       RECT 2.505 1.795 2.695 1.985 ;
       RECT 4.455 1.795 4.645 1.985 ;
-      RECT 1.335 2.205 1.525 2.395 ;
-      RECT 4.845 2.205 5.035 2.395 ;
+      RECT 0.555 2.205 0.745 2.395 ;
+      RECT 2.115 2.205 2.305 2.395 ;
+      RECT 1.335 2.615 1.525 2.805 ;
+      RECT 4.845 2.615 5.035 2.805 ;
     LAYER Metal2 ;
-      RECT 1.675 0.56 3.915 0.76 ;
-      RECT 0.505 0.97 2.355 1.17 ;
+      RECT 1.675 0.97 3.915 1.17 ;
       RECT 0.115 1.38 3.135 1.58 ;
       RECT 1.675 1.79 4.695 1.99 ;
-      RECT 1.285 2.2 5.085 2.4 ;
+      RECT 0.505 2.2 2.355 2.4 ;
+      RECT 1.285 2.61 5.085 2.81 ;
   END
 END leap_xor2_1
 

@@ -21,29 +21,29 @@ module leap_xor2_1 (X, A, B);
 
 	specify
 		if ((B == 1'b0))
-			(posedge A => (X : A)) = (0.652124,2.44693);
+			(posedge A => (X : A)) = (1.14823,1.72716);
 		if ((B == 1'b0))
-			(negedge A => (X : A)) = (0.652124,2.44693);
+			(negedge A => (X : A)) = (1.14823,1.72716);
 		if ((B == 1'b1))
-			(posedge A => (X : A)) = (0.641438,2.59542);
+			(posedge A => (X : A)) = (1.52351,1.76572);
 		if ((B == 1'b1))
-			(negedge A => (X : A)) = (0.641438,2.59542);
+			(negedge A => (X : A)) = (1.52351,1.76572);
 		ifnone
-			(posedge A => (X : A)) = (0.652124,2.59542);
+			(posedge A => (X : A)) = (1.52351,1.76572);
 		ifnone
-			(negedge A => (X : A)) = (0.652124,2.59542);
+			(negedge A => (X : A)) = (1.52351,1.76572);
 		if ((A == 1'b0))
-			(posedge B => (X : B)) = (0.747983,2.33903);
+			(posedge B => (X : B)) = (1.56846,1.66745);
 		if ((A == 1'b0))
-			(negedge B => (X : B)) = (0.747983,2.33903);
+			(negedge B => (X : B)) = (1.56846,1.66745);
 		if ((A == 1'b1))
-			(posedge B => (X : B)) = (0.742323,2.21948);
+			(posedge B => (X : B)) = (1.29004,1.38737);
 		if ((A == 1'b1))
-			(negedge B => (X : B)) = (0.742323,2.21948);
+			(negedge B => (X : B)) = (1.29004,1.38737);
 		ifnone
-			(posedge B => (X : B)) = (0.747983,2.33903);
+			(posedge B => (X : B)) = (1.56846,1.66745);
 		ifnone
-			(negedge B => (X : B)) = (0.747983,2.33903);
+			(negedge B => (X : B)) = (1.56846,1.66745);
 	endspecify
 
 endmodule

@@ -43,21 +43,21 @@ library (snippass_slow_1p08V_125C) {
   }
   cell (leap_xor2_1) {
     area : 19.9584;
-    cell_leakage_power : 1095.46;
+    cell_leakage_power : 826.438;
     leakage_power () {
-      value : 869.97;
+      value : 606.609;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 978.566;
+      value : 977.436;
       when : "!A&B";
     }
     leakage_power () {
-      value : 978.312;
+      value : 977.295;
       when : "A&!B";
     }
     leakage_power () {
-      value : 1555;
+      value : 744.414;
       when : "A&B";
     }
     pin (X) {
@@ -75,40 +75,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.118638, 0.296159, 0.612155, 1.49155", \
-            "0.194902, 0.37581, 0.692476, 1.57208", \
-            "0.401547, 0.591172, 0.910067, 1.79084", \
-            "1.03682, 1.27954, 1.6266, 2.53633" \
+            "0.170201, 0.656989, 1.53213, 3.97142", \
+            "0.233651, 0.727975, 1.60521, 4.04448", \
+            "0.390141, 0.887562, 1.76869, 4.2101", \
+            "0.817116, 1.35976, 2.2682, 4.73052" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0489507, 0.284582, 0.71626, 1.91812", \
-            "0.0493188, 0.284572, 0.716207, 1.91815", \
-            "0.0630433, 0.286336, 0.716235, 1.91812", \
-            "0.0938101, 0.300465, 0.726309, 1.92184" \
+            "0.096086, 0.752662, 1.94593, 5.26685", \
+            "0.0960494, 0.752661, 1.94593, 5.26686", \
+            "0.101773, 0.752675, 1.94592, 5.26686", \
+            "0.127783, 0.764158, 1.95225, 5.26685" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "1.03705, 2.44325, 4.26858, 8.22126", \
-            "1.10248, 2.50781, 4.33592, 8.28973", \
-            "1.26906, 2.67264, 4.50905, 8.46887", \
-            "1.56521, 3.07166, 4.94474, 8.95403" \
+            "0.550974, 1.43241, 2.47097, 4.77325", \
+            "0.617079, 1.49887, 2.62988, 4.99867", \
+            "0.827335, 1.71665, 2.89908, 5.46154", \
+            "1.27945, 2.25122, 3.48452, 6.19927" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.740543, 1.78246, 3.05727, 5.70571", \
-            "0.740543, 1.78252, 3.05731, 5.70573", \
-            "0.740756, 1.78321, 3.05786, 5.70608", \
-            "0.830471, 1.88164, 3.08472, 5.71771" \
+            "0.306877, 1.05615, 1.9913, 4.00003", \
+            "0.307023, 1.0563, 1.98597, 3.99045", \
+            "0.308157, 1.05673, 1.98375, 3.97866", \
+            "0.332359, 1.12993, 2.02927, 3.99229" \
           );
         }
       }
@@ -122,40 +122,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.25051, 0.454604, 0.797456, 1.74371", \
-            "0.317213, 0.523011, 0.864835, 1.67467", \
-            "0.434575, 0.641202, 0.983552, 1.92803", \
-            "0.649661, 0.860108, 1.20327, 2.14762" \
+            "0.524368, 1.12648, 2.1496, 4.97688", \
+            "0.593098, 1.19659, 2.21897, 5.04515", \
+            "0.787078, 1.39233, 2.41505, 5.24047", \
+            "1.24158, 1.84451, 2.86682, 5.69136" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0669089, 0.300592, 0.736996, 1.95625", \
-            "0.0669132, 0.300423, 0.73702, 1.95625", \
-            "0.0669442, 0.300031, 0.736985, 1.95623", \
-            "0.0698387, 0.300715, 0.735834, 1.95447" \
+            "0.137982, 0.800635, 2.02966, 5.45494", \
+            "0.137981, 0.800693, 2.02966, 5.45494", \
+            "0.138051, 0.800684, 2.02964, 5.45493", \
+            "0.139433, 0.798969, 2.02871, 5.45494" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.997785, 2.39361, 4.22165, 8.17915", \
-            "1.07281, 2.46791, 4.29738, 8.25548", \
-            "1.35433, 2.74925, 4.58204, 8.54284", \
-            "2.64528, 3.99914, 5.82524, 9.79304" \
+            "0.444393, 1.34123, 2.52897, 5.20611", \
+            "0.516767, 1.41031, 2.59957, 5.27755", \
+            "0.774273, 1.66366, 2.85604, 5.53625", \
+            "1.90647, 2.80276, 4.00132, 6.69585" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.736587, 1.7806, 3.05598, 5.70478", \
-            "0.736586, 1.78057, 3.056, 5.70479", \
-            "0.736595, 1.78082, 3.0562, 5.70491", \
-            "0.737748, 1.78339, 3.05838, 5.70651" \
+            "0.302954, 1.05288, 1.98056, 3.97176", \
+            "0.302854, 1.05307, 1.98061, 3.97177", \
+            "0.302805, 1.05366, 1.98102, 3.97197", \
+            "0.463528, 1.07508, 1.99101, 3.97777" \
           );
         }
       }
@@ -167,40 +167,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.25051, 0.454604, 0.797456, 1.74371", \
-            "0.317213, 0.523011, 0.864835, 1.67467", \
-            "0.434575, 0.641202, 0.983552, 1.92803", \
-            "1.03682, 1.27954, 1.6266, 2.53633" \
+            "0.524368, 1.12648, 2.1496, 4.97688", \
+            "0.593098, 1.19659, 2.21897, 5.04515", \
+            "0.787078, 1.39233, 2.41505, 5.24047", \
+            "1.24158, 1.84451, 2.86682, 5.69136" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0669089, 0.300592, 0.736996, 1.95625", \
-            "0.0669132, 0.300423, 0.73702, 1.95625", \
-            "0.0669442, 0.300031, 0.736985, 1.95623", \
-            "0.0938101, 0.300715, 0.735834, 1.95447" \
+            "0.137982, 0.800635, 2.02966, 5.45494", \
+            "0.137981, 0.800693, 2.02966, 5.45494", \
+            "0.138051, 0.800684, 2.02964, 5.45493", \
+            "0.139433, 0.798969, 2.02871, 5.45494" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "1.03705, 2.44325, 4.26858, 8.22126", \
-            "1.10248, 2.50781, 4.33592, 8.28973", \
-            "1.35433, 2.74925, 4.58204, 8.54284", \
-            "2.64528, 3.99914, 5.82524, 9.79304" \
+            "0.550974, 1.43241, 2.52897, 5.20611", \
+            "0.617079, 1.49887, 2.62988, 5.27755", \
+            "0.827335, 1.71665, 2.89908, 5.53625", \
+            "1.90647, 2.80276, 4.00132, 6.69585" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.740543, 1.78246, 3.05727, 5.70571", \
-            "0.740543, 1.78252, 3.05731, 5.70573", \
-            "0.740756, 1.78321, 3.05786, 5.70608", \
-            "0.830471, 1.88164, 3.08472, 5.71771" \
+            "0.306877, 1.05615, 1.9913, 4.00003", \
+            "0.307023, 1.0563, 1.98597, 3.99045", \
+            "0.308157, 1.05673, 1.98375, 3.97866", \
+            "0.463528, 1.12993, 2.02927, 3.99229" \
           );
         }
       }
@@ -214,40 +214,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.2257, 0.430187, 0.770057, 1.71536", \
-            "0.294019, 0.501155, 0.843026, 1.78828", \
-            "0.501055, 0.713599, 1.05741, 2.00363", \
-            "1.20778, 1.47142, 1.84169, 2.81189" \
+            "0.437234, 1.04029, 2.05739, 4.87774", \
+            "0.507616, 1.11262, 2.1317, 4.95173", \
+            "0.757659, 1.35941, 2.38249, 5.20534", \
+            "1.83187, 2.463, 3.49361, 6.3245" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0668892, 0.300532, 0.737036, 1.95627", \
-            "0.0669017, 0.30058, 0.737033, 1.95627", \
-            "0.0726694, 0.300855, 0.736973, 1.95625", \
-            "0.0984097, 0.316968, 0.745848, 1.95753" \
+            "0.137955, 0.800676, 2.02964, 5.45494", \
+            "0.137952, 0.800681, 2.02966, 5.45493", \
+            "0.138049, 0.80069, 2.02966, 5.45494", \
+            "0.157016, 0.801982, 2.02965, 5.45494" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.994854, 2.38277, 4.20284, 8.15604", \
-            "1.05184, 2.44964, 4.27541, 8.22901", \
-            "1.15528, 2.55458, 4.38673, 8.34416", \
-            "1.33451, 2.74728, 4.59263, 8.56754" \
+            "0.480379, 1.35508, 2.22284, 4.39405", \
+            "0.548436, 1.41943, 2.49321, 4.71168", \
+            "0.756429, 1.64203, 2.82145, 5.30729", \
+            "1.2396, 2.13695, 3.33899, 6.02408" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.740543, 1.78269, 3.05766, 5.70605", \
-            "0.740544, 1.78275, 3.0577, 5.70608", \
-            "0.741234, 1.78324, 3.05798, 5.70625", \
-            "0.749097, 1.80282, 3.06833, 5.71022" \
+            "0.303887, 1.05614, 2.0059, 4.02495", \
+            "0.303901, 1.05646, 1.98959, 4.00412", \
+            "0.305241, 1.0567, 1.98398, 3.98237", \
+            "0.319341, 1.07237, 1.99724, 3.98021" \
           );
         }
       }
@@ -261,40 +261,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.117743, 0.297352, 0.614403, 1.49423", \
-            "0.20447, 0.386169, 0.703594, 1.48556", \
-            "0.462384, 0.65746, 0.97629, 1.85717", \
-            "1.27937, 1.63017, 2.04159, 2.94081" \
+            "0.146321, 0.660064, 1.51429, 3.97601", \
+            "0.24393, 0.740565, 1.62143, 4.06373", \
+            "0.491218, 0.994718, 1.87746, 4.32228", \
+            "1.22991, 2.00701, 2.90605, 5.35748" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0492235, 0.284529, 0.716259, 1.91813", \
-            "0.0493519, 0.284696, 0.716257, 1.91813", \
-            "0.0679928, 0.285737, 0.716255, 1.91814", \
-            "0.115977, 0.413051, 0.788214, 1.91825" \
+            "0.096487, 0.752672, 1.94592, 5.26685", \
+            "0.0963967, 0.752673, 1.94592, 5.26686", \
+            "0.121215, 0.752668, 1.94592, 5.26686", \
+            "0.228332, 0.859912, 1.94818, 5.26686" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.960381, 2.36949, 4.19871, 8.15397", \
-            "0.940755, 2.34845, 4.18336, 8.14167", \
-            "0.991918, 2.37149, 4.20982, 8.17775", \
-            "1.26557, 2.62821, 4.43946, 8.41431" \
+            "0.386944, 1.27533, 2.45918, 5.13415", \
+            "0.363878, 1.25699, 2.44492, 5.12168", \
+            "0.36185, 1.27084, 2.46789, 5.15271", \
+            "0.263968, 1.36655, 2.62637, 5.34474" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.736582, 1.78012, 3.05551, 5.70437", \
-            "0.736563, 1.78034, 3.05568, 5.70448", \
-            "0.733729, 1.78186, 3.05694, 5.70535", \
-            "0.955758, 1.87076, 3.07691, 5.71416" \
+            "0.300842, 1.05193, 1.98002, 3.97138", \
+            "0.301201, 1.05268, 1.98051, 3.97172", \
+            "0.356125, 1.05912, 1.98396, 3.9738", \
+            "0.491411, 1.21386, 2.06139, 3.99466" \
           );
         }
       }
@@ -306,40 +306,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.2257, 0.430187, 0.770057, 1.71536", \
-            "0.294019, 0.501155, 0.843026, 1.78828", \
-            "0.501055, 0.713599, 1.05741, 2.00363", \
-            "1.27937, 1.63017, 2.04159, 2.94081" \
+            "0.437234, 1.04029, 2.05739, 4.87774", \
+            "0.507616, 1.11262, 2.1317, 4.95173", \
+            "0.757659, 1.35941, 2.38249, 5.20534", \
+            "1.83187, 2.463, 3.49361, 6.3245" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0668892, 0.300532, 0.737036, 1.95627", \
-            "0.0669017, 0.30058, 0.737033, 1.95627", \
-            "0.0726694, 0.300855, 0.736973, 1.95625", \
-            "0.115977, 0.413051, 0.788214, 1.95753" \
+            "0.137955, 0.800676, 2.02964, 5.45494", \
+            "0.137952, 0.800681, 2.02966, 5.45493", \
+            "0.138049, 0.80069, 2.02966, 5.45494", \
+            "0.228332, 0.859912, 2.02965, 5.45494" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.994854, 2.38277, 4.20284, 8.15604", \
-            "1.05184, 2.44964, 4.27541, 8.22901", \
-            "1.15528, 2.55458, 4.38673, 8.34416", \
-            "1.33451, 2.74728, 4.59263, 8.56754" \
+            "0.480379, 1.35508, 2.45918, 5.13415", \
+            "0.548436, 1.41943, 2.49321, 5.12168", \
+            "0.756429, 1.64203, 2.82145, 5.30729", \
+            "1.2396, 2.13695, 3.33899, 6.02408" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.740543, 1.78269, 3.05766, 5.70605", \
-            "0.740544, 1.78275, 3.0577, 5.70608", \
-            "0.741234, 1.78324, 3.05798, 5.70625", \
-            "0.955758, 1.87076, 3.07691, 5.71416" \
+            "0.303887, 1.05614, 2.0059, 4.02495", \
+            "0.303901, 1.05646, 1.98959, 4.00412", \
+            "0.356125, 1.05912, 1.98398, 3.98237", \
+            "0.491411, 1.21386, 2.06139, 3.99466" \
           );
         }
       }
@@ -347,16 +347,16 @@ library (snippass_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0103279;
-      rise_capacitance : 0.010329;
-      fall_capacitance : 0.0103269;
+      capacitance : 0.00751935;
+      rise_capacitance : 0.00751917;
+      fall_capacitance : 0.00751953;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0165404;
-      rise_capacitance : 0.0129534;
-      fall_capacitance : 0.0201273;
+      capacitance : 0.0119362;
+      rise_capacitance : 0.00980778;
+      fall_capacitance : 0.0140646;
     }
   }
 }

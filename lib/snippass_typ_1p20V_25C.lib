@@ -43,21 +43,21 @@ library (snippass_typ_1p20V_25C) {
   }
   cell (leap_xor2_1) {
     area : 19.9584;
-    cell_leakage_power : 222.011;
+    cell_leakage_power : 159.46;
     leakage_power () {
-      value : 184.521;
+      value : 137.447;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 220.631;
+      value : 169.503;
       when : "!A&B";
     }
     leakage_power () {
-      value : 220.631;
+      value : 169.503;
       when : "A&!B";
     }
     leakage_power () {
-      value : 262.261;
+      value : 161.386;
       when : "A&B";
     }
     pin (X) {
@@ -75,40 +75,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0750128, 0.18992, 0.391858, 0.953403", \
-            "0.147627, 0.264018, 0.466679, 1.02862", \
-            "0.315731, 0.445044, 0.652124, 1.21661", \
-            "0.83935, 1.01464, 1.24944, 1.84988" \
+            "0.106426, 0.412626, 0.961051, 2.4877", \
+            "0.16326, 0.473946, 1.02405, 2.55097", \
+            "0.278836, 0.594592, 1.14823, 2.67764", \
+            "0.585849, 0.941133, 1.52263, 3.08058" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0312444, 0.184298, 0.463551, 1.24195", \
-            "0.0335101, 0.184203, 0.463692, 1.24198", \
-            "0.0475115, 0.188297, 0.464778, 1.24198", \
-            "0.0686706, 0.201217, 0.474663, 1.25071" \
+            "0.0604938, 0.478174, 1.23679, 3.34846", \
+            "0.0611183, 0.478172, 1.23677, 3.34846", \
+            "0.0678638, 0.479432, 1.23678, 3.34846", \
+            "0.0900831, 0.488915, 1.24619, 3.35071" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.544335, 1.26434, 2.23342, 4.4169", \
-            "0.605, 1.33216, 2.3098, 4.49537", \
-            "0.739004, 1.46395, 2.44693, 4.63924", \
-            "0.946628, 1.72821, 2.78602, 5.02645" \
+            "0.317408, 0.797999, 1.45816, 3.00141", \
+            "0.384024, 0.86612, 1.53106, 3.08073", \
+            "0.556612, 1.05382, 1.72716, 3.29087", \
+            "0.866319, 1.39268, 2.13033, 3.75685" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.371679, 0.914073, 1.60784, 3.1065", \
-            "0.371681, 0.914184, 1.60795, 3.10656", \
-            "0.394826, 0.916761, 1.60929, 3.10726", \
-            "0.419522, 0.99049, 1.69943, 3.13004" \
+            "0.167671, 0.588912, 1.1306, 2.33038", \
+            "0.167812, 0.588956, 1.13048, 2.33008", \
+            "0.182907, 0.592127, 1.13207, 2.33064", \
+            "0.189296, 0.628913, 1.20805, 2.37786" \
           );
         }
       }
@@ -122,40 +122,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.1543, 0.285012, 0.503786, 1.1083", \
-            "0.210211, 0.344563, 0.563691, 1.16799", \
-            "0.289192, 0.422762, 0.641438, 1.24566", \
-            "0.431664, 0.568581, 0.789187, 1.39353" \
+            "0.307873, 0.676238, 1.30539, 3.04538", \
+            "0.375397, 0.744469, 1.37346, 3.11297", \
+            "0.525034, 0.894047, 1.52351, 3.26203", \
+            "0.838402, 1.2092, 1.83864, 3.57666" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0425305, 0.194565, 0.477557, 1.26801", \
-            "0.042598, 0.194531, 0.477549, 1.268", \
-            "0.0430796, 0.193971, 0.476749, 1.26799", \
-            "0.0463241, 0.1957, 0.477668, 1.26668" \
+            "0.084932, 0.506033, 1.28569, 3.45882", \
+            "0.0849292, 0.505967, 1.28571, 3.45881", \
+            "0.0843869, 0.506046, 1.2857, 3.45881", \
+            "0.0873397, 0.506089, 1.28441, 3.45852" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.520053, 1.23378, 2.20338, 4.38932", \
-            "0.599248, 1.31933, 2.29621, 4.48319", \
-            "0.900575, 1.6162, 2.59542, 4.78538", \
-            "2.21943, 2.88815, 3.84931, 6.03562" \
+            "0.252384, 0.74384, 1.41418, 2.97958", \
+            "0.325712, 0.815754, 1.48813, 3.05424", \
+            "0.603285, 1.09045, 1.76572, 3.33469", \
+            "1.68933, 2.2534, 2.92875, 4.50631" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.369242, 0.912784, 1.60691, 3.1057", \
-            "0.369241, 0.912832, 1.60699, 3.10575", \
-            "0.369281, 0.913291, 1.60727, 3.10595", \
-            "0.400367, 0.918784, 1.61033, 3.10767" \
+            "0.165665, 0.586882, 1.12863, 2.32833", \
+            "0.165424, 0.587012, 1.1287, 2.32835", \
+            "0.171742, 0.58868, 1.12968, 2.32883", \
+            "0.368785, 0.665565, 1.14649, 2.33514" \
           );
         }
       }
@@ -167,40 +167,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.1543, 0.285012, 0.503786, 1.1083", \
-            "0.210211, 0.344563, 0.563691, 1.16799", \
-            "0.315731, 0.445044, 0.652124, 1.24566", \
-            "0.83935, 1.01464, 1.24944, 1.84988" \
+            "0.307873, 0.676238, 1.30539, 3.04538", \
+            "0.375397, 0.744469, 1.37346, 3.11297", \
+            "0.525034, 0.894047, 1.52351, 3.26203", \
+            "0.838402, 1.2092, 1.83864, 3.57666" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0425305, 0.194565, 0.477557, 1.26801", \
-            "0.042598, 0.194531, 0.477549, 1.268", \
-            "0.0475115, 0.193971, 0.476749, 1.26799", \
-            "0.0686706, 0.201217, 0.477668, 1.26668" \
+            "0.084932, 0.506033, 1.28569, 3.45882", \
+            "0.0849292, 0.505967, 1.28571, 3.45881", \
+            "0.0843869, 0.506046, 1.2857, 3.45881", \
+            "0.0900831, 0.506089, 1.28441, 3.45852" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.544335, 1.26434, 2.23342, 4.4169", \
-            "0.605, 1.33216, 2.3098, 4.49537", \
-            "0.900575, 1.6162, 2.59542, 4.78538", \
-            "2.21943, 2.88815, 3.84931, 6.03562" \
+            "0.317408, 0.797999, 1.45816, 3.00141", \
+            "0.384024, 0.86612, 1.53106, 3.08073", \
+            "0.603285, 1.09045, 1.76572, 3.33469", \
+            "1.68933, 2.2534, 2.92875, 4.50631" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.371679, 0.914073, 1.60784, 3.1065", \
-            "0.371681, 0.914184, 1.60795, 3.10656", \
-            "0.394826, 0.916761, 1.60929, 3.10726", \
-            "0.419522, 0.99049, 1.69943, 3.13004" \
+            "0.167671, 0.588912, 1.1306, 2.33038", \
+            "0.167812, 0.588956, 1.13048, 2.33008", \
+            "0.182907, 0.592127, 1.13207, 2.33064", \
+            "0.368785, 0.665565, 1.20805, 2.37786" \
           );
         }
       }
@@ -214,40 +214,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.137672, 0.267955, 0.484937, 1.08885", \
-            "0.202725, 0.336552, 0.555578, 1.15956", \
-            "0.381818, 0.525677, 0.747983, 1.354", \
-            "0.972273, 1.15897, 1.40869, 2.04831" \
+            "0.25334, 0.621137, 1.24656, 2.98226", \
+            "0.322342, 0.691994, 1.32001, 3.05603", \
+            "0.570586, 0.938396, 1.56846, 3.30721", \
+            "1.48113, 1.89897, 2.54974, 4.30305" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0425181, 0.194525, 0.477553, 1.26801", \
-            "0.0426489, 0.19472, 0.477494, 1.268", \
-            "0.052005, 0.197876, 0.477784, 1.26801", \
-            "0.0706234, 0.21246, 0.48872, 1.27488" \
+            "0.0848985, 0.506042, 1.28569, 3.45881", \
+            "0.0848857, 0.506012, 1.2857, 3.45882", \
+            "0.0874528, 0.506062, 1.2857, 3.45882", \
+            "0.109061, 0.515321, 1.28721, 3.45882" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.517286, 1.22267, 2.18534, 4.36867", \
-            "0.564467, 1.28644, 2.26211, 4.44711", \
-            "0.63593, 1.35947, 2.33903, 4.52748", \
-            "0.746673, 1.4695, 2.46367, 4.66664" \
+            "0.271901, 0.747401, 1.40423, 2.94048", \
+            "0.338446, 0.819034, 1.48321, 3.02679", \
+            "0.50593, 0.995949, 1.66745, 3.2281", \
+            "0.840398, 1.32663, 2.01049, 3.59229" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.371678, 0.914127, 1.60797, 3.10653", \
-            "0.371685, 0.914317, 1.60816, 3.10665", \
-            "0.376968, 0.915611, 1.60864, 3.10694", \
-            "0.376205, 0.923304, 1.62507, 3.11587" \
+            "0.163878, 0.588498, 1.13057, 2.33054", \
+            "0.163971, 0.588403, 1.13027, 2.33013", \
+            "0.167742, 0.590416, 1.13126, 2.33028", \
+            "0.184314, 0.596719, 1.14528, 2.34385" \
           );
         }
       }
@@ -261,40 +261,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0750339, 0.190305, 0.393155, 0.955041", \
-            "0.161679, 0.277035, 0.479707, 1.04214", \
-            "0.383335, 0.53644, 0.742323, 1.30634", \
-            "1.09643, 1.37142, 1.70694, 2.34228" \
+            "0.102151, 0.414359, 0.965079, 2.49293", \
+            "0.18212, 0.492767, 1.04459, 2.57384", \
+            "0.39165, 0.736717, 1.29004, 2.82075", \
+            "1.00176, 1.62646, 2.26828, 3.80887" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0314355, 0.184257, 0.463618, 1.24194", \
-            "0.0322669, 0.184291, 0.463671, 1.24198", \
-            "0.0550806, 0.199076, 0.463705, 1.24195", \
-            "0.0866101, 0.318925, 0.607518, 1.27985" \
+            "0.0606722, 0.478169, 1.23677, 3.34846", \
+            "0.0609025, 0.478175, 1.23678, 3.34845", \
+            "0.100442, 0.479018, 1.23677, 3.34845", \
+            "0.17327, 0.6846, 1.30355, 3.34846" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.492155, 1.218, 2.19348, 4.37885", \
-            "0.481184, 1.20516, 2.18578, 4.37427", \
-            "0.541325, 1.24043, 2.21948, 4.4137", \
-            "0.664918, 1.45823, 2.45267, 4.63997" \
+            "0.212148, 0.699532, 1.36814, 2.93233", \
+            "0.196826, 0.688885, 1.36173, 2.92799", \
+            "0.181672, 0.707746, 1.38737, 2.96029", \
+            "0.0749009, 0.745206, 1.51402, 3.13247" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.369238, 0.912583, 1.60674, 3.10563", \
-            "0.369077, 0.912867, 1.60696, 3.10576", \
-            "0.400488, 0.916024, 1.60853, 3.10653", \
-            "0.53676, 1.06911, 1.69615, 3.12109" \
+            "0.16442, 0.586406, 1.12842, 2.32815", \
+            "0.168807, 0.587363, 1.12903, 2.32852", \
+            "0.211482, 0.603847, 1.13304, 2.33036", \
+            "0.335772, 0.733341, 1.24306, 2.37095" \
           );
         }
       }
@@ -306,40 +306,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.137672, 0.267955, 0.484937, 1.08885", \
-            "0.202725, 0.336552, 0.555578, 1.15956", \
-            "0.383335, 0.53644, 0.747983, 1.354", \
-            "1.09643, 1.37142, 1.70694, 2.34228" \
+            "0.25334, 0.621137, 1.24656, 2.98226", \
+            "0.322342, 0.691994, 1.32001, 3.05603", \
+            "0.570586, 0.938396, 1.56846, 3.30721", \
+            "1.48113, 1.89897, 2.54974, 4.30305" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0425181, 0.194525, 0.477553, 1.26801", \
-            "0.0426489, 0.19472, 0.477494, 1.268", \
-            "0.0550806, 0.199076, 0.477784, 1.26801", \
-            "0.0866101, 0.318925, 0.607518, 1.27985" \
+            "0.0848985, 0.506042, 1.28569, 3.45881", \
+            "0.0848857, 0.506012, 1.2857, 3.45882", \
+            "0.100442, 0.506062, 1.2857, 3.45882", \
+            "0.17327, 0.6846, 1.30355, 3.45882" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.517286, 1.22267, 2.19348, 4.37885", \
-            "0.564467, 1.28644, 2.26211, 4.44711", \
-            "0.63593, 1.35947, 2.33903, 4.52748", \
-            "0.746673, 1.4695, 2.46367, 4.66664" \
+            "0.271901, 0.747401, 1.40423, 2.94048", \
+            "0.338446, 0.819034, 1.48321, 3.02679", \
+            "0.50593, 0.995949, 1.66745, 3.2281", \
+            "0.840398, 1.32663, 2.01049, 3.59229" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.371678, 0.914127, 1.60797, 3.10653", \
-            "0.371685, 0.914317, 1.60816, 3.10665", \
-            "0.400488, 0.916024, 1.60864, 3.10694", \
-            "0.53676, 1.06911, 1.69615, 3.12109" \
+            "0.16442, 0.588498, 1.13057, 2.33054", \
+            "0.168807, 0.588403, 1.13027, 2.33013", \
+            "0.211482, 0.603847, 1.13304, 2.33036", \
+            "0.335772, 0.733341, 1.24306, 2.37095" \
           );
         }
       }
@@ -347,16 +347,16 @@ library (snippass_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0106052;
-      rise_capacitance : 0.0106048;
-      fall_capacitance : 0.0106055;
+      capacitance : 0.00768039;
+      rise_capacitance : 0.00769346;
+      fall_capacitance : 0.00766732;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0168086;
-      rise_capacitance : 0.0132453;
-      fall_capacitance : 0.0203719;
+      capacitance : 0.0129761;
+      rise_capacitance : 0.00992667;
+      fall_capacitance : 0.0160255;
     }
   }
 }

@@ -15,6 +15,8 @@ from . import kit
 
 GAPS = kit.REPO / "GAPS.md"
 KIT_CORNERS = ("typ", "slow", "fast")  # the kit's 1.2 V Liberty corners
+# Team delay limit: at the datasheet point, no edge slower than this multiple of the kit cell.
+DELAY_LIMIT_X_KIT = 2.0
 
 
 def rows(path: Path = GAPS) -> dict[str, str]:
@@ -38,6 +40,11 @@ def misses(figures: dict, corners: tuple[str, ...]) -> dict[str, str]:
                 worst = max(f["leakage_pw"][c].values())
                 out[f"leakage/{name}/{c}"] = (f"worst vector {worst:.3f} pW above kit "
                                               f"{f['kit_cell']} worst {f['leakage_limit_pw'][c]:.3f} pW")
+        d = f["delay"]
+        worst = max(d["ours_rise_ns"] / d["kit_rise_ns"], d["ours_fall_ns"] / d["kit_fall_ns"])
+        if worst > DELAY_LIMIT_X_KIT:
+            out[f"delay/{name}/{d['corner']}"] = (f"{d['related_pin']}->{d['output']} {worst:.2f}x the kit "
+                                                   f"{f['kit_cell']} (limit {DELAY_LIMIT_X_KIT}x)")
     return out
 
 

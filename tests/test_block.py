@@ -75,4 +75,5 @@ def test_block_lvs_match(block):
 def test_block_keeps_fifteen_leap_xor2(block):
     assert block.cell_counts.get(CELL, 0) == 15, block.cell_counts
     assert "sg13g2_xor2_1" not in block.cell_counts
-    assert block.setup_ws_ns > 0, block.summary()
+    assert block.hold_ws_ns >= 0, block.summary()
+    assert block.setup_ws_ns >= 0, block.summary()

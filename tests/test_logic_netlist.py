@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from snippass.errors import StageError
-from snippass.logic.netlist import (cell_netlist, cdl_text, fmt_len, leap_netlist,
+from snippass.logic.netlist import (ROLES, SIZES, cell_netlist, cdl_text, fmt_len, leap_netlist,
                                     spice_text, write_cdl, write_cdl_library, write_spice)
 from snippass.logic.spec import function_expr, load_spec, vectors
 
@@ -76,7 +76,7 @@ def simulate(nl, vec):
 def check_against_table(spec, nl):
     roots = {}
     for d in nl.devices:
-        if d.role == "inv_n" and d.d in nl.outputs:
+        if d.role == "out_inv_n" and d.d in nl.outputs:
             roots[d.d] = d.g
     for v in vectors(spec):
         val = simulate(nl, v)
@@ -94,7 +94,7 @@ def check_against_table(spec, nl):
 
 
 def _inverter_outputs(nl):
-    return {d.d for d in nl.devices if d.role == "inv_n"}
+    return {d.d for d in nl.devices if d.role in ("in_inv_n", "out_inv_n")}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -104,20 +104,36 @@ def test_xor2_devices():
     assert nl.ports == ("X", "A", "B", "VDD", "VSS")
     assert len(nl.devices) == 9
     roles = [d.role for d in nl.devices]
-    assert roles.count("inv_n") == 3 and roles.count("inv_p") == 3
+    assert roles.count("in_inv_n") == 2 and roles.count("in_inv_p") == 2
+    assert roles.count("out_inv_n") == 1 and roles.count("out_inv_p") == 1
+    assert set(roles) <= set(ROLES)
     assert roles.count("pass") == 2 and roles.count("keeper") == 1
     assert nl.internal_nets() == ["A_n", "B_n", "n0"]
     assert len(nl.nets()) == 8  # 5 ports + A_n, B_n, n0
-    got = {(d.kind, d.d, d.g, d.s, d.b, d.w_um, d.l_um) for d in nl.devices}
+    got = {(d.kind, d.d, d.g, d.s, d.b, d.role) for d in nl.devices}
     assert got == {
-        ("nmos", "A_n", "A", "VSS", "VSS", 0.74, 0.13), ("pmos", "A_n", "A", "VDD", "VDD", 1.12, 0.13),
-        ("nmos", "B_n", "B", "VSS", "VSS", 0.74, 0.13), ("pmos", "B_n", "B", "VDD", "VDD", 1.12, 0.13),
-        ("nmos", "n0", "A_n", "B_n", "VSS", 0.74, 0.13), ("nmos", "n0", "A", "B", "VSS", 0.74, 0.13),
-        ("nmos", "X", "n0", "VSS", "VSS", 0.74, 0.13), ("pmos", "X", "n0", "VDD", "VDD", 1.12, 0.13),
-        ("pmos", "n0", "X", "VDD", "VDD", 0.30, 0.13),
+        ("nmos", "A_n", "A", "VSS", "VSS", "in_inv_n"), ("pmos", "A_n", "A", "VDD", "VDD", "in_inv_p"),
+        ("nmos", "B_n", "B", "VSS", "VSS", "in_inv_n"), ("pmos", "B_n", "B", "VDD", "VDD", "in_inv_p"),
+        ("nmos", "n0", "A_n", "B_n", "VSS", "pass"), ("nmos", "n0", "A", "B", "VSS", "pass"),
+        ("nmos", "X", "n0", "VSS", "VSS", "out_inv_n"), ("pmos", "X", "n0", "VDD", "VDD", "out_inv_p"),
+        ("pmos", "n0", "X", "VDD", "VDD", "keeper"),
     }
+    # every device carries its role's size from SIZES
+    size = SIZES[("leap", 1)]
+    assert all((d.w_um, d.l_um) == size[d.role] for d in nl.devices)
     assert [d.name for d in nl.devices if d.kind == "nmos"] == [f"MN{i}" for i in range(5)]
     assert [d.name for d in nl.devices if d.kind == "pmos"] == [f"MP{i}" for i in range(4)]
+
+
+def test_sizes_fit_the_layout_template():
+    # contact needs W >= 0.30; row height caps NMOS at 0.74 and PMOS at 1.12; 0.01 um grid
+    kinds = {"in_inv_n": 0.74, "out_inv_n": 0.74, "pass": 0.74,
+             "in_inv_p": 1.12, "out_inv_p": 1.12, "keeper": 1.12}
+    for sizes in SIZES.values():
+        assert sorted(sizes) == sorted(ROLES)
+        for role, (w, l) in sizes.items():
+            assert 0.30 <= w <= kinds[role] and 0.13 <= l <= 0.20, role
+            assert round(w * 100, 6) == round(w * 100) and round(l * 100, 6) == round(l * 100)
 
 
 @pytest.mark.parametrize("name", ["leap_xor2_1"] + LEAP_CASES)
@@ -162,11 +178,13 @@ def test_sharing_and_leaf_cases():
     assert sum(d.role == "pass" for d in nl.devices) == 2
     # inverter cell: complement is a follower leaf, root is the input itself, no keeper
     inv = leap_netlist(spec_of("leap_inv_1"))
-    assert [(d.role, d.d, d.g) for d in inv.devices] == [("inv_n", "Y", "A"), ("inv_p", "Y", "A")]
+    assert [(d.role, d.d, d.g) for d in inv.devices] == [("out_inv_n", "Y", "A"),
+                                                         ("out_inv_p", "Y", "A")]
     # two outputs: two trees, two regenerators, shared input inverters
     ha = leap_netlist(spec_of("leap_ha_1"))
     assert sum(d.role == "keeper" for d in ha.devices) == 2
-    assert sorted(d.d for d in ha.devices if d.role == "inv_n") == ["A_n", "B_n", "C", "S"]
+    assert sorted(d.d for d in ha.devices if d.role == "in_inv_n") == ["A_n", "B_n"]
+    assert sorted(d.d for d in ha.devices if d.role == "out_inv_n") == ["C", "S"]
 
 
 def test_net_names_avoid_ports():
@@ -195,8 +213,8 @@ def test_cdl_text_kit_style(tmp_path):
     lines = text.splitlines()
     assert ".SUBCKT leap_xor2_1 X A B VDD VSS" in lines
     assert "*.PININFO A:I B:I X:O VDD:B VSS:B" in lines
-    assert "MN0 A_n A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1" in lines
-    assert "MP3 n0 X VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1" in lines
+    assert "MN0 A_n A VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1" in lines
+    assert "MP3 n0 X VDD VDD sg13_lv_pmos m=1 w=300.00n l=200.00n ng=1" in lines
     assert lines[-1] == ".ENDS"
     dev = re.compile(r"M[NP]\d+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos m=1 w=\S+ l=\S+ ng=1\Z")
     assert sum(bool(dev.match(l)) for l in lines) == 9
@@ -213,8 +231,8 @@ def test_spice_text(tmp_path):
     nl = leap_netlist(load_spec("leap_xor2_1"))
     lines = write_spice(nl, tmp_path / "x.spice").read_text().splitlines()
     assert ".subckt leap_xor2_1 X A B VDD VSS" in lines
-    assert "XMN2 n0 A_n B_n VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1" in lines
-    assert "XMP2 X n0 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1" in lines
+    assert "XMN2 n0 A_n B_n VSS sg13_lv_nmos w=740.00n l=170.00n ng=1 m=1" in lines
+    assert "XMP2 X n0 VDD VDD sg13_lv_pmos w=400.00n l=130.00n ng=1 m=1" in lines
     assert sum(l.startswith("XM") for l in lines) == 9 and lines[-1] == ".ends"
 
 

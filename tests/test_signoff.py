@@ -65,3 +65,14 @@ def test_one_arc_resimulated_matches_table(figures, tmp_path):
             chk = resim.check_arc(kit.LIB / build.lib_file("typ"), pex, list(cell_netlist(spec).ports),
                                   info, "typ", tmp_path / table, pin=pin, output=out, side=side, table=table)
             assert chk.ok, chk.summary()
+
+
+def test_opensta_reads_committed_liberty(tmp_path):
+    import subprocess
+    for c in build.CORNERS:
+        tcl = tmp_path / f"{c}.tcl"
+        tcl.write_text(f"read_liberty {kit.LIB / build.lib_file(c)}\nexit\n")
+        p = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)],
+                           capture_output=True, text=True, cwd=tmp_path)
+        log = p.stdout + p.stderr
+        assert p.returncode == 0 and "warning" not in log.lower() and "error" not in log.lower(), log

@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -214,12 +215,20 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
     lvs_cdl = _write(run_dir / f"{DESIGN}_lvs.cdl",
                      final_cdl.read_text() + "\n" + "".join(masters[m] for m in sorted(used)))
 
-    t0 = time.monotonic()
-    drc = run_drc(final_gds, DESIGN, run_dir / "drc", extra_args=(f"--mp={cores}",))
-    seconds["drc"] = time.monotonic() - t0
-    t0 = time.monotonic()
-    lvs = run_lvs(final_gds, lvs_cdl, DESIGN, run_dir / "lvs", deep=True)
-    seconds["lvs"] = time.monotonic() - t0
+    # DRC and LVS read the same GDS into separate run folders: run them side by side
+    # (LVS is one thread; DRC splits its deck over the remaining cores).
+    def timed(name, fn, *args, **kw):
+        t0 = time.monotonic()
+        out = fn(*args, **kw)
+        seconds[name] = time.monotonic() - t0
+        return out
+
+    drc_parts = max(1, cores - 1)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        drc_job = pool.submit(timed, "drc", run_drc, final_gds, DESIGN, run_dir / "drc",
+                              extra_args=(f"--mp={drc_parts}",))
+        lvs_job = pool.submit(timed, "lvs", run_lvs, final_gds, lvs_cdl, DESIGN, run_dir / "lvs", deep=True)
+        drc, lvs = drc_job.result(), lvs_job.result()
 
     metrics = _final_metrics(work / "logs" / PLATFORM / DESIGN / "base" / "6_report.json")
     return BlockResult(design=DESIGN, cell=cell, cell_counts=cell_counts, drc=drc, lvs=lvs,

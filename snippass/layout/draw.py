@@ -75,7 +75,8 @@ def _diff_height(g: Geometry, pl: Placement, row: str, col: int) -> int:
 
 def draw_cell(netlist: Netlist, layout: kdb.Layout) -> CellLayout:
     devs = _devs(netlist)
-    g = make_geometry(max(d.w_um for d in devs if d.row == "N"), max(d.w_um for d in devs if d.row == "P"))
+    g = make_geometry(max(d.w_um for d in devs if d.row == "N"), max(d.w_um for d in devs if d.row == "P"),
+                      max(d.l_um for d in devs))
     pl = place(devs)
     width = g.width(pl.ncols)
     cell = layout.create_cell(netlist.name)

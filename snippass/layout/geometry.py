@@ -72,7 +72,7 @@ def _up(v: int, g: int) -> int:
     return -(-v // g) * g
 
 
-def make_geometry(wn_max_um: float, wp_max_um: float, rules: Rules | None = None) -> Geometry:
+def make_geometry(wn_max_um: float, wp_max_um: float, l_max_um: float, rules: Rules | None = None) -> Geometry:
     r = rules or load_rules()
     d = r.dbu
     g = d(r.grid)
@@ -81,7 +81,7 @@ def make_geometry(wn_max_um: float, wp_max_um: float, rules: Rules | None = None
     wm1 = max(d(r.M1_a), cont + 2 * d(r.M1_c), via + 2 * d(r.V1_c))
     pad_w = cont + 2 * d(r.Cnt_d)
     # D-to-G distance: contact clear of the gate, and two Metal1 column wires side by side.
-    h = _up(max(d(r.Gat_a) // 2 + d(r.Cnt_f) + cont // 2, wm1 + d(r.M1_b)), g)
+    h = _up(max(max(d(r.Gat_a), d(l_max_um)) // 2 + d(r.Cnt_f) + cont // 2, wm1 + d(r.M1_b)), g)
     act_ext = cont // 2 + d(r.Cnt_c)
     via_m2_end = via // 2 + d(r.M2_c1)
     # Half of each spacing rule on the cell edge, so any two cells abut cleanly.

@@ -28,15 +28,24 @@ MODEL = {"nmos": NMOS, "pmos": PMOS}
 # output), tree NMOS, and the feedback PMOS keeper. build.py finds pass nodes by 'keeper'.
 ROLES = ("in_inv_n", "in_inv_p", "out_inv_n", "out_inv_p", "pass", "keeper")
 
-# (width_um, length_um) per device role, per (family, drive).
+# (width_um, length_um) per device role, per (family, drive). Chosen by the sizing study
+# (snippass/logic/sizing_study.py, docs/sizing.md). Limits: W >= 0.30 (contact), NMOS <= 0.74,
+# PMOS <= 1.12 (row height), L <= 0.20. In this kit a longer L lowers the NMOS Vth (halo), so
+# it buys drive at low gate voltage for leakage; for the PMOS it only weakens.
 SIZES: dict[tuple[str, int], dict[str, tuple[float, float]]] = {
     ("leap", 1): {
-        "in_inv_n": (0.74, 0.13),
-        "in_inv_p": (1.12, 0.13),
-        "out_inv_n": (0.74, 0.13),
-        "out_inv_p": (1.12, 0.13),
-        "pass": (0.74, 0.13),    # tree NMOS
-        "keeper": (0.30, 0.13),  # weak, so the tree can pull the root down against it
+        # input inverters only drive pass gates and a tree leaf: minimum width, least leakage
+        "in_inv_n": (0.30, 0.13),
+        "in_inv_p": (0.30, 0.13),
+        # output inverter skewed low: its input (the root) rises only to about VDD-Vth through
+        # the tree, so a strong NMOS (longer L: lower Vth) and a narrow PMOS trip earlier
+        "out_inv_n": (0.74, 0.17),
+        "out_inv_p": (0.40, 0.13),
+        # tree NMOS: widest the row allows; L 0.17 lowers Vth, so the root rises higher/faster
+        "pass": (0.74, 0.17),
+        # keeper: minimum width and L 0.20 so the tree (through a 0.30 um input inverter)
+        # pulls the root low against it at every corner and slew; it still restores to VDD
+        "keeper": (0.30, 0.20),
     },
 }
 

@@ -30,6 +30,7 @@ CORNERS = ("typ", "slow")
 POINT = {"pin": "A", "output": "X", "side": {"B": 0}, "slew_ns": 0.174, "load_pf": 0.039}
 NODE_MARGIN_V = 0.05  # as build.NODE_MARGIN_V
 
+
 def _c(in_n, in_p, out_n, out_p, pas, keeper) -> dict[str, tuple[float, float]]:
     """A candidate from (width_um, length_um) pairs in ROLES order."""
     return dict(zip(ROLES, (in_n, in_p, out_n, out_p, pas, keeper)))
@@ -48,6 +49,20 @@ CANDIDATES: dict[str, dict[str, tuple[float, float]]] = {
     "nL20_pL15_p40": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.20), (0.40, 0.13), (0.74, 0.15), (0.30, 0.13)),
     "in40_nL17_pL17_p40": _c((0.40, 0.13), (0.40, 0.13), (0.74, 0.17), (0.40, 0.13), (0.74, 0.17),
                              (0.30, 0.13)),
+    "nL17_pL15_p30": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.17), (0.30, 0.13), (0.74, 0.15), (0.30, 0.13)),
+    "nL17_pL15_p74": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.17), (0.74, 0.13), (0.74, 0.15), (0.30, 0.13)),
+    "nL17_pL15_p112": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.17), (1.12, 0.13), (0.74, 0.15), (0.30, 0.13)),
+    "nL17_pL15_p50_kL20": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.17), (0.50, 0.13), (0.74, 0.15),
+                             (0.30, 0.20)),
+    "nL15_pL17_p50_kL20": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.15), (0.50, 0.13), (0.74, 0.17),
+                             (0.30, 0.20)),
+    "nL17_pL17_p40_kL20": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.17), (0.40, 0.13), (0.74, 0.17),
+                             (0.30, 0.20)),
+    "nL17_pL17_p50_kL20": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.17), (0.50, 0.13), (0.74, 0.17),
+                             (0.30, 0.20)),
+    "nL15_pL17_p40_kL20": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.15), (0.40, 0.13), (0.74, 0.17),
+                             (0.30, 0.20)),
+    "p74": _c((0.30, 0.13), (0.30, 0.13), (0.74, 0.13), (0.74, 0.13), (0.74, 0.13), (0.30, 0.13)),
 }
 
 
@@ -105,20 +120,24 @@ def measure(netlist: Path, subckt: str, ports, spec, run_dir: Path, *, quick: bo
     return out
 
 
-def worst_ratio(ours: liberty.CellTiming | None, kit_t: liberty.CellTiming) -> float:
-    """Largest ours/kit over every delay entry (cell_rise, cell_fall) of every arc; the kit
-    arc with the same pin and side state is the reference (its worst arc if not found)."""
+def worst_ratio(ours: liberty.CellTiming | None, kit_t: liberty.CellTiming) -> tuple[float, str]:
+    """Largest ours/kit over every delay entry (cell_rise, cell_fall) of every arc, and where.
+    The kit arc with the same pin and side state is the reference (its worst arc if none)."""
     if ours is None:
-        return float("inf")
-    worst = 0.0
+        return float("inf"), "not characterised"
+    worst, where = 0.0, ""
     for a in ours.arcs:
         ref = [k for k in kit_t.arcs if k.related_pin == a.related_pin and k.side == a.side]
         for t in ("cell_rise", "cell_fall"):
             for i, row in enumerate(a.tables[t]):
                 for j, x in enumerate(row):
                     y = ref[0].tables[t][i][j] if ref else max(k.tables[t][i][j] for k in kit_t.arcs)
-                    worst = max(worst, x / y)
-    return worst
+                    if x / y > worst:
+                        side = "".join(f"{p}={b}" for p, b in a.side)
+                        worst = x / y
+                        where = (f"{a.related_pin}({side}) {t} slew {ours.slews_ns[i]:g} "
+                                 f"load {ours.loads_pf[j]:g}: {x:.3f}/{y:.3f}")
+    return worst, where
 
 
 def _f(x: float, nd: int = 1) -> str:
@@ -126,6 +145,9 @@ def _f(x: float, nd: int = 1) -> str:
 
 
 def study(cell: str, names, *, quick: bool) -> list[str]:
+    """Measure the kit cell and each named candidate; return the Markdown table lines."""
+    if cell not in KIT_CELL:
+        raise SpecError(f"no kit reference cell for {cell} (known: {', '.join(KIT_CELL)})")
     spec = load_spec(cell)
     kit_sp, kit_ports = _kit_subckt(KIT_CELL[cell])
     kit_m = measure(kit_sp, KIT_CELL[cell], kit_ports, spec, kit.run_dir("sizing", f"{cell}/_kit"),
@@ -149,8 +171,13 @@ def study(cell: str, names, *, quick: bool) -> list[str]:
         stall = "clean" if not (m["stall"]["typ"] or m["stall"]["slow"]) else \
             (m["stall"]["typ"] + m["stall"]["slow"])[0]
         func = "/".join("ok" if m["func"][c] else "FAIL" for c in CORNERS)
-        ratios = [("-" if quick else _f(worst_ratio(m["timing"][c], kit_m["timing"][c]), 2))
-                  for c in CORNERS]
+        ratios = []
+        for c in CORNERS:
+            if quick:
+                ratios.append("-")
+                continue
+            r, where = worst_ratio(m["timing"][c], kit_m["timing"][c])
+            ratios.append(f"{_f(r, 2)} ({where})")
         lines.append(f"| {name} | {sz} | {_f(lt)} | {_f(ls)} | {stall} | {func} | "
                      f"{m['point'][0]:.3f}/{m['point'][1]:.3f} | {ratios[0]} | {ratios[1]} |")
     return lines

@@ -15,9 +15,10 @@ import klayout.db as db
 
 from .. import kit
 from ..errors import SpecError, UnknownCellError
+from ..rules import load_rules
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
-BOUNDARY = (189, 4)
+LAYERS = {n: load_rules().layer(n) for n in ("Activ", "GatPoly", "Metal1")}
+BOUNDARY = load_rules().layer("prBoundary")
 
 
 def _read(path: str | Path) -> db.Layout:

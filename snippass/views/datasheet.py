@@ -11,10 +11,11 @@ from typing import Any
 import jinja2
 
 from ..errors import SpecError
+from ..rules import load_rules
 from .lef import _atomic_write
 
-SITE_WIDTH_UM = 0.48
-ROW_HEIGHT_UM = 3.78
+SITE_WIDTH_UM = load_rules().site_um
+ROW_HEIGHT_UM = load_rules().height_um
 CORNER_ORDER = ("typ", "slow", "fast")
 TEMPLATES = Path(__file__).parent / "templates"
 

@@ -22,15 +22,17 @@ from pathlib import Path
 import klayout.db as db
 
 from ..errors import SpecError, UnknownCellError
+from ..rules import load_rules
 
-BOUNDARY = (189, 4)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-ROW_HEIGHT_DBU = 3780
-SITE_WIDTH_DBU = 480
+_R = load_rules()  # layers and the row template come from the one rule table
+BOUNDARY = _R.layer("prBoundary")
+METAL1 = _R.layer("Metal1")
+METAL1_PIN = _R.layer("Metal1.pin")
+METAL1_TEXT = _R.layer("Metal1.text")
+VIA1 = _R.layer("Via1")
+METAL2 = _R.layer("Metal2")
+ROW_HEIGHT_DBU = _R.dbu(_R.height_um)
+SITE_WIDTH_DBU = _R.dbu(_R.site_um)
 OBS_LAYERS = (("Metal1", METAL1), ("Via1", VIA1), ("Metal2", METAL2))
 USES = ("SIGNAL", "POWER", "GROUND", "CLOCK", "ANALOG")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")

@@ -8,8 +8,8 @@ LEAP pass-transistor cell, drive 1.
 
 | Pin | Direction | Use | Capacitance (pF) |
 |-----|-----------|-----|------------------|
-| A | input | signal | 0.01061 |
-| B | input | signal | 0.02037 |
+| A | input | signal | 0.00769 |
+| B | input | signal | 0.01603 |
 | X | output | signal | - |
 | VDD | inout | power | - |
 | VSS | inout | ground | - |
@@ -30,32 +30,32 @@ Team limit: no vector of ours above the kit cell's worst vector at that corner.
 
 | Vector | leap_xor2_1 | sg13g2_xor2_1 |
 |--------|------|------|
-| 00 | 184.521 | 185.922 |
-| 01 | 220.631 | 164.489 |
-| 10 | 220.631 | 164.057 |
-| 11 | 262.261 | 185.475 |
-| **worst** | 262.261 | 185.922 |
+| 00 | 137.447 | 185.922 |
+| 01 | 169.503 | 164.489 |
+| 10 | 169.503 | 164.057 |
+| 11 | 161.386 | 185.475 |
+| **worst** | 169.503 | 185.922 |
 
-Limit 185.922 pW: **MISS** (vector 11 at 262.261 pW)
+Limit 185.922 pW: **pass**
 
 ### slow (1.08 V 125 C)
 
 | Vector | leap_xor2_1 | sg13g2_xor2_1 |
 |--------|------|------|
-| 00 | 869.970 | 667.584 |
-| 01 | 978.566 | 683.281 |
-| 10 | 978.312 | 828.883 |
-| 11 | 1554.995 | 1236.067 |
-| **worst** | 1554.995 | 1236.067 |
+| 00 | 606.609 | 667.584 |
+| 01 | 977.436 | 683.281 |
+| 10 | 977.295 | 828.883 |
+| 11 | 744.414 | 1236.067 |
+| **worst** | 977.436 | 1236.067 |
 
-Limit 1236.067 pW: **MISS** (vector 11 at 1554.995 pW)
+Limit 1236.067 pW: **pass**
 
 ## Delay (A -> X, typ, input slew 0.1740 ns, load 0.0390 pF)
 
 | | leap_xor2_1 | sg13g2_xor2_1 |
 |---|---|---|
-| Rise (ns) | 0.2640 | 0.3566 |
-| Fall (ns) | 1.3322 | 0.2361 |
+| Rise (ns) | 0.4739 | 0.3566 |
+| Fall (ns) | 0.8661 | 0.2361 |
 
 ## Sign-off
 
