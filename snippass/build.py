@@ -99,20 +99,10 @@ def stage_pex(nl: Netlist, gds: Path, cdl: Path) -> Path:
     return out
 
 
-def kit_subckt(cell: str) -> tuple[Path, list[str]]:
-    """The kit's own SPICE netlist and port order for a comparison cell."""
-    path = kit.stdcell_spice()
-    for line in path.read_text().splitlines():
-        parts = line.split()
-        if len(parts) > 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
-            return path, parts[2:]
-    raise StageError(f"kit cell {cell} not in {path}")
-
-
 def stage_sim(res: CellResult) -> None:
     """Settled outputs and standby leakage on the extracted netlist, ours and the kit's."""
     nl, spec = res.netlist, res.spec
-    kit_sp, kit_ports = kit_subckt(res.kit_cell)
+    kit_sp, kit_ports = kit.stdcell_subckt(res.kit_cell)
     for c in CORNERS:
         load = sim.fanout_load_pf(c, FANOUT)
         res.settled[c] = sim.settled_outputs(res.pex, nl.name, list(nl.ports), spec.inputs, spec.outputs,
@@ -130,15 +120,9 @@ def stage_sim(res: CellResult) -> None:
             raise StageError(f"{nl.name} {c}: extracted netlist gives wrong outputs at vectors {bad}")
 
 
-def cell_info(spec: CellSpec, area_um2: float) -> liberty.CellInfo:
-    """What characterisation needs to know of a cell."""
-    return liberty.CellInfo(spec.name, tuple(spec.inputs), tuple(spec.outputs), dict(spec.table),
-                            {o: function_expr(spec, o, "liberty") for o in spec.outputs}, area_um2)
-
-
 def stage_liberty(res: CellResult) -> None:
     spec = res.spec
-    info = cell_info(spec, round(res.width_um * res.height_um, 4))
+    info = liberty.info_from_spec(spec, round(res.width_um * res.height_um, 4))
     for c in CORNERS:
         res.timing[c] = liberty.characterise(res.pex, spec.name, list(res.netlist.ports), info, c,
                                              kit.run_dir("liberty", f"{spec.name}/{c}"))
@@ -267,7 +251,6 @@ def delay_point(r: CellResult, corner: str = "typ") -> dict:
 
 def datasheet_info(r: CellResult, fig: dict) -> dict:
     """The datasheet's dict (views/datasheet.py documents the keys) from the cell figures."""
-    kit_sp, _ = kit_subckt(r.kit_cell)
     kit_tr = _count_devices(kit.stdcell_cdl(), r.kit_cell)
     kit_w = _kit_width_sites(r.kit_cell)
     leak = {}

@@ -45,6 +45,16 @@ def stdcell_spice() -> Path:
     return kit_file("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
+def stdcell_subckt(cell: str) -> tuple[Path, list[str]]:
+    """The kit's SPICE netlist file and the port order of one of its cells."""
+    path = stdcell_spice()
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) > 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
+            return path, parts[2:]
+    raise NoKitError(f"kit cell {cell} not in {path}")
+
+
 def stdcell_cdl() -> Path:
     return kit_file("libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
 

@@ -15,7 +15,7 @@ from snippass.rules import load_rules
 from snippass.verify import leakage, pex, resim, sim
 from snippass.verify.drc import run_drc
 from snippass.verify.lvs import run_lvs
-from snippass.views import lef
+from snippass.views import lef, liberty
 
 CELL = "leap_xor2_1"
 
@@ -116,7 +116,7 @@ def test_halved_delay_is_caught_by_resimulation(tmp_path, figures):
     assert bad != src
     (tmp_path / "halved.lib").write_text(bad)
     spec = load_spec(CELL)
-    info = build.cell_info(spec, figures["cells"][CELL]["area_um2"])
+    info = liberty.info_from_spec(spec, figures["cells"][CELL]["area_um2"])
     chk = resim.check_arc(tmp_path / "halved.lib", kit.BUILD / "pex" / CELL / f"{CELL}.pex.spice",
                           list(cell_netlist(spec).ports), info, "typ", tmp_path / "resim",
                           pin="A", output="X", side={"B": 0}, table="cell_rise")

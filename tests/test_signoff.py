@@ -57,7 +57,7 @@ def test_datasheets_committed(built_cells):
 def test_one_arc_resimulated_matches_table(figures, tmp_path):
     for name, f in figures["cells"].items():
         spec = load_spec(name)
-        info = build.cell_info(spec, f["area_um2"])
+        info = liberty.info_from_spec(spec, f["area_um2"])
         pex = kit.BUILD / "pex" / name / f"{name}.pex.spice"
         pin, out = spec.inputs[0], spec.outputs[0]
         side = {p: 0 for p in spec.inputs if p != pin}

@@ -22,7 +22,7 @@ from ..errors import SpecError, StageError
 from ..verify import leakage, sim
 from ..views import liberty
 from .netlist import ROLES, Netlist, cell_netlist, write_spice
-from .spec import function_expr, load_spec
+from .spec import load_spec
 
 KIT_CELL = {"leap_xor2_1": "sg13g2_xor2_1"}
 CORNERS = ("typ", "slow")
@@ -79,24 +79,10 @@ def sized_netlist(spec, sizes: dict[str, tuple[float, float]]) -> Netlist:
     return dataclasses.replace(nl, devices=devs)
 
 
-def _cell_info(spec) -> liberty.CellInfo:
-    return liberty.CellInfo(spec.name, tuple(spec.inputs), tuple(spec.outputs), dict(spec.table),
-                            {o: function_expr(spec, o, "liberty") for o in spec.outputs}, 1.0)
-
-
-def _kit_subckt(cell: str) -> tuple[Path, list[str]]:
-    path = kit.stdcell_spice()
-    for line in path.read_text().splitlines():
-        parts = line.split()
-        if len(parts) > 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
-            return path, parts[2:]
-    raise StageError(f"kit cell {cell} not in {path}")
-
-
 def measure(netlist: Path, subckt: str, ports, spec, run_dir: Path, *, quick: bool,
             watch=()) -> dict:
     """Every figure of one circuit (ours or the kit's) at both corners."""
-    info = _cell_info(spec)
+    info = liberty.info_from_spec(spec, 1.0)  # area is not what the study compares
     out: dict = {"leak": {}, "stall": {}, "func": {}, "timing": {}}
     for c in CORNERS:
         rows = leakage.standby(netlist, subckt, ports, spec.inputs, c, run_dir / f"leak_{c}",
@@ -149,7 +135,7 @@ def study(cell: str, names, *, quick: bool) -> list[str]:
     if cell not in KIT_CELL:
         raise SpecError(f"no kit reference cell for {cell} (known: {', '.join(KIT_CELL)})")
     spec = load_spec(cell)
-    kit_sp, kit_ports = _kit_subckt(KIT_CELL[cell])
+    kit_sp, kit_ports = kit.stdcell_subckt(KIT_CELL[cell])
     kit_m = measure(kit_sp, KIT_CELL[cell], kit_ports, spec, kit.run_dir("sizing", f"{cell}/_kit"),
                     quick=quick)
     lines = ["| candidate | sizes (W/L um: in n, in p, out n, out p, pass, keeper) | leak typ worst (pW) "

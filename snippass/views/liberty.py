@@ -102,6 +102,13 @@ def cell_info(spec: dict, *, functions: dict[str, str], area_um2: float,
                     footprint)
 
 
+def info_from_spec(spec, area_um2: float) -> CellInfo:
+    """CellInfo of a loaded CellSpec (snippass.logic.spec), its function from the truth table."""
+    from ..logic.spec import function_expr
+    return CellInfo(spec.name, tuple(spec.inputs), tuple(spec.outputs), dict(spec.table),
+                    {o: function_expr(spec, o, "liberty") for o in spec.outputs}, area_um2)
+
+
 @dataclass(frozen=True)
 class ArcPoint:
     cell_rise: float  # ns, output rising
