@@ -29,7 +29,7 @@ from .views import datasheet, lef, liberty, verilog
 
 # The library: the cells `make` ships, and the kit cell each is measured against.
 CELLS = {"leap_xor2_1": "sg13g2_xor2_1"}
-CORNERS = ("typ", "slow")
+CORNERS = ("typ", "slow", "fast")
 LIB_NAME = "snippass"
 # Standby node check: a pass node that should be high must sit within this of VDD.
 NODE_MARGIN_V = 0.05
@@ -99,6 +99,13 @@ def stage_pex(nl: Netlist, gds: Path, cdl: Path) -> Path:
     return out
 
 
+def standby_flags(rows: dict, kit_rows: dict, corner: str) -> list[str]:
+    """Stalled pass nodes: a node below VDD-margin, or a supply current above the kit cell's
+    worst vector (a half-on inverter behind a stalled node draws tens of times more)."""
+    limit = max(r.i_vdd_na for r in kit_rows.values())
+    return leakage.stall_check(rows, sim.corner_of(corner).vdd_v, NODE_MARGIN_V, i_vdd_limit_na=limit)
+
+
 def stage_sim(res: CellResult) -> None:
     """Settled outputs and standby leakage on the extracted netlist, ours and the kit's."""
     nl, spec = res.netlist, res.spec
@@ -111,7 +118,7 @@ def stage_sim(res: CellResult) -> None:
                                       kit.run_dir("leakage", f"{nl.name}/{c}"), watch_nodes=pass_nodes(nl))
         res.kit_leak[c] = leakage.standby(kit_sp, res.kit_cell, kit_ports, spec.inputs, c,
                                           kit.run_dir("leakage", f"{res.kit_cell}/{c}"))
-        res.stalls[c] = leakage.stall_check(res.leak[c], sim.corner_of(c).vdd_v, NODE_MARGIN_V)
+        res.stalls[c] = standby_flags(res.leak[c], res.kit_leak[c], c)
         if res.stalls[c]:
             raise StageError(f"{nl.name} {c}: " + "; ".join(res.stalls[c]))
         want = {v: res.spec.table[v] for v in res.spec.table}

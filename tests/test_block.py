@@ -22,7 +22,8 @@ def leap_views() -> dict[str, object]:
         "lef": kit.LIB / f"{kit.GDS_LIB}.lef",
         "cdl": kit.LIB / f"{kit.GDS_LIB}.cdl",
         "libs": {"typ": kit.LIB / f"{kit.GDS_LIB}_typ_1p20V_25C.lib",
-                 "slow": kit.LIB / f"{kit.GDS_LIB}_slow_1p08V_125C.lib"},
+                 "slow": kit.LIB / f"{kit.GDS_LIB}_slow_1p08V_125C.lib",
+                 "fast": kit.LIB / f"{kit.GDS_LIB}_fast_1p32V_m40C.lib"},
     }
     files = [views["gds"], views["lef"], views["cdl"], *views["libs"].values()]
     missing = [str(p) for p in files if not Path(p).is_file()]

@@ -134,5 +134,9 @@ def test_removed_keeper_is_flagged_by_standby_check(tmp_path, corner):
     (tmp_path / "nokeeper.spice").write_text("\n".join(l for l in src if l not in keeper) + "\n")
     rows = leakage.standby(tmp_path / "nokeeper.spice", CELL, list(nl.ports), spec.inputs, corner,
                            tmp_path / "leak", watch_nodes=[node])
-    flags = leakage.stall_check(rows, sim.corner_of(corner).vdd_v, build.NODE_MARGIN_V)
-    assert flags, "a pass node left at VDD-Vth must be flagged"
+    kit_sp, kit_ports = kit.stdcell_subckt(build.CELLS[CELL])
+    kit_rows = leakage.standby(kit_sp, build.CELLS[CELL], kit_ports, spec.inputs, corner, tmp_path / "kit")
+    flags = build.standby_flags(rows, kit_rows, corner)
+    # both signs of a stalled node: its voltage and the supply current behind it
+    assert any(f"node {node} high" in f for f in flags), flags
+    assert any("supply current" in f for f in flags), flags

@@ -37,6 +37,7 @@ class Corner:
 CORNERS: dict[str, Corner] = {
     "typ": Corner("typ", "mos_tt", 1.20, 25.0, "typ_1p20V_25C"),
     "slow": Corner("slow", "mos_ss", 1.08, 125.0, "slow_1p08V_125C"),
+    "fast": Corner("fast", "mos_ff", 1.32, -40.0, "fast_1p32V_m40C"),
 }
 
 Vector = tuple[int, ...]

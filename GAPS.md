@@ -6,5 +6,4 @@ honest both ways: a missed figure without a row fails CI, and so does a row whos
 
 | id | what is missed | since |
 |----|----------------|-------|
-| `corner/fast` | fast corner (mos_ff, 1.32 V, -40 C) not characterised; Liberty only at typ and slow | issue 2 |
 | `delay/leap_xor2_1/typ` | A->X fall 0.87 ns vs sg13g2_xor2_1 0.24 ns at 0.174 ns / 0.039 pF (3.7x; limit 2x): the NMOS-only tree lifts the root to VDD-Vth only (docs/sizing.md) | issue 2 |

@@ -29,7 +29,7 @@ Every PyPI package the project imports is served by name; nothing is substituted
 |---|---|
 | `snippass.cdl` | schematic netlists (kit CDL style), written from the function, never from layout |
 | `snippass.lef` | abstracts generated from the layout (pins from Metal1 pin shapes, OBS) |
-| `snippass_typ_1p20V_25C.lib`, `snippass_slow_1p08V_125C.lib` | NLDM Liberty from our own ngspice runs on the extracted netlist |
+| `snippass_typ_1p20V_25C.lib`, `snippass_slow_1p08V_125C.lib`, `snippass_fast_1p32V_m40C.lib` | NLDM Liberty from our own ngspice runs on the extracted netlist (kit units, thresholds and operating conditions) |
 | `snippass.v` | Verilog models with `specify` delays taken from the typ Liberty |
 | `datasheets/<cell>.md` | function, size, per-vector standby leakage beside the kit cell, one delay arc, sign-off |
 
@@ -37,7 +37,7 @@ The library GDS is `build/gds/snippass.gds` (never committed).
 
 | cell | function | transistors | width | vs kit |
 |---|---|---|---|---|
-| `leap_xor2_1` | X = A ^ B | 9 | see datasheet | `sg13g2_xor2_1` |
+| `leap_xor2_1` | X = A ^ B | 9 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
 
 ## Pipeline (one folder per stage, one run folder per stage and cell: `build/<stage>/<cell>/`)
 
@@ -62,6 +62,9 @@ snippass/build.py          the `make` driver; snippass/gaps.py prints and checks
 
 Re-measure the rule table after a kit update: `.venv/bin/python -m snippass.rules.measure`
 (a test fails while the committed table differs from the kit).
+
+Device sizes per family and drive live in `snippass/logic/netlist.py` (`SIZES`); how they were
+chosen, and what sizing cannot fix, is in `docs/sizing.md` (`python -m snippass.logic.sizing_study`).
 
 ## Determinism and cores
 
