@@ -40,7 +40,8 @@ class Placement:
     """columns[k] for k even is a D column, odd a G column.
 
     d_nets[row][k]: the net on D column k of that row (None: no diffusion there).
-    gates[row][k]: the GateSlot on G column k of that row (None: no device).
+    gates[row][k]: the GateSlot on G column k of that row (None: no device; "pass": no
+    device, but the row's diffusion runs on through the column).
     contact[row][k]: whether D column k of that row carries contacts.
     """
     ncols: int

@@ -58,9 +58,7 @@ def _merge(pieces: list[tuple[str, int, int]], g: Geometry) -> list[tuple[str, i
             p[2] += grow_up
             p[1] -= short - grow_up
     for a, b in zip(out, out[1:]):
-        if a[0] != b[0] and b[1] - a[2] < space:
-            return None
-        if a[0] == b[0] and b[1] - a[2] < space:
+        if b[1] - a[2] < space:  # pieces grown for area now too close (same net or not)
             return None
     return [tuple(p) for p in out]
 
