@@ -121,7 +121,7 @@ def stage_sim(res: CellResult) -> None:
         res.stalls[c] = standby_flags(res.leak[c], res.kit_leak[c], c)
         if res.stalls[c]:
             raise StageError(f"{nl.name} {c}: " + "; ".join(res.stalls[c]))
-        want = {v: res.spec.table[v] for v in res.spec.table}
+        want = dict(res.spec.table)
         if res.settled[c] != want:
             bad = [v for v in want if res.settled[c].get(v) != want[v]]
             raise StageError(f"{nl.name} {c}: extracted netlist gives wrong outputs at vectors {bad}")
@@ -222,16 +222,8 @@ DATASHEET_POINT = (1, 1)
 def kit_table_value(kit_cell: str, corner: str, pin: str, output: str, when: str, table: str,
                     slew_ns: float, load_pf: float) -> float:
     """A kit Liberty table entry at an exact index point."""
-    group = liberty.kit_cell_group(kit_cell, corner)
-    opin = next(p for p in group.get_groups("pin") if p.args[0] == output)
-    for t in opin.get_groups("timing"):
-        if str(t["related_pin"]).strip('"') == pin and str(t.get("when", "")).strip('"') == when:
-            tab = t.get_group(table)
-            i1 = [float(x) for x in str(tab["index_1"][0]).strip('"').split(",")]
-            i2 = [float(x) for x in str(tab["index_2"][0]).strip('"').split(",")]
-            vals = tab.get_array("values")
-            return float(vals[_index_of(i1, slew_ns)][_index_of(i2, load_pf)])
-    raise StageError(f"kit {kit_cell} has no arc {pin}->{output} when {when}")
+    i1, i2, vals = liberty.arc_table(liberty.kit_cell_group(kit_cell, corner), output, pin, when, table)
+    return vals[_index_of(i1, slew_ns)][_index_of(i2, load_pf)]
 
 
 def _index_of(xs: list[float], x: float) -> int:

@@ -8,7 +8,6 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import StageError
 from ..views import liberty
 
 REL, ABS_NS = 0.05, 0.002
@@ -31,24 +30,13 @@ class ArcCheck:
                 f"re-simulated {self.sim_ns:.4f} ns -> {'ok' if self.ok else 'MISMATCH'}")
 
 
-def _floats(attr) -> list[float]:
-    text = ",".join(str(getattr(v, "value", v)) for v in (attr if isinstance(attr, list) else [attr]))
-    return [float(x) for x in text.replace('"', "").replace("\\", "").split(",") if x.strip()]
-
-
 def table_entry(lib_path: Path, cell: str, output: str, pin: str, when: str, table: str,
                 i: int, j: int) -> tuple[float, float, float]:
     """(slew_ns, load_pf, value_ns) of one table entry in a Liberty file."""
     from liberty.parser import parse_liberty
     lib = parse_liberty(Path(lib_path).read_text())
-    group = lib.get_group("cell", cell)
-    opin = next(p for p in group.get_groups("pin") if p.args[0] == output)
-    for t in opin.get_groups("timing"):
-        if str(t["related_pin"]).strip('"') == pin and str(t.get("when", "")).strip('"') == when:
-            tab = t.get_group(table)
-            values = tab.get_array("values")
-            return _floats(tab["index_1"])[i], _floats(tab["index_2"])[j], float(values[i][j])
-    raise StageError(f"{lib_path}: no arc {pin}->{output} when '{when}' in {cell}")
+    slews, loads, values = liberty.arc_table(lib.get_group("cell", cell), output, pin, when, table)
+    return slews[i], loads[j], values[i][j]
 
 
 def check_arc(lib_path: Path, netlist: Path, ports: list[str], info: liberty.CellInfo, corner: str,

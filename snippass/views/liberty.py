@@ -172,6 +172,22 @@ def kit_cell_group(cell: str, corner: str | Corner):
     return lib.get_group("cell", cell)
 
 
+def _floats(attr) -> list[float]:
+    text = ",".join(str(getattr(v, "value", v)) for v in (attr if isinstance(attr, list) else [attr]))
+    return [float(x) for x in text.replace('"', "").replace("\\", "").split(",") if x.strip()]
+
+
+def arc_table(cell_group, output: str, pin: str, when: str, table: str):
+    """(index_1, index_2, values) of one timing table of a parsed Liberty cell group."""
+    opin = next((p for p in cell_group.get_groups("pin") if p.args[0] == output), None)
+    for t in (opin.get_groups("timing") if opin is not None else []):
+        if str(t["related_pin"]).strip('"') == pin and str(t.get("when", "")).strip('"') == when:
+            tab = t.get_group(table)
+            values = [[float(v) for v in row] for row in tab.get_array("values")]
+            return _floats(tab["index_1"]), _floats(tab["index_2"]), values
+    raise StageError(f"{cell_group.args[0]}: no arc {pin}->{output} when '{when}'")
+
+
 def kit_index(cell: str = "sg13g2_xor2_1", corner: str | Corner = "typ",
               pick=INDEX_PICK) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """(slews_ns, loads_pf): a subset of the kit's delay-table index for `cell`."""
