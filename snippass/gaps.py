@@ -48,6 +48,12 @@ def misses(figures: dict, corners: tuple[str, ...]) -> dict[str, str]:
     return out
 
 
+def out_of_date(listed: dict[str, str], now: dict[str, str]) -> list[str]:
+    """Why the list is not current: a missed figure without a row, or a row whose figure is met."""
+    return ([f"missed but not listed: {k}: {now[k]}" for k in sorted(set(now) - set(listed))]
+            + [f"listed but now met (stale row): {k}" for k in sorted(set(listed) - set(now))])
+
+
 def main() -> int:
     listed = rows()
     print("== Gap list (GAPS.md): figures not yet met; no release while a row remains ==")
@@ -58,11 +64,8 @@ def main() -> int:
     fig = kit.BUILD / "figures.json"
     if fig.exists():
         from .build import CORNERS
-        now = misses(json.loads(fig.read_text()), CORNERS)
-        for k in sorted(set(now) - set(listed)):
-            print(f"! missed but not listed: {k}: {now[k]}")
-        for k in sorted(set(listed) - set(now)):
-            print(f"! listed but now met (stale row): {k}")
+        for line in out_of_date(listed, misses(json.loads(fig.read_text()), CORNERS)):
+            print(f"! {line}")
     return 0
 
 
