@@ -117,3 +117,31 @@ table points settle (the tree pulls n0 low against the keeper at 2.5 ns input sl
 Extracted tables against the kit's Liberty (our 4x4 points = kit index 0, 2, 4, 6), conditional
 arcs: largest ratio 6.35 typ (A->X with B=1, cell_fall, slew 2.5 ns, load 0.001 pF) and 6.66 slow
 (A->X with B=1, cell_fall, slew 0.019 ns, load 0.001 pF). For most points the ratio is 1.3-4.
+
+## Wider output NMOS (two or three fingers): measured, not taken (issue 2, second session)
+
+The row limits one finger to 0.74 um, so a wider output NMOS means parallel fingers. Schematic
+first (one device of the summed width stands in for the fingers; keeper 0.30/0.20, input
+inverters 0.30/0.30, output PMOS 0.40/0.13 unless named), worst vector pW and the A->X (B=0)
+datasheet point at typ:
+
+| output NMOS | pass | leak typ | leak slow | rise/fall typ (ns) |
+|---|---|---|---|---|
+| 0.74/0.17 (shipped) | 0.74/0.17 | 169.5 | 977.3 | 0.422/0.669 |
+| 2 x 0.74/0.17 | 0.74/0.17 | 222.9 | 1534.5 | 0.447/0.480 |
+| 3 x 0.74/0.17 | 0.74/0.17 | 287.9 | 2203.0 | 0.468/0.418 |
+| 2 x 0.74/0.13 | 0.74/0.17 | 180.6 | 939.3 | 0.440/0.538 |
+| 2 x 0.74/0.13 | 0.74/0.15 | 156.7 | 801.2 | 0.442/0.573 |
+| 2 x 0.74/0.13 | 0.74/0.13 | 148.5 | 699.7 | 0.444/0.618 |
+| 3 x 0.74/0.13 | 0.74/0.13 | 180.3 | 932.6 | 0.463/0.530 |
+
+The last-but-one row, laid out with the present gate-matrix placer and column router (two
+real fingers, DRC clean, LVS match), extracted: 13 sites (23.59 um^2, was 11), worst vector
+141.4 pW typ / 630.6 pW slow / 373.8 pW fast (was 169.5 / 977.4 / 372.4), but A->X at the
+datasheet point 0.529/0.989 ns (was 0.474/0.866): the two extra columns lengthen the pass node
+n0 and its Metal2 row, and extraction now adds 0.37 ns to the fall instead of 0.2. So the
+shipped sizes stay. What this says for the solver layout: n0's wiring (its coupling to A and X
+and the junctions on it) costs as much fall delay as any sizing gains; with n0 kept short, the
+two-finger output stage would cut leakage by 17-35 % and the fall by up to a fifth at once.
+No point inside the leakage limit reaches 2x the kit's fall, so the delay row stays on the gap
+list.
