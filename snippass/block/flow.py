@@ -19,6 +19,7 @@ from string import Template
 
 from .. import kit
 from ..errors import NoKitError, SpecError, StageError
+from ..fileio import write_text
 from ..verify.drc import DrcResult, run_drc
 from ..verify.lvs import LvsResult, run_lvs
 from .parity import Xor2Pins, parity_sdc, parity_verilog, tree_instances
@@ -77,13 +78,6 @@ def flow_home() -> Path:
         raise NoKitError(f"FLOW_HOME has no platform {PLATFORM}")
     return Path(home)
 
-
-def _write(path: Path, text: str) -> Path:
-    """Write via a temp file and rename, so no half-written file is left behind."""
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return path
 
 
 def cdl_subckts(text: str) -> dict[str, str]:
@@ -170,9 +164,9 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
     seconds: dict[str, float] = {}
 
     # --- generated inputs -------------------------------------------------------------
-    verilog = _write(run_dir / f"{DESIGN}.v", parity_verilog(design=DESIGN, cell=cell, pins=pins,
+    verilog = write_text(run_dir / f"{DESIGN}.v", parity_verilog(design=DESIGN, cell=cell, pins=pins,
                                                             n_inputs=N_INPUTS))
-    sdc = _write(run_dir / f"{DESIGN}.sdc", parity_sdc(period_ns=PERIOD_NS, io_delay_ns=IO_DELAY_NS))
+    sdc = write_text(run_dir / f"{DESIGN}.sdc", parity_sdc(period_ns=PERIOD_NS, io_delay_ns=IO_DELAY_NS))
     kit_blocks = cdl_subckts(kit_cdl.read_text())
     our_blocks = cdl_subckts(Path(cdl).read_text()) if cdl else {}
     if cdl and cell not in our_blocks:
@@ -181,7 +175,7 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
     if clash:
         raise SpecError(f"block: our CDL redefines kit cells {clash}")
     masters = {**kit_blocks, **our_blocks}
-    masters_cdl = _write(run_dir / "masters.cdl", "".join(masters[k] for k in sorted(masters)))
+    masters_cdl = write_text(run_dir / "masters.cdl", "".join(masters[k] for k in sorted(masters)))
     libs = libs or {}
     fields = dict(
         design=DESIGN, verilog=verilog, sdc=sdc, die_um=DIE_UM, margin_um=MARGIN_UM,
@@ -191,7 +185,7 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
         slow_libs=Path(libs["slow"]).resolve() if "slow" in libs else "",
         fast_libs=Path(libs["fast"]).resolve() if "fast" in libs else "",
         masters_cdl=masters_cdl, dont_touch_tcl=HERE / "dont_touch.tcl", seed=SEED, num_cores=cores)
-    config = _write(run_dir / "config.mk", Template((HERE / "config.mk.in").read_text()).substitute(fields))
+    config = write_text(run_dir / "config.mk", Template((HERE / "config.mk.in").read_text()).substitute(fields))
 
     # --- the flow ---------------------------------------------------------------------
     work = run_dir / "flow"
@@ -212,7 +206,7 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
 
     # --- LVS netlist: the flow's CDL + the masters it uses -----------------------------
     used = [m for m in cell_counts if m in masters]
-    lvs_cdl = _write(run_dir / f"{DESIGN}_lvs.cdl",
+    lvs_cdl = write_text(run_dir / f"{DESIGN}_lvs.cdl",
                      final_cdl.read_text() + "\n" + "".join(masters[m] for m in sorted(used)))
 
     # DRC and LVS read the same GDS into separate run folders: run them side by side

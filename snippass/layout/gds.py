@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..fileio import atomic_path, write_text
 from ..logic.netlist import Netlist
 from ..rules import load_rules
 from .draw import CellLayout, draw_cell
@@ -19,12 +20,13 @@ def _new_layout() -> kdb.Layout:
 
 
 def _write(ly: kdb.Layout, path: Path) -> None:
-    # Fixed timestamps so the same layout gives the same bytes.
+    # Fixed timestamps so the same layout gives the same bytes; the format is named because
+    # the temporary file's suffix is not .gds.
     opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
     opt.gds2_write_timestamps = False
-    tmp = path.with_suffix(".tmp.gds")
-    ly.write(str(tmp), opt)
-    tmp.replace(path)
+    with atomic_path(path) as tmp:
+        ly.write(str(tmp), opt)
 
 
 def layout_cell(netlist: Netlist, run_dir: Path) -> tuple[Path, CellLayout]:
@@ -32,7 +34,7 @@ def layout_cell(netlist: Netlist, run_dir: Path) -> tuple[Path, CellLayout]:
     info = draw_cell(netlist, ly)
     gds = run_dir / f"{netlist.name}.gds"
     _write(ly, gds)
-    (run_dir / "layout.json").write_text(json.dumps(asdict(info), indent=1, sort_keys=True) + "\n")
+    write_text(run_dir / "layout.json", json.dumps(asdict(info), indent=1, sort_keys=True) + "\n")
     return gds, info
 
 

@@ -10,13 +10,12 @@ VDD-Vth to VDD.
 """
 from __future__ import annotations
 
-import os
-import tempfile
 from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import StageError
+from ..fileio import write_text
 from . import obdd
 from .spec import CellSpec
 
@@ -228,27 +227,12 @@ def spice_text(nl: Netlist) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _write(path: str | Path, text: str) -> Path:
-    """Write through a temp file in the same folder, then rename: no half-written output."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w", newline="\n") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return path
-
-
 def write_cdl(netlist: Netlist, path: str | Path) -> Path:
-    return _write(path, cdl_text(netlist))
+    return write_text(path, cdl_text(netlist))
 
 
 def write_spice(netlist: Netlist, path: str | Path) -> Path:
-    return _write(path, spice_text(netlist))
+    return write_text(path, spice_text(netlist))
 
 
 def write_cdl_library(netlists: Sequence[Netlist], path: str | Path) -> Path:
@@ -257,4 +241,4 @@ def write_cdl_library(netlists: Sequence[Netlist], path: str | Path) -> Path:
     dup = sorted({n for n in seen if seen.count(n) > 1})
     if dup:
         raise StageError(f"CDL library would define {', '.join(dup)} twice")
-    return _write(path, "\n".join(cdl_text(n) for n in netlists))
+    return write_text(path, "\n".join(cdl_text(n) for n in netlists))

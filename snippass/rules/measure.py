@@ -14,6 +14,7 @@ from functools import reduce
 from pathlib import Path
 
 from .. import kit
+from ..fileio import write_text
 
 TABLE = Path(__file__).with_name("sg13g2.json")
 
@@ -154,9 +155,7 @@ def measure() -> dict:
 def main() -> int:
     table = measure()
     text = json.dumps(table, indent=1, sort_keys=True) + "\n"
-    tmp = TABLE.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(TABLE)
+    write_text(TABLE, text)
     print(f"wrote {TABLE}")
     return 0
 

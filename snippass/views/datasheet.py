@@ -11,8 +11,8 @@ from typing import Any
 import jinja2
 
 from ..errors import SpecError
+from ..fileio import write_text
 from ..rules import load_rules
-from .lef import _atomic_write
 
 SITE_WIDTH_UM = load_rules().site_um
 ROW_HEIGHT_UM = load_rules().height_um
@@ -110,5 +110,5 @@ def write_datasheet(cell_info: dict, path: str | Path) -> Path:
     """
     text = render_datasheet(cell_info)
     path = Path(path)
-    _atomic_write(path, text)
+    write_text(path, text)
     return path

@@ -13,15 +13,14 @@ ANTENNA* figures are not written yet.
 """
 from __future__ import annotations
 
-import os
 import re
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from ..errors import SpecError, UnknownCellError
+from ..fileio import write_text
 from ..rules import load_rules
 
 _R = load_rules()  # layers and the row template come from the one rule table
@@ -178,17 +177,6 @@ def _macro_lines(cp: CellPins, dirs: dict[str, tuple[str, str]]) -> list[str]:
     return L
 
 
-def _atomic_write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(fd, "w", newline="\n") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        os.unlink(tmp)
-        raise
-
 
 def write_lef(gds_path: str | Path, cells: list[str], path: str | Path,
               pin_dirs: dict[str, dict[str, tuple[str, str]]]) -> Path:
@@ -206,7 +194,7 @@ def write_lef(gds_path: str | Path, cells: list[str], path: str | Path,
         out += _macro_lines(read_cell_pins(layout, name), pin_dirs[name]) + [""]
     out.append("END LIBRARY")
     path = Path(path)
-    _atomic_write(path, "\n".join(out) + "\n")
+    write_text(path, "\n".join(out) + "\n")
     return path
 
 

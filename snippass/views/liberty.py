@@ -12,14 +12,13 @@ reads both; with no case analysis it times through the worst, with `when` known 
 """
 from __future__ import annotations
 
-import os
 import re
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
 from ..errors import SpecError, StageError
+from ..fileio import write_text
 from ..verify import leakage
 from ..verify.sim import (Corner, Vector, all_vectors, check_ports, control_block, corner_of,
                           deck_header, dut_lines, fmt, input_sources, need, run_jobs)
@@ -548,13 +547,7 @@ def write_liberty(cells: list[CellTiming], corner: str | Corner, path: Path,
     for x in sorted(cells, key=lambda x: x.info.name):
         L += cell_lines(x)
     L.append("}")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
-    with os.fdopen(fd, "w") as f:
-        f.write("\n".join(L) + "\n")
-    os.replace(tmp, path)
-    return path
+    return write_text(path, "\n".join(L) + "\n")
 
 
 # ---------------------------------------------------------------- comparing

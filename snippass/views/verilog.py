@@ -24,7 +24,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
 from ..errors import SpecError, UnknownCellError
-from .lef import _atomic_write
+from ..fileio import write_text
 
 Point = tuple[int, int] | None  # (index_1 position, index_2 position); None = middle
 
@@ -195,7 +195,7 @@ def write_verilog(cells: list[str], liberty_path: str | Path, path: str | Path,
         desc = (descriptions or {}).get(name, "snip-pass pass-transistor cell")
         out += _module(name, _cell(lib, name), functions[name], point, desc) + [""]
     path = Path(path)
-    _atomic_write(path, "\n".join(out))
+    write_text(path, "\n".join(out))
     return path
 
 
