@@ -4,14 +4,14 @@ Stages per cell, each a plain function writing into build/<stage>/<cell>/:
   netlist -> layout -> drc -> lvs -> pex -> sim (+ leakage) -> liberty
 then library-wide: gds, abutment DRC, kit XOR, views (cdl, lef, lib, v, datasheets),
 figures.json. A failing stage raises StageError: the build stops with one line naming it.
-The block (OpenROAD) runs as its own target (`python -m snippass.build --block`).
+The block (OpenROAD) is a test of its own (tests/test_block.py, snippass/block/).
 `--install` copies the views into lib/ (the committed copies).
+Cells build one after another: each stage inside spreads its own jobs over the cores.
 """
 from __future__ import annotations
 
 import argparse
 import json
-import os
 import shutil
 import sys
 import time
@@ -19,8 +19,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import gaps, kit
+from .block.flow import cdl_subckts
 from .errors import SnipError, StageError
+from .fileio import write_text
 from .layout.gds import layout_cell, merge_gds
 from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
 from .logic.spec import CellSpec, function_expr, load_spec
@@ -29,7 +31,7 @@ from .views import datasheet, lef, liberty, verilog
 
 # The library: the cells `make` ships, and the kit cell each is measured against.
 CELLS = {"leap_xor2_1": "sg13g2_xor2_1"}
-CORNERS = ("typ", "slow", "fast")
+CORNERS = tuple(sim.CORNERS)  # every corner the benches know: the kit's 1.2 V corners
 LIB_NAME = "snippass"
 # Standby node check: a pass node that should be high must sit within this of VDD.
 NODE_MARGIN_V = 0.05
@@ -38,6 +40,11 @@ FANOUT = 4
 
 def views_dir() -> Path:
     return kit.BUILD / "views"
+
+
+def library_gds() -> Path:
+    """build/gds/snippass.gds: every cell of the library (never committed)."""
+    return kit.BUILD / "gds" / f"{LIB_NAME}.gds"
 
 
 def lib_file(corner: str) -> str:
@@ -56,12 +63,9 @@ class CellResult:
     width_um: float
     height_um: float
     transistors: int
-    drc_errors: int
-    lvs_match: bool
     timing: dict = field(default_factory=dict)      # corner -> CellTiming
     leak: dict = field(default_factory=dict)        # corner -> {vector: LeakRow}
     kit_leak: dict = field(default_factory=dict)
-    stalls: dict = field(default_factory=dict)      # corner -> [flags]
     settled: dict = field(default_factory=dict)     # corner -> {vector: outputs}
 
 
@@ -79,17 +83,17 @@ def stage_netlist(spec: CellSpec) -> tuple[Netlist, Path, Path]:
     return nl, cdl, spice
 
 
-def stage_signoff(name: str, gds: Path, cdl: Path) -> tuple[int, bool]:
-    """Kit DRC and LVS of one cell, side by side (each its own run folder)."""
+def stage_signoff(name: str, gds: Path, cdl: Path) -> None:
+    """Kit DRC and LVS of one cell, side by side (each its own run folder; LVS takes one core,
+    DRC the rest). Raises unless DRC is clean and LVS matches."""
     with ThreadPoolExecutor(2) as ex:
-        f_drc = ex.submit(drc.run_drc, gds, name, kit.run_dir("drc", name))
+        f_drc = ex.submit(drc.run_drc, gds, name, kit.run_dir("drc", name), cores=sim.cpu_slots() - 1)
         f_lvs = ex.submit(lvs.run_lvs, gds, cdl, name, kit.run_dir("lvs", name))
         d, v = f_drc.result(), f_lvs.result()
     if not d.clean:
         raise StageError(d.summary())
     if not v.match:
         raise StageError(v.summary())
-    return d.errors, v.match
 
 
 def stage_pex(nl: Netlist, gds: Path, cdl: Path) -> Path:
@@ -118,9 +122,9 @@ def stage_sim(res: CellResult) -> None:
                                       kit.run_dir("leakage", f"{nl.name}/{c}"), watch_nodes=pass_nodes(nl))
         res.kit_leak[c] = leakage.standby(kit_sp, res.kit_cell, kit_ports, spec.inputs, c,
                                           kit.run_dir("leakage", f"{res.kit_cell}/{c}"))
-        res.stalls[c] = standby_flags(res.leak[c], res.kit_leak[c], c)
-        if res.stalls[c]:
-            raise StageError(f"{nl.name} {c}: " + "; ".join(res.stalls[c]))
+        stalls = standby_flags(res.leak[c], res.kit_leak[c], c)
+        if stalls:
+            raise StageError(f"{nl.name} {c}: " + "; ".join(stalls))
         want = dict(res.spec.table)
         if res.settled[c] != want:
             bad = [v for v in want if res.settled[c].get(v) != want[v]]
@@ -132,16 +136,17 @@ def stage_liberty(res: CellResult) -> None:
     info = liberty.info_from_spec(spec, round(res.width_um * res.height_um, 4))
     for c in CORNERS:
         res.timing[c] = liberty.characterise(res.pex, spec.name, list(res.netlist.ports), info, c,
-                                             kit.run_dir("liberty", f"{spec.name}/{c}"))
+                                             kit.run_dir("liberty", f"{spec.name}/{c}"),
+                                             leakage_rows=res.leak[c])
 
 
 def build_cell(name: str) -> CellResult:
     spec = load_spec(name)
     nl, cdl, _ = stage_netlist(spec)
     gds, info = layout_cell(nl, kit.run_dir("layout", name))
-    drc_errors, lvs_ok = stage_signoff(name, gds, cdl)
+    stage_signoff(name, gds, cdl)
     res = CellResult(name, CELLS[name], spec, nl, cdl, gds, stage_pex(nl, gds, cdl), info.width_um,
-                     info.height_um, info.transistors, drc_errors, lvs_ok)
+                     info.height_um, info.transistors)
     stage_sim(res)
     stage_liberty(res)
     return res
@@ -156,9 +161,10 @@ def stage_library(results: list[CellResult]) -> dict:
         shutil.rmtree(out)
     (out / "datasheets").mkdir(parents=True)
     names = [r.name for r in results]
-    gds = merge_gds([r.gds for r in results], kit.BUILD / "gds" / f"{LIB_NAME}.gds")
+    # The library GDS, too, joins build/gds/ only once every check on it has passed.
+    gds = merge_gds([r.gds for r in results], out / f"{LIB_NAME}.gds")
     ab_gds, ab_top = abut.abutment_gds(gds, names, kit.run_dir("drc", "abutment") / "abutment.gds")
-    ab = drc.run_drc(ab_gds, ab_top, ab_gds.parent)
+    ab = drc.run_drc(ab_gds, ab_top, ab_gds.parent, cores=sim.cpu_slots())
     if not ab.clean:
         raise StageError("abutment " + ab.summary())
     copies = xor_kit.xor_against_kit(gds, names)
@@ -180,13 +186,15 @@ def stage_library(results: list[CellResult]) -> dict:
     problems = verilog.check_verilog_delays(out / f"{LIB_NAME}.v", out / lib_file("typ"))
     if problems:
         raise StageError(f"Verilog delays: {problems[0]}")
-    figures = {"abutment_drc_errors": ab.errors, "cells": {}}
+    figures = {"corners": list(CORNERS), "cells": {}}
     for r in results:
         fig = cell_figures(r)
         figures["cells"][r.name] = fig
         datasheet.write_datasheet(datasheet_info(r, fig), out / "datasheets" / f"{r.name}.md")
+    library_gds().parent.mkdir(parents=True, exist_ok=True)
+    gds.replace(library_gds())
     out.rename(final)
-    (kit.BUILD / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
+    write_text(kit.BUILD / "figures.json", json.dumps(figures, indent=1, sort_keys=True) + "\n")
     return figures
 
 
@@ -203,10 +211,9 @@ def cell_figures(r: CellResult) -> dict:
         "width_um": round(r.width_um, 3), "height_um": round(r.height_um, 3),
         "width_sites": int(round(r.width_um / _site_um())),
         "area_um2": round(r.width_um * r.height_um, 4),
-        "drc_errors": r.drc_errors, "lvs": "match" if r.lvs_match else "mismatch",
         "leakage_pw": leak, "kit_leakage_pw": kleak,
-        "leakage_limit_pw": {c: max(kleak[c].values()) for c in CORNERS},
-        "leakage_ok": {c: max(leak[c].values()) <= max(kleak[c].values()) for c in CORNERS},
+        "leakage_limit_pw": {c: gaps.leakage_limit_pw(kleak[c].values()) for c in CORNERS},
+        "leakage_ok": {c: gaps.leakage_ok(leak[c].values(), kleak[c].values()) for c in CORNERS},
         "delay": delay_point(r),
         "settled": {c: {vec(v): "".join(map(str, o)) for v, o in sorted(r.settled[c].items())} for c in CORNERS},
         "pass_nodes_v": {c: {vec(v): {n: round(x, 4) for n, x in row.nodes_v.items()}
@@ -270,20 +277,16 @@ def datasheet_info(r: CellResult, fig: dict) -> dict:
             "width_sites": fig["width_sites"],
             "kit": {"name": r.kit_cell, "transistors": kit_tr, "width_sites": kit_w},
             "leakage": leak, "delay": fig["delay"],
-            "drc": f"clean ({r.drc_errors} items)", "lvs": "match" if r.lvs_match else "mismatch"}
+            # the build stops before this point unless both are clean (stage_signoff)
+            "drc": "clean (0 items)", "lvs": "match"}
 
 
 def _count_devices(cdl: Path, cell: str) -> int:
-    inside, n = False, 0
-    for line in cdl.read_text().splitlines():
-        parts = line.split()
-        if parts[:1] == [".SUBCKT"]:
-            inside = len(parts) > 1 and parts[1] == cell
-        elif parts[:1] == [".ENDS"]:
-            inside = False
-        elif inside and parts and parts[0][0] in "MX":
-            n += 1
-    return n
+    """Device lines (M or X) of one subcircuit of a CDL file."""
+    block = cdl_subckts(cdl.read_text()).get(cell)
+    if block is None:
+        raise StageError(f"{cell} is not in {cdl}")
+    return sum(1 for line in block.splitlines() if line[:1] in ("M", "X"))
 
 
 def _kit_width_sites(cell: str) -> int:
@@ -316,10 +319,7 @@ def build(cells: list[str]) -> list[CellResult]:
     if unknown:
         raise SnipError(f"unknown cell(s): {', '.join(unknown)} (known: {', '.join(CELLS)})")
     kit.pdk_root()
-    # Cells build side by side; each stage inside bounds its own parallel jobs by the cores.
-    workers = max(1, min(len(cells), (os.cpu_count() or 1) // 4))
-    with ThreadPoolExecutor(workers) as ex:
-        return list(ex.map(build_cell, cells))
+    return [build_cell(c) for c in cells]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -329,7 +329,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     t0 = time.monotonic()
     # A failed build must not leave the last good views looking current.
-    for stale in (views_dir(), kit.BUILD / "figures.json"):
+    for stale in (views_dir(), kit.BUILD / "figures.json", library_gds()):
         if stale.is_dir():
             shutil.rmtree(stale)
         elif stale.exists():

@@ -19,6 +19,16 @@ KIT_CORNERS = ("typ", "slow", "fast")  # the kit's 1.2 V Liberty corners
 DELAY_LIMIT_X_KIT = 2.0
 
 
+def leakage_limit_pw(kit_pw) -> float:
+    """Team leakage limit at a corner: the kit cell's worst input vector there."""
+    return max(kit_pw)
+
+
+def leakage_ok(ours_pw, kit_pw) -> bool:
+    """No vector of ours above the limit (equal is allowed)."""
+    return max(ours_pw) <= leakage_limit_pw(kit_pw)
+
+
 def rows(path: Path = GAPS) -> dict[str, str]:
     out = {}
     for line in path.read_text().splitlines():
@@ -28,11 +38,12 @@ def rows(path: Path = GAPS) -> dict[str, str]:
     return out
 
 
-def misses(figures: dict, corners: tuple[str, ...]) -> dict[str, str]:
-    """id -> what is missed, from build/figures.json and the corners characterised."""
+def misses(figures: dict) -> dict[str, str]:
+    """id -> what is missed, from build/figures.json (which also names the corners the build
+    characterised)."""
     out = {}
     for c in KIT_CORNERS:
-        if c not in corners:
+        if c not in figures["corners"]:
             out[f"corner/{c}"] = f"{c} corner not characterised"
     for name, f in sorted(figures["cells"].items()):
         for c, ok in sorted(f["leakage_ok"].items()):
@@ -63,8 +74,7 @@ def main() -> int:
         print(f"- {k}: {v}")
     fig = kit.BUILD / "figures.json"
     if fig.exists():
-        from .build import CORNERS
-        for line in out_of_date(listed, misses(json.loads(fig.read_text()), CORNERS)):
+        for line in out_of_date(listed, misses(json.loads(fig.read_text()))):
             print(f"! {line}")
     return 0
 

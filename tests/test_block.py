@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from snippass import kit
+from snippass import build, kit
 from snippass.block import run_block
 from snippass.block.flow import cdl_subckts, count_masters
 from snippass.block.parity import Xor2Pins, parity_verilog
@@ -18,12 +18,10 @@ CELL = "leap_xor2_1"
 def leap_views() -> dict[str, object]:
     """Our cell's views from the build outputs (the build writes them; a missing one fails)."""
     views = {
-        "gds": kit.BUILD / "gds" / f"{kit.GDS_LIB}.gds",
-        "lef": kit.LIB / f"{kit.GDS_LIB}.lef",
-        "cdl": kit.LIB / f"{kit.GDS_LIB}.cdl",
-        "libs": {"typ": kit.LIB / f"{kit.GDS_LIB}_typ_1p20V_25C.lib",
-                 "slow": kit.LIB / f"{kit.GDS_LIB}_slow_1p08V_125C.lib",
-                 "fast": kit.LIB / f"{kit.GDS_LIB}_fast_1p32V_m40C.lib"},
+        "gds": build.library_gds(),
+        "lef": kit.LIB / f"{build.LIB_NAME}.lef",
+        "cdl": kit.LIB / f"{build.LIB_NAME}.cdl",
+        "libs": {c: kit.LIB / build.lib_file(c) for c in build.CORNERS},
     }
     files = [views["gds"], views["lef"], views["cdl"], *views["libs"].values()]
     missing = [str(p) for p in files if not Path(p).is_file()]

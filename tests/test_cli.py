@@ -14,11 +14,17 @@ def _build(*args, env=None, build_dir=None):
 
 
 def test_missing_kit_is_nokit(tmp_path):
+    # what an earlier good build left must not look current after a failed one
+    stale = [tmp_path / "b" / "views" / "snippass.lef", tmp_path / "b" / "figures.json",
+             tmp_path / "b" / "gds" / "snippass.gds"]
+    for f in stale:
+        f.parent.mkdir(parents=True, exist_ok=True)
+        f.write_text("old\n")
     p = _build(env={"PDK_ROOT": str(tmp_path / "nowhere")}, build_dir=tmp_path / "b")
     assert p.returncode != 0
     lines = p.stderr.strip().splitlines()
     assert len(lines) == 1 and "nokit" in lines[0], p.stderr
-    assert not (tmp_path / "b" / "views").exists()
+    assert not any(f.exists() for f in stale), [str(f) for f in stale if f.exists()]
 
 
 def test_unknown_cell_is_one_line(tmp_path):

@@ -92,8 +92,10 @@ def test_inner_node_cut_is_caught_by_lvs_and_simulation(tmp_path):
     try:
         got = sim.settled_outputs(ext, CELL, list(nl.ports), spec.inputs, spec.outputs, "typ",
                                   sim.fanout_load_pf("typ"), tmp_path / "sim")
-    except StageError:
-        return  # an undefined output is a caught failure too
+    except StageError as e:
+        # an output left between the rails is a caught failure too; any other error is not
+        assert "undefined" in str(e) or "still moving" in str(e), e
+        return
     assert got != dict(spec.table), "simulation of the cut cell still gives the truth table"
 
 
@@ -102,7 +104,7 @@ def test_lef_pin_moved_off_its_shape_is_caught(tmp_path):
     m = re.search(r"(PIN A\b.*?RECT )([\d.]+)", text, re.S)
     moved = text[:m.start(2)] + f"{float(m.group(2)) + 1.0:.3f}" + text[m.end(2):]
     (tmp_path / "moved.lef").write_text(moved)
-    assert lef.check_lef(tmp_path / "moved.lef", kit.BUILD / "gds" / "snippass.gds")
+    assert lef.check_lef(tmp_path / "moved.lef", build.library_gds())
 
 
 def test_halved_delay_is_caught_by_resimulation(tmp_path, figures):

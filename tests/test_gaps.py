@@ -3,11 +3,11 @@ import copy
 
 import pytest
 
-from snippass import build, gaps
+from snippass import gaps
 
 
 def test_gap_list_is_current(figures):
-    assert gaps.out_of_date(gaps.rows(), gaps.misses(figures, build.CORNERS)) == []
+    assert gaps.out_of_date(gaps.rows(), gaps.misses(figures)) == []
 
 
 # A cell's figures as the build writes them, cut to what the gap list judges.
@@ -23,11 +23,11 @@ def _figures(**change) -> dict:
     cell = copy.deepcopy(_CELL)
     for key, value in change.items():
         cell[key] = value
-    return {"cells": {"c1": cell}}
+    return {"corners": ["typ", "slow", "fast"], "cells": {"c1": cell}}
 
 
 def test_met_figures_need_no_row():
-    assert gaps.misses(_figures(), ("typ", "slow", "fast")) == {}
+    assert gaps.misses(_figures()) == {}
 
 
 @pytest.mark.parametrize("change, row", [
@@ -35,17 +35,19 @@ def test_met_figures_need_no_row():
     ({"delay": {**_CELL["delay"], "ours_fall_ns": 0.41}}, "delay/c1/typ"),
 ])
 def test_missed_figure_without_row_is_caught(change, row):
-    now = gaps.misses(_figures(**change), ("typ", "slow", "fast"))
+    now = gaps.misses(_figures(**change))
     assert row in now
     assert any(row in line and "not listed" in line for line in gaps.out_of_date({}, now))
 
 
 def test_missing_corner_is_a_gap():
-    assert "corner/fast" in gaps.misses(_figures(), ("typ", "slow"))
+    figures = _figures()
+    figures["corners"] = ["typ", "slow"]
+    assert "corner/fast" in gaps.misses(figures)
 
 
 def test_stale_row_is_caught():
-    lines = gaps.out_of_date({"delay/c1/typ": "old"}, gaps.misses(_figures(), ("typ", "slow", "fast")))
+    lines = gaps.out_of_date({"delay/c1/typ": "old"}, gaps.misses(_figures()))
     assert lines == ["listed but now met (stale row): delay/c1/typ"]
 
 

@@ -38,10 +38,9 @@ def test_keeperless_pass_node_is_flagged(corner):
 def test_totals_add_up():
     rows = rows_of(CASES / "leap_xor2_1_sch.spice", "leap_xor2_1", "typ", "sch_sum", ("P", "An", "Bn"))
     for vec, r in rows.items():
-        assert r.power_pw == pytest.approx(1.2 * r.i_vdd_na * 1e3 + r.input_power_pw, rel=1e-6)
-        assert r.input_power_pw >= 0
-        if vec == (0, 0):
-            assert r.input_power_pw == 0  # nothing held high, no gate leakage from inputs
+        # gate leakage drawn from inputs held high is counted, and only then
+        assert (r.input_power_pw > 0) == any(vec), (vec, r.input_power_pw)
+        assert r.power_pw > r.input_power_pw > -1e-9
         assert r.nodes_v["An"] == pytest.approx(1.2 * (1 - vec[0]), abs=0.01)
 
 

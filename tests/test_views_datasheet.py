@@ -4,7 +4,7 @@ import copy
 import pytest
 
 from snippass.errors import SpecError
-from snippass.views.datasheet import leakage_passes, write_datasheet
+from snippass.views.datasheet import write_datasheet
 
 # TEST DATA: our numbers are made up; the kit typ numbers are sg13g2_xor2_1's Liberty values.
 INFO = {
@@ -55,11 +55,11 @@ def test_datasheet_content(tmp_path):
     assert "| LVS (kit deck) | match |" in text
 
 
-def test_limit_per_corner():
-    assert leakage_passes(INFO) == {"typ": True, "slow": False}
+def test_limit_per_corner(tmp_path):
     ok = copy.deepcopy(INFO)
     ok["leakage"]["slow"]["vectors"][0]["ours_pw"] = 4500.0  # equal to the kit's worst: allowed
-    assert leakage_passes(ok) == {"typ": True, "slow": True}
+    text = write_datasheet(ok, tmp_path / "ok.md").read_text()
+    assert "Limit 4500.000 pW: **pass**" in text and "MISS" not in text
 
 
 def test_deterministic_and_order_free(tmp_path):

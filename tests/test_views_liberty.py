@@ -1,28 +1,29 @@
 """Liberty characterisation of the LEAP XOR2 schematic, checked by OpenSTA, by a rerun, by an
 off-grid re-simulation and against the kit's own xor2_1 tables."""
+import dataclasses
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
-import yaml
 
 from snippass import kit
 from snippass.errors import SpecError
+from snippass.logic.spec import load_spec
+from snippass.verify.sim import fmt
 from snippass.views import liberty as lb
 
 CASES = Path(__file__).parent / "cases"
 SCH = CASES / "leap_xor2_1_sch.spice"
 PORTS = ["X", "A", "B", "VDD", "VSS"]
-SPEC = yaml.safe_load((kit.CELLS / "leap_xor2_1.yaml").read_text())
-FUNCTION = {"X": "(A^B)"}
+SPEC = load_spec("leap_xor2_1")
 AREA_UM2 = 12.7008  # placeholder until the layout stage gives the real one
 LIBNAME = {"typ": "snippass_typ_1p20V_25C", "slow": "snippass_slow_1p08V_125C"}
 
 
-def info(name="leap_xor2_1", area=AREA_UM2):
-    return lb.cell_info(SPEC, functions=FUNCTION, area_um2=area, name=name)
+def info(area=AREA_UM2):
+    return lb.info_from_spec(SPEC, area)
 
 
 @pytest.fixture(scope="module")
@@ -102,15 +103,30 @@ def test_compare_liberty_finds_a_changed_figure(ours, tmp_path):
     text = ours["typ"][1].read_text()
     t = ours["typ"][0]
     arc = t.arcs[0]
-    old = lb._n(arc.tables["cell_fall"][1][2])
+    old = fmt(arc.tables["cell_fall"][1][2])
     assert text.count(old) == 1
     changed = tmp_path / "changed.lib"
-    changed.write_text(text.replace(old, lb._n(float(old) * 1.03)))
+    changed.write_text(text.replace(old, fmt(float(old) * 1.03)))
     diff = lb.compare_liberty(changed, ours["typ"][1])
     assert len(diff) == 1 and "cell_fall[1][2]" in diff[0]
     # within 1 % is not a mismatch
-    changed.write_text(text.replace(old, lb._n(float(old) * 1.005)))
+    changed.write_text(text.replace(old, fmt(float(old) * 1.005)))
     assert lb.compare_liberty(changed, ours["typ"][1]) == []
+
+
+def test_compare_liberty_finds_what_only_one_side_has(ours, tmp_path):
+    """A leakage state, an arc or a pin gained or lost is a difference whichever file has it."""
+    text = ours["typ"][1].read_text()
+    start = text.index("    leakage_power () {")
+    less = tmp_path / "less.lib"
+    less.write_text(text[:start] + text[text.index("    }\n", start) + 6:])
+    for a, b, side in ((less, ours["typ"][1], "again.lib"), (ours["typ"][1], less, "again.lib")):
+        diff = lb.compare_liberty(a, b)
+        assert any("leakage_power when" in d and "only in" in d for d in diff), diff
+    renamed = tmp_path / "renamed.lib"
+    renamed.write_text(text.replace("pin (B)", "pin (C)"))
+    diff = lb.compare_liberty(ours["typ"][1], renamed)
+    assert any("pin B: only in" in d for d in diff) and any("pin C: only in" in d for d in diff), diff
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -131,7 +147,7 @@ def test_kit_xor_bench_matches_kit_tables():
     """Our bench on the kit's own sg13g2_xor2_1 netlist against the kit's Liberty."""
     rd = kit.run_dir("liberty", "sg13g2_xor2_1_typ")
     t = lb.characterise(kit.stdcell_spice(), "sg13g2_xor2_1", PORTS,
-                        info("sg13g2_xor2_1", 14.5152), "typ", rd)
+                        dataclasses.replace(info(14.5152), name="sg13g2_xor2_1"), "typ", rd)
     ref = lb.kit_cell_group("sg13g2_xor2_1", "typ").get_group("pin", "X")
     pick = list(lb.INDEX_PICK)
     for a in t.arcs:
@@ -153,8 +169,8 @@ def test_kit_xor_bench_matches_kit_tables():
 
 
 def test_bad_spec_is_rejected():
-    with pytest.raises(SpecError, match="functions"):
-        lb.cell_info(SPEC, functions={"Y": "(A^B)"}, area_um2=1.0)
+    with pytest.raises(SpecError, match="must be positive"):
+        info(area=0.0)
     with pytest.raises(SpecError, match="must set each"):
         lb.resimulate_arc(SCH, "leap_xor2_1", PORTS, info(), "typ", kit.run_dir("liberty", "bad"),
                           pin="A", output="X", side={"C": 1}, slew_ns=0.1, load_pf=0.01)

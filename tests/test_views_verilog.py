@@ -88,3 +88,9 @@ def test_wrong_function_is_refused(tmp_path):
     with pytest.raises(SpecError, match="differs from Liberty"):
         write_verilog(["leap_xor2_1"], LIB, out, {"leap_xor2_1": {"X": "~(A ^ B)"}})
     assert not out.exists()
+
+
+def test_liberty_cell_without_module_fails(model, tmp_path):
+    empty = tmp_path / "empty.v"
+    empty.write_text("// no modules\n")
+    assert check_verilog_delays(empty, LIB) == ["leap_xor2_1: in the Liberty, no Verilog module"]

@@ -20,9 +20,10 @@ from string import Template
 from .. import kit
 from ..errors import NoKitError, SpecError, StageError
 from ..fileio import write_text
+from ..verify import sim
 from ..verify.drc import DrcResult, run_drc
 from ..verify.lvs import LvsResult, run_lvs
-from .parity import Xor2Pins, parity_sdc, parity_verilog, tree_instances
+from .parity import Xor2Pins, parity_sdc, parity_verilog
 
 HERE = Path(__file__).resolve().parent
 PLATFORM = "ihp-sg13g2"
@@ -33,7 +34,6 @@ DIE_UM = 140
 MARGIN_UM = 20  # core 100 um, 20 um inside the die (smallest that the platform PDN accepts)
 PERIOD_NS = 4.0
 IO_DELAY_NS = 0.5
-CORNERS = ("typ", "slow", "fast")
 
 
 @dataclass(frozen=True)
@@ -44,7 +44,6 @@ class BlockResult:
     drc: DrcResult
     lvs: LvsResult
     core_area_um2: float  # placeable core (rows), from the flow's final report
-    die_area_um2: float
     cell_area_um2: float  # total standard-cell area placed
     setup_ws_ns: float  # worst setup slack at the typical corner
     hold_ws_ns: float
@@ -57,10 +56,6 @@ class BlockResult:
     @property
     def tree_count(self) -> int:
         return self.cell_counts.get(self.cell, 0)
-
-    @property
-    def ok(self) -> bool:
-        return self.drc.clean and self.lvs.match and self.tree_count == tree_instances(N_INPUTS)
 
     def summary(self) -> str:
         counts = ", ".join(f"{k}:{v}" for k, v in sorted(self.cell_counts.items()))
@@ -110,7 +105,7 @@ def count_masters(netlist_v: Path) -> dict[str, int]:
 
 
 def _final_metrics(report_json: Path) -> dict[str, float]:
-    keys = ("finish__design__core__area", "finish__design__die__area",
+    keys = ("finish__design__core__area",
             "finish__design__instance__area__stdcell", "finish__timing__setup__ws",
             "finish__timing__hold__ws")
     if not report_json.is_file():
@@ -134,9 +129,9 @@ def _check_inputs(cell: str, lef: Path | None, gds: Path | None, libs: dict[str,
     for p in (lef, gds, cdl, *libs.values()):
         if not Path(p).is_file():
             raise StageError(f"block: input file missing: {p}")
-    bad = sorted(set(libs) - set(CORNERS))
+    bad = sorted(set(libs) - set(sim.CORNERS))
     if bad or "typ" not in libs:
-        raise SpecError(f"block: libs corners must include 'typ' and be among {CORNERS}, got {sorted(libs)}")
+        raise SpecError(f"block: libs corners must include 'typ' and be among {tuple(sim.CORNERS)}, got {sorted(libs)}")
 
 
 def _flow_env() -> dict[str, str]:
@@ -148,8 +143,8 @@ def _flow_env() -> dict[str, str]:
 
 
 def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[str, Path] | None = None,
-              cdl: Path | None = None, run_dir: Path | None = None, cell: str = "leap_xor2_1",
-              pins: Xor2Pins = Xor2Pins(), num_cores: int | None = None) -> BlockResult:
+              cdl: Path | None = None, run_dir: Path | None = None,
+              cell: str = "leap_xor2_1") -> BlockResult:
     """Parity-16 tree of `cell` through ORFS, then DRC, deep LVS and an instance count.
 
     A kit cell (name starting sg13g2_) is run with lef/gds/libs/cdl left None.
@@ -160,11 +155,11 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
     run_dir = Path(run_dir) if run_dir is not None else kit.run_dir("block", DESIGN)
     run_dir.mkdir(parents=True, exist_ok=True)
     run_dir = run_dir.resolve()
-    cores = max(1, min(num_cores or os.cpu_count() or 1, os.cpu_count() or 1))
+    cores = sim.cpu_slots()
     seconds: dict[str, float] = {}
 
     # --- generated inputs -------------------------------------------------------------
-    verilog = write_text(run_dir / f"{DESIGN}.v", parity_verilog(design=DESIGN, cell=cell, pins=pins,
+    verilog = write_text(run_dir / f"{DESIGN}.v", parity_verilog(design=DESIGN, cell=cell, pins=Xor2Pins(),
                                                             n_inputs=N_INPUTS))
     sdc = write_text(run_dir / f"{DESIGN}.sdc", parity_sdc(period_ns=PERIOD_NS, io_delay_ns=IO_DELAY_NS))
     kit_blocks = cdl_subckts(kit_cdl.read_text())
@@ -219,15 +214,13 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
 
     drc_parts = max(1, cores - 1)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        drc_job = pool.submit(timed, "drc", run_drc, final_gds, DESIGN, run_dir / "drc",
-                              extra_args=(f"--mp={drc_parts}",))
+        drc_job = pool.submit(timed, "drc", run_drc, final_gds, DESIGN, run_dir / "drc", cores=drc_parts)
         lvs_job = pool.submit(timed, "lvs", run_lvs, final_gds, lvs_cdl, DESIGN, run_dir / "lvs", deep=True)
         drc, lvs = drc_job.result(), lvs_job.result()
 
     metrics = _final_metrics(work / "logs" / PLATFORM / DESIGN / "base" / "6_report.json")
     return BlockResult(design=DESIGN, cell=cell, cell_counts=cell_counts, drc=drc, lvs=lvs,
                        core_area_um2=metrics["finish__design__core__area"],
-                       die_area_um2=metrics["finish__design__die__area"],
                        cell_area_um2=metrics["finish__design__instance__area__stdcell"],
                        setup_ws_ns=metrics["finish__timing__setup__ws"],
                        hold_ws_ns=metrics["finish__timing__hold__ws"],

@@ -19,10 +19,6 @@ class Xor2Pins:
     x: str = "X"
 
 
-def tree_instances(n_inputs: int) -> int:
-    return n_inputs - 1
-
-
 def parity_verilog(*, design: str, cell: str, pins: Xor2Pins, n_inputs: int = 16) -> str:
     """Registered n-input parity: d* -> flops -> XOR2 tree -> flop -> y."""
     if n_inputs < 2 or n_inputs & (n_inputs - 1):

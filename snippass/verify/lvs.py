@@ -14,6 +14,7 @@ from ..errors import StageError
 
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
+LOG = "lvs_run.txt"  # the deck's output, kept in the run folder
 
 
 @dataclass(frozen=True)
@@ -33,12 +34,17 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, *, deep: bool = F
            f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}"]
     if deep:
         cmd.append("--run_mode=deep")
-    log_path = run_dir / "lvs_run.txt"
+    log_path = run_dir / LOG
     with open(log_path, "w") as log:
         subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
-    text = log_path.read_text(errors="replace")
+    return LvsResult(topcell, read_verdict(log_path), log_path)
+
+
+def read_verdict(log_path: Path) -> bool:
+    """True for a match, False for a mismatch, read from the deck's log; no verdict raises."""
+    text = Path(log_path).read_text(errors="replace")
     matched = MATCH in text and MISMATCH not in text and "| Status           | PASS" in text
     failed = MISMATCH in text or "| Status           | FAIL" in text
     if not matched and not failed:
-        raise StageError(f"LVS of {topcell} gave no verdict; see {log_path}")
-    return LvsResult(topcell, matched, log_path)
+        raise StageError(f"LVS gave no verdict; see {log_path}")
+    return matched

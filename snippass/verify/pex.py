@@ -19,6 +19,7 @@ def extract(gds: Path, cdl: Path, cell: str, run_dir: Path) -> Path:
     """Write run_dir/<cell>.pex.spice: devices sg13_lv_nmos/pmos with w/l/ad/as/pd/ps + C."""
     rc = kit.kit_file("libs.tech/magic/ihp-sg13g2.magicrc")
     out = run_dir / f"{cell}.pex.spice"
+    out.unlink(missing_ok=True)  # success is judged by this file: never by an earlier run's
     # netgen/magic will not read a file named .cdl: give Magic a .spice copy.
     cdl_copy = run_dir / f"{cell}.schematic.spice"
     cdl_copy.write_text(Path(cdl).read_text())
@@ -28,7 +29,7 @@ def extract(gds: Path, cdl: Path, cell: str, run_dir: Path) -> Path:
         f"set cell {cell}\nset out {{{out.resolve()}}}\nsource {{{TCL}}}\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root().parent))
     # setarch -R: no address randomisation, so the C lines come out in the same order every run.
-    cmd = ["setarch", os.uname().machine, "-R", kit.tool("magic"), "-dnull", "-noconsole",
+    cmd = [kit.tool("setarch"), os.uname().machine, "-R", kit.tool("magic"), "-dnull", "-noconsole",
            "-rcfile", str(rc), str(script)]
     with open(run_dir / "magic.log", "w") as log:
         subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir, env=env,

@@ -42,7 +42,7 @@ def table_entry(lib_path: Path, cell: str, output: str, pin: str, when: str, tab
 def check_arc(lib_path: Path, netlist: Path, ports: list[str], info: liberty.CellInfo, corner: str,
               run_dir: Path, *, pin: str, output: str, side: dict[str, int], table: str = "cell_rise",
               point: tuple[int, int] = (1, 1)) -> ArcCheck:
-    when = "&".join(f"{'' if b else '!'}{p}" for p, b in sorted(side.items()))
+    when = liberty.when_expr(liberty.side_state(info.inputs, pin, side))
     slew, load, value = table_entry(lib_path, info.name, output, pin, when, table, *point)
     sim = liberty.resimulate_arc(netlist, info.name, ports, info, corner, run_dir, pin=pin, output=output,
                                  side=side, slew_ns=slew, load_pf=load)

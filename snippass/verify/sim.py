@@ -23,6 +23,7 @@ GROUND_PORTS = ("VSS", "VGND")
 LOW_FRAC = 0.2
 HIGH_FRAC = 0.8
 NGSPICE_TIMEOUT_S = 600
+SETTLE_NS = 3.0  # functional check: time after each vector's edges before outputs are read
 
 
 @dataclass(frozen=True)
@@ -158,8 +159,12 @@ def run_ngspice(job_dir: Path) -> dict[str, float]:
         res.unlink()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(job_dir / "ngspice.log", "w") as log:
-        proc = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=job_dir, stdout=log,
-                              stderr=subprocess.STDOUT, env=env, timeout=NGSPICE_TIMEOUT_S)
+        try:
+            proc = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=job_dir, stdout=log,
+                                  stderr=subprocess.STDOUT, env=env, timeout=NGSPICE_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            # a guard against a hung simulator only; the decks themselves are bounded by steps
+            raise StageError(f"ngspice did not finish in {NGSPICE_TIMEOUT_S} s in {job_dir}") from None
     if proc.returncode != 0:
         raise StageError(f"ngspice failed (exit {proc.returncode}) in {job_dir}, see ngspice.log")
     return read_results(res)
@@ -192,7 +197,7 @@ def cpu_slots() -> int:
 
 def run_jobs(jobs: dict[str, list[str]], run_dir: Path) -> dict[str, dict[str, float]]:
     """Write each deck into run_dir/<job>/deck.sp and run them as parallel ngspice processes,
-    at most os.cpu_count() at once (each has one thread)."""
+    at most cpu_slots() at once (each has one thread)."""
     run_dir = Path(run_dir)
     dirs = {}
     for name in sorted(jobs):
@@ -222,13 +227,13 @@ def to_bit(volts: float, vdd_v: float, what: str) -> int:
 
 
 def settled_outputs(netlist: Path, subckt: str, ports, inputs, outputs, corner: str | Corner,
-                    load_pf: float, run_dir: Path, *, settle_ns: float = 3.0) -> dict[Vector, Vector]:
+                    load_pf: float, run_dir: Path) -> dict[Vector, Vector]:
     """Apply every input vector (coming from its complement, 50 ps edges), with load_pf on
     each output, and return the settled output bits per vector."""
     c = corner_of(corner)
     check_ports(ports, inputs, outputs)
     t0, edge = 0.1, 0.05
-    t_end = t0 + edge + settle_ns
+    t_end = t0 + edge + SETTLE_NS
     jobs = {}
     for vec in all_vectors(len(inputs)):
         levels = {}

@@ -12,6 +12,7 @@ import jinja2
 
 from ..errors import SpecError
 from ..fileio import write_text
+from ..gaps import leakage_limit_pw
 from ..rules import load_rules
 
 SITE_WIDTH_UM = load_rules().site_um
@@ -47,7 +48,7 @@ def _corners(cell: dict) -> list[dict]:
             for k in ("vector", "ours_pw"):
                 _need(v, k, f"leakage.{name}.vectors[{i}].")
         kit_vals = [v["kit_pw"] for v in vectors if v.get("kit_pw") is not None]
-        kit_worst = corner.get("kit_worst_pw", max(kit_vals) if kit_vals else None)
+        kit_worst = corner.get("kit_worst_pw", leakage_limit_pw(kit_vals) if kit_vals else None)
         if kit_worst is None:
             raise SpecError(f"datasheet: no kit leakage at {name} to set the limit")
         worst = max(vectors, key=lambda v: (v["ours_pw"], v["vector"]))
@@ -82,11 +83,6 @@ def render_datasheet(cell_info: dict) -> str:
            "area": c["width_sites"] * SITE_WIDTH_UM * ROW_HEIGHT_UM,
            "kit_area": c["kit"]["width_sites"] * SITE_WIDTH_UM * ROW_HEIGHT_UM}
     return env.get_template("datasheet.md.j2").render(**ctx)
-
-
-def leakage_passes(cell_info: dict) -> dict[str, bool]:
-    """corner -> True when no vector of ours is above the kit cell's worst vector there."""
-    return {k["name"]: k["passed"] for k in _corners(cell_info)}
 
 
 def write_datasheet(cell_info: dict, path: str | Path) -> Path:

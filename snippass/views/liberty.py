@@ -24,6 +24,8 @@ from ..verify.sim import (Corner, Vector, all_vectors, check_ports, control_bloc
                           deck_header, dut_lines, fmt, input_sources, need, run_jobs)
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# What each arc bench measures: delay/slew per edge, input charge per edge, output level after.
+RESULT_NAMES = ("d1", "s1", "d2", "s2", "q1", "q2", "v1", "v2")
 # Positions taken from the kit's 7-point xor2_1 index (first, middle ones, last): 4x4 tables
 # covering the kit's whole range, so no extrapolation inside the kit's limits.
 INDEX_PICK = (0, 2, 4, 6)
@@ -74,38 +76,26 @@ class CellInfo:
     truth: dict[Vector, Vector]
     functions: dict[str, str]  # output -> Liberty function string, e.g. "(A^B)"
     area_um2: float
-    footprint: str | None = None
-
-
-def cell_info(spec: dict, *, functions: dict[str, str], area_um2: float,
-              name: str | None = None, footprint: str | None = None) -> CellInfo:
-    """CellInfo from a cell spec dict (cells/<name>.yaml: inputs, outputs, truth_table)."""
-    try:
-        inputs, outputs = tuple(spec["inputs"]), tuple(spec["outputs"])
-        rows = spec["truth_table"]
-    except KeyError as e:
-        raise SpecError(f"spec {spec.get('name', '?')} lacks {e.args[0]}") from None
-    truth: dict[Vector, Vector] = {}
-    for row in rows:
-        m = re.fullmatch(r"([01]+):([01]+)", str(row).strip())
-        if not m or len(m.group(1)) != len(inputs) or len(m.group(2)) != len(outputs):
-            raise SpecError(f"truth table row '{row}' does not fit inputs {inputs} / outputs {outputs}")
-        truth[tuple(int(c) for c in m.group(1))] = tuple(int(c) for c in m.group(2))
-    if set(truth) != set(all_vectors(len(inputs))):
-        raise SpecError(f"truth table of {spec.get('name')} does not list every input vector once")
-    if set(functions) != set(outputs):
-        raise SpecError(f"functions given for {sorted(functions)}, outputs are {list(outputs)}")
-    if area_um2 <= 0:
-        raise SpecError(f"area_um2={area_um2} must be positive")
-    return CellInfo(name or spec["name"], inputs, outputs, truth, dict(functions), float(area_um2),
-                    footprint)
 
 
 def info_from_spec(spec, area_um2: float) -> CellInfo:
     """CellInfo of a loaded CellSpec (snippass.logic.spec), its function from the truth table."""
     from ..logic.spec import function_expr
+    if area_um2 <= 0:
+        raise SpecError(f"{spec.name}: area_um2={area_um2} must be positive")
     return CellInfo(spec.name, tuple(spec.inputs), tuple(spec.outputs), dict(spec.table),
                     {o: function_expr(spec, o, "liberty") for o in spec.outputs}, area_um2)
+
+
+def when_expr(pins: list[tuple[str, int]] | tuple[tuple[str, int], ...]) -> str:
+    """Liberty `when` of input levels, in the order given (the cell's input order):
+    [("A", 1), ("B", 0)] -> "A&!B". The one place such a string is built."""
+    return "&".join(p if b else f"!{p}" for p, b in pins)
+
+
+def side_state(inputs, pin: str, side: dict[str, int]) -> tuple[tuple[str, int], ...]:
+    """The side inputs of an arc in the cell's input order (what `Arc.side` holds)."""
+    return tuple((p, int(side[p])) for p in inputs if p != pin and p in side)
 
 
 @dataclass(frozen=True)
@@ -128,7 +118,7 @@ class Arc:
 
     @property
     def when(self) -> str:
-        return "&".join(p if b else f"!{p}" for p, b in self.side)
+        return when_expr(self.side)
 
     @property
     def sdf_cond(self) -> str:
@@ -267,7 +257,7 @@ def arc_deck(netlist: Path, subckt: str, ports, info: CellInfo, corner: Corner, 
     # the output must have settled at a rail before each next edge
     meas.append(f"meas tran v1 find v({output}) at={fmt(t2)}n")
     meas.append(f"meas tran v2 find v({output}) at={fmt(tstop - 0.001)}n")
-    res = [(n, n) for n in ("d1", "s1", "d2", "s2", "q1", "q2", "v1", "v2")]
+    res = [(n, n) for n in RESULT_NAMES]
     lines += control_block(f"tran 1p {fmt(tstop)}n 0 {fmt(_tmax_ps(load_pf))}p", res, meas)
     return lines
 
@@ -290,7 +280,6 @@ def _job(pin, output, side, si, li) -> str:
     return f"arc_{pin}_{output}_{''.join(str(b) for _, b in side)}_s{si}_l{li}"
 
 
-RESULT_NAMES = ("d1", "s1", "d2", "s2", "q1", "q2", "v1", "v2")
 SETTLE_SCALES = (1.0, 4.0, 16.0)  # retries for points whose output had not settled
 
 
@@ -318,8 +307,10 @@ def _run_points(netlist, subckt, ports, info, c: Corner, points: dict, run_dir: 
 
 
 def characterise(netlist: Path, subckt: str, ports, info: CellInfo, corner: str | Corner,
-                 run_dir: Path, *, slews_ns=None, loads_pf=None) -> CellTiming:
-    """All arcs x slews x loads (parallel ngspice processes), pin capacitance and leakage."""
+                 run_dir: Path, *, slews_ns=None, loads_pf=None,
+                 leakage_rows: dict[Vector, leakage.LeakRow] | None = None) -> CellTiming:
+    """All arcs x slews x loads (parallel ngspice processes), pin capacitance and leakage
+    (leakage_rows: the standby rows of the same netlist and corner, if already simulated)."""
     c = corner_of(corner)
     check_ports(ports, info.inputs, info.outputs)
     if slews_ns is None or loads_pf is None:
@@ -355,7 +346,7 @@ def characterise(netlist: Path, subckt: str, ports, info: CellInfo, corner: str 
         if not caps[p]:
             raise StageError(f"{info.name}: input {p} has no sensitised arc")
         pin_cap[p] = (max(x[0] for x in caps[p]), max(x[1] for x in caps[p]))
-    rows = leakage.standby(netlist, subckt, ports, info.inputs, c, run_dir / "leakage")
+    rows = leakage_rows or leakage.standby(netlist, subckt, ports, info.inputs, c, run_dir / "leakage")
     leak = {v: rows[v].power_pw for v in sorted(rows)}
     return CellTiming(info, c, slews_ns, loads_pf, tuple(arcs), pin_cap, leak,
                       leakage.cell_leakage_pw(rows))
@@ -365,7 +356,7 @@ def _side_tuple(info: CellInfo, pin: str, side: dict[str, int]) -> tuple[tuple[s
     others = [p for p in info.inputs if p != pin]
     if pin not in info.inputs or sorted(side) != sorted(others) or any(b not in (0, 1) for b in side.values()):
         raise SpecError(f"{info.name}: side inputs {side} for pin {pin} must set each of {others} to 0/1")
-    return tuple((p, int(side[p])) for p in others)
+    return side_state(info.inputs, pin, side)
 
 
 def resimulate_arc(netlist: Path, subckt: str, ports, info: CellInfo, corner: str | Corner,
@@ -408,12 +399,8 @@ def within(a: float, b: float, rel: float, abs_ns: float) -> bool:
 
 # ---------------------------------------------------------------- writing
 
-def _n(x: float) -> str:
-    return format(x, ".6g")
-
-
 def _row(xs) -> str:
-    return ", ".join(_n(x) for x in xs)
+    return ", ".join(fmt(x) for x in xs)
 
 
 def _worst(arcs: list[Arc]) -> dict[str, tuple[tuple[float, ...], ...]]:
@@ -457,25 +444,19 @@ def _grid_id(cell: CellTiming) -> str:
     return format(sum((k + 1) * ord(ch) for k, ch in enumerate(s)) % 100000, "05d")
 
 
-def _when_of_vector(inputs, vec) -> str:
-    return "&".join(p if b else f"!{p}" for p, b in zip(inputs, vec))
-
-
 def cell_lines(cell: CellTiming) -> list[str]:
     info = cell.info
     tmpl = _template_name(cell)
-    L = [f"  cell ({info.name}) {{", f"    area : {_n(info.area_um2)};"]
-    if info.footprint:
-        L.append(f'    cell_footprint : "{info.footprint}";')
-    L.append(f"    cell_leakage_power : {_n(cell.cell_leakage_pw)};")
+    L = [f"  cell ({info.name}) {{", f"    area : {fmt(info.area_um2)};"]
+    L.append(f"    cell_leakage_power : {fmt(cell.cell_leakage_pw)};")
     for vec in sorted(cell.leakage_pw):
-        L += ["    leakage_power () {", f"      value : {_n(cell.leakage_pw[vec])};",
-              f'      when : "{_when_of_vector(info.inputs, vec)}";', "    }"]
+        L += ["    leakage_power () {", f"      value : {fmt(cell.leakage_pw[vec])};",
+              f'      when : "{when_expr(list(zip(info.inputs, vec)))}";', "    }"]
     for out in info.outputs:
         L += [f"    pin ({out}) {{", '      direction : "output";',
               f'      function : "{info.functions[out]}";',
-              f"      min_capacitance : {_n(MIN_LOAD_PF)};",
-              f"      max_capacitance : {_n(cell.loads_pf[-1])};"]
+              f"      min_capacitance : {fmt(MIN_LOAD_PF)};",
+              f"      max_capacitance : {fmt(cell.loads_pf[-1])};"]
         for pin in info.inputs:
             arcs = [a for a in cell.arcs if a.related_pin == pin and a.output == out]
             if not arcs:
@@ -495,10 +476,10 @@ def cell_lines(cell: CellTiming) -> list[str]:
     for pin in info.inputs:
         rise, fall = cell.pin_cap_pf[pin]
         L += [f"    pin ({pin}) {{", '      direction : "input";',
-              f"      max_transition : {_n(cell.slews_ns[-1])};",
-              f"      capacitance : {_n((rise + fall) / 2)};",
-              f"      rise_capacitance : {_n(rise)};",
-              f"      fall_capacitance : {_n(fall)};", "    }"]
+              f"      max_transition : {fmt(cell.slews_ns[-1])};",
+              f"      capacitance : {fmt((rise + fall) / 2)};",
+              f"      rise_capacitance : {fmt(rise)};",
+              f"      fall_capacitance : {fmt(fall)};", "    }"]
     L.append("  }")
     return L
 
@@ -522,18 +503,18 @@ def write_liberty(cells: list[CellTiming], corner: str | Corner, path: Path,
     opc = kit_library_name(c)
     L = [f"library ({library_name}) {{",
          f'  comment : "snip-pass cells, characterised with ngspice (PSP103, {c.model_section}, '
-         f'{_n(c.vdd_v)} V, {_n(c.temp_c)} C)";']
+         f'{fmt(c.vdd_v)} V, {fmt(c.temp_c)} C)";']
     for key, val in HEADER_ATTRS:
         if key == "capacitive_load_unit":
             L.append("  capacitive_load_unit (1,pf);")
         elif key == "nom_temperature":
-            L.append(f"  nom_temperature : {_n(c.temp_c)};")
+            L.append(f"  nom_temperature : {fmt(c.temp_c)};")
         elif key == "nom_voltage":
-            L.append(f"  nom_voltage : {_n(c.vdd_v)};")
+            L.append(f"  nom_voltage : {fmt(c.vdd_v)};")
         else:
             L.append(f"  {key} : {val};")
     L += [f"  operating_conditions ({opc}) {{", "    process : 1;",
-          f"    temperature : {_n(c.temp_c)};", f"    voltage : {_n(c.vdd_v)};", "  }",
+          f"    temperature : {fmt(c.temp_c)};", f"    voltage : {fmt(c.vdd_v)};", "  }",
           f"  default_operating_conditions : {opc};"]
     seen = set()
     for x in sorted(cells, key=lambda x: x.info.name):
@@ -567,10 +548,12 @@ def _arc_key(t) -> tuple[str, str, str]:
 def compare_liberty(a_path: Path, b_path: Path, *, rel: float = 0.01, abs_ns: float = 0.0005,
                     abs_pf: float = 1e-5) -> list[str]:
     """Every figure of library a against b: times within rel or abs_ns, the rest within rel
-    (caps also within abs_pf). Returns one line per mismatch (and per missing cell/pin/arc)."""
+    (caps also within abs_pf). Returns one line per mismatch, and one per cell, pin, leakage
+    state or arc that only one of the two files has (either way round)."""
     from liberty.parser import parse_liberty
     la = parse_liberty(Path(a_path).read_text())
     lb = parse_liberty(Path(b_path).read_text())
+    names = (Path(a_path).name, Path(b_path).name)
     out: list[str] = []
 
     def cmp(what, x, y, tol_abs):
@@ -580,40 +563,31 @@ def compare_liberty(a_path: Path, b_path: Path, *, rel: float = 0.01, abs_ns: fl
             return
         x, y = _f(x), _f(y)
         if not within(x, y, rel, tol_abs):
-            out.append(f"{what}: {_n(x)} vs {_n(y)}")
+            out.append(f"{what}: {fmt(x)} vs {fmt(y)}")
 
-    cells_b = {_s(c.args[0]): c for c in lb.get_groups("cell")}
-    for ca in la.get_groups("cell"):
-        name = _s(ca.args[0])
-        cb = cells_b.pop(name, None)
-        if cb is None:
-            out.append(f"cell {name}: only in {Path(a_path).name}")
-            continue
+    def pairs(what, groups_a, groups_b, key):
+        """(key, group of a, group of b) for keys in both; a line for a key in one only."""
+        ga, gb = {key(g): g for g in groups_a}, {key(g): g for g in groups_b}
+        for k in sorted(set(ga) ^ set(gb), key=str):
+            out.append(f"{what} {k}: only in {names[0] if k in ga else names[1]}")
+        return [(k, ga[k], gb[k]) for k in sorted(set(ga) & set(gb), key=str)]
+
+    for name, ca, cb in pairs("cell", la.get_groups("cell"), lb.get_groups("cell"), lambda c: _s(c.args[0])):
         cmp(f"{name} area", ca.get("area"), cb.get("area"), 0.0)
         cmp(f"{name} cell_leakage_power", ca.get("cell_leakage_power"), cb.get("cell_leakage_power"), 0.0)
-        lk_b = {_s(g["when"]): g for g in cb.get_groups("leakage_power")}
-        for g in ca.get_groups("leakage_power"):
-            w = _s(g["when"])
-            cmp(f"{name} leakage_power when {w}", g["value"], lk_b[w]["value"] if w in lk_b else None, 0.0)
-        pins_b = {_s(p.args[0]): p for p in cb.get_groups("pin")}
-        for pa in ca.get_groups("pin"):
-            pn = _s(pa.args[0])
-            pb = pins_b.get(pn)
-            if pb is None:
-                out.append(f"{name} pin {pn}: only in {Path(a_path).name}")
-                continue
+        for w, ga, gb in pairs(f"{name} leakage_power when", ca.get_groups("leakage_power"),
+                               cb.get_groups("leakage_power"), lambda g: _s(g["when"])):
+            cmp(f"{name} leakage_power when {w}", ga["value"], gb["value"], 0.0)
+        for pn, pa, pb in pairs(f"{name} pin", ca.get_groups("pin"), cb.get_groups("pin"),
+                                lambda p: _s(p.args[0])):
             if _s(pa.get("function", "")) != _s(pb.get("function", "")):
                 out.append(f"{name} pin {pn} function: {pa.get('function')} vs {pb.get('function')}")
             for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 cmp(f"{name} pin {pn} {attr}", pa.get(attr), pb.get(attr), abs_pf)
-            tb = {_arc_key(t): t for t in pb.get_groups("timing")}
-            for ta in pa.get_groups("timing"):
-                k = _arc_key(ta)
-                if k not in tb:
-                    out.append(f"{name} {pn} arc {k}: only in {Path(a_path).name}")
-                    continue
+            for k, ta, tb in pairs(f"{name} {pn} arc", pa.get_groups("timing"), pb.get_groups("timing"),
+                                   _arc_key):
                 for t in TABLES:
-                    ga, gb = ta.get_groups(t), tb[k].get_groups(t)
+                    ga, gb = ta.get_groups(t), tb.get_groups(t)
                     if len(ga) != 1 or len(gb) != 1:
                         out.append(f"{name} {pn} arc {k} {t}: missing")
                         continue
@@ -627,9 +601,7 @@ def compare_liberty(a_path: Path, b_path: Path, *, rel: float = 0.01, abs_ns: fl
                     for (i, j), x in sorted(((ij, float(v)) for ij, v in _cells2d(va))):
                         y = float(vb[i][j])
                         if not within(x, y, rel, abs_ns):
-                            out.append(f"{name} {pn} arc {k} {t}[{i}][{j}]: {_n(x)} vs {_n(y)}")
-    for name in sorted(cells_b):
-        out.append(f"cell {name}: only in {Path(b_path).name}")
+                            out.append(f"{name} {pn} arc {k} {t}[{i}][{j}]: {fmt(x)} vs {fmt(y)}")
     return out
 
 

@@ -179,8 +179,7 @@ def _module(name: str, cell: Group, funcs: dict[str, str], point: Point, descrip
 
 
 def write_verilog(cells: list[str], liberty_path: str | Path, path: str | Path,
-                  functions: dict[str, dict[str, str]], *, point: Point = None,
-                  descriptions: dict[str, str] | None = None) -> Path:
+                  functions: dict[str, dict[str, str]], *, point: Point = None) -> Path:
     """One Verilog file with a module per cell (sorted by name).
 
     functions[cell][output] is a Verilog expression over the input pins (~ & | ^ ( )), e.g.
@@ -192,8 +191,8 @@ def write_verilog(cells: list[str], liberty_path: str | Path, path: str | Path,
     for name in sorted(set(cells)):
         if name not in functions:
             raise SpecError(f"{name}: no functions entry")
-        desc = (descriptions or {}).get(name, "snip-pass pass-transistor cell")
-        out += _module(name, _cell(lib, name), functions[name], point, desc) + [""]
+        out += _module(name, _cell(lib, name), functions[name], point,
+                       "snip-pass pass-transistor cell") + [""]
     path = Path(path)
     write_text(path, "\n".join(out))
     return path
@@ -235,8 +234,10 @@ def check_verilog_delays(verilog_path: str | Path, liberty_path: str | Path, *,
     `point` (same default as write_verilog), under the same condition; nothing extra.
     """
     lib = read_liberty(liberty_path)
-    problems = []
-    for name, paths in sorted(read_verilog_paths(verilog_path).items()):
+    modules = read_verilog_paths(verilog_path)
+    problems = [f"{name}: in the Liberty, no Verilog module" for name in
+                sorted({str(c.args[0]).strip('"') for c in lib.get_groups("cell")} - set(modules))]
+    for name, paths in sorted(modules.items()):
         try:
             cell = _cell(lib, name)
         except UnknownCellError as e:
