@@ -16,7 +16,6 @@ REPO = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("SNIPPASS_BUILD", REPO / "build"))
 CELLS = REPO / "cells"
 LIB = REPO / "lib"
-GDS_LIB = "snippass"
 
 
 def pdk_root() -> Path:
@@ -68,10 +67,13 @@ def drc_rules_json() -> Path:
 
 
 def kit_python() -> str:
-    """The Python that has klayout and runs the kit's run_drc.py / run_lvs.py."""
-    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    if not exe or not Path(exe).exists():
-        raise NoKitError("PYTHON_EXE (kit Python with klayout) not found")
+    """The Python that has klayout and runs the kit's run_drc.py / run_lvs.py (only $PYTHON_EXE:
+    another python3 on PATH may lack klayout)."""
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        raise NoKitError("PYTHON_EXE is not set (the kit's Python with klayout)")
+    if not Path(exe).is_file() or not os.access(exe, os.X_OK):
+        raise NoKitError(f"PYTHON_EXE={exe} is not an executable file (the kit's Python with klayout)")
     return exe
 
 

@@ -8,9 +8,10 @@ from pathlib import Path
 import pytest
 
 from snippass.errors import StageError
-from snippass.logic.netlist import (ROLES, SIZES, cell_netlist, cdl_text, fmt_len, leap_netlist,
+from snippass.logic.netlist import (ROLES, SIZES, cell_netlist, cdl_text, fmt_len, size_problem,
                                     spice_text, write_cdl, write_cdl_library, write_spice)
 from snippass.logic.spec import function_expr, load_spec, vectors
+from test_logic_spec import _eval
 
 SPECS = Path(__file__).parent / "cases" / "specs"
 LEAP_CASES = ["leap_and2_1", "leap_mux2_1", "leap_xnor2_1", "chap_xyz", "leap_maj3_1",
@@ -100,7 +101,7 @@ def _inverter_outputs(nl):
 # ---------------------------------------------------------------------------------------------
 
 def test_xor2_devices():
-    nl = leap_netlist(load_spec("leap_xor2_1"))
+    nl = cell_netlist(load_spec("leap_xor2_1"))
     assert nl.ports == ("X", "A", "B", "VDD", "VSS")
     assert len(nl.devices) == 9
     roles = [d.role for d in nl.devices]
@@ -126,28 +127,38 @@ def test_xor2_devices():
 
 
 def test_sizes_fit_the_layout_template():
-    # contact needs W >= 0.30; row height caps NMOS at 0.74 and PMOS at 1.12; 0.01 um grid
-    kinds = {"in_inv_n": 0.74, "out_inv_n": 0.74, "pass": 0.74,
-             "in_inv_p": 1.12, "out_inv_p": 1.12, "keeper": 1.12}
     for sizes in SIZES.values():
         assert sorted(sizes) == sorted(ROLES)
         for role, (w, l) in sizes.items():
-            assert 0.30 <= w <= kinds[role] and 0.13 <= l <= 0.20, role
-            assert round(w * 100, 6) == round(w * 100) and round(l * 100, 6) == round(l * 100)
+            assert size_problem(role, w, l) == "", role
+    # the limits themselves: contact width, row height per kind, L range, 0.01 um grid
+    assert size_problem("pass", 0.74, 0.13) == "" and size_problem("keeper", 1.12, 0.20) == ""
+    for role, w, l in [("pass", 0.75, 0.13), ("keeper", 1.13, 0.13), ("in_inv_n", 0.29, 0.13),
+                       ("in_inv_p", 0.30, 0.21), ("out_inv_n", 0.30, 0.12), ("pass", 0.305, 0.13)]:
+        assert f"w={w} l={l}" in size_problem(role, w, l), (role, w, l)
 
 
 @pytest.mark.parametrize("name", ["leap_xor2_1"] + LEAP_CASES)
 def test_switch_level_matches_truth_table(name):
     spec = spec_of(name)
-    check_against_table(spec, leap_netlist(spec))
+    check_against_table(spec, cell_netlist(spec))
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(["X", "Y", "Z"])))
 def test_switch_level_any_order(order):
     spec = spec_of("chap_xyz")
-    nl = leap_netlist(spec, order=order)
+    nl = cell_netlist(spec, order=order)
     check_against_table(spec, nl)
     assert sum(d.role == "pass" for d in nl.devices) in (4, 6)
+
+
+def _spec_file(path, inputs, order, rows):
+    """A one-output spec named after its file: rows maps input vectors to Y."""
+    name = path.stem
+    path.write_text(f"name: {name}\nfamily: leap\ndrive: 1\ninputs: [{', '.join(inputs)}]\n"
+                    f"outputs: [Y]\norder: [{', '.join(order)}]\ntruth_table:\n"
+                    + "".join(f'  - "{"".join(map(str, v))}:{y}"\n' for v, y in rows.items()))
+    return load_spec(path)
 
 
 def test_random_functions(tmp_path):
@@ -160,35 +171,47 @@ def test_random_functions(tmp_path):
         ins = ["A", "B", "C", "D"][:n]
         order = ins[:]
         rng.shuffle(order)
-        name = f"leap_rand{k}_1"
-        p = tmp_path / f"{name}.yaml"
-        p.write_text(f"name: {name}\nfamily: leap\ndrive: 1\ninputs: [{', '.join(ins)}]\n"
-                     f"outputs: [Y]\norder: [{', '.join(order)}]\ntruth_table:\n"
-                     + "".join(f'  - "{"".join(map(str, v))}:{y}"\n' for v, y in rows.items()))
-        spec = load_spec(p)
-        check_against_table(spec, leap_netlist(spec))
-        assert function_expr(spec, "Y")
+        spec = _spec_file(tmp_path / f"leap_rand{k}_1.yaml", ins, order, rows)
+        check_against_table(spec, cell_netlist(spec))
+        expr = function_expr(spec, "Y")
+        for v in vectors(spec):
+            assert _eval(expr, dict(zip(spec.inputs, v))) == spec.table[v][0], (spec.name, v, expr)
+
+
+def test_every_function_of_inputs_named_like_nodes(tmp_path):
+    # pins v0, v1, v2 once collided with the OBDD's decision-node names
+    ins = ["v0", "v1", "v2"]
+    for f in range(1, 255):
+        rows = {v: f >> i & 1 for i, v in enumerate(itertools.product((0, 1), repeat=3))}
+        spec = _spec_file(tmp_path / f"leap_f{f}_1.yaml", ins, ins, rows)
+        unused = [x for i, x in enumerate(ins)
+                  if all(rows[v] == rows[v[:i] + (1 - v[i],) + v[i + 1:]] for v in rows)]
+        if unused:
+            with pytest.raises(StageError, match=f"input {unused[0]} affects no output"):
+                cell_netlist(spec)
+        else:
+            check_against_table(spec, cell_netlist(spec))
 
 
 def test_sharing_and_leaf_cases():
     # mux2 in order S, A0, A1: the tree carries !X, so its leaves are inverter leaves A0', A1'
-    nl = leap_netlist(spec_of("leap_mux2_1"))
+    nl = cell_netlist(spec_of("leap_mux2_1"))
     assert nl.internal_nets() == ["A0_n", "A1_n", "S_n", "n0"]
     assert len(nl.devices) == 11
     assert sum(d.role == "pass" for d in nl.devices) == 2
     # inverter cell: complement is a follower leaf, root is the input itself, no keeper
-    inv = leap_netlist(spec_of("leap_inv_1"))
+    inv = cell_netlist(spec_of("leap_inv_1"))
     assert [(d.role, d.d, d.g) for d in inv.devices] == [("out_inv_n", "Y", "A"),
                                                          ("out_inv_p", "Y", "A")]
     # two outputs: two trees, two regenerators, shared input inverters
-    ha = leap_netlist(spec_of("leap_ha_1"))
+    ha = cell_netlist(spec_of("leap_ha_1"))
     assert sum(d.role == "keeper" for d in ha.devices) == 2
     assert sorted(d.d for d in ha.devices if d.role == "in_inv_n") == ["A_n", "B_n"]
     assert sorted(d.d for d in ha.devices if d.role == "out_inv_n") == ["C", "S"]
 
 
 def test_net_names_avoid_ports():
-    nl = leap_netlist(spec_of("leap_nand3b_1"))
+    nl = cell_netlist(spec_of("leap_nand3b_1"))
     upper = [n.upper() for n in nl.nets()]
     assert len(upper) == len(set(upper))
     assert "A_n_" in nl.nets() and "A_N" in nl.ports
@@ -198,7 +221,15 @@ def test_cpl_and_constant_are_stage_errors():
     with pytest.raises(StageError, match="'cpl' netlists are not implemented"):
         cell_netlist(spec_of("cpl_xor2_1"))
     with pytest.raises(StageError, match="constant"):
-        leap_netlist(spec_of("leap_tielo_1"))
+        cell_netlist(spec_of("leap_tielo_1"))
+
+
+def test_unused_input_is_stage_error():
+    # X = A: the spec is valid, but B would be a pin with no device (the layout had no pin to draw)
+    spec = spec_of("leap_unused_1")
+    with pytest.raises(StageError) as e:
+        cell_netlist(spec)
+    assert str(e.value) == "leap_unused_1: input B affects no output"
 
 
 def test_fmt_len_kit_style():
@@ -207,7 +238,7 @@ def test_fmt_len_kit_style():
 
 
 def test_cdl_text_kit_style(tmp_path):
-    nl = leap_netlist(load_spec("leap_xor2_1"))
+    nl = cell_netlist(load_spec("leap_xor2_1"))
     p = write_cdl(nl, tmp_path / "leap_xor2_1.cdl")
     text = p.read_text()
     lines = text.splitlines()
@@ -222,13 +253,13 @@ def test_cdl_text_kit_style(tmp_path):
     parsed = {tuple(l.split()[:6]) for l in lines if dev.match(l)}
     assert parsed == {(d.name, d.d, d.g, d.s, d.b, f"sg13_lv_{d.kind}") for d in nl.devices}
     # byte-identical rerun, nothing else left in the folder
-    write_cdl(leap_netlist(load_spec("leap_xor2_1")), tmp_path / "again.cdl")
+    write_cdl(cell_netlist(load_spec("leap_xor2_1")), tmp_path / "again.cdl")
     assert (tmp_path / "again.cdl").read_bytes() == p.read_bytes()
     assert sorted(x.name for x in tmp_path.iterdir()) == ["again.cdl", "leap_xor2_1.cdl"]
 
 
 def test_spice_text(tmp_path):
-    nl = leap_netlist(load_spec("leap_xor2_1"))
+    nl = cell_netlist(load_spec("leap_xor2_1"))
     lines = write_spice(nl, tmp_path / "x.spice").read_text().splitlines()
     assert ".subckt leap_xor2_1 X A B VDD VSS" in lines
     assert "XMN2 n0 A_n B_n VSS sg13_lv_nmos w=740.00n l=170.00n ng=1 m=1" in lines
@@ -237,7 +268,7 @@ def test_spice_text(tmp_path):
 
 
 def test_cdl_library(tmp_path):
-    nls = [leap_netlist(spec_of(n)) for n in ("leap_xor2_1", "leap_and2_1", "leap_mux2_1")]
+    nls = [cell_netlist(spec_of(n)) for n in ("leap_xor2_1", "leap_and2_1", "leap_mux2_1")]
     text = write_cdl_library(nls, tmp_path / "lib.cdl").read_text()
     assert re.findall(r"^\.SUBCKT (\S+)", text, re.M) == ["leap_xor2_1", "leap_and2_1",
                                                            "leap_mux2_1"]

@@ -88,11 +88,21 @@ def test_deterministic_names():
     b = obdd.output_obdd(load_spec(SPECS / "leap_mux2_1.yaml"), "X")
     assert list(a.nodes(data=True)) == list(b.nodes(data=True))
     assert list(a.edges(keys=True)) == list(b.edges(keys=True))
-    assert a.graph["root"] == "v0"
+    assert a.graph["root"] == "#0"
     # mux in order S, A0, A1: one S node choosing between follower leaves A0 and A1
-    assert list(a.nodes) == ["v0", "A0", "A1"]
+    assert list(a.nodes) == ["#0", "A0", "A1"]
     m = obdd.output_obdd(load_spec(SPECS / "leap_maj3_1.yaml"), "X")
-    assert [n for n in m.nodes if n.startswith("v")] == ["v0", "v1", "v2"]
+    assert [n for n in m.nodes if n.startswith("#")] == ["#0", "#1", "#2"]
+
+
+def test_decision_nodes_never_take_a_pin_name():
+    # inputs named like decision nodes once were (v0, v1, ...): leaves must stay leaves
+    names = ["v0", "v1", "v2"]
+    for f in range(1, 255):
+        t = {v: f >> i & 1 for i, v in enumerate(itertools.product((0, 1), repeat=3))}
+        g = obdd.apply_unary(obdd.reduce_obdd(obdd.build_obdd(t, names, names)))
+        assert same_function(g, t, names), f
+        assert all(n not in names for n in obdd.decision_nodes(g)), f
 
 
 @pytest.mark.parametrize("name", ["leap_and2_1", "leap_mux2_1", "leap_xnor2_1", "chap_xyz",
@@ -110,5 +120,5 @@ def test_output_obdd_matches_table(name, complement):
 def test_xor2_obdd():
     g = obdd.output_obdd(load_spec("leap_xor2_1"), "X", complement=True)
     # XNOR in order A, B: one A node, inverter leaf B' on its 0-branch, follower B on its 1-branch
-    assert list(g.nodes) == ["v0", "B'", "B"]
-    assert obdd.children(g, "v0") == ("B'", "B")
+    assert list(g.nodes) == ["#0", "B'", "B"]
+    assert obdd.children(g, "#0") == ("B'", "B")

@@ -3,17 +3,15 @@ import pytest
 
 from snippass.errors import SpecError
 from snippass.logic import sizing_study
-from snippass.logic.netlist import ROLES, SIZES
+from snippass.logic.netlist import ROLES, SIZES, size_problem
 from snippass.logic.spec import load_spec
 
 
 def test_candidates_are_complete_and_in_limits():
-    nmax = {"in_inv_n": 0.74, "out_inv_n": 0.74, "pass": 0.74,
-            "in_inv_p": 1.12, "out_inv_p": 1.12, "keeper": 1.12}
     for name, sizes in sizing_study.CANDIDATES.items():
         assert sorted(sizes) == sorted(ROLES), name
         for role, (w, l) in sizes.items():
-            assert 0.30 <= w <= nmax[role] and 0.13 <= l <= 0.20, (name, role)
+            assert size_problem(role, w, l) == "", (name, role)
     # the shipped sizes are one of the studied candidates
     assert SIZES[("leap", 1)] in sizing_study.CANDIDATES.values()
 
@@ -25,5 +23,15 @@ def test_sized_netlist_resizes_by_role():
     assert all((d.w_um, d.l_um) == sizes[d.role] for d in nl.devices)
     with pytest.raises(SpecError, match="w=0.25"):
         sizing_study.sized_netlist(spec, dict(sizes, keeper=(0.25, 0.13)))
+    with pytest.raises(SpecError, match="w=0.8"):
+        sizing_study.sized_netlist(spec, dict(sizes, out_inv_n=(0.80, 0.13)))
     with pytest.raises(SpecError, match="need"):
         sizing_study.sized_netlist(spec, {"pass": (0.74, 0.13)})
+
+
+@pytest.mark.parametrize("argv,words", [(["nosuch"], "unknown candidates ['nosuch']"),
+                                        (["--cell", "nosuch"], "no kit reference cell for nosuch")])
+def test_bad_arguments_are_one_line(argv, words, capsys):
+    assert sizing_study.main(argv) == 2
+    out, err = capsys.readouterr()
+    assert out == "" and err.startswith("snippass: ") and words in err and err.count("\n") == 1

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from snippass.errors import SpecError, UnknownCellError
+from snippass.logic import spec as spec_module
 from snippass.logic.spec import function_expr, load_spec, vectors
 
 SPECS = Path(__file__).parent / "cases" / "specs"
@@ -45,6 +46,9 @@ BAD = {
     "bad_unquoted": "must be a quoted",
     "bad_extra_key": "unknown key",
     "bad_dup_key": "duplicate key 'family'",
+    "bad_order_type": "order ['A', True] must list input names",
+    "bad_utf8": "not UTF-8 text (byte 73)",
+    "bad_list_key": "a list or mapping used as a key (line 5)",
 }
 
 
@@ -101,3 +105,18 @@ def test_function_expr_matches_table(name):
         for v in vectors(s):
             env = dict(zip(s.inputs, v))
             assert _eval(expr, env) == s.table[v][s.outputs.index(out)], (out, v, expr)
+
+
+def test_min_sop_keeps_a_cover_found_before_the_limit(monkeypatch):
+    # A^B + B^C (all but 000 and 111): 6 primes, greedy takes 4, three suffice. Combinations of
+    # 1 and 2 primes are 21 tries; the first 3-prime cover is the 8th of 20. With the limit hit
+    # after that cover, the 3-term cover is returned, not the greedy 4-term one.
+    ones = set(itertools.product((0, 1), repeat=3)) - {(0, 0, 0), (1, 1, 1)}
+    monkeypatch.setattr(spec_module, "_COVER_LIMIT", 21 + 8)
+    cover = spec_module._min_sop(ones, 3)
+    assert len(cover) == 3
+    assert {v for v in itertools.product((0, 1), repeat=3)
+            if any(spec_module._covers(c, v) for c in cover)} == ones
+    # a limit hit before any smaller cover still gives the greedy (correct) cover
+    monkeypatch.setattr(spec_module, "_COVER_LIMIT", 21)
+    assert len(spec_module._min_sop(ones, 3)) == 4

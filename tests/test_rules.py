@@ -3,6 +3,10 @@ import ast
 import json
 from pathlib import Path
 
+import klayout.db as kdb
+import pytest
+
+from snippass.errors import NoKitError
 from snippass.rules import load_rules, measure
 
 LAYOUT = Path(measure.__file__).resolve().parent.parent / "layout"
@@ -39,3 +43,40 @@ def _numeric_literals(path: Path) -> list[tuple[int, object]]:
 def test_no_spacing_literal_in_generator():
     found = {p.name: _numeric_literals(p) for p in sorted(LAYOUT.glob("*.py"))}
     assert not any(found.values()), f"numbers in the generator that belong in the rule table: {found}"
+
+
+def test_damaged_kit_gds_is_nokit(tmp_path):
+    empty, no_boundary, junk = tmp_path / "empty.gds", tmp_path / "nobnd.gds", tmp_path / "junk.gds"
+    kdb.Layout().write(str(empty))
+    ly = kdb.Layout()
+    cell = ly.create_cell("sg13g2_inv_1")
+    cell.shapes(ly.layer(*measure.LAYERS["Activ"])).insert(kdb.Box(0, 0, 480, 3780))
+    ly.write(str(no_boundary))
+    junk.write_text("not a GDS")
+    for gds, words in [(empty, "no sg13g2_ cell with a prBoundary"),
+                       (no_boundary, "no sg13g2_ cell with a prBoundary"), (junk, "unreadable GDS")]:
+        with pytest.raises(NoKitError, match=words):
+            measure.measure_template(gds)
+
+
+@pytest.mark.parametrize("flow_home", [None, "nowhere"])
+def test_track_pitches_need_the_flow(flow_home, monkeypatch, tmp_path, capsys):
+    if flow_home is None:
+        monkeypatch.delenv("FLOW_HOME", raising=False)
+    else:
+        monkeypatch.setenv("FLOW_HOME", str(tmp_path / flow_home))
+    with pytest.raises(NoKitError, match="FLOW_HOME"):
+        measure.measure()
+    # the command says so in one line and leaves the committed table alone
+    before = measure.TABLE.read_bytes()
+    assert measure.main() == 2
+    out, err = capsys.readouterr()
+    assert out == "" and err.startswith("snippass: nokit: ") and err.count("\n") == 1
+    assert measure.TABLE.read_bytes() == before
+
+
+def test_missing_kit_is_one_line(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    assert measure.main() == 2
+    out, err = capsys.readouterr()
+    assert out == "" and err.startswith("snippass: nokit: ") and err.count("\n") == 1

@@ -14,7 +14,6 @@ from ..rules import Rules, load_rules
 @dataclass(frozen=True)
 class Geometry:
     r: Rules
-    grid: int
     height: int
     site: int
     rail_half: int
@@ -25,8 +24,6 @@ class Geometry:
     cont_pitch: int
     act_ext: int        # Activ beyond a contact centre line, in x
     yn0: int            # NMOS Activ bottom
-    yn1: int            # NMOS Activ top (widest device)
-    yp0: int            # PMOS Activ bottom (widest device)
     yp1: int            # PMOS Activ top
     pad_w: int          # poly pad around a gate contact
     pad_lo: tuple[int, int]    # poly pad of an NMOS-only gate (y range)
@@ -109,8 +106,8 @@ def make_geometry(wn_max_um: float, wp_max_um: float, l_max_um: float, rules: Ru
     mid = _up((yn1 + yp0 - pad_w) // 2, g)
     wm2 = max(d(r.Mn_a), via + 2 * d(r.Mn_c))
     return Geometry(
-        r=r, grid=g, height=height, site=d(r.site_um), rail_half=rail_half, h=h, x0=x0, wm1=wm1,
-        cont=cont, cont_pitch=cont + d(r.Cnt_b), act_ext=act_ext, yn0=yn0, yn1=yn1, yp0=yp0, yp1=yp1,
+        r=r, height=height, site=d(r.site_um), rail_half=rail_half, h=h, x0=x0, wm1=wm1,
+        cont=cont, cont_pitch=cont + d(r.Cnt_b), act_ext=act_ext, yn0=yn0, yp1=yp1,
         pad_w=pad_w, pad_lo=pad_lo, pad_hi=pad_hi, pad_mid=(mid, mid + pad_w), via=via,
         via_m1_end=via // 2 + d(r.V1_c1), via_m2_end=via_m2_end, wm2=wm2,
         m2_pitch=_up(wm2 + d(r.Mn_b), g),

@@ -49,9 +49,6 @@ class Placement:
     gates: dict[str, list[GateSlot | None]] = field(default_factory=dict)
     contact: dict[str, list[bool]] = field(default_factory=dict)
 
-    def devices(self) -> list[GateSlot]:
-        return [g for r in ROWS for g in self.gates[r] if g is not None]
-
 
 def _items(devs: list[Dev]) -> list[tuple[Dev | None, Dev | None]]:
     """Pair each NMOS with a PMOS of the same gate net (in name order); others stay single."""
@@ -64,16 +61,6 @@ def _items(devs: list[Dev]) -> list[tuple[Dev | None, Dev | None]]:
         items.append((n, mate))
     items.extend((None, p) for p in pmos)
     return items
-
-
-def _orient(dev: Dev, left: str | None) -> GateSlot | None:
-    """Orient dev so that its left net is `left`; None if it has no such terminal."""
-    a, b = dev.sd
-    if left is None or left == a:
-        return GateSlot(dev, a, b)
-    if left == b:
-        return GateSlot(dev, b, a)
-    return None
 
 
 def _orientations(dev: Dev) -> list[GateSlot]:
@@ -143,7 +130,7 @@ def _columns(seq: list, ncols: int) -> Placement:
             if slot is None:
                 state[r] = None
                 continue
-            if pl.d_nets[r][k] is None:
+            if pl.d_nets[r][k] is None:  # else reached through a pass-through: no contact of its own
                 pl.d_nets[r][k] = slot.left
                 pl.contact[r][k] = True
             pl.gates[r][k + 1] = slot
@@ -151,9 +138,4 @@ def _columns(seq: list, ncols: int) -> Placement:
             pl.contact[r][k + 2] = True
             state[r] = slot.right
         k += 2
-    # A D column reached only through a gapless pass-through keeps no contact of its own.
-    for r in ROWS:
-        for c in range(1, ncols, 2):
-            if pl.gates[r][c] == "pass":
-                pl.contact[r][c + 1] = False
     return pl

@@ -10,7 +10,7 @@ router replaces this in a later issue.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ..errors import StageError
 from .geometry import Geometry
@@ -31,7 +31,6 @@ class Routing:
     m1: dict[int, list[tuple[str, int, int]]]        # column -> (net, lo, hi)
     m2: list[tuple[str, int, int, int]]              # (net, y, x_lo, x_hi)
     vias: list[tuple[str, int, int]]                 # (net, col, y)
-    rows: dict[str, int | None] = field(default_factory=dict)
 
 
 def _merge(pieces: list[tuple[str, int, int]], g: Geometry) -> list[tuple[str, int, int]] | None:
@@ -183,7 +182,7 @@ def route(pins: list[Pin], supplies: dict[str, str], ncols: int, width: int, g: 
     _grow_io(final, io_nets, g)
     vias = [(n, c, y) for n, y in chosen.items() if y is not None
             for c in sorted({p.col for p in by_net[n]})]
-    return Routing(final, m2, vias, chosen)
+    return Routing(final, m2, vias)
 
 
 def _grow_io(m1: dict[int, list], io_nets: tuple[str, ...], g: Geometry) -> None:

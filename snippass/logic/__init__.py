@@ -1,12 +1,11 @@
 """Netlist from function: cell spec -> OBDD -> pass-transistor netlist (CDL / SPICE)."""
 from .spec import CellSpec, function_expr, load_spec, vectors
 from .obdd import apply_unary, build_obdd, output_obdd, reduce_obdd
-from .netlist import (Device, Netlist, cell_netlist, leap_netlist, write_cdl,
-                      write_cdl_library, write_spice)
+from .netlist import Device, Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
 
 __all__ = [
     "CellSpec", "load_spec", "function_expr", "vectors",
     "build_obdd", "reduce_obdd", "apply_unary", "output_obdd",
-    "Device", "Netlist", "leap_netlist", "cell_netlist", "write_cdl", "write_spice",
+    "Device", "Netlist", "cell_netlist", "write_cdl", "write_spice",
     "write_cdl_library",
 ]

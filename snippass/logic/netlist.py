@@ -25,12 +25,30 @@ MODEL = {"nmos": NMOS, "pmos": PMOS}
 
 # Device roles: input inverters (make the complements A_n ...), output inverter (tree root ->
 # output), tree NMOS, and the feedback PMOS keeper. build.py finds pass nodes by 'keeper'.
-ROLES = ("in_inv_n", "in_inv_p", "out_inv_n", "out_inv_p", "pass", "keeper")
+ROLE_KIND = {"in_inv_n": "nmos", "in_inv_p": "pmos", "out_inv_n": "nmos", "out_inv_p": "pmos",
+             "pass": "nmos", "keeper": "pmos"}
+ROLES = tuple(ROLE_KIND)
 
-# (width_um, length_um) per device role, per (family, drive). Chosen by the sizing study
-# (snippass/logic/sizing_study.py, docs/sizing.md). Limits: W >= 0.30 (contact), NMOS <= 0.74,
-# PMOS <= 1.12 (row height), L <= 0.20. In this kit a longer L lowers the NMOS Vth (halo), so
-# it buys drive at low gate voltage for leakage; for the PMOS it only weakens.
+# Size limits per device kind, um: W >= 0.30 (a contact fits), W up to what the row height
+# leaves (NMOS 0.74, PMOS 1.12), 0.13 <= L <= 0.20; W and L on a 0.01 um grid.
+LIMITS = {"nmos": {"w": (0.30, 0.74), "l": (0.13, 0.20)},
+          "pmos": {"w": (0.30, 1.12), "l": (0.13, 0.20)}}
+
+
+def size_problem(role: str, w_um: float, l_um: float) -> str:
+    """'' when (W, L) fits LIMITS for the role's device kind, else what is wrong."""
+    lim = LIMITS[ROLE_KIND[role]]
+    (w0, w1), (l0, l1) = lim["w"], lim["l"]
+    on_grid = all(abs(x * 100 - round(x * 100)) <= 1e-6 for x in (w_um, l_um))
+    if w0 <= w_um <= w1 and l0 <= l_um <= l1 and on_grid:
+        return ""
+    return f"w={w_um} l={l_um} outside {w0}<=w<={w1}, {l0}<=l<={l1} (0.01 grid)"
+
+
+# (width_um, length_um) per device role, per (family, drive), within LIMITS. Chosen by the
+# sizing study (snippass/logic/sizing_study.py, docs/sizing.md). In this kit a longer L lowers
+# the NMOS Vth (halo), so it buys drive at low gate voltage for leakage; for the PMOS it only
+# weakens.
 SIZES: dict[tuple[str, int], dict[str, tuple[float, float]]] = {
     ("leap", 1): {
         # input inverters only drive pass gates and a tree leaf: minimum width, least leakage
@@ -98,15 +116,8 @@ class _Names:
         return name
 
 
-def leap_netlist(spec: CellSpec, *, order: Sequence[str] | None = None) -> Netlist:
-    """LEAP netlist of every output of a spec (one tree and regenerator per output)."""
-    if spec.family != "leap":
-        raise StageError(f"{spec.name}: family {spec.family!r} netlists are not implemented yet")
-    return _leap(spec, order)
-
-
 def cell_netlist(spec: CellSpec, *, order: Sequence[str] | None = None) -> Netlist:
-    """Netlist for the spec's family."""
+    """Netlist for the spec's family (LEAP: one tree and regenerator per output)."""
     if spec.family == "leap":
         return _leap(spec, order)
     raise StageError(f"{spec.name}: family {spec.family!r} netlists are not implemented yet")
@@ -129,6 +140,11 @@ def _leap(spec: CellSpec, order: Sequence[str] | None) -> Netlist:
         if g.nodes[g.graph["root"]]["kind"] == "const":
             raise StageError(f"{spec.name}: an output is constant; a LEAP cell needs a function "
                              f"of its inputs (use a tie cell)")
+    # an input in no tree would be a pin with no device: nothing to draw or connect
+    used = {a["var"] for g in trees.values() for _, a in g.nodes(data=True) if "var" in a}
+    for x in spec.inputs:
+        if x not in used:
+            raise StageError(f"{spec.name}: input {x} affects no output")
     comp = {x: names.fresh(f"{x}_n") for x in spec.inputs if x in need}
 
     devs: list[tuple] = []  # (kind, d, g, s, b, role)

@@ -7,7 +7,8 @@ Graph form (networkx.MultiDiGraph, so a node whose two branches meet keeps both 
   edge key    0 or 1 = the branch (value of the node's variable)
   graph attrs root=<node>, order=tuple of variables root first
 Node names are canonical after every step: constants '0'/'1', leaves 'x' / "x'", decision nodes
-v0, v1, ... numbered breadth first from the root, 0-branch before 1-branch.
+#0, #1, ... numbered breadth first from the root, 0-branch before 1-branch ('#' is never in a
+pin name, so a decision node cannot take the name of a leaf).
 """
 from __future__ import annotations
 
@@ -111,18 +112,13 @@ def apply_unary(g: nx.MultiDiGraph, *, last_only: bool = False) -> nx.MultiDiGra
 
 
 def output_obdd(spec: CellSpec, output: str, *, order: Sequence[str] | None = None,
-                complement: bool = False, reduce: bool = True, unary: bool = True,
-                last_only: bool = False) -> nx.MultiDiGraph:
+                complement: bool = False) -> nx.MultiDiGraph:
     """OBDD of one output of a spec (or of its complement), reduced and with unary leaves."""
     col = spec.output_column(output)
     if complement:
         col = {v: 1 - x for v, x in col.items()}
     g = build_obdd(col, spec.inputs, order if order is not None else spec.order)
-    if reduce:
-        g = reduce_obdd(g)
-        if unary:
-            g = apply_unary(g, last_only=last_only)
-    return g
+    return apply_unary(reduce_obdd(g))
 
 
 def evaluate(g: nx.MultiDiGraph, assignment: Mapping[str, int]) -> int:
@@ -162,7 +158,7 @@ def _prune(g: nx.MultiDiGraph) -> None:
 
 
 def canonical(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
-    """Rename decision nodes v0.. breadth first (0-branch first); insert nodes in that order so
+    """Rename decision nodes #0.. breadth first (0-branch first); insert nodes in that order so
     iteration order is the same on every run."""
     root = g.graph["root"]
     seen, queue, bfs = {root}, [root], []
@@ -178,7 +174,7 @@ def canonical(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
     for n in bfs:
         a = g.nodes[n]
         if a["kind"] == "var":
-            names[n] = f"v{next(i)}"
+            names[n] = f"#{next(i)}"
         elif a["kind"] == "const":
             names[n] = str(a["value"])
         else:

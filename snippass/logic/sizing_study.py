@@ -15,20 +15,21 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import sys
 from pathlib import Path
 
 from .. import kit
-from ..errors import SpecError, StageError
+from ..build import NODE_MARGIN_V
+from ..errors import SnipError, SpecError, StageError
 from ..verify import leakage, sim
 from ..views import liberty
-from .netlist import ROLES, Netlist, cell_netlist, write_spice
+from .netlist import ROLES, Netlist, cell_netlist, size_problem, write_spice
 from .spec import load_spec
 
 KIT_CELL = {"leap_xor2_1": "sg13g2_xor2_1"}
 CORNERS = ("typ", "slow")
 # The datasheet point: A -> X with B = 0, kit's 3rd slew / 3rd load index at typ.
 POINT = {"pin": "A", "output": "X", "side": {"B": 0}, "slew_ns": 0.174, "load_pf": 0.039}
-NODE_MARGIN_V = 0.05  # as build.NODE_MARGIN_V
 
 
 def _c(in_n, in_p, out_n, out_p, pas, keeper) -> dict[str, tuple[float, float]]:
@@ -71,8 +72,9 @@ def sized_netlist(spec, sizes: dict[str, tuple[float, float]]) -> Netlist:
     if sorted(sizes) != sorted(ROLES):
         raise SpecError(f"sizes give roles {sorted(sizes)}, need {sorted(ROLES)}")
     for role, (w, l) in sizes.items():
-        if w < 0.30 or l < 0.13 or abs(w * 100 - round(w * 100)) > 1e-6:
-            raise SpecError(f"role {role}: w={w} l={l} outside w>=0.30 (0.01 grid), l>=0.13")
+        problem = size_problem(role, w, l)
+        if problem:
+            raise SpecError(f"role {role}: {problem}")
     nl = cell_netlist(spec)
     devs = tuple(dataclasses.replace(d, w_um=sizes[d.role][0], l_um=sizes[d.role][1])
                  for d in nl.devices)
@@ -176,10 +178,15 @@ def main(argv=None) -> int:
     ap.add_argument("--quick", action="store_true")
     a = ap.parse_args(argv)
     names = a.names or list(CANDIDATES)
-    bad = [n for n in names if n not in CANDIDATES]
-    if bad:
-        raise SpecError(f"unknown candidates {bad} (known: {', '.join(CANDIDATES)})")
-    print("\n".join(study(a.cell, names, quick=a.quick)))
+    try:
+        bad = [n for n in names if n not in CANDIDATES]
+        if bad:
+            raise SpecError(f"unknown candidates {bad} (known: {', '.join(CANDIDATES)})")
+        lines = study(a.cell, names, quick=a.quick)
+    except SnipError as e:
+        print(f"snippass: {e}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
     return 0
 
 

@@ -43,7 +43,11 @@ class CellSpec:
 
 def vectors(spec: CellSpec) -> list[tuple[int, ...]]:
     """All input vectors in a fixed order: counting up, first input is the most significant bit."""
-    return list(itertools.product((0, 1), repeat=len(spec.inputs)))
+    return _vectors(len(spec.inputs))
+
+
+def _vectors(n: int) -> list[tuple[int, ...]]:
+    return list(itertools.product((0, 1), repeat=n))
 
 
 class _StrictLoader(yaml.SafeLoader):
@@ -54,6 +58,8 @@ def _no_duplicates(loader, node, deep=False):
     seen = set()
     for key_node, _ in node.value:
         key = loader.construct_object(key_node, deep=deep)
+        if isinstance(key, (list, dict, set)):
+            raise SpecError(f"a list or mapping used as a key (line {key_node.start_mark.line + 1})")
         if key in seen:
             raise SpecError(f"duplicate key {key!r} (line {key_node.start_mark.line + 1})")
         seen.add(key)
@@ -98,7 +104,9 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
     path = _resolve(name_or_path)
     where = str(path)
     try:
-        data = yaml.load(path.read_text(), Loader=_StrictLoader)
+        data = yaml.load(path.read_bytes().decode("utf-8"), Loader=_StrictLoader)
+    except UnicodeDecodeError as e:
+        raise SpecError(f"{where}: not UTF-8 text (byte {e.start})") from None
     except SpecError as e:
         raise SpecError(f"{where}: {e}") from None
     except yaml.YAMLError as e:
@@ -132,6 +140,9 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
     if clash:
         raise SpecError(f"{where}: {', '.join(clash)} is both input and output")
     order = data["order"]
+    if isinstance(order, list) and not all(isinstance(x, str) for x in order):
+        raise SpecError(f"{where}: order {order!r} must list input names (quote names YAML reads "
+                        f"as other types)")
     if (not isinstance(order, list) or len(order) != len(inputs)
             or sorted(map(str, order)) != sorted(inputs)):
         raise SpecError(f"{where}: order {order!r} is not a permutation of inputs {inputs!r}")
@@ -155,7 +166,7 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
         if vec in table:
             raise SpecError(f"{where}: truth_table row {i} repeats input vector {ib}")
         table[vec] = tuple(int(c) for c in ob)
-    want = list(itertools.product((0, 1), repeat=len(inputs)))
+    want = _vectors(len(inputs))
     lacking = ["".join(map(str, v)) for v in want if v not in table]
     if lacking:
         more = f" (+{len(lacking) - 4} more)" if len(lacking) > 4 else ""
@@ -223,7 +234,8 @@ def _min_sop(ones: set[tuple[int, ...]], n: int) -> list[tuple]:
         for combo in itertools.combinations(primes, k):
             tried += 1
             if tried > _COVER_LIMIT:
-                return sorted(greedy, key=key)
+                # a k-term cover found before the limit still beats the longer greedy one
+                return sorted(best_k[1] if best_k else greedy, key=key)
             if all(any(_covers(c, v) for c in combo) for v in ones):
                 lits = sum(key(c)[0] for c in combo)
                 if best_k is None or lits < best_k[0]:

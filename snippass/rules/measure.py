@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 import re
 import sys
 from collections import Counter
@@ -14,9 +15,9 @@ from functools import reduce
 from pathlib import Path
 
 from .. import kit
+from ..errors import NoKitError, SnipError
 from ..fileio import write_text
-
-TABLE = Path(__file__).with_name("sg13g2.json")
+from .table import TABLE
 
 # GDS layer numbers: the kit's names (libs.tech/klayout/tech/sg13g2.lyp).
 LAYERS = {
@@ -42,7 +43,7 @@ def maximal_values(deck: Path) -> dict:
     found = dict(re.findall(r'output\("([\w.]+)", "[^"]*= ([\d.]+)"\)', deck.read_text()))
     missing = [r for r in MAXIMAL_RULES if r not in found]
     if missing:
-        raise ValueError(f"rules {missing} not found in {deck}")
+        raise NoKitError(f"rules {missing} not found in {deck}")
     return {r.replace(".", "_"): float(found[r]) for r in MAXIMAL_RULES}
 
 
@@ -54,11 +55,21 @@ def _mode(values) -> float:
     return Counter(values).most_common(1)[0][0]
 
 
+def _found(values: list, what: str, gds: Path) -> list:
+    """`values` if any; a kit GDS without them is damaged (NoKitError, not a reduce error)."""
+    if not values:
+        raise NoKitError(f"{gds}: no {what} found")
+    return values
+
+
 def measure_template(gds: Path) -> dict:
     import klayout.db as db
 
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise NoKitError(f"{gds}: unreadable GDS ({str(e).splitlines()[0]})") from None
     dbu = ly.dbu
     idx = {k: ly.find_layer(*v) for k, v in LAYERS.items()}
     widths, heights, rails, nwell, psd_bot, psd_top, tap_bot, tap_top, tap_x = [], [], [], [], [], [], [], [], []
@@ -91,12 +102,14 @@ def measure_template(gds: Path) -> dict:
             b = s.bbox()
             if b.bottom < 0 < b.top:
                 tap_x.append(b.center().x)
-    site = reduce(math.gcd, widths)
+    site = reduce(math.gcd, _found(widths, "sg13g2_ cell with a prBoundary", gds))
     height = _mode(heights)
-    rail = _mode(rails)
-    nw = _mode(nwell)
-    pb, pt, tb, tt = _mode(psd_bot), _mode(psd_top), _mode(tap_bot), _mode(tap_top)
-    tap_pitch = reduce(math.gcd, [x - min(tap_x) for x in tap_x if x != min(tap_x)])
+    rail = _mode(_found(rails, "VSS rail pin", gds))
+    nw = _mode(_found(nwell, "NWell", gds))
+    pb, pt = _mode(_found(psd_bot, "tie pSD", gds)), _mode(_found(psd_top, "PMOS pSD", gds))
+    tb, tt = _mode(_found(tap_bot, "VSS tie Activ", gds)), _mode(_found(tap_top, "VDD tie Activ", gds))
+    steps = [x - min(tap_x) for x in tap_x if x != min(tap_x)]
+    tap_pitch = reduce(math.gcd, _found(steps, "two tie contacts", gds))
     tap_offset = _mode([x % tap_pitch for x in tap_x])
     u = lambda v: _um(v, dbu)  # noqa: E731
     return {
@@ -134,13 +147,20 @@ def flow_tracks(tcl: Path) -> dict:
                          r"\s+-y_offset\s+([\d.]+)\s+-y_pitch\s+([\d.]+)", tcl.read_text()):
         out[m.group(1)] = {"x_offset_um": float(m.group(2)), "x_pitch_um": float(m.group(3)),
                            "y_offset_um": float(m.group(4)), "y_pitch_um": float(m.group(5))}
+    if not out:
+        raise NoKitError(f"{tcl}: no make_tracks lines")
     return out
 
 
 def measure() -> dict:
     deck = json.loads(kit.drc_rules_json().read_text())["drc_rules"]
-    import os
-    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/make_tracks.tcl"
+    # The track pitches come from the installed flow: no default path, no empty fallback.
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise NoKitError("FLOW_HOME is not set (OpenROAD-flow-scripts, for the track pitches)")
+    flow = Path(home) / "platforms/ihp-sg13g2/make_tracks.tcl"
+    if not flow.is_file():
+        raise NoKitError(f"flow file missing: {flow} (FLOW_HOME={home})")
     return {
         "kit": kit.KIT_NAME,
         "layers": {k: list(v) for k, v in LAYERS.items()},
@@ -148,12 +168,16 @@ def measure() -> dict:
         "drc": {**{k: deck[k] for k in DRC_KEYS},
                 **maximal_values(kit.kit_file("libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"))},
         "tracks_tech_lef": tech_lef_tracks(kit.kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")),
-        "tracks_flow": flow_tracks(flow) if flow.exists() else {},
+        "tracks_flow": flow_tracks(flow),
     }
 
 
 def main() -> int:
-    table = measure()
+    try:
+        table = measure()
+    except SnipError as e:
+        print(f"snippass: {e}", file=sys.stderr)
+        return 2
     text = json.dumps(table, indent=1, sort_keys=True) + "\n"
     write_text(TABLE, text)
     print(f"wrote {TABLE}")

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import json
-import math
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -25,15 +24,6 @@ class Rules:
 
     def layer(self, name: str) -> tuple[int, int]:
         return tuple(self.raw["layers"][name])
-
-    @property
-    def tracks(self) -> dict:
-        return self.raw["tracks_flow"]
-
-    def snap_up(self, v_um: float) -> float:
-        """Round up to the manufacturing grid."""
-        g = self.grid
-        return round(math.ceil(round(v_um / g, 6)) * g, 4)
 
     def dbu(self, v_um: float) -> int:
         return int(round(v_um / self.dbu_um))
