@@ -17,9 +17,10 @@ make test   # rebuild everything from source, run the block and the sign-off tes
 
 Both create `.venv/` on first use (`python3 -m venv`, then the pinned packages of
 `requirements.txt` by name from PyPI) and need the kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE`
-(the kit's Python with klayout), magic, ngspice, iverilog, OpenROAD-flow-scripts at
-`$FLOW_HOME` and OpenSTA (`sta`), as the `chip` machine has them. A missing kit stops with one
-line `snippass: nokit: ...`. `make test` ends by printing the gap list; `.ci/run` calls it.
+(the kit's Python with klayout; no other python3 is substituted), magic, ngspice, iverilog,
+OpenROAD-flow-scripts at `$FLOW_HOME` and OpenSTA (`sta`), as the `chip` machine has them. A
+missing kit or tool stops with one line `snippass: nokit: ...`. `make test` ends by printing
+the gap list; `.ci/run` calls it.
 
 Every PyPI package the project imports is served by name; nothing is substituted.
 
@@ -58,6 +59,8 @@ snippass/verify/           drc.py / lvs.py (kit decks; LVS verdict read from the
 snippass/views/            lef.py, liberty.py (characterisation), verilog.py, datasheet.py
 snippass/block/            16-input parity tree through OpenROAD-flow-scripts, DRC + LVS of the GDS
 snippass/build.py          the `make` driver; snippass/gaps.py prints and checks the gap list
+                           and holds the team's limits; snippass/fileio.py writes every output
+                           atomically (a failed stage leaves no half-written file)
 ```
 
 Re-measure the rule table after a kit update: `.venv/bin/python -m snippass.rules.measure`
@@ -70,7 +73,9 @@ chosen, and what sizing cannot fix, is in `docs/sizing.md` (`python -m snippass.
 
 Placement and routing searches stop after a fixed count of nodes, never a time. ngspice runs
 one thread per process (`set num_threads=1` in the `.spiceinit` beside each deck), with at most
-`nproc` processes at once; the flow's `OR_SEED` is fixed. GDS is written without timestamps.
+`nproc` processes at once; the kit's DRC runs `--mp=N --density_thr=1` (N processes of one
+thread, N + the one-thread LVS beside it <= `nproc`); cells build one after another; the flow's
+`OR_SEED` is fixed. GDS is written without timestamps.
 A second build gives byte-identical GDS, LEF and Liberty.
 
 ## Gap list
