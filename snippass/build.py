@@ -164,7 +164,7 @@ def stage_library(results: list[CellResult]) -> dict:
     # The library GDS, too, joins build/gds/ only once every check on it has passed.
     gds = merge_gds([r.gds for r in results], out / f"{LIB_NAME}.gds")
     ab_gds, ab_top = abut.abutment_gds(gds, names, kit.run_dir("drc", "abutment") / "abutment.gds")
-    ab = drc.run_drc(ab_gds, ab_top, ab_gds.parent, cores=sim.cpu_slots())
+    ab = drc.run_drc(ab_gds, ab_top, ab_gds.parent)
     if not ab.clean:
         raise StageError("abutment " + ab.summary())
     copies = xor_kit.xor_against_kit(gds, names)
