@@ -33,8 +33,6 @@ from .views import datasheet, lef, liberty, verilog
 CELLS = {"leap_xor2_1": "sg13g2_xor2_1"}
 CORNERS = tuple(sim.CORNERS)  # every corner the benches know: the kit's 1.2 V corners
 LIB_NAME = "snippass"
-# Standby node check: a pass node that should be high must sit within this of VDD.
-NODE_MARGIN_V = 0.05
 FANOUT = 4
 
 
@@ -107,7 +105,7 @@ def standby_flags(rows: dict, kit_rows: dict, corner: str) -> list[str]:
     """Stalled pass nodes: a node below VDD-margin, or a supply current above the kit cell's
     worst vector (a half-on inverter behind a stalled node draws tens of times more)."""
     limit = max(r.i_vdd_na for r in kit_rows.values())
-    return leakage.stall_check(rows, sim.corner_of(corner).vdd_v, NODE_MARGIN_V, i_vdd_limit_na=limit)
+    return leakage.stall_check(rows, sim.corner_of(corner).vdd_v, i_vdd_limit_na=limit)
 
 
 def stage_sim(res: CellResult) -> None:

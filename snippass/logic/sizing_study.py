@@ -19,7 +19,6 @@ import sys
 from pathlib import Path
 
 from .. import kit
-from ..build import NODE_MARGIN_V
 from ..errors import SnipError, SpecError, StageError
 from ..verify import leakage, sim
 from ..views import liberty
@@ -90,7 +89,7 @@ def measure(netlist: Path, subckt: str, ports, spec, run_dir: Path, *, quick: bo
         rows = leakage.standby(netlist, subckt, ports, spec.inputs, c, run_dir / f"leak_{c}",
                                watch_nodes=watch)
         out["leak"][c] = {v: rows[v].power_pw for v in sorted(rows)}
-        out["stall"][c] = leakage.stall_check(rows, sim.corner_of(c).vdd_v, NODE_MARGIN_V)
+        out["stall"][c] = leakage.stall_check(rows, sim.corner_of(c).vdd_v)
         try:
             got = sim.settled_outputs(netlist, subckt, ports, spec.inputs, spec.outputs, c,
                                       sim.fanout_load_pf(c, 4), run_dir / f"func_{c}")

@@ -42,12 +42,14 @@ class CellSpec:
 
 
 def vectors(spec: CellSpec) -> list[tuple[int, ...]]:
-    """All input vectors in a fixed order: counting up, first input is the most significant bit."""
-    return _vectors(len(spec.inputs))
+    """All input vectors of a spec in truth-table order."""
+    return all_vectors(len(spec.inputs))
 
 
-def _vectors(n: int) -> list[tuple[int, ...]]:
-    return list(itertools.product((0, 1), repeat=n))
+def all_vectors(n_inputs: int) -> list[tuple[int, ...]]:
+    """Every input vector in a fixed order: counting up, first input is the most significant bit.
+    The one enumeration of vectors that specs, benches and views share."""
+    return list(itertools.product((0, 1), repeat=n_inputs))
 
 
 class _StrictLoader(yaml.SafeLoader):
@@ -166,7 +168,7 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
         if vec in table:
             raise SpecError(f"{where}: truth_table row {i} repeats input vector {ib}")
         table[vec] = tuple(int(c) for c in ob)
-    want = _vectors(len(inputs))
+    want = all_vectors(len(inputs))
     lacking = ["".join(map(str, v)) for v in want if v not in table]
     if lacking:
         more = f" (+{len(lacking) - 4} more)" if len(lacking) > 4 else ""

@@ -59,7 +59,12 @@ def standby(netlist: Path, subckt: str, ports, inputs, corner: str | Corner, run
     return rows
 
 
-def stall_check(rows: dict[Vector, LeakRow], vdd_v: float, node_margin_v: float = 0.05,
+# Standby node check: a pass node that should be high must sit within this of VDD (and a low
+# one within this of 0).
+NODE_MARGIN_V = 0.05
+
+
+def stall_check(rows: dict[Vector, LeakRow], vdd_v: float, node_margin_v: float = NODE_MARGIN_V,
                 i_vdd_limit_na: float | None = None) -> list[str]:
     """Flag vectors where a watched pass node is degraded or the supply current is too high.
 

@@ -6,7 +6,6 @@ schematic, Magic's extraction, or the kit's stdcell netlist) plus its subckt nam
 """
 from __future__ import annotations
 
-import itertools
 import os
 import re
 import subprocess
@@ -16,6 +15,7 @@ from pathlib import Path
 
 from .. import kit
 from ..errors import SpecError, StageError
+from ..logic.spec import all_vectors  # noqa: F401  (re-exported: the benches' vector order)
 
 SUPPLY_PORTS = ("VDD", "VPWR")
 GROUND_PORTS = ("VSS", "VGND")
@@ -51,10 +51,6 @@ def corner_of(corner: str | Corner) -> Corner:
         raise SpecError(f"unknown corner '{corner}' (known: {', '.join(sorted(CORNERS))})")
     return CORNERS[corner]
 
-
-def all_vectors(n_inputs: int) -> list[Vector]:
-    """Every input vector, first input is the most significant bit (truth-table order)."""
-    return [tuple(v) for v in itertools.product((0, 1), repeat=n_inputs)]
 
 
 def vector_str(vector: Vector) -> str:
