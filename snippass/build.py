@@ -123,10 +123,7 @@ def stage_sim(res: CellResult) -> None:
         stalls = standby_flags(res.leak[c], res.kit_leak[c], c)
         if stalls:
             raise StageError(f"{nl.name} {c}: " + "; ".join(stalls))
-        want = dict(res.spec.table)
-        if res.settled[c] != want:
-            bad = [v for v in want if res.settled[c].get(v) != want[v]]
-            raise StageError(f"{nl.name} {c}: extracted netlist gives wrong outputs at vectors {bad}")
+        sim.check_truth(res.settled[c], res.spec.table, f"{nl.name} {c}: extracted netlist")
 
 
 def stage_liberty(res: CellResult) -> None:

@@ -7,6 +7,7 @@ import networkx as nx
 import pytest
 
 from snippass.logic import obdd
+from snippass.logic.order import cell_order
 from snippass.logic.spec import load_spec, vectors
 
 SPECS = Path(__file__).parent / "cases" / "specs"
@@ -38,7 +39,7 @@ def test_reduction_rules_chapter_example():
     g = obdd.reduce_obdd(obdd.build_obdd(F, VARS, ["X", "Y", "Z"]))
     # figure 2.27b: X=0 branch collapses to '0'; X=1 keeps Y and two Z nodes
     assert kinds(g) == {"var": 4, "const": 2, "leaf": 0}
-    root = g.graph["root"]
+    root = obdd.root(g)
     lo, hi = obdd.children(g, root)
     assert g.nodes[root]["var"] == "X" and lo == "0" and g.nodes[hi]["var"] == "Y"
     assert same_function(g)
@@ -52,7 +53,7 @@ def test_unary_leaves_chapter_example():
     # figure 2.28b: the two Z nodes become follower Z and inverter Z'; 4 transistors (fig 2.29)
     assert kinds(g) == {"var": 2, "const": 1, "leaf": 2}
     assert sorted(n for n, a in g.nodes(data=True) if a["kind"] == "leaf") == ["Z", "Z'"]
-    y = obdd.children(g, g.graph["root"])[1]
+    y = obdd.children(g, obdd.root(g))[1]
     assert obdd.children(g, y) == ("Z", "Z'")
     assert obdd.pass_transistors(g) == 4
     assert same_function(g)
@@ -84,14 +85,15 @@ def test_last_only_restricts_unary_leaves():
 
 
 def test_deterministic_names():
-    a = obdd.output_obdd(load_spec(SPECS / "leap_mux2_1.yaml"), "X")
-    b = obdd.output_obdd(load_spec(SPECS / "leap_mux2_1.yaml"), "X")
+    mux = load_spec(SPECS / "leap_mux2_1.yaml")
+    a = obdd.cell_obdd(mux, ["S", "A0", "A1"])
+    b = obdd.cell_obdd(mux, ["S", "A0", "A1"])
     assert list(a.nodes(data=True)) == list(b.nodes(data=True))
     assert list(a.edges(keys=True)) == list(b.edges(keys=True))
-    assert a.graph["root"] == "#0"
+    assert a.graph["roots"] == {"X": "#0"}
     # mux in order S, A0, A1: one S node choosing between follower leaves A0 and A1
     assert list(a.nodes) == ["#0", "A0", "A1"]
-    m = obdd.output_obdd(load_spec(SPECS / "leap_maj3_1.yaml"), "X")
+    m = obdd.cell_obdd(load_spec(SPECS / "leap_maj3_1.yaml"), ["A", "B", "C"])
     assert [n for n in m.nodes if n.startswith("#")] == ["#0", "#1", "#2"]
 
 
@@ -108,17 +110,20 @@ def test_decision_nodes_never_take_a_pin_name():
 @pytest.mark.parametrize("name", ["leap_and2_1", "leap_mux2_1", "leap_xnor2_1", "chap_xyz",
                                   "leap_maj3_1", "leap_ha_1", "leap_nand3b_1", "leap_inv_1"])
 @pytest.mark.parametrize("complement", [False, True])
-def test_output_obdd_matches_table(name, complement):
+def test_cell_obdd_matches_table(name, complement):
     s = load_spec(SPECS / f"{name}.yaml")
+    order = cell_order(s).order
+    shared = obdd.cell_obdd(s, order, complement=complement)
     for k, out in enumerate(s.outputs):
-        g = obdd.output_obdd(s, out, complement=complement)
+        g = obdd.cell_obdd(s, order, outputs=[out], complement=complement)
         assert isinstance(g, nx.MultiDiGraph)
         for v in vectors(s):
             assert obdd.evaluate(g, dict(zip(s.inputs, v))) == s.table[v][k] ^ complement
+            assert obdd.evaluate(shared, dict(zip(s.inputs, v)), out) == s.table[v][k] ^ complement
 
 
 def test_xor2_obdd():
-    g = obdd.output_obdd(load_spec("leap_xor2_1"), "X", complement=True)
+    g = obdd.cell_obdd(load_spec("leap_xor2_1"), ["A", "B"], complement=True)
     # XNOR in order A, B: one A node, inverter leaf B' on its 0-branch, follower B on its 1-branch
     assert list(g.nodes) == ["#0", "B'", "B"]
     assert obdd.children(g, "#0") == ("B'", "B")

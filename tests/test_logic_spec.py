@@ -15,7 +15,7 @@ SPECS = Path(__file__).parent / "cases" / "specs"
 def test_xor2_loads_by_name():
     s = load_spec("leap_xor2_1")
     assert (s.name, s.family, s.drive) == ("leap_xor2_1", "leap", 1)
-    assert s.inputs == ["A", "B"] and s.outputs == ["X"] and s.order == ["A", "B"]
+    assert s.inputs == ["A", "B"] and s.outputs == ["X"] and s.order is None
     assert s.table == {(0, 0): (0,), (0, 1): (1,), (1, 0): (1,), (1, 1): (0,)}
 
 
@@ -36,7 +36,7 @@ BAD = {
     "bad_bits": "not \"bits:outbits\"",
     "bad_width": "needs 2 input and 1 output",
     "bad_family": "unknown family 'pmos'",
-    "bad_order": "not a permutation",
+    "bad_order": "order names C, not an input",
     "bad_order_dup": "not a permutation",
     "bad_vdd_pin": "reserved name 'VDD'",
     "bad_pin_name": "illegal name '2B'",

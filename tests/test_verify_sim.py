@@ -1,4 +1,6 @@
-"""Functional simulation of the LEAP XOR2 schematic against a Verilog model, every vector."""
+"""Functional simulation of schematics against Verilog models and truth tables, every vector:
+the LEAP XOR2, and the step-1 netlists of the chapter's worked cases."""
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -6,6 +8,8 @@ import yaml
 
 from snippass import kit
 from snippass.errors import StageError
+from snippass.logic.netlist import cell_netlist, write_spice
+from snippass.logic.spec import load_spec
 from snippass.verify import sim
 
 CASES = Path(__file__).parent / "cases"
@@ -70,3 +74,72 @@ def test_verilog_x_output_is_an_error(tmp_path):
     bad.write_text("module bad (input A, input B, output X);\nendmodule\n")
     with pytest.raises(StageError, match="gives"):
         sim.verilog_outputs(bad, "bad", ["A", "B"], ["X"], kit.run_dir("sim", "bad_verilog"))
+
+
+# ---------------------------------------------------------------- step-1 netlists (issue 5)
+
+def _settle(nl, spec, corner, tag):
+    d = kit.run_dir("sim", f"{nl.name}_{tag}_{corner}")
+    spice = write_spice(nl, d / f"{nl.name}.spice")
+    return sim.settled_outputs(spice, nl.name, list(nl.ports), spec.inputs, spec.outputs, corner,
+                               sim.fanout_load_pf(corner), d / "run")
+
+
+@pytest.mark.parametrize("order", [None, ("Y", "Z", "X")], ids=["weights", "worse"])
+def test_chapter_xyz_netlists_simulate_to_the_table(order):
+    # fig. 2.29: 4 tree transistors under the weight order, 6 under (Y, Z, X); both work
+    spec = load_spec(CASES / "specs" / "chap_xyz.yaml")
+    nl = cell_netlist(spec, order=order)
+    assert sum(d.role == "pass" for d in nl.devices) == (4 if order is None else 6)
+    sim.check_truth(_settle(nl, spec, "typ", "-".join(order or ["w"])), spec.table, "chap_xyz")
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_fg_step1_netlist_matches_the_chapter_through_verilog(corner):
+    spec = load_spec("leap_fg_1")
+    nl = cell_netlist(spec)
+    spice = _settle(nl, spec, corner, "step1")
+    model = sim.verilog_outputs(CASES / "leap_fg_1_func.v", "leap_fg_1", spec.inputs, spec.outputs,
+                                kit.run_dir("sim", f"leap_fg_1_v_{corner}"))
+    assert len(spice) == 8
+    sim.check_truth(spice, model, f"leap_fg_1 {corner}")
+    sim.check_truth(model, spec.table, "leap_fg_1 Verilog model")
+
+
+def _swap_nets(nl, a, b):
+    """The netlist with nets a and b (and their complements a_n, b_n) exchanged at every device:
+    the two pins wired the wrong way round."""
+    swap = {a: b, b: a, f"{a}_n": f"{b}_n", f"{b}_n": f"{a}_n"}
+    devs = tuple(dataclasses.replace(d, d=swap.get(d.d, d.d), g=swap.get(d.g, d.g), s=swap.get(d.s, d.s))
+                 for d in nl.devices)
+    return dataclasses.replace(nl, devices=devs)
+
+
+def test_planted_fault_x1_x3_swapped_is_caught_naming_the_vectors():
+    spec = load_spec("leap_fg_1")
+    bad = _swap_nets(cell_netlist(spec), "X1", "X3")
+    got = _settle(bad, spec, "typ", "x1x3")
+    # the swapped cell computes the spec with X1 and X3 exchanged
+    expect_bad = [v for v in spec.table if spec.table[v] != spec.table[(v[2], v[1], v[0])]]
+    assert expect_bad  # F and G are not symmetric in X1, X3
+    with pytest.raises(StageError) as e:
+        sim.check_truth(got, spec.table, "leap_fg_1 schematic")
+    assert str(e.value) == ("leap_fg_1 schematic gives wrong outputs at vectors "
+                            + ", ".join(sim.vector_str(v) for v in expect_bad))
+
+
+@pytest.mark.parametrize("row", [0, 5, 7])
+def test_a_truth_table_off_by_one_row_is_caught(row):
+    spec = load_spec("leap_fg_1")
+    vec = sim.all_vectors(3)[row]
+    wrong = dict(spec.table)
+    wrong[vec] = (1 - wrong[vec][0], wrong[vec][1])
+    with pytest.raises(StageError, match=f"wrong outputs at vectors {sim.vector_str(vec)}$"):
+        sim.check_truth(dict(spec.table), wrong, "table")
+    sim.check_truth(dict(spec.table), spec.table, "table")
+
+
+def test_shared_node_netlist_simulates_to_the_table():
+    # G's root is a node inside F's tree: both keepers sit on a node the trees share
+    spec = load_spec(CASES / "specs" / "leap_share_1.yaml")
+    sim.check_truth(_settle(cell_netlist(spec), spec, "typ", "shared"), spec.table, "leap_share_1")

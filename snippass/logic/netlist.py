@@ -1,7 +1,8 @@
 """Transistor netlist of a cell from its spec: LEAP = NMOS pass tree + regenerator.
 
 LEAP (reference chapter 2.2.2, fig. 2.32): the tree is the reduced OBDD (with unary leaves) of
-the COMPLEMENT of the output, because the regenerator inverts. Each decision node is a net; its
+the COMPLEMENT of the outputs, because the regenerator inverts; one shared diagram for all
+outputs of a cell, so a node their trees share is drawn once. Each decision node is a net; its
 0-branch is an NMOS gated by the complemented variable, its 1-branch an NMOS gated by the
 variable. Leaves are inputs (follower), inverted inputs (inverter leaf) or VDD/VSS. One inverter
 per needed complement, shared by gates and leaves. Regenerator: output inverter (tree root ->
@@ -17,6 +18,7 @@ from pathlib import Path
 from ..errors import StageError
 from ..fileio import write_text
 from . import obdd
+from .order import cell_order
 from .spec import CellSpec
 
 NMOS = "sg13_lv_nmos"
@@ -117,31 +119,29 @@ class _Names:
 
 
 def cell_netlist(spec: CellSpec, *, order: Sequence[str] | None = None) -> Netlist:
-    """Netlist for the spec's family (LEAP: one tree and regenerator per output)."""
+    """Netlist for the spec's family (LEAP: a shared tree, one regenerator per output), under
+    `order`, else the order order.cell_order picks (the spec's, else the weight heuristic)."""
     if spec.family == "leap":
-        return _leap(spec, order)
+        return _leap(spec, tuple(order) if order is not None else cell_order(spec).order)
     raise StageError(f"{spec.name}: family {spec.family!r} netlists are not implemented yet")
 
 
-def _leap(spec: CellSpec, order: Sequence[str] | None) -> Netlist:
+def _leap(spec: CellSpec, order: Sequence[str]) -> Netlist:
     size = SIZES.get((spec.family, spec.drive))
     if size is None:
         raise StageError(f"{spec.name}: no device sizes for family {spec.family} drive {spec.drive}")
     ports = tuple(spec.outputs) + tuple(spec.inputs) + ("VDD", "VSS")
     names = _Names(ports)
-    trees = {o: obdd.output_obdd(spec, o, order=order, complement=True) for o in spec.outputs}
-
-    # which complemented signals the trees need: gates of 0-branches and inverter leaves
-    need: set[str] = set()
-    for g in trees.values():
-        for n, a in g.nodes(data=True):
-            if a["kind"] == "var" or (a["kind"] == "leaf" and a["inverted"]):
-                need.add(a["var"])
-        if g.nodes[g.graph["root"]]["kind"] == "const":
-            raise StageError(f"{spec.name}: an output is constant; a LEAP cell needs a function "
-                             f"of its inputs (use a tie cell)")
+    tree = obdd.cell_obdd(spec, order, complement=True)
+    roots = tree.graph["roots"]
+    if any(tree.nodes[r]["kind"] == "const" for r in roots.values()):
+        raise StageError(f"{spec.name}: an output is constant; a LEAP cell needs a function "
+                         f"of its inputs (use a tie cell)")
+    # which complemented signals the tree needs: gates of 0-branches and inverter leaves
+    need = {a["var"] for _, a in tree.nodes(data=True)
+            if a["kind"] == "var" or (a["kind"] == "leaf" and a["inverted"])}
     # an input in no tree would be a pin with no device: nothing to draw or connect
-    used = {a["var"] for g in trees.values() for _, a in g.nodes(data=True) if "var" in a}
+    used = {a["var"] for _, a in tree.nodes(data=True) if "var" in a}
     for x in spec.inputs:
         if x not in used:
             raise StageError(f"{spec.name}: input {x} affects no output")
@@ -157,26 +157,25 @@ def _leap(spec: CellSpec, order: Sequence[str] | None) -> Netlist:
         if x in comp:
             inverter(x, comp[x], "in")
 
+    net: dict[str, str] = {}
+    for n, a in tree.nodes(data=True):  # canonical order: breadth first from the roots
+        if a["kind"] == "var":
+            net[n] = names.fresh(f"n{_tree_count(names)}")
+        elif a["kind"] == "const":
+            net[n] = "VDD" if a["value"] else "VSS"
+        else:
+            net[n] = comp[a["var"]] if a["inverted"] else a["var"]
+    for n, a in tree.nodes(data=True):
+        if a["kind"] != "var":
+            continue
+        lo, hi = obdd.children(tree, n)
+        x = a["var"]
+        devs.append(("nmos", net[n], comp[x], net[lo], "VSS", "pass"))
+        devs.append(("nmos", net[n], x, net[hi], "VSS", "pass"))
     for out in spec.outputs:
-        g = trees[out]
-        net: dict[str, str] = {}
-        for n, a in g.nodes(data=True):  # canonical order: breadth first from the root
-            if a["kind"] == "var":
-                net[n] = names.fresh(f"n{_tree_count(names)}")
-            elif a["kind"] == "const":
-                net[n] = "VDD" if a["value"] else "VSS"
-            else:
-                net[n] = comp[a["var"]] if a["inverted"] else a["var"]
-        for n, a in g.nodes(data=True):
-            if a["kind"] != "var":
-                continue
-            lo, hi = obdd.children(g, n)
-            x = a["var"]
-            devs.append(("nmos", net[n], comp[x], net[lo], "VSS", "pass"))
-            devs.append(("nmos", net[n], x, net[hi], "VSS", "pass"))
-        root = net[g.graph["root"]]
+        root = net[roots[out]]
         inverter(root, out, "out")
-        if g.nodes[g.graph["root"]]["kind"] == "var":
+        if tree.nodes[roots[out]]["kind"] == "var":
             # keeper only on a pass node; a root that is an input or inverter output is full swing
             devs.append(("pmos", root, out, "VDD", "VDD", "keeper"))
 

@@ -1,14 +1,20 @@
-"""OBDD of one output, its reduction and the unary-function leaves (reference chapter 2.2.1).
+"""OBDD of a cell's outputs, its reduction and the unary-function leaves (reference chapter
+2.2.1).
+
+One diagram holds every output of a cell: each output has its root, and the first reduction
+rule merges equal nodes across outputs too, so outputs share the nodes where their
+sub-functions coincide (chapter: "En el caso de que tengamos un funcion multisalida, podemos
+aprovechar parte de un BDD para obtener el arbol de la salida restante.").
 
 Graph form (networkx.MultiDiGraph, so a node whose two branches meet keeps both edges):
   node attrs  kind='var'   var=<input name>          decision node
               kind='const' value=0|1                 terminal '0' / '1'
               kind='leaf'  var=<input>, inverted=bool unary leaf: follower "x" or inverter "x'"
   edge key    0 or 1 = the branch (value of the node's variable)
-  graph attrs root=<node>, order=tuple of variables root first
+  graph attrs roots={output: node} in output order, order=tuple of variables root first
 Node names are canonical after every step: constants '0'/'1', leaves 'x' / "x'", decision nodes
-#0, #1, ... numbered breadth first from the root, 0-branch before 1-branch ('#' is never in a
-pin name, so a decision node cannot take the name of a leaf).
+#0, #1, ... numbered breadth first from the roots (in output order), 0-branch before 1-branch
+('#' is never in a pin name, so a decision node cannot take the name of a leaf).
 """
 from __future__ import annotations
 
@@ -34,32 +40,39 @@ def children(g: nx.MultiDiGraph, node: str) -> tuple[str, str]:
 
 
 def build_obdd(truth: Mapping[tuple[int, ...], int], variables: Sequence[str],
-               order: Sequence[str]) -> nx.MultiDiGraph:
-    """The full ordered decision tree with its terminals merged (chapter figure 2.27a).
+               order: Sequence[str], *, name: str = "F") -> nx.MultiDiGraph:
+    """The full ordered decision tree of one function with its terminals merged (chapter
+    figure 2.27a). truth maps a bit vector in `variables` order to 0/1; `order` lists the
+    variables root first."""
+    return build_shared({name: truth}, variables, order)
 
-    truth maps a bit vector in `variables` order to 0/1; `order` lists the variables root first.
-    """
+
+def build_shared(truths: Mapping[str, Mapping[tuple[int, ...], int]], variables: Sequence[str],
+                 order: Sequence[str]) -> nx.MultiDiGraph:
+    """The full decision tree of every function in `truths` (output -> truth), one root each,
+    all in one graph over the same order with one '0' and one '1'."""
     variables, order = list(variables), list(order)
     if sorted(order) != sorted(variables):
         raise SpecError(f"order {order} is not a permutation of {variables}")
     pos = [variables.index(x) for x in order]
-    g = nx.MultiDiGraph(root="", order=tuple(order))
+    g = nx.MultiDiGraph(roots={}, order=tuple(order))
     g.add_node("0", kind="const", value=0)
     g.add_node("1", kind="const", value=1)
 
-    def grow(path: tuple[int, ...]) -> str:
+    def grow(out: str, truth, path: tuple[int, ...]) -> str:
         if len(path) == len(order):
             vec = [0] * len(variables)
             for p, b in zip(pos, path):
                 vec[p] = b
             return str(int(truth[tuple(vec)]))
-        name = f"{order[len(path)]}@{''.join(map(str, path))}"
+        name = f"{out}@{order[len(path)]}@{''.join(map(str, path))}"
         g.add_node(name, kind="var", var=order[len(path)])
         for b in (0, 1):
-            g.add_edge(name, grow(path + (b,)), key=b)
+            g.add_edge(name, grow(out, truth, path + (b,)), key=b)
         return name
 
-    g.graph["root"] = grow(())
+    for out, truth in truths.items():
+        g.graph["roots"][out] = grow(out, truth, ())
     return canonical(g)
 
 
@@ -111,19 +124,30 @@ def apply_unary(g: nx.MultiDiGraph, *, last_only: bool = False) -> nx.MultiDiGra
     return canonical(g)
 
 
-def output_obdd(spec: CellSpec, output: str, *, order: Sequence[str] | None = None,
-                complement: bool = False) -> nx.MultiDiGraph:
-    """OBDD of one output of a spec (or of its complement), reduced and with unary leaves."""
-    col = spec.output_column(output)
+def cell_obdd(spec: CellSpec, order: Sequence[str], *, outputs: Sequence[str] | None = None,
+              complement: bool = False) -> nx.MultiDiGraph:
+    """The shared diagram of a spec's outputs (or their complements), reduced and with unary
+    leaves: the tree the cell is built from."""
+    outs = list(spec.outputs if outputs is None else outputs)
+    cols = {o: spec.output_column(o) for o in outs}
     if complement:
-        col = {v: 1 - x for v, x in col.items()}
-    g = build_obdd(col, spec.inputs, order if order is not None else spec.order)
-    return apply_unary(reduce_obdd(g))
+        cols = {o: {v: 1 - x for v, x in col.items()} for o, col in cols.items()}
+    return apply_unary(reduce_obdd(build_shared(cols, spec.inputs, order)))
 
 
-def evaluate(g: nx.MultiDiGraph, assignment: Mapping[str, int]) -> int:
-    """Walk the diagram for one input assignment (checks a diagram against its table)."""
-    n = g.graph["root"]
+def root(g: nx.MultiDiGraph, output: str | None = None) -> str:
+    """The root node of one output (`output` may be left out when there is only one)."""
+    roots = g.graph["roots"]
+    if output is None:
+        if len(roots) != 1:
+            raise SpecError(f"a diagram of {len(roots)} outputs: name the output")
+        return next(iter(roots.values()))
+    return roots[output]
+
+
+def evaluate(g: nx.MultiDiGraph, assignment: Mapping[str, int], output: str | None = None) -> int:
+    """Walk the diagram from one output's root for one input assignment."""
+    n = root(g, output)
     while True:
         a = g.nodes[n]
         if a["kind"] == "const":
@@ -138,7 +162,8 @@ def decision_nodes(g: nx.MultiDiGraph) -> list[str]:
 
 
 def pass_transistors(g: nx.MultiDiGraph) -> int:
-    """One pass transistor per branch of a decision node (chapter: as many as arcs)."""
+    """One pass transistor per branch of a decision node (chapter: as many as arcs); a node
+    that outputs share counts once."""
     return 2 * len(decision_nodes(g))
 
 
@@ -147,21 +172,29 @@ def _redirect(g: nx.MultiDiGraph, old: str, new: str) -> None:
     for u, _, k in list(g.in_edges(old, keys=True)):
         g.remove_edge(u, old, key=k)
         g.add_edge(u, new, key=k)
-    if g.graph["root"] == old:
-        g.graph["root"] = new
+    roots = g.graph["roots"]
+    for out, r in roots.items():
+        if r == old:
+            roots[out] = new
     g.remove_node(old)
 
 
 def _prune(g: nx.MultiDiGraph) -> None:
-    keep = {g.graph["root"]} | nx.descendants(g, g.graph["root"])
+    keep = set(g.graph["roots"].values())
+    for r in g.graph["roots"].values():
+        keep |= nx.descendants(g, r)
     g.remove_nodes_from([n for n in list(g.nodes) if n not in keep])
 
 
 def canonical(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
-    """Rename decision nodes #0.. breadth first (0-branch first); insert nodes in that order so
-    iteration order is the same on every run."""
-    root = g.graph["root"]
-    seen, queue, bfs = {root}, [root], []
+    """Rename decision nodes #0.. breadth first from the roots in output order (0-branch
+    first); insert nodes in that order so iteration order is the same on every run."""
+    queue, seen = [], set()
+    for r in g.graph["roots"].values():
+        if r not in seen:
+            seen.add(r)
+            queue.append(r)
+    bfs = []
     while queue:
         n = queue.pop(0)
         bfs.append(n)
@@ -179,7 +212,8 @@ def canonical(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
             names[n] = str(a["value"])
         else:
             names[n] = a["var"] + ("'" if a["inverted"] else "")
-    h = nx.MultiDiGraph(root=names[root], order=tuple(g.graph["order"]))
+    h = nx.MultiDiGraph(roots={o: names[r] for o, r in g.graph["roots"].items()},
+                        order=tuple(g.graph["order"]))
     for n in bfs:
         h.add_node(names[n], **g.nodes[n])
     for n in bfs:

@@ -1,7 +1,9 @@
 """Cell specs: a truth table in YAML, loaded and checked strictly.
 
-A spec file looks like cells/leap_xor2_1.yaml: name, family, drive, inputs, outputs, order and
-truth_table rows "bits:outbits" (input bits in `inputs` order, then the output bits).
+A spec file looks like cells/leap_xor2_1.yaml: name, family, drive, inputs, outputs and
+truth_table rows "bits:outbits" (input bits in `inputs` order, then the output bits). `order`
+(the OBDD's variable order, root first) is optional: when present it overrides the weight
+heuristic (order.py).
 """
 from __future__ import annotations
 
@@ -16,7 +18,8 @@ from .. import kit
 from ..errors import SpecError, UnknownCellError
 
 FAMILIES = ("leap", "cpl")
-KEYS = ("name", "family", "drive", "inputs", "outputs", "order", "truth_table")
+KEYS = ("name", "family", "drive", "inputs", "outputs", "truth_table")
+OPTIONAL_KEYS = ("order",)
 RESERVED = ("VDD", "VSS")
 _IDENT = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 _ROW = re.compile(r"([01]*):([01]*)\Z")
@@ -29,7 +32,7 @@ class CellSpec:
     drive: int
     inputs: list[str]
     outputs: list[str]
-    order: list[str]
+    order: list[str] | None   # None: the weight heuristic chooses
     table: dict[tuple[int, ...], tuple[int, ...]]
     path: str = ""
 
@@ -120,7 +123,7 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
     missing = [k for k in KEYS if k not in data]
     if missing:
         raise SpecError(f"{where}: missing key(s) {', '.join(missing)}")
-    extra = sorted(str(k) for k in data if k not in KEYS)
+    extra = sorted(str(k) for k in data if k not in KEYS + OPTIONAL_KEYS)
     if extra:
         raise SpecError(f"{where}: unknown key(s) {', '.join(extra)}")
 
@@ -141,13 +144,9 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
     clash = sorted({i for i in inputs for o in outputs if i.upper() == o.upper()})
     if clash:
         raise SpecError(f"{where}: {', '.join(clash)} is both input and output")
-    order = data["order"]
-    if isinstance(order, list) and not all(isinstance(x, str) for x in order):
-        raise SpecError(f"{where}: order {order!r} must list input names (quote names YAML reads "
-                        f"as other types)")
-    if (not isinstance(order, list) or len(order) != len(inputs)
-            or sorted(map(str, order)) != sorted(inputs)):
-        raise SpecError(f"{where}: order {order!r} is not a permutation of inputs {inputs!r}")
+    order = data.get("order")
+    if order is not None:
+        order = check_order(order, inputs, where)
 
     rows = data["truth_table"]
     if not isinstance(rows, list):
@@ -175,7 +174,22 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
         raise SpecError(f"{where}: truth_table lacks input vector(s) {', '.join(lacking[:4])}{more}")
     table = {v: table[v] for v in want}  # fixed key order
     return CellSpec(name=name, family=family, drive=drive, inputs=inputs, outputs=outputs,
-                    order=list(order), table=table, path=where)
+                    order=order, table=table, path=where)
+
+
+def check_order(order, inputs: list[str], where: str) -> list[str]:
+    """An order must list every input once (spec files and --order alike)."""
+    if isinstance(order, list) and not all(isinstance(x, str) for x in order):
+        raise SpecError(f"{where}: order {order!r} must list input names (quote names YAML reads "
+                        f"as other types)")
+    if isinstance(order, list):
+        unknown = [x for x in order if x not in inputs]
+        if unknown:
+            raise SpecError(f"{where}: order names {', '.join(unknown)}, not an input of {inputs!r}")
+    if (not isinstance(order, list) or len(order) != len(inputs)
+            or sorted(map(str, order)) != sorted(inputs)):
+        raise SpecError(f"{where}: order {order!r} is not a permutation of inputs {inputs!r}")
+    return list(order)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -264,6 +264,14 @@ def settled_outputs(netlist: Path, subckt: str, ports, inputs, outputs, corner: 
     return out
 
 
+def check_truth(got: dict[Vector, Vector], want: dict[Vector, Vector], what: str) -> None:
+    """Raise naming every vector where `got` (settled outputs) differs from `want`."""
+    bad = [v for v in want if got.get(v) != want[v]] + [v for v in got if v not in want]
+    if bad:
+        raise StageError(f"{what} gives wrong outputs at vectors "
+                         f"{', '.join(vector_str(v) for v in bad)}")
+
+
 def verilog_outputs(verilog_path: Path, module: str, inputs, outputs, run_dir: Path) -> dict[Vector, Vector]:
     """Run a Verilog model with Icarus over every input vector; return its outputs as bits.
     An x or z output is an error (the model must be fully specified)."""

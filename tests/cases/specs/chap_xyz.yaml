@@ -1,10 +1,9 @@
-# test spec written for tests/test_logic_*.py
+# test spec written for tests/test_logic_*.py (no `order`: the weight heuristic picks it)
 name: chap_xyz
 family: leap
 drive: 1
 inputs: [X, Y, Z]
 outputs: [F]
-order: [X, Y, Z]
 truth_table:
   - "000:0"
   - "001:0"

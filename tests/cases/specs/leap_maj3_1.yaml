@@ -1,10 +1,9 @@
-# test spec written for tests/test_logic_*.py
+# test spec written for tests/test_logic_*.py (no `order`: the weight heuristic picks it)
 name: leap_maj3_1
 family: leap
 drive: 1
 inputs: [A, B, C]
 outputs: [X]
-order: [A, B, C]
 truth_table:
   - "000:0"
   - "001:0"

@@ -1,10 +1,9 @@
-# test spec written for tests/test_logic_*.py
+# test spec written for tests/test_logic_*.py (no `order`: the weight heuristic picks it)
 name: leap_mux2_1
 family: leap
 drive: 1
 inputs: [A0, A1, S]
 outputs: [X]
-order: [S, A0, A1]
 truth_table:
   - "000:0"
   - "001:0"

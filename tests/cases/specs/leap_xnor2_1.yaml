@@ -1,10 +1,9 @@
-# test spec written for tests/test_logic_*.py
+# test spec written for tests/test_logic_*.py (no `order`: the weight heuristic picks it)
 name: leap_xnor2_1
 family: leap
 drive: 1
 inputs: [A, B]
 outputs: [Y]
-order: [A, B]
 truth_table:
   - "00:1"
   - "01:0"

@@ -1,0 +1,17 @@
+# test spec written for tests/test_logic_*.py: the chapter's F = X.(Y xor Z) under the worse
+# order (Y, Z, X) of fig. 2.29; the spec's `order` overrides the weight heuristic
+name: chap_xyz_worse
+family: leap
+drive: 1
+inputs: [X, Y, Z]
+outputs: [F]
+order: [Y, Z, X]
+truth_table:
+  - "000:0"
+  - "001:0"
+  - "010:0"
+  - "011:0"
+  - "100:0"
+  - "101:1"
+  - "110:1"
+  - "111:0"

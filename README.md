@@ -43,9 +43,12 @@ The library GDS is `build/gds/snippass.gds` (never committed).
 ## Pipeline (one folder per stage, one run folder per stage and cell: `build/<stage>/<cell>/`)
 
 ```
-cells/<cell>.yaml          truth table, family, drive, variable order
-snippass/logic/            spec.py (load/validate) -> obdd.py (OBDD, reductions, unary leaves)
-                           -> netlist.py (LEAP transistor netlist, CDL/SPICE writers)
+cells/<cell>.yaml          truth table, family, drive (and an optional variable order)
+snippass/logic/            spec.py (load/validate) -> synth.py (minimal gate circuits, z3 exact
+                           synthesis) -> weights.py (chains merged, the chapter's weights)
+                           -> order.py (weight order, ties) -> obdd.py (one shared OBDD of all
+                           outputs, reductions, unary leaves) -> netlist.py (LEAP transistor
+                           netlist, CDL/SPICE writers); report.py + __main__.py (step-1 CLI)
 snippass/rules/            measure.py measures the row template from the kit GDS and takes DRC
                            values from the kit deck -> sg13g2.json, the one rule table
 snippass/layout/           geometry.py (every coordinate derived from the table), place.py
@@ -62,6 +65,21 @@ snippass/build.py          the `make` driver; snippass/gaps.py prints and checks
                            and holds the team's limits; snippass/fileio.py writes every output
                            atomically (a failed stage leaves no half-written file)
 ```
+
+## Step 1: from truth table to netlist
+
+```sh
+.venv/bin/python -m snippass.logic cells/leap_fg_1.yaml          # circuit, weights, order, diagram, counts
+.venv/bin/python -m snippass.logic SPEC.yaml --json              # the same as one JSON object
+.venv/bin/python -m snippass.logic SPEC.yaml --order A,B,C --cdl out.cdl
+```
+
+The order follows the reference chapter's weight heuristic (2.2.1, fig. 2.30): a minimal circuit
+of AND, OR and XOR gates (exact synthesis: fewest 2-input gates, then fewest XOR, then fewest
+gates read twice; every circuit left is used), same-kind chains merged, weights as exact
+fractions, descending weight; equal weights are ordered by the fewest tree transistors of the
+shared diagram, then by pin order. A spec's `order` overrides it. `cells/leap_fg_1.yaml` is the
+chapter's two-output example (fig. 2.31); it is a spec, not drawn yet.
 
 Re-measure the rule table after a kit update: `.venv/bin/python -m snippass.rules.measure`
 (a test fails while the committed table differs from the kit).
