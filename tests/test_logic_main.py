@@ -8,6 +8,8 @@ from pathlib import Path
 import pytest
 
 from snippass import kit
+from snippass.logic import __main__ as cli
+from snippass.logic import synth
 from snippass.logic.netlist import cdl_text, cell_netlist
 from snippass.logic.spec import load_spec
 
@@ -59,10 +61,12 @@ def test_order_override_and_cdl(tmp_path):
 BAD = [
     ([SPECS / "bad_missing_row.yaml"], "lacks input vector"),
     ([SPECS / "bad_utf8.yaml"], "not UTF-8"),
-    ([SPECS / "chap_xyz.yaml", "--order", "X,Y,W"], "names W, not an input"),
+    ([SPECS / "chap_xyz.yaml", "--order", "X,Y,W"], "names 'W', not an input"),
     ([SPECS / "chap_xyz.yaml", "--order", "X,Y"], "not a permutation"),
     ([SPECS / "no_such_spec.yaml"], "spec file not found"),
     (["leap_nosuch_9"], "unknown cell 'leap_nosuch_9'"),
+    ([SPECS], "is a folder, not a file"),
+    ([SPECS / "chap_xyz.yaml", "--order", ""], "order names '', not an input"),
     ([], "the following arguments are required: spec"),
     ([SPECS / "leap_tielo_1.yaml"], "an output is constant"),
 ]
@@ -83,3 +87,32 @@ def test_unwritable_cdl_is_one_line(tmp_path):
     p = run(FG, "--cdl", tmp_path)  # a folder
     assert p.returncode == 2 and p.stderr.startswith("snippass: cannot write")
     assert len(p.stderr.splitlines()) == 1 and list(tmp_path.iterdir()) == []
+
+
+def test_unreadable_spec_in_process(monkeypatch, capsys, tmp_path):
+    def refuse(self):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(Path, "read_bytes", refuse)
+    assert cli.main([FG, "--cdl", str(tmp_path / "o.cdl")]) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith("snippass: ") and "cannot read" in err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_weights_that_fail_do_not_stop_a_given_order(monkeypatch, capsys):
+    # with an order given the netlist does not need the weights: the report says why they are
+    # missing; without one, the failure is the command's
+    synth._synthesise.cache_clear()
+    monkeypatch.setattr(synth, "MAX_GATES", 4)  # F/G needs 5
+    try:
+        assert cli.main([FG, "--order", "X1,X2,X3", "--json"]) == 0
+        r = json.loads(capsys.readouterr().out)
+        assert "weights" not in r and "no circuit of up to 4 gates" in r["weights_error"]
+        assert r["order"] == ["X1", "X2", "X3"] and r["tree_transistors"] == 10
+        assert cli.main([FG, "--order", "X1,X2,X3"]) == 0
+        assert "weights: not computed (leap_fg_1: exact synthesis found no circuit of up to 4 gates)" \
+            in capsys.readouterr().out.splitlines()
+        assert cli.main([FG]) == 2
+        assert "no circuit of up to 4 gates" in capsys.readouterr().err
+    finally:
+        synth._synthesise.cache_clear()

@@ -10,7 +10,7 @@ import pytest
 from snippass.errors import StageError
 from snippass.logic.netlist import (ROLES, SIZES, cell_netlist, cdl_text, fmt_len, size_problem,
                                     spice_text, write_cdl, write_cdl_library, write_spice)
-from snippass.logic.spec import function_expr, load_spec, vectors
+from snippass.logic.spec import CellSpec, function_expr, load_spec, vectors
 from test_logic_spec import _eval
 
 SPECS = Path(__file__).parent / "cases" / "specs"
@@ -277,3 +277,49 @@ def test_cdl_library(tmp_path):
     with pytest.raises(StageError, match="twice"):
         write_cdl_library([nls[0], nls[0]], tmp_path / "dup.cdl")
     assert not (tmp_path / "dup.cdl").exists()
+
+
+def test_random_multi_output_cells_share_one_tree():
+    # 2-3 outputs: random functions, one equal to another, one the complement of another, one
+    # an input; the shared diagram and its regenerators must give every output at every vector
+    rng = random.Random(7)
+    checked = 0
+    for k in range(60):
+        n, m = rng.choice([2, 3, 3, 4]), rng.choice([2, 3])
+        ins, outs = ["A", "B", "C", "D"][:n], ["X", "Y", "Z"][:m]
+        rows = list(itertools.product((0, 1), repeat=n))
+        cols = []
+        for j in range(m):
+            pick = rng.random()
+            if j and pick < 0.25:
+                cols.append(list(cols[0]))
+            elif j and pick < 0.5:
+                cols.append([1 - x for x in cols[0]])
+            elif j and pick < 0.65:
+                i = rng.randrange(n)
+                cols.append([v[i] for v in rows])
+            else:
+                cols.append([rng.randint(0, 1) for _ in rows])
+        table = {v: tuple(c[t] for c in cols) for t, v in enumerate(rows)}
+        order = ins[:]
+        rng.shuffle(order)
+        spec = CellSpec(f"leap_m{k}_1", "leap", 1, ins, outs, order, table)
+        try:
+            nl = cell_netlist(spec)
+        except StageError as e:  # a constant output or an unused input: said, never drawn
+            assert "constant" in str(e) or "affects no output" in str(e)
+            continue
+        check_against_table(spec, nl)
+        roots = [d.d for d in nl.devices if d.role == "keeper"]
+        assert len(roots) == len(set(roots)), "one keeper per root node"
+        checked += 1
+    assert checked >= 40
+
+
+def test_outputs_of_one_function_share_root_and_keeper():
+    table = {v: (v[0] ^ v[1],) * 2 for v in itertools.product((0, 1), repeat=2)}
+    spec = CellSpec("leap_same_1", "leap", 1, ["A", "B"], ["X", "Y"], ["A", "B"], table)
+    nl = cell_netlist(spec)
+    check_against_table(spec, nl)
+    roles = [d.role for d in nl.devices]
+    assert roles.count("pass") == 2 and roles.count("keeper") == 1 and roles.count("out_inv_n") == 2

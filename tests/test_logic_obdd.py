@@ -84,6 +84,31 @@ def test_last_only_restricts_unary_leaves():
     assert same_function(obdd.apply_unary(r), t)
 
 
+def test_steps_leave_their_input_as_it_was():
+    # a diagram is reduced from a copy: the caller's roots must not move
+    t = {v: v[0] for v in itertools.product((0, 1), repeat=3)}
+    r = obdd.reduce_obdd(obdd.build_obdd(t, VARS, VARS))
+    before = dict(r.graph["roots"])
+    u = obdd.apply_unary(r)
+    assert r.graph["roots"] == before and u.graph["roots"] == {"F": "X"}
+    assert same_function(r, t) and same_function(u, t)
+
+
+def test_rule_one_merges_across_outputs():
+    # F = X.(Y xor Z), G = Y xor Z under X, Y, Z: G's diagram is F's X=1 branch
+    f = {v: v[0] & (v[1] ^ v[2]) for v in itertools.product((0, 1), repeat=3)}
+    g = {v: v[1] ^ v[2] for v in f}
+    d = obdd.apply_unary(obdd.reduce_obdd(obdd.build_shared({"F": f, "G": g}, VARS, VARS)))
+    assert d.graph["roots"] == {"F": "#0", "G": "#1"}
+    assert obdd.children(d, "#0") == ("0", "#1")
+    assert obdd.pass_transistors(d) == 4  # 2 + 2 if drawn apart: 6
+    for v in f:
+        a = dict(zip(VARS, v))
+        assert obdd.evaluate(d, a, "F") == f[v] and obdd.evaluate(d, a, "G") == g[v]
+    with pytest.raises(Exception, match="name the output"):
+        obdd.root(d)
+
+
 def test_deterministic_names():
     mux = load_spec(SPECS / "leap_mux2_1.yaml")
     a = obdd.cell_obdd(mux, ["S", "A0", "A1"])

@@ -83,7 +83,7 @@ def test_override_wins_and_is_checked():
     spec = spec_of("chap_xyz")
     assert cell_order(spec, ["Y", "Z", "X"]).order == ("Y", "Z", "X")
     assert cell_order(spec, ["Y", "Z", "X"]).source == "override"
-    with pytest.raises(SpecError, match="names W, not an input"):
+    with pytest.raises(SpecError, match="names 'W', not an input"):
         cell_order(spec, ["X", "Y", "W"])
     with pytest.raises(SpecError, match="not a permutation"):
         cell_order(spec, ["X", "Y"])
@@ -96,3 +96,11 @@ def test_tie_limit(monkeypatch):
     monkeypatch.setattr(order_module, "MAX_TIE_ORDERS", 5)
     with pytest.raises(StageError, match="more than 5 orders tie"):
         cell_order(spec)
+
+
+def test_a_damaged_tie_rule_gives_an_order_off_by_one_swap_and_is_caught(monkeypatch):
+    # the tie rule turned round (most tree transistors instead of fewest) puts X1 before X3
+    real = order_module.tree_transistors
+    monkeypatch.setattr(order_module, "tree_transistors", lambda spec, o: -real(spec, o))
+    got = cell_order(spec_of("leap_fg_1")).order
+    assert order_problems(got, WANT["leap_fg_1"][0]) == ["order X1 X3 X2 != X3 X1 X2"]

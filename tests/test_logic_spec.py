@@ -30,13 +30,35 @@ def test_unknown_cell():
         load_spec("no_such_cell")
 
 
+def test_a_folder_is_not_a_spec(tmp_path):
+    (tmp_path / "x.yaml").mkdir()
+    with pytest.raises(UnknownCellError, match="is a folder, not a file"):
+        load_spec(tmp_path / "x.yaml")
+
+
+def test_unreadable_spec_is_one_line(monkeypatch):
+    # root reads files whatever their mode, so the failed read is planted
+    def refuse(self):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(Path, "read_bytes", refuse)
+    with pytest.raises(SpecError, match=r"chap_xyz.yaml: cannot read \(Permission denied\)$"):
+        load_spec(SPECS / "chap_xyz.yaml")
+
+
+def test_order_is_optional_and_checked():
+    assert load_spec(SPECS / "chap_xyz.yaml").order is None
+    assert load_spec(SPECS / "chap_xyz_worse.yaml").order == ["Y", "Z", "X"]
+    with pytest.raises(SpecError, match="order names '', not an input"):
+        spec_module.check_order(["X", "", "Z"], ["X", "Y", "Z"], "w")
+
+
 BAD = {
     "bad_dup_row": "repeats input vector 01",
     "bad_missing_row": "lacks input vector",
     "bad_bits": "not \"bits:outbits\"",
     "bad_width": "needs 2 input and 1 output",
     "bad_family": "unknown family 'pmos'",
-    "bad_order": "order names C, not an input",
+    "bad_order": "order names 'C', not an input",
     "bad_order_dup": "not a permutation",
     "bad_vdd_pin": "reserved name 'VDD'",
     "bad_pin_name": "illegal name '2B'",

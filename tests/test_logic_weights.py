@@ -121,3 +121,15 @@ def test_ties_between_circuits_average_distinct_weightings():
 def test_constant_output_weighs_nothing():
     w = weights.cell_weights(spec_of("leap_tielo_1"))
     assert w.weights == {"A": 0}
+
+
+def test_a_weight_off_by_an_eighth_in_the_pipeline_is_caught(monkeypatch):
+    real = weights.circuit_weights
+
+    def off_by_an_eighth(c):
+        w = real(c)
+        w["X"] += Fr(1, 8)
+        return w
+    monkeypatch.setattr(weights, "circuit_weights", off_by_an_eighth)
+    got = weights.cell_weights(spec_of("chap_xyz")).weights
+    assert weight_problems(got, WANT["chap_xyz"]) == ["X: 5/8 != 1/2"]

@@ -9,7 +9,7 @@ import yaml
 from snippass import kit
 from snippass.errors import StageError
 from snippass.logic.netlist import cell_netlist, write_spice
-from snippass.logic.spec import load_spec
+from snippass.logic.spec import CellSpec, load_spec
 from snippass.verify import sim
 
 CASES = Path(__file__).parent / "cases"
@@ -128,18 +128,34 @@ def test_planted_fault_x1_x3_swapped_is_caught_naming_the_vectors():
                             + ", ".join(sim.vector_str(v) for v in expect_bad))
 
 
-@pytest.mark.parametrize("row", [0, 5, 7])
-def test_a_truth_table_off_by_one_row_is_caught(row):
+@pytest.mark.parametrize("row,output", [(2, 0), (4, 1)])
+def test_a_spec_off_by_one_row_is_caught_through_simulation(row, output):
+    # a damaged copy of the spec (one output bit of one row flipped) builds a netlist that
+    # ngspice settles to the damaged table: the check against the chapter's model names the row
     spec = load_spec("leap_fg_1")
     vec = sim.all_vectors(3)[row]
-    wrong = dict(spec.table)
-    wrong[vec] = (1 - wrong[vec][0], wrong[vec][1])
+    bits = list(spec.table[vec])
+    bits[output] ^= 1
+    damaged = dataclasses.replace(spec, table={**spec.table, vec: tuple(bits)})
+    got = _settle(cell_netlist(damaged), damaged, "typ", f"row{row}")
+    model = sim.verilog_outputs(CASES / "leap_fg_1_func.v", "leap_fg_1", spec.inputs, spec.outputs,
+                                kit.run_dir("sim", f"leap_fg_1_v_row{row}"))
     with pytest.raises(StageError, match=f"wrong outputs at vectors {sim.vector_str(vec)}$"):
-        sim.check_truth(dict(spec.table), wrong, "table")
-    sim.check_truth(dict(spec.table), spec.table, "table")
+        sim.check_truth(got, model, "damaged leap_fg_1")
+    sim.check_truth(got, damaged.table, "damaged leap_fg_1")
 
 
-def test_shared_node_netlist_simulates_to_the_table():
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_shared_node_netlist_simulates_to_the_table(corner):
     # G's root is a node inside F's tree: both keepers sit on a node the trees share
     spec = load_spec(CASES / "specs" / "leap_share_1.yaml")
-    sim.check_truth(_settle(cell_netlist(spec), spec, "typ", "shared"), spec.table, "leap_share_1")
+    sim.check_truth(_settle(cell_netlist(spec), spec, corner, "shared"), spec.table, "leap_share_1")
+
+
+def test_two_outputs_of_one_function_simulate_with_one_keeper():
+    table = {v: (v[0] ^ v[1],) * 2 for v in sim.all_vectors(2)}
+    spec = CellSpec("leap_same_1", "leap", 1, ["A", "B"], ["X", "Y"], ["A", "B"], table)
+    nl = cell_netlist(spec)
+    assert sum(d.role == "keeper" for d in nl.devices) == 1
+    for corner in ("typ", "slow"):
+        sim.check_truth(_settle(nl, spec, corner, "same"), spec.table, f"leap_same_1 {corner}")

@@ -7,7 +7,8 @@ outputs of a cell, so a node their trees share is drawn once. Each decision node
 variable. Leaves are inputs (follower), inverted inputs (inverter leaf) or VDD/VSS. One inverter
 per needed complement, shared by gates and leaves. Regenerator: output inverter (tree root ->
 output) and a feedback PMOS keeper (gate = output, VDD -> root) that lifts the root from
-VDD-Vth to VDD.
+VDD-Vth to VDD. The diagram shares equal sub-functions only: an output that is the complement
+of another still gets a tree of its own (one tree and an inverter would be smaller).
 """
 from __future__ import annotations
 
@@ -172,11 +173,15 @@ def _leap(spec: CellSpec, order: Sequence[str]) -> Netlist:
         x = a["var"]
         devs.append(("nmos", net[n], comp[x], net[lo], "VSS", "pass"))
         devs.append(("nmos", net[n], x, net[hi], "VSS", "pass"))
+    kept: set[str] = set()
     for out in spec.outputs:
         root = net[roots[out]]
         inverter(root, out, "out")
-        if tree.nodes[roots[out]]["kind"] == "var":
-            # keeper only on a pass node; a root that is an input or inverter output is full swing
+        # keeper only on a pass node (a root that is an input or inverter output is full
+        # swing), and one per node: two outputs of one function share a root, and a second
+        # keeper would double the pull-up the tree must beat (SIZES)
+        if tree.nodes[roots[out]]["kind"] == "var" and root not in kept:
+            kept.add(root)
             devs.append(("pmos", root, out, "VDD", "VDD", "keeper"))
 
     devices, count = [], {"nmos": 0, "pmos": 0}

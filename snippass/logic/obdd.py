@@ -79,7 +79,7 @@ def build_shared(truths: Mapping[str, Mapping[tuple[int, ...], int]], variables:
 def reduce_obdd(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
     """Apply the chapter's two rules until neither applies: merge nodes with the same variable
     and the same children; remove a node whose two children are the same node."""
-    g = g.copy()
+    g = _copy(g)
     changed = True
     while changed:
         changed = False
@@ -108,7 +108,7 @@ def apply_unary(g: nx.MultiDiGraph, *, last_only: bool = False) -> nx.MultiDiGra
     """Replace a decision node whose children are the constants by a unary leaf (chapter fig.
     2.28): children (0, 1) -> follower "x", (1, 0) -> inverter "x'". The input then drives the
     transistor source directly. With last_only, only nodes over the last variable are replaced."""
-    g = g.copy()
+    g = _copy(g)
     last = g.graph["order"][-1]
     for n in sorted(g.nodes):
         a = g.nodes[n]
@@ -165,6 +165,13 @@ def pass_transistors(g: nx.MultiDiGraph) -> int:
     """One pass transistor per branch of a decision node (chapter: as many as arcs); a node
     that outputs share counts once."""
     return 2 * len(decision_nodes(g))
+
+
+def _copy(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
+    """A copy whose roots can change without changing the original's (copy() is shallow)."""
+    h = g.copy()
+    h.graph["roots"] = dict(g.graph["roots"])
+    return h
 
 
 def _redirect(g: nx.MultiDiGraph, old: str, new: str) -> None:

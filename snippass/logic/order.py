@@ -26,7 +26,6 @@ MAX_TIE_ORDERS = 720  # orders tried to break ties among equal weights
 class OrderChoice:
     order: tuple[str, ...]
     source: str                      # "weights", "spec" or "override"
-    weighting: Weighting | None      # None unless source == "weights"
     candidates: dict[tuple[str, ...], int]  # tie-break: order -> tree transistors (ties only)
     rule: str                        # which rule decided: "weights", "tree transistors", "pin order"
 
@@ -47,14 +46,13 @@ def weight_order(spec: CellSpec, weighting: Weighting) -> OrderChoice:
     orders = [tuple(itertools.chain(*parts))
               for parts in itertools.product(*(itertools.permutations(gr) for gr in groups))]
     if len(orders) == 1:
-        return OrderChoice(orders[0], "weights", weighting, {}, "weights")
+        return OrderChoice(orders[0], "weights", {}, "weights")
     cost = {o: tree_transistors(spec, o) for o in orders}
     fewest = min(cost.values())
     best = [o for o in orders if cost[o] == fewest]
     pin = {x: i for i, x in enumerate(spec.inputs)}
     chosen = min(best, key=lambda o: [pin[x] for x in o])
-    return OrderChoice(chosen, "weights", weighting, cost,
-                       "tree transistors" if len(best) == 1 else "pin order")
+    return OrderChoice(chosen, "weights", cost, "tree transistors" if len(best) == 1 else "pin order")
 
 
 def cell_order(spec: CellSpec, override: Sequence[str] | None = None) -> OrderChoice:
@@ -62,8 +60,8 @@ def cell_order(spec: CellSpec, override: Sequence[str] | None = None) -> OrderCh
     heuristic."""
     if override is not None:
         order = check_order(list(override), spec.inputs, f"{spec.name}: --order")
-        return OrderChoice(tuple(order), "override", None, {}, "override")
+        return OrderChoice(tuple(order), "override", {}, "override")
     if spec.order is not None:
-        return OrderChoice(tuple(spec.order), "spec", None, {}, "spec")
+        return OrderChoice(tuple(spec.order), "spec", {}, "spec")
     return weight_order(spec, cell_weights(spec))
 

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 from collections.abc import Sequence
 
+from ..errors import StageError
 from . import obdd
 from .netlist import Netlist, cell_netlist
 from .order import OrderChoice, cell_order
@@ -26,19 +27,32 @@ def diagram_rows(spec: CellSpec, order: Sequence[str]) -> dict:
 
 
 def step1(spec: CellSpec, override: Sequence[str] | None = None) -> tuple[dict, Netlist]:
-    """The report of one spec and its step-1 netlist (built under the reported order)."""
-    weighting: Weighting = cell_weights(spec)
+    """The report of one spec and its step-1 netlist (built under the reported order).
+
+    With an order given (the spec's or `override`) the netlist does not need the weights: if
+    exact synthesis fails then, the report says why in `weights_error` instead of failing."""
     choice: OrderChoice = cell_order(spec, override)
     nl = cell_netlist(spec, order=choice.order)
-    syn = weighting.synthesis
-    report = {
-        "name": spec.name, "family": spec.family, "drive": spec.drive,
-        "inputs": list(spec.inputs), "outputs": list(spec.outputs),
-        "circuit": {"gates": syn.gates, "xor_gates": syn.xor_gates,
-                    "shared_gates": syn.shared_gates, "circuits": len(syn.circuits),
-                    "text": circuit_text(syn.circuits[0])},
-        "weights": {x: str(w) for x, w in weighting.weights.items()},  # Fraction: '3/4', '1'
-        "weightings": [{x: str(w) for x, w in d.items()} for d in weighting.distinct],
+    report = {"name": spec.name, "family": spec.family, "drive": spec.drive,
+              "inputs": list(spec.inputs), "outputs": list(spec.outputs)}
+    try:
+        weighting: Weighting | None = cell_weights(spec)
+    except StageError as e:
+        if choice.source == "weights":
+            raise
+        weighting = None
+        report["weights_error"] = str(e)
+    if weighting is not None:
+        syn = weighting.synthesis
+        report.update({
+            "circuit": {"gates": syn.gates, "xor_gates": syn.xor_gates,
+                        "shared_gates": syn.shared_gates, "circuits": len(syn.circuits),
+                        "text": circuit_text(syn.circuits[0])},
+            # Fraction as text: '3/4', '1'; the mean over the distinct weightings
+            "weights": {x: str(w) for x, w in weighting.weights.items()},
+            "weightings": [{x: str(w) for x, w in d.items()} for d in weighting.distinct],
+        })
+    report.update({
         "order": list(choice.order),
         "order_source": choice.source,
         "order_rule": choice.rule,
@@ -46,19 +60,27 @@ def step1(spec: CellSpec, override: Sequence[str] | None = None) -> tuple[dict, 
         "diagram": diagram_rows(spec, choice.order),
         "tree_transistors": sum(d.role == "pass" for d in nl.devices),
         "transistors": len(nl.devices),
-    }
+    })
     return report, nl
 
 
 def report_text(r: dict) -> str:
-    c = r["circuit"]
     lines = [f"{r['name']}: {r['family']}, drive {r['drive']}, inputs {' '.join(r['inputs'])}, "
-             f"outputs {' '.join(r['outputs'])}",
-             f"minimal circuit: {c['gates']} two-input gates ({c['xor_gates']} XOR, "
-             f"{c['shared_gates']} read twice); {c['circuits']} such circuit(s), "
-             f"{len(r['weightings'])} weighting(s)"]
-    lines += [f"  {t}" for t in c["text"]]
-    lines.append("weights: " + ", ".join(f"{x} {r['weights'][x]}" for x in r["inputs"]))
+             f"outputs {' '.join(r['outputs'])}"]
+    if "weights_error" in r:
+        lines.append(f"weights: not computed ({r['weights_error']})")
+    else:
+        c = r["circuit"]
+        lines.append(f"minimal circuit: {c['gates']} two-input gates ({c['xor_gates']} XOR, "
+                     f"{c['shared_gates']} read twice); {c['circuits']} such circuit(s), the first:")
+        lines += [f"  {t}" for t in c["text"]]
+        weighting = lambda w: ", ".join(f"{x} {w[x]}" for x in r["inputs"])
+        if len(r["weightings"]) > 1:
+            lines.append(f"weights: {weighting(r['weights'])} (the mean of the {len(r['weightings'])} "
+                         f"distinct weightings below)")
+            lines += [f"  {weighting(w)}" for w in r["weightings"]]
+        else:
+            lines.append(f"weights: {weighting(r['weights'])}")
     why = {"weights": "descending weight", "tree transistors": "tie broken by fewest tree transistors",
            "pin order": "tie broken by pin order (equal tree transistors)",
            "spec": "from the spec's `order`", "override": "from --order"}[r["order_rule"]]

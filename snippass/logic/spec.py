@@ -78,6 +78,8 @@ def _resolve(name_or_path: str | Path) -> Path:
     s = str(name_or_path)
     if "/" in s or s.endswith((".yaml", ".yml")):
         p = Path(s)
+        if p.is_dir():
+            raise UnknownCellError(f"spec path is a folder, not a file: {p}")
         if not p.is_file():
             raise UnknownCellError(f"spec file not found: {p}")
         return p
@@ -109,7 +111,11 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
     path = _resolve(name_or_path)
     where = str(path)
     try:
-        data = yaml.load(path.read_bytes().decode("utf-8"), Loader=_StrictLoader)
+        raw = path.read_bytes()
+    except OSError as e:
+        raise SpecError(f"{where}: cannot read ({e.strerror or e})") from None
+    try:
+        data = yaml.load(raw.decode("utf-8"), Loader=_StrictLoader)
     except UnicodeDecodeError as e:
         raise SpecError(f"{where}: not UTF-8 text (byte {e.start})") from None
     except SpecError as e:
@@ -185,7 +191,8 @@ def check_order(order, inputs: list[str], where: str) -> list[str]:
     if isinstance(order, list):
         unknown = [x for x in order if x not in inputs]
         if unknown:
-            raise SpecError(f"{where}: order names {', '.join(unknown)}, not an input of {inputs!r}")
+            raise SpecError(f"{where}: order names {', '.join(map(repr, unknown))}, not an input "
+                            f"of {inputs!r}")
     if (not isinstance(order, list) or len(order) != len(inputs)
             or sorted(map(str, order)) != sorted(inputs)):
         raise SpecError(f"{where}: order {order!r} is not a permutation of inputs {inputs!r}")

@@ -36,7 +36,7 @@ OPS = ("and", "and_not_b", "and_not_a", "or", "xor")
 _OP_BITS = 3            # op index as a bit-vector
 _SEED = 1
 MAX_GATES = 8           # exact synthesis of larger circuits is not tried
-STEP_LIMIT = 200_000_000  # z3 resource units per solver call
+STEP_LIMIT = 20_000_000  # z3 rlimit units per solver call (the full adder's costliest: ~0.5 M)
 MAX_CIRCUITS = 5000     # minimal circuits enumerated at most
 
 

@@ -76,8 +76,9 @@ snippass/build.py          the `make` driver; snippass/gaps.py prints and checks
 
 The order follows the reference chapter's weight heuristic (2.2.1, fig. 2.30): a minimal circuit
 of AND, OR and XOR gates (exact synthesis: fewest 2-input gates, then fewest XOR, then fewest
-gates read twice; every circuit left is used), same-kind chains merged, weights as exact
-fractions, descending weight; equal weights are ordered by the fewest tree transistors of the
+gates read twice), same-kind chains merged, weights as exact fractions; when the circuits left
+weigh the inputs differently, each input takes the mean over the distinct weightings (each
+counted once), so names and column order change nothing. Order: descending weight; equal weights are ordered by the fewest tree transistors of the
 shared diagram, then by pin order. A spec's `order` overrides it. `cells/leap_fg_1.yaml` is the
 chapter's two-output example (fig. 2.31); it is a spec, not drawn yet.
 
