@@ -3,7 +3,6 @@ evaluation of the generated circuit against the truth table for every input vect
 import itertools
 import random
 import re
-from pathlib import Path
 
 import pytest
 
@@ -11,15 +10,10 @@ from snippass.errors import StageError
 from snippass.logic.netlist import (ROLES, SIZES, cell_netlist, cdl_text, fmt_len, size_problem,
                                     spice_text, write_cdl, write_cdl_library, write_spice)
 from snippass.logic.spec import CellSpec, function_expr, load_spec, vectors
-from test_logic_spec import _eval
+from test_logic_spec import _eval, spec_of
 
-SPECS = Path(__file__).parent / "cases" / "specs"
 LEAP_CASES = ["leap_and2_1", "leap_mux2_1", "leap_xnor2_1", "chap_xyz", "leap_maj3_1",
               "leap_ha_1", "leap_nand3b_1", "leap_inv_1", "leap_buf_1"]
-
-
-def spec_of(name):
-    return load_spec(name) if name == "leap_xor2_1" else load_spec(SPECS / f"{name}.yaml")
 
 
 # ---------------------------------------------------------------------------------------------

@@ -1,6 +1,5 @@
 """The weight heuristic's order: descending weight; ties by fewest tree transistors, then pin
 order; a spec's `order` or an override wins."""
-from pathlib import Path
 
 import pytest
 
@@ -8,15 +7,8 @@ from snippass.errors import SpecError, StageError
 from snippass.logic import order as order_module
 from snippass.logic.netlist import cell_netlist
 from snippass.logic.order import cell_order, tree_transistors
-from snippass.logic.spec import load_spec
+from test_logic_spec import spec_of
 
-SPECS = Path(__file__).parent / "cases" / "specs"
-CELLS = Path(__file__).parent.parent / "cells"
-
-
-def spec_of(name):
-    path = CELLS / f"{name}.yaml"
-    return load_spec(path if path.exists() else SPECS / f"{name}.yaml")
 
 
 def order_problems(got, want) -> list[str]:

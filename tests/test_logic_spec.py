@@ -5,11 +5,19 @@ from pathlib import Path
 
 import pytest
 
+from snippass import kit
 from snippass.errors import SpecError, UnknownCellError
 from snippass.logic import spec as spec_module
 from snippass.logic.spec import function_expr, load_spec, vectors
 
 SPECS = Path(__file__).parent / "cases" / "specs"
+
+
+def spec_of(name: str):
+    """A cell spec from cells/, else a test spec from tests/cases/specs/ (shared by the
+    test_logic_* modules)."""
+    path = kit.CELLS / f"{name}.yaml"
+    return load_spec(path if path.exists() else SPECS / f"{name}.yaml")
 
 
 def test_xor2_loads_by_name():

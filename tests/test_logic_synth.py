@@ -1,15 +1,13 @@
 """Exact synthesis (z3): minimal gate counts, every tie returned, limits by count."""
 import itertools
-from pathlib import Path
 
 import pytest
 
 from snippass.errors import StageError
 from snippass.logic import synth
-from snippass.logic.spec import load_spec, vectors
+from snippass.logic.spec import vectors
+from test_logic_spec import spec_of
 
-SPECS = Path(__file__).parent / "cases" / "specs"
-CELLS = Path(__file__).parent.parent / "cells"
 
 # (spec, 2-input gates, XOR gates, gates read twice, minimal circuits kept)
 COUNTS = [
@@ -23,11 +21,6 @@ COUNTS = [
     ("leap_ha_1", 2, 1, 0, 1),
     ("leap_inv_1", 0, 0, 0, 1),
 ]
-
-
-def spec_of(name):
-    return load_spec(CELLS / f"{name}.yaml") if (CELLS / f"{name}.yaml").exists() \
-        else load_spec(SPECS / f"{name}.yaml")
 
 
 def _tables(spec):

@@ -1,21 +1,13 @@
 """The chapter's weights (2.2.1, fig. 2.30-2.31) from minimal circuits: chain merging, fan-out,
 several outputs, ties between circuits; names and column order change nothing."""
 from fractions import Fraction as Fr
-from pathlib import Path
 
 import pytest
 
 from snippass.logic import weights
-from snippass.logic.spec import load_spec
 from snippass.logic.synth import Circuit, Drive, Gate
+from test_logic_spec import spec_of
 
-SPECS = Path(__file__).parent / "cases" / "specs"
-CELLS = Path(__file__).parent.parent / "cells"
-
-
-def spec_of(name):
-    path = CELLS / f"{name}.yaml"
-    return load_spec(path if path.exists() else SPECS / f"{name}.yaml")
 
 
 def weight_problems(got: dict, want: dict) -> list[str]:

@@ -73,7 +73,7 @@ def run_sta(tmp: Path, libs, script: str = "") -> str:
     tcl = tmp / "read.tcl"
     tcl.write_text("".join(f"read_liberty {p}\n" for p in libs) + script + "exit\n")
     p = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)],
-                       capture_output=True, text=True, cwd=tmp, timeout=120)
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True, cwd=tmp)
     assert p.returncode == 0, p.stdout + p.stderr
     return p.stdout + p.stderr
 

@@ -74,13 +74,13 @@ def report_text(r: dict) -> str:
         lines.append(f"minimal circuit: {c['gates']} two-input gates ({c['xor_gates']} XOR, "
                      f"{c['shared_gates']} read twice); {c['circuits']} such circuit(s), the first:")
         lines += [f"  {t}" for t in c["text"]]
-        weighting = lambda w: ", ".join(f"{x} {w[x]}" for x in r["inputs"])
+        listed = lambda w: ", ".join(f"{x} {w[x]}" for x in r["inputs"])
         if len(r["weightings"]) > 1:
-            lines.append(f"weights: {weighting(r['weights'])} (the mean of the {len(r['weightings'])} "
+            lines.append(f"weights: {listed(r['weights'])} (the mean of the {len(r['weightings'])} "
                          f"distinct weightings below)")
-            lines += [f"  {weighting(w)}" for w in r["weightings"]]
+            lines += [f"  {listed(w)}" for w in r["weightings"]]
         else:
-            lines.append(f"weights: {weighting(r['weights'])}")
+            lines.append(f"weights: {listed(r['weights'])}")
     why = {"weights": "descending weight", "tree transistors": "tie broken by fewest tree transistors",
            "pin order": "tie broken by pin order (equal tree transistors)",
            "spec": "from the spec's `order`", "override": "from --order"}[r["order_rule"]]

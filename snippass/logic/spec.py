@@ -185,16 +185,16 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
 
 def check_order(order, inputs: list[str], where: str) -> list[str]:
     """An order must list every input once (spec files and --order alike)."""
-    if isinstance(order, list) and not all(isinstance(x, str) for x in order):
+    if not isinstance(order, list):
+        raise SpecError(f"{where}: order {order!r} is not a permutation of inputs {inputs!r}")
+    if not all(isinstance(x, str) for x in order):
         raise SpecError(f"{where}: order {order!r} must list input names (quote names YAML reads "
                         f"as other types)")
-    if isinstance(order, list):
-        unknown = [x for x in order if x not in inputs]
-        if unknown:
-            raise SpecError(f"{where}: order names {', '.join(map(repr, unknown))}, not an input "
-                            f"of {inputs!r}")
-    if (not isinstance(order, list) or len(order) != len(inputs)
-            or sorted(map(str, order)) != sorted(inputs)):
+    unknown = [x for x in order if x not in inputs]
+    if unknown:
+        raise SpecError(f"{where}: order names {', '.join(map(repr, unknown))}, not an input "
+                        f"of {inputs!r}")
+    if sorted(order) != sorted(inputs):
         raise SpecError(f"{where}: order {order!r} is not a permutation of inputs {inputs!r}")
     return list(order)
 

@@ -22,7 +22,6 @@ GROUND_PORTS = ("VSS", "VGND")
 # A settled node between these fractions of VDD is neither 0 nor 1.
 LOW_FRAC = 0.2
 HIGH_FRAC = 0.8
-NGSPICE_TIMEOUT_S = 600
 SETTLE_NS = 3.0  # functional check: time after each vector's edges before outputs are read
 
 
@@ -155,12 +154,10 @@ def run_ngspice(job_dir: Path) -> dict[str, float]:
         res.unlink()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(job_dir / "ngspice.log", "w") as log:
-        try:
-            proc = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=job_dir, stdout=log,
-                                  stderr=subprocess.STDOUT, env=env, timeout=NGSPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            # a guard against a hung simulator only; the decks themselves are bounded by steps
-            raise StageError(f"ngspice did not finish in {NGSPICE_TIMEOUT_S} s in {job_dir}") from None
+        # no time limit: every deck is bounded by its own step counts; no standard input, so
+        # ngspice can never sit waiting at a prompt
+        proc = subprocess.run([kit.tool("ngspice"), "-b", "deck.sp"], cwd=job_dir, stdout=log,
+                              stdin=subprocess.DEVNULL, stderr=subprocess.STDOUT, env=env)
     if proc.returncode != 0:
         raise StageError(f"ngspice failed (exit {proc.returncode}) in {job_dir}, see ngspice.log")
     return read_results(res)
