@@ -21,15 +21,18 @@ venv: $(STAMP)
 
 library: $(STAMP)
 	$(PY) -m snippass.build --install
+	$(PY) -m snippass.schematic --install
 
 block: $(STAMP)
 	$(PY) -m pytest -q tests/test_block.py
 
-# Rebuild from source, then every test (the block included); the gap list is printed
-# whatever happened, and the first failure's status is the target's status.
+# Rebuild from source, check every spec at schematic level, then every test (the block
+# included); the gap list is printed whatever happened, and the first failure's status is the
+# target's status.
 test: $(STAMP)
 	@rc=0; \
 	$(PY) -m snippass.build || rc=$$?; \
+	$(PY) -m snippass.schematic || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
 	$(PY) -m pytest -q tests || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
 	$(PY) -m snippass.gaps; \
 	exit $$rc

@@ -20,17 +20,21 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import gaps, kit
-from .block.flow import cdl_subckts
 from .errors import SnipError, StageError
 from .fileio import write_text
 from .layout.gds import layout_cell, merge_gds
 from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
+from .logic.sizes import DEFAULTS, design_of
 from .logic.spec import CellSpec, function_expr, load_spec
 from .verify import abut, drc, leakage, lvs, netmap, pex, sim, xor_kit
 from .views import datasheet, lef, liberty, verilog
 
 # The library: the cells `make` ships, and the kit cell each is measured against.
 CELLS = {"leap_xor2_1": "sg13g2_xor2_1"}
+# A shipped cell still drawn with an older design than its chosen one (sizes.CELL_DESIGNS): the
+# gate-matrix placer and column router cannot route the chosen design; the solver layout will
+# draw it. Each entry is a gap-list row (`design/<cell>`) until it is removed.
+DRAWN_DESIGNS = {"leap_xor2_1": DEFAULTS[("leap", 1)]}  # the issue-2 inverter regenerator
 CORNERS = tuple(sim.CORNERS)  # every corner the benches know: the kit's 1.2 V corners
 LIB_NAME = "snippass"
 FANOUT = 4
@@ -67,14 +71,14 @@ class CellResult:
     settled: dict = field(default_factory=dict)     # corner -> {vector: outputs}
 
 
-def pass_nodes(nl: Netlist) -> list[str]:
-    """Nets a keeper restores: drains of the feedback PMOS (the tree roots)."""
-    return sorted({d.d for d in nl.devices if d.role == "keeper"})
+def drawn_netlist(spec: CellSpec) -> Netlist:
+    """The netlist a shipped cell is drawn from: its chosen design unless DRAWN_DESIGNS says."""
+    return cell_netlist(spec, design=DRAWN_DESIGNS.get(spec.name))
 
 
 def stage_netlist(spec: CellSpec) -> tuple[Netlist, Path, Path]:
     d = kit.run_dir("netlist", spec.name)
-    nl = cell_netlist(spec)
+    nl = drawn_netlist(spec)
     cdl, spice = d / f"{spec.name}.cdl", d / f"{spec.name}.spice"
     write_cdl(nl, cdl)
     write_spice(nl, spice)
@@ -117,7 +121,7 @@ def stage_sim(res: CellResult) -> None:
         res.settled[c] = sim.settled_outputs(res.pex, nl.name, list(nl.ports), spec.inputs, spec.outputs,
                                              c, load, kit.run_dir("sim", f"{nl.name}/{c}"))
         res.leak[c] = leakage.standby(res.pex, nl.name, list(nl.ports), spec.inputs, c,
-                                      kit.run_dir("leakage", f"{nl.name}/{c}"), watch_nodes=pass_nodes(nl))
+                                      kit.run_dir("leakage", f"{nl.name}/{c}"), watch_nodes=nl.pass_nodes)
         res.kit_leak[c] = leakage.standby(kit_sp, res.kit_cell, kit_ports, spec.inputs, c,
                                           kit.run_dir("leakage", f"{res.kit_cell}/{c}"))
         stalls = standby_flags(res.leak[c], res.kit_leak[c], c)
@@ -203,6 +207,10 @@ def cell_figures(r: CellResult) -> dict:
         "function": {o: function_expr(r.spec, o, "liberty") for o in r.spec.outputs},
         "inputs": list(r.spec.inputs), "outputs": list(r.spec.outputs),
         "transistors": r.transistors,
+        # drawn with the design the sizing study chose for it (else a gap-list row)
+        "chosen_design": r.netlist.devices == cell_netlist(r.spec).devices,
+        "regenerator": r.netlist.regenerator,
+        "chosen_regenerator": design_of(r.name, r.spec.family, r.spec.drive).regenerator,
         "width_um": round(r.width_um, 3), "height_um": round(r.height_um, 3),
         "width_sites": int(round(r.width_um / _site_um())),
         "area_um2": round(r.width_um * r.height_um, 4),
@@ -252,7 +260,7 @@ def delay_point(r: CellResult, corner: str = "typ") -> dict:
 
 def datasheet_info(r: CellResult, fig: dict) -> dict:
     """The datasheet's dict (views/datasheet.py documents the keys) from the cell figures."""
-    kit_tr = _count_devices(kit.stdcell_cdl(), r.kit_cell)
+    kit_tr = kit.stdcell_cell_cdl(r.kit_cell)[1]
     kit_w = _kit_width_sites(r.kit_cell)
     leak = {}
     for c in CORNERS:
@@ -274,14 +282,6 @@ def datasheet_info(r: CellResult, fig: dict) -> dict:
             "leakage": leak, "delay": fig["delay"],
             # the build stops before this point unless both are clean (stage_signoff)
             "drc": "clean (0 items)", "lvs": "match"}
-
-
-def _count_devices(cdl: Path, cell: str) -> int:
-    """Device lines (M or X) of one subcircuit of a CDL file."""
-    block = cdl_subckts(cdl.read_text()).get(cell)
-    if block is None:
-        raise StageError(f"{cell} is not in {cdl}")
-    return sum(1 for line in block.splitlines() if line[:1] in ("M", "X"))
 
 
 def _kit_width_sites(cell: str) -> int:

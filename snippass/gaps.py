@@ -38,14 +38,42 @@ def rows(path: Path = GAPS) -> dict[str, str]:
     return out
 
 
-def misses(figures: dict) -> dict[str, str]:
-    """id -> what is missed, from build/figures.json (which also names the corners the build
-    characterised)."""
+def delay_ok(ours_ns: float, kit_ns: float) -> bool:
+    """Within the team delay limit (exactly DELAY_LIMIT_X_KIT times the kit is allowed)."""
+    return ours_ns <= DELAY_LIMIT_X_KIT * kit_ns
+
+
+def schematic_misses(schematic: dict) -> dict[str, str]:
+    """id -> what is missed at schematic level (build/schematic/figures.json): every spec in
+    cells/, drawn or not, against its kit counterpart at each corner it was checked at."""
     out = {}
+    for name, f in sorted(schematic["cells"].items()):
+        for c, fc in sorted(f["corners"].items()):
+            ours, theirs = fc["leakage_pw"].values(), fc["kit_leakage_pw"].values()
+            if not leakage_ok(ours, theirs):
+                out[f"schematic/leakage/{name}/{c}"] = (
+                    f"worst vector {max(ours):.1f} pW above {f['kit']['label']} worst "
+                    f"{leakage_limit_pw(theirs):.1f} pW (schematic)")
+            a, k = fc["worst_arc"], fc["kit_worst_arc"]
+            if not delay_ok(a["ns"], k["ns"]):
+                out[f"schematic/delay/{name}/{c}"] = (
+                    f"worst arc {a['where']} {a['ns']:.3f} ns, {a['ns'] / k['ns']:.2f}x "
+                    f"{f['kit']['label']} {k['ns']:.3f} ns at the datasheet point (limit "
+                    f"{DELAY_LIMIT_X_KIT}x, schematic)")
+    return out
+
+
+def misses(figures: dict, schematic: dict | None = None) -> dict[str, str]:
+    """id -> what is missed, from build/figures.json (which also names the corners the build
+    characterised) and, when given, the schematic check's figures."""
+    out = schematic_misses(schematic) if schematic is not None else {}
     for c in KIT_CORNERS:
         if c not in figures["corners"]:
             out[f"corner/{c}"] = f"{c} corner not characterised"
     for name, f in sorted(figures["cells"].items()):
+        if not f["chosen_design"]:
+            out[f"design/{name}"] = (f"drawn with the {f['regenerator']} regenerator, not the chosen "
+                                     f"{f['chosen_regenerator']} design (docs/sizing.md)")
         for c, ok in sorted(f["leakage_ok"].items()):
             if not ok:
                 worst = max(f["leakage_pw"][c].values())
@@ -53,7 +81,7 @@ def misses(figures: dict) -> dict[str, str]:
                                               f"{f['kit_cell']} worst {f['leakage_limit_pw'][c]:.3f} pW")
         d = f["delay"]
         worst = max(d["ours_rise_ns"] / d["kit_rise_ns"], d["ours_fall_ns"] / d["kit_fall_ns"])
-        if worst > DELAY_LIMIT_X_KIT:
+        if not (delay_ok(d["ours_rise_ns"], d["kit_rise_ns"]) and delay_ok(d["ours_fall_ns"], d["kit_fall_ns"])):
             out[f"delay/{name}/{d['corner']}"] = (f"{d['related_pin']}->{d['output']} {worst:.2f}x the kit "
                                                    f"{f['kit_cell']} (limit {DELAY_LIMIT_X_KIT}x)")
     return out
@@ -72,9 +100,10 @@ def main() -> int:
         print("(empty)")
     for k, v in listed.items():
         print(f"- {k}: {v}")
-    fig = kit.BUILD / "figures.json"
-    if fig.exists():
-        for line in out_of_date(listed, misses(json.loads(fig.read_text()))):
+    fig, sch = kit.BUILD / "figures.json", kit.BUILD / "schematic" / "figures.json"
+    if fig.exists() and sch.exists():
+        now = misses(json.loads(fig.read_text()), json.loads(sch.read_text()))
+        for line in out_of_date(listed, now):
             print(f"! {line}")
     return 0
 

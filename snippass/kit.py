@@ -58,12 +58,42 @@ def stdcell_cdl() -> Path:
     return kit_file("libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
 
 
+def stdcell_cell_cdl(cell: str) -> tuple[dict[str, str], int]:
+    """A kit cell's pins from its CDL `*.PININFO` line (name -> I/O/B) and its device count."""
+    path = stdcell_cdl()
+    lines = path.read_text().splitlines()
+    for k, line in enumerate(lines):
+        parts = line.split()
+        if len(parts) > 1 and parts[0].upper() == ".SUBCKT" and parts[1] == cell:
+            pins, devices = {}, 0
+            for body in lines[k + 1:]:
+                if body.upper().startswith(".ENDS"):
+                    return pins, devices
+                if body.startswith("*.PININFO"):
+                    pins.update(p.rsplit(":", 1) for p in body.split()[1:])
+                elif body[:1] in ("M", "X"):
+                    devices += 1
+    raise NoKitError(f"kit cell {cell} not in {path}")
+
+
 def stdcell_lib(corner: str) -> Path:
     return kit_file(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib")
 
 
 def drc_rules_json() -> Path:
     return kit_file("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+
+
+def flow_file(rel: str, why: str) -> Path:
+    """A file of OpenROAD-flow-scripts ($FLOW_HOME), e.g. flow_file('scripts/abc_speed.script',
+    'for its abc script'): no default path, no empty fallback."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise NoKitError(f"FLOW_HOME is not set (OpenROAD-flow-scripts, {why})")
+    path = Path(home) / rel
+    if not path.is_file():
+        raise NoKitError(f"flow file missing: {path} (FLOW_HOME={home})")
+    return path
 
 
 def kit_python() -> str:

@@ -1,5 +1,6 @@
-"""Shared fixtures. Sign-off tests read what `python -m snippass.build` wrote into build/
-(`make test` runs the build first); a missing kit fails every test with `nokit`."""
+"""Shared fixtures. Sign-off tests read what `python -m snippass.build` and
+`python -m snippass.schematic` wrote into build/ (`make test` runs both first); a missing kit
+fails every test with `nokit`."""
 from __future__ import annotations
 
 import json
@@ -19,6 +20,13 @@ def _kit_present():
 def figures() -> dict:
     path = kit.BUILD / "figures.json"
     assert path.exists(), f"{path} missing: the build failed or was not run (make test runs it)"
+    return json.loads(path.read_text())
+
+
+@pytest.fixture(scope="session")
+def schematic_figures() -> dict:
+    path = kit.BUILD / "schematic" / "figures.json"
+    assert path.exists(), f"{path} missing: the schematic check failed or was not run (make test runs it)"
     return json.loads(path.read_text())
 
 

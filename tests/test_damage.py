@@ -9,7 +9,6 @@ import pytest
 
 from snippass import build, kit
 from snippass.errors import StageError
-from snippass.logic.netlist import cell_netlist
 from snippass.logic.spec import load_spec
 from snippass.rules import load_rules
 from snippass.verify import leakage, pex, resim, sim
@@ -70,7 +69,7 @@ def _cut_pass_node(tmp_path) -> Path:
     """Remove the via that joins the pass node to the output inverter's gate pad."""
     ly, cell = _layout()
     vias = json.loads((kit.BUILD / "layout" / CELL / "layout.json").read_text())["vias"]
-    node = build.pass_nodes(cell_netlist(load_spec(CELL)))[0]
+    node = build.drawn_netlist(load_spec(CELL)).pass_nodes[0]
     polys = kdb.Region(cell.shapes(_layer(ly, "GatPoly")))
     via_layer = _layer(ly, "Via1")
     target = [(x, y) for n, x, y in vias if n == node
@@ -86,7 +85,7 @@ def test_inner_node_cut_is_caught_by_lvs_and_simulation(tmp_path):
     gds = _cut_pass_node(tmp_path)
     assert not run_lvs(gds, _cdl(), CELL, tmp_path / "lvs").match
     spec = load_spec(CELL)
-    nl = cell_netlist(spec)
+    nl = build.drawn_netlist(spec)
     (tmp_path / "pex").mkdir()
     ext = pex.extract(gds, _cdl(), CELL, tmp_path / "pex")
     try:
@@ -120,7 +119,7 @@ def test_halved_delay_is_caught_by_resimulation(tmp_path, figures):
     spec = load_spec(CELL)
     info = liberty.info_from_spec(spec, figures["cells"][CELL]["area_um2"])
     chk = resim.check_arc(tmp_path / "halved.lib", kit.BUILD / "pex" / CELL / f"{CELL}.pex.spice",
-                          list(cell_netlist(spec).ports), info, "typ", tmp_path / "resim",
+                          list(build.drawn_netlist(spec).ports), info, "typ", tmp_path / "resim",
                           pin="A", output="X", side={"B": 0}, table="cell_rise")
     assert not chk.ok, chk.summary()
 
@@ -128,8 +127,8 @@ def test_halved_delay_is_caught_by_resimulation(tmp_path, figures):
 @pytest.mark.parametrize("corner", build.CORNERS)
 def test_removed_keeper_is_flagged_by_standby_check(tmp_path, corner):
     spec = load_spec(CELL)
-    nl = cell_netlist(spec)
-    node = build.pass_nodes(nl)[0]
+    nl = build.drawn_netlist(spec)
+    node = nl.pass_nodes[0]
     src = (kit.BUILD / "pex" / CELL / f"{CELL}.pex.spice").read_text().splitlines()
     keeper = [l for l in src if "sg13_lv_pmos" in l and l.split()[2] in spec.outputs and node in l.split()[1:5]]
     assert len(keeper) == 1

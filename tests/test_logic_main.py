@@ -11,6 +11,7 @@ from snippass import kit
 from snippass.logic import __main__ as cli
 from snippass.logic import synth
 from snippass.logic.netlist import cdl_text, cell_netlist
+from snippass.logic.sizes import DEFAULTS
 from snippass.logic.spec import load_spec
 
 SPECS = Path(__file__).parent / "cases" / "specs"
@@ -33,7 +34,10 @@ def test_text_report_of_the_chapter_fg_cell():
     # the reduced diagram, one line per node: F = X3 ? X1 : X2 and G = X3 ? X1.X2' : X1
     assert ["  F -> #0", "  G -> #1", "  #0 X3: 0 -> X2, 1 -> X1", "  #1 X3: 0 -> X1, 1 -> #2",
             "  #2 X1: 0 -> 0, 1 -> X2'"] == [ln for ln in lines if ln.startswith(("  F ->", "  G ->", "  #"))]
-    assert lines[-1] == "transistors: 6 in the tree, 18 in all"
+    # the cell is built with its chosen buffered regenerator (sizes.CELL_DESIGNS): 2 x (2 + 2 + 1)
+    # around the tree; the chapter's fig. 2.32 regenerator (inverter + keeper) gives 18
+    assert lines[-1] == "transistors: 6 in the tree, 22 in all"
+    assert len(cell_netlist(load_spec(FG), design=DEFAULTS[("leap", 1)]).devices) == 18
 
 
 def test_json_object():
@@ -43,7 +47,7 @@ def test_json_object():
     assert r["name"] == "leap_fg_1" and r["family"] == "leap"
     assert r["order"] == ["X3", "X1", "X2"]
     assert r["weights"] == {"X1": "3/4", "X2": "1/2", "X3": "3/4"}
-    assert (r["tree_transistors"], r["transistors"]) == (6, 18)
+    assert (r["tree_transistors"], r["transistors"]) == (6, 22)
     assert r["circuit"]["gates"] == 5 and r["circuit"]["xor_gates"] == 0
 
 

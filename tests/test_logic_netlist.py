@@ -1,4 +1,4 @@
-"""LEAP netlists from specs: device list, CDL/SPICE text, and a brute-force switch-level
+"""LEAP and CPL netlists from specs: device list, CDL/SPICE text, and a brute-force switch-level
 evaluation of the generated circuit against the truth table for every input vector."""
 import itertools
 import random
@@ -6,14 +6,20 @@ import re
 
 import pytest
 
-from snippass.errors import StageError
-from snippass.logic.netlist import (ROLES, SIZES, cell_netlist, cdl_text, fmt_len, size_problem,
+from snippass.errors import SpecError, StageError
+from snippass.logic.netlist import (ROLES, cell_netlist, cdl_text, fmt_len, size_problem,
                                     spice_text, write_cdl, write_cdl_library, write_spice)
+from snippass.logic.sizes import CELL_DESIGNS, DEFAULTS, RESTORING_ROLES, Design, design_of
 from snippass.logic.spec import CellSpec, function_expr, load_spec, vectors
 from test_logic_spec import _eval, spec_of
 
 LEAP_CASES = ["leap_and2_1", "leap_mux2_1", "leap_xnor2_1", "chap_xyz", "leap_maj3_1",
-              "leap_ha_1", "leap_nand3b_1", "leap_inv_1", "leap_buf_1"]
+              "leap_ha_1", "leap_nand3b_1", "leap_inv_1", "leap_buf_1", "leap_fg_1"]
+CPL_CASES = ["cpl_xor2_1", "cpl_fa_1"]
+# the LEAP default with its inverter regenerator turned into a buffer (sizes are not judged here)
+INVERTER = DEFAULTS[("leap", 1)]  # the chapter's LEAP regenerator (fig. 2.32)
+BUFFER = Design("buffer", dict(DEFAULTS[("leap", 1)].sizes, regen_inv_n=(0.74, 0.17),
+                               regen_inv_p=(0.40, 0.13)))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -34,7 +40,7 @@ def reach(net, devices, val, fixed, skip_weak):
         for d in devices:
             if n not in (d.d, d.s) or not conducts(d, val):
                 continue
-            w = weak or d.role == "keeper"
+            w = weak or d.role in RESTORING_ROLES
             if w and skip_weak:
                 continue
             other = d.s if n == d.d else d.d
@@ -69,33 +75,33 @@ def simulate(nl, vec):
 
 
 def check_against_table(spec, nl):
-    roots = {}
-    for d in nl.devices:
-        if d.role == "out_inv_n" and d.d in nl.outputs:
-            roots[d.d] = d.g
+    """Every output right at every vector, every net at 0 or 1, and each restored root joined by
+    the tree alone to exactly one leaf (no fight between branches); CPL rails complementary."""
+    tree = [d for d in nl.devices if d.role == "pass"]
+    stops = {"VDD", "VSS", *nl.inputs, *_inverter_outputs(nl)}
+    assert nl.pass_nodes == tuple(dict.fromkeys(
+        d.d for d in nl.devices if d.role in RESTORING_ROLES)), "pass nodes are the restored roots"
     for v in vectors(spec):
         val = simulate(nl, v)
         for k, out in enumerate(spec.outputs):
             assert val[out] == spec.table[v][k], (spec.name, out, v)
-            root = roots[out]
-            assert val[root] == 1 - spec.table[v][k]
-            if any(d.role == "keeper" and d.d == root for d in nl.devices):
-                # the tree alone (no keeper) connects the root to exactly one leaf
-                tree = [d for d in nl.devices if d.role == "pass"]
-                stops = {"VDD", "VSS", *nl.inputs, *_inverter_outputs(nl)}
-                leaves = reach(root, tree, val, stops, skip_weak=True)
-                assert len(leaves) == 1, (spec.name, v, leaves)
+        for root in nl.pass_nodes:
+            leaves = reach(root, tree, val, stops, skip_weak=True)
+            assert len(leaves) == 1, (spec.name, v, root, leaves)
+        for d in nl.devices:
+            if d.role == "pullup":  # cross-coupled: each rail's pull-up is gated by the other rail
+                assert val[d.d] == 1 - val[d.g], (spec.name, v, d)
         assert all(val[n] in (0, 1) for n in nl.nets()), (spec.name, v)
 
 
 def _inverter_outputs(nl):
-    return {d.d for d in nl.devices if d.role in ("in_inv_n", "out_inv_n")}
+    return {d.d for d in nl.devices if d.role.endswith("_inv_n")}
 
 
 # ---------------------------------------------------------------------------------------------
 
 def test_xor2_devices():
-    nl = cell_netlist(load_spec("leap_xor2_1"))
+    nl = cell_netlist(load_spec("leap_xor2_1"), design=INVERTER)
     assert nl.ports == ("X", "A", "B", "VDD", "VSS")
     assert len(nl.devices) == 9
     roles = [d.role for d in nl.devices]
@@ -113,17 +119,35 @@ def test_xor2_devices():
         ("nmos", "X", "n0", "VSS", "VSS", "out_inv_n"), ("pmos", "X", "n0", "VDD", "VDD", "out_inv_p"),
         ("pmos", "n0", "X", "VDD", "VDD", "keeper"),
     }
-    # every device carries its role's size from SIZES
-    size = SIZES[("leap", 1)]
-    assert all((d.w_um, d.l_um) == size[d.role] for d in nl.devices)
+    # every device carries its role's size from the design
+    assert all((d.w_um, d.l_um) == INVERTER.sizes[d.role] for d in nl.devices)
+    assert nl.pass_nodes == ("n0",) and nl.regenerator == "inverter"
     assert [d.name for d in nl.devices if d.kind == "nmos"] == [f"MN{i}" for i in range(5)]
     assert [d.name for d in nl.devices if d.kind == "pmos"] == [f"MP{i}" for i in range(4)]
 
 
+def test_xor2_chosen_buffered_devices():
+    """The chosen design (sizes.CELL_DESIGNS): the tree carries X itself (leaves B, B_n swapped
+    against the inverter design), X_b = !n0 drives the keeper's gate and the output inverter."""
+    nl = cell_netlist(load_spec("leap_xor2_1"))
+    design = design_of("leap_xor2_1", "leap", 1)
+    assert nl.regenerator == design.regenerator == "buffer"
+    got = {(d.kind, d.d, d.g, d.s, d.role) for d in nl.devices}
+    assert got == {
+        ("nmos", "A_n", "A", "VSS", "in_inv_n"), ("pmos", "A_n", "A", "VDD", "in_inv_p"),
+        ("nmos", "B_n", "B", "VSS", "in_inv_n"), ("pmos", "B_n", "B", "VDD", "in_inv_p"),
+        ("nmos", "n0", "A_n", "B", "pass"), ("nmos", "n0", "A", "B_n", "pass"),
+        ("nmos", "X_b", "n0", "VSS", "regen_inv_n"), ("pmos", "X_b", "n0", "VDD", "regen_inv_p"),
+        ("pmos", "n0", "X_b", "VDD", "keeper"),
+        ("nmos", "X", "X_b", "VSS", "out_inv_n"), ("pmos", "X", "X_b", "VDD", "out_inv_p"),
+    }
+    assert all((d.w_um, d.l_um) == design.sizes[d.role] for d in nl.devices)
+
+
 def test_sizes_fit_the_layout_template():
-    for sizes in SIZES.values():
-        assert sorted(sizes) == sorted(ROLES)
-        for role, (w, l) in sizes.items():
+    for design in list(DEFAULTS.values()) + list(CELL_DESIGNS.values()):
+        assert set(design.sizes) <= set(ROLES)
+        for role, (w, l) in design.sizes.items():
             assert size_problem(role, w, l) == "", role
     # the limits themselves: contact width, row height per kind, L range, 0.01 um grid
     assert size_problem("pass", 0.74, 0.13) == "" and size_problem("keeper", 1.12, 0.20) == ""
@@ -132,10 +156,82 @@ def test_sizes_fit_the_layout_template():
         assert f"w={w} l={l}" in size_problem(role, w, l), (role, w, l)
 
 
-@pytest.mark.parametrize("name", ["leap_xor2_1"] + LEAP_CASES)
+@pytest.mark.parametrize("name", ["leap_xor2_1"] + LEAP_CASES + CPL_CASES)
 def test_switch_level_matches_truth_table(name):
     spec = spec_of(name)
     check_against_table(spec, cell_netlist(spec))
+
+
+@pytest.mark.parametrize("name", ["leap_xor2_1"] + LEAP_CASES)
+def test_switch_level_buffered_leap(name):
+    spec = spec_of(name)
+    nl = cell_netlist(spec, design=BUFFER)
+    check_against_table(spec, nl)
+    # two inverters per restored root, the keeper gated by the first one's output
+    for root in nl.pass_nodes:
+        regen = [d for d in nl.devices if d.role == "regen_inv_n" and d.g == root]
+        keeper = [d for d in nl.devices if d.role == "keeper" and d.d == root]
+        assert len(regen) == 1 and [k.g for k in keeper] == [regen[0].d]
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(["A", "B", "CI"])))
+def test_switch_level_cpl_full_adder_any_order(order):
+    spec = spec_of("cpl_fa_1")
+    nl = cell_netlist(spec, order=order)
+    check_against_table(spec, nl)
+    # two rail pairs (S, S', CO, CO'), sharing the XOR/XNOR of the lower inputs between S and S'
+    assert len(nl.pass_nodes) == 4
+    assert sum(d.role == "pass" for d in nl.devices) == 20 and len(nl.devices) == 34
+
+
+def test_cpl_xor2_is_the_twelve_transistor_cell():
+    nl = cell_netlist(spec_of("cpl_xor2_1"))
+    got = {(d.kind, d.d, d.g, d.s, d.role) for d in nl.devices}
+    assert got == {
+        ("nmos", "A_n", "A", "VSS", "in_inv_n"), ("pmos", "A_n", "A", "VDD", "in_inv_p"),
+        ("nmos", "B_n", "B", "VSS", "in_inv_n"), ("pmos", "B_n", "B", "VDD", "in_inv_p"),
+        # n0 = X (A ? B_n : B), n1 = X' (A ? B : B_n): same order, leaves complemented
+        ("nmos", "n0", "A_n", "B", "pass"), ("nmos", "n0", "A", "B_n", "pass"),
+        ("nmos", "n1", "A_n", "B_n", "pass"), ("nmos", "n1", "A", "B", "pass"),
+        ("pmos", "n0", "n1", "VDD", "pullup"), ("pmos", "n1", "n0", "VDD", "pullup"),
+        ("nmos", "X", "n1", "VSS", "out_inv_n"), ("pmos", "X", "n1", "VDD", "out_inv_p"),
+    }
+    assert nl.pass_nodes == ("n0", "n1") and nl.regenerator == "cross"
+
+
+def test_random_cpl_cells(tmp_path):
+    rng = random.Random(11)
+    checked = 0
+    for k in range(40):
+        n, m = rng.choice([2, 3, 3, 4]), rng.choice([1, 2, 3])
+        ins, outs = ["A", "B", "C", "D"][:n], ["X", "Y", "Z"][:m]
+        rows = list(itertools.product((0, 1), repeat=n))
+        cols = [[rng.randint(0, 1) for _ in rows] for _ in range(m)]
+        if m > 1 and k % 3 == 0:
+            cols[1] = [1 - x for x in cols[0]]  # X' of one output is the other's rail
+        spec = _random_order_spec(rng, f"cpl_r{k}_1", "cpl", ins, outs, rows, cols)
+        try:
+            nl = cell_netlist(spec)
+        except StageError as e:  # constant output, an output equal to an input, unused input
+            assert any(w in str(e) for w in ("constant", "affects no output", "an input or its"))
+            continue
+        check_against_table(spec, nl)
+        checked += 1
+    assert checked >= 20
+
+
+def test_design_must_fit_family_and_roles():
+    spec = spec_of("cpl_xor2_1")
+    with pytest.raises(SpecError, match="regenerator 'inverter' is for family leap, not cpl"):
+        cell_netlist(spec, design=DEFAULTS[("leap", 1)])
+    bad = Design("cross", dict(DEFAULTS[("cpl", 1)].sizes, keeper=(0.30, 0.13)))
+    with pytest.raises(SpecError, match="needs"):
+        cell_netlist(spec, design=bad)
+    small = Design("cross", dict(DEFAULTS[("cpl", 1)].sizes, pullup=(0.29, 0.13)))
+    with pytest.raises(SpecError, match="role pullup: w=0.29"):
+        cell_netlist(spec, design=small)
+    with pytest.raises(SpecError, match="unknown regenerator 'latch'"):
+        cell_netlist(spec, design=Design("latch", {}))
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(["X", "Y", "Z"])))
@@ -153,6 +249,14 @@ def _spec_file(path, inputs, order, rows):
                     f"outputs: [Y]\norder: [{', '.join(order)}]\ntruth_table:\n"
                     + "".join(f'  - "{"".join(map(str, v))}:{y}"\n' for v, y in rows.items()))
     return load_spec(path)
+
+
+def _random_order_spec(rng, name, family, ins, outs, rows, cols):
+    """A spec of the output columns `cols` over `rows`, its inputs in a random order."""
+    table = {v: tuple(c[t] for c in cols) for t, v in enumerate(rows)}
+    order = ins[:]
+    rng.shuffle(order)
+    return CellSpec(name, family, 1, ins, outs, order, table)
 
 
 def test_random_functions(tmp_path):
@@ -188,11 +292,14 @@ def test_every_function_of_inputs_named_like_nodes(tmp_path):
 
 
 def test_sharing_and_leaf_cases():
-    # mux2 in order S, A0, A1: the tree carries !X, so its leaves are inverter leaves A0', A1'
-    nl = cell_netlist(spec_of("leap_mux2_1"))
+    # mux2 in order S, A0, A1: with the inverter regenerator the tree carries !X, so its leaves
+    # are inverter leaves A0', A1'; with the buffer it carries X: followers, only S_n is needed
+    nl = cell_netlist(spec_of("leap_mux2_1"), design=INVERTER)
     assert nl.internal_nets() == ["A0_n", "A1_n", "S_n", "n0"]
     assert len(nl.devices) == 11
     assert sum(d.role == "pass" for d in nl.devices) == 2
+    buf = cell_netlist(spec_of("leap_mux2_1"), design=BUFFER)
+    assert buf.internal_nets() == ["S_n", "n0", "X_b"] and len(buf.devices) == 9
     # inverter cell: complement is a follower leaf, root is the input itself, no keeper
     inv = cell_netlist(spec_of("leap_inv_1"))
     assert [(d.role, d.d, d.g) for d in inv.devices] == [("out_inv_n", "Y", "A"),
@@ -211,9 +318,7 @@ def test_net_names_avoid_ports():
     assert "A_n_" in nl.nets() and "A_N" in nl.ports
 
 
-def test_cpl_and_constant_are_stage_errors():
-    with pytest.raises(StageError, match="'cpl' netlists are not implemented"):
-        cell_netlist(spec_of("cpl_xor2_1"))
+def test_constant_is_stage_error():
     with pytest.raises(StageError, match="constant"):
         cell_netlist(spec_of("leap_tielo_1"))
 
@@ -232,7 +337,7 @@ def test_fmt_len_kit_style():
 
 
 def test_cdl_text_kit_style(tmp_path):
-    nl = cell_netlist(load_spec("leap_xor2_1"))
+    nl = cell_netlist(load_spec("leap_xor2_1"), design=INVERTER)
     p = write_cdl(nl, tmp_path / "leap_xor2_1.cdl")
     text = p.read_text()
     lines = text.splitlines()
@@ -247,13 +352,13 @@ def test_cdl_text_kit_style(tmp_path):
     parsed = {tuple(l.split()[:6]) for l in lines if dev.match(l)}
     assert parsed == {(d.name, d.d, d.g, d.s, d.b, f"sg13_lv_{d.kind}") for d in nl.devices}
     # byte-identical rerun, nothing else left in the folder
-    write_cdl(cell_netlist(load_spec("leap_xor2_1")), tmp_path / "again.cdl")
+    write_cdl(cell_netlist(load_spec("leap_xor2_1"), design=INVERTER), tmp_path / "again.cdl")
     assert (tmp_path / "again.cdl").read_bytes() == p.read_bytes()
     assert sorted(x.name for x in tmp_path.iterdir()) == ["again.cdl", "leap_xor2_1.cdl"]
 
 
 def test_spice_text(tmp_path):
-    nl = cell_netlist(load_spec("leap_xor2_1"))
+    nl = cell_netlist(load_spec("leap_xor2_1"), design=INVERTER)
     lines = write_spice(nl, tmp_path / "x.spice").read_text().splitlines()
     assert ".subckt leap_xor2_1 X A B VDD VSS" in lines
     assert "XMN2 n0 A_n B_n VSS sg13_lv_nmos w=740.00n l=170.00n ng=1 m=1" in lines
@@ -294,10 +399,7 @@ def test_random_multi_output_cells_share_one_tree():
                 cols.append([v[i] for v in rows])
             else:
                 cols.append([rng.randint(0, 1) for _ in rows])
-        table = {v: tuple(c[t] for c in cols) for t, v in enumerate(rows)}
-        order = ins[:]
-        rng.shuffle(order)
-        spec = CellSpec(f"leap_m{k}_1", "leap", 1, ins, outs, order, table)
+        spec = _random_order_spec(rng, f"leap_m{k}_1", "leap", ins, outs, rows, cols)
         try:
             nl = cell_netlist(spec)
         except StageError as e:  # a constant output or an unused input: said, never drawn

@@ -9,6 +9,7 @@ import pytest
 from snippass.logic import obdd
 from snippass.logic.order import cell_order
 from snippass.logic.spec import load_spec, vectors
+from test_logic_spec import spec_of
 
 SPECS = Path(__file__).parent / "cases" / "specs"
 F = {v: v[0] & (v[1] ^ v[2]) for v in itertools.product((0, 1), repeat=3)}
@@ -110,7 +111,7 @@ def test_rule_one_merges_across_outputs():
 
 
 def test_deterministic_names():
-    mux = load_spec(SPECS / "leap_mux2_1.yaml")
+    mux = spec_of("leap_mux2_1")
     a = obdd.cell_obdd(mux, ["S", "A0", "A1"])
     b = obdd.cell_obdd(mux, ["S", "A0", "A1"])
     assert list(a.nodes(data=True)) == list(b.nodes(data=True))
@@ -118,7 +119,7 @@ def test_deterministic_names():
     assert a.graph["roots"] == {"X": "#0"}
     # mux in order S, A0, A1: one S node choosing between follower leaves A0 and A1
     assert list(a.nodes) == ["#0", "A0", "A1"]
-    m = obdd.cell_obdd(load_spec(SPECS / "leap_maj3_1.yaml"), ["A", "B", "C"])
+    m = obdd.cell_obdd(spec_of("leap_maj3_1"), ["A", "B", "C"])
     assert [n for n in m.nodes if n.startswith("#")] == ["#0", "#1", "#2"]
 
 
@@ -136,7 +137,7 @@ def test_decision_nodes_never_take_a_pin_name():
                                   "leap_maj3_1", "leap_ha_1", "leap_nand3b_1", "leap_inv_1"])
 @pytest.mark.parametrize("complement", [False, True])
 def test_cell_obdd_matches_table(name, complement):
-    s = load_spec(SPECS / f"{name}.yaml")
+    s = spec_of(name)
     order = cell_order(s).order
     shared = obdd.cell_obdd(s, order, complement=complement)
     for k, out in enumerate(s.outputs):

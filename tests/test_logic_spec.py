@@ -28,7 +28,7 @@ def test_xor2_loads_by_name():
 
 
 def test_vectors_fixed_order():
-    s = load_spec(SPECS / "leap_mux2_1.yaml")
+    s = spec_of("leap_mux2_1")
     assert vectors(s) == list(itertools.product((0, 1), repeat=3))
     assert list(s.table) == vectors(s)
 
@@ -111,7 +111,7 @@ def _eval(expr: str, env: dict) -> int:
     ("leap_tielo_1", "0"),
 ])
 def test_function_expr_liberty(name, expected):
-    s = load_spec(SPECS / f"{name}.yaml")
+    s = spec_of(name)
     assert function_expr(s, s.outputs[0]) == expected
 
 
@@ -119,7 +119,7 @@ def test_function_expr_xor_and_verilog():
     s = load_spec("leap_xor2_1")
     assert function_expr(s, "X") == "(A^B)"
     assert function_expr(s, "X", syntax="verilog") == "(A^B)"
-    x = load_spec(SPECS / "leap_xnor2_1.yaml")
+    x = spec_of("leap_xnor2_1")
     assert function_expr(x, "Y", syntax="verilog") == "~(A^B)"
     t = load_spec(SPECS / "leap_tielo_1.yaml")
     assert function_expr(t, "Y", syntax="verilog") == "1'b0"
@@ -128,7 +128,7 @@ def test_function_expr_xor_and_verilog():
 @pytest.mark.parametrize("name", ["leap_and2_1", "leap_xnor2_1", "leap_mux2_1", "leap_ha_1",
                                   "chap_xyz", "leap_maj3_1", "leap_nand3b_1", "leap_inv_1"])
 def test_function_expr_matches_table(name):
-    s = load_spec(SPECS / f"{name}.yaml")
+    s = spec_of(name)
     for out in s.outputs:
         expr = function_expr(s, out)
         assert re.fullmatch(r"[A-Za-z0-9_!*+^() ]+", expr)

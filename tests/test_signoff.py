@@ -3,7 +3,6 @@ the Verilog model (run in Icarus), no kit copy, committed views equal the regene
 import re
 
 from snippass import build, kit
-from snippass.logic.netlist import cell_netlist
 from snippass.logic.spec import function_expr, load_spec
 from snippass.verify import drc, lvs, resim, sim, xor_kit
 from snippass.views import lef, liberty, verilog
@@ -94,7 +93,7 @@ def test_one_arc_resimulated_matches_table(figures, tmp_path):
         pin, out = spec.inputs[0], spec.outputs[0]
         side = {p: 0 for p in spec.inputs if p != pin}
         for table in ("cell_rise", "cell_fall"):
-            chk = resim.check_arc(kit.LIB / build.lib_file("typ"), pex, list(cell_netlist(spec).ports),
+            chk = resim.check_arc(kit.LIB / build.lib_file("typ"), pex, list(build.drawn_netlist(spec).ports),
                                   info, "typ", tmp_path / table, pin=pin, output=out, side=side, table=table)
             assert chk.ok, chk.summary()
 

@@ -66,3 +66,16 @@ def test_kit_xor_bench_matches_kit_liberty(corner, lo, hi):
 def test_margin_is_checked():
     with pytest.raises(Exception, match="node_margin_v"):
         leakage.stall_check({}, 1.2, node_margin_v=0.7)
+
+
+@pytest.mark.parametrize("volts, flagged", [
+    (1.15, False), (1.1499, True),    # high side: VDD - 0.05 V is restored, a little below is not
+    (0.05, False), (0.0501, True),    # low side: within 0.05 V of 0 passes, a little above fails
+    (1.2, False), (0.0, False),
+])
+def test_stall_margin_each_side(volts, flagged):
+    rows = {(0, 1): leakage.LeakRow((0, 1), 100.0, 0.05, 0.0, {"n0": volts})}
+    flags = leakage.stall_check(rows, 1.2)
+    assert bool(flags) is flagged, flags
+    if flagged:
+        assert flags[0].startswith("vector 01: node n0")

@@ -6,6 +6,7 @@ import pytest
 
 from snippass import kit
 from snippass.errors import SpecError
+from snippass.views import verilog
 from snippass.views.verilog import check_verilog_delays, read_verilog_paths, write_verilog
 
 CASES = Path(__file__).parent / "cases"
@@ -94,3 +95,18 @@ def test_liberty_cell_without_module_fails(model, tmp_path):
     empty = tmp_path / "empty.v"
     empty.write_text("// no modules\n")
     assert check_verilog_delays(empty, LIB) == ["leap_xor2_1: in the Liberty, no Verilog module"]
+
+
+def test_function_model_runs_in_icarus_and_refuses_bad_functions(tmp_path):
+    from snippass.verify import sim
+    path = verilog.write_function_model("cpl_fa_1", ["A", "B", "CI"], ["S", "CO"],
+                                        {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
+                                        tmp_path / "fa.v")
+    got = sim.verilog_outputs(path, "cpl_fa_1", ["A", "B", "CI"], ["S", "CO"], tmp_path)
+    assert got == {v: ((v[0] + v[1] + v[2]) % 2, int(v[0] + v[1] + v[2] >= 2)) for v in got}
+    assert "specify" not in path.read_text() and "module cpl_fa_1 (S, CO, A, B, CI);" in path.read_text()
+    with pytest.raises(SpecError, match="unknown names"):
+        verilog.write_function_model("x", ["A"], ["Y"], {"Y": "A & B"}, tmp_path / "x.v")
+    with pytest.raises(SpecError, match="functions given for"):
+        verilog.write_function_model("x", ["A"], ["Y"], {"Z": "A"}, tmp_path / "x.v")
+    assert not (tmp_path / "x.v").exists()

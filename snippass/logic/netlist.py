@@ -1,14 +1,22 @@
-"""Transistor netlist of a cell from its spec: LEAP = NMOS pass tree + regenerator.
+"""Transistor netlist of a cell from its spec: NMOS pass trees + a regenerator.
 
-LEAP (reference chapter 2.2.2, fig. 2.32): the tree is the reduced OBDD (with unary leaves) of
-the COMPLEMENT of the outputs, because the regenerator inverts; one shared diagram for all
-outputs of a cell, so a node their trees share is drawn once. Each decision node is a net; its
-0-branch is an NMOS gated by the complemented variable, its 1-branch an NMOS gated by the
-variable. Leaves are inputs (follower), inverted inputs (inverter leaf) or VDD/VSS. One inverter
-per needed complement, shared by gates and leaves. Regenerator: output inverter (tree root ->
-output) and a feedback PMOS keeper (gate = output, VDD -> root) that lifts the root from
-VDD-Vth to VDD. The diagram shares equal sub-functions only: an output that is the complement
-of another still gets a tree of its own (one tree and an inverter would be smaller).
+LEAP (reference chapter 2.2.2, fig. 2.32): one single-rail tree, the reduced OBDD (with unary
+leaves) of the outputs, one shared diagram for all outputs of a cell, so a node their trees
+share is drawn once. Each decision node is a net; its 0-branch is an NMOS gated by the
+complemented variable, its 1-branch an NMOS gated by the variable. Leaves are inputs
+(follower), inverted inputs (inverter leaf) or VDD/VSS. One inverter per needed complement,
+shared by gates and leaves. Regenerator (sizes.py): 'inverter' - the tree carries the
+complement, an inverter drives the pin and a feedback PMOS keeper (gate = pin) lifts the root
+from VDD-Vth to VDD; 'buffer' - the tree carries the function, a first inverter with the keeper
+on its output, a second inverter drives the pin.
+
+CPL (chapter 2.2.2, fig. 2.33a: "un arbol de transistores de paso diferencial, y un bloque
+regenerador formado por dos inversores y dos transistores PMOS de pull-up controlados por la
+sefial de salida complementaria"): per output two trees, one of the function and one of its
+complement, same order, in the same shared diagram (so rails of different outputs share equal
+sub-functions); a PMOS pull-up on each root gated by the other root (cross-coupled). Our pins
+are single-rail like the kit's, so only the complement rail gets an inverter (it drives the
+pin); the chapter's second inverter would drive a complementary output no pin carries.
 """
 from __future__ import annotations
 
@@ -20,54 +28,12 @@ from ..errors import StageError
 from ..fileio import write_text
 from . import obdd
 from .order import cell_order
+from .sizes import ROLE_KIND, ROLES, Design, check_design, design_of, size_problem  # noqa: F401
 from .spec import CellSpec
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 MODEL = {"nmos": NMOS, "pmos": PMOS}
-
-# Device roles: input inverters (make the complements A_n ...), output inverter (tree root ->
-# output), tree NMOS, and the feedback PMOS keeper. build.py finds pass nodes by 'keeper'.
-ROLE_KIND = {"in_inv_n": "nmos", "in_inv_p": "pmos", "out_inv_n": "nmos", "out_inv_p": "pmos",
-             "pass": "nmos", "keeper": "pmos"}
-ROLES = tuple(ROLE_KIND)
-
-# Size limits per device kind, um: W >= 0.30 (a contact fits), W up to what the row height
-# leaves (NMOS 0.74, PMOS 1.12), 0.13 <= L <= 0.20; W and L on a 0.01 um grid.
-LIMITS = {"nmos": {"w": (0.30, 0.74), "l": (0.13, 0.20)},
-          "pmos": {"w": (0.30, 1.12), "l": (0.13, 0.20)}}
-
-
-def size_problem(role: str, w_um: float, l_um: float) -> str:
-    """'' when (W, L) fits LIMITS for the role's device kind, else what is wrong."""
-    lim = LIMITS[ROLE_KIND[role]]
-    (w0, w1), (l0, l1) = lim["w"], lim["l"]
-    on_grid = all(abs(x * 100 - round(x * 100)) <= 1e-6 for x in (w_um, l_um))
-    if w0 <= w_um <= w1 and l0 <= l_um <= l1 and on_grid:
-        return ""
-    return f"w={w_um} l={l_um} outside {w0}<=w<={w1}, {l0}<=l<={l1} (0.01 grid)"
-
-
-# (width_um, length_um) per device role, per (family, drive), within LIMITS. Chosen by the
-# sizing study (snippass/logic/sizing_study.py, docs/sizing.md). In this kit a longer L lowers
-# the NMOS Vth (halo), so it buys drive at low gate voltage for leakage; for the PMOS it only
-# weakens.
-SIZES: dict[tuple[str, int], dict[str, tuple[float, float]]] = {
-    ("leap", 1): {
-        # input inverters only drive pass gates and a tree leaf: minimum width, least leakage
-        "in_inv_n": (0.30, 0.13),
-        "in_inv_p": (0.30, 0.13),
-        # output inverter skewed low: its input (the root) rises only to about VDD-Vth through
-        # the tree, so a strong NMOS (longer L: lower Vth) and a narrow PMOS trip earlier
-        "out_inv_n": (0.74, 0.17),
-        "out_inv_p": (0.40, 0.13),
-        # tree NMOS: widest the row allows; L 0.17 lowers Vth, so the root rises higher/faster
-        "pass": (0.74, 0.17),
-        # keeper: minimum width and L 0.20 so the tree (through a 0.30 um input inverter)
-        # pulls the root low against it at every corner and slew; it still restores to VDD
-        "keeper": (0.30, 0.20),
-    },
-}
 
 
 @dataclass(frozen=True)
@@ -80,7 +46,7 @@ class Device:
     b: str
     w_um: float
     l_um: float
-    role: str      # one of ROLES (for layout and checks)
+    role: str      # one of sizes.ROLES (for layout and checks)
 
 
 @dataclass(frozen=True)
@@ -91,6 +57,9 @@ class Netlist:
     outputs: tuple[str, ...]
     ports: tuple[str, ...]          # kit order: outputs, inputs, VDD, VSS
     devices: tuple[Device, ...]
+    # tree roots a regenerator restores (they drive gates: a root left at VDD-Vth leaks)
+    pass_nodes: tuple[str, ...] = ()
+    regenerator: str = ""
 
     def nets(self) -> list[str]:
         """Every net: ports first, then internal nets in order of first use."""
@@ -118,88 +87,122 @@ class _Names:
         self.used.add(name.upper())
         return name
 
+    def tree_node(self) -> str:
+        """Next free tree-node name: n0, n1, ... across all trees of the cell."""
+        i = 0
+        while f"N{i}" in self.used:
+            i += 1
+        return self.fresh(f"n{i}")
 
-def cell_netlist(spec: CellSpec, *, order: Sequence[str] | None = None) -> Netlist:
-    """Netlist for the spec's family (LEAP: a shared tree, one regenerator per output), under
-    `order`, else the order order.cell_order picks (the spec's, else the weight heuristic)."""
-    if spec.family == "leap":
-        return _leap(spec, tuple(order) if order is not None else cell_order(spec).order)
-    raise StageError(f"{spec.name}: family {spec.family!r} netlists are not implemented yet")
 
-
-def _leap(spec: CellSpec, order: Sequence[str]) -> Netlist:
-    size = SIZES.get((spec.family, spec.drive))
-    if size is None:
-        raise StageError(f"{spec.name}: no device sizes for family {spec.family} drive {spec.drive}")
+def cell_netlist(spec: CellSpec, *, order: Sequence[str] | None = None,
+                 design: Design | None = None) -> Netlist:
+    """Netlist of the spec under `order` (else the order order.cell_order picks: the spec's,
+    else the weight heuristic) and `design` (else sizes.design_of: the cell's, else its
+    family's default)."""
+    order = tuple(order) if order is not None else cell_order(spec).order
+    if design is None:
+        design = design_of(spec.name, spec.family, spec.drive)
+    check_design(design, spec.family, spec.name)
     ports = tuple(spec.outputs) + tuple(spec.inputs) + ("VDD", "VSS")
-    names = _Names(ports)
-    tree = obdd.cell_obdd(spec, order, complement=True)
-    roots = tree.graph["roots"]
-    if any(tree.nodes[r]["kind"] == "const" for r in roots.values()):
-        raise StageError(f"{spec.name}: an output is constant; a LEAP cell needs a function "
-                         f"of its inputs (use a tie cell)")
-    # which complemented signals the tree needs: gates of 0-branches and inverter leaves
-    need = {a["var"] for _, a in tree.nodes(data=True)
-            if a["kind"] == "var" or (a["kind"] == "leaf" and a["inverted"])}
-    # an input in no tree would be a pin with no device: nothing to draw or connect
-    used = {a["var"] for _, a in tree.nodes(data=True) if "var" in a}
-    for x in spec.inputs:
-        if x not in used:
-            raise StageError(f"{spec.name}: input {x} affects no output")
-    comp = {x: names.fresh(f"{x}_n") for x in spec.inputs if x in need}
-
-    devs: list[tuple] = []  # (kind, d, g, s, b, role)
-
-    def inverter(inp: str, out: str, stage: str) -> None:
-        devs.append(("nmos", out, inp, "VSS", "VSS", f"{stage}_inv_n"))
-        devs.append(("pmos", out, inp, "VDD", "VDD", f"{stage}_inv_p"))
-
-    for x in spec.inputs:
-        if x in comp:
-            inverter(x, comp[x], "in")
-
-    net: dict[str, str] = {}
-    for n, a in tree.nodes(data=True):  # canonical order: breadth first from the roots
-        if a["kind"] == "var":
-            net[n] = names.fresh(f"n{_tree_count(names)}")
-        elif a["kind"] == "const":
-            net[n] = "VDD" if a["value"] else "VSS"
-        else:
-            net[n] = comp[a["var"]] if a["inverted"] else a["var"]
-    for n, a in tree.nodes(data=True):
-        if a["kind"] != "var":
-            continue
-        lo, hi = obdd.children(tree, n)
-        x = a["var"]
-        devs.append(("nmos", net[n], comp[x], net[lo], "VSS", "pass"))
-        devs.append(("nmos", net[n], x, net[hi], "VSS", "pass"))
-    kept: set[str] = set()
-    for out in spec.outputs:
-        root = net[roots[out]]
-        inverter(root, out, "out")
-        # keeper only on a pass node (a root that is an input or inverter output is full
-        # swing), and one per node: two outputs of one function share a root, and a second
-        # keeper would double the pull-up the tree must beat (SIZES)
-        if tree.nodes[roots[out]]["kind"] == "var" and root not in kept:
-            kept.add(root)
-            devs.append(("pmos", root, out, "VDD", "VDD", "keeper"))
-
-    devices, count = [], {"nmos": 0, "pmos": 0}
-    for kind, d, gate, s, b, role in devs:
-        w, l = size[role]
-        name = ("MN" if kind == "nmos" else "MP") + str(count[kind])
-        count[kind] += 1
-        devices.append(Device(name, kind, d, gate, s, b, w, l, role))
-    return Netlist(spec.name, spec.family, tuple(spec.inputs), tuple(spec.outputs), ports,
-                   tuple(devices))
+    b = _Builder(spec, ports)
+    if design.regenerator == "cross":
+        tree = obdd.cell_rails(spec, order)
+        net = b.trees(tree)
+        for out in spec.outputs:
+            f_root, c_root = net[tree.graph["roots"][out]], net[tree.graph["roots"][out + "'"]]
+            b.pullup(f_root, gate=c_root)
+            b.pullup(c_root, gate=f_root)
+            b.inverter(c_root, out, "out")
+    else:
+        tree = obdd.cell_obdd(spec, order, complement=design.regenerator == "inverter")
+        net = b.trees(tree)
+        for out in spec.outputs:
+            root = net[tree.graph["roots"][out]]
+            if design.regenerator == "inverter":
+                b.inverter(root, out, "out")
+                b.keeper(root, gate=out, is_pass=tree.nodes[tree.graph["roots"][out]]["kind"] == "var")
+            else:
+                mid = b.names.fresh(f"{out}_b")
+                b.inverter(root, mid, "regen")
+                b.keeper(root, gate=mid, is_pass=tree.nodes[tree.graph["roots"][out]]["kind"] == "var")
+                b.inverter(mid, out, "out")
+    return b.netlist(design)
 
 
-def _tree_count(names: _Names) -> int:
-    """Next free tree-node index: n0, n1, ... across all outputs of the cell."""
-    i = 0
-    while f"N{i}" in names.used:
-        i += 1
-    return i
+class _Builder:
+    """Devices in the order they are added; one inverter per needed input complement."""
+
+    def __init__(self, spec: CellSpec, ports: tuple[str, ...]):
+        self.spec, self.ports = spec, ports
+        self.names = _Names(ports)
+        self.devs: list[tuple] = []  # (kind, d, g, s, b, role)
+        self.restored: list[str] = []
+
+    def inverter(self, inp: str, out: str, stage: str) -> None:
+        self.devs.append(("nmos", out, inp, "VSS", "VSS", f"{stage}_inv_n"))
+        self.devs.append(("pmos", out, inp, "VDD", "VDD", f"{stage}_inv_p"))
+
+    def keeper(self, root: str, *, gate: str, is_pass: bool) -> None:
+        # only on a pass node (a root that is an input or inverter output is full swing), and
+        # one per node: two outputs of one function share a root, and a second keeper would
+        # double the pull-up the tree must beat
+        if is_pass and root not in self.restored:
+            self.restored.append(root)
+            self.devs.append(("pmos", root, gate, "VDD", "VDD", "keeper"))
+
+    def pullup(self, root: str, *, gate: str) -> None:
+        if root not in self.restored:
+            self.restored.append(root)
+        self.devs.append(("pmos", root, gate, "VDD", "VDD", "pullup"))
+
+    def trees(self, tree) -> dict[str, str]:
+        """Input inverters and the pass NMOS of every decision node; node -> net."""
+        spec = self.spec
+        roots = tree.graph["roots"]
+        if any(tree.nodes[r]["kind"] == "const" for r in roots.values()):
+            raise StageError(f"{spec.name}: an output is constant; a pass-transistor cell needs "
+                             f"a function of its inputs (use a tie cell)")
+        if spec.family == "cpl" and any(tree.nodes[r]["kind"] != "var" for r in roots.values()):
+            raise StageError(f"{spec.name}: an output is an input or its complement; a CPL "
+                             f"cell needs a tree on each rail (use a buffer or inverter)")
+        # which complemented signals the tree needs: gates of 0-branches and inverter leaves
+        need = {a["var"] for _, a in tree.nodes(data=True)
+                if a["kind"] == "var" or (a["kind"] == "leaf" and a["inverted"])}
+        # an input in no tree would be a pin with no device: nothing to draw or connect
+        used = {a["var"] for _, a in tree.nodes(data=True) if "var" in a}
+        for x in spec.inputs:
+            if x not in used:
+                raise StageError(f"{spec.name}: input {x} affects no output")
+        comp = {x: self.names.fresh(f"{x}_n") for x in spec.inputs if x in need}
+        for x in spec.inputs:
+            if x in comp:
+                self.inverter(x, comp[x], "in")
+        net: dict[str, str] = {}
+        for n, a in tree.nodes(data=True):  # canonical order: breadth first from the roots
+            if a["kind"] == "var":
+                net[n] = self.names.tree_node()
+            elif a["kind"] == "const":
+                net[n] = "VDD" if a["value"] else "VSS"
+            else:
+                net[n] = comp[a["var"]] if a["inverted"] else a["var"]
+        for n, a in tree.nodes(data=True):
+            if a["kind"] == "var":
+                lo, hi = obdd.children(tree, n)
+                self.devs.append(("nmos", net[n], comp[a["var"]], net[lo], "VSS", "pass"))
+                self.devs.append(("nmos", net[n], a["var"], net[hi], "VSS", "pass"))
+        return net
+
+    def netlist(self, design: Design) -> Netlist:
+        devices, count = [], {"nmos": 0, "pmos": 0}
+        for kind, d, gate, s, b, role in self.devs:
+            w, l = design.sizes[role]
+            name = ("MN" if kind == "nmos" else "MP") + str(count[kind])
+            count[kind] += 1
+            devices.append(Device(name, kind, d, gate, s, b, w, l, role))
+        spec = self.spec
+        return Netlist(spec.name, spec.family, tuple(spec.inputs), tuple(spec.outputs), self.ports,
+                       tuple(devices), tuple(self.restored), design.regenerator)
 
 
 # ---------------------------------------------------------------------------------------------

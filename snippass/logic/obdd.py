@@ -135,6 +135,18 @@ def cell_obdd(spec: CellSpec, order: Sequence[str], *, outputs: Sequence[str] | 
     return apply_unary(reduce_obdd(build_shared(cols, spec.inputs, order)))
 
 
+def cell_rails(spec: CellSpec, order: Sequence[str]) -> nx.MultiDiGraph:
+    """The dual-rail diagram of a CPL cell: for each output X a root 'X' (the function) and a
+    root "X'" (its complement: same order, leaves complemented), all in one shared diagram, so
+    rails of different outputs share their equal sub-functions. "'" is never in a pin name."""
+    cols = {}
+    for o in spec.outputs:
+        col = spec.output_column(o)
+        cols[o] = col
+        cols[o + "'"] = {v: 1 - x for v, x in col.items()}
+    return apply_unary(reduce_obdd(build_shared(cols, spec.inputs, order)))
+
+
 def root(g: nx.MultiDiGraph, output: str | None = None) -> str:
     """The root node of one output (`output` may be left out when there is only one)."""
     roots = g.graph["roots"]

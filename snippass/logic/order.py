@@ -31,8 +31,10 @@ class OrderChoice:
 
 
 def tree_transistors(spec: CellSpec, order: Sequence[str]) -> int:
-    """Pass transistors of the shared diagram of every output under `order`. The complement's
-    diagram (what LEAP draws) has the same shape, so the count is the same."""
+    """Pass transistors of the trees the family draws under `order`: LEAP the shared diagram
+    of every output (its complement has the same shape), CPL both rails of every output."""
+    if spec.family == "cpl":
+        return obdd.pass_transistors(obdd.cell_rails(spec, order))
     return obdd.pass_transistors(obdd.cell_obdd(spec, order))
 
 

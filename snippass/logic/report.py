@@ -16,8 +16,9 @@ from .weights import Weighting, cell_weights, circuit_text
 
 def diagram_rows(spec: CellSpec, order: Sequence[str]) -> dict:
     """The shared reduced diagram of the outputs (the chapter's ROBDD*, unary leaves included;
-    the LEAP tree is the same diagram with its leaves complemented)."""
-    g = obdd.cell_obdd(spec, order)
+    the LEAP tree is the same diagram, or with its leaves complemented); for CPL both rails of
+    every output (X and X')."""
+    g = obdd.cell_rails(spec, order) if spec.family == "cpl" else obdd.cell_obdd(spec, order)
     nodes = []
     for n, a in g.nodes(data=True):
         if a["kind"] == "var":

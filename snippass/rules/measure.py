@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import sys
 from collections import Counter
@@ -154,13 +153,7 @@ def flow_tracks(tcl: Path) -> dict:
 
 def measure() -> dict:
     deck = json.loads(kit.drc_rules_json().read_text())["drc_rules"]
-    # The track pitches come from the installed flow: no default path, no empty fallback.
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise NoKitError("FLOW_HOME is not set (OpenROAD-flow-scripts, for the track pitches)")
-    flow = Path(home) / "platforms/ihp-sg13g2/make_tracks.tcl"
-    if not flow.is_file():
-        raise NoKitError(f"flow file missing: {flow} (FLOW_HOME={home})")
+    flow = kit.flow_file("platforms/ihp-sg13g2/make_tracks.tcl", "for the track pitches")
     return {
         "kit": kit.KIT_NAME,
         "layers": {k: list(v) for k, v in LAYERS.items()},

@@ -20,12 +20,14 @@ class LeakRow:
     i_vdd_na: float  # current drawn from the supply
     input_power_pw: float  # part of power_pw drawn from inputs held high
     nodes_v: dict[str, float] = field(default_factory=dict)  # watched internal nodes
+    outputs_v: dict[str, float] = field(default_factory=dict)  # the cell's outputs, if asked
 
 
 def standby(netlist: Path, subckt: str, ports, inputs, corner: str | Corner, run_dir: Path,
-            watch_nodes=()) -> dict[Vector, LeakRow]:
+            watch_nodes=(), outputs=()) -> dict[Vector, LeakRow]:
     """DC operating point of every input vector (one ngspice process each, run in parallel).
-    watch_nodes are subckt-internal net names (e.g. 'P'); read as v(xdut.P)."""
+    watch_nodes are subckt-internal net names (e.g. 'P'); read as v(xdut.P). outputs are ports
+    whose DC voltage is read too (a DC state has no memory: a node left floating shows)."""
     c = corner_of(corner)
     check_ports(ports, inputs, ())
     sup, _ = rails(ports)
@@ -39,6 +41,7 @@ def standby(netlist: Path, subckt: str, ports, inputs, corner: str | Corner, run
         res = [("p_vdd", f"-v({sup})*i(V{sup})"), ("i_vdd", f"-i(V{sup})")]
         res += [(f"p_in{i}", f"-v({p})*i(V{p})") for i, p in enumerate(inputs)]
         res += [(f"n{i}", f"v(xdut.{n})") for i, n in enumerate(watch_nodes)]
+        res += [(f"o{i}", f"v({o})") for i, o in enumerate(outputs)]
         lines += control_block("op", res)
         jobs[f"leak_{vector_str(vec)}_{c.name}"] = lines
     results = run_jobs(jobs, Path(run_dir))
@@ -47,7 +50,8 @@ def standby(netlist: Path, subckt: str, ports, inputs, corner: str | Corner, run
         name = f"leak_{vector_str(vec)}_{c.name}"
         r = results[name]
         need(r, ["p_vdd", "i_vdd"] + [f"p_in{i}" for i in range(len(inputs))]
-             + [f"n{i}" for i in range(len(watch_nodes))], Path(run_dir) / name)
+             + [f"n{i}" for i in range(len(watch_nodes))] + [f"o{i}" for i in range(len(outputs))],
+             Path(run_dir) / name)
         p_in = sum(r[f"p_in{i}"] for i in range(len(inputs)))
         rows[vec] = LeakRow(
             vector=vec,
@@ -55,6 +59,7 @@ def standby(netlist: Path, subckt: str, ports, inputs, corner: str | Corner, run
             i_vdd_na=r["i_vdd"] * 1e9,
             input_power_pw=p_in * 1e12,
             nodes_v={n: r[f"n{i}"] for i, n in enumerate(watch_nodes)},
+            outputs_v={o: r[f"o{i}"] for i, o in enumerate(outputs)},
         )
     return rows
 

@@ -373,6 +373,18 @@ def resimulate_arc(netlist: Path, subckt: str, ports, info: CellInfo, corner: st
                        {name: (pin, output, side_t, match[0][3], slew_ns, load_pf)}, Path(run_dir))[name]
 
 
+def arcs_at_point(netlist: Path, subckt: str, ports, info: CellInfo, corner: str | Corner,
+                  run_dir: Path, *, slew_ns: float, load_pf: float) -> dict[tuple, ArcPoint]:
+    """Every sensitised arc at one (slew, load) point: (pin, output, side) -> ArcPoint."""
+    c = corner_of(corner)
+    check_ports(ports, info.inputs, info.outputs)
+    specs = sensitised_arcs(info)
+    points = {_job(pin, out, side, 0, 0): (pin, out, side, sense, slew_ns, load_pf)
+              for pin, out, side, sense in specs}
+    done = _run_points(netlist, subckt, ports, info, c, points, Path(run_dir))
+    return {(pin, out, side): done[_job(pin, out, side, 0, 0)] for pin, out, side, _ in specs}
+
+
 def _interp(xs, x):
     """Bracketing index and weight (linear, extrapolating at the ends like STA)."""
     k = max(0, min(len(xs) - 2, sum(1 for v in xs if v <= x) - 1))

@@ -178,6 +178,22 @@ def _module(name: str, cell: Group, funcs: dict[str, str], point: Point, descrip
     return L
 
 
+def write_function_model(name: str, inputs: list[str], outputs: list[str], functions: dict[str, str],
+                         path: str | Path) -> Path:
+    """The functional part of a cell's model (no specify block), for a cell that has no Liberty
+    yet: the same `assign` lines write_verilog writes, outputs first as the kit does."""
+    if sorted(functions) != sorted(outputs):
+        raise SpecError(f"{name}: functions given for {sorted(functions)}, outputs are {sorted(outputs)}")
+    for o in outputs:  # every name in the expression must be an input (checked on all vectors)
+        for bits in itertools.product((0, 1), repeat=len(inputs)):
+            _eval_verilog(functions[o], dict(zip(inputs, bits)))
+    L = ["`timescale 1ns/10ps", "`celldefine", f"module {name} ({', '.join(list(outputs) + list(inputs))});",
+         f"\toutput {', '.join(outputs)};", f"\tinput {', '.join(inputs)};", ""]
+    L += [f"\tassign {o} = {functions[o]};" for o in outputs]
+    L += ["", "endmodule", "`endcelldefine", ""]
+    return write_text(Path(path), "\n".join(L))
+
+
 def write_verilog(cells: list[str], liberty_path: str | Path, path: str | Path,
                   functions: dict[str, dict[str, str]], *, point: Point = None) -> Path:
     """One Verilog file with a module per cell (sorted by name).

@@ -1,0 +1,201 @@
+"""Sizing scan of one cell at schematic level: which design (regenerator + sizes) to ship.
+
+The goal (issue 6): every input vector's standby power below the kit counterpart's worst vector
+at typ and at slow, the function right and every restored root at a rail at both corners, and
+then the best (smallest) worst-arc delay at the datasheet point at typ. A scan is the product of
+the options in GRIDS for the cell's family (roles not listed keep the family default):
+  1. every design: standby power per vector at typ and slow, stall check (cheap: DC only);
+  2. designs within the leakage limit: every arc at the datasheet point at typ;
+  3. the fastest TOP of those: the function at typ and slow (transient and DC) and the arcs at
+     slow; the first that passes everything is the choice.
+Run: `python -m snippass.sizing_study CELL [--regenerator R]` -> build/sizing/<cell>/<design>/
+and a Markdown summary on stdout (fixed formatting: reruns print the same bytes).
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import sys
+from pathlib import Path
+
+from . import kit, schematic
+from .errors import SnipError, SpecError, StageError
+from .logic.sizes import DEFAULTS, REGENERATORS, Design, check_design
+from .logic.spec import load_spec
+from .verify import sim
+
+TOP = 5
+_IN = {"min": {"in_inv_n": (0.30, 0.13), "in_inv_p": (0.30, 0.13)},
+       "in50": {"in_inv_n": (0.50, 0.13), "in_inv_p": (0.50, 0.13)},
+       "in74": {"in_inv_n": (0.74, 0.13), "in_inv_p": (0.74, 0.13)}}
+
+# regenerator -> {option group: {option name: {role: (W, L)}}}; a design takes one option per
+# group. Names: n/p = NMOS/PMOS width x100, L = length x100.
+GRIDS: dict[str, dict[str, dict[str, dict[str, tuple[float, float]]]]] = {
+    "inverter": {
+        "in": _IN,
+        "out_n": {"on50": {"out_inv_n": (0.50, 0.13)}, "on74": {"out_inv_n": (0.74, 0.13)},
+                  "on74L17": {"out_inv_n": (0.74, 0.17)}},
+        "out_p": {"op30": {"out_inv_p": (0.30, 0.13)}, "op40": {"out_inv_p": (0.40, 0.13)},
+                  "op60": {"out_inv_p": (0.60, 0.13)}},
+        "pass": {"pa50": {"pass": (0.50, 0.13)}, "pa74": {"pass": (0.74, 0.13)},
+                 "pa74L17": {"pass": (0.74, 0.17)}},
+        "keeper": {"kL13": {"keeper": (0.30, 0.13)}, "kL20": {"keeper": (0.30, 0.20)}},
+    },
+    "buffer": {
+        "in": _IN,
+        "regen_n": {"rn30": {"regen_inv_n": (0.30, 0.13)}, "rn50L17": {"regen_inv_n": (0.50, 0.17)},
+                    "rn74L17": {"regen_inv_n": (0.74, 0.17)}},
+        "regen_p": {"rp30": {"regen_inv_p": (0.30, 0.13)}, "rp30L20": {"regen_inv_p": (0.30, 0.20)}},
+        "out": {"o30_40": {"out_inv_n": (0.30, 0.13), "out_inv_p": (0.40, 0.13)},
+                "o30_60": {"out_inv_n": (0.30, 0.13), "out_inv_p": (0.60, 0.13)},
+                "o50_80": {"out_inv_n": (0.50, 0.13), "out_inv_p": (0.80, 0.13)},
+                "o60_100": {"out_inv_n": (0.60, 0.13), "out_inv_p": (1.00, 0.13)}},
+        "pass": {"pa50": {"pass": (0.50, 0.13)}, "pa74": {"pass": (0.74, 0.13)},
+                 "pa74L17": {"pass": (0.74, 0.17)}},
+        "keeper": {"kL13": {"keeper": (0.30, 0.13)}, "kL20": {"keeper": (0.30, 0.20)}},
+    },
+    "cross": {
+        "in": _IN,
+        "pass": {"pa30": {"pass": (0.30, 0.13)}, "pa50": {"pass": (0.50, 0.13)},
+                 "pa74": {"pass": (0.74, 0.13)}, "pa50L17": {"pass": (0.50, 0.17)}},
+        "pullup": {"pu30": {"pullup": (0.30, 0.13)}, "pu30L20": {"pullup": (0.30, 0.20)},
+                   "pu50": {"pullup": (0.50, 0.13)}},
+        "out": {"o30_40": {"out_inv_n": (0.30, 0.13), "out_inv_p": (0.40, 0.13)},
+                "o60_60": {"out_inv_n": (0.60, 0.13), "out_inv_p": (0.60, 0.13)},
+                "o40_80": {"out_inv_n": (0.40, 0.13), "out_inv_p": (0.80, 0.13)},
+                "o50_100": {"out_inv_n": (0.50, 0.13), "out_inv_p": (1.00, 0.13)}},
+    },
+}
+
+
+def designs(regenerator: str) -> dict[str, Design]:
+    """Every design of the regenerator's grid, by name (option names joined by '_')."""
+    if regenerator not in GRIDS:
+        raise SpecError(f"unknown regenerator {regenerator!r} (known: {', '.join(GRIDS)})")
+    family = REGENERATORS[regenerator][0]
+    base = {r: s for r, s in DEFAULTS[(family, 1)].sizes.items() if r in REGENERATORS[regenerator][1]}
+    base.update(_default_extra(regenerator))
+    groups = GRIDS[regenerator]
+    out = {}
+    for pick in itertools.product(*(sorted(g.items()) for g in groups.values())):
+        sizes = dict(base)
+        for _, opt in pick:
+            sizes.update(opt)
+        d = Design(regenerator, sizes)
+        check_design(d, family, "sizing grid")
+        out["_".join([regenerator[:3]] + [name for name, _ in pick])] = d
+    return out
+
+
+def _default_extra(regenerator: str) -> dict:
+    """Sizes of roles a family default lacks (the buffer's first inverter), before the grid."""
+    return {"regen_inv_n": (0.74, 0.17), "regen_inv_p": (0.30, 0.13)} if regenerator == "buffer" else {}
+
+
+def fits(worst_leak_pw: dict[str, float], limit_pw: dict[str, float], stall: list[str]) -> bool:
+    """Step 1's gate: no stalled root, and the worst vector at or below the kit's worst vector
+    at every corner (equal is allowed, as gaps.leakage_ok)."""
+    return not stall and all(worst_leak_pw[c] <= limit_pw[c] for c in limit_pw)
+
+
+def _worst_leak(rows) -> float:
+    return max(r.power_pw for r in rows.values())
+
+
+def scan(cell: str, regenerators: list[str], top: int = TOP) -> dict:
+    """The three steps above; returns plain data for the summary (and the tests)."""
+    spec = load_spec(cell)
+    base = kit.run_dir("sizing", cell)
+    theirs = schematic.kit_circuit(spec, base / "_kit")
+    kit_fig = {c: schematic.measure(theirs, c, base / "_kit" / c) for c in schematic.CORNERS}
+    limit = {c: _worst_leak(kit_fig[c]["leak"]) for c in schematic.CORNERS}
+    kit_arc = {c: schematic.worst_arc(kit_fig[c]["arcs"]) for c in schematic.CORNERS}
+    rows = []
+    for regen in regenerators:
+        for name, design in designs(regen).items():
+            d = base / name
+            ours, _ = schematic.our_circuit(spec, d, design)
+            row = {"name": name, "design": design, "leak": {}, "stall": [], "arc": {}, "func": {}}
+            for c in schematic.CORNERS:
+                leak = schematic.standby(ours, c, d / c / "leak")
+                row["leak"][c] = _worst_leak(leak)
+                row["stall"] += schematic.stall_flags(ours, leak, c)
+            row["fits"] = fits(row["leak"], limit, row["stall"])
+            if row["fits"]:
+                try:
+                    arcs = schematic.arcs_at_point(ours, spec.table, "typ", d / "typ" / "arcs")
+                    row["arc"]["typ"] = schematic.worst_arc(arcs)
+                except StageError as e:
+                    row["error"] = str(e)
+            rows.append(row)
+    ranked = sorted((r for r in rows if "typ" in r["arc"]), key=lambda r: (r["arc"]["typ"]["ns"], r["name"]))
+    chosen = None
+    for r in ranked[:top]:
+        d = base / r["name"]
+        ours, _ = schematic.our_circuit(spec, d, r["design"])
+        try:
+            for c in schematic.CORNERS:
+                got = schematic.settled(ours, c, d / c / "func")
+                dc = schematic.dc_outputs(ours, schematic.standby(ours, c, d / c / "dc"), c)
+                r["func"][c] = got == spec.table and dc == spec.table
+            arcs = schematic.arcs_at_point(ours, spec.table, "slow", d / "slow" / "arcs")
+            r["arc"]["slow"] = schematic.worst_arc(arcs)
+        except StageError as e:
+            r["error"] = str(e)
+            continue
+        if chosen is None and all(r["func"].values()):
+            chosen = r
+    return {"cell": cell, "kit": theirs.label, "limit": limit, "kit_arc": kit_arc, "rows": rows,
+            "ranked": ranked[:top], "chosen": chosen}
+
+
+def summary_lines(res: dict) -> list[str]:
+    lim, ka = res["limit"], res["kit_arc"]
+    fits = [r for r in res["rows"] if r["fits"]]
+    lines = [f"{res['cell']}: {len(res['rows'])} designs, {len(fits)} within the leakage limit "
+             f"(kit {res['kit']}: worst vector {lim['typ']:.1f} pW typ / {lim['slow']:.1f} pW slow; "
+             f"worst arc {ka['typ']['ns']:.3f} ns typ / {ka['slow']['ns']:.3f} ns slow)", ""]
+    best_per = {}
+    for r in sorted(res["rows"], key=lambda r: (r["arc"].get("typ", {}).get("ns", 9e9), r["name"])):
+        best_per.setdefault(r["design"].regenerator, r)
+    lines += ["| design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |",
+              "|---|---|---|---|---|"]
+    shown = list(res["ranked"]) + [r for r in best_per.values() if r not in res["ranked"]]
+    for r in shown:
+        arc = {c: (f"{r['arc'][c]['ns']:.3f} ({r['arc'][c]['where']})" if c in r["arc"] else "-")
+               for c in schematic.CORNERS}
+        func = "/".join({True: "ok", False: "FAIL"}.get(r["func"].get(c), "-") for c in schematic.CORNERS)
+        lines.append(f"| {r['name']} | {r['leak']['typ']:.1f} / {r['leak']['slow']:.1f} | {arc['typ']} | "
+                     f"{arc['slow']} | {func} |")
+    c = res["chosen"]
+    lines += ["", f"chosen: {c['name'] if c else 'none'}"]
+    if c:
+        lines.append("sizes: " + ", ".join(f"{role} {w:.2f}/{l:.2f}" for role, (w, l) in sorted(c["design"].sizes.items())))
+    return lines
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="snippass.sizing_study", description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--regenerator", action="append", help="regenerators to scan (default: the family's)")
+    ap.add_argument("--top", type=int, default=TOP)
+    a = ap.parse_args(argv)
+    try:
+        spec = load_spec(a.cell)
+        regens = a.regenerator or [r for r, (fam, _) in REGENERATORS.items() if fam == spec.family]
+        for r in regens:
+            if r not in GRIDS or REGENERATORS[r][0] != spec.family:
+                raise SpecError(f"regenerator {r!r} is not one of family {spec.family}'s "
+                                f"({', '.join(x for x, (f, _) in REGENERATORS.items() if f == spec.family)})")
+        kit.pdk_root()
+        lines = summary_lines(scan(a.cell, regens, a.top))
+    except SnipError as e:
+        print(f"snippass: {e}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

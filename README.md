@@ -4,15 +4,18 @@ Pass-transistor logic cells for the IHP SG13G2 open kit, and the Python generato
 them from truth tables. Cells drop into the kit's 3.78 um rows beside `sg13g2_stdcell`: same
 rails, ties, wells, pin layers and site.
 
-Families: **LEAP** (single-rail NMOS pass tree + output inverter + feedback PMOS keeper) now;
-CPL and DPL later. Method: the reference chapter in `../shared/reference/` (OBDD with the two
-reduction rules and follower/inverter leaves; the tree carries the complement of the output).
+Families: **LEAP** (single-rail NMOS pass tree + regenerator: inverter and feedback PMOS
+keeper) and **CPL** (dual-rail NMOS trees, cross-coupled PMOS pull-ups, output inverter); DPL
+later. Method: the reference chapter in `../shared/reference/` (OBDD with the two reduction rules
+and follower/inverter leaves, weight-heuristic order).
 
 ## Two commands
 
 ```sh
-make        # build the library: every cell from its truth table into build/, views into lib/
-make test   # rebuild everything from source, run the block and the sign-off tests (CI runs this)
+make        # build the library: every cell from its truth table into build/, views into lib/,
+            # and the schematic check of every spec in cells/ into docs/logic.md
+make test   # rebuild everything from source, check every spec at schematic level, run the block
+            # and the sign-off tests (CI runs this)
 ```
 
 Both create `.venv/` on first use (`python3 -m venv`, then the pinned packages of
@@ -40,6 +43,11 @@ The library GDS is `build/gds/snippass.gds` (never committed).
 |---|---|---|---|---|
 | `leap_xor2_1` | X = A ^ B | 9 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
 
+The first six cells (`leap_xor2_1`, `leap_xnor2_1`, `leap_mux2_1`, `leap_maj3_1`, `cpl_xor2_1`,
+`cpl_fa_1`) and the chapter's `leap_fg_1` have specs in `cells/`, chosen designs and a schematic
+check beside the kit (`docs/logic.md`); only `leap_xor2_1` is drawn so far, and still with its
+issue-2 design (gap row `design/leap_xor2_1`).
+
 ## Pipeline (one folder per stage, one run folder per stage and cell: `build/<stage>/<cell>/`)
 
 ```
@@ -48,7 +56,8 @@ snippass/logic/            spec.py (load/validate) -> synth.py (minimal gate cir
                            synthesis) -> weights.py (chains merged, the chapter's weights)
                            -> order.py (weight order, ties) -> obdd.py (one shared OBDD of all
                            outputs, reductions, unary leaves) -> netlist.py (LEAP transistor
-                           netlist, CDL/SPICE writers); report.py + __main__.py (step-1 CLI)
+                           and CPL transistor netlists, CDL/SPICE writers); sizes.py (each
+                           cell's regenerator and device sizes); report.py + __main__.py (CLI)
 snippass/rules/            measure.py measures the row template from the kit GDS and takes DRC
                            values from the kit deck -> sg13g2.json, the one rule table
 snippass/layout/           geometry.py (every coordinate derived from the table), place.py
@@ -58,8 +67,12 @@ snippass/verify/           drc.py / lvs.py (kit decks; LVS verdict read from the
                            (rows with kit cells, mirrored rows), pex.py + pex.tcl (Magic, C only),
                            netmap.py (schematic names onto the extraction), sim.py (ngspice
                            benches, Icarus), leakage.py (standby power per vector, stall check),
-                           resim.py (Liberty cross-check), xor_kit.py (no kit cell copied)
-snippass/views/            lef.py, liberty.py (characterisation), verilog.py, datasheet.py
+                           resim.py (Liberty cross-check), xor_kit.py (no kit cell copied),
+                           kit_map.py (the kit cells Yosys/abc maps a function to, as one circuit)
+snippass/views/            lef.py, liberty.py (characterisation), verilog.py, datasheet.py,
+                           logic_doc.py (docs/logic.md)
+snippass/schematic.py      schematic check of every spec in cells/ beside its kit counterpart
+snippass/sizing_study.py   per-cell sizing scans (docs/sizing.md)
 snippass/block/            16-input parity tree through OpenROAD-flow-scripts, DRC + LVS of the GDS
 snippass/build.py          the `make` driver; snippass/gaps.py prints and checks the gap list
                            and holds the team's limits; snippass/fileio.py writes every output
@@ -85,8 +98,30 @@ chapter's two-output example (fig. 2.31); it is a spec, not drawn yet.
 Re-measure the rule table after a kit update: `.venv/bin/python -m snippass.rules.measure`
 (a test fails while the committed table differs from the kit).
 
-Device sizes per family and drive live in `snippass/logic/netlist.py` (`SIZES`); how they were
-chosen, and what sizing cannot fix, is in `docs/sizing.md` (`python -m snippass.logic.sizing_study`).
+Each cell's regenerator and device sizes live in `snippass/logic/sizes.py` (`CELL_DESIGNS`,
+family defaults in `DEFAULTS`); how they were chosen, and what sizing cannot fix, is in
+`docs/sizing.md` (`python -m snippass.sizing_study CELL`).
+
+## Schematic check of every spec (`python -m snippass.schematic [CELL ...]`)
+
+Every spec in `cells/` (drawn or not) at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C)
+on its step-1 netlist: ngspice settles every input vector to what the Verilog model gives in
+Icarus; standby power per vector (every source, inputs included) beside the kit counterpart on
+the same bench; every restored tree root within 0.05 V of a rail at every vector (a root left a
+threshold below VDD is flagged); every sensitised arc at the datasheet point (0.174 ns, 0.039 pF).
+`docs/logic.md` is the table (CI checks it equals its regeneration); a missed figure is a
+`schematic/...` row of `GAPS.md`.
+
+Kit counterparts: `sg13g2_xor2_1` (leap_xor2_1, cpl_xor2_1), `sg13g2_xnor2_1`, `sg13g2_mux2_1`,
+`sg13g2_a21o_1` (leap_maj3_1); a function the kit has no cell for (the full adder `cpl_fa_1`,
+`leap_fg_1`) is measured against the kit cells Yosys/abc maps it to with the flow's own abc
+script (`snippass/verify/kit_map.py`): the full adder takes `sg13g2_a21oi_1` + 2 x
+`sg13g2_nor2_1` + 2 x `sg13g2_xnor2_1`, simulated as one circuit so their leakage is summed per
+vector.
+
+Pins follow the kit where it has the function (`leap_xnor2_1`: A B -> Y; `leap_mux2_1`: A0 A1 S
+-> X; `cpl_xor2_1`: A B -> X), and the common full-adder names otherwise (`cpl_fa_1`: A B CI ->
+S CO; `leap_maj3_1`: A B C -> X).
 
 ## Determinism and cores
 

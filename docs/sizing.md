@@ -1,147 +1,187 @@
-# Sizing of leap_xor2_1 (LEAP XOR2, drive 1)
+# Sizing: the design each cell is built with (schematic level)
 
-Circuit: input inverters make A_n, B_n; NMOS tree n0 = A ? B : B_n (XNOR); output inverter
-X = !n0; keeper PMOS (gate X) from VDD to n0. Roles in `snippass/logic/netlist.py`:
-`in_inv_n`, `in_inv_p` (input inverters), `out_inv_n`, `out_inv_p` (output inverter), `pass`,
-`keeper`. Limits: W >= 0.30 um (contact), 0.01 um grid, NMOS W <= 0.74, PMOS W <= 1.12 (row
-height), 0.13 <= L <= 0.20.
+The goal (issue 6): every input vector's standby power (every source, inputs included) below the
+kit counterpart's worst vector at typ (mos_tt 1.20 V 25 C) and at slow (mos_ss 1.08 V 125 C);
+the function right and every restored tree root at a rail at both corners; then the smallest
+worst-arc delay at the datasheet point (input slew 0.174 ns, load 0.039 pF: the slowest edge
+over every sensitised arc), at typ. The chosen designs are `CELL_DESIGNS` in
+`snippass/logic/sizes.py`; `docs/logic.md` has each cell's figures beside the kit's.
 
-Bench (schematic, `python -m snippass.logic.sizing_study`, 6 ngspice jobs via `taskset -c 0-5`):
-worst-vector standby power (leakage.standby, total power incl. inputs), stall_check on n0
-(margin 0.05 V), settled_outputs with 4x inv_1 load, A->X (B=0) at 0.174 ns / 0.039 pF (the
-datasheet point), and the 4x4 delay tables (liberty.characterise) divided point by point by
-the kit cell's tables from the same bench. Kit sg13g2_xor2_1: worst leakage 185.9 pW typ /
-1236.1 pW slow; A->X rise/fall 0.352/0.231 ns (typ), 0.526/0.347 ns (slow).
+Scan: `python -m snippass.sizing_study CELL` (run folders in `build/sizing/<cell>/`). A design is
+one option per group of the grid in `snippass/sizing_study.py` (`GRIDS`): LEAP both regenerators
+(inverter: 162 designs; buffer: 432), CPL 144. Step 1, every design: DC standby power per vector
+and the stall check at typ and slow; step 2, designs within the leakage limit: every arc at the
+datasheet point at typ; step 3, the five fastest: function at typ and slow and arcs at slow, the
+first that passes all is the choice. Limits: W >= 0.30 um, NMOS W <= 0.74, PMOS W <= 1.12 (one
+finger in the row), 0.13 <= L <= 0.20.
 
-## Candidates kept for the full comparison (schematic)
+## Chosen per cell
 
-Sizes are W/L in um in the order in_n, in_p, out_n, out_p, pass, keeper. "Worst delay / kit"
-is the largest ratio over every cell_rise/cell_fall entry of every arc, with where it occurs.
-
-| candidate | sizes | leak typ worst (pW) | leak slow worst (pW) | stall | func typ/slow | A->X rise/fall typ (ns) | worst delay / kit typ | worst delay / kit slow |
-|---|---|---|---|---|---|---|---|---|
-| kit sg13g2_xor2_1 | - | 185.9 | 1236.1 | - | - | 0.352/0.231 | 1 | 1 |
-| orig | 0.74/0.13, 1.12/0.13, 0.74/0.13, 1.12/0.13, 0.74/0.13, 0.30/0.13 | 262.3 | 1555.1 | clean | ok/ok | 0.230/0.998 | 6.92 (A(B=1) cell_fall slew 2.5074 load 0.001: 2.018/0.292) | 8.43 (B(A=1) cell_fall slew 0.0186 load 0.001: 0.494/0.059) |
-| in_min | 0.30/0.13, 0.30/0.13, 0.74/0.13, 1.12/0.13, 0.74/0.13, 0.30/0.13 | 147.9 | 819.2 | clean | ok/ok | 0.229/1.025 | 6.92 (A(B=1) cell_fall slew 2.5074 load 0.001: 2.018/0.292) | 8.42 (B(A=1) cell_fall slew 0.0186 load 0.001: 0.494/0.059) |
-| skew_p50 | 0.30/0.13, 0.30/0.13, 0.74/0.13, 0.50/0.13, 0.74/0.13, 0.30/0.13 | 121.0 | 552.0 | clean | ok/ok | 0.373/0.901 | 6.17 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.801/0.292) | 5.65 (B(A=0) cell_fall slew 0.0186 load 0.039: 1.552/0.275) |
-| nL17_pL15_p50 | 0.30/0.13, 0.30/0.13, 0.74/0.17, 0.50/0.13, 0.74/0.15, 0.30/0.13 | 157.6 | 847.6 | clean | ok/ok | 0.374/0.720 | 5.73 (B(A=1) cell_rise slew 2.5074 load 0.001: 1.027/0.179) | 4.31 (A(B=0) cell_fall slew 0.0186 load 0.108: 2.305/0.535) |
-| nL15_pL17_p50 | 0.30/0.13, 0.30/0.13, 0.74/0.15, 0.50/0.13, 0.74/0.17, 0.30/0.13 | 171.5 | 850.6 | clean | ok/ok | 0.371/0.716 | 5.51 (B(A=1) cell_rise slew 2.5074 load 0.001: 0.988/0.179) | 4.20 (A(B=0) cell_fall slew 0.0186 load 0.108: 2.246/0.535) |
-| nL17_pL17_p40 | 0.30/0.13, 0.30/0.13, 0.74/0.17, 0.40/0.13, 0.74/0.17, 0.30/0.13 | 179.5 | 985.1 | clean | ok/ok | 0.440/0.666 | 5.71 (B(A=1) cell_rise slew 2.5074 load 0.001: 1.024/0.179) | 4.10 (A(B=1) cell_rise slew 0.0186 load 0.001: 0.341/0.083) |
-| nL20_pL15_p40 | 0.30/0.13, 0.30/0.13, 0.74/0.20, 0.40/0.13, 0.74/0.15, 0.30/0.13 | 173.5 | 1087.5 | clean | ok/ok | 0.443/0.676 | 5.93 (B(A=1) cell_rise slew 2.5074 load 0.001: 1.063/0.179) | 4.27 (A(B=1) cell_rise slew 0.0186 load 0.001: 0.356/0.083) |
-| in40_nL17_pL17_p40 | 0.40/0.13, 0.40/0.13, 0.74/0.17, 0.40/0.13, 0.74/0.17, 0.30/0.13 | 195.0 | 1054.0 | clean | ok/ok | 0.440/0.660 | 5.71 (B(A=1) cell_rise slew 2.5074 load 0.001: 1.024/0.179) | 4.09 (B(A=1) cell_rise slew 2.5074 load 0.001: 1.186/0.290) |
-| nL17_pL15_p30 | 0.30/0.13, 0.30/0.13, 0.74/0.17, 0.30/0.13, 0.74/0.15, 0.30/0.13 | 153.4 | 846.4 | clean | ok/ok | 0.547/0.694 | 6.05 (B(A=1) cell_rise slew 2.5074 load 0.001: 1.085/0.179) | 4.41 (A(B=1) cell_rise slew 0.0186 load 0.001: 0.367/0.083) |
-| nL17_pL15_p74 | 0.30/0.13, 0.30/0.13, 0.74/0.17, 0.74/0.13, 0.74/0.15, 0.30/0.13 | 166.5 | 849.1 | clean | ok/ok | 0.288/0.751 | 5.93 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.729/0.292) | 4.61 (B(A=0) cell_fall slew 0.0186 load 0.108: 2.411/0.523) |
-| nL17_pL15_p112 | 0.30/0.13, 0.30/0.13, 0.74/0.17, 1.12/0.13, 0.74/0.15, 0.30/0.13 | 182.1 | 923.7 | clean | ok/ok | 0.230/0.802 | 6.35 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.853/0.292) | 5.59 (B(A=1) cell_fall slew 0.0186 load 0.001: 0.328/0.059) |
-| nL17_pL15_p50_kL20 | 0.30/0.13, 0.30/0.13, 0.74/0.17, 0.50/0.13, 0.74/0.15, 0.30/0.20 | 156.9 | 839.9 | clean | ok/ok | 0.359/0.722 | 5.58 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.628/0.292) | 4.30 (B(A=0) cell_fall slew 0.0186 load 0.108: 2.245/0.523) |
-| nL15_pL17_p50_kL20 | 0.30/0.13, 0.30/0.13, 0.74/0.15, 0.50/0.13, 0.74/0.17, 0.30/0.20 | 161.5 | 842.9 | clean | ok/ok | 0.356/0.718 | 5.53 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.613/0.292) | 4.19 (B(A=0) cell_fall slew 0.0186 load 0.108: 2.190/0.523) |
-| nL17_pL17_p40_kL20 | 0.30/0.13, 0.30/0.13, 0.74/0.17, 0.40/0.13, 0.74/0.17, 0.30/0.20 | 169.5 | 977.3 | clean | ok/ok | 0.422/0.669 | 5.18 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.510/0.292) | 3.82 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.657/0.433) |
-| nL17_pL17_p50_kL20 | 0.30/0.13, 0.30/0.13, 0.74/0.17, 0.50/0.13, 0.74/0.17, 0.30/0.20 | 171.6 | 977.9 | clean | ok/ok | 0.358/0.680 | 5.37 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.565/0.292) | 3.97 (B(A=0) cell_fall slew 0.0186 load 0.108: 2.076/0.523) |
-| nL15_pL17_p40_kL20 | 0.30/0.13, 0.30/0.13, 0.74/0.15, 0.40/0.13, 0.74/0.17, 0.30/0.20 | 159.4 | 842.3 | clean | ok/ok | 0.421/0.706 | 5.35 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.560/0.292) | 3.96 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.715/0.433) |
-| p74 | 0.30/0.13, 0.30/0.13, 0.74/0.13, 0.74/0.13, 0.74/0.13, 0.30/0.13 | 132.2 | 659.1 | clean | ok/ok | 0.287/0.948 | 6.52 (A(B=1) cell_fall slew 2.5074 load 0.001: 1.901/0.292) | 6.49 (B(A=1) cell_fall slew 0.0186 load 0.001: 0.380/0.059) |
-
-Chosen: **nL17_pL17_p40_kL20** (now `SIZES[("leap", 1)]`).
-
-## Scans that led there (schematic, worst vector, A->X (B=0) point)
-
-Single-role changes from the original sizes (typ/slow worst leakage pW; typ rise/fall ns):
-
-| change | leak typ | leak slow | rise/fall typ |
-|---|---|---|---|
-| none (orig) | 262.3 | 1555.1 | 0.230/0.998 |
-| input inverters 0.30/0.30 | 147.9 | 819.2 | 0.229/1.025 |
-| input inverter PMOS 0.50 | 208.6 | 1020.9 | 0.230/1.021 |
-| output PMOS 0.60 | 240.3 | 1333.5 | 0.329/0.894 |
-| output PMOS 0.30 | 223.0 | 1190.2 | 0.545/0.838 |
-| pass W 0.50 | 254.6 | 1502.1 | 0.258/1.147 |
-| keeper W 0.60 | 268.5 | 1556.9 | 0.267/1.000 |
-| keeper L 0.20 | 263.9 | 1555.6 | 0.219/1.003 |
-| every device L 0.20 | 385.9 | 2333.0 | 0.302/0.693 |
-
-With 0.30/0.30 input inverters, L of the output NMOS and the pass NMOS scanned over
-0.13/0.15/0.17/0.20 and the output PMOS width over 0.30/0.40/0.50/0.65 (64 points, keeper
-0.30/0.13): the typ fall at the datasheet point falls from 0.86-0.93 ns (both L 0.13) to
-0.61-0.65 ns (both L 0.20), but leakage rises with NMOS L (both L 0.20: 238-248 pW typ,
-1471 pW slow). Every point inside the leakage limits has a typ fall of 0.655 ns or more.
-
-Keeper strength: with 0.30 um input inverters a keeper of W >= 0.5 (L 0.13) or 0.74-1.12
-made the DC solution of vector 01 or 10 (n0 should be 0) land in the wrong state (n0 high,
-~100 uW: the keeper beats B_n's 0.30 um NMOS in series with the pass device), and a stronger
-keeper never sped up the fall (it only helps once X is already below ~0.8 V). So the keeper stays
-minimum width, and L 0.20 makes it weaker still (faster rise, lower leakage); stall_check is
-still clean at typ and slow.
-
-## Findings
-
-- **Leakage** is mostly the two input inverters (their PMOS at 1.12 um); minimum-size input
-  inverters take the worst vector from 262 to 148 pW (typ). In this kit a longer L *raises* NMOS
-  leakage (halo/reverse short-channel: lower Vth) and lowers PMOS leakage.
-- **Slow edge** (n0 rising to VDD-Vth through the tree): X is pulled down by an NMOS whose gate
-  sits at ~0.7 V until the keeper closes the loop. Fixes that count: longer L on the output
-  NMOS and the pass NMOS (lower Vth: the root rises higher and the NMOS drives more at low Vgs)
-  and a narrower output PMOS (less fight, lower trip point). The input inverters and keeper
-  have almost no effect on it.
-- **Goal (2), every delay within ~2x of the kit, cannot be met by sizing.** Two ratios are set by
-  the topology: (a) fast input, large load, n0 rising: the output NMOS has ~0.7 V of gate drive
-  while the kit's has 1.2 V: about 3-4x; (b) slow input ramps (2.5 ns): n0 follows the input
-  minus Vth (A rising with B=1), or n0 is held up by the keeper and must cross a low trip point
-  (B falling with A=1). Lowering the trip point helps one and hurts the other, so the better of the
-  two stays at about 4-5x. Best typ worst ratio found: 5.18 (schematic).
-
-## Final sizes, full build (extracted netlist, `python -m snippass.build leap_xor2_1`)
-
-| role | W (um) | L (um) |
-|---|---|---|
-| in_inv_n | 0.30 | 0.13 |
-| in_inv_p | 0.30 | 0.13 |
-| out_inv_n | 0.74 | 0.17 |
-| out_inv_p | 0.40 | 0.13 |
-| pass | 0.74 | 0.17 |
-| keeper | 0.30 | 0.20 |
-
-Standby leakage per vector, extracted (pW), ours / kit:
-
-| vector | typ | slow |
-|---|---|---|
-| 00 | 137.4 / 185.9 | 606.6 / 667.6 |
-| 01 | 169.5 / 164.5 | 977.4 / 683.3 |
-| 10 | 169.5 / 164.1 | 977.3 / 828.9 |
-| 11 | 161.4 / 185.5 | 744.4 / 1236.1 |
-| worst | **169.5 / 185.9 pass** | **977.4 / 1236.1 pass** |
-
-A->X at 0.174 ns / 0.039 pF, typ (extracted): rise 0.474 ns (kit 0.357), fall 0.866 ns (kit
-0.236); before the change 0.264 / 1.332. Extraction adds 0.05 ns to rise and 0.2 ns to fall
-compared with the schematic (0.422 / 0.669). DRC clean (0 items), LVS match, stall_check clean
-and settled outputs right at typ and slow (the build raises otherwise), all slow-corner
-table points settle (the tree pulls n0 low against the keeper at 2.5 ns input slew).
-
-Extracted tables against the kit's Liberty (our 4x4 points = kit index 0, 2, 4, 6), conditional
-arcs: largest ratio 6.35 typ (A->X with B=1, cell_fall, slew 2.5 ns, load 0.001 pF) and 6.66 slow
-(A->X with B=1, cell_fall, slew 0.019 ns, load 0.001 pF). For most points the ratio is 1.3-4.
-
-## Wider output NMOS (two or three fingers): measured, not taken (issue 2, second session)
-
-The row limits one finger to 0.74 um, so a wider output NMOS means parallel fingers. Schematic
-first (one device of the summed width stands in for the fingers; keeper 0.30/0.20, input
-inverters 0.30/0.30, output PMOS 0.40/0.13 unless named), worst vector pW and the A->X (B=0)
-datasheet point at typ:
-
-| output NMOS | pass | leak typ | leak slow | rise/fall typ (ns) |
+| cell | regenerator | worst leakage typ / slow (pW), ours / kit | worst arc typ (ns), ours / kit | why |
 |---|---|---|---|---|
-| 0.74/0.17 (shipped) | 0.74/0.17 | 169.5 | 977.3 | 0.422/0.669 |
-| 2 x 0.74/0.17 | 0.74/0.17 | 222.9 | 1534.5 | 0.447/0.480 |
-| 3 x 0.74/0.17 | 0.74/0.17 | 287.9 | 2203.0 | 0.468/0.418 |
-| 2 x 0.74/0.13 | 0.74/0.17 | 180.6 | 939.3 | 0.440/0.538 |
-| 2 x 0.74/0.13 | 0.74/0.15 | 156.7 | 801.2 | 0.442/0.573 |
-| 2 x 0.74/0.13 | 0.74/0.13 | 148.5 | 699.7 | 0.444/0.618 |
-| 3 x 0.74/0.13 | 0.74/0.13 | 180.3 | 932.6 | 0.463/0.530 |
+| `leap_xor2_1` | buffer | 177.1 / 185.9, 994.8 / 1236.1 | 0.488 / 0.352 (1.39x) | the best inverter design (the issue-2 sizes) is 0.669 ns |
+| `leap_xnor2_1` | buffer | 192.0 / 217.2, 1161.8 / 1214.0 | 0.440 / 0.328 (1.34x) | best inverter design 0.683 ns |
+| `leap_mux2_1` | buffer | 256.3 / 260.7, 1469.7 / 1481.0 | 0.401 / 0.292 (1.37x) | best inverter design 0.658 ns; the buffer's tree carries the function, so its leaves are followers A0, A1 and only S needs an input inverter (9 transistors, kit 12) |
+| `leap_maj3_1` | buffer | 169.1 / 169.4, 850.6 / 1039.7 | 0.655 / 0.253 (2.59x, gap) | best inverter design 1.123 ns; only 29 of 594 designs stay under `sg13g2_a21o_1`'s 169.4 pW |
+| `leap_fg_1` | buffer | 448.8 / 475.2, 2414.3 / 2635.0 | 0.535 / 0.337 (1.59x) | best inverter design 0.910 ns |
+| `cpl_xor2_1` | cross | 148.3 / 185.9, 822.3 / 1236.1 | 0.328 / 0.352 (0.93x) | minimum pass devices and pull-ups, widest one-finger output inverter |
+| `cpl_fa_1` | cross | 374.9 / 718.4, 1772.8 / 3806.3 | 0.375 / 0.432 (0.87x) | as cpl_xor2_1, with 0.74 um input inverters (each drives many leaves) |
 
-The last-but-one row, laid out with the present gate-matrix placer and column router (two
-real fingers, DRC clean, LVS match), extracted: 13 sites (23.59 um^2, was 11), worst vector
-141.4 pW typ / 630.6 pW slow / 373.8 pW fast (was 169.5 / 977.4 / 372.4), but A->X at the
-datasheet point 0.529/0.989 ns (was 0.474/0.866): the two extra columns lengthen the pass node
-n0 and its Metal2 row, and extraction now adds 0.37 ns to the fall instead of 0.2. So the
-shipped sizes stay. What this says for the solver layout: n0's wiring (its coupling to A and X
-and the junctions on it) costs as much fall delay as any sizing gains; with n0 kept short, the
-two-finger output stage would cut leakage by 17-35 % and the fall by up to a fifth at once.
-No point inside the leakage limit reaches 2x the kit's fall, so the delay row stays on the gap
-list.
+The kit counterpart of `cpl_fa_1` and `leap_fg_1` is what Yosys/abc maps the function to with
+the flow's abc script (full adder: `sg13g2_a21oi_1` + 2 x `sg13g2_nor2_1` + 2 x
+`sg13g2_xnor2_1`, 34 transistors), simulated as one circuit; `leap_maj3_1`'s is `sg13g2_a21o_1`.
+
+## The two known options, measured
+
+- **CPL, 12-transistor XOR2 as first benched** (single output inverter, pass 0.50/0.13,
+  cross-coupled PMOS 0.30/0.13, output inverter 0.60/0.60 um W, input inverters 0.30): on our
+  bench 154.5 pW typ / 726.3 pW slow worst vector (kit 185.9 / 1236.1) and worst arc 0.391 ns
+  against the kit's 0.352 ns (1.11x): the figures the issue quotes. The scan's winner trades a
+  little slow leakage (822.3 pW, still under the kit's 1236.1) for a wider output PMOS (1.00 um)
+  and minimum pass devices (0.30 um: less junction on the rails): 0.328 ns, faster than the kit.
+- **LEAP with a buffered output** (the tree carries the function, a skewed first inverter with the
+  feedback PMOS on it, a second inverter drives the pin) against today's regenerator (the tree
+  carries the complement, one inverter drives the pin and the keeper): the buffer wins every
+  LEAP cell, by 27-42 % on the worst arc at the same leakage limit. The first inverter only sees
+  its own input, the keeper and the second inverter, so its trip point can sit low (NMOS 0.50-0.74
+  um, L 0.17: lower Vth in this kit) without a PMOS fighting a heavy load; the degraded root is
+  restored one stage earlier; the second inverter is sized for the load alone.
+
+Grid edges: the winners of cpl_xor2_1, cpl_fa_1 and three LEAP cells take the widest output
+inverter of the grid (PMOS 1.00 um, next to the 1.12 um one-finger limit); cpl_fa_1 takes the
+widest input inverters (0.74 um, the NMOS limit). Beyond that is two fingers, which is a drive-2
+cell, not drive 1.
+
+## What sizing cannot close
+
+- `leap_maj3_1` against `sg13g2_a21o_1`: the worst arc (B rising with A=1, C=0: the root rises
+  through two NMOS in series to VDD-Vth) stays at 2.6x typ / 3.0x slow, and the leakage limit
+  leaves 29 designs. Gap rows `schematic/delay/leap_maj3_1/typ` and `/slow`.
+- The drawn `leap_xor2_1` (lib/) is still the issue-2 inverter design: the gate-matrix placer and
+  column router cannot route the buffered design (11 devices); the solver layout will draw it.
+  Gap row `design/leap_xor2_1`; its extracted delay row `delay/leap_xor2_1/typ` stays too.
+
+## The scans (top five within the limits, and the best design of the other regenerator)
+
+### leap_xor2_1
+
+leap_xor2_1: 594 designs, 199 within the leakage limit (kit sg13g2_xor2_1: worst vector 185.9 pW typ / 1236.1 pW slow; worst arc 0.352 ns typ / 0.526 ns slow)
+
+| design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
+|---|---|---|---|---|
+| buf_min_rn50L17_rp30_o50_80_pa74_kL20 | 177.1 / 994.8 | 0.488 (B->X (A=1) rise) | 0.793 (B->X (A=1) rise) | ok/ok |
+| buf_min_rn74L17_rp30_o50_80_pa50_kL13 | 183.8 / 1098.8 | 0.489 (B->X (A=1) fall) | 0.791 (B->X (A=1) fall) | ok/ok |
+| buf_min_rn74L17_rp30_o50_80_pa50_kL20 | 173.9 / 1091.1 | 0.489 (A->X (B=0) rise) | 0.784 (B->X (A=1) rise) | ok/ok |
+| buf_min_rn50L17_rp30_o60_100_pa50_kL13 | 181.8 / 1033.3 | 0.489 (A->X (B=0) rise) | 0.808 (B->X (A=1) rise) | ok/ok |
+| buf_min_rn74L17_rp30_o30_60_pa74_kL20 | 174.7 / 1056.8 | 0.494 (B->X (A=1) rise) | 0.786 (B->X (A=1) rise) | ok/ok |
+| inv_min_on74L17_op40_pa74L17_kL20 | 169.5 / 977.3 | 0.669 (A->X (B=1) fall) | - | -/- |
+
+chosen: buf_min_rn50L17_rp30_o50_80_pa74_kL20
+sizes: in_inv_n 0.30/0.13, in_inv_p 0.30/0.13, keeper 0.30/0.20, out_inv_n 0.50/0.13, out_inv_p 0.80/0.13, pass 0.74/0.13, regen_inv_n 0.50/0.17, regen_inv_p 0.30/0.13
+
+### leap_xnor2_1
+
+leap_xnor2_1: 594 designs, 387 within the leakage limit (kit sg13g2_xnor2_1: worst vector 217.2 pW typ / 1214.0 pW slow; worst arc 0.328 ns typ / 0.489 ns slow)
+
+| design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
+|---|---|---|---|---|
+| buf_min_rn74L17_rp30_o60_100_pa74_kL20 | 192.0 / 1161.8 | 0.440 (A->Y (B=0) rise) | 0.704 (A->Y (B=0) rise) | ok/ok |
+| buf_in50_rn74L17_rp30_o50_80_pa74_kL20 | 209.7 / 1213.8 | 0.455 (A->Y (B=1) rise) | 0.718 (A->Y (B=0) rise) | ok/ok |
+| buf_min_rn50L17_rp30_o50_80_pa74L17_kL20 | 209.5 / 1165.5 | 0.455 (A->Y (B=0) rise) | 0.722 (A->Y (B=0) rise) | ok/ok |
+| buf_min_rn74L17_rp30_o60_100_pa74_kL13 | 201.9 / 1169.5 | 0.458 (B->Y (A=0) fall) | 0.739 (A->Y (B=1) fall) | ok/ok |
+| buf_min_rn50L17_rp30_o60_100_pa74_kL13 | 187.5 / 1018.9 | 0.458 (A->Y (B=0) rise) | 0.750 (A->Y (B=0) rise) | ok/ok |
+| inv_min_on74L17_op40_pa74L17_kL20 | 181.5 / 1046.2 | 0.683 (B->Y (A=1) fall) | - | -/- |
+
+chosen: buf_min_rn74L17_rp30_o60_100_pa74_kL20
+sizes: in_inv_n 0.30/0.13, in_inv_p 0.30/0.13, keeper 0.30/0.20, out_inv_n 0.60/0.13, out_inv_p 1.00/0.13, pass 0.74/0.13, regen_inv_n 0.74/0.17, regen_inv_p 0.30/0.13
+
+### leap_mux2_1
+
+leap_mux2_1: 594 designs, 555 within the leakage limit (kit sg13g2_mux2_1: worst vector 260.7 pW typ / 1481.0 pW slow; worst arc 0.292 ns typ / 0.442 ns slow)
+
+| design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
+|---|---|---|---|---|
+| buf_in50_rn74L17_rp30_o60_100_pa74L17_kL13 | 256.3 / 1469.7 | 0.401 (S->X (A0=0,A1=1) rise) | 0.622 (S->X (A0=1,A1=0) rise) | ok/ok |
+| buf_min_rn74L17_rp30_o60_100_pa74L17_kL13 | 235.9 / 1370.6 | 0.404 (S->X (A0=0,A1=1) rise) | 0.633 (S->X (A0=1,A1=0) rise) | ok/ok |
+| buf_in50_rn74L17_rp30L20_o60_100_pa74L17_kL13 | 257.9 / 1470.2 | 0.406 (S->X (A0=0,A1=1) rise) | 0.634 (S->X (A0=1,A1=0) rise) | ok/ok |
+| buf_in50_rn74L17_rp30_o60_100_pa74L17_kL20 | 246.3 / 1462.0 | 0.409 (S->X (A0=0,A1=1) rise) | 0.632 (S->X (A0=1,A1=0) rise) | ok/ok |
+| buf_min_rn74L17_rp30L20_o60_100_pa74L17_kL13 | 237.5 / 1371.0 | 0.409 (S->X (A0=0,A1=1) rise) | 0.645 (S->X (A0=1,A1=0) rise) | ok/ok |
+| inv_in50_on74L17_op30_pa74L17_kL20 | 240.3 / 1320.5 | 0.658 (S->X (A0=1,A1=0) fall) | - | -/- |
+
+chosen: buf_in50_rn74L17_rp30_o60_100_pa74L17_kL13
+sizes: in_inv_n 0.50/0.13, in_inv_p 0.50/0.13, keeper 0.30/0.13, out_inv_n 0.60/0.13, out_inv_p 1.00/0.13, pass 0.74/0.17, regen_inv_n 0.74/0.17, regen_inv_p 0.30/0.13
+
+### leap_maj3_1
+
+leap_maj3_1: 594 designs, 29 within the leakage limit (kit sg13g2_a21o_1: worst vector 169.4 pW typ / 1039.7 pW slow; worst arc 0.253 ns typ / 0.375 ns slow)
+
+| design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
+|---|---|---|---|---|
+| buf_min_rn50L17_rp30_o30_60_pa50_kL13 | 169.1 / 850.6 | 0.655 (B->X (A=1,C=0) rise) | 1.112 (B->X (A=1,C=0) rise) | ok/ok |
+| buf_min_rn50L17_rp30_o30_60_pa50_kL20 | 159.2 / 842.9 | 0.672 (B->X (A=1,C=0) rise) | 1.133 (B->X (A=1,C=0) rise) | ok/ok |
+| buf_min_rn50L17_rp30L20_o30_60_pa50_kL20 | 160.8 / 843.3 | 0.680 (B->X (A=1,C=0) rise) | 1.165 (B->X (A=1,C=0) rise) | ok/ok |
+| buf_min_rn74L17_rp30_o30_40_pa50_kL20 | 167.2 / 900.6 | 0.729 (B->X (A=1,C=0) rise) | 1.199 (B->X (A=1,C=0) rise) | ok/ok |
+| buf_min_rn74L17_rp30L20_o30_40_pa50_kL20 | 164.8 / 901.0 | 0.734 (B->X (A=1,C=0) rise) | 1.221 (B->X (A=1,C=0) rise) | ok/ok |
+| inv_min_on74L17_op30_pa50_kL20 | 168.3 / 864.0 | 1.123 (B->X (A=1,C=0) fall) | - | -/- |
+
+chosen: buf_min_rn50L17_rp30_o30_60_pa50_kL13
+sizes: in_inv_n 0.30/0.13, in_inv_p 0.30/0.13, keeper 0.30/0.13, out_inv_n 0.30/0.13, out_inv_p 0.60/0.13, pass 0.50/0.13, regen_inv_n 0.50/0.17, regen_inv_p 0.30/0.13
+
+### leap_fg_1
+
+leap_fg_1: 594 designs, 509 within the leakage limit (kit sg13g2_a21oi_1 x1 + sg13g2_inv_1 x1 + sg13g2_mux2_1 x1: worst vector 475.2 pW typ / 2635.0 pW slow; worst arc 0.337 ns typ / 0.511 ns slow)
+
+| design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
+|---|---|---|---|---|
+| buf_in50_rn74L17_rp30_o60_100_pa74_kL13 | 448.8 / 2414.3 | 0.535 (X1->G (X2=0,X3=1) rise) | 0.892 (X2->G (X1=1,X3=1) rise) | ok/ok |
+| buf_in50_rn74L17_rp30L20_o60_100_pa74_kL13 | 452.1 / 2415.1 | 0.541 (X1->G (X2=0,X3=1) rise) | 0.911 (X2->G (X1=1,X3=1) rise) | ok/ok |
+| buf_min_rn74L17_rp30_o50_80_pa74L17_kL20 | 452.7 / 2243.2 | 0.546 (X2->G (X1=1,X3=1) rise) | 0.881 (X2->G (X1=1,X3=1) rise) | ok/ok |
+| buf_in50_rn74L17_rp30_o60_100_pa74_kL20 | 428.9 / 2398.8 | 0.548 (X1->G (X2=0,X3=1) rise) | 0.909 (X2->G (X1=1,X3=1) rise) | ok/ok |
+| buf_in50_rn74L17_rp30_o30_60_pa74L17_kL20 | 469.5 / 2302.1 | 0.549 (X1->G (X2=0,X3=1) rise) | 0.886 (X2->G (X1=1,X3=1) rise) | ok/ok |
+| inv_in50_on74L17_op30_pa74L17_kL13 | 446.6 / 2176.7 | 0.910 (X1->G (X2=0,X3=1) fall) | - | -/- |
+
+chosen: buf_in50_rn74L17_rp30_o60_100_pa74_kL13
+sizes: in_inv_n 0.50/0.13, in_inv_p 0.50/0.13, keeper 0.30/0.13, out_inv_n 0.60/0.13, out_inv_p 1.00/0.13, pass 0.74/0.13, regen_inv_n 0.74/0.17, regen_inv_p 0.30/0.13
+
+### cpl_xor2_1
+
+cpl_xor2_1: 144 designs, 45 within the leakage limit (kit sg13g2_xor2_1: worst vector 185.9 pW typ / 1236.1 pW slow; worst arc 0.352 ns typ / 0.526 ns slow)
+
+| design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
+|---|---|---|---|---|
+| cro_min_pa30_pu30_o50_100 | 148.3 / 822.3 | 0.328 (A->X (B=1) fall) | 0.500 (A->X (B=0) fall) | ok/ok |
+| cro_min_pa50_pu50_o50_100 | 184.0 / 996.5 | 0.331 (A->X (B=1) rise) | 0.496 (A->X (B=0) fall) | ok/ok |
+| cro_min_pa50_pu30_o50_100 | 167.5 / 897.4 | 0.335 (A->X (B=0) fall) | 0.511 (A->X (B=0) fall) | ok/ok |
+| cro_min_pa30_pu50_o50_100 | 164.8 / 921.4 | 0.339 (A->X (B=1) fall) | 0.505 (A->X (B=1) rise) | ok/ok |
+| cro_in50_pa30_pu30L20_o50_100 | 180.7 / 1013.4 | 0.344 (A->X (B=1) fall) | 0.521 (A->X (B=0) fall) | ok/ok |
+
+chosen: cro_min_pa30_pu30_o50_100
+sizes: in_inv_n 0.30/0.13, in_inv_p 0.30/0.13, out_inv_n 0.50/0.13, out_inv_p 1.00/0.13, pass 0.30/0.13, pullup 0.30/0.13
+
+### cpl_fa_1
+
+cpl_fa_1: 144 designs, 144 within the leakage limit (kit sg13g2_a21oi_1 x1 + sg13g2_nor2_1 x2 + sg13g2_xnor2_1 x2: worst vector 718.4 pW typ / 3806.3 pW slow; worst arc 0.432 ns typ / 0.650 ns slow)
+
+| design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
+|---|---|---|---|---|
+| cro_in74_pa30_pu30_o50_100 | 374.9 / 1772.8 | 0.375 (B->S (A=1,CI=1) fall) | 0.582 (B->S (A=1,CI=1) fall) | ok/ok |
+| cro_in74_pa50_pu30_o50_100 | 457.5 / 2059.7 | 0.380 (B->S (A=1,CI=1) fall) | 0.582 (B->S (A=1,CI=1) fall) | ok/ok |
+| cro_in74_pa50_pu50_o50_100 | 490.6 / 2257.8 | 0.381 (B->S (A=1,CI=1) fall) | 0.582 (B->S (A=1,CI=1) fall) | ok/ok |
+| cro_in74_pa50L17_pu50_o50_100 | 662.7 / 3315.5 | 0.385 (B->S (A=1,CI=1) fall) | 0.590 (B->S (A=1,CI=1) fall) | ok/ok |
+| cro_in74_pa50L17_pu30_o50_100 | 629.6 / 3117.4 | 0.386 (B->S (A=1,CI=1) fall) | 0.591 (B->S (A=1,CI=1) fall) | ok/ok |
+
+chosen: cro_in74_pa30_pu30_o50_100
+sizes: in_inv_n 0.74/0.13, in_inv_p 0.74/0.13, out_inv_n 0.50/0.13, out_inv_p 1.00/0.13, pass 0.30/0.13, pullup 0.30/0.13
+
+## Earlier findings (leap_xor2_1, issue 2: extracted layout, inverter regenerator)
+
+- In this kit a longer L raises NMOS leakage (halo: lower Vth) and lowers PMOS leakage; an NMOS
+  with L 0.17 drives more at low gate voltage, which the degraded root needs.
+- Minimum input inverters took the worst vector from 262 to 148 pW (typ): their PMOS dominates.
+- A keeper of W >= 0.5 um (L 0.13) made the DC state of vectors 01/10 wrong (the keeper beats
+  the tree through a 0.30 um input inverter); a stronger keeper never sped up the fall.
+- Two output NMOS fingers, laid out with the gate-matrix placer, lengthened the pass node and
+  its Metal2 row, and extraction then added 0.37 ns to the fall instead of 0.2: the root's
+  wiring costs as much delay as sizing gains, so the solver layout must keep tree roots short.
+- Extraction added 0.05 ns to the rise and 0.2 ns to the fall at the datasheet point; standby
+  leakage was within 0.1 % of the schematic.
