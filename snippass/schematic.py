@@ -30,11 +30,9 @@ from pathlib import Path
 from . import kit
 from .errors import SnipError, StageError
 from .fileio import write_text
-from .logic.netlist import Netlist, cell_netlist, write_spice
-from .logic.order import cell_order
-from .logic.sizes import Design
+from .logic import report
+from .logic.netlist import Netlist, write_spice
 from .logic.spec import CellSpec, function_expr, load_spec
-from .logic.weights import cell_weights
 from .verify import kit_map, leakage, sim
 from .views import liberty, logic_doc, verilog
 
@@ -67,11 +65,10 @@ class Circuit:
     pass_nodes: tuple[str, ...] = ()
 
 
-def our_circuit(spec: CellSpec, run_dir: Path, design: Design | None = None) -> tuple[Circuit, Netlist]:
-    nl = cell_netlist(spec, design=design)
-    sp = write_spice(nl, Path(run_dir) / f"{spec.name}.spice")
-    return Circuit(spec.name, sp, spec.name, nl.ports, nl.inputs, nl.outputs, len(nl.devices),
-                   nl.pass_nodes), nl
+def circuit_of(nl: Netlist, run_dir: Path) -> Circuit:
+    """One of our netlists on the benches (its SPICE written into run_dir)."""
+    sp = write_spice(nl, Path(run_dir) / f"{nl.name}.spice")
+    return Circuit(nl.name, sp, nl.name, nl.ports, nl.inputs, nl.outputs, len(nl.devices), nl.pass_nodes)
 
 
 def kit_circuit(spec: CellSpec, run_dir: Path) -> Circuit:
@@ -108,8 +105,9 @@ def dc_outputs(c: Circuit, rows: dict, corner: str) -> dict:
             for v, r in rows.items()}
 
 
-def stall_flags(c: Circuit, rows: dict, corner: str) -> list[str]:
-    """Restored roots left between the rails (a threshold below VDD when nothing restores)."""
+def stall_flags(rows: dict, corner: str) -> list[str]:
+    """Restored roots (the watched nodes of `standby`) left between the rails: a threshold below
+    VDD when nothing restores them."""
     return leakage.stall_check(rows, sim.corner_of(corner).vdd_v)
 
 
@@ -132,21 +130,21 @@ def worst_arc(points: dict) -> dict:
     return {"ns": round(worst[0], 4), "where": worst[1]}
 
 
-def check_function(c: Circuit, got: dict, model: dict, corner: str) -> None:
-    sim.check_truth(got, model, f"{c.label} {corner}: schematic vs Verilog model")
+def check_function(c: Circuit, settled_bits: dict, rows: dict, model: dict, corner: str) -> None:
+    """Raise unless both the transient (settled_bits) and the DC operating points (standby rows)
+    give the model's outputs at every vector."""
+    sim.check_truth(settled_bits, model, f"{c.label} {corner}: schematic vs Verilog model")
+    sim.check_truth(dc_outputs(c, rows, corner), model, f"{c.label} {corner} DC: schematic vs Verilog model")
 
 
-def measure(c: Circuit, corner: str, run_dir: Path, *, truth: dict | None = None,
-            delay: bool = True) -> dict:
+def measure(c: Circuit, corner: str, run_dir: Path, *, truth: dict | None = None) -> dict:
     """One circuit at one corner: settled outputs, standby rows, stall flags, arcs at the point.
     truth: the function to sensitise arcs with (default: what the circuit settles to)."""
     run_dir = Path(run_dir)
     got = settled(c, corner, run_dir / "func")
     rows = standby(c, corner, run_dir / "leak")
-    out = {"settled": got, "leak": rows, "stall": stall_flags(c, rows, corner) if c.pass_nodes else []}
-    if delay:
-        out["arcs"] = arcs_at_point(c, truth if truth is not None else got, corner, run_dir / "arcs")
-    return out
+    return {"settled": got, "leak": rows, "stall": stall_flags(rows, corner),
+            "arcs": arcs_at_point(c, truth if truth is not None else got, corner, run_dir / "arcs")}
 
 
 def verilog_model(spec: CellSpec, run_dir: Path) -> dict:
@@ -164,22 +162,18 @@ def check_cell(spec: CellSpec, run_dir: Path) -> dict:
     or a stalled root). Returns plain data (figures.json, docs/logic.md)."""
     run_dir = Path(run_dir)
     (run_dir / "model").mkdir(parents=True, exist_ok=True)
-    ours, nl = our_circuit(spec, run_dir)
+    step, nl = report.step1(spec)  # weights, order and counts as `python -m snippass.logic` says
+    ours = circuit_of(nl, run_dir)
     theirs = kit_circuit(spec, run_dir / "kit")
     model = verilog_model(spec, run_dir / "model")
-    choice = cell_order(spec)
-    weights = cell_weights(spec).weights if choice.source == "weights" else None
     fig = {"name": spec.name, "family": spec.family, "regenerator": nl.regenerator,
            "inputs": list(spec.inputs), "outputs": list(spec.outputs),
-           "weights": {x: str(w) for x, w in weights.items()} if weights else None,
-           "order": list(choice.order), "order_source": choice.source,
-           "tree_transistors": sum(d.role == "pass" for d in nl.devices),
-           "transistors": len(nl.devices),
+           "weights": step.get("weights"), "order": step["order"], "order_source": step["order_source"],
+           "tree_transistors": step["tree_transistors"], "transistors": step["transistors"],
            "kit": {"label": theirs.label, "transistors": theirs.transistors}, "corners": {}}
     for corner in CORNERS:
         m = measure(ours, corner, run_dir / corner / "ours", truth=spec.table)
-        check_function(ours, m["settled"], model, corner)
-        check_function(ours, dc_outputs(ours, m["leak"], corner), model, corner + " DC")
+        check_function(ours, m["settled"], m["leak"], model, corner)
         if m["stall"]:
             raise StageError(f"{spec.name} {corner}: " + "; ".join(m["stall"]))
         k = measure(theirs, corner, run_dir / corner / "kit")

@@ -16,15 +16,18 @@ from __future__ import annotations
 import argparse
 import itertools
 import sys
-from pathlib import Path
 
 from . import kit, schematic
 from .errors import SnipError, SpecError, StageError
-from .logic.sizes import DEFAULTS, REGENERATORS, Design, check_design
+from .logic.netlist import cell_netlist
+from .logic.sizes import DEFAULTS, REGENERATORS, Design, check_design, regenerators_of
 from .logic.spec import load_spec
-from .verify import sim
 
 TOP = 5
+# option groups more than one grid uses
+_PASS_LEAP = {"pa50": {"pass": (0.50, 0.13)}, "pa74": {"pass": (0.74, 0.13)},
+              "pa74L17": {"pass": (0.74, 0.17)}}
+_KEEPER = {"kL13": {"keeper": (0.30, 0.13)}, "kL20": {"keeper": (0.30, 0.20)}}
 _IN = {"min": {"in_inv_n": (0.30, 0.13), "in_inv_p": (0.30, 0.13)},
        "in50": {"in_inv_n": (0.50, 0.13), "in_inv_p": (0.50, 0.13)},
        "in74": {"in_inv_n": (0.74, 0.13), "in_inv_p": (0.74, 0.13)}}
@@ -38,9 +41,8 @@ GRIDS: dict[str, dict[str, dict[str, dict[str, tuple[float, float]]]]] = {
                   "on74L17": {"out_inv_n": (0.74, 0.17)}},
         "out_p": {"op30": {"out_inv_p": (0.30, 0.13)}, "op40": {"out_inv_p": (0.40, 0.13)},
                   "op60": {"out_inv_p": (0.60, 0.13)}},
-        "pass": {"pa50": {"pass": (0.50, 0.13)}, "pa74": {"pass": (0.74, 0.13)},
-                 "pa74L17": {"pass": (0.74, 0.17)}},
-        "keeper": {"kL13": {"keeper": (0.30, 0.13)}, "kL20": {"keeper": (0.30, 0.20)}},
+        "pass": _PASS_LEAP,
+        "keeper": _KEEPER,
     },
     "buffer": {
         "in": _IN,
@@ -51,9 +53,8 @@ GRIDS: dict[str, dict[str, dict[str, dict[str, tuple[float, float]]]]] = {
                 "o30_60": {"out_inv_n": (0.30, 0.13), "out_inv_p": (0.60, 0.13)},
                 "o50_80": {"out_inv_n": (0.50, 0.13), "out_inv_p": (0.80, 0.13)},
                 "o60_100": {"out_inv_n": (0.60, 0.13), "out_inv_p": (1.00, 0.13)}},
-        "pass": {"pa50": {"pass": (0.50, 0.13)}, "pa74": {"pass": (0.74, 0.13)},
-                 "pa74L17": {"pass": (0.74, 0.17)}},
-        "keeper": {"kL13": {"keeper": (0.30, 0.13)}, "kL20": {"keeper": (0.30, 0.20)}},
+        "pass": _PASS_LEAP,
+        "keeper": _KEEPER,
     },
     "cross": {
         "in": _IN,
@@ -74,8 +75,8 @@ def designs(regenerator: str) -> dict[str, Design]:
     if regenerator not in GRIDS:
         raise SpecError(f"unknown regenerator {regenerator!r} (known: {', '.join(GRIDS)})")
     family = REGENERATORS[regenerator][0]
+    # roles no group of the grid sets keep the family default
     base = {r: s for r, s in DEFAULTS[(family, 1)].sizes.items() if r in REGENERATORS[regenerator][1]}
-    base.update(_default_extra(regenerator))
     groups = GRIDS[regenerator]
     out = {}
     for pick in itertools.product(*(sorted(g.items()) for g in groups.values())):
@@ -86,11 +87,6 @@ def designs(regenerator: str) -> dict[str, Design]:
         check_design(d, family, "sizing grid")
         out["_".join([regenerator[:3]] + [name for name, _ in pick])] = d
     return out
-
-
-def _default_extra(regenerator: str) -> dict:
-    """Sizes of roles a family default lacks (the buffer's first inverter), before the grid."""
-    return {"regen_inv_n": (0.74, 0.17), "regen_inv_p": (0.30, 0.13)} if regenerator == "buffer" else {}
 
 
 def fits(worst_leak_pw: dict[str, float], limit_pw: dict[str, float], stall: list[str]) -> bool:
@@ -115,12 +111,12 @@ def scan(cell: str, regenerators: list[str], top: int = TOP) -> dict:
     for regen in regenerators:
         for name, design in designs(regen).items():
             d = base / name
-            ours, _ = schematic.our_circuit(spec, d, design)
+            ours = schematic.circuit_of(cell_netlist(spec, design=design), d)
             row = {"name": name, "design": design, "leak": {}, "stall": [], "arc": {}, "func": {}}
             for c in schematic.CORNERS:
                 leak = schematic.standby(ours, c, d / c / "leak")
                 row["leak"][c] = _worst_leak(leak)
-                row["stall"] += schematic.stall_flags(ours, leak, c)
+                row["stall"] += schematic.stall_flags(leak, c)
             row["fits"] = fits(row["leak"], limit, row["stall"])
             if row["fits"]:
                 try:
@@ -133,12 +129,15 @@ def scan(cell: str, regenerators: list[str], top: int = TOP) -> dict:
     chosen = None
     for r in ranked[:top]:
         d = base / r["name"]
-        ours, _ = schematic.our_circuit(spec, d, r["design"])
+        ours = schematic.circuit_of(cell_netlist(spec, design=r["design"]), d)
         try:
             for c in schematic.CORNERS:
-                got = schematic.settled(ours, c, d / c / "func")
-                dc = schematic.dc_outputs(ours, schematic.standby(ours, c, d / c / "dc"), c)
-                r["func"][c] = got == spec.table and dc == spec.table
+                try:
+                    schematic.check_function(ours, schematic.settled(ours, c, d / c / "func"),
+                                             schematic.standby(ours, c, d / c / "dc"), spec.table, c)
+                    r["func"][c] = True
+                except StageError:
+                    r["func"][c] = False
             arcs = schematic.arcs_at_point(ours, spec.table, "slow", d / "slow" / "arcs")
             r["arc"]["slow"] = schematic.worst_arc(arcs)
         except StageError as e:
@@ -183,11 +182,11 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         spec = load_spec(a.cell)
-        regens = a.regenerator or [r for r, (fam, _) in REGENERATORS.items() if fam == spec.family]
+        own = regenerators_of(spec.family)
+        regens = a.regenerator or own
         for r in regens:
-            if r not in GRIDS or REGENERATORS[r][0] != spec.family:
-                raise SpecError(f"regenerator {r!r} is not one of family {spec.family}'s "
-                                f"({', '.join(x for x, (f, _) in REGENERATORS.items() if f == spec.family)})")
+            if r not in own:
+                raise SpecError(f"regenerator {r!r} is not one of family {spec.family}'s ({', '.join(own)})")
         kit.pdk_root()
         lines = summary_lines(scan(a.cell, regens, a.top))
     except SnipError as e:

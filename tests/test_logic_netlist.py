@@ -7,9 +7,10 @@ import re
 import pytest
 
 from snippass.errors import SpecError, StageError
-from snippass.logic.netlist import (ROLES, cell_netlist, cdl_text, fmt_len, size_problem,
-                                    spice_text, write_cdl, write_cdl_library, write_spice)
-from snippass.logic.sizes import CELL_DESIGNS, DEFAULTS, RESTORING_ROLES, Design, design_of
+from snippass.logic.netlist import (cell_netlist, cdl_text, fmt_len, spice_text, write_cdl,
+                                    write_cdl_library, write_spice)
+from snippass.logic.sizes import (CELL_DESIGNS, DEFAULTS, RESTORING_ROLES, ROLES, Design, design_of,
+                                  size_problem)
 from snippass.logic.spec import CellSpec, function_expr, load_spec, vectors
 from test_logic_spec import _eval, spec_of
 

@@ -69,31 +69,28 @@ def _circuit(gates, drives, inputs=("A", "B", "C")):
                    tuple(Gate(*g) for g in gates), tuple(Drive(*d) for d in drives))
 
 
-def test_same_kind_chains_merge():
-    # XOR(XOR(A, B), C): one 3-input XOR, 1/3 each
-    c = _circuit([("xor", 0, 1), ("xor", 2, 3)], [(4, False)])
-    assert weights.circuit_weights(c) == {"A": Fr(1, 3), "B": Fr(1, 3), "C": Fr(1, 3)}
-    assert weights.circuit_text(c) == ["Y0 = XOR(C, A, B)"]
+THIRD, QUARTER, HALF = Fr(1, 3), Fr(1, 4), Fr(1, 2)
+
+
+@pytest.mark.parametrize("gates, text, want", [
+    # same-kind chains merge: XOR(XOR(A, B), C) is one 3-input XOR, 1/3 each
+    ([("xor", 0, 1), ("xor", 2, 3)], "Y0 = XOR(C, A, B)", (THIRD, THIRD, THIRD)),
     # A | B | C as OR(OR(A, B), C)
-    c = _circuit([("or", 0, 1), ("or", 2, 3)], [(4, False)])
-    assert weights.circuit_weights(c) == {"A": Fr(1, 3), "B": Fr(1, 3), "C": Fr(1, 3)}
+    ([("or", 0, 1), ("or", 2, 3)], None, (THIRD, THIRD, THIRD)),
     # C & ~(A | B) = AND(C, ~A, ~B): the OR read negated by an AND is an AND of negations
-    c = _circuit([("or", 0, 1), ("and_not_b", 2, 3)], [(4, False)])
-    assert weights.circuit_text(c) == ["Y0 = AND(C, ~A, ~B)"]
-    assert weights.circuit_weights(c) == {"A": Fr(1, 3), "B": Fr(1, 3), "C": Fr(1, 3)}
-
-
-def test_different_kinds_do_not_merge():
-    # C & (A | B): an OR under an AND stays two gates
-    c = _circuit([("or", 0, 1), ("and", 2, 3)], [(4, False)])
-    assert weights.circuit_weights(c) == {"A": Fr(1, 4), "B": Fr(1, 4), "C": Fr(1, 2)}
+    ([("or", 0, 1), ("and_not_b", 2, 3)], "Y0 = AND(C, ~A, ~B)", (THIRD, THIRD, THIRD)),
+    # different kinds do not merge: C & (A | B) stays two gates
+    ([("or", 0, 1), ("and", 2, 3)], None, (QUARTER, QUARTER, HALF)),
     # C & (A ^ B)
-    c = _circuit([("xor", 0, 1), ("and", 2, 3)], [(4, False)])
-    assert weights.circuit_weights(c) == {"A": Fr(1, 4), "B": Fr(1, 4), "C": Fr(1, 2)}
+    ([("xor", 0, 1), ("and", 2, 3)], None, (QUARTER, QUARTER, HALF)),
     # C & ~(A & B): the AND read negated is an OR of negations, not part of the AND
-    c = _circuit([("and", 0, 1), ("and_not_b", 2, 3)], [(4, False)])
-    assert weights.circuit_text(c) == ["Y0 = AND(C, OR(~A, ~B))"]
-    assert weights.circuit_weights(c) == {"A": Fr(1, 4), "B": Fr(1, 4), "C": Fr(1, 2)}
+    ([("and", 0, 1), ("and_not_b", 2, 3)], "Y0 = AND(C, OR(~A, ~B))", (QUARTER, QUARTER, HALF)),
+])
+def test_chains_merge_only_within_one_kind(gates, text, want):
+    c = _circuit(gates, [(4, False)])
+    assert weights.circuit_weights(c) == dict(zip("ABC", want))
+    if text is not None:
+        assert weights.circuit_text(c) == [text]
 
 
 def test_a_gate_read_twice_is_not_merged_and_sums_its_readers():

@@ -7,7 +7,7 @@ import pytest
 
 from snippass import gaps, kit, schematic
 from snippass.errors import StageError
-from snippass.logic.netlist import cell_netlist, write_spice
+from snippass.logic.netlist import cell_netlist
 from snippass.logic.spec import load_spec
 from snippass.verify import sim
 from snippass.views import logic_doc
@@ -70,10 +70,10 @@ def test_worst_arc_is_the_slowest_edge():
 
 # ---------------------------------------------------------------- planted faults
 
-def _circuit(nl, tmp_path, devices):
-    sp = write_spice(dataclasses.replace(nl, devices=tuple(devices)), tmp_path / f"{nl.name}.spice")
-    return schematic.Circuit(nl.name, sp, nl.name, nl.ports, nl.inputs, nl.outputs, len(devices),
-                             nl.pass_nodes)
+def _circuit(nl, folder, devices):
+    """The netlist with its devices replaced, on the benches (SPICE in a folder of its own)."""
+    folder.mkdir()
+    return schematic.circuit_of(dataclasses.replace(nl, devices=tuple(devices)), folder)
 
 
 def _model(spec, folder):
@@ -81,20 +81,23 @@ def _model(spec, folder):
     return schematic.verilog_model(spec, folder)
 
 
+def _check_function(c, model, folder):
+    """The schematic check's function step at typ: transient and DC against the model."""
+    schematic.check_function(c, schematic.settled(c, "typ", folder / "func"),
+                             schematic.standby(c, "typ", folder / "dc"), model, "typ")
+
+
 def test_mux2_with_s_and_a0_swapped_fails_the_function_check(tmp_path):
     spec = load_spec("leap_mux2_1")
     nl = cell_netlist(spec)
+    model = _model(spec, tmp_path / "model")
     swap = {"S": "A0", "A0": "S"}
     devs = [dataclasses.replace(d, d=swap.get(d.d, d.d), g=swap.get(d.g, d.g), s=swap.get(d.s, d.s))
             for d in nl.devices]
-    c = _circuit(nl, tmp_path, devs)
-    got = schematic.settled(c, "typ", tmp_path / "func")
     with pytest.raises(StageError, match="wrong outputs at vectors"):
-        schematic.check_function(c, got, _model(spec, tmp_path / "model"), "typ")
+        _check_function(_circuit(nl, tmp_path / "bad", devs), model, tmp_path / "bad")
     # the intact cell passes the same check
-    ok = _circuit(nl, tmp_path, nl.devices)
-    schematic.check_function(ok, schematic.settled(ok, "typ", tmp_path / "ok"),
-                             _model(spec, tmp_path / "model2"), "typ")
+    _check_function(_circuit(nl, tmp_path / "ok", nl.devices), model, tmp_path / "ok")
 
 
 def _cut(nl, node):
@@ -111,37 +114,31 @@ def _cut(nl, node):
 # Cut nodes on the path to a pin: the complement rail the output inverter reads (xor2 n1; the
 # full adder's S' root n1 and CO' root n3) and a node both sum rails share (n4). A cut on the
 # function rail alone is repaired by its cross-coupled pull-up (the pin never reads that rail),
-# so only timing could show it.
+# so only timing could show it. The xor2 cut shows only in DC: a transient from one previous
+# state keeps the right charge on the floating half.
 @pytest.mark.parametrize("cell, node", [("cpl_xor2_1", "n1"), ("cpl_fa_1", "n1"),
                                         ("cpl_fa_1", "n3"), ("cpl_fa_1", "n4")])
 def test_cut_cpl_tree_node_fails_the_function_check(cell, node, tmp_path):
     spec = load_spec(cell)
     nl = cell_netlist(spec)
     assert sum(node in (d.d, d.s) for d in nl.devices if d.role == "pass") >= 2
-    c = _circuit(nl, tmp_path, _cut(nl, node))
     model = _model(spec, tmp_path / "model")
     with pytest.raises(StageError, match=r"wrong outputs at vectors|undefined|still moving"):
-        schematic.check_function(c, schematic.settled(c, "typ", tmp_path / "func"), model, "typ")
-        rows = schematic.standby(c, "typ", tmp_path / "dc")
-        schematic.check_function(c, schematic.dc_outputs(c, rows, "typ"), model, "typ DC")
-    # the intact cell passes both
-    ok = _circuit(nl, tmp_path, nl.devices)
-    schematic.check_function(ok, schematic.settled(ok, "typ", tmp_path / "ok"), model, "typ")
-    schematic.check_function(ok, schematic.dc_outputs(ok, schematic.standby(ok, "typ", tmp_path / "okdc"),
-                                                       "typ"), model, "typ DC")
+        _check_function(_circuit(nl, tmp_path / "cut", _cut(nl, node)), model, tmp_path / "cut")
+    _check_function(_circuit(nl, tmp_path / "ok", nl.devices), model, tmp_path / "ok")
 
 
 @pytest.mark.parametrize("corner", schematic.CORNERS)
 def test_removed_feedback_pmos_is_flagged_by_the_standby_check(corner, tmp_path):
     spec = load_spec("leap_maj3_1")
     nl = cell_netlist(spec)
-    c = _circuit(nl, tmp_path, [d for d in nl.devices if d.role != "keeper"])
-    flags = schematic.stall_flags(c, schematic.standby(c, corner, tmp_path / "leak"), corner)
+    c = _circuit(nl, tmp_path / "bad", [d for d in nl.devices if d.role != "keeper"])
+    flags = schematic.stall_flags(schematic.standby(c, corner, tmp_path / "leak"), corner)
     assert flags and all("below VDD-0.05 V" in f for f in flags)
     # buffered LEAP: the root carries X itself, high at the vectors with two or more ones
     assert any(f.startswith("vector 011: node n0 high") for f in flags), flags
-    intact = _circuit(nl, tmp_path, nl.devices)
-    assert schematic.stall_flags(intact, schematic.standby(intact, corner, tmp_path / "ok"), corner) == []
+    intact = _circuit(nl, tmp_path / "ok", nl.devices)
+    assert schematic.stall_flags(schematic.standby(intact, corner, tmp_path / "ok" / "leak"), corner) == []
 
 
 @pytest.mark.parametrize("corner", schematic.CORNERS)
@@ -149,8 +146,8 @@ def test_removed_cpl_pullup_is_flagged_by_the_standby_check(corner, tmp_path):
     spec = load_spec("cpl_xor2_1")
     nl = cell_netlist(spec)
     first = next(i for i, d in enumerate(nl.devices) if d.role == "pullup")
-    c = _circuit(nl, tmp_path, [d for i, d in enumerate(nl.devices) if i != first])
-    flags = schematic.stall_flags(c, schematic.standby(c, corner, tmp_path / "leak"), corner)
+    c = _circuit(nl, tmp_path / "bad", [d for i, d in enumerate(nl.devices) if i != first])
+    flags = schematic.stall_flags(schematic.standby(c, corner, tmp_path / "leak"), corner)
     root = nl.devices[first].d
     assert any(f"node {root} high" in f for f in flags), flags
 

@@ -28,7 +28,7 @@ from ..errors import StageError
 from ..fileio import write_text
 from . import obdd
 from .order import cell_order
-from .sizes import ROLE_KIND, ROLES, Design, check_design, design_of, size_problem  # noqa: F401
+from .sizes import Design, check_design, design_of
 from .spec import CellSpec
 
 NMOS = "sg13_lv_nmos"
@@ -118,14 +118,15 @@ def cell_netlist(spec: CellSpec, *, order: Sequence[str] | None = None,
         tree = obdd.cell_obdd(spec, order, complement=design.regenerator == "inverter")
         net = b.trees(tree)
         for out in spec.outputs:
-            root = net[tree.graph["roots"][out]]
+            node = tree.graph["roots"][out]
+            root, is_pass = net[node], tree.nodes[node]["kind"] == "var"
             if design.regenerator == "inverter":
                 b.inverter(root, out, "out")
-                b.keeper(root, gate=out, is_pass=tree.nodes[tree.graph["roots"][out]]["kind"] == "var")
+                b.keeper(root, gate=out, is_pass=is_pass)
             else:
                 mid = b.names.fresh(f"{out}_b")
                 b.inverter(root, mid, "regen")
-                b.keeper(root, gate=mid, is_pass=tree.nodes[tree.graph["roots"][out]]["kind"] == "var")
+                b.keeper(root, gate=mid, is_pass=is_pass)
                 b.inverter(mid, out, "out")
     return b.netlist(design)
 

@@ -12,7 +12,7 @@ one (width_um, length_um) per device role. The roles, by regenerator:
            other rail's root (cross-coupled); out_inv on the complement rail drives the pin.
   every design: in_inv (the complements the trees need), pass (tree NMOS).
 
-Chosen per cell from measured scans (snippass/logic/sizing_study.py, docs/sizing.md); a cell
+Chosen per cell from measured scans (snippass/sizing_study.py, docs/sizing.md); a cell
 with no entry of its own takes its family's default.
 """
 from __future__ import annotations
@@ -53,14 +53,15 @@ def size_problem(role: str, w_um: float, l_um: float) -> str:
     return f"w={w_um} l={l_um} outside {w0}<=w<={w1}, {l0}<=l<={l1} (0.01 grid)"
 
 
+def regenerators_of(family: str) -> list[str]:
+    """The regenerators a family can be built with, in REGENERATORS order."""
+    return [r for r, (fam, _) in REGENERATORS.items() if fam == family]
+
+
 @dataclass(frozen=True)
 class Design:
     regenerator: str
     sizes: Mapping[str, tuple[float, float]]  # role -> (width_um, length_um)
-
-    @property
-    def family(self) -> str:
-        return REGENERATORS[self.regenerator][0]
 
 
 def check_design(design: Design, family: str, where: str) -> None:
