@@ -8,7 +8,7 @@ STAMP := $(VENV)/.installed
 export TMPDIR ?= /tmp
 export TERM ?= xterm
 
-.PHONY: all library test block clean venv
+.PHONY: all library test block xcheck clean venv
 
 all: library
 
@@ -26,13 +26,19 @@ library: $(STAMP)
 block: $(STAMP)
 	$(PY) -m pytest -q tests/test_block.py
 
-# Rebuild from source, check every spec at schematic level, then every test (the block
+# Independent bench: re-simulate every committed Liberty entry and every datasheet/README figure.
+xcheck: $(STAMP)
+	$(PY) -m snippass.xcheck
+
+# Rebuild from source, check every spec at schematic level, re-simulate every committed Liberty
+# entry and datasheet/README figure on xcheck's own bench, then every test (the block
 # included); the gap list is printed whatever happened, and the first failure's status is the
 # target's status.
 test: $(STAMP)
 	@rc=0; \
 	$(PY) -m snippass.build || rc=$$?; \
 	$(PY) -m snippass.schematic || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
+	$(PY) -m snippass.xcheck || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
 	$(PY) -m pytest -q tests || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
 	$(PY) -m snippass.gaps; \
 	exit $$rc

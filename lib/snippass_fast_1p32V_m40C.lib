@@ -41,6 +41,12 @@ library (snippass_fast_1p32V_m40C) {
     index_1 ("0.0186, 0.174, 0.6408, 2.5074");
     index_2 ("0.001, 0.039, 0.108, 0.3");
   }
+  power_lut_template (snippass_power_4x4_71782) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+    index_2 ("0.001, 0.039, 0.108, 0.3");
+  }
   cell (leap_xor2_1) {
     area : 19.9584;
     cell_leakage_power : 343.685;
@@ -64,7 +70,7 @@ library (snippass_fast_1p32V_m40C) {
       direction : "output";
       function : "(A^B)";
       min_capacitance : 0.001;
-      max_capacitance : 0.3;
+      max_capacitance : 0.128;
       timing () {
         related_pin : "A";
         sdf_cond : "(B == 1'b0)";
@@ -340,6 +346,148 @@ library (snippass_fast_1p32V_m40C) {
             "0.0938969, 0.307004, 0.600977, 1.27567", \
             "0.129675, 0.334289, 0.612871, 1.27788", \
             "0.254554, 0.48243, 0.721704, 1.35071" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.01297, 0.0226812, 0.0382876, 0.0820347", \
+            "0.0147663, 0.0249708, 0.041251, 0.0851445", \
+            "0.0244706, 0.0350232, 0.0518359, 0.0964079", \
+            "0.0606784, 0.0732524, 0.0917507, 0.13919" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.022436, 0.0228134, 0.022822, 0.023122", \
+            "0.021854, 0.0222935, 0.0223629, 0.0225563", \
+            "0.0237807, 0.0244245, 0.0245944, 0.0247252", \
+            "0.0378104, 0.0380529, 0.0382829, 0.0385441" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0298569, 0.0424727, 0.0621484, 0.115531", \
+            "0.0299603, 0.0429732, 0.0628332, 0.116096", \
+            "0.0327692, 0.045494, 0.0652508, 0.1184", \
+            "0.0442885, 0.056884, 0.0767649, 0.130007" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.00607806, 0.00663448, 0.00673436, 0.00692865", \
+            "0.00593414, 0.00614844, 0.00637225, 0.00661476", \
+            "0.00959471, 0.00808141, 0.00780817, 0.00783169", \
+            "0.0276112, 0.0249285, 0.0214582, 0.0182926" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0298569, 0.0424727, 0.0621484, 0.115531", \
+            "0.0299603, 0.0429732, 0.0628332, 0.116096", \
+            "0.0327692, 0.045494, 0.0652508, 0.1184", \
+            "0.0606784, 0.0732524, 0.0917507, 0.13919" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.022436, 0.0228134, 0.022822, 0.023122", \
+            "0.021854, 0.0222935, 0.0223629, 0.0225563", \
+            "0.0237807, 0.0244245, 0.0245944, 0.0247252", \
+            "0.0378104, 0.0380529, 0.0382829, 0.0385441" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0181947, 0.0310892, 0.050345, 0.103039", \
+            "0.01951, 0.0322945, 0.0519974, 0.104862", \
+            "0.0312385, 0.0438506, 0.0637143, 0.117067", \
+            "0.0740239, 0.0893755, 0.111395, 0.167319" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0201138, 0.0201116, 0.020107, 0.0204065", \
+            "0.0197774, 0.0199935, 0.0200604, 0.0202726", \
+            "0.0209642, 0.0211303, 0.02129, 0.0214911", \
+            "0.0281657, 0.0273652, 0.0274001, 0.0276117" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0189229, 0.0292618, 0.0452454, 0.0892274", \
+            "0.0224663, 0.0328914, 0.0492937, 0.0935569", \
+            "0.0343286, 0.048572, 0.0663295, 0.111393", \
+            "0.0791999, 0.102786, 0.130494, 0.184206" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.00619508, 0.00669432, 0.00673321, 0.00689348", \
+            "0.00667071, 0.0067313, 0.00683444, 0.00698824", \
+            "0.0106898, 0.00934472, 0.00897933, 0.00883063", \
+            "0.033073, 0.0252499, 0.0221886, 0.0198384" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0189229, 0.0310892, 0.050345, 0.103039", \
+            "0.0224663, 0.0328914, 0.0519974, 0.104862", \
+            "0.0343286, 0.048572, 0.0663295, 0.117067", \
+            "0.0791999, 0.102786, 0.130494, 0.184206" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0201138, 0.0201116, 0.020107, 0.0204065", \
+            "0.0197774, 0.0199935, 0.0200604, 0.0202726", \
+            "0.0209642, 0.0211303, 0.02129, 0.0214911", \
+            "0.033073, 0.0273652, 0.0274001, 0.0276117" \
           );
         }
       }

@@ -41,6 +41,12 @@ library (snippass_typ_1p20V_25C) {
     index_1 ("0.0186, 0.174, 0.6408, 2.5074");
     index_2 ("0.001, 0.039, 0.108, 0.3");
   }
+  power_lut_template (snippass_power_4x4_71782) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+    index_2 ("0.001, 0.039, 0.108, 0.3");
+  }
   cell (leap_xor2_1) {
     area : 19.9584;
     cell_leakage_power : 159.46;
@@ -64,7 +70,7 @@ library (snippass_typ_1p20V_25C) {
       direction : "output";
       function : "(A^B)";
       min_capacitance : 0.001;
-      max_capacitance : 0.3;
+      max_capacitance : 0.128;
       timing () {
         related_pin : "A";
         sdf_cond : "(B == 1'b0)";
@@ -122,7 +128,7 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.307873, 0.676238, 1.30539, 3.04538", \
+            "0.308167, 0.676238, 1.30539, 3.04538", \
             "0.375397, 0.744469, 1.37346, 3.11297", \
             "0.525034, 0.894047, 1.52351, 3.26203", \
             "0.838402, 1.2092, 1.83864, 3.57666" \
@@ -132,7 +138,7 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.084932, 0.506033, 1.28569, 3.45882", \
+            "0.0849324, 0.506033, 1.28569, 3.45882", \
             "0.0849292, 0.505967, 1.28571, 3.45881", \
             "0.0843869, 0.506046, 1.2857, 3.45881", \
             "0.0873397, 0.506089, 1.28441, 3.45852" \
@@ -167,7 +173,7 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.307873, 0.676238, 1.30539, 3.04538", \
+            "0.308167, 0.676238, 1.30539, 3.04538", \
             "0.375397, 0.744469, 1.37346, 3.11297", \
             "0.525034, 0.894047, 1.52351, 3.26203", \
             "0.838402, 1.2092, 1.83864, 3.57666" \
@@ -177,7 +183,7 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.084932, 0.506033, 1.28569, 3.45882", \
+            "0.0849324, 0.506033, 1.28569, 3.45882", \
             "0.0849292, 0.505967, 1.28571, 3.45881", \
             "0.0843869, 0.506046, 1.2857, 3.45881", \
             "0.0900831, 0.506089, 1.28441, 3.45852" \
@@ -234,7 +240,7 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.271901, 0.747401, 1.40423, 2.94048", \
+            "0.271904, 0.747401, 1.40423, 2.94048", \
             "0.338446, 0.819034, 1.48321, 3.02679", \
             "0.50593, 0.995949, 1.66745, 3.2281", \
             "0.840398, 1.32663, 2.01049, 3.59229" \
@@ -326,7 +332,7 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.271901, 0.747401, 1.40423, 2.94048", \
+            "0.271904, 0.747401, 1.40423, 2.94048", \
             "0.338446, 0.819034, 1.48321, 3.02679", \
             "0.50593, 0.995949, 1.66745, 3.2281", \
             "0.840398, 1.32663, 2.01049, 3.59229" \
@@ -343,13 +349,155 @@ library (snippass_typ_1p20V_25C) {
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        when : "!B";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.010986, 0.0181749, 0.0300044, 0.0624013", \
+            "0.011252, 0.019076, 0.0313387, 0.0642036", \
+            "0.0161933, 0.0243328, 0.037222, 0.0713746", \
+            "0.0347078, 0.0444351, 0.0585354, 0.0947411" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0183602, 0.0188362, 0.0188492, 0.0191378", \
+            "0.0175294, 0.0178818, 0.0179432, 0.0182866", \
+            "0.0178143, 0.0182159, 0.0183257, 0.0185879", \
+            "0.0207996, 0.0211946, 0.0215399, 0.0217067" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0244892, 0.034126, 0.0485335, 0.0873708", \
+            "0.024248, 0.0342087, 0.0490602, 0.0882563", \
+            "0.0251968, 0.0351732, 0.0503763, 0.0908048", \
+            "0.0300202, 0.0399616, 0.0552723, 0.0963188" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.00495226, 0.00544517, 0.00554226, 0.00563258", \
+            "0.00461868, 0.00487291, 0.00504122, 0.00517357", \
+            "0.00522368, 0.00498815, 0.00508047, 0.0052306", \
+            "0.0116092, 0.00914624, 0.00809005, 0.00746721" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0244892, 0.034126, 0.0485335, 0.0873708", \
+            "0.024248, 0.0342087, 0.0490602, 0.0882563", \
+            "0.0251968, 0.0351732, 0.0503763, 0.0908048", \
+            "0.0347078, 0.0444351, 0.0585354, 0.0963188" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0183602, 0.0188362, 0.0188492, 0.0191378", \
+            "0.0175294, 0.0178818, 0.0179432, 0.0182866", \
+            "0.0178143, 0.0182159, 0.0183257, 0.0185879", \
+            "0.0207996, 0.0211946, 0.0215399, 0.0217067" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0148799, 0.0249023, 0.0390139, 0.0773244", \
+            "0.0148945, 0.024957, 0.0397374, 0.0785951", \
+            "0.0201554, 0.0299371, 0.0452175, 0.0856604", \
+            "0.0429413, 0.0545184, 0.0708747, 0.112941" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.01634, 0.0164716, 0.0165615, 0.016825", \
+            "0.0159652, 0.0162144, 0.016358, 0.0167665", \
+            "0.0160102, 0.0162825, 0.0164028, 0.01678", \
+            "0.0177665, 0.0176448, 0.017798, 0.0179531" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0157255, 0.0237203, 0.0358148, 0.0684121", \
+            "0.0171327, 0.0249333, 0.0374455, 0.070614", \
+            "0.0230043, 0.0328552, 0.0460552, 0.0804682", \
+            "0.0435702, 0.0605748, 0.0794322, 0.117833" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.00499359, 0.0054958, 0.00552579, 0.00559513", \
+            "0.00489394, 0.00517231, 0.00527917, 0.00536026", \
+            "0.00606144, 0.0056402, 0.00564883, 0.00569221", \
+            "0.0122658, 0.00996669, 0.00915466, 0.00848611" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.0157255, 0.0249023, 0.0390139, 0.0773244", \
+            "0.0171327, 0.024957, 0.0397374, 0.0785951", \
+            "0.0230043, 0.0328552, 0.0460552, 0.0856604", \
+            "0.0435702, 0.0605748, 0.0794322, 0.117833" \
+          );
+        }
+        fall_power (snippass_power_4x4_71782) {
+          index_1 ("0.0186, 0.174, 0.6408, 2.5074");
+          index_2 ("0.001, 0.039, 0.108, 0.3");
+          values ( \
+            "0.01634, 0.0164716, 0.0165615, 0.016825", \
+            "0.0159652, 0.0162144, 0.016358, 0.0167665", \
+            "0.0160102, 0.0162825, 0.0164028, 0.01678", \
+            "0.0177665, 0.0176448, 0.017798, 0.0179531" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00768039;
-      rise_capacitance : 0.00769346;
-      fall_capacitance : 0.00766732;
+      capacitance : 0.00769511;
+      rise_capacitance : 0.00769353;
+      fall_capacitance : 0.00769668;
     }
     pin (B) {
       direction : "input";

@@ -26,7 +26,7 @@ from .layout.gds import layout_cell, merge_gds
 from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
 from .logic.sizes import DEFAULTS, design_of
 from .logic.spec import CellSpec, function_expr, load_spec
-from .verify import abut, drc, leakage, lvs, netmap, pex, sim, xor_kit
+from .verify import abut, characterise, drc, kit_liberty, leakage, lvs, netmap, pex, sim, timing, xor_kit
 from .views import datasheet, lef, liberty, verilog
 
 # The library: the cells `make` ships, and the kit cell each is measured against.
@@ -102,7 +102,7 @@ def stage_pex(nl: Netlist, gds: Path, cdl: Path) -> Path:
     out = pex.extract(gds, cdl, nl.name, kit.run_dir("pex", nl.name))
     if not netmap.rename_nets(out, nl):
         raise StageError(f"extracted netlist of {nl.name} is not the schematic circuit")
-    return out
+    return pex.sort_capacitors(out)
 
 
 def standby_flags(rows: dict, kit_rows: dict, corner: str) -> list[str]:
@@ -132,11 +132,11 @@ def stage_sim(res: CellResult) -> None:
 
 def stage_liberty(res: CellResult) -> None:
     spec = res.spec
-    info = liberty.info_from_spec(spec, round(res.width_um * res.height_um, 4))
+    info = timing.info_from_spec(spec, round(res.width_um * res.height_um, 4))
     for c in CORNERS:
-        res.timing[c] = liberty.characterise(res.pex, spec.name, list(res.netlist.ports), info, c,
+        res.timing[c] = characterise.characterise(res.pex, spec.name, list(res.netlist.ports), info, c,
                                              kit.run_dir("liberty", f"{spec.name}/{c}"),
-                                             leakage_rows=res.leak[c])
+                                             watch_nodes=res.netlist.pass_nodes, leakage_rows=res.leak[c])
 
 
 def build_cell(name: str) -> CellResult:
@@ -177,9 +177,11 @@ def stage_library(results: list[CellResult]) -> dict:
     problems = lef.check_lef(out / f"{LIB_NAME}.lef", gds)
     if problems:
         raise StageError(f"LEF check: {problems[0]}")
+    # one max_capacitance per output, good at every corner
+    max_cap = {r.name: liberty.max_capacitance_pf([r.timing[c] for c in CORNERS]) for r in results}
     for c in CORNERS:
         liberty.write_liberty([r.timing[c] for r in results], c, out / lib_file(c),
-                              library_name=lib_file(c)[:-4])
+                              library_name=lib_file(c)[:-4], max_cap_pf=max_cap)
     funcs = {r.name: {o: function_expr(r.spec, o, "verilog") for o in r.spec.outputs} for r in results}
     verilog.write_verilog(names, out / lib_file("typ"), out / f"{LIB_NAME}.v", funcs)
     problems = verilog.check_verilog_delays(out / f"{LIB_NAME}.v", out / lib_file("typ"))
@@ -229,29 +231,15 @@ def cell_figures(r: CellResult) -> dict:
 DATASHEET_POINT = (1, 1)
 
 
-def kit_table_value(kit_cell: str, corner: str, pin: str, output: str, when: str, table: str,
-                    slew_ns: float, load_pf: float) -> float:
-    """A kit Liberty table entry at an exact index point."""
-    i1, i2, vals = liberty.arc_table(liberty.kit_cell_group(kit_cell, corner), output, pin, when, table)
-    return vals[_index_of(i1, slew_ns)][_index_of(i2, load_pf)]
-
-
-def _index_of(xs: list[float], x: float) -> int:
-    for i, v in enumerate(xs):
-        if abs(v - x) <= 1e-9 + 1e-6 * abs(x):
-            return i
-    raise StageError(f"{x} is not a kit table index point ({xs})")
-
-
 def delay_point(r: CellResult, corner: str = "typ") -> dict:
     t = r.timing[corner]
     pin, out = r.spec.inputs[0], r.spec.outputs[0]
     side = {p: 0 for p in r.spec.inputs if p != pin}
     slew, load = t.slews_ns[DATASHEET_POINT[0]], t.loads_pf[DATASHEET_POINT[1]]
     when = "&".join(f"!{p}" for p in side)
-    ours = {k: liberty.table_value(t, pin=pin, output=out, side=side, table=k, slew_ns=slew, load_pf=load)
+    ours = {k: t.value(pin=pin, output=out, side=side, table=k, slew_ns=slew, load_pf=load)
             for k in ("cell_rise", "cell_fall")}
-    kit_v = {k: kit_table_value(r.kit_cell, corner, pin, out, when, k, slew, load)
+    kit_v = {k: kit_liberty.kit_table_value(r.kit_cell, corner, pin, out, when, k, slew, load)
              for k in ("cell_rise", "cell_fall")}
     return {"output": out, "related_pin": pin, "corner": corner, "when": when, "slew_ns": slew,
             "load_pf": load, "ours_rise_ns": ours["cell_rise"], "ours_fall_ns": ours["cell_fall"],

@@ -33,8 +33,8 @@ from .fileio import write_text
 from .logic import report
 from .logic.netlist import Netlist, write_spice
 from .logic.spec import CellSpec, function_expr, load_spec
-from .verify import kit_map, leakage, sim
-from .views import liberty, logic_doc, verilog
+from .verify import characterise, kit_liberty, kit_map, leakage, sim, timing
+from .views import logic_doc, verilog
 
 CORNERS = ("typ", "slow")
 # Kit counterparts by name (pins in the same order as ours); a cell not named here is measured
@@ -48,7 +48,7 @@ LOAD_FANOUT = 4  # functional check: each output loaded with 4 kit inv_1 inputs
 
 
 def datasheet_point(corner: str = "typ") -> tuple[float, float]:
-    slews, loads = liberty.kit_index("sg13g2_xor2_1", corner, pick=(POINT_INDEX,))
+    slews, loads = kit_liberty.kit_index(characterise.INDEX_CELL, corner, (POINT_INDEX,))
     return slews[0], loads[0]
 
 
@@ -113,10 +113,10 @@ def stall_flags(rows: dict, corner: str) -> list[str]:
 
 def arcs_at_point(c: Circuit, truth: dict, corner: str, run_dir: Path) -> dict:
     """Every sensitised arc of the circuit's own function at the datasheet point."""
-    info = liberty.CellInfo(c.subckt, c.inputs, c.outputs, dict(truth), {}, 1.0)
+    info = timing.CellInfo(c.subckt, c.inputs, c.outputs, dict(truth), {}, 1.0)
     slew, load = datasheet_point(corner)
-    return liberty.arcs_at_point(c.netlist, c.subckt, list(c.ports), info, corner, run_dir,
-                                 slew_ns=slew, load_pf=load)
+    return characterise.arcs_at_point(c.netlist, c.subckt, list(c.ports), info, corner, run_dir,
+                                      slew_ns=slew, load_pf=load, watch_nodes=c.pass_nodes)
 
 
 def worst_arc(points: dict) -> dict:

@@ -7,11 +7,15 @@ import pytest
 
 from snippass import build, kit
 from snippass.block import run_block
-from snippass.block.flow import cdl_subckts, count_masters
+from snippass.block.flow import BlockResult, cdl_subckts, count_masters
 from snippass.block.parity import Xor2Pins, parity_verilog
 from snippass.errors import SpecError, StageError
+from snippass.verify.drc import DrcResult
+from snippass.verify.lvs import LvsResult
 
 CELL = "leap_xor2_1"
+# A parity-16 tree is 15 two-input cells, all ours: a kit xor2 in their place is a failure.
+EXPECTED_COUNTS = {CELL: 15, "sg13g2_xor2_1": 0}
 
 
 @pytest.fixture(scope="module")
@@ -71,8 +75,33 @@ def test_block_lvs_match(block):
     assert block.lvs.match, block.lvs.summary()
 
 
-def test_block_keeps_fifteen_leap_xor2(block):
-    assert block.cell_counts.get(CELL, 0) == 15, block.cell_counts
-    assert "sg13g2_xor2_1" not in block.cell_counts
-    assert block.hold_ws_ns >= 0, block.summary()
-    assert block.setup_ws_ns >= 0, block.summary()
+def test_block_keeps_fifteen_leap_xor2_and_meets_timing(block):
+    assert block.problems(EXPECTED_COUNTS) == [], block.summary()
+
+
+def _result(counts=None, setup_ns=0.0, hold_ns=0.0) -> BlockResult:
+    """A block result as run_block returns it, with made-up figures."""
+    return BlockResult(design="parity16", cell=CELL,
+                       cell_counts={CELL: 15, "sg13g2_dfrbpq_1": 17} if counts is None else counts,
+                       drc=DrcResult("parity16", 0), lvs=LvsResult("parity16", True, Path("lvs_run.txt")),
+                       core_area_um2=10000.0, cell_area_um2=900.0, setup_ws_ns=setup_ns,
+                       hold_ws_ns=hold_ns, run_dir=Path("run"), gds=Path("6_final.gds"),
+                       cdl=Path("parity16_lvs.cdl"), netlist=Path("6_final.v"))
+
+
+@pytest.mark.parametrize("change, problem", [
+    ({}, None),                                                  # slack exactly 0, 15 cells
+    ({"setup_ns": -1e-6}, "setup worst slack"),
+    ({"hold_ns": -1e-6}, "hold worst slack"),
+    ({"setup_ns": 1e-6, "hold_ns": 1e-6}, None),
+    ({"counts": {CELL: 14}}, f"{CELL}: 14 instances, expected 15"),
+    ({"counts": {CELL: 16}}, f"{CELL}: 16 instances, expected 15"),
+    ({"counts": {}}, f"{CELL}: 0 instances, expected 15"),
+    ({"counts": {CELL: 15, "sg13g2_xor2_1": 1}}, "sg13g2_xor2_1: 1 instances, expected 0"),
+])
+def test_problems_each_side(change, problem):
+    problems = _result(**change).problems(EXPECTED_COUNTS)
+    if problem is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and problems[0].startswith(problem), problems

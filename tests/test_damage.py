@@ -1,7 +1,6 @@
 """Each check must fail on a damaged copy: every sign-off stage is shown to bite."""
 import json
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as kdb
@@ -11,10 +10,10 @@ from snippass import build, kit
 from snippass.errors import StageError
 from snippass.logic.spec import load_spec
 from snippass.rules import load_rules
-from snippass.verify import leakage, pex, resim, sim
+from snippass.verify import leakage, pex, sim
 from snippass.verify.drc import run_drc
 from snippass.verify.lvs import run_lvs
-from snippass.views import lef, liberty
+from snippass.views import lef
 
 CELL = "leap_xor2_1"
 
@@ -104,24 +103,6 @@ def test_lef_pin_moved_off_its_shape_is_caught(tmp_path):
     moved = text[:m.start(2)] + f"{float(m.group(2)) + 1.0:.3f}" + text[m.end(2):]
     (tmp_path / "moved.lef").write_text(moved)
     assert lef.check_lef(tmp_path / "moved.lef", build.library_gds())
-
-
-def test_halved_delay_is_caught_by_resimulation(tmp_path, figures):
-    src = (kit.LIB / build.lib_file("typ")).read_text()
-
-    def halve(m):
-        nums = re.sub(r"[\d.eE+-]+", lambda n: format(float(n.group(0)) / 2, ".6g"), m.group(2))
-        return m.group(1) + nums
-
-    bad = re.sub(r'(cell_rise \(\w+\) \{.*?values \()(.*?\))', halve, src, flags=re.S)
-    assert bad != src
-    (tmp_path / "halved.lib").write_text(bad)
-    spec = load_spec(CELL)
-    info = liberty.info_from_spec(spec, figures["cells"][CELL]["area_um2"])
-    chk = resim.check_arc(tmp_path / "halved.lib", kit.BUILD / "pex" / CELL / f"{CELL}.pex.spice",
-                          list(build.drawn_netlist(spec).ports), info, "typ", tmp_path / "resim",
-                          pin="A", output="X", side={"B": 0}, table="cell_rise")
-    assert not chk.ok, chk.summary()
 
 
 @pytest.mark.parametrize("corner", build.CORNERS)

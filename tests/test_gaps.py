@@ -81,3 +81,86 @@ def test_schematic_limits_each_side(leak, arc, missed):
 @pytest.mark.parametrize("ours, ok", [(0.40, True), (0.4001, False), (0.1, True)])
 def test_delay_limit_is_relative_to_the_kit(ours, ok):
     assert gaps.delay_ok(ours, 0.20) is ok
+
+
+# ---- each limit just inside and just past, per corner and per edge
+
+KIT_PW = {"00": 150.0, "01": 180.0, "10": 170.0}  # the limit is the worst kit vector, 180 pW
+
+
+@pytest.mark.parametrize("ours_pw, ok", [
+    ({"00": 180.0}, True),                      # equal to the limit
+    ({"00": 180.0 - 1e-6}, True),               # absolute tiny below
+    ({"00": 180.0 * (1 - 1e-9)}, True),         # relative tiny below
+    ({"00": 175.0, "01": 100.0}, True),         # above the kit's best vector, below its worst
+    ({"00": 180.0 + 1e-6}, False),              # absolute tiny above
+    ({"00": 180.0 * (1 + 1e-9)}, False),        # relative tiny above
+    ({"00": 100.0, "11": 180.0 + 1e-6}, False),  # one vector over is enough
+])
+def test_leakage_limit_each_side(ours_pw, ok):
+    assert gaps.leakage_limit_pw(KIT_PW.values()) == 180.0
+    assert gaps.leakage_ok(ours_pw.values(), KIT_PW.values()) is ok
+
+
+def _built_leakage(over: str, ours_pw: float) -> dict:
+    """A cell's leakage figures as the build judges them (gaps.leakage_ok per corner), with
+    corner `over` at ours_pw against the kit's 180 pW and the other corners well inside."""
+    leak = {c: {"00": ours_pw if c == over else 100.0} for c in gaps.KIT_CORNERS}
+    return {"leakage_pw": leak,
+            "leakage_limit_pw": {c: gaps.leakage_limit_pw(KIT_PW.values()) for c in gaps.KIT_CORNERS},
+            "leakage_ok": {c: gaps.leakage_ok(leak[c].values(), KIT_PW.values()) for c in gaps.KIT_CORNERS}}
+
+
+@pytest.mark.parametrize("corner", gaps.KIT_CORNERS)
+@pytest.mark.parametrize("ours_pw, missed", [
+    (180.0, False), (180.0 - 1e-6, False), (180.0 * (1 - 1e-9), False),
+    (180.0 + 1e-6, True), (180.0 * (1 + 1e-9), True),
+])
+def test_leakage_row_at_each_corner(corner, ours_pw, missed):
+    now = gaps.misses(_figures(**_built_leakage(corner, ours_pw)))
+    assert set(now) == ({f"leakage/c1/{corner}"} if missed else set())
+
+
+# Multiples of the kit's delay: exactly 2x and just under are met, 2x(1 + 1e-9) is missed.
+RATIO_MET = [(2.0, False), (1.999, False), (2.0 * (1 + 1e-9), True)]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("ratio, missed", RATIO_MET)
+def test_delay_row_each_edge(edge, ratio, missed):
+    kit_ns = {"rise": 0.356604, "fall": 0.236138}
+    delay = {**_CELL["delay"], **{f"kit_{e}_ns": kit_ns[e] for e in kit_ns},
+             **{f"ours_{e}_ns": kit_ns[e] * 1.5 for e in kit_ns}}  # the other edge well inside
+    delay[f"ours_{edge}_ns"] = kit_ns[edge] * ratio
+    now = gaps.misses(_figures(delay=delay))
+    assert set(now) == ({"delay/c1/typ"} if missed else set())
+
+
+def _schematic_corners(corner: str, leak_pw: float = 100.0, ratio: float = 1.5) -> dict:
+    """Schematic figures judged at typ and slow; `corner` gets leak_pw and ratio x the kit's
+    worst arc, the other corner stays well inside."""
+    def one(c):
+        at = c == corner
+        return {"leakage_pw": {"00": leak_pw if at else 100.0, "01": 90.0},
+                "kit_leakage_pw": {"00": 150.0, "01": 180.0},
+                "worst_arc": {"ns": 0.3 * (ratio if at else 1.5), "where": "A->X (B=0) fall"},
+                "kit_worst_arc": {"ns": 0.3, "where": "A->X (B=0) rise"}}
+    return {"cells": {"c1": {"kit": {"label": "sg13g2_xor2_1"},
+                             "corners": {c: one(c) for c in ("typ", "slow")}}}}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("ratio, missed", RATIO_MET)
+def test_schematic_delay_row_at_each_corner(corner, ratio, missed):
+    now = gaps.schematic_misses(_schematic_corners(corner, ratio=ratio))
+    assert set(now) == ({f"schematic/delay/c1/{corner}"} if missed else set())
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("leak_pw, missed", [
+    (180.0, False), (180.0 - 1e-6, False), (180.0 * (1 - 1e-9), False),
+    (180.0 + 1e-6, True), (180.0 * (1 + 1e-9), True),
+])
+def test_schematic_leakage_row_at_each_corner(corner, leak_pw, missed):
+    now = gaps.schematic_misses(_schematic_corners(corner, leak_pw=leak_pw))
+    assert set(now) == ({f"schematic/leakage/c1/{corner}"} if missed else set())

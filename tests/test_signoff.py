@@ -1,11 +1,10 @@
 """Sign-off of what the build made: kit DRC/LVS, abutment, function after extraction against
 the Verilog model (run in Icarus), no kit copy, committed views equal the regenerated ones."""
-import re
 
 from snippass import build, kit
 from snippass.logic.spec import function_expr, load_spec
-from snippass.verify import drc, lvs, resim, sim, xor_kit
-from snippass.views import lef, liberty, verilog
+from snippass.verify import drc, lvs, sim, xor_kit
+from snippass.views import datasheet, lef, liberty_compare, verilog
 
 
 def test_cells_clean(built_cells):
@@ -43,31 +42,17 @@ def test_committed_cdl_equals_regenerated(views):
 def test_committed_liberty_within_tolerance(views):
     for c in build.CORNERS:
         f = build.lib_file(c)
-        assert liberty.compare_liberty(kit.LIB / f, views / f, rel=0.01, abs_ns=0.0005) == [], f
+        assert liberty_compare.compare_liberty(kit.LIB / f, views / f) == [], f
 
 
 def test_verilog_delays_equal_liberty():
     assert verilog.check_verilog_delays(kit.LIB / "snippass.v", kit.LIB / build.lib_file("typ")) == []
 
 
-def _same_but_numbers(a: str, b: str, rel: float = 0.01, abs_tol: float = 1e-4) -> list[str]:
-    """Where two texts differ: words must be equal, numbers within rel (or abs_tol)."""
-    num = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
-    out = []
-    for k, (la, lb) in enumerate(zip(a.splitlines(), b.splitlines(), strict=False)):
-        if num.split(la) != num.split(lb) or len(num.findall(la)) != len(num.findall(lb)) or \
-                not all(liberty.within(float(x), float(y), rel, abs_tol)
-                        for x, y in zip(num.findall(la), num.findall(lb))):
-            out.append(f"line {k + 1}: {la!r} vs {lb!r}")
-    if len(a.splitlines()) != len(b.splitlines()):
-        out.append("line counts differ")
-    return out
-
-
 def test_committed_datasheets_match_regenerated(built_cells, views):
     for name in built_cells:
         committed = (kit.LIB / "datasheets" / f"{name}.md").read_text()
-        assert _same_but_numbers(committed, (views / "datasheets" / f"{name}.md").read_text()) == [], name
+        assert datasheet.compare_numbers_text(committed, (views / "datasheets" / f"{name}.md").read_text()) == [], name
 
 
 def test_committed_verilog_is_written_from_committed_liberty(built_cells, tmp_path):
@@ -77,25 +62,6 @@ def test_committed_verilog_is_written_from_committed_liberty(built_cells, tmp_pa
              for n in built_cells}
     again = verilog.write_verilog(built_cells, kit.LIB / build.lib_file("typ"), tmp_path / "v.v", funcs)
     assert again.read_text() == (kit.LIB / "snippass.v").read_text()
-
-
-def test_same_but_numbers_bites():
-    assert _same_but_numbers("a 1.000 b", "a 1.005 b") == []
-    assert _same_but_numbers("a 1.000 b", "a 1.020 b") != []
-    assert _same_but_numbers("a 1.000 b", "a 1.000 c") != []
-
-
-def test_one_arc_resimulated_matches_table(figures, tmp_path):
-    for name, f in figures["cells"].items():
-        spec = load_spec(name)
-        info = liberty.info_from_spec(spec, f["area_um2"])
-        pex = kit.BUILD / "pex" / name / f"{name}.pex.spice"
-        pin, out = spec.inputs[0], spec.outputs[0]
-        side = {p: 0 for p in spec.inputs if p != pin}
-        for table in ("cell_rise", "cell_fall"):
-            chk = resim.check_arc(kit.LIB / build.lib_file("typ"), pex, list(build.drawn_netlist(spec).ports),
-                                  info, "typ", tmp_path / table, pin=pin, output=out, side=side, table=table)
-            assert chk.ok, chk.summary()
 
 
 def test_opensta_reads_committed_liberty(tmp_path):

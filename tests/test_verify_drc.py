@@ -1,5 +1,6 @@
-"""The DRC verdict: a report left by an earlier run is never read, and a rule table that
-crashed in the kit's parallel mode fails the run even though the deck exits 0."""
+"""The DRC verdict: items counted from the report, the deck's exit code agreeing with them;
+a report left by an earlier run is never read, and a rule table that crashed in the kit's
+parallel mode fails the run even though the deck exits 0."""
 import sys
 
 import klayout.rdb as rdb
@@ -8,13 +9,15 @@ import pytest
 from snippass.errors import StageError
 from snippass.verify import drc
 
-# Stands in for the kit's run_drc.py: writes an empty report into --run_dir, logs what
-# FAKE_LOG says and exits 0, as the real deck does after a table crashed under --mp.
+# Stands in for the kit's run_drc.py: copies FAKE_LYRDB as the report into --run_dir, logs
+# what FAKE_LOG says and exits FAKE_EXIT (0 unless set, as the real deck does after a table
+# crashed under --mp).
 FAKE_DECK = """
 import os, shutil, sys
 run_dir = [a.split("=", 1)[1] for a in sys.argv if a.startswith("--run_dir=")][0]
 shutil.copy(os.environ["FAKE_LYRDB"], os.path.join(run_dir, "cell_full.lyrdb"))
 print(os.environ["FAKE_LOG"])
+sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 """
 
 
@@ -53,3 +56,53 @@ def test_report_of_an_earlier_run_is_not_read(fake_deck, monkeypatch):
 def test_folder_without_report_is_an_error(tmp_path):
     with pytest.raises(StageError, match="0 reports"):
         drc.report_items(tmp_path)
+
+
+@pytest.mark.parametrize("by_rule, exit_code, errors", [
+    ({}, 0, 0),                          # no item, exit 0: clean
+    ({"M1.b": 1}, 1, 1),                 # one item, exit 1: one error
+    ({"M1.b": 2, "Cnt.a": 1}, 1, 3),     # items are counted over every rule
+])
+def test_verdict_counts_items(by_rule, exit_code, errors):
+    result = drc.verdict("cell", exit_code, by_rule)
+    assert result.errors == errors
+    assert result.clean is (errors == 0)
+
+
+@pytest.mark.parametrize("by_rule, exit_code", [
+    ({}, 1),              # the deck says violations, the report has none
+    ({"M1.b": 1}, 0),     # the deck says clean, the report has one item
+    ({"M1.b": 1}, 2),     # an exit that is neither clean nor violations
+    ({}, 2),
+])
+def test_verdict_exit_code_must_agree_with_report(by_rule, exit_code):
+    with pytest.raises(StageError, match=f"exit {exit_code} disagrees"):
+        drc.verdict("cell", exit_code, by_rule)
+
+
+def test_crash_line_anywhere_in_the_log_fails(fake_deck, monkeypatch):
+    monkeypatch.setenv("FAKE_LOG", "table metal1 done\nERROR | via1 generated an exception: x\ntable metal2 done")
+    with pytest.raises(StageError, match="crashed"):
+        drc.run_drc(fake_deck / "x.gds", "cell", fake_deck / "run")
+
+
+def _one_item_report(path):
+    db = rdb.ReportDatabase("drc")
+    db.create_item(db.create_cell("cell").rdb_id(), db.create_category("M1.b").rdb_id())
+    db.save(str(path))
+    return path
+
+
+def test_run_drc_one_item_exit_1_is_one_error(fake_deck, monkeypatch):
+    monkeypatch.setenv("FAKE_LOG", "all tables done")
+    monkeypatch.setenv("FAKE_LYRDB", str(_one_item_report(fake_deck / "one.lyrdb")))
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    result = drc.run_drc(fake_deck / "x.gds", "cell", fake_deck / "run")
+    assert (result.clean, result.errors, result.by_rule) == (False, 1, {"M1.b": 1})
+
+
+def test_run_drc_one_item_exit_0_raises(fake_deck, monkeypatch):
+    monkeypatch.setenv("FAKE_LOG", "all tables done")
+    monkeypatch.setenv("FAKE_LYRDB", str(_one_item_report(fake_deck / "one.lyrdb")))
+    with pytest.raises(StageError, match="exit 0 disagrees with report"):
+        drc.run_drc(fake_deck / "x.gds", "cell", fake_deck / "run")

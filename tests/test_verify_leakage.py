@@ -6,7 +6,7 @@ import pytest
 
 from snippass import kit
 from snippass.verify import leakage, sim
-from snippass.views.liberty import kit_cell_group
+from snippass.verify.kit_liberty import kit_cell_group
 
 CASES = Path(__file__).parent / "cases"
 PORTS = ["X", "A", "B", "VDD", "VSS"]
@@ -79,3 +79,36 @@ def test_stall_margin_each_side(volts, flagged):
     assert bool(flags) is flagged, flags
     if flagged:
         assert flags[0].startswith("vector 01: node n0")
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.32])
+@pytest.mark.parametrize("offset_v, flagged", [
+    (0.05, False), (0.0501, True),    # high side, VDD - 0.05 V at the slow and fast supplies
+])
+def test_stall_margin_follows_vdd(vdd, offset_v, flagged):
+    rows = {(1, 1): leakage.LeakRow((1, 1), 100.0, 0.05, 0.0, {"n0": vdd - offset_v})}
+    assert bool(leakage.stall_check(rows, vdd)) is flagged
+
+
+@pytest.mark.parametrize("i_vdd_na, flagged", [
+    (2.0, False),                          # equal to the cap
+    (2.0 - 1e-9, False),
+    (2.0 + 1e-9, True),                    # absolute tiny above
+    (2.0 * (1 + 1e-9), True),              # relative tiny above
+])
+def test_supply_current_cap_each_side(i_vdd_na, flagged):
+    rows = {(0, 0): leakage.LeakRow((0, 0), 100.0, i_vdd_na, 0.0, {"n0": 1.2})}
+    flags = leakage.stall_check(rows, 1.2, i_vdd_limit_na=2.0)
+    assert bool(flags) is flagged, flags
+    if flagged:
+        assert flags == [f"vector 00: supply current {i_vdd_na:.3f} nA above 2.0 nA"]
+
+
+@pytest.mark.parametrize("margin_v, ok", [(0.0, False), (1e-6, True), (0.599, True), (0.6, False)])
+def test_margin_lies_between_0_and_half_vdd(margin_v, ok):
+    rows = {(0, 0): leakage.LeakRow((0, 0), 100.0, 0.05, 0.0, {"n0": 1.2})}
+    if ok:
+        assert leakage.stall_check(rows, 1.2, node_margin_v=margin_v) == []
+    else:
+        with pytest.raises(Exception, match="node_margin_v"):
+            leakage.stall_check(rows, 1.2, node_margin_v=margin_v)

@@ -159,3 +159,41 @@ def test_two_outputs_of_one_function_simulate_with_one_keeper():
     assert sum(d.role == "keeper" for d in nl.devices) == 1
     for corner in ("typ", "slow"):
         sim.check_truth(_settle(nl, spec, corner, "same"), spec.table, f"leap_same_1 {corner}")
+
+
+# Settle thresholds: a 1 is at least 80 % of VDD, a 0 at most 20 %, at each kit supply.
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+@pytest.mark.parametrize("volts_of, bit", [
+    (lambda vdd: 0.8 * vdd, 1),                    # exactly 80 %: a 1
+    (lambda vdd: vdd, 1),
+    (lambda vdd: 0.8 * vdd - 1e-9, None),          # just below: undefined
+    (lambda vdd: 0.8 * vdd * (1 - 1e-9), None),
+    (lambda vdd: 0.2 * vdd, 0),                    # exactly 20 %: a 0
+    (lambda vdd: 0.0, 0),
+    (lambda vdd: 0.2 * vdd + 1e-9, None),          # just above: undefined
+    (lambda vdd: 0.2 * vdd * (1 + 1e-9), None),
+], ids=["high", "vdd", "high-abs", "high-rel", "low", "zero", "low-abs", "low-rel"])
+def test_to_bit_each_side(vdd, volts_of, bit):
+    volts = volts_of(vdd)
+    if bit is None:
+        with pytest.raises(StageError, match="undefined"):
+            sim.to_bit(volts, vdd, "X")
+    else:
+        assert sim.to_bit(volts, vdd, "X") == bit
+
+
+@pytest.mark.parametrize("end_v, before_v, bit", [
+    (1.2, 1.2, 1), (0.0, 0.0, 0),
+    (1.2, 0.96, 1),           # the earlier sample just reads 1 already
+    (0.0, 0.24, 0),           # ... just reads 0 already
+    (1.2, 0.0, "moving"),     # was 0, is 1
+    (0.0, 1.2, "moving"),     # was 1, is 0
+    (1.2, 0.96 - 1e-9, "undefined"),   # the earlier sample between the thresholds
+    (0.0, 0.24 + 1e-9, "undefined"),
+])
+def test_settled_bit_needs_the_earlier_sample_to_agree(end_v, before_v, bit):
+    if isinstance(bit, str):
+        with pytest.raises(StageError, match=bit):
+            sim.settled_bit(end_v, before_v, 1.2, "X")
+    else:
+        assert sim.settled_bit(end_v, before_v, 1.2, "X") == bit

@@ -1,10 +1,11 @@
-"""Datasheet view: figures from a plain dict into Markdown, leakage limit applied per corner."""
+"""Datasheet view: figures from a plain dict into Markdown, leakage limit applied per corner;
+the tolerance a regenerated datasheet is held to."""
 import copy
 
 import pytest
 
 from snippass.errors import SpecError
-from snippass.views.datasheet import write_datasheet
+from snippass.views.datasheet import compare_numbers_text, write_datasheet
 
 # TEST DATA: our numbers are made up; the kit typ numbers are sg13g2_xor2_1's Liberty values.
 INFO = {
@@ -76,3 +77,38 @@ def test_missing_key_is_named_and_nothing_written(tmp_path):
     with pytest.raises(SpecError, match="missing key leakage.slow"):
         write_datasheet(bad, tmp_path / "bad.md")
     assert not (tmp_path / "bad.md").exists()
+
+
+# 1 % of the larger number or 1e-4, whichever is larger.
+@pytest.mark.parametrize("a, b, same", [
+    ("| Rise (ns) | 100.0 |", "| Rise (ns) | 101.0 |", True),     # 1 % of 101 is 1.01: inside
+    ("| Rise (ns) | 100.0 |", "| Rise (ns) | 99.0 |", True),      # exactly 1 % of 100
+    ("| Rise (ns) | 100.0 |", "| Rise (ns) | 101.02 |", False),   # + just past 1 %
+    ("| Rise (ns) | 100.0 |", "| Rise (ns) | 98.99 |", False),    # - just past 1 %
+    ("| Cap | 0.0001 |", "| Cap | 0.0002 |", True),               # exactly 1e-4 (1 % is far less)
+    ("| Cap | 0.0001 |", "| Cap | 0.0 |", True),
+    ("| Cap | 0.0001 |", "| Cap | 0.00021 |", False),            # + just past 1e-4
+    ("| Cap | 0.0001 |", "| Cap | -0.00001 |", False),           # - just past 1e-4
+    ("| Cap | 1e-4 |", "| Cap | 1.5e-4 |", True),
+    ("| A=0 B=0 | 150.000 |", "| A=0 B=1 | 150.000 |", False),   # a word (here a small number) moved
+    ("| Rise (ns) | 0.5000 |", "| Fall (ns) | 0.5000 |", False),
+])
+def test_compare_numbers_each_side(a, b, same):
+    assert (compare_numbers_text(a, b) == []) is same
+    assert (compare_numbers_text(b, a) == []) is same
+
+
+def test_compare_numbers_names_the_line_and_counts():
+    a = "# c\n| Rise (ns) | 100.0 |\n"
+    assert compare_numbers_text(a, "# c\n| Rise (ns) | 103.0 |\n") == [
+        "line 2: '| Rise (ns) | 100.0 |' vs '| Rise (ns) | 103.0 |'"]
+    assert compare_numbers_text(a, a + "extra\n") == ["line counts differ: 2 vs 3"]
+
+
+def test_regenerated_datasheet_compares_equal(tmp_path):
+    text = write_datasheet(INFO, tmp_path / "a.md").read_text()
+    moved = copy.deepcopy(INFO)
+    moved["delay"]["ours_rise_ns"] *= 1.005
+    assert compare_numbers_text(text, write_datasheet(moved, tmp_path / "b.md").read_text()) == []
+    moved["delay"]["ours_rise_ns"] *= 1.02
+    assert compare_numbers_text(text, write_datasheet(moved, tmp_path / "c.md").read_text()) != []

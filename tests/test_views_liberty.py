@@ -1,64 +1,27 @@
-"""Liberty characterisation of the LEAP XOR2 schematic, checked by OpenSTA, by a rerun, by an
-off-grid re-simulation and against the kit's own xor2_1 tables."""
-import dataclasses
+"""Liberty writer on made-up characterisation data (no simulation): the kit's header and
+grouping, internal_power as the kit writes it, max_capacitance at its limit, OpenSTA reads it."""
 import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from snippass import kit
-from snippass.errors import SpecError
-from snippass.logic.spec import load_spec
-from snippass.verify.sim import fmt
+from snippass.errors import StageError
+from snippass.verify import characterise as ch
+from snippass.verify import sim, timing
 from snippass.views import liberty as lb
 
-CASES = Path(__file__).parent / "cases"
-SCH = CASES / "leap_xor2_1_sch.spice"
-PORTS = ["X", "A", "B", "VDD", "VSS"]
-SPEC = load_spec("leap_xor2_1")
-AREA_UM2 = 12.7008  # placeholder until the layout stage gives the real one
-LIBNAME = {"typ": "snippass_typ_1p20V_25C", "slow": "snippass_slow_1p08V_125C"}
+from liberty_data import LOADS, SLEWS, made_up_timing
 
-
-def info(area=AREA_UM2):
-    return lb.info_from_spec(SPEC, area)
-
-
-@pytest.fixture(scope="module")
-def ours():
-    """Characterise at typ and slow; write one Liberty per corner."""
-    out = {}
+def test_header_matches_kit_liberty(tmp_path):
     for corner in ("typ", "slow"):
-        rd = kit.run_dir("liberty", f"leap_xor2_1_{corner}")
-        t = lb.characterise(SCH, "leap_xor2_1", PORTS, info(), corner, rd)
-        path = lb.write_liberty([t], corner, rd / f"{LIBNAME[corner]}.lib", library_name=LIBNAME[corner])
-        out[corner] = (t, path)
-    return out
-
-
-def test_tables_are_complete_and_sane(ours):
-    t, _ = ours["typ"]
-    assert len(t.slews_ns) >= 3 and len(t.loads_pf) >= 3
-    assert {(a.related_pin, a.when, a.sense) for a in t.arcs} == {
-        ("A", "!B", "positive_unate"), ("A", "B", "negative_unate"),
-        ("B", "!A", "positive_unate"), ("B", "A", "negative_unate")}
-    for a in t.arcs:
-        for name in lb.TABLES:
-            v = np.array(a.tables[name])
-            assert (v > 0).all()
-            assert (np.diff(v, axis=1) > 0).all(), (a, name)  # more load, slower
-    for p in ("A", "B"):
-        assert 0.002 < t.pin_cap_pf[p][0] < 0.02
-    assert set(t.leakage_pw) == {(0, 0), (0, 1), (1, 0), (1, 1)}
-    assert t.cell_leakage_pw == pytest.approx(sum(t.leakage_pw.values()) / 4)
-
-
-def test_header_matches_kit_liberty(ours):
-    for corner in ("typ", "slow"):
-        kit_text = kit.stdcell_lib(ours[corner][0].corner.liberty_name).read_text()[:20000]
-        text = ours[corner][1].read_text()
+        c = sim.corner_of(corner)
+        path = lb.write_liberty([made_up_timing("leap_xor2_1", corner)], corner, tmp_path / f"{corner}.lib",
+                                library_name=f"snippass_{c.liberty_name}")
+        kit_text = kit.stdcell_lib(c.liberty_name).read_text()[:20000]
+        text = path.read_text()
         for key, _ in lb.HEADER_ATTRS:
             pat = re.compile(r"^  " + key + r"\s*[:(][^\n]*$", re.M)
             mine, theirs = pat.search(text), pat.search(kit_text)
@@ -69,111 +32,102 @@ def test_header_matches_kit_liberty(ours):
         assert mine.group(2).split() == opc.group(2).split()
 
 
-def run_sta(tmp: Path, libs, script: str = "") -> str:
-    tcl = tmp / "read.tcl"
-    tcl.write_text("".join(f"read_liberty {p}\n" for p in libs) + script + "exit\n")
-    p = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)],
-                       stdin=subprocess.DEVNULL, capture_output=True, text=True, cwd=tmp)
-    assert p.returncode == 0, p.stdout + p.stderr
-    return p.stdout + p.stderr
+def _groups(path: Path, cell: str, output: str, kind: str) -> list:
+    pin = parse_liberty(path.read_text()).get_group("cell", cell).get_group("pin", output)
+    return pin.get_groups(kind)
 
 
-def test_opensta_reads_and_times_it(ours):
-    rd = kit.run_dir("liberty_sta", "leap_xor2_1")
-    (rd / "top.v").write_text("module top (input a, input b, output y);\n"
-                              "  leap_xor2_1 u0 (.A(a), .B(b), .X(y));\nendmodule\n")
-    for corner in ("typ", "slow"):
-        log = run_sta(rd, [ours[corner][1]],
-                      "read_verilog top.v\nlink_design top\n"
-                      "set_input_transition 0.1 [all_inputs]\nset_load 0.02 [all_outputs]\n"
-                      "report_checks -unconstrained -from a -to y -digits 4\n")
-        assert "warning" not in log.lower() and "error" not in log.lower(), log
-        assert "u0/X" in log and "data arrival time" in log, log
+def _key(g) -> tuple[str, str]:
+    return str(g["related_pin"]).strip('"'), str(g.get("when", "")).strip('"')
 
 
-def test_rerun_is_byte_identical(ours):
-    rd = kit.run_dir("liberty", "leap_xor2_1_typ_rerun")
-    t = lb.characterise(SCH, "leap_xor2_1", PORTS, info(), "typ", rd)
-    path = lb.write_liberty([t], "typ", rd / "again.lib", library_name=LIBNAME["typ"])
-    assert path.read_bytes() == ours["typ"][1].read_bytes()
-    assert lb.compare_liberty(path, ours["typ"][1]) == []
+def test_non_unate_pin_groups_as_the_kit(tmp_path):
+    """XOR: per pin one group per side state and an unconditioned one holding the max, for
+    timing and for internal_power alike (the kit's sg13g2_xor2_1 does the same)."""
+    t = made_up_timing("leap_xor2_1")
+    path = lb.write_liberty([t], "typ", tmp_path / "x.lib")
+    want = {("A", "!B"), ("A", "B"), ("A", ""), ("B", "!A"), ("B", "A"), ("B", "")}
+    for kind in ("timing", "internal_power"):
+        assert {_key(g) for g in _groups(path, "leap_xor2_1", "X", kind)} == want, kind
+    power = {_key(g): g for g in _groups(path, "leap_xor2_1", "X", "internal_power")}
+    for pin in ("A", "B"):
+        arcs = [a for a in t.arcs if a.related_pin == pin]
+        for name in timing.POWER_TABLES:
+            got = power[pin, ""].get_group(name).get_array("values")
+            assert got[2][1] == pytest.approx(max(a.tables[name][2][1] for a in arcs), rel=1e-5)
+            assert str(power[pin, ""].get_group(name).args[0]).startswith("snippass_power_4x4_")
+    assert "power_lut_template (snippass_power_4x4_" in path.read_text()
+    assert "variable_1 : input_transition_time;" in path.read_text()
 
 
-def test_compare_liberty_finds_a_changed_figure(ours, tmp_path):
-    text = ours["typ"][1].read_text()
-    t = ours["typ"][0]
-    arc = t.arcs[0]
-    old = fmt(arc.tables["cell_fall"][1][2])
-    assert text.count(old) == 1
-    changed = tmp_path / "changed.lib"
-    changed.write_text(text.replace(old, fmt(float(old) * 1.03)))
-    diff = lb.compare_liberty(changed, ours["typ"][1])
-    assert len(diff) == 1 and "cell_fall[1][2]" in diff[0]
-    # within 1 % is not a mismatch
-    changed.write_text(text.replace(old, fmt(float(old) * 1.005)))
-    assert lb.compare_liberty(changed, ours["typ"][1]) == []
+def test_unate_pin_has_one_group_holding_the_max(tmp_path):
+    t = made_up_timing("leap_maj3_1")
+    path = lb.write_liberty([t], "typ", tmp_path / "m.lib")
+    for kind in ("timing", "internal_power"):
+        assert sorted(_key(g) for g in _groups(path, "leap_maj3_1", "X", kind)) == [("A", ""), ("B", ""), ("C", "")]
+    g = {_key(x): x for x in _groups(path, "leap_maj3_1", "X", "timing")}[("B", "")]
+    arcs = [a for a in t.arcs if a.related_pin == "B"]
+    assert len(arcs) == 2 and str(g["timing_sense"]) == "positive_unate"
+    assert g.get_group("cell_fall").get_array("values")[3][3] == pytest.approx(
+        max(a.tables["cell_fall"][3][3] for a in arcs), rel=1e-5)
 
 
-def test_compare_liberty_finds_what_only_one_side_has(ours, tmp_path):
-    """A leakage state, an arc or a pin gained or lost is a difference whichever file has it."""
-    text = ours["typ"][1].read_text()
-    start = text.index("    leakage_power () {")
-    less = tmp_path / "less.lib"
-    less.write_text(text[:start] + text[text.index("    }\n", start) + 6:])
-    for a, b, side in ((less, ours["typ"][1], "again.lib"), (ours["typ"][1], less, "again.lib")):
-        diff = lb.compare_liberty(a, b)
-        assert any("leakage_power when" in d and "only in" in d for d in diff), diff
-    renamed = tmp_path / "renamed.lib"
-    renamed.write_text(text.replace("pin (B)", "pin (C)"))
-    diff = lb.compare_liberty(ours["typ"][1], renamed)
-    assert any("pin B: only in" in d for d in diff) and any("pin C: only in" in d for d in diff), diff
+# ---------------------------------------------------------------- max_capacitance at its limit
+
+def test_max_capacitance_keeps_output_transition_within_max_transition():
+    # transition at 2.5074 ns slew: 0.27074 + 8 * load ns; it reaches 2.5074 between the loads
+    # 0.108 and 0.3 at 0.279583 pF (linear); x 0.95 margin, down to 0.1 fF: 0.2656 pF
+    assert lb.max_capacitance_pf([made_up_timing("leap_xor2_1")]) == {"X": 0.2656}
+    # the slowest corner decides: a steeper slope gives a smaller load for every corner
+    slow = made_up_timing("leap_xor2_1", "slow", slope_ns_per_pf=12.0)
+    assert lb.max_capacitance_pf([made_up_timing("leap_xor2_1"), slow])["X"] < 0.2656
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_resimulated_arc_lies_on_its_table(ours, corner):
-    t, _ = ours[corner]
-    rd = kit.run_dir("liberty_resim", f"leap_xor2_1_{corner}")
-    # on a grid point (the CI check) and off the grid (table interpolation is good enough)
-    for slew, load in ((t.slews_ns[1], t.loads_pf[2]), (0.3, 0.07)):
-        p = lb.resimulate_arc(SCH, "leap_xor2_1", PORTS, info(), corner, rd, pin="A", output="X",
-                              side={"B": 1}, slew_ns=slew, load_pf=load)
-        for name in lb.TABLES:
-            tv = lb.table_value(t, pin="A", output="X", side={"B": 1}, table=name,
-                                slew_ns=slew, load_pf=load)
-            assert lb.within(getattr(p, name), tv, 0.05, 0.002), (slew, load, name, getattr(p, name), tv)
+@pytest.mark.parametrize("row,want", [
+    ((1.0, 2.0, 2.5074, 3.0), 0.108),             # reaches the limit exactly at an index point
+    ((1.0, 2.0, 2.5074 + 1e-9, 3.0), None),       # just past it: below that point
+    ((2.5074, 2.6, 2.7, 2.8), 0.001),             # exactly at the limit at the smallest load
+    ((1.0, 1.1, 1.2, 2.5074), 0.3),               # exactly at the limit at the largest load
+])
+def test_row_limit_at_the_boundary(row, want):
+    got = lb._row_limit(LOADS, row, lb.MAX_TRANSITION_NS)
+    if want is None:
+        assert 0.039 < got < 0.108
+    else:
+        assert got == pytest.approx(want)
 
 
-def test_kit_xor_bench_matches_kit_tables():
-    """Our bench on the kit's own sg13g2_xor2_1 netlist against the kit's Liberty."""
-    rd = kit.run_dir("liberty", "sg13g2_xor2_1_typ")
-    t = lb.characterise(kit.stdcell_spice(), "sg13g2_xor2_1", PORTS,
-                        dataclasses.replace(info(14.5152), name="sg13g2_xor2_1"), "typ", rd)
-    ref = lb.kit_cell_group("sg13g2_xor2_1", "typ").get_group("pin", "X")
-    pick = list(lb.INDEX_PICK)
-    for a in t.arcs:
-        tg = [g for g in ref.get_groups("timing")
-              if str(g["related_pin"]).strip('"') == a.related_pin
-              and str(g.get("when", "")).strip('"') == a.when][0]
-        for name in lb.TABLES:
-            kit_v = tg.get_group(name).get_array("values")[pick][:, pick]
-            ratio = np.array(a.tables[name]) / kit_v
-            assert abs(ratio.mean() - 1) < 0.04, (a.related_pin, a.when, name, ratio)
-            assert (abs(ratio - 1) < 0.16).all(), (a.related_pin, a.when, name, ratio)
-    # the fast-edge corner of the tables (where the input waveform shape matters least)
-    a = [x for x in t.arcs if x.related_pin == "A" and x.when == "!B"][0]
-    tg = [g for g in ref.get_groups("timing") if str(g.get("when", "")).strip('"') == "!B"][0]
-    kit_rise = tg.get_group("cell_rise").get_array("values")[pick][:, pick]
-    assert abs(a.tables["cell_rise"][0][1] / kit_rise[0][1] - 1) < 0.05
-    cap = float(lb.kit_cell_group("sg13g2_xor2_1", "typ").get_group("pin", "A")["capacitance"])
-    assert t.pin_cap_pf["A"][0] == pytest.approx(cap, rel=0.05)
+def test_output_that_cannot_drive_even_the_smallest_load_is_an_error():
+    t = made_up_timing("leap_xor2_1", slope_ns_per_pf=8.0)
+    bad = timing.Arc("A", "X", (("B", 0),), "positive_unate",
+                     {**t.arcs[0].tables, "rise_transition": tuple((2.6,) * 4 for _ in SLEWS)})
+    with pytest.raises(StageError, match="max transition"):
+        lb.max_capacitance_pf([timing.CellTiming(t.info, t.corner, SLEWS, LOADS, (bad,), t.pin_cap_pf,
+                                                 t.leakage_pw, t.cell_leakage_pw)])
 
 
-def test_bad_spec_is_rejected():
-    with pytest.raises(SpecError, match="must be positive"):
-        info(area=0.0)
-    with pytest.raises(SpecError, match="must set each"):
-        lb.resimulate_arc(SCH, "leap_xor2_1", PORTS, info(), "typ", kit.run_dir("liberty", "bad"),
-                          pin="A", output="X", side={"C": 1}, slew_ns=0.1, load_pf=0.01)
-    with pytest.raises(SpecError, match="not sensitised"):
-        lb.resimulate_arc(SCH, "leap_xor2_1", PORTS, info(), "typ", kit.run_dir("liberty", "bad"),
-                          pin="A", output="Y", side={"B": 1}, slew_ns=0.1, load_pf=0.01)
+def test_written_max_capacitance_and_max_transition(tmp_path):
+    path = lb.write_liberty([made_up_timing("leap_xor2_1")], "typ", tmp_path / "x.lib",
+                            max_cap_pf={"leap_xor2_1": {"X": 0.2}})
+    cell = parse_liberty(path.read_text()).get_group("cell", "leap_xor2_1")
+    assert float(cell.get_group("pin", "X")["max_capacitance"]) == 0.2
+    assert float(cell.get_group("pin", "A")["max_transition"]) == lb.MAX_TRANSITION_NS
+    assert ch.MIN_LOAD_PF == float(cell.get_group("pin", "X")["min_capacitance"])
+
+
+def test_opensta_reads_and_times_it(tmp_path):
+    path = lb.write_liberty([made_up_timing("leap_xor2_1"), made_up_timing("leap_maj3_1")], "typ",
+                            tmp_path / "x.lib")
+    (tmp_path / "top.v").write_text("module top (input a, input b, output y);\n"
+                                    "  leap_xor2_1 u0 (.A(a), .B(b), .X(y));\nendmodule\n")
+    (tmp_path / "read.tcl").write_text(
+        f"read_liberty {path}\nread_verilog top.v\nlink_design top\n"
+        "set_input_transition 0.1 [all_inputs]\nset_load 0.02 [all_outputs]\n"
+        "report_checks -unconstrained -from a -to y -digits 4\nreport_power\nexit\n")
+    p = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", "read.tcl"],
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True, cwd=tmp_path)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0, log
+    assert "warning" not in log.lower() and "error" not in log.lower(), log
+    assert "u0/X" in log and "data arrival time" in log, log
+    assert re.search(r"Internal", log), log

@@ -34,6 +34,7 @@ DIE_UM = 140
 MARGIN_UM = 20  # core 100 um, 20 um inside the die (smallest that the platform PDN accepts)
 PERIOD_NS = 4.0
 IO_DELAY_NS = 0.5
+MIN_SLACK_NS = 0.0  # sign-off: worst setup and hold slack at typ at least this (equal passes)
 
 
 @dataclass(frozen=True)
@@ -56,6 +57,16 @@ class BlockResult:
     @property
     def tree_count(self) -> int:
         return self.cell_counts.get(self.cell, 0)
+
+    def problems(self, expected_counts: dict[str, int]) -> list[str]:
+        """Why the placed block is off: a master whose instance count is not the expected one
+        (0: must be absent), or a worst setup or hold slack below MIN_SLACK_NS. Empty is good."""
+        out = [f"{m}: {self.cell_counts.get(m, 0)} instances, expected {n}"
+               for m, n in sorted(expected_counts.items()) if self.cell_counts.get(m, 0) != n]
+        for kind, slack_ns in (("setup", self.setup_ws_ns), ("hold", self.hold_ws_ns)):
+            if slack_ns < MIN_SLACK_NS:
+                out.append(f"{kind} worst slack {slack_ns:.6f} ns below {MIN_SLACK_NS} ns")
+        return out
 
     def summary(self) -> str:
         counts = ", ".join(f"{k}:{v}" for k, v in sorted(self.cell_counts.items()))

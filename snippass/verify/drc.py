@@ -71,8 +71,13 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, *, cores: int | None = None)
     if TABLE_CRASH in log_path.read_text(errors="replace"):
         raise StageError(f"DRC of {topcell}: a rule table crashed ('{TABLE_CRASH}'); see {log_path}")
     by_rule = report_items(run_dir, f"DRC of {topcell} (exit {proc.returncode}); see {log_path}")
+    return verdict(topcell, proc.returncode, by_rule)
+
+
+def verdict(topcell: str, exit_code: int, by_rule: dict[str, int]) -> DrcResult:
+    """The result from the report's items; the deck's exit code must agree with them (0 with
+    no item, 1 with any: KIT-NOTES), else the run is off and raises."""
     result = DrcResult(topcell, sum(by_rule.values()), by_rule)
-    # The deck's exit code must agree with the report; if not, something is off in the run.
-    if (proc.returncode != 0) != (not result.clean):
-        raise StageError(f"DRC of {topcell}: exit {proc.returncode} disagrees with report ({result.errors} items)")
+    if exit_code != (0 if result.clean else 1):
+        raise StageError(f"DRC of {topcell}: exit {exit_code} disagrees with report ({result.errors} items)")
     return result

@@ -5,6 +5,7 @@ is never passed, so a lost pin fails the top port check.
 """
 from __future__ import annotations
 
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +15,7 @@ from ..errors import StageError
 
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
+STATUS_ROW = re.compile(r"^.*\|\s*Status\s*\|\s*(\S+)\s*\|\s*$", re.M)  # summary table row
 LOG = "lvs_run.txt"  # the deck's output, kept in the run folder
 
 
@@ -41,10 +43,15 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, *, deep: bool = F
 
 
 def read_verdict(log_path: Path) -> bool:
-    """True for a match, False for a mismatch, read from the deck's log; no verdict raises."""
+    """True for a match, False for a mismatch, read from the deck's log; no verdict raises.
+
+    A match needs both the deck's "Congratulations" line and Status rows that all say PASS
+    (a log cut before its summary table is no verdict); a mismatch line or any FAIL row is
+    a mismatch."""
     text = Path(log_path).read_text(errors="replace")
-    matched = MATCH in text and MISMATCH not in text and "| Status           | PASS" in text
-    failed = MISMATCH in text or "| Status           | FAIL" in text
-    if not matched and not failed:
-        raise StageError(f"LVS gave no verdict; see {log_path}")
-    return matched
+    status = STATUS_ROW.findall(text)
+    if MISMATCH in text or "FAIL" in status:
+        return False
+    if MATCH in text and status and all(s == "PASS" for s in status):
+        return True
+    raise StageError(f"LVS gave no verdict; see {log_path}")

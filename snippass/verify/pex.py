@@ -37,3 +37,22 @@ def extract(gds: Path, cdl: Path, cell: str, run_dir: Path) -> Path:
     if not out.exists() or ".subckt" not in out.read_text().lower():
         raise StageError(f"extraction of {cell} wrote no netlist; see {run_dir}/magic.log")
     return out
+
+
+def sort_capacitors(path: Path) -> Path:
+    """Rewrite the coupling capacitors of an extracted netlist in one canonical order (nets
+    sorted within each line, lines sorted, renumbered). Magic's order follows its memory
+    layout, which changes with the run folder's path even under setarch -R; ngspice's sums
+    then differ in the 7th digit, enough to flip a Liberty figure's last printed digit."""
+    lines = Path(path).read_text().splitlines()
+    caps = [ln.split() for ln in lines if ln[:1] in ("C", "c")]
+    if any(len(c) != 4 for c in caps):
+        raise StageError(f"{path}: a capacitor line is not 'Cn a b value'")
+    first = next((k for k, ln in enumerate(lines) if ln[:1] in ("C", "c")), None)
+    if first is None:
+        return Path(path)
+    ordered = sorted((*sorted(c[1:3]), c[3]) for c in caps)
+    rest = [ln for ln in lines if ln[:1] not in ("C", "c")]
+    new = [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(ordered)]
+    Path(path).write_text("\n".join(rest[:first] + new + rest[first:]) + "\n")
+    return Path(path)

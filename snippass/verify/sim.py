@@ -219,6 +219,15 @@ def to_bit(volts: float, vdd_v: float, what: str) -> int:
                      f"(between {LOW_FRAC:.0%} and {HIGH_FRAC:.0%} of VDD={vdd_v} V)")
 
 
+def settled_bit(end_v: float, before_v: float, vdd_v: float, what: str) -> int:
+    """The bit at the end of a run; the sample 0.5 ns before must already read the same bit,
+    else the output is still moving (both samples must be defined bits)."""
+    bit = to_bit(end_v, vdd_v, what)
+    if to_bit(before_v, vdd_v, what + " 0.5 ns before the end") != bit:
+        raise StageError(f"{what} is still moving at the end of the run")
+    return bit
+
+
 def settled_outputs(netlist: Path, subckt: str, ports, inputs, outputs, corner: str | Corner,
                     load_pf: float, run_dir: Path) -> dict[Vector, Vector]:
     """Apply every input vector (coming from its complement, 50 ps edges), with load_pf on
@@ -253,10 +262,7 @@ def settled_outputs(netlist: Path, subckt: str, ports, inputs, outputs, corner: 
         bits = []
         for i, o in enumerate(outputs):
             what = f"{subckt} output {o} at vector {vector_str(vec)} ({c.name})"
-            b = to_bit(r[f"o{i}"], c.vdd_v, what)
-            if to_bit(r[f"e{i}"], c.vdd_v, what + " 0.5 ns before the end") != b:
-                raise StageError(f"{what} is still moving at the end of the run")
-            bits.append(b)
+            bits.append(settled_bit(r[f"o{i}"], r[f"e{i}"], c.vdd_v, what))
         out[vec] = tuple(bits)
     return out
 

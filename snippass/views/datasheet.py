@@ -2,9 +2,11 @@
 
 All figures arrive in one plain dict; this module only formats them and applies the team's
 leakage limit (no vector of ours above the kit cell's worst vector at that corner).
+compare_numbers_text is the tolerance a regenerated datasheet is held to.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 from typing import Any
 
@@ -14,11 +16,18 @@ from ..errors import SpecError
 from ..fileio import write_text
 from ..gaps import leakage_limit_pw
 from ..rules import load_rules
+from .liberty_compare import within
 
 SITE_WIDTH_UM = load_rules().site_um
 ROW_HEIGHT_UM = load_rules().height_um
 CORNER_ORDER = ("typ", "slow", "fast")
 TEMPLATES = Path(__file__).parent / "templates"
+# A regenerated datasheet matches the committed one when its words are equal and every number
+# is within DATASHEET_REL of the larger, or DATASHEET_ABS, whichever is larger (reruns move
+# simulated figures in their last digits).
+DATASHEET_REL = 0.01
+DATASHEET_ABS = 1e-4
+NUMBER = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
 
 
 def _fmt(value: Any, digits: int) -> str:
@@ -108,3 +117,19 @@ def write_datasheet(cell_info: dict, path: str | Path) -> Path:
     path = Path(path)
     write_text(path, text)
     return path
+
+
+def compare_numbers_text(a: str, b: str, *, rel: float = DATASHEET_REL,
+                         abs_tol: float = DATASHEET_ABS) -> list[str]:
+    """Where two texts differ, line by line: words must be equal, numbers within rel of the
+    larger or abs_tol, whichever is larger. Empty means the same."""
+    out = []
+    lines_a, lines_b = a.splitlines(), b.splitlines()
+    for k, (la, lb) in enumerate(zip(lines_a, lines_b)):
+        same_words = NUMBER.split(la) == NUMBER.split(lb)  # so the numbers pair up one to one
+        if not (same_words and all(within(float(x), float(y), rel, abs_tol)
+                                   for x, y in zip(NUMBER.findall(la), NUMBER.findall(lb)))):
+            out.append(f"line {k + 1}: {la!r} vs {lb!r}")
+    if len(lines_a) != len(lines_b):
+        out.append(f"line counts differ: {len(lines_a)} vs {len(lines_b)}")
+    return out

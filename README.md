@@ -14,8 +14,10 @@ and follower/inverter leaves, weight-heuristic order).
 ```sh
 make        # build the library: every cell from its truth table into build/, views into lib/,
             # and the schematic check of every spec in cells/ into docs/logic.md
-make test   # rebuild everything from source, check every spec at schematic level, run the block
-            # and the sign-off tests (CI runs this)
+make test   # rebuild everything from source, check every spec at schematic level, cross-check
+            # every Liberty entry and datasheet figure (make xcheck), run the block and the
+            # sign-off tests (CI runs this)
+make xcheck # only the independent bench (needs a build: the extracted netlists in build/pex/)
 ```
 
 Both create `.venv/` on first use (`python3 -m venv`, then the pinned packages of
@@ -33,7 +35,7 @@ Every PyPI package the project imports is served by name; nothing is substituted
 |---|---|
 | `snippass.cdl` | schematic netlists (kit CDL style), written from the function, never from layout |
 | `snippass.lef` | abstracts generated from the layout (pins from Metal1 pin shapes, OBS) |
-| `snippass_typ_1p20V_25C.lib`, `snippass_slow_1p08V_125C.lib`, `snippass_fast_1p32V_m40C.lib` | NLDM Liberty from our own ngspice runs on the extracted netlist (kit units, thresholds and operating conditions) |
+| `snippass_typ_1p20V_25C.lib`, `snippass_slow_1p08V_125C.lib`, `snippass_fast_1p32V_m40C.lib` | NLDM Liberty from our own ngspice runs on the extracted netlist (kit units, thresholds and operating conditions): delay and transition, `internal_power` (`rise_power`/`fall_power` per related pin, grouped like the kit's cell of the same function), input capacitance, leakage per input state; `max_capacitance` is the largest load at which no output transition exceeds the kit's 2.5074 ns `max_transition` at any corner (x 0.95) |
 | `snippass.v` | Verilog models with `specify` delays taken from the typ Liberty |
 | `datasheets/<cell>.md` | function, size, per-vector standby leakage beside the kit cell, one delay arc, sign-off |
 
@@ -66,11 +68,16 @@ snippass/layout/           geometry.py (every coordinate derived from the table)
 snippass/verify/           drc.py / lvs.py (kit decks; LVS verdict read from the log), abut.py
                            (rows with kit cells, mirrored rows), pex.py + pex.tcl (Magic, C only),
                            netmap.py (schematic names onto the extraction), sim.py (ngspice
-                           benches, Icarus), leakage.py (standby power per vector, stall check),
-                           resim.py (Liberty cross-check), xor_kit.py (no kit cell copied),
-                           kit_map.py (the kit cells Yosys/abc maps a function to, as one circuit)
-snippass/views/            lef.py, liberty.py (characterisation), verilog.py, datasheet.py,
-                           logic_doc.py (docs/logic.md)
+                           plumbing, functional check, Icarus), leakage.py (standby power per
+                           vector, stall check), timing.py (what characterisation measures, as
+                           data) + characterise.py (the Liberty bench), kit_liberty.py (the kit's
+                           Liberty read at run time), xor_kit.py (no kit cell copied), kit_map.py
+                           (the kit cells Yosys/abc maps a function to, as one circuit)
+snippass/views/            lef.py, liberty.py (writer, max_capacitance), liberty_compare.py
+                           (committed vs regenerated), verilog.py, datasheet.py, logic_doc.py
+snippass/xcheck/           the independent bench (`make xcheck`): its own decks, runner and
+                           measurement, reading only the committed lib/ files and the extracted
+                           netlists (imports nothing of verify/ or views/)
 snippass/schematic.py      schematic check of every spec in cells/ beside its kit counterpart
 snippass/sizing_study.py   per-cell sizing scans (docs/sizing.md)
 snippass/block/            16-input parity tree through OpenROAD-flow-scripts, DRC + LVS of the GDS
@@ -122,6 +129,20 @@ vector.
 Pins follow the kit where it has the function (`leap_xnor2_1`: A B -> Y; `leap_mux2_1`: A0 A1 S
 -> X; `cpl_xor2_1`: A B -> X), and the common full-adder names otherwise (`cpl_fa_1`: A B CI ->
 S CO; `leap_maj3_1`: A B C -> X).
+
+## Checks that can fail
+
+- `make xcheck` re-simulates every Liberty entry of every cell at every corner on its own bench
+  (`snippass/xcheck/`, sharing only the kit paths with the characterisation code) and every
+  figure a datasheet or this README reports; it prints one line per cell and corner and fails
+  on any miss. Tests run it on damaged copies of `lib/` (a delay doubled, rise and fall tables
+  swapped, a sense flipped, min for max, a pin capacitance halved, a leakage state or an
+  internal_power table doubled, max_capacitance raised) and each must fail.
+- Every gate (DRC count and exit code, LVS verdict, the Liberty, datasheet and xcheck
+  tolerances, the leakage, stall and delay limits, settle thresholds, the block's slack and
+  cell counts) has tests just inside and just past its limit, each side and each kind.
+- `tests/test_imports.py` holds the import direction: logic <- rules <- layout <- verify <- views
+  <- block <- drivers.
 
 ## Determinism and cores
 

@@ -8,7 +8,7 @@ LEAP pass-transistor cell, drive 1.
 
 | Pin | Direction | Use | Capacitance (pF) |
 |-----|-----------|-----|------------------|
-| A | input | signal | 0.00769 |
+| A | input | signal | 0.00770 |
 | B | input | signal | 0.01603 |
 | X | output | signal | - |
 | VDD | inout | power | - |
