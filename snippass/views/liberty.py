@@ -25,6 +25,8 @@ MAX_TRANSITION_NS = 2.5074
 # max_capacitance is this fraction of the load where the tables reach MAX_TRANSITION_NS:
 # room for the tables' linear interpolation between index points.
 MAX_CAP_MARGIN = 0.95
+# Header values of the kit's Liberty (units, thresholds, defaults); checked against the kit's
+# file by tests/test_views_liberty.py.
 HEADER_ATTRS = (
     ("delay_model", "table_lookup"),
     ("capacitive_load_unit", None),  # complex attribute, written separately
