@@ -19,18 +19,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import gaps, kit
-from .errors import SnipError, StageError
+from . import kit
+from .errors import SnipError, StageError, cli_error
 from .fileio import write_text
 from .layout.gds import layout_cell, merge_gds
 from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
 from .logic.sizes import DEFAULTS, design_of
 from .logic.spec import CellSpec, function_expr, load_spec
-from .verify import abut, characterise, drc, kit_liberty, leakage, lvs, netmap, pex, sim, timing, xor_kit
+from .verify import (abut, bench, characterise, drc, kit_liberty, leakage, lvs, netmap, pex, sim, timing,
+                     xor_kit)
 from .views import datasheet, lef, liberty, verilog
 
-# The library: the cells `make` ships, and the kit cell each is measured against.
-CELLS = {"leap_xor2_1": "sg13g2_xor2_1"}
+# The library: the cells `make` ships (each measured against its kit cell, bench.KIT_CELL).
+CELLS = ("leap_xor2_1",)
 # A shipped cell still drawn with an older design than its chosen one (sizes.CELL_DESIGNS): the
 # gate-matrix placer and column router cannot route the chosen design; the solver layout will
 # draw it. Each entry is a gap-list row (`design/<cell>`) until it is removed.
@@ -144,8 +145,8 @@ def build_cell(name: str) -> CellResult:
     nl, cdl, _ = stage_netlist(spec)
     gds, info = layout_cell(nl, kit.run_dir("layout", name))
     stage_signoff(name, gds, cdl)
-    res = CellResult(name, CELLS[name], spec, nl, cdl, gds, stage_pex(nl, gds, cdl), info.width_um,
-                     info.height_um, info.transistors)
+    res = CellResult(name, bench.KIT_CELL[name], spec, nl, cdl, gds, stage_pex(nl, gds, cdl),
+                     info.width_um, info.height_um, info.transistors)
     stage_sim(res)
     stage_liberty(res)
     return res
@@ -217,8 +218,6 @@ def cell_figures(r: CellResult) -> dict:
         "width_sites": int(round(r.width_um / _site_um())),
         "area_um2": round(r.width_um * r.height_um, 4),
         "leakage_pw": leak, "kit_leakage_pw": kleak,
-        "leakage_limit_pw": {c: gaps.leakage_limit_pw(kleak[c].values()) for c in CORNERS},
-        "leakage_ok": {c: gaps.leakage_ok(leak[c].values(), kleak[c].values()) for c in CORNERS},
         "delay": delay_point(r),
         "settled": {c: {vec(v): "".join(map(str, o)) for v, o in sorted(r.settled[c].items())} for c in CORNERS},
         "pass_nodes_v": {c: {vec(v): {n: round(x, 4) for n, x in row.nodes_v.items()}
@@ -226,19 +225,16 @@ def cell_figures(r: CellResult) -> dict:
     }
 
 
-# The delay arc every datasheet shows: first input to first output, other inputs low,
-# at the second slew and second load of the table (a point on both our grid and the kit's).
-DATASHEET_POINT = (1, 1)
-
-
 def delay_point(r: CellResult, corner: str = "typ") -> dict:
+    """The delay arc every datasheet shows: first input to first output, other inputs low, at
+    characterise.DATASHEET_POINT (a point on both our grid and the kit's)."""
     t = r.timing[corner]
     pin, out = r.spec.inputs[0], r.spec.outputs[0]
     side = {p: 0 for p in r.spec.inputs if p != pin}
-    slew, load = t.slews_ns[DATASHEET_POINT[0]], t.loads_pf[DATASHEET_POINT[1]]
+    (si, li), arc = characterise.DATASHEET_POINT, t.arc(pin=pin, output=out, side=side)
+    slew, load = t.slews_ns[si], t.loads_pf[li]
     when = "&".join(f"!{p}" for p in side)
-    ours = {k: t.value(pin=pin, output=out, side=side, table=k, slew_ns=slew, load_pf=load)
-            for k in ("cell_rise", "cell_fall")}
+    ours = {k: arc.tables[k][si][li] for k in ("cell_rise", "cell_fall")}
     kit_v = {k: kit_liberty.kit_table_value(r.kit_cell, corner, pin, out, when, k, slew, load)
              for k in ("cell_rise", "cell_fall")}
     return {"output": out, "related_pin": pin, "corner": corner, "when": when, "slew_ns": slew,
@@ -323,8 +319,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.install:
             install()
     except SnipError as e:
-        print(f"snippass: {e}", file=sys.stderr)
-        return 2
+        return cli_error(e)
     print(f"snippass: built {', '.join(r.name for r in results)} in {time.monotonic() - t0:.0f} s")
     return 0
 

@@ -1,4 +1,7 @@
 """One exception type per kind of bad input; the CLI prints each as one line."""
+from __future__ import annotations
+
+import sys
 
 
 class SnipError(Exception):
@@ -22,3 +25,9 @@ class UnknownCellError(SnipError):
 
 class StageError(SnipError):
     """A sign-off stage failed (DRC, LVS, simulation, ...)."""
+
+
+def cli_error(e: SnipError, *, tool: str = "snippass") -> int:
+    """A command's bad input or failed stage: one line `tool: e` on stderr; exit status 2."""
+    print(f"{tool}: {e}", file=sys.stderr)
+    return 2

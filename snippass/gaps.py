@@ -74,11 +74,11 @@ def misses(figures: dict, schematic: dict | None = None) -> dict[str, str]:
         if not f["chosen_design"]:
             out[f"design/{name}"] = (f"drawn with the {f['regenerator']} regenerator, not the chosen "
                                      f"{f['chosen_regenerator']} design (docs/sizing.md)")
-        for c, ok in sorted(f["leakage_ok"].items()):
-            if not ok:
-                worst = max(f["leakage_pw"][c].values())
-                out[f"leakage/{name}/{c}"] = (f"worst vector {worst:.3f} pW above kit "
-                                              f"{f['kit_cell']} worst {f['leakage_limit_pw'][c]:.3f} pW")
+        for c in sorted(f["leakage_pw"]):
+            ours, theirs = f["leakage_pw"][c].values(), f["kit_leakage_pw"][c].values()
+            if not leakage_ok(ours, theirs):
+                out[f"leakage/{name}/{c}"] = (f"worst vector {max(ours):.3f} pW above kit "
+                                              f"{f['kit_cell']} worst {leakage_limit_pw(theirs):.3f} pW")
         d = f["delay"]
         worst = max(d["ours_rise_ns"] / d["kit_rise_ns"], d["ours_fall_ns"] / d["kit_fall_ns"])
         if not (delay_ok(d["ours_rise_ns"], d["kit_rise_ns"]) and delay_ok(d["ours_fall_ns"], d["kit_fall_ns"])):
@@ -101,7 +101,10 @@ def main() -> int:
     for k, v in listed.items():
         print(f"- {k}: {v}")
     fig, sch = kit.BUILD / "figures.json", kit.BUILD / "schematic" / "figures.json"
-    if fig.exists() and sch.exists():
+    missing = [p for p in (fig, sch) if not p.exists()]
+    for p in missing:
+        print(f"! {p} missing: the gap list cannot be checked")
+    if not missing:
         now = misses(json.loads(fig.read_text()), json.loads(sch.read_text()))
         for line in out_of_date(listed, now):
             print(f"! {line}")

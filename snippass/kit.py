@@ -58,22 +58,36 @@ def stdcell_cdl() -> Path:
     return kit_file("libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
 
 
+def cdl_subckts(text: str) -> dict[str, str]:
+    """Subcircuit blocks of a CDL/SPICE text by name (upper-case .SUBCKT ... .ENDS)."""
+    blocks: dict[str, str] = {}
+    current: list[str] | None = None
+    name = ""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper() == ".SUBCKT":
+            name, current = words[1], [line]
+        elif current is not None:
+            current.append(line)
+            if words and words[0].upper() == ".ENDS":
+                blocks[name] = "\n".join(current) + "\n"
+                current = None
+    return blocks
+
+
 def stdcell_cell_cdl(cell: str) -> tuple[dict[str, str], int]:
     """A kit cell's pins from its CDL `*.PININFO` line (name -> I/O/B) and its device count."""
     path = stdcell_cdl()
-    lines = path.read_text().splitlines()
-    for k, line in enumerate(lines):
-        parts = line.split()
-        if len(parts) > 1 and parts[0].upper() == ".SUBCKT" and parts[1] == cell:
-            pins, devices = {}, 0
-            for body in lines[k + 1:]:
-                if body.upper().startswith(".ENDS"):
-                    return pins, devices
-                if body.startswith("*.PININFO"):
-                    pins.update(p.rsplit(":", 1) for p in body.split()[1:])
-                elif body[:1] in ("M", "X"):
-                    devices += 1
-    raise NoKitError(f"kit cell {cell} not in {path}")
+    block = cdl_subckts(path.read_text()).get(cell)
+    if block is None:
+        raise NoKitError(f"kit cell {cell} not in {path}")
+    pins, devices = {}, 0
+    for body in block.splitlines()[1:]:
+        if body.startswith("*.PININFO"):
+            pins.update(p.rsplit(":", 1) for p in body.split()[1:])
+        elif body[:1] in ("M", "X"):
+            devices += 1
+    return pins, devices
 
 
 def stdcell_lib(corner: str) -> Path:
@@ -94,6 +108,15 @@ def flow_file(rel: str, why: str) -> Path:
     if not path.is_file():
         raise NoKitError(f"flow file missing: {path} (FLOW_HOME={home})")
     return path
+
+
+def tool_env() -> dict[str, str]:
+    """The environment for Yosys/abc and the flow: TMPDIR=/tmp and a set TERM (abc hangs on a
+    long TMPDIR, and where TERM is unset or dumb: KIT-NOTES)."""
+    env = dict(os.environ, TMPDIR="/tmp")
+    if env.get("TERM", "dumb") in ("", "dumb"):
+        env["TERM"] = "xterm"
+    return env
 
 
 def kit_python() -> str:

@@ -3,11 +3,12 @@
 The goal (issue 6): every input vector's standby power below the kit counterpart's worst vector
 at typ and at slow, the function right and every restored root at a rail at both corners, and
 then the best (smallest) worst-arc delay at the datasheet point at typ. A scan is the product of
-the options in GRIDS for the cell's family (roles not listed keep the family default):
+the options in GRIDS for the regenerator (its groups set every role):
   1. every design: standby power per vector at typ and slow, stall check (cheap: DC only);
   2. designs within the leakage limit: every arc at the datasheet point at typ;
-  3. the fastest TOP of those: the function at typ and slow (transient and DC) and the arcs at
-     slow; the first that passes everything is the choice.
+  3. the fastest TOP of those: the function at typ and slow (transient, and DC from step 1) and
+     the arcs at slow; the first that passes everything is the choice.
+A design whose bench fails (StageError) is listed as skipped, with the error.
 Run: `python -m snippass.sizing_study CELL [--regenerator R]` -> build/sizing/<cell>/<design>/
 and a Markdown summary on stdout (fixed formatting: reruns print the same bytes).
 """
@@ -15,13 +16,14 @@ from __future__ import annotations
 
 import argparse
 import itertools
-import sys
 
-from . import kit, schematic
-from .errors import SnipError, SpecError, StageError
+from . import gaps, kit
+from .errors import SnipError, SpecError, StageError, cli_error
 from .logic.netlist import cell_netlist
-from .logic.sizes import DEFAULTS, REGENERATORS, Design, check_design, regenerators_of
+from .logic.sizes import REGENERATORS, Design, check_design, regenerators_of
 from .logic.spec import load_spec
+from .verify import bench
+from .verify.bench import CORNERS
 
 TOP = 5
 # option groups more than one grid uses
@@ -75,71 +77,69 @@ def designs(regenerator: str) -> dict[str, Design]:
     if regenerator not in GRIDS:
         raise SpecError(f"unknown regenerator {regenerator!r} (known: {', '.join(GRIDS)})")
     family = REGENERATORS[regenerator][0]
-    # roles no group of the grid sets keep the family default
-    base = {r: s for r, s in DEFAULTS[(family, 1)].sizes.items() if r in REGENERATORS[regenerator][1]}
     groups = GRIDS[regenerator]
     out = {}
     for pick in itertools.product(*(sorted(g.items()) for g in groups.values())):
-        sizes = dict(base)
+        sizes = {}
         for _, opt in pick:
             sizes.update(opt)
         d = Design(regenerator, sizes)
-        check_design(d, family, "sizing grid")
+        check_design(d, family, "sizing grid")  # every role of the regenerator set by the grid
         out["_".join([regenerator[:3]] + [name for name, _ in pick])] = d
     return out
 
 
-def fits(worst_leak_pw: dict[str, float], limit_pw: dict[str, float], stall: list[str]) -> bool:
-    """Step 1's gate: no stalled root, and the worst vector at or below the kit's worst vector
-    at every corner (equal is allowed, as gaps.leakage_ok)."""
-    return not stall and all(worst_leak_pw[c] <= limit_pw[c] for c in limit_pw)
+def fits(leak_pw: dict, kit_pw: dict, stall: list[str]) -> bool:
+    """Step 1's gate: no stalled root, and gaps.leakage_ok at every corner (corner -> pW per
+    vector, ours and the kit counterpart's)."""
+    return not stall and all(gaps.leakage_ok(leak_pw[c], kit_pw[c]) for c in kit_pw)
 
 
-def _worst_leak(rows) -> float:
-    return max(r.power_pw for r in rows.values())
+def _pw(rows) -> list[float]:
+    return [r.power_pw for r in rows.values()]
 
 
 def scan(cell: str, regenerators: list[str], top: int = TOP) -> dict:
     """The three steps above; returns plain data for the summary (and the tests)."""
     spec = load_spec(cell)
     base = kit.run_dir("sizing", cell)
-    theirs = schematic.kit_circuit(spec, base / "_kit")
-    kit_fig = {c: schematic.measure(theirs, c, base / "_kit" / c) for c in schematic.CORNERS}
-    limit = {c: _worst_leak(kit_fig[c]["leak"]) for c in schematic.CORNERS}
-    kit_arc = {c: schematic.worst_arc(kit_fig[c]["arcs"]) for c in schematic.CORNERS}
+    theirs = bench.kit_circuit(spec, base / "_kit")
+    kit_fig = {c: bench.measure(theirs, c, base / "_kit" / c) for c in CORNERS}
+    kit_pw = {c: _pw(kit_fig[c]["leak"]) for c in CORNERS}
+    limit = {c: gaps.leakage_limit_pw(kit_pw[c]) for c in CORNERS}
+    kit_arc = {c: bench.worst_arc(kit_fig[c]["arcs"]) for c in CORNERS}
     rows = []
     for regen in regenerators:
         for name, design in designs(regen).items():
             d = base / name
-            ours = schematic.circuit_of(cell_netlist(spec, design=design), d)
-            row = {"name": name, "design": design, "leak": {}, "stall": [], "arc": {}, "func": {}}
-            for c in schematic.CORNERS:
-                leak = schematic.standby(ours, c, d / c / "leak")
-                row["leak"][c] = _worst_leak(leak)
-                row["stall"] += schematic.stall_flags(leak, c)
-            row["fits"] = fits(row["leak"], limit, row["stall"])
+            ours = bench.circuit_of(cell_netlist(spec, design=design), d)
+            standby = {c: bench.standby(ours, c, d / c / "leak") for c in CORNERS}
+            row = {"name": name, "design": design, "circuit": ours, "standby": standby,
+                   "leak": {c: _pw(standby[c]) for c in CORNERS},
+                   "stall": [f for c in CORNERS for f in bench.stall_flags(standby[c], c)],
+                   "arc": {}, "func": {}}
+            row["fits"] = fits(row["leak"], kit_pw, row["stall"])
             if row["fits"]:
                 try:
-                    arcs = schematic.arcs_at_point(ours, spec.table, "typ", d / "typ" / "arcs")
-                    row["arc"]["typ"] = schematic.worst_arc(arcs)
+                    arcs = bench.arcs_at_point(ours, spec.table, "typ", d / "typ" / "arcs", standby["typ"])
+                    row["arc"]["typ"] = bench.worst_arc(arcs)
                 except StageError as e:
                     row["error"] = str(e)
             rows.append(row)
     ranked = sorted((r for r in rows if "typ" in r["arc"]), key=lambda r: (r["arc"]["typ"]["ns"], r["name"]))
     chosen = None
     for r in ranked[:top]:
-        d = base / r["name"]
-        ours = schematic.circuit_of(cell_netlist(spec, design=r["design"]), d)
+        d, ours = base / r["name"], r["circuit"]
         try:
-            for c in schematic.CORNERS:
+            for c in CORNERS:
                 try:
-                    schematic.check_function(ours, schematic.settled(ours, c, d / c / "func"),
-                                             schematic.standby(ours, c, d / c / "dc"), spec.table, c)
+                    bench.check_function(ours, bench.settled(ours, c, d / c / "func"), r["standby"][c],
+                                         spec.table, c)
                     r["func"][c] = True
                 except StageError:
                     r["func"][c] = False
-            arcs = schematic.arcs_at_point(ours, spec.table, "slow", d / "slow" / "arcs")
-            r["arc"]["slow"] = schematic.worst_arc(arcs)
+            arcs = bench.arcs_at_point(ours, spec.table, "slow", d / "slow" / "arcs", r["standby"]["slow"])
+            r["arc"]["slow"] = bench.worst_arc(arcs)
         except StageError as e:
             r["error"] = str(e)
             continue
@@ -163,12 +163,13 @@ def summary_lines(res: dict) -> list[str]:
     shown = list(res["ranked"]) + [r for r in best_per.values() if r not in res["ranked"]]
     for r in shown:
         arc = {c: (f"{r['arc'][c]['ns']:.3f} ({r['arc'][c]['where']})" if c in r["arc"] else "-")
-               for c in schematic.CORNERS}
-        func = "/".join({True: "ok", False: "FAIL"}.get(r["func"].get(c), "-") for c in schematic.CORNERS)
-        lines.append(f"| {r['name']} | {r['leak']['typ']:.1f} / {r['leak']['slow']:.1f} | {arc['typ']} | "
-                     f"{arc['slow']} | {func} |")
+               for c in CORNERS}
+        func = "/".join({True: "ok", False: "FAIL"}.get(r["func"].get(c), "-") for c in CORNERS)
+        leak = " / ".join(f"{max(r['leak'][c]):.1f}" for c in CORNERS)
+        lines.append(f"| {r['name']} | {leak} | {arc['typ']} | {arc['slow']} | {func} |")
     c = res["chosen"]
-    lines += ["", f"chosen: {c['name'] if c else 'none'}"]
+    lines += [""] + [f"skipped: {r['name']}: {r['error']}" for r in res["rows"] if "error" in r]
+    lines += [f"chosen: {c['name'] if c else 'none'}"]
     if c:
         lines.append("sizes: " + ", ".join(f"{role} {w:.2f}/{l:.2f}" for role, (w, l) in sorted(c["design"].sizes.items())))
     return lines
@@ -190,8 +191,7 @@ def main(argv=None) -> int:
         kit.pdk_root()
         lines = summary_lines(scan(a.cell, regens, a.top))
     except SnipError as e:
-        print(f"snippass: {e}", file=sys.stderr)
-        return 2
+        return cli_error(e)
     print("\n".join(lines))
     return 0
 

@@ -7,9 +7,9 @@ import pytest
 
 from snippass import build, kit
 from snippass.block import run_block
-from snippass.block.flow import BlockResult, cdl_subckts, count_masters
+from snippass.block.flow import PLATFORM, BlockResult, count_masters, flow_home
 from snippass.block.parity import Xor2Pins, parity_verilog
-from snippass.errors import SpecError, StageError
+from snippass.errors import NoKitError, SpecError, StageError
 from snippass.verify.drc import DrcResult
 from snippass.verify.lvs import LvsResult
 
@@ -57,8 +57,28 @@ def test_count_masters_and_subckts(tmp_path):
     v.write_text("module top (a, y);\n  input a;\n  output y;\n  wire n;\n"
                  f"  {CELL} x0_0 (.A(a), .B(a), .X(n));\n  sg13g2_buf_1 \\b$1  (.A(n), .X(y));\nendmodule\n")
     assert count_masters(v) == {CELL: 1, "sg13g2_buf_1": 1}
-    blocks = cdl_subckts(".SUBCKT a X A VDD VSS\nM0 X A VSS VSS n\n.ENDS\n.subckt b Y VDD VSS\n.ends\n")
+    blocks = kit.cdl_subckts(".SUBCKT a X A VDD VSS\nM0 X A VSS VSS n\n.ENDS\n.subckt b Y VDD VSS\n.ends\n")
     assert sorted(blocks) == ["a", "b"]
+
+
+def test_kit_cell_cdl_pins_and_devices():
+    assert kit.stdcell_cell_cdl("sg13g2_xor2_1") == ({"A": "I", "B": "I", "X": "O", "VDD": "B", "VSS": "B"}, 10)
+    with pytest.raises(NoKitError, match=r"^nokit: kit cell nokit not in .*sg13g2_stdcell.cdl$"):
+        kit.stdcell_cell_cdl("nokit")
+
+
+def test_flow_home_needs_makefile_and_platform(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(NoKitError, match=r"^nokit: FLOW_HOME is not set"):
+        flow_home()
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(NoKitError, match=r"^nokit: flow file missing: .*/Makefile"):
+        flow_home()
+    (tmp_path / "Makefile").write_text("")
+    with pytest.raises(NoKitError, match=f"has no platform {PLATFORM}"):
+        flow_home()
+    (tmp_path / "platforms" / PLATFORM).mkdir(parents=True)
+    assert flow_home() == tmp_path
 
 
 def test_missing_view_is_a_clear_error(tmp_path):

@@ -4,6 +4,7 @@ import subprocess
 import sys
 
 from snippass import kit
+from snippass.errors import NoKitError, StageError, cli_error
 
 
 def _build(*args, env=None, build_dir=None):
@@ -32,3 +33,11 @@ def test_unknown_cell_is_one_line(tmp_path):
     assert p.returncode != 0
     lines = p.stderr.strip().splitlines()
     assert len(lines) == 1 and "unknown cell" in lines[0] and "leap_nosuch_9" in lines[0], p.stderr
+
+
+def test_cli_error_is_one_line_and_status_2(capsys):
+    assert cli_error(StageError("leap_xor2_1 typ: vector 01: node n0 high")) == 2
+    assert cli_error(NoKitError("PDK_ROOT is not set"), tool="xyz") == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err == "snippass: leap_xor2_1 typ: vector 01: node n0 high\nxyz: nokit: PDK_ROOT is not set\n"

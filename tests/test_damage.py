@@ -10,7 +10,7 @@ from snippass import build, kit
 from snippass.errors import StageError
 from snippass.logic.spec import load_spec
 from snippass.rules import load_rules
-from snippass.verify import leakage, pex, sim
+from snippass.verify import bench, leakage, pex, sim
 from snippass.verify.drc import run_drc
 from snippass.verify.lvs import run_lvs
 from snippass.views import lef
@@ -116,8 +116,8 @@ def test_removed_keeper_is_flagged_by_standby_check(tmp_path, corner):
     (tmp_path / "nokeeper.spice").write_text("\n".join(l for l in src if l not in keeper) + "\n")
     rows = leakage.standby(tmp_path / "nokeeper.spice", CELL, list(nl.ports), spec.inputs, corner,
                            tmp_path / "leak", watch_nodes=[node])
-    kit_sp, kit_ports = kit.stdcell_subckt(build.CELLS[CELL])
-    kit_rows = leakage.standby(kit_sp, build.CELLS[CELL], kit_ports, spec.inputs, corner, tmp_path / "kit")
+    kit_sp, kit_ports = kit.stdcell_subckt(bench.KIT_CELL[CELL])
+    kit_rows = leakage.standby(kit_sp, bench.KIT_CELL[CELL], kit_ports, spec.inputs, corner, tmp_path / "kit")
     flags = build.standby_flags(rows, kit_rows, corner)
     # both signs of a stalled node: its voltage and the supply current behind it
     assert any(f"node {node} high" in f for f in flags), flags

@@ -13,9 +13,8 @@ def test_gap_list_is_current(figures, schematic_figures):
 # A cell's figures as the build writes them, cut to what the gap list judges.
 _CELL = {"kit_cell": "sg13g2_xor2_1", "chosen_design": True, "regenerator": "buffer",
          "chosen_regenerator": "buffer",
-         "leakage_ok": {"typ": True, "slow": True},
          "leakage_pw": {"typ": {"00": 100.0}, "slow": {"00": 500.0}},
-         "leakage_limit_pw": {"typ": 180.0, "slow": 1200.0},
+         "kit_leakage_pw": {"typ": {"00": 180.0}, "slow": {"00": 1200.0}},
          "delay": {"corner": "typ", "related_pin": "A", "output": "X",
                    "ours_rise_ns": 0.30, "kit_rise_ns": 0.20, "ours_fall_ns": 0.30, "kit_fall_ns": 0.20}}
 
@@ -32,7 +31,7 @@ def test_met_figures_need_no_row():
 
 
 @pytest.mark.parametrize("change, row", [
-    ({"leakage_ok": {"typ": True, "slow": False}}, "leakage/c1/slow"),
+    ({"leakage_pw": {"typ": {"00": 100.0}, "slow": {"00": 1200.5}}}, "leakage/c1/slow"),
     ({"delay": {**_CELL["delay"], "ours_fall_ns": 0.41}}, "delay/c1/typ"),
     ({"chosen_design": False, "regenerator": "inverter"}, "design/c1"),
 ])
@@ -103,12 +102,10 @@ def test_leakage_limit_each_side(ours_pw, ok):
 
 
 def _built_leakage(over: str, ours_pw: float) -> dict:
-    """A cell's leakage figures as the build judges them (gaps.leakage_ok per corner), with
-    corner `over` at ours_pw against the kit's 180 pW and the other corners well inside."""
-    leak = {c: {"00": ours_pw if c == over else 100.0} for c in gaps.KIT_CORNERS}
-    return {"leakage_pw": leak,
-            "leakage_limit_pw": {c: gaps.leakage_limit_pw(KIT_PW.values()) for c in gaps.KIT_CORNERS},
-            "leakage_ok": {c: gaps.leakage_ok(leak[c].values(), KIT_PW.values()) for c in gaps.KIT_CORNERS}}
+    """A cell's leakage figures as the build writes them, with corner `over` at ours_pw against
+    the kit's vectors (worst 180 pW) and the other corners well inside."""
+    return {"leakage_pw": {c: {"00": ours_pw if c == over else 100.0} for c in gaps.KIT_CORNERS},
+            "kit_leakage_pw": {c: dict(KIT_PW) for c in gaps.KIT_CORNERS}}
 
 
 @pytest.mark.parametrize("corner", gaps.KIT_CORNERS)
@@ -164,3 +161,16 @@ def test_schematic_delay_row_at_each_corner(corner, ratio, missed):
 def test_schematic_leakage_row_at_each_corner(corner, leak_pw, missed):
     now = gaps.schematic_misses(_schematic_corners(corner, leak_pw=leak_pw))
     assert set(now) == ({f"schematic/leakage/c1/{corner}"} if missed else set())
+
+
+@pytest.mark.parametrize("present", [(), ("figures.json",), ("schematic/figures.json",)])
+def test_main_names_a_missing_figures_file(present, monkeypatch, tmp_path, capsys):
+    for rel in present:
+        (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / rel).write_text("{}\n")
+    monkeypatch.setattr(gaps.kit, "BUILD", tmp_path)
+    assert gaps.main() == 0
+    out = capsys.readouterr().out
+    missing = [f"! {tmp_path / rel} missing: the gap list cannot be checked"
+               for rel in ("figures.json", "schematic/figures.json") if rel not in present]
+    assert [x for x in out.splitlines() if x.startswith("! ")] == missing

@@ -106,17 +106,13 @@ def test_unreadable_spec_in_process(monkeypatch, capsys, tmp_path):
 def test_weights_that_fail_do_not_stop_a_given_order(monkeypatch, capsys):
     # with an order given the netlist does not need the weights: the report says why they are
     # missing; without one, the failure is the command's
-    synth._synthesise.cache_clear()
     monkeypatch.setattr(synth, "MAX_GATES", 4)  # F/G needs 5
-    try:
-        assert cli.main([FG, "--order", "X1,X2,X3", "--json"]) == 0
-        r = json.loads(capsys.readouterr().out)
-        assert "weights" not in r and "no circuit of up to 4 gates" in r["weights_error"]
-        assert r["order"] == ["X1", "X2", "X3"] and r["tree_transistors"] == 10
-        assert cli.main([FG, "--order", "X1,X2,X3"]) == 0
-        assert "weights: not computed (leap_fg_1: exact synthesis found no circuit of up to 4 gates)" \
-            in capsys.readouterr().out.splitlines()
-        assert cli.main([FG]) == 2
-        assert "no circuit of up to 4 gates" in capsys.readouterr().err
-    finally:
-        synth._synthesise.cache_clear()
+    assert cli.main([FG, "--order", "X1,X2,X3", "--json"]) == 0
+    r = json.loads(capsys.readouterr().out)
+    assert "weights" not in r and "no circuit of up to 4 gates" in r["weights_error"]
+    assert r["order"] == ["X1", "X2", "X3"] and r["tree_transistors"] == 10
+    assert cli.main([FG, "--order", "X1,X2,X3"]) == 0
+    assert "weights: not computed (leap_fg_1: exact synthesis found no circuit of up to 4 gates)" \
+        in capsys.readouterr().out.splitlines()
+    assert cli.main([FG]) == 2
+    assert "no circuit of up to 4 gates" in capsys.readouterr().err

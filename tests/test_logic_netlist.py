@@ -3,13 +3,14 @@ evaluation of the generated circuit against the truth table for every input vect
 import itertools
 import random
 import re
+from collections import Counter
 
 import pytest
 
 from snippass.errors import SpecError, StageError
-from snippass.logic.netlist import (cell_netlist, cdl_text, fmt_len, spice_text, write_cdl,
-                                    write_cdl_library, write_spice)
-from snippass.logic.sizes import (CELL_DESIGNS, DEFAULTS, RESTORING_ROLES, ROLES, Design, design_of,
+from snippass.logic.netlist import (cell_netlist, cdl_text, fmt_len, write_cdl, write_cdl_library,
+                                    write_spice)
+from snippass.logic.sizes import (CELL_DESIGNS, DEFAULTS, RESTORING_ROLES, ROLE_KIND, Design, design_of,
                                   size_problem)
 from snippass.logic.spec import CellSpec, function_expr, load_spec, vectors
 from test_logic_spec import _eval, spec_of
@@ -80,8 +81,9 @@ def check_against_table(spec, nl):
     the tree alone to exactly one leaf (no fight between branches); CPL rails complementary."""
     tree = [d for d in nl.devices if d.role == "pass"]
     stops = {"VDD", "VSS", *nl.inputs, *_inverter_outputs(nl)}
-    assert nl.pass_nodes == tuple(dict.fromkeys(
-        d.d for d in nl.devices if d.role in RESTORING_ROLES)), "pass nodes are the restored roots"
+    restoring = [d.d for d in nl.devices if d.role in RESTORING_ROLES]
+    assert len(restoring) == len(set(restoring)), "one keeper or pull-up per root"
+    assert restoring == list(nl.pass_nodes), "pass nodes are the restored roots"
     for v in vectors(spec):
         val = simulate(nl, v)
         for k, out in enumerate(spec.outputs):
@@ -93,6 +95,12 @@ def check_against_table(spec, nl):
             if d.role == "pullup":  # cross-coupled: each rail's pull-up is gated by the other rail
                 assert val[d.d] == 1 - val[d.g], (spec.name, v, d)
         assert all(val[n] in (0, 1) for n in nl.nets()), (spec.name, v)
+
+
+def device_rows(nl, with_bulk: bool = False) -> Counter:
+    """The devices as (kind, d, g, s[, b], role) rows, counted: a duplicate device shows."""
+    return Counter((d.kind, d.d, d.g, d.s, d.b, d.role) if with_bulk else (d.kind, d.d, d.g, d.s, d.role)
+                   for d in nl.devices)
 
 
 def _inverter_outputs(nl):
@@ -108,18 +116,17 @@ def test_xor2_devices():
     roles = [d.role for d in nl.devices]
     assert roles.count("in_inv_n") == 2 and roles.count("in_inv_p") == 2
     assert roles.count("out_inv_n") == 1 and roles.count("out_inv_p") == 1
-    assert set(roles) <= set(ROLES)
+    assert set(roles) <= set(ROLE_KIND)
     assert roles.count("pass") == 2 and roles.count("keeper") == 1
     assert nl.internal_nets() == ["A_n", "B_n", "n0"]
     assert len(nl.nets()) == 8  # 5 ports + A_n, B_n, n0
-    got = {(d.kind, d.d, d.g, d.s, d.b, d.role) for d in nl.devices}
-    assert got == {
+    assert device_rows(nl, with_bulk=True) == Counter({
         ("nmos", "A_n", "A", "VSS", "VSS", "in_inv_n"), ("pmos", "A_n", "A", "VDD", "VDD", "in_inv_p"),
         ("nmos", "B_n", "B", "VSS", "VSS", "in_inv_n"), ("pmos", "B_n", "B", "VDD", "VDD", "in_inv_p"),
         ("nmos", "n0", "A_n", "B_n", "VSS", "pass"), ("nmos", "n0", "A", "B", "VSS", "pass"),
         ("nmos", "X", "n0", "VSS", "VSS", "out_inv_n"), ("pmos", "X", "n0", "VDD", "VDD", "out_inv_p"),
         ("pmos", "n0", "X", "VDD", "VDD", "keeper"),
-    }
+    })
     # every device carries its role's size from the design
     assert all((d.w_um, d.l_um) == INVERTER.sizes[d.role] for d in nl.devices)
     assert nl.pass_nodes == ("n0",) and nl.regenerator == "inverter"
@@ -133,21 +140,20 @@ def test_xor2_chosen_buffered_devices():
     nl = cell_netlist(load_spec("leap_xor2_1"))
     design = design_of("leap_xor2_1", "leap", 1)
     assert nl.regenerator == design.regenerator == "buffer"
-    got = {(d.kind, d.d, d.g, d.s, d.role) for d in nl.devices}
-    assert got == {
+    assert device_rows(nl) == Counter({
         ("nmos", "A_n", "A", "VSS", "in_inv_n"), ("pmos", "A_n", "A", "VDD", "in_inv_p"),
         ("nmos", "B_n", "B", "VSS", "in_inv_n"), ("pmos", "B_n", "B", "VDD", "in_inv_p"),
         ("nmos", "n0", "A_n", "B", "pass"), ("nmos", "n0", "A", "B_n", "pass"),
         ("nmos", "X_b", "n0", "VSS", "regen_inv_n"), ("pmos", "X_b", "n0", "VDD", "regen_inv_p"),
         ("pmos", "n0", "X_b", "VDD", "keeper"),
         ("nmos", "X", "X_b", "VSS", "out_inv_n"), ("pmos", "X", "X_b", "VDD", "out_inv_p"),
-    }
+    })
     assert all((d.w_um, d.l_um) == design.sizes[d.role] for d in nl.devices)
 
 
 def test_sizes_fit_the_layout_template():
     for design in list(DEFAULTS.values()) + list(CELL_DESIGNS.values()):
-        assert set(design.sizes) <= set(ROLES)
+        assert set(design.sizes) <= set(ROLE_KIND)
         for role, (w, l) in design.sizes.items():
             assert size_problem(role, w, l) == "", role
     # the limits themselves: contact width, row height per kind, L range, 0.01 um grid
@@ -187,8 +193,7 @@ def test_switch_level_cpl_full_adder_any_order(order):
 
 def test_cpl_xor2_is_the_twelve_transistor_cell():
     nl = cell_netlist(spec_of("cpl_xor2_1"))
-    got = {(d.kind, d.d, d.g, d.s, d.role) for d in nl.devices}
-    assert got == {
+    assert device_rows(nl) == Counter({
         ("nmos", "A_n", "A", "VSS", "in_inv_n"), ("pmos", "A_n", "A", "VDD", "in_inv_p"),
         ("nmos", "B_n", "B", "VSS", "in_inv_n"), ("pmos", "B_n", "B", "VDD", "in_inv_p"),
         # n0 = X (A ? B_n : B), n1 = X' (A ? B : B_n): same order, leaves complemented
@@ -196,11 +201,11 @@ def test_cpl_xor2_is_the_twelve_transistor_cell():
         ("nmos", "n1", "A_n", "B_n", "pass"), ("nmos", "n1", "A", "B", "pass"),
         ("pmos", "n0", "n1", "VDD", "pullup"), ("pmos", "n1", "n0", "VDD", "pullup"),
         ("nmos", "X", "n1", "VSS", "out_inv_n"), ("pmos", "X", "n1", "VDD", "out_inv_p"),
-    }
+    })
     assert nl.pass_nodes == ("n0", "n1") and nl.regenerator == "cross"
 
 
-def test_random_cpl_cells(tmp_path):
+def test_random_cpl_cells():
     rng = random.Random(11)
     checked = 0
     for k in range(40):
@@ -407,8 +412,6 @@ def test_random_multi_output_cells_share_one_tree():
             assert "constant" in str(e) or "affects no output" in str(e)
             continue
         check_against_table(spec, nl)
-        roots = [d.d for d in nl.devices if d.role == "keeper"]
-        assert len(roots) == len(set(roots)), "one keeper per root node"
         checked += 1
     assert checked >= 40
 
@@ -416,7 +419,19 @@ def test_random_multi_output_cells_share_one_tree():
 def test_outputs_of_one_function_share_root_and_keeper():
     table = {v: (v[0] ^ v[1],) * 2 for v in itertools.product((0, 1), repeat=2)}
     spec = CellSpec("leap_same_1", "leap", 1, ["A", "B"], ["X", "Y"], ["A", "B"], table)
+    for design, regen in ((INVERTER, 0), (BUFFER, 1)):
+        nl = cell_netlist(spec, design=design)
+        check_against_table(spec, nl)
+        roles = Counter(d.role for d in nl.devices)
+        assert (roles["pass"], roles["keeper"], roles["regen_inv_n"], roles["out_inv_n"]) == (2, 1, regen, 2)
+
+
+@pytest.mark.parametrize("invert", [False, True])
+def test_cpl_outputs_of_one_function_share_rails_and_pullups(invert):
+    """Y = X or Y = !X: both outputs hang on the same two rails, each with one pull-up."""
+    table = {v: (v[0] ^ v[1], v[0] ^ v[1] ^ invert) for v in itertools.product((0, 1), repeat=2)}
+    spec = CellSpec("cpl_same_1", "cpl", 1, ["A", "B"], ["X", "Y"], ["A", "B"], table)
     nl = cell_netlist(spec)
     check_against_table(spec, nl)
-    roles = [d.role for d in nl.devices]
-    assert roles.count("pass") == 2 and roles.count("keeper") == 1 and roles.count("out_inv_n") == 2
+    roles = Counter(d.role for d in nl.devices)
+    assert (roles["pass"], roles["pullup"], roles["out_inv_n"]) == (4, 2, 2)

@@ -1,7 +1,6 @@
 """OBDD, the chapter's two reduction rules and unary leaves, on the chapter's worked example
 F = X.(Y xor Z) (reference 2.2.1, figures 2.26-2.29) and on the test specs."""
 import itertools
-from pathlib import Path
 
 import networkx as nx
 import pytest
@@ -11,7 +10,6 @@ from snippass.logic.order import cell_order
 from snippass.logic.spec import load_spec, vectors
 from test_logic_spec import spec_of
 
-SPECS = Path(__file__).parent / "cases" / "specs"
 F = {v: v[0] & (v[1] ^ v[2]) for v in itertools.product((0, 1), repeat=3)}
 VARS = ["X", "Y", "Z"]
 
@@ -76,15 +74,6 @@ def test_every_order_is_correct_and_weight_order_is_best():
     assert cost[("X", "Y", "Z")] == cost[("X", "Z", "Y")] == min(cost.values()) == 4
 
 
-def test_last_only_restricts_unary_leaves():
-    # F = X.Y with order X, Y, Z: the Y node has constant children but Y is not last
-    t = {v: v[0] & v[1] for v in itertools.product((0, 1), repeat=3)}
-    r = obdd.reduce_obdd(obdd.build_obdd(t, VARS, VARS))
-    assert obdd.pass_transistors(obdd.apply_unary(r)) == 2
-    assert obdd.pass_transistors(obdd.apply_unary(r, last_only=True)) == 4
-    assert same_function(obdd.apply_unary(r), t)
-
-
 def test_steps_leave_their_input_as_it_was():
     # a diagram is reduced from a copy: the caller's roots must not move
     t = {v: v[0] for v in itertools.product((0, 1), repeat=3)}
@@ -112,14 +101,14 @@ def test_rule_one_merges_across_outputs():
 
 def test_deterministic_names():
     mux = spec_of("leap_mux2_1")
-    a = obdd.cell_obdd(mux, ["S", "A0", "A1"])
-    b = obdd.cell_obdd(mux, ["S", "A0", "A1"])
+    a = obdd.cell_diagram(mux, ["S", "A0", "A1"])
+    b = obdd.cell_diagram(mux, ["S", "A0", "A1"])
     assert list(a.nodes(data=True)) == list(b.nodes(data=True))
     assert list(a.edges(keys=True)) == list(b.edges(keys=True))
     assert a.graph["roots"] == {"X": "#0"}
     # mux in order S, A0, A1: one S node choosing between follower leaves A0 and A1
     assert list(a.nodes) == ["#0", "A0", "A1"]
-    m = obdd.cell_obdd(spec_of("leap_maj3_1"), ["A", "B", "C"])
+    m = obdd.cell_diagram(spec_of("leap_maj3_1"), ["A", "B", "C"])
     assert [n for n in m.nodes if n.startswith("#")] == ["#0", "#1", "#2"]
 
 
@@ -136,12 +125,13 @@ def test_decision_nodes_never_take_a_pin_name():
 @pytest.mark.parametrize("name", ["leap_and2_1", "leap_mux2_1", "leap_xnor2_1", "chap_xyz",
                                   "leap_maj3_1", "leap_ha_1", "leap_nand3b_1", "leap_inv_1"])
 @pytest.mark.parametrize("complement", [False, True])
-def test_cell_obdd_matches_table(name, complement):
+def test_cell_diagram_matches_table(name, complement):
     s = spec_of(name)
     order = cell_order(s).order
-    shared = obdd.cell_obdd(s, order, complement=complement)
+    shared = obdd.cell_diagram(s, order, complement=complement)
     for k, out in enumerate(s.outputs):
-        g = obdd.cell_obdd(s, order, outputs=[out], complement=complement)
+        col = {v: x ^ complement for v, x in s.output_column(out).items()}
+        g = obdd.apply_unary(obdd.reduce_obdd(obdd.build_obdd(col, s.inputs, order)))
         assert isinstance(g, nx.MultiDiGraph)
         for v in vectors(s):
             assert obdd.evaluate(g, dict(zip(s.inputs, v))) == s.table[v][k] ^ complement
@@ -149,7 +139,7 @@ def test_cell_obdd_matches_table(name, complement):
 
 
 def test_xor2_obdd():
-    g = obdd.cell_obdd(load_spec("leap_xor2_1"), ["A", "B"], complement=True)
+    g = obdd.cell_diagram(load_spec("leap_xor2_1"), ["A", "B"], complement=True)
     # XNOR in order A, B: one A node, inverter leaf B' on its 0-branch, follower B on its 1-branch
     assert list(g.nodes) == ["#0", "B'", "B"]
     assert obdd.children(g, "#0") == ("B'", "B")

@@ -69,7 +69,8 @@ def test_all_three_input_functions_have_a_correct_minimal_circuit():
     vecs = list(itertools.product((0, 1), repeat=3))
     for f in range(1, 256, 37):
         col = tuple(f >> i & 1 for i in range(8))
-        syn = synth._synthesise(("a", "b", "c"), ("y",), (col,), f"f{f}")
+        syn = synth._synthesise(("a", "b", "c"), ("y",), (col,), f"f{f}", synth.MAX_GATES,
+                                synth.STEP_LIMIT, synth.MAX_CIRCUITS)
         for c in syn.circuits:
             assert [c.evaluate(v)[0] for v in vecs] == list(col), f
 
@@ -78,26 +79,20 @@ def test_all_three_input_functions_have_a_correct_minimal_circuit():
 
 def test_gate_limit(monkeypatch):
     spec = spec_of("leap_fa_1")  # needs 5 gates
-    synth._synthesise.cache_clear()
     monkeypatch.setattr(synth, "MAX_GATES", 5)
     assert synth.minimal_circuits(spec).gates == 5
-    synth._synthesise.cache_clear()
     monkeypatch.setattr(synth, "MAX_GATES", 4)
     with pytest.raises(StageError, match="no circuit of up to 4 gates"):
         synth.minimal_circuits(spec)
-    synth._synthesise.cache_clear()
 
 
 def test_circuit_limit(monkeypatch):
     spec = spec_of("leap_maj3_1")  # 6 minimal circuits
-    synth._synthesise.cache_clear()
     monkeypatch.setattr(synth, "MAX_CIRCUITS", 6)
     assert len(synth.minimal_circuits(spec).circuits) == 6
-    synth._synthesise.cache_clear()
     monkeypatch.setattr(synth, "MAX_CIRCUITS", 5)
     with pytest.raises(StageError, match="more than 5 minimal circuits"):
         synth.minimal_circuits(spec)
-    synth._synthesise.cache_clear()
 
 
 # z3 steps (rlimit units) the chapter's X.(Y xor Z) needs in its costliest solver call: the
@@ -108,13 +103,9 @@ XYZ_STEPS = 34504
 @pytest.mark.parametrize("limit,passes", [(XYZ_STEPS, True), (XYZ_STEPS - 1, False)])
 def test_step_limit(monkeypatch, limit, passes):
     spec = spec_of("chap_xyz")
-    synth._synthesise.cache_clear()
     monkeypatch.setattr(synth, "STEP_LIMIT", limit)
-    try:
-        if passes:
-            assert synth.minimal_circuits(spec).gates == 2
-        else:
-            with pytest.raises(StageError, match=f"hit the step limit \\({limit} z3 rlimit units\\)"):
-                synth.minimal_circuits(spec)
-    finally:
-        synth._synthesise.cache_clear()
+    if passes:
+        assert synth.minimal_circuits(spec).gates == 2
+    else:
+        with pytest.raises(StageError, match=f"hit the step limit \\({limit} z3 rlimit units\\)"):
+            synth.minimal_circuits(spec)

@@ -1,20 +1,19 @@
 """The schematic check of every spec in cells/ (snippass.schematic): what it measured is complete
 and current, and planted faults in the step-1 netlists fail it."""
 import dataclasses
-import json
 
 import pytest
 
-from snippass import gaps, kit, schematic
+from snippass import kit, schematic
 from snippass.errors import StageError
 from snippass.logic.netlist import cell_netlist
-from snippass.logic.spec import load_spec
-from snippass.verify import sim
+from snippass.logic.spec import load_spec, spec_names
+from snippass.verify import bench, sim
 from snippass.views import logic_doc
 
 
 def test_every_spec_checked_at_both_corners(schematic_figures):
-    assert sorted(schematic_figures["cells"]) == schematic.spec_names()
+    assert sorted(schematic_figures["cells"]) == spec_names()
     assert {"leap_xor2_1", "leap_xnor2_1", "leap_mux2_1", "leap_maj3_1", "cpl_xor2_1", "cpl_fa_1",
             "leap_fg_1"} <= set(schematic_figures["cells"])
     assert schematic_figures["point"] == {"slew_ns": 0.174, "load_pf": 0.039}
@@ -34,7 +33,7 @@ def test_every_spec_checked_at_both_corners(schematic_figures):
 
 def test_kit_counterparts_are_the_named_ones(schematic_figures):
     cells = schematic_figures["cells"]
-    for ours, theirs in schematic.KIT_CELL.items():
+    for ours, theirs in bench.KIT_CELL.items():
         assert cells[ours]["kit"]["label"] == theirs
     assert cells["leap_maj3_1"]["kit"]["label"] == "sg13g2_a21o_1"
     # the full adder: what Yosys/abc maps the same function to (several kit cells, summed)
@@ -65,7 +64,7 @@ def test_worst_arc_is_the_slowest_edge():
     p = lambda r, f: type("P", (), {"cell_rise": r, "cell_fall": f})()
     pts = {("A", "X", (("B", 0),)): p(0.30, 0.20), ("A", "X", (("B", 1),)): p(0.25, 0.31),
            ("B", "X", (("A", 0),)): p(0.10, 0.12)}
-    assert schematic.worst_arc(pts) == {"ns": 0.31, "where": "A->X (B=1) fall"}
+    assert bench.worst_arc(pts) == {"ns": 0.31, "where": "A->X (B=1) fall"}
 
 
 # ---------------------------------------------------------------- planted faults
@@ -73,7 +72,7 @@ def test_worst_arc_is_the_slowest_edge():
 def _circuit(nl, folder, devices):
     """The netlist with its devices replaced, on the benches (SPICE in a folder of its own)."""
     folder.mkdir()
-    return schematic.circuit_of(dataclasses.replace(nl, devices=tuple(devices)), folder)
+    return bench.circuit_of(dataclasses.replace(nl, devices=tuple(devices)), folder)
 
 
 def _model(spec, folder):
@@ -83,8 +82,8 @@ def _model(spec, folder):
 
 def _check_function(c, model, folder):
     """The schematic check's function step at typ: transient and DC against the model."""
-    schematic.check_function(c, schematic.settled(c, "typ", folder / "func"),
-                             schematic.standby(c, "typ", folder / "dc"), model, "typ")
+    bench.check_function(c, bench.settled(c, "typ", folder / "func"),
+                         bench.standby(c, "typ", folder / "dc"), model, "typ")
 
 
 def test_mux2_with_s_and_a0_swapped_fails_the_function_check(tmp_path):
@@ -128,26 +127,26 @@ def test_cut_cpl_tree_node_fails_the_function_check(cell, node, tmp_path):
     _check_function(_circuit(nl, tmp_path / "ok", nl.devices), model, tmp_path / "ok")
 
 
-@pytest.mark.parametrize("corner", schematic.CORNERS)
+@pytest.mark.parametrize("corner", bench.CORNERS)
 def test_removed_feedback_pmos_is_flagged_by_the_standby_check(corner, tmp_path):
     spec = load_spec("leap_maj3_1")
     nl = cell_netlist(spec)
     c = _circuit(nl, tmp_path / "bad", [d for d in nl.devices if d.role != "keeper"])
-    flags = schematic.stall_flags(schematic.standby(c, corner, tmp_path / "leak"), corner)
+    flags = bench.stall_flags(bench.standby(c, corner, tmp_path / "leak"), corner)
     assert flags and all("below VDD-0.05 V" in f for f in flags)
     # buffered LEAP: the root carries X itself, high at the vectors with two or more ones
     assert any(f.startswith("vector 011: node n0 high") for f in flags), flags
     intact = _circuit(nl, tmp_path / "ok", nl.devices)
-    assert schematic.stall_flags(schematic.standby(intact, corner, tmp_path / "ok" / "leak"), corner) == []
+    assert bench.stall_flags(bench.standby(intact, corner, tmp_path / "ok" / "leak"), corner) == []
 
 
-@pytest.mark.parametrize("corner", schematic.CORNERS)
+@pytest.mark.parametrize("corner", bench.CORNERS)
 def test_removed_cpl_pullup_is_flagged_by_the_standby_check(corner, tmp_path):
     spec = load_spec("cpl_xor2_1")
     nl = cell_netlist(spec)
     first = next(i for i, d in enumerate(nl.devices) if d.role == "pullup")
     c = _circuit(nl, tmp_path / "bad", [d for i, d in enumerate(nl.devices) if i != first])
-    flags = schematic.stall_flags(schematic.standby(c, corner, tmp_path / "leak"), corner)
+    flags = bench.stall_flags(bench.standby(c, corner, tmp_path / "leak"), corner)
     root = nl.devices[first].d
     assert any(f"node {root} high" in f for f in flags), flags
 
@@ -165,9 +164,3 @@ def test_unknown_cell_is_one_line(capsys):
     assert schematic.main(["nosuch_cell"]) == 2
     out, err = capsys.readouterr()
     assert err.startswith("snippass: ") and "nosuch_cell" in err and err.count("\n") == 1
-
-
-def test_figures_file_holds_the_gap_rows(schematic_figures):
-    # every schematic miss is a GAPS.md row (test_gaps checks the whole list both ways)
-    assert set(gaps.schematic_misses(schematic_figures)) <= set(gaps.rows())
-    json.dumps(schematic_figures)

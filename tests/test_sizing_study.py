@@ -1,11 +1,10 @@
-"""Sizing study helpers that need no simulator: the design grids and the command's errors; and
-the choices it made are what the cells are built with."""
+"""Sizing study helpers that need no simulator: the design grids, the leakage gate, the summary
+and the command's errors; and the choices it made are what the cells are built with."""
 import pytest
 
 from snippass import sizing_study
 from snippass.logic.sizes import CELL_DESIGNS, DEFAULTS, REGENERATORS, check_design, design_of
-from snippass.logic.spec import load_spec
-from snippass.schematic import spec_names
+from snippass.logic.spec import load_spec, spec_names
 
 
 @pytest.mark.parametrize("regen", sorted(sizing_study.GRIDS))
@@ -47,6 +46,9 @@ def test_bad_arguments_are_one_line(argv, words, capsys):
     assert out == "" and err.startswith("snippass: ") and words in err and err.count("\n") == 1
 
 
+KIT_PW = {"typ": [120.0, 185.9], "slow": [1236.1, 900.0]}
+
+
 @pytest.mark.parametrize("typ, slow, stall, ok", [
     (185.9, 1236.1, [], True),          # exactly the kit's worst vector at both corners
     (185.91, 1236.1, [], False),        # just past at typ
@@ -54,4 +56,20 @@ def test_bad_arguments_are_one_line(argv, words, capsys):
     (100.0, 500.0, ["vector 00: node n0 high at 1.0 V"], False),  # a stalled root never fits
 ])
 def test_leakage_gate_each_side(typ, slow, stall, ok):
-    assert sizing_study.fits({"typ": typ, "slow": slow}, {"typ": 185.9, "slow": 1236.1}, stall) is ok
+    ours = {"typ": [50.0, typ], "slow": [slow, 400.0]}  # the worst vector decides
+    assert sizing_study.fits(ours, KIT_PW, stall) is ok
+
+
+def test_a_failed_bench_is_shown_as_skipped():
+    d = sizing_study.designs("cross")
+    rows = [{"name": n, "design": d[n], "leak": {"typ": [100.0], "slow": [500.0]}, "fits": True,
+             "arc": {}, "func": {}} for n in sorted(d)[:2]]
+    rows[1]["error"] = "cpl_xor2_1 arc A->X: output at 0.600 V, not settled to 1 after the edge"
+    res = {"cell": "cpl_xor2_1", "kit": "sg13g2_xor2_1", "limit": {"typ": 185.9, "slow": 1236.1},
+           "kit_arc": {c: {"ns": 0.352, "where": "A->X (B=0) rise"} for c in ("typ", "slow")},
+           "rows": rows, "ranked": [], "chosen": None}
+    lines = sizing_study.summary_lines(res)
+    skipped = [x for x in lines if x.startswith("skipped: ")]
+    assert skipped == [f"skipped: {rows[1]['name']}: {rows[1]['error']}"]
+    del rows[1]["error"]
+    assert not any(x.startswith("skipped") for x in sizing_study.summary_lines(res))

@@ -14,6 +14,8 @@ from snippass.verify import timing
 from snippass.verify.kit_liberty import kit_cell_group
 from snippass.views import liberty as lb
 
+from liberty_data import made_up_timing
+
 SCH = Path(__file__).parent / "cases" / "leap_xor2_1_sch.spice"
 PORTS = ["X", "A", "B", "VDD", "VSS"]
 SPEC = load_spec("leap_xor2_1")
@@ -145,6 +147,15 @@ def test_edges_and_energies_follow_the_sense():
     # energy from VDD above the DC current (0.1 nA over 2 ns), less C*VDD^2 on the rising output
     assert p.rise_power == pytest.approx(1.2 * (8e-15 - 0.1e-9 * 2e-9) * 1e12 - 0.01 * 1.44)
     assert p.fall_power == pytest.approx(1.2 * (5e-15 - 0.1e-9 * 1e-9) * 1e12)
+
+
+def test_arc_look_up():
+    t = made_up_timing("leap_xor2_1")
+    assert t.arc(pin="A", output="X", side={"B": 1}).sense == "negative_unate"
+    with pytest.raises(SpecError, match="must set each"):
+        t.arc(pin="A", output="X", side={"C": 1})
+    with pytest.raises(SpecError, match="no arc A->Y"):
+        t.arc(pin="A", output="Y", side={"B": 1})
 
 
 def test_bad_spec_is_rejected():

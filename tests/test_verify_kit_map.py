@@ -136,3 +136,16 @@ def test_flow_home_missing_is_nokit(monkeypatch, tmp_path):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(NoKitError, match=r"^nokit: flow file missing: .*/ihp-sg13g2/config.mk \(FLOW_HOME=.*\)$"):
         kit_map.map_to_kit(spec, tmp_path / "b")
+
+
+@pytest.mark.parametrize("term, want", [(None, "xterm"), ("", "xterm"), ("dumb", "xterm"),
+                                        ("screen", "screen")])
+def test_tool_env_sets_tmpdir_and_term(term, want, monkeypatch, tmp_path):
+    """abc hangs on a long TMPDIR and where TERM is unset or dumb (KIT-NOTES)."""
+    monkeypatch.setenv("TMPDIR", str(tmp_path / ("long" * 20)))
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    env = kit.tool_env()
+    assert env["TMPDIR"] == "/tmp" and env["TERM"] == want

@@ -12,6 +12,7 @@ import ast
 import contextlib
 import io
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -80,12 +81,18 @@ def _copy(root: Path) -> Path:
 
 
 @pytest.fixture(scope="module")
-def baseline(tmp_path_factory) -> set[str]:
-    """The misses of an undamaged copy (none once the committed views pass)."""
+def baseline_run(tmp_path_factory) -> tuple[int, list[str]]:
+    """Exit status and output of xcheck on an undamaged copy of lib/ and the README."""
     root = tmp_path_factory.mktemp("baseline")
     rc, lines, err = _run(_copy(root), root / "reports")
     assert rc in (0, 1), err
-    return _misses(lines)
+    return rc, lines
+
+
+@pytest.fixture(scope="module")
+def baseline(baseline_run) -> set[str]:
+    """The misses of an undamaged copy (none once the committed views pass)."""
+    return _misses(baseline_run[1])
 
 
 def _damaged(tmp_path: Path, baseline: set[str], damage) -> list[str]:
@@ -96,19 +103,17 @@ def _damaged(tmp_path: Path, baseline: set[str], damage) -> list[str]:
     return sorted(_misses(lines) - baseline)
 
 
-def test_committed_views_pass():
-    """The real committed lib/: every cell at every corner, its datasheet and the README."""
-    p = subprocess.run([sys.executable, "-m", "snippass.xcheck"], cwd=kit.REPO, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
-    lines = p.stdout.splitlines()
+def test_committed_views_pass(baseline_run):
+    """The committed lib/ and README: one line for every cell of lib/*.lib at every corner, one
+    for each cell's documents and one for the README table, all ok."""
+    rc, lines = baseline_run
+    cells = sorted({str(c.args[0]) for path in kit.LIB.glob("*.lib")
+                    for c in parse_liberty(path.read_text()).get_groups("cell")})
+    assert cells
+    want = [f"{cell} {c.name}" for cell in cells for c in CORNERS] + [f"{cell} docs" for cell in cells]
     heads = [x for x in lines if x.startswith("xcheck ")]
-    cells = sorted({x.split()[1] for x in heads if x.split()[1] != "README.md:"})
-    assert cells, p.stdout + p.stderr
-    for cell in cells:
-        for c in CORNERS:
-            assert sum(x.startswith(f"xcheck {cell} {c.name}: ") for x in heads) == 1, (cell, c.name)
-    assert p.returncode == 0, "\n".join(lines[:60]) + p.stderr
-    assert all(x.endswith(": ok") for x in heads), heads
+    assert sorted(x[len("xcheck "):].split(":")[0] for x in heads) == sorted(want + ["README.md"])
+    assert rc == 0 and all(x.endswith(": ok") for x in heads), "\n".join(lines[:60])
 
 
 # ---------------------------------------------------------------- Liberty edits for the damage
@@ -144,33 +149,25 @@ def test_round_trip_of_the_edit_adds_no_miss(tmp_path, baseline):
     assert _misses(lines) == baseline, sorted(_misses(lines) ^ baseline)
 
 
-def test_doubled_delay_table_is_caught(tmp_path, baseline):
+@pytest.mark.parametrize("kind, when, table", [("timing", "!B", "cell_rise"), ("internal_power", "B", "rise_power")])
+def test_doubled_table_is_caught(tmp_path, baseline, kind, when, table):
     def edit(cell):
-        t = _group(cell, "timing", "A", "!B").get_group("cell_rise")
+        t = _group(cell, kind, "A", when).get_group(table)
         t.set_array("values", t.get_array("values") * 2)
     new = _damaged(tmp_path, baseline, lambda lib: _edit_lib(lib, edit))
-    assert any(m.startswith('X<-A timing when "!B" cell_rise[') for m in new), new
+    assert any(m.startswith(f'X<-A {kind} when "{when}" {table}[') for m in new), new
 
 
-def _swap(kind: str, a: str, b: str):
+@pytest.mark.parametrize("a, b", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")])
+def test_swapped_tables_are_caught(tmp_path, baseline, a, b):
     def edit(cell):
-        g = _group(cell, kind, "A", "!B")
+        g = _group(cell, "timing", "A", "!B")
         ta, tb = g.get_group(a), g.get_group(b)
         va, vb = ta.get_array("values").copy(), tb.get_array("values").copy()
         ta.set_array("values", vb)
         tb.set_array("values", va)
-    return lambda lib: _edit_lib(lib, edit)
-
-
-def test_swapped_cell_rise_and_cell_fall_are_caught(tmp_path, baseline):
-    new = _damaged(tmp_path, baseline, _swap("timing", "cell_rise", "cell_fall"))
-    for table in ("cell_rise", "cell_fall"):
-        assert any(m.startswith(f'X<-A timing when "!B" {table}[') for m in new), (table, new)
-
-
-def test_swapped_transitions_are_caught(tmp_path, baseline):
-    new = _damaged(tmp_path, baseline, _swap("timing", "rise_transition", "fall_transition"))
-    for table in ("rise_transition", "fall_transition"):
+    new = _damaged(tmp_path, baseline, lambda lib: _edit_lib(lib, edit))
+    for table in (a, b):
         assert any(m.startswith(f'X<-A timing when "!B" {table}[') for m in new), (table, new)
 
 
@@ -214,12 +211,9 @@ def test_doubled_leakage_state_is_caught(tmp_path, baseline):
     assert any(m.startswith('leakage_power when "!A&B":') for m in new), new
 
 
-def test_doubled_internal_power_table_is_caught(tmp_path, baseline):
-    def edit(cell):
-        t = _group(cell, "internal_power", "A", "B").get_group("rise_power")
-        t.set_array("values", t.get_array("values") * 2)
-    new = _damaged(tmp_path, baseline, lambda lib: _edit_lib(lib, edit))
-    assert any(m.startswith('X<-A internal_power when "B" rise_power[') for m in new), new
+def test_area_off_the_lef_is_caught(tmp_path, baseline):
+    new = _damaged(tmp_path, baseline, lambda lib: _edit_lib(lib, lambda c: _scale_attr(c, "area", 1.01)))
+    assert any(m.startswith("area ") and "LEF SIZE" in m for m in new), new
 
 
 def test_max_capacitance_of_0p3_pf_is_caught(tmp_path, baseline):
@@ -303,6 +297,27 @@ def test_datasheet_figure_damage_is_caught(tmp_path, baseline, row, column, miss
     assert any(m.startswith(f"datasheets/{CELL}.md {miss}") for m in found), found
 
 
+# A figure the datasheet shows but xcheck cannot read: (pattern, replacement, start of the
+# miss after the file name).
+SHEET_UNREADABLE = [
+    (r"^\| Rise \(ns\) \|.*\n", "", " delay A->X typ: figures for ['fall']"),
+    (r"^(\| A \| input \|.*\| )[\d.]+ \|$", r"\1- |", " pins: capacitance stated for ['B']"),
+    (r"^(\| Transistors \|[^|]*\|)[^|]*\|$", r"\1", ": unreadable size row 'Transistors'"),
+    (r"^### typ \((.*)\)$", r"### typ [\1]", ": unreadable leakage heading '### typ ["),
+]
+
+
+@pytest.mark.parametrize("pattern, new, miss", SHEET_UNREADABLE, ids=[d[2][1:31] for d in SHEET_UNREADABLE])
+def test_unreadable_datasheet_figure_is_caught(tmp_path, baseline, pattern, new, miss):
+    def damage(lib):
+        sheet = lib / "datasheets" / f"{CELL}.md"
+        text, n = re.subn(pattern, new, sheet.read_text(), count=1, flags=re.M)
+        assert n == 1, pattern
+        sheet.write_text(text)
+    found = _damaged(tmp_path, baseline, damage)
+    assert any(m.startswith(f"datasheets/{CELL}.md{miss}") for m in found), found
+
+
 # ---------------------------------------------------------------- the arc checks on a fragment
 
 def _fragment(text: str | None = None):
@@ -354,6 +369,25 @@ def test_cell_without_internal_power_is_a_miss():
     text = text[:text.index("      internal_power ()")] + text[text.index("    }\n    pin (A)"):]
     out = check_arcs(_fragment(text), _fragment_sims(), "internal_power")
     assert any(m.startswith("X<-A internal_power: missing") for m in out.misses), out.misses
+
+
+def _trimmed(n_slews: int, n_loads: int) -> str:
+    """The fragment with every table cut to its first n_slews x n_loads entries."""
+    def first(items: str, k: int) -> str:
+        return ", ".join(items.split(", ")[:k])
+    text = re.sub(r'index_1 \("([^"]*)"\)', lambda m: f'index_1 ("{first(m[1], n_slews)}")', FRAGMENT.read_text())
+    text = re.sub(r'index_2 \("([^"]*)"\)', lambda m: f'index_2 ("{first(m[1], n_loads)}")', text)
+    return re.sub(r"values \(([^)]*)\)", lambda m: "values (" + ", ".join(
+        f'"{first(row, n_loads)}"' for row in re.findall(r'"([^"]*)"', m[1])[:n_slews]) + ")", text)
+
+
+@pytest.mark.parametrize("n_slews, n_loads, passes", [(2, 3, False), (3, 2, False), (3, 3, True)])
+def test_table_without_an_inside_point_is_a_miss(n_slews, n_loads, passes):
+    cell = _fragment(_trimmed(n_slews, n_loads))
+    assert len(cell.outputs[0].power[0].tables["rise_power"].slews_ns) == n_slews
+    out = check_arcs(cell, _fragment_sims(), "internal_power")
+    gate = [m for m in out.misses if m.endswith(f"{n_slews}x{n_loads} table has no inside point to check")]
+    assert (out.misses == []) if passes else (gate == out.misses != []), out.misses
 
 
 def test_when_state_that_does_not_toggle_is_caught():
@@ -425,6 +459,11 @@ EDGES = [
     ("ENERGY", 0.1, 0.09000001, True), ("ENERGY", 0.1, 0.08999999, False),
     ("ENERGY", 0.001, 0.0014999999, True), ("ENERGY", 0.001, 0.0015000001, False),
     ("ENERGY", 0.001, 0.0005000001, True), ("ENERGY", 0.001, 0.0004999999, False),
+    # 0.1 % or 0.01 um^2
+    ("AREA", 20.0, 20.020020, True), ("AREA", 20.0, 20.020021, False),  # +relative: 20/0.999
+    ("AREA", 20.0, 19.980001, True), ("AREA", 20.0, 19.979999, False),
+    ("AREA", 1.0, 1.0099999, True), ("AREA", 1.0, 1.0100001, False),
+    ("AREA", 1.0, 0.9900001, True), ("AREA", 1.0, 0.9899999, False),
 ]
 
 
@@ -487,6 +526,32 @@ def test_unreadable_liberty_is_one_line(tmp_path):
     lib = _copy(tmp_path)
     (lib / TYP).write_text("library (broken) {\n  cell (x) {\n")
     _one_line(_cli("--lib-dir", str(lib), "--report-dir", str(tmp_path / "r")), TYP, "not readable Liberty")
+
+
+def _stops_before_simulating(tmp_path: Path, monkeypatch, damage) -> str:
+    """xcheck on a damaged copy: exit 2 with one line, nothing printed, nothing simulated."""
+    def no_simulation(requests):
+        raise AssertionError("simulated before every view was read")
+    monkeypatch.setattr(xcheck_main, "simulate", no_simulation)
+    lib = _copy(tmp_path)
+    damage(lib)
+    rc, lines, err = _run(lib, tmp_path / "reports")
+    assert rc == 2 and lines == [] and len(err.strip().splitlines()) == 1, (rc, lines, err)
+    return err
+
+
+@pytest.mark.parametrize("name, what", [("snippass.v", "Verilog model"), ("snippass.lef", "LEF"),
+                                        ("snippass.cdl", "CDL"), ("../README.md", "README")])
+def test_missing_view_stops_before_simulating(tmp_path, monkeypatch, name, what):
+    err = _stops_before_simulating(tmp_path, monkeypatch, lambda lib: (lib / name).unlink())
+    assert f"{what} " in err and "does not exist" in err, err
+
+
+def test_corners_that_disagree_on_pin_directions_stop(tmp_path, monkeypatch):
+    fast = "snippass_fast_1p32V_m40C.lib"
+    err = _stops_before_simulating(tmp_path, monkeypatch, lambda lib: _replace(
+        lib, 'pin (B) {\n      direction : "input";', 'pin (B) {\n      direction : "output";', fast))
+    assert "the Liberty files disagree on inputs and outputs" in err and fast in err, err
 
 
 def test_cell_without_extracted_netlist_is_one_line(tmp_path):

@@ -8,7 +8,6 @@ CDL of every master used, and a count of tree-cell instances in the final netlis
 from __future__ import annotations
 
 import json
-import os
 import re
 import subprocess
 import time
@@ -77,30 +76,11 @@ class BlockResult:
 
 
 def flow_home() -> Path:
-    home = os.environ.get("FLOW_HOME")
-    if not home or not (Path(home) / "Makefile").is_file():
-        raise NoKitError(f"FLOW_HOME ({home}) has no OpenROAD-flow-scripts Makefile")
-    if not (Path(home) / "platforms" / PLATFORM).is_dir():
+    """$FLOW_HOME: OpenROAD-flow-scripts' Makefile and the platform folder."""
+    home = kit.flow_file("Makefile", "for the block flow").parent
+    if not (home / "platforms" / PLATFORM).is_dir():
         raise NoKitError(f"FLOW_HOME has no platform {PLATFORM}")
-    return Path(home)
-
-
-
-def cdl_subckts(text: str) -> dict[str, str]:
-    """Subcircuit blocks of a CDL/SPICE text by name (upper-case .SUBCKT ... .ENDS)."""
-    blocks: dict[str, str] = {}
-    current: list[str] | None = None
-    name = ""
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].upper() == ".SUBCKT":
-            name, current = words[1], [line]
-        elif current is not None:
-            current.append(line)
-            if words and words[0].upper() == ".ENDS":
-                blocks[name] = "\n".join(current) + "\n"
-                current = None
-    return blocks
+    return home
 
 
 def count_masters(netlist_v: Path) -> dict[str, int]:
@@ -145,14 +125,6 @@ def _check_inputs(cell: str, lef: Path | None, gds: Path | None, libs: dict[str,
         raise SpecError(f"block: libs corners must include 'typ' and be among {tuple(sim.CORNERS)}, got {sorted(libs)}")
 
 
-def _flow_env() -> dict[str, str]:
-    env = dict(os.environ)
-    env["TMPDIR"] = "/tmp"  # abc hangs on a long TMPDIR
-    if env.get("TERM", "dumb") in ("", "dumb"):
-        env["TERM"] = "xterm"  # ... and where TERM is unset or dumb
-    return env
-
-
 def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[str, Path] | None = None,
               cdl: Path | None = None, run_dir: Path | None = None,
               cell: str = "leap_xor2_1") -> BlockResult:
@@ -173,8 +145,8 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
     verilog = write_text(run_dir / f"{DESIGN}.v", parity_verilog(design=DESIGN, cell=cell, pins=Xor2Pins(),
                                                             n_inputs=N_INPUTS))
     sdc = write_text(run_dir / f"{DESIGN}.sdc", parity_sdc(period_ns=PERIOD_NS, io_delay_ns=IO_DELAY_NS))
-    kit_blocks = cdl_subckts(kit_cdl.read_text())
-    our_blocks = cdl_subckts(Path(cdl).read_text()) if cdl else {}
+    kit_blocks = kit.cdl_subckts(kit_cdl.read_text())
+    our_blocks = kit.cdl_subckts(Path(cdl).read_text()) if cdl else {}
     if cdl and cell not in our_blocks:
         raise SpecError(f"block: {cdl} has no .SUBCKT {cell}")
     clash = sorted(set(kit_blocks) & set(our_blocks))
@@ -202,7 +174,7 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
             f"FLOW_HOME={home}", f"WORK_HOME={work}"]
     t0 = time.monotonic()
     with open(run_dir / "flow.log", "w") as log:
-        proc = subprocess.run([*make, "finish", str(final_cdl)], cwd=work, env=_flow_env(),
+        proc = subprocess.run([*make, "finish", str(final_cdl)], cwd=work, env=kit.tool_env(),
                               stdout=log, stderr=subprocess.STDOUT)
     seconds["flow"] = time.monotonic() - t0
     if proc.returncode != 0 or not (final_gds.is_file() and final_cdl.is_file() and final_v.is_file()):

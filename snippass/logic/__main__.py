@@ -11,7 +11,7 @@ import argparse
 import json
 import sys
 
-from ..errors import SnipError
+from ..errors import SnipError, cli_error
 from .netlist import write_cdl
 from .report import report_text, step1
 from .spec import load_spec
@@ -41,8 +41,7 @@ def main(argv: list[str] | None = None) -> int:
             except OSError as e:
                 raise SnipError(f"cannot write {args.cdl}: {e.strerror}") from None
     except SnipError as e:
-        print(f"snippass: {e}", file=sys.stderr)
-        return 2
+        return cli_error(e)
     if args.json:
         print(json.dumps(report, indent=1))
     else:

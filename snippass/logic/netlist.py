@@ -28,7 +28,7 @@ from ..errors import StageError
 from ..fileio import write_text
 from . import obdd
 from .order import cell_order
-from .sizes import Design, check_design, design_of
+from .sizes import RESTORING_ROLES, Design, check_design, design_of
 from .spec import CellSpec
 
 NMOS = "sg13_lv_nmos"
@@ -46,7 +46,7 @@ class Device:
     b: str
     w_um: float
     l_um: float
-    role: str      # one of sizes.ROLES (for layout and checks)
+    role: str      # one of sizes.ROLE_KIND (for layout and checks)
 
 
 @dataclass(frozen=True)
@@ -57,9 +57,9 @@ class Netlist:
     outputs: tuple[str, ...]
     ports: tuple[str, ...]          # kit order: outputs, inputs, VDD, VSS
     devices: tuple[Device, ...]
+    regenerator: str
     # tree roots a regenerator restores (they drive gates: a root left at VDD-Vth leaks)
-    pass_nodes: tuple[str, ...] = ()
-    regenerator: str = ""
+    pass_nodes: tuple[str, ...]
 
     def nets(self) -> list[str]:
         """Every net: ports first, then internal nets in order of first use."""
@@ -103,32 +103,37 @@ def cell_netlist(spec: CellSpec, *, order: Sequence[str] | None = None,
     order = tuple(order) if order is not None else cell_order(spec).order
     if design is None:
         design = design_of(spec.name, spec.family, spec.drive)
-    check_design(design, spec.family, spec.name)
+    else:
+        check_design(design, spec.family, spec.name)
     ports = tuple(spec.outputs) + tuple(spec.inputs) + ("VDD", "VSS")
     b = _Builder(spec, ports)
-    if design.regenerator == "cross":
-        tree = obdd.cell_rails(spec, order)
-        net = b.trees(tree)
-        for out in spec.outputs:
-            f_root, c_root = net[tree.graph["roots"][out]], net[tree.graph["roots"][out + "'"]]
-            b.pullup(f_root, gate=c_root)
-            b.pullup(c_root, gate=f_root)
-            b.inverter(c_root, out, "out")
-    else:
-        tree = obdd.cell_obdd(spec, order, complement=design.regenerator == "inverter")
-        net = b.trees(tree)
-        for out in spec.outputs:
-            node = tree.graph["roots"][out]
-            root, is_pass = net[node], tree.nodes[node]["kind"] == "var"
-            if design.regenerator == "inverter":
-                b.inverter(root, out, "out")
-                b.keeper(root, gate=out, is_pass=is_pass)
-            else:
-                mid = b.names.fresh(f"{out}_b")
-                b.inverter(root, mid, "regen")
-                b.keeper(root, gate=mid, is_pass=is_pass)
-                b.inverter(mid, out, "out")
-    return b.netlist(design)
+    tree = obdd.cell_diagram(spec, order, complement=design.regenerator == "inverter")
+    net = b.trees(tree)
+    roots = tree.graph["roots"]
+    regenerated: dict[str, str] = {}  # buffer: root -> its first inverter's output
+    pass_nodes: dict[str, None] = {}  # the restored roots, in order
+    for out in spec.outputs:
+        root, is_pass = net[roots[out]], tree.nodes[roots[out]]["kind"] == "var"
+        if design.regenerator == "cross":
+            comp = net[roots[out + "'"]]
+            pass_nodes.update(dict.fromkeys((root, comp)))
+            b.restore(root, gate=comp, role="pullup")
+            b.restore(comp, gate=root, role="pullup")
+            b.inverter(comp, out, "out")
+        elif design.regenerator == "inverter":
+            b.inverter(root, out, "out")
+            if is_pass:  # a root that is an input or an inverter output is full swing
+                b.restore(root, gate=out, role="keeper")
+                pass_nodes[root] = None
+        else:
+            if root not in regenerated:  # outputs of one function share the first inverter
+                regenerated[root] = b.names.fresh(f"{out}_b")
+                b.inverter(root, regenerated[root], "regen")
+                if is_pass:
+                    b.restore(root, gate=regenerated[root], role="keeper")
+                    pass_nodes[root] = None
+            b.inverter(regenerated[root], out, "out")
+    return b.netlist(design, tuple(pass_nodes))
 
 
 class _Builder:
@@ -138,24 +143,16 @@ class _Builder:
         self.spec, self.ports = spec, ports
         self.names = _Names(ports)
         self.devs: list[tuple] = []  # (kind, d, g, s, b, role)
-        self.restored: list[str] = []
 
     def inverter(self, inp: str, out: str, stage: str) -> None:
         self.devs.append(("nmos", out, inp, "VSS", "VSS", f"{stage}_inv_n"))
         self.devs.append(("pmos", out, inp, "VDD", "VDD", f"{stage}_inv_p"))
 
-    def keeper(self, root: str, *, gate: str, is_pass: bool) -> None:
-        # only on a pass node (a root that is an input or inverter output is full swing), and
-        # one per node: two outputs of one function share a root, and a second keeper would
-        # double the pull-up the tree must beat
-        if is_pass and root not in self.restored:
-            self.restored.append(root)
-            self.devs.append(("pmos", root, gate, "VDD", "VDD", "keeper"))
-
-    def pullup(self, root: str, *, gate: str) -> None:
-        if root not in self.restored:
-            self.restored.append(root)
-        self.devs.append(("pmos", root, gate, "VDD", "VDD", "pullup"))
+    def restore(self, root: str, *, gate: str, role: str) -> None:
+        """The PMOS that restores a root (keeper or pull-up), one per root: two outputs of one
+        function share a root, and a second one would double the pull-up the tree must beat."""
+        if not any(d == root and r in RESTORING_ROLES for _, d, _, _, _, r in self.devs):
+            self.devs.append(("pmos", root, gate, "VDD", "VDD", role))
 
     def trees(self, tree) -> dict[str, str]:
         """Input inverters and the pass NMOS of every decision node; node -> net."""
@@ -194,7 +191,7 @@ class _Builder:
                 self.devs.append(("nmos", net[n], a["var"], net[hi], "VSS", "pass"))
         return net
 
-    def netlist(self, design: Design) -> Netlist:
+    def netlist(self, design: Design, pass_nodes: tuple[str, ...]) -> Netlist:
         devices, count = [], {"nmos": 0, "pmos": 0}
         for kind, d, gate, s, b, role in self.devs:
             w, l = design.sizes[role]
@@ -203,7 +200,7 @@ class _Builder:
             devices.append(Device(name, kind, d, gate, s, b, w, l, role))
         spec = self.spec
         return Netlist(spec.name, spec.family, tuple(spec.inputs), tuple(spec.outputs), self.ports,
-                       tuple(devices), tuple(self.restored), design.regenerator)
+                       tuple(devices), design.regenerator, pass_nodes)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -104,15 +104,14 @@ def reduce_obdd(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
     return canonical(g)
 
 
-def apply_unary(g: nx.MultiDiGraph, *, last_only: bool = False) -> nx.MultiDiGraph:
+def apply_unary(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
     """Replace a decision node whose children are the constants by a unary leaf (chapter fig.
     2.28): children (0, 1) -> follower "x", (1, 0) -> inverter "x'". The input then drives the
-    transistor source directly. With last_only, only nodes over the last variable are replaced."""
+    transistor source directly."""
     g = _copy(g)
-    last = g.graph["order"][-1]
     for n in sorted(g.nodes):
         a = g.nodes[n]
-        if a["kind"] != "var" or (last_only and a["var"] != last):
+        if a["kind"] != "var":
             continue
         lo, hi = children(g, n)
         if {lo, hi} == {"0", "1"}:
@@ -124,26 +123,20 @@ def apply_unary(g: nx.MultiDiGraph, *, last_only: bool = False) -> nx.MultiDiGra
     return canonical(g)
 
 
-def cell_obdd(spec: CellSpec, order: Sequence[str], *, outputs: Sequence[str] | None = None,
-              complement: bool = False) -> nx.MultiDiGraph:
-    """The shared diagram of a spec's outputs (or their complements), reduced and with unary
-    leaves: the tree the cell is built from."""
-    outs = list(spec.outputs if outputs is None else outputs)
-    cols = {o: spec.output_column(o) for o in outs}
-    if complement:
-        cols = {o: {v: 1 - x for v, x in col.items()} for o, col in cols.items()}
-    return apply_unary(reduce_obdd(build_shared(cols, spec.inputs, order)))
-
-
-def cell_rails(spec: CellSpec, order: Sequence[str]) -> nx.MultiDiGraph:
-    """The dual-rail diagram of a CPL cell: for each output X a root 'X' (the function) and a
-    root "X'" (its complement: same order, leaves complemented), all in one shared diagram, so
-    rails of different outputs share their equal sub-functions. "'" is never in a pin name."""
+def cell_diagram(spec: CellSpec, order: Sequence[str], *, complement: bool = False) -> nx.MultiDiGraph:
+    """The shared diagram a cell is built from, reduced and with unary leaves. LEAP: one root
+    per output X, carrying X (or, with complement, its complement). CPL: for each output X a
+    root 'X' and a root "X'" (its complement: same order, leaves complemented), all in one
+    shared diagram, so rails of different outputs share equal sub-functions ("'" is never in a
+    pin name)."""
     cols = {}
     for o in spec.outputs:
         col = spec.output_column(o)
-        cols[o] = col
-        cols[o + "'"] = {v: 1 - x for v, x in col.items()}
+        inv = {v: 1 - x for v, x in col.items()}
+        if spec.family == "cpl":
+            cols[o], cols[o + "'"] = col, inv
+        else:
+            cols[o] = inv if complement else col
     return apply_unary(reduce_obdd(build_shared(cols, spec.inputs, order)))
 
 

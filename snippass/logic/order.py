@@ -25,17 +25,19 @@ MAX_TIE_ORDERS = 720  # orders tried to break ties among equal weights
 @dataclass(frozen=True)
 class OrderChoice:
     order: tuple[str, ...]
-    source: str                      # "weights", "spec" or "override"
     candidates: dict[tuple[str, ...], int]  # tie-break: order -> tree transistors (ties only)
-    rule: str                        # which rule decided: "weights", "tree transistors", "pin order"
+    rule: str  # which rule decided: "spec", "override", "weights", "tree transistors", "pin order"
+
+    @property
+    def source(self) -> str:
+        """Where the order came from: "spec", "override" or "weights"."""
+        return self.rule if self.rule in ("spec", "override") else "weights"
 
 
 def tree_transistors(spec: CellSpec, order: Sequence[str]) -> int:
     """Pass transistors of the trees the family draws under `order`: LEAP the shared diagram
     of every output (its complement has the same shape), CPL both rails of every output."""
-    if spec.family == "cpl":
-        return obdd.pass_transistors(obdd.cell_rails(spec, order))
-    return obdd.pass_transistors(obdd.cell_obdd(spec, order))
+    return obdd.pass_transistors(obdd.cell_diagram(spec, order))
 
 
 def weight_order(spec: CellSpec, weighting: Weighting) -> OrderChoice:
@@ -48,13 +50,13 @@ def weight_order(spec: CellSpec, weighting: Weighting) -> OrderChoice:
     orders = [tuple(itertools.chain(*parts))
               for parts in itertools.product(*(itertools.permutations(gr) for gr in groups))]
     if len(orders) == 1:
-        return OrderChoice(orders[0], "weights", {}, "weights")
+        return OrderChoice(orders[0], {}, "weights")
     cost = {o: tree_transistors(spec, o) for o in orders}
     fewest = min(cost.values())
     best = [o for o in orders if cost[o] == fewest]
     pin = {x: i for i, x in enumerate(spec.inputs)}
     chosen = min(best, key=lambda o: [pin[x] for x in o])
-    return OrderChoice(chosen, "weights", cost, "tree transistors" if len(best) == 1 else "pin order")
+    return OrderChoice(chosen, cost, "tree transistors" if len(best) == 1 else "pin order")
 
 
 def cell_order(spec: CellSpec, override: Sequence[str] | None = None) -> OrderChoice:
@@ -62,8 +64,8 @@ def cell_order(spec: CellSpec, override: Sequence[str] | None = None) -> OrderCh
     heuristic."""
     if override is not None:
         order = check_order(list(override), spec.inputs, f"{spec.name}: --order")
-        return OrderChoice(tuple(order), "override", {}, "override")
+        return OrderChoice(tuple(order), {}, "override")
     if spec.order is not None:
-        return OrderChoice(tuple(spec.order), "spec", {}, "spec")
+        return OrderChoice(tuple(spec.order), {}, "spec")
     return weight_order(spec, cell_weights(spec))
 

@@ -18,7 +18,7 @@ def diagram_rows(spec: CellSpec, order: Sequence[str]) -> dict:
     """The shared reduced diagram of the outputs (the chapter's ROBDD*, unary leaves included;
     the LEAP tree is the same diagram, or with its leaves complemented); for CPL both rails of
     every output (X and X')."""
-    g = obdd.cell_rails(spec, order) if spec.family == "cpl" else obdd.cell_obdd(spec, order)
+    g = obdd.cell_diagram(spec, order)
     nodes = []
     for n, a in g.nodes(data=True):
         if a["kind"] == "var":

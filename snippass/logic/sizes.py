@@ -25,7 +25,6 @@ from ..errors import SpecError
 ROLE_KIND = {"in_inv_n": "nmos", "in_inv_p": "pmos", "out_inv_n": "nmos", "out_inv_p": "pmos",
              "regen_inv_n": "nmos", "regen_inv_p": "pmos", "pass": "nmos", "keeper": "pmos",
              "pullup": "pmos"}
-ROLES = tuple(ROLE_KIND)
 
 _COMMON = ("in_inv_n", "in_inv_p", "out_inv_n", "out_inv_p", "pass")
 # regenerator -> (family, roles it sizes)

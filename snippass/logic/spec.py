@@ -183,6 +183,11 @@ def load_spec(name_or_path: str | Path) -> CellSpec:
                     order=order, table=table, path=where)
 
 
+def spec_names() -> list[str]:
+    """Every spec in cells/, by name."""
+    return sorted(p.stem for p in kit.CELLS.glob("*.yaml"))
+
+
 def check_order(order, inputs: list[str], where: str) -> list[str]:
     """An order must list every input once (spec files and --order alike)."""
     if not isinstance(order, list):

@@ -110,25 +110,27 @@ class Synthesis:
 def minimal_circuits(spec: CellSpec) -> Synthesis:
     """Every minimal circuit of the spec's outputs (module doc: steps 1-3)."""
     columns = tuple(tuple(spec.output_column(o).values()) for o in spec.outputs)
-    return _synthesise(tuple(spec.inputs), tuple(spec.outputs), columns, spec.name)
+    return _synthesise(tuple(spec.inputs), tuple(spec.outputs), columns, spec.name,
+                       MAX_GATES, STEP_LIMIT, MAX_CIRCUITS)
 
 
 @functools.lru_cache(maxsize=64)
-def _synthesise(inputs: tuple[str, ...], outputs: tuple[str, ...],
-                columns: tuple[tuple[int, ...], ...], what: str) -> Synthesis:
+def _synthesise(inputs: tuple[str, ...], outputs: tuple[str, ...], columns: tuple[tuple[int, ...], ...],
+                what: str, max_gates: int, step_limit: int, max_circuits: int) -> Synthesis:
+    """minimal_circuits' work, cached by everything it depends on (the limits included)."""
     targets = [k for k, col in enumerate(columns) if len(set(col)) == 2]
     tables = [columns[k] for k in targets]
     n = len(inputs)
     gates = None
-    for g in range(MAX_GATES + 1):
-        if _Problem(n, tables, g).first(what) is not None:
+    for g in range(max_gates + 1):
+        if _Problem(n, tables, g, step_limit=step_limit).first(what) is not None:
             gates = g
             break
     if gates is None:
-        raise StageError(f"{what}: exact synthesis found no circuit of up to {MAX_GATES} gates")
+        raise StageError(f"{what}: exact synthesis found no circuit of up to {max_gates} gates")
     xors = next(x for x in range(gates + 1)
-                if _Problem(n, tables, gates, max_xor=x).first(what) is not None)
-    found = _Problem(n, tables, gates, max_xor=xors).every(what)
+                if _Problem(n, tables, gates, max_xor=x, step_limit=step_limit).first(what) is not None)
+    found = _Problem(n, tables, gates, max_xor=xors, step_limit=step_limit).every(what, max_circuits)
     circuits = []
     for gate_list, sel in found:
         drives, it = [], iter(sel)
@@ -149,16 +151,17 @@ class _Problem:
     """Exact synthesis as a bit-vector problem (z3 bit-blasts it to SAT): g gates, each with
     input selectors a < b and an op, gate values per truth-table row, output selectors."""
 
-    def __init__(self, n: int, tables: list[tuple[int, ...]], g: int, max_xor: int | None = None):
+    def __init__(self, n: int, tables: list[tuple[int, ...]], g: int, max_xor: int | None = None,
+                 step_limit: int = STEP_LIMIT):
         rows = all_vectors(n)
         width = max(4, (n + g).bit_length() + 1)
-        self.n, self.g = n, g
+        self.n, self.g, self.step_limit = n, g, step_limit
         # a context of its own: term ids (and so the search and its step count) do not depend
         # on what the process built before
         ctx = z3.Context()
         s = z3.SolverFor("QF_BV", ctx=ctx)
         s.set("random_seed", _SEED)
-        s.set("rlimit", STEP_LIMIT)
+        s.set("rlimit", step_limit)
         value = [[z3.BoolVal(bool(v[j]), ctx) for v in rows] for j in range(n)]
         self.a, self.b, self.op = [], [], []
         for i in range(g):
@@ -199,7 +202,7 @@ class _Problem:
         r = self.solver.check()
         if r == z3.unknown:
             raise StageError(f"{what}: exact synthesis at {self.g} gates hit the step limit "
-                             f"({STEP_LIMIT} z3 rlimit units): {self.solver.reason_unknown()}")
+                             f"({self.step_limit} z3 rlimit units): {self.solver.reason_unknown()}")
         return r == z3.sat
 
     def _read(self) -> tuple[tuple[Gate, ...], tuple[Drive, ...]]:
@@ -213,13 +216,13 @@ class _Problem:
     def first(self, what: str):
         return self._read() if self._check(what) else None
 
-    def every(self, what: str) -> list:
+    def every(self, what: str, max_circuits: int = MAX_CIRCUITS) -> list:
         found = []
         while self._check(what):
             gates, drives = self._read()
             found.append((gates, drives))
-            if len(found) > MAX_CIRCUITS:
-                raise StageError(f"{what}: more than {MAX_CIRCUITS} minimal circuits")
+            if len(found) > max_circuits:
+                raise StageError(f"{what}: more than {max_circuits} minimal circuits")
             block = []
             for i, gt in enumerate(gates):
                 block += [self.a[i] != gt.a, self.b[i] != gt.b, self.op[i] != OPS.index(gt.op)]

@@ -14,7 +14,7 @@ from functools import reduce
 from pathlib import Path
 
 from .. import kit
-from ..errors import NoKitError, SnipError
+from ..errors import NoKitError, SnipError, cli_error
 from ..fileio import write_text
 from .table import TABLE
 
@@ -169,8 +169,7 @@ def main() -> int:
     try:
         table = measure()
     except SnipError as e:
-        print(f"snippass: {e}", file=sys.stderr)
-        return 2
+        return cli_error(e)
     text = json.dumps(table, indent=1, sort_keys=True) + "\n"
     write_text(TABLE, text)
     print(f"wrote {TABLE}")

@@ -34,6 +34,9 @@ RESULT_NAMES = ("d1", "s1", "d2", "s2", "q1", "q2", "v1", "v2", "e1", "e2")
 # covering the kit's whole range, so no extrapolation inside the kit's limits.
 INDEX_PICK = (0, 2, 4, 6)
 INDEX_CELL = "sg13g2_xor2_1"
+# The datasheet point: (slew, load) positions in our tables, the second of each (the kit's
+# index 2: 0.174 ns, 0.039 pF at typ), a point on both our grid and the kit's.
+DATASHEET_POINT = (1, 1)
 MIN_LOAD_PF = 0.001  # every output not under test; the pins' min_capacitance
 # At the end of each edge's window the output must sit within this fraction of VDD of its
 # rail, and each watched node within SETTLED_NODE_V of its DC level.
@@ -197,26 +200,15 @@ def characterise(netlist: Path, subckt: str, ports, info: CellInfo, corner: str 
     if len(slews_ns) < 2 or len(loads_pf) < 2 or sorted(set(slews_ns)) != list(slews_ns) \
             or sorted(set(loads_pf)) != list(loads_pf) or slews_ns[0] <= 0 or loads_pf[0] <= 0:
         raise SpecError("table indices must be increasing, positive, at least 2 points each")
-    run_dir = Path(run_dir)
-    specs = sensitised_arcs(info)
-    points = {}
-    for pin, out, side, sense in specs:
-        for si, s in enumerate(slews_ns):
-            for li, ld in enumerate(loads_pf):
-                points[_job(pin, out, side, si, li)] = (pin, out, side, sense, s, ld)
-    rows = leakage_rows or leakage.standby(netlist, subckt, ports, info.inputs, c, run_dir / "leakage",
-                                           watch_nodes=watch_nodes)
-    done = _run_points(netlist, subckt, ports, info, c, points, rows, run_dir / "arcs")
+    done, rows = _grid(netlist, subckt, ports, info, c, slews_ns, loads_pf, watch_nodes, leakage_rows,
+                       Path(run_dir))
     arcs = []
     caps: dict[str, list[tuple[float, float]]] = {p: [] for p in info.inputs}
-    for pin, out, side, sense in specs:
-        grid = {}
-        for si in range(len(slews_ns)):
-            for li in range(len(loads_pf)):
-                grid[si, li] = done[_job(pin, out, side, si, li)]
+    for pin, out, side, sense in sensitised_arcs(info):
         # input cap from the sharpest edge into the lightest load (least Miller smearing)
-        caps[pin].append((grid[0, 0].cap_rise_pf, grid[0, 0].cap_fall_pf))
-        tables = {t: tuple(tuple(getattr(grid[si, li], t) for li in range(len(loads_pf)))
+        sharpest = done[pin, out, side, 0, 0]
+        caps[pin].append((sharpest.cap_rise_pf, sharpest.cap_fall_pf))
+        tables = {t: tuple(tuple(getattr(done[pin, out, side, si, li], t) for li in range(len(loads_pf)))
                            for si in range(len(slews_ns))) for t in TABLES}
         arcs.append(Arc(pin, out, side, sense, tables))
     pin_cap = {}
@@ -230,14 +222,28 @@ def characterise(netlist: Path, subckt: str, ports, info: CellInfo, corner: str 
 
 
 def arcs_at_point(netlist: Path, subckt: str, ports, info: CellInfo, corner: str | Corner,
-                  run_dir: Path, *, slew_ns: float, load_pf: float, watch_nodes=()) -> dict[tuple, ArcPoint]:
-    """Every sensitised arc at one (slew, load) point: (pin, output, side) -> ArcPoint."""
+                  run_dir: Path, *, slew_ns: float, load_pf: float, watch_nodes=(),
+                  leakage_rows: dict | None = None) -> dict[tuple, ArcPoint]:
+    """Every sensitised arc at one (slew, load) point: (pin, output, side) -> ArcPoint.
+    watch_nodes and leakage_rows as for characterise."""
     c = corner_of(corner)
     check_ports(ports, info.inputs, info.outputs)
-    specs = sensitised_arcs(info)
-    points = {_job(pin, out, side, 0, 0): (pin, out, side, sense, slew_ns, load_pf)
-              for pin, out, side, sense in specs}
-    rows = leakage.standby(netlist, subckt, ports, info.inputs, c, Path(run_dir) / "leakage",
-                           watch_nodes=watch_nodes)
-    done = _run_points(netlist, subckt, ports, info, c, points, rows, Path(run_dir) / "arcs")
-    return {(pin, out, side): done[_job(pin, out, side, 0, 0)] for pin, out, side, _ in specs}
+    done, _ = _grid(netlist, subckt, ports, info, c, (slew_ns,), (load_pf,), watch_nodes, leakage_rows,
+                    Path(run_dir))
+    return {key[:3]: p for key, p in done.items()}
+
+
+def _grid(netlist, subckt, ports, info: CellInfo, c: Corner, slews_ns, loads_pf, watch_nodes,
+          leakage_rows, run_dir: Path) -> tuple[dict, dict]:
+    """Every sensitised arc at every (slew, load): ({(pin, output, side, si, li): ArcPoint},
+    the standby rows used for the settle check)."""
+    rows = leakage_rows or leakage.standby(netlist, subckt, ports, info.inputs, c, run_dir / "leakage",
+                                           watch_nodes=watch_nodes)
+    keys = {}
+    for pin, out, side, sense in sensitised_arcs(info):
+        for si, s in enumerate(slews_ns):
+            for li, ld in enumerate(loads_pf):
+                keys[_job(pin, out, side, si, li)] = ((pin, out, side, si, li), (pin, out, side, sense, s, ld))
+    done = _run_points(netlist, subckt, ports, info, c, {j: v[1] for j, v in keys.items()}, rows,
+                       run_dir / "arcs")
+    return {keys[j][0]: p for j, p in done.items()}, rows

@@ -22,14 +22,12 @@ flow; check -assert -mapped). Differences, and why:
 The script matters: abc's default one (plain `abc -liberty`) maps three of those four differently
 (e.g. the full adder to 6 cells instead of 5).
 
-Yosys runs with YOSYS_MAX_THREADS=1 and its temporary files (abc's, the Liberty cache) under
-the run folder; no time limit (abc ends on its own on these few-input functions).
+Yosys runs with YOSYS_MAX_THREADS=1 in kit.tool_env (TMPDIR=/tmp and a set TERM, as the flow);
+no time limit (abc ends on its own on these few-input functions).
 """
 from __future__ import annotations
 
-import os
 import re
-import shutil
 import subprocess
 from collections import Counter
 from dataclasses import dataclass
@@ -39,9 +37,9 @@ from .. import kit
 from ..errors import NoKitError, StageError
 from ..fileio import write_text
 from ..logic.spec import CellSpec, function_expr
+from . import sim
 
 PLATFORM = "ihp-sg13g2"
-LIBERTY_CORNER = "typ_1p20V_25C"
 RAILS = ("VDD", "VSS")
 WHY = "for its synthesis settings"
 
@@ -150,24 +148,17 @@ def yosys_script(spec: CellSpec, flow: FlowSettings, liberty: Path) -> str:
 def _run_yosys(spec: CellSpec, run_dir: Path) -> str:
     """Map the spec in run_dir; return the text of mapped.v."""
     flow = flow_settings()
-    liberty = kit.stdcell_lib(LIBERTY_CORNER)
+    liberty = kit.stdcell_lib(sim.corner_of("typ").liberty_name)
     (run_dir / "func.v").write_text(function_verilog(spec))
     (run_dir / "abc.constr").write_text(f"set_driving_cell {flow.driver_cell}\n"
                                         f"set_load {flow.load_ff}\n")
     (run_dir / "synth.ys").write_text(yosys_script(spec, flow, liberty))
     mapped, log = run_dir / "mapped.v", run_dir / "yosys.log"
     mapped.unlink(missing_ok=True)
-    tmp = run_dir / "tmp"
-    tmp.mkdir(exist_ok=True)
-    # TERM set: abc can hang without one (KIT-NOTES); TMPDIR: abc's files stay in the run
-    env = dict(os.environ, YOSYS_MAX_THREADS="1", TMPDIR=str(tmp),
-               TERM=os.environ.get("TERM") or "dumb")
-    try:
-        with open(log, "w") as out:
-            proc = subprocess.run([kit.tool("yosys"), "-s", "synth.ys"], cwd=run_dir, env=env,
-                                  stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
+    with open(log, "w") as out:
+        proc = subprocess.run([kit.tool("yosys"), "-s", "synth.ys"], cwd=run_dir,
+                              env=dict(kit.tool_env(), YOSYS_MAX_THREADS="1"),
+                              stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
     if proc.returncode != 0 or not mapped.is_file():
         errors = [ln.strip() for ln in log.read_text(errors="replace").splitlines()
                   if "ERROR:" in ln]

@@ -44,11 +44,6 @@ def when_expr(pins: list[tuple[str, int]] | tuple[tuple[str, int], ...]) -> str:
     return "&".join(p if b else f"!{p}" for p, b in pins)
 
 
-def side_state(inputs, pin: str, side: dict[str, int]) -> tuple[tuple[str, int], ...]:
-    """The side inputs of an arc in the cell's input order (what `Arc.side` holds)."""
-    return tuple((p, int(side[p])) for p in inputs if p != pin and p in side)
-
-
 @dataclass(frozen=True)
 class ArcPoint:
     """One arc at one (slew, load): both output edges, input charge per input edge."""
@@ -90,31 +85,18 @@ class CellTiming:
     leakage_pw: dict[Vector, float]
     cell_leakage_pw: float = field(default=0.0)
 
-    def value(self, *, pin: str, output: str, side: dict[str, int], table: str,
-              slew_ns: float, load_pf: float) -> float:
-        """Bilinear look-up in one arc's table, as an STA tool would do it."""
-        side_t = _side_tuple(self.info, pin, side)
-        arc = [a for a in self.arcs if a.related_pin == pin and a.output == output and a.side == side_t]
-        if not arc or table not in TABLES:
-            raise SpecError(f"no arc {pin}->{output} side {side} table {table}")
-        t = arc[0].tables[table]
-        i, u = _interp(self.slews_ns, slew_ns)
-        j, v = _interp(self.loads_pf, load_pf)
-        return ((1 - u) * (1 - v) * t[i][j] + u * (1 - v) * t[i + 1][j]
-                + (1 - u) * v * t[i][j + 1] + u * v * t[i + 1][j + 1])
-
-
-def _interp(xs, x):
-    """Bracketing index and weight (linear, extrapolating at the ends like STA)."""
-    k = max(0, min(len(xs) - 2, sum(1 for v in xs if v <= x) - 1))
-    return k, (x - xs[k]) / (xs[k + 1] - xs[k])
-
-
-def _side_tuple(info: CellInfo, pin: str, side: dict[str, int]) -> tuple[tuple[str, int], ...]:
-    others = [p for p in info.inputs if p != pin]
-    if pin not in info.inputs or sorted(side) != sorted(others) or any(b not in (0, 1) for b in side.values()):
-        raise SpecError(f"{info.name}: side inputs {side} for pin {pin} must set each of {others} to 0/1")
-    return side_state(info.inputs, pin, side)
+    def arc(self, *, pin: str, output: str, side: dict[str, int]) -> Arc:
+        """The arc of `pin` to `output` with the side inputs at `side` (each other input 0/1)."""
+        others = [p for p in self.info.inputs if p != pin]
+        if pin not in self.info.inputs or sorted(side) != sorted(others) \
+                or any(b not in (0, 1) for b in side.values()):
+            raise SpecError(f"{self.info.name}: side inputs {side} for pin {pin} must set each of "
+                            f"{others} to 0/1")
+        side_t = tuple((p, int(side[p])) for p in others)  # Arc.side: the cell's input order
+        for a in self.arcs:
+            if a.related_pin == pin and a.output == output and a.side == side_t:
+                return a
+        raise SpecError(f"{self.info.name}: no arc {pin}->{output} with side inputs {side}")
 
 
 def sensitised_arcs(info: CellInfo) -> list[tuple[str, str, tuple[tuple[str, int], ...], str]]:

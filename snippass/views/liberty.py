@@ -85,27 +85,16 @@ def _table_lines(name: str, template: str, slews, loads, values, ind: str) -> li
     return lines
 
 
-def _timing_lines(pin, tables, sense, when, sdf_cond, tmpl, slews, loads) -> list[str]:
+def _group_lines(group: str, pin: str, tables, names, tmpl: str, idx, *, attrs=(), when: str = ""
+                 ) -> list[str]:
+    """One timing or internal_power group: related_pin, its attributes, `when`, its tables."""
     ind = "      "
-    lines = [f"{ind}timing () {{", f'{ind}  related_pin : "{pin}";']
-    if sdf_cond:
-        lines.append(f'{ind}  sdf_cond : "{sdf_cond}";')
-    lines += [f"{ind}  timing_sense : {sense};", f"{ind}  timing_type : combinational;"]
+    lines = [f"{ind}{group} () {{", f'{ind}  related_pin : "{pin}";']
+    lines += [f"{ind}  {key} : {val};" for key, val in attrs]
     if when:
         lines.append(f'{ind}  when : "{when}";')
-    for t in TIMING_TABLES:
-        lines += _table_lines(t, tmpl, slews, loads, tables[t], ind + "  ")
-    lines.append(f"{ind}}}")
-    return lines
-
-
-def _power_lines(pin, tables, when, tmpl, slews, loads) -> list[str]:
-    ind = "      "
-    lines = [f"{ind}internal_power () {{", f'{ind}  related_pin : "{pin}";']
-    if when:
-        lines.append(f'{ind}  when : "{when}";')
-    for t in POWER_TABLES:
-        lines += _table_lines(t, tmpl, slews, loads, tables[t], ind + "  ")
+    for t in names:
+        lines += _table_lines(t, tmpl, *idx, tables[t], ind + "  ")
     lines.append(f"{ind}}}")
     return lines
 
@@ -157,6 +146,7 @@ def max_capacitance_pf(timings: list[CellTiming], max_transition_ns: float = MAX
 def cell_lines(cell: CellTiming, max_cap_pf: dict[str, float]) -> list[str]:
     info = cell.info
     tmpl, ptmpl = _template_name(cell), _template_name(cell, "power")
+    idx = (cell.slews_ns, cell.loads_pf)
     L = [f"  cell ({info.name}) {{", f"    area : {fmt(info.area_um2)};"]
     L.append(f"    cell_leakage_power : {fmt(cell.cell_leakage_pw)};")
     for vec in sorted(cell.leakage_pw):
@@ -172,17 +162,17 @@ def cell_lines(cell: CellTiming, max_cap_pf: dict[str, float]) -> list[str]:
             arcs = [a for a in cell.arcs if a.related_pin == pin and a.output == out]
             if not arcs:
                 continue
-            idx = (cell.slews_ns, cell.loads_pf)
             if len({a.sense for a in arcs}) == 1:
                 # unate: one arc, worst over side states, no condition (as the kit's and2/or2)
-                L += _timing_lines(pin, _worst(arcs), arcs[0].sense, "", "", tmpl, *idx)
-                power += _power_lines(pin, _worst(arcs), "", ptmpl, *idx)
-                continue
-            for a in arcs:
-                L += _timing_lines(pin, a.tables, a.sense, a.when, a.sdf_cond, tmpl, *idx)
-                power += _power_lines(pin, a.tables, a.when, ptmpl, *idx)
-            L += _timing_lines(pin, _worst(arcs), "non_unate", "", "", tmpl, *idx)
-            power += _power_lines(pin, _worst(arcs), "", ptmpl, *idx)
+                groups = [(_worst(arcs), arcs[0].sense, "", "")]
+            else:
+                groups = [(a.tables, a.sense, a.when, a.sdf_cond) for a in arcs]
+                groups.append((_worst(arcs), "non_unate", "", ""))
+            for tables, sense, when, sdf_cond in groups:
+                attrs = [("sdf_cond", f'"{sdf_cond}"')] if sdf_cond else []
+                attrs += [("timing_sense", sense), ("timing_type", "combinational")]
+                L += _group_lines("timing", pin, tables, TIMING_TABLES, tmpl, idx, attrs=attrs, when=when)
+                power += _group_lines("internal_power", pin, tables, POWER_TABLES, ptmpl, idx, when=when)
         L += power + ["    }"]
     for pin in info.inputs:
         rise, fall = cell.pin_cap_pf[pin]
@@ -238,13 +228,12 @@ def write_liberty(cells: list[CellTiming], corner: str | Corner, path: Path,
         if t in seen:
             continue
         seen.add(t)
-        L += [f"  lu_table_template ({t}) {{", "    variable_1 : input_net_transition;",
-              "    variable_2 : total_output_net_capacitance;",
-              f'    index_1 ("{_row(x.slews_ns)}");', f'    index_2 ("{_row(x.loads_pf)}");', "  }"]
-        L += [f"  power_lut_template ({_template_name(x, 'power')}) {{",
-              "    variable_1 : input_transition_time;",
-              "    variable_2 : total_output_net_capacitance;",
-              f'    index_1 ("{_row(x.slews_ns)}");', f'    index_2 ("{_row(x.loads_pf)}");', "  }"]
+        # the kit's variables: delay tables by net transition, power tables by transition time
+        for group, kind, var1 in (("lu_table_template", "delay", "input_net_transition"),
+                                  ("power_lut_template", "power", "input_transition_time")):
+            L += [f"  {group} ({_template_name(x, kind)}) {{", f"    variable_1 : {var1};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{_row(x.slews_ns)}");', f'    index_2 ("{_row(x.loads_pf)}");', "  }"]
     for x in sorted(cells, key=lambda x: x.info.name):
         caps = (max_cap_pf or {}).get(x.info.name) or max_capacitance_pf([x])
         L += cell_lines(x, caps)

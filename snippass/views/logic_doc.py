@@ -2,6 +2,14 @@
 written by snippass.schematic). Fixed formatting, so a rerun gives the same bytes."""
 from __future__ import annotations
 
+from ..verify.sim import corner_of
+
+
+def _conditions(corner: str) -> str:
+    """e.g. 'typ (mos_tt 1.20 V 25 C)'."""
+    c = corner_of(corner)
+    return f"{c.name} ({c.model_section} {c.vdd_v:.2f} V {c.temp_c:g} C)"
+
 
 def _pair(ours: float, kit: float, nd: int) -> str:
     return f"{ours:.{nd}f} / {kit:.{nd}f}"
@@ -18,9 +26,7 @@ def logic_text(figures: dict) -> str:
         "trees and of the whole cell beside the kit counterpart's, and on the schematic netlist the",
         "worst input vector's standby power (every source, inputs included) and the slowest edge over",
         f"every sensitised arc at the datasheet point (input slew {slew:g} ns, load {load:g} pF), ours",
-        "/ the kit counterpart's, at " + " and ".join(
-            {"typ": "typ (mos_tt 1.20 V 25 C)", "slow": "slow (mos_ss 1.08 V 125 C)"}.get(c, c)
-            for c in corners) + ".",
+        "/ the kit counterpart's, at " + " and ".join(_conditions(c) for c in corners) + ".",
         "A counterpart named `a + b` is the kit cells Yosys/abc maps the function to, measured as one",
         "circuit (their leakage summed per vector).",
         "",

@@ -184,9 +184,8 @@ def write_function_model(name: str, inputs: list[str], outputs: list[str], funct
     yet: the same `assign` lines write_verilog writes, outputs first as the kit does."""
     if sorted(functions) != sorted(outputs):
         raise SpecError(f"{name}: functions given for {sorted(functions)}, outputs are {sorted(outputs)}")
-    for o in outputs:  # every name in the expression must be an input (checked on all vectors)
-        for bits in itertools.product((0, 1), repeat=len(inputs)):
-            _eval_verilog(functions[o], dict(zip(inputs, bits)))
+    for o in outputs:  # every name in the expression must be an input
+        _eval_verilog(functions[o], dict.fromkeys(inputs, 0))
     L = ["`timescale 1ns/10ps", "`celldefine", f"module {name} ({', '.join(list(outputs) + list(inputs))});",
          f"\toutput {', '.join(outputs)};", f"\tinput {', '.join(inputs)};", ""]
     L += [f"\tassign {o} = {functions[o]};" for o in outputs]

@@ -14,30 +14,42 @@ from pathlib import Path
 from .. import kit
 from ..errors import SnipError
 from . import BadInput
-from .boolexpr import truth
+from .boolexpr import Vector
 from .check_arcs import check_arcs, check_max_capacitance
 from .check_docs import CellFacts, KitFacts, check_datasheet, check_readme_row
-from .check_static import check_function, check_header, check_leakage, check_pin_caps
+from .check_static import check_area, check_function, check_header, check_leakage, check_pin_caps, liberty_truths
 from .compare import Outcome, table_points
+from .corners import corner_named
 from .deck import GROUND, SUPPLY, Dut
-from .docs_read import Datasheet, read_datasheet, read_readme
+from .docs_read import Datasheet, ReadmeRow, read_datasheet, read_readme
 from .icarus import verilog_truth
-from .kit_read import kit_cdl, kit_dut, kit_lib_cell, kit_macros, site_width_um
+from .kit_read import kit_cdl, kit_dut, kit_lef, kit_lib_cell
 from .liberty_read import Library, LibCell, read_liberty
-from .physical_read import lef_macros, subckts
+from .physical_read import read_lef, subckts
 from .report import clear_reports, summary, write_report
 from .simulate import KitDut, Request, simulate
 
 LIB_NAME = "snippass"
 
 
-@dataclass
+@dataclass(frozen=True)
+class CellViews:
+    """Everything read about one cell before anything is simulated."""
+    facts: CellFacts
+    dut: Dut
+    sheet: Datasheet | None
+    verilog: dict[Vector, dict[str, str]]  # vector -> output -> the value Icarus printed
+    kit: KitDut | None  # the datasheet's kit cell on the DC bench
+    kit_delay_cell: LibCell | None  # the kit cell's Liberty at the datasheet delay's corner
+
+
+@dataclass(frozen=True)
 class Views:
-    lib_dir: Path
     libraries: list[Library]
-    cells: list[str]
-    duts: dict[str, Dut]
-    datasheets: dict[str, Datasheet | None]
+    cells: dict[str, CellViews]
+    readme: dict[str, ReadmeRow]
+    readme_unreadable: list[str]
+    kit: KitFacts
 
 
 def _need_file(path: Path, what: str) -> Path:
@@ -46,7 +58,9 @@ def _need_file(path: Path, what: str) -> Path:
     return path
 
 
-def read_views(lib_dir: Path, only: list[str]) -> Views:
+def read_views(lib_dir: Path, only: list[str], readme: Path) -> Views:
+    """Every view, document and kit file xcheck compares, read and checked for what the
+    checks need (bad input stops here, before anything is simulated)."""
     if not lib_dir.is_dir():
         raise BadInput(f"lib dir {lib_dir} does not exist")
     paths = sorted(lib_dir.glob("*.lib"))
@@ -62,33 +76,54 @@ def read_views(lib_dir: Path, only: list[str]) -> Views:
     unknown = [c for c in only if c not in known]
     if unknown:
         raise BadInput(f"unknown cell {', '.join(unknown)} (not in the Liberty files of {lib_dir})")
-    cells = only or known
-    duts, datasheets = {}, {}
-    for cell in cells:
-        netlist = kit.BUILD / "pex" / cell / f"{cell}.pex.spice"
-        if not netlist.is_file():
-            raise BadInput(f"{cell}: no extracted netlist {netlist} (python -m snippass.build makes it)")
-        sub = subckts(netlist).get(cell)
-        if sub is None:
-            raise BadInput(f"{cell}: {netlist} has no .subckt {cell}")
-        if SUPPLY not in sub.ports or GROUND not in sub.ports:
-            raise BadInput(f"{cell}: ports {list(sub.ports)} of {netlist.name} lack {SUPPLY} or {GROUND}")
-        for lib in libraries:
-            c = lib.cells.get(cell)
-            if c is None:
-                raise BadInput(f"{cell} is not in {lib.path.name}")
-            pins = {p.name for p in c.inputs} | {o.name for o in c.outputs}
-            ports = set(sub.ports) - {SUPPLY, GROUND}
-            if pins != ports:
-                raise BadInput(f"{cell}: {lib.path.name} pins {sorted(pins)} are not the netlist ports {sorted(ports)}")
-        duts[cell] = Dut(netlist, cell, sub.ports)
-        sheet = lib_dir / "datasheets" / f"{cell}.md"
-        datasheets[cell] = read_datasheet(sheet, cell) if sheet.is_file() else None
-    return Views(lib_dir, libraries, cells, duts, datasheets)
+    verilog = _need_file(lib_dir / f"{LIB_NAME}.v", "Verilog model")
+    macros, _ = read_lef(_need_file(lib_dir / f"{LIB_NAME}.lef", "LEF"))
+    cdl = subckts(_need_file(lib_dir / f"{LIB_NAME}.cdl", "CDL"))
+    rows, unreadable = read_readme(_need_file(readme, "README"))
+    kit_facts = KitFacts({k: s.devices for k, s in kit_cdl().items()}, *kit_lef())
+    cells = {}
+    for cell in only or known:
+        dut, inputs, outputs = _cell_pins(cell, libraries)
+        sheet_path = lib_dir / "datasheets" / f"{cell}.md"
+        sheet = read_datasheet(sheet_path) if sheet_path.is_file() else None
+        facts = CellFacts(cell, inputs, outputs, liberty_truths(libraries[0].cells[cell], inputs)[0],
+                          cdl[cell].devices if cell in cdl else None, macros.get(cell))
+        model = verilog_truth(verilog, cell, inputs, outputs, kit.BUILD / "xcheck" / cell / "verilog")
+        kit_cell = sheet.kit_cell if sheet else None
+        delay_cell = None
+        if kit_cell and sheet.delay and sheet.delay.corner in seen:
+            delay_cell = kit_lib_cell(corner_named(sheet.delay.corner), kit_cell)
+        cells[cell] = CellViews(facts, dut, sheet, {vec: dict(zip(outputs, vals)) for vec, vals in model.items()},
+                                kit_dut(kit_cell, inputs) if kit_cell else None, delay_cell)
+    return Views(libraries, cells, rows, unreadable, kit_facts)
 
 
-def _order(dut: Dut, names: set[str]) -> tuple[str, ...]:
-    return tuple(p for p in dut.ports if p in names)
+def _cell_pins(cell: str, libraries: list[Library]) -> tuple[Dut, tuple[str, ...], tuple[str, ...]]:
+    """The cell's extracted netlist, and its inputs and outputs in the netlist's port order
+    (the same in every Liberty file)."""
+    netlist = kit.BUILD / "pex" / cell / f"{cell}.pex.spice"
+    if not netlist.is_file():
+        raise BadInput(f"{cell}: no extracted netlist {netlist} (python -m snippass.build makes it)")
+    sub = subckts(netlist).get(cell)
+    if sub is None:
+        raise BadInput(f"{cell}: {netlist} has no .subckt {cell}")
+    if SUPPLY not in sub.ports or GROUND not in sub.ports:
+        raise BadInput(f"{cell}: ports {list(sub.ports)} of {netlist.name} lack {SUPPLY} or {GROUND}")
+    ports = set(sub.ports) - {SUPPLY, GROUND}
+    pins = {}
+    for lib in libraries:
+        c = lib.cells.get(cell)
+        if c is None:
+            raise BadInput(f"{cell} is not in {lib.path.name}")
+        ins, outs = {p.name for p in c.inputs}, {o.name for o in c.outputs}
+        if ins | outs != ports:
+            raise BadInput(f"{cell}: {lib.path.name} pins {sorted(ins | outs)} are not the netlist ports "
+                           f"{sorted(ports)}")
+        pins[lib.path.name] = (tuple(p for p in sub.ports if p in ins), tuple(p for p in sub.ports if p in outs))
+    if len(set(pins.values())) > 1:
+        raise BadInput(f"{cell}: the Liberty files disagree on inputs and outputs: "
+                       + "; ".join(f"{n} inputs {list(i)} outputs {list(o)}" for n, (i, o) in pins.items()))
+    return Dut(netlist, cell, sub.ports), *pins[libraries[0].path.name]
 
 
 def _cell_points(c: LibCell, sheet: Datasheet | None, corner: str, inputs) -> dict[tuple[str, str], set]:
@@ -116,33 +151,24 @@ def _discovery(c: LibCell) -> tuple[float, float]:
 
 def requests_for(v: Views) -> list[Request]:
     out = []
-    for cell in v.cells:
-        dut, sheet = v.duts[cell], v.datasheets[cell]
+    for cell, cv in v.cells.items():
+        inputs, outputs = cv.facts.inputs, cv.facts.outputs
         for lib in v.libraries:
             c = lib.cells[cell]
-            inputs = _order(dut, {p.name for p in c.inputs})
-            outputs = _order(dut, {o.name for o in c.outputs})
             others = {}
             for o in c.outputs:
                 if len(outputs) > 1 and o.min_capacitance_pf is None:
                     raise BadInput(f"{cell}: output {o.name} has no min_capacitance in {lib.path.name} "
                                    f"(its load while another output is timed)")
                 others[o.name] = o.min_capacitance_pf or 0.0
-            kd = kit_dut(sheet.kit_cell, inputs) if sheet and sheet.kit_cell else None
-            out.append(Request(cell, lib.corner, dut, inputs, outputs, others, _discovery(c),
-                               _cell_points(c, sheet, lib.corner.name, inputs),
-                               kit.BUILD / "xcheck" / cell / lib.corner.name,
-                               KitDut(*kd) if kd else None))
+            out.append(Request(cell, lib.corner, cv.dut, inputs, outputs, others, _discovery(c),
+                               _cell_points(c, cv.sheet, lib.corner.name, inputs),
+                               kit.BUILD / "xcheck" / cell / lib.corner.name, cv.kit))
     return out
 
 
-def run(v: Views, readme: Path, report_dir: Path) -> tuple[list[str], bool]:
+def run(v: Views, report_dir: Path) -> tuple[list[str], bool]:
     sims = simulate(requests_for(v))
-    verilog = _need_file(v.lib_dir / f"{LIB_NAME}.v", "Verilog model")
-    macros = lef_macros(_need_file(v.lib_dir / f"{LIB_NAME}.lef", "LEF"))
-    cdl = subckts(_need_file(v.lib_dir / f"{LIB_NAME}.cdl", "CDL"))
-    rows, unreadable = read_readme(_need_file(readme, "README"))
-    kit_facts = KitFacts({k: s.devices for k, s in kit_cdl().items()}, kit_macros(), site_width_um())
     lines, ok = [], True
 
     def emit(label: str, o: Outcome, report: Path) -> None:
@@ -151,49 +177,28 @@ def run(v: Views, readme: Path, report_dir: Path) -> tuple[list[str], bool]:
         write_report(report, label, o)
         ok = ok and not o.misses
 
-    for cell in v.cells:
-        dut = v.duts[cell]
-        first = v.libraries[0].cells[cell]
-        inputs = _order(dut, {p.name for p in first.inputs})
-        outputs = _order(dut, {o.name for o in first.outputs})
-        model = verilog_truth(verilog, cell, inputs, outputs, kit.BUILD / "xcheck" / cell / "verilog")
-        model_by_name = {vec: dict(zip(outputs, vals)) for vec, vals in model.items()}
+    for cell, cv in v.cells.items():
         by_corner = {lib.corner.name: sims[cell, lib.corner.name] for lib in v.libraries}
         for lib in v.libraries:
-            c, s = lib.cells[cell], sims[cell, lib.corner.name]
+            c, s = lib.cells[cell], by_corner[lib.corner.name]
             o = Outcome()
-            for part in (check_header(lib.header), check_arcs(c, s, "timing"), check_arcs(c, s, "internal_power"),
+            for part in (check_header(lib.header), check_area(c, cv.facts.macro), check_arcs(c, s, "timing"),
+                         check_arcs(c, s, "internal_power"),
                          check_max_capacitance(c, s, lib.default_max_transition_ns), check_pin_caps(c, s),
-                         check_leakage(c, s), check_function(c, s, model_by_name)):
+                         check_leakage(c, s), check_function(c, s, cv.verilog)):
                 o.merge(part)
             emit(f"{cell} {lib.corner.name}", o, report_dir / cell / lib.corner.name / "report.json")
-        sheet = v.datasheets[cell]
-        facts = CellFacts(cell, inputs, outputs, _truths(first, inputs), cdl[cell].devices if cell in cdl else None,
-                          macros.get(cell))
-        delay_cell = None
-        if sheet and sheet.delay and sheet.kit_cell and sheet.delay.corner in by_corner:
-            delay_cell = kit_lib_cell(by_corner[sheet.delay.corner].corner, sheet.kit_cell)
-        docs = check_datasheet(sheet, facts, by_corner, kit_facts, delay_cell)
-        docs.merge(check_readme_row(rows.get(cell), facts, kit_facts))
+        docs = check_datasheet(cv.sheet, cv.facts, by_corner, v.kit, cv.kit_delay_cell)
+        docs.merge(check_readme_row(v.readme.get(cell), cv.facts, v.kit))
         emit(f"{cell} docs", docs, report_dir / cell / "docs" / "report.json")
     table = Outcome()
-    for line in unreadable:
+    for line in v.readme_unreadable:
         table.expect(False, f"README shipped-cell row unreadable: {line}")
     known = set().union(*(lib.cells for lib in v.libraries))
-    for name in sorted(rows):
+    for name in sorted(v.readme):
         table.expect(name in known, f"README row {name}: no such cell in the Liberty files")
     emit("README.md", table, report_dir / "README.json")
     return lines, ok
-
-
-def _truths(c: LibCell, inputs) -> dict:
-    out = {}
-    for o in c.outputs:
-        try:
-            out[o.name] = truth(o.function, inputs) if o.function else None
-        except BadInput:
-            out[o.name] = None  # check_function reports it
-    return {k: t for k, t in out.items() if t is not None}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -206,8 +211,8 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     clear_reports(args.report_dir)
     try:
-        views = read_views(args.lib_dir, args.cells)
-        lines, ok = run(views, args.readme or args.lib_dir.resolve().parent / "README.md", args.report_dir)
+        views = read_views(args.lib_dir, args.cells, args.readme or args.lib_dir.resolve().parent / "README.md")
+        lines, ok = run(views, args.report_dir)
     except SnipError as e:
         print(f"snippass: xcheck: {e}", file=sys.stderr)
         return 2

@@ -8,10 +8,10 @@ plus one unconditioned non_unate group holding the max over all states.
 """
 from __future__ import annotations
 
+from .boolexpr import State, parse_sdf_cond, state_of, when_text
 from .compare import ENERGY, TIME, Outcome, table_points, within_limit
 from .liberty_read import POWER_TABLES, TIMING_TABLES, ArcGroup, LibCell
 from .simulate import CornerSims
-from .states import State, parse_sdf_cond, parse_when, when_text
 
 KINDS = {"timing": (TIMING_TABLES, TIME), "internal_power": (POWER_TABLES, ENERGY)}
 
@@ -71,7 +71,9 @@ def _pin_groups(out: Outcome, sims: CornerSims, output: str, pin: str, groups: l
                                              f"{', '.join(_state_text(s) for s in sorted(toggling))})"):
             continue
         if kind == "timing":
-            _timing_attrs(out, g, output, toggling[state], state)
+            _timing_attrs(out, g, output, toggling[state])
+            out.expect(parse_sdf_cond(g.sdf_cond) == dict(state),
+                       f"{g.label(output, kind)}: sdf_cond \"{g.sdf_cond}\" does not state {_state_text(state)}")
         _tables(out, sims, g, output, [state], kind)
     if mixed:
         out.expect(sorted(set(written)) == sorted(toggling) and len(written) == len(set(written)),
@@ -79,31 +81,23 @@ def _pin_groups(out: Outcome, sims: CornerSims, output: str, pin: str, groups: l
                    f"{output} at {[when_text(s) for s in sorted(toggling)]}")
     for g in plain:
         if kind == "timing":
-            sense = "non_unate" if mixed else next(iter(senses))
-            out.expect(g.timing_sense == sense, f"{g.label(output, kind)}: timing_sense {g.timing_sense or '(none)'}, "
-                                                f"simulated {sense}")
-            out.expect(g.timing_type == "combinational",
-                       f"{g.label(output, kind)}: timing_type {g.timing_type or '(none)'}, not combinational")
+            _timing_attrs(out, g, output, "non_unate" if mixed else next(iter(senses)))
         _tables(out, sims, g, output, sorted(toggling), kind)
 
 
 def _group_state(out: Outcome, g: ArcGroup, output: str, kind: str, others: list[str]) -> State | None:
     """The side state a `when` states, or None (and a miss) when it is not a full side state."""
-    levels = parse_when(g.when)
-    if not out.expect(levels is not None and sorted(levels) == sorted(others),
+    state, in_order = state_of(g.when, others)
+    if not out.expect(state is not None,
                       f"{g.label(output, kind)}: when is not one level for each side input {others}"):
         return None
-    state = tuple((p, levels[p]) for p in others)
-    out.expect(g.when == when_text(state), f"{g.label(output, kind)}: when not in the cell's input order "
-                                           f"(\"{when_text(state)}\")")
+    out.expect(in_order, f"{g.label(output, kind)}: when not in the cell's input order (\"{when_text(state)}\")")
     return state
 
 
-def _timing_attrs(out: Outcome, g: ArcGroup, output: str, sense: str, state: State) -> None:
+def _timing_attrs(out: Outcome, g: ArcGroup, output: str, sense: str) -> None:
     label = g.label(output, "timing")
     out.expect(g.timing_sense == sense, f"{label}: timing_sense {g.timing_sense or '(none)'}, simulated {sense}")
-    out.expect(parse_sdf_cond(g.sdf_cond) == dict(state),
-               f"{label}: sdf_cond \"{g.sdf_cond}\" does not state {_state_text(state)}")
     out.expect(g.timing_type == "combinational", f"{label}: timing_type {g.timing_type or '(none)'}, not combinational")
 
 

@@ -6,17 +6,14 @@ import re
 from dataclasses import dataclass
 
 from . import BadInput
-from .boolexpr import all_vectors, truth
+from .boolexpr import Vector, all_vectors, state_of, truth, vector_text
+from .check_static import measured_pin_caps
 from .compare import CAP, LEAKAGE, TIME, Outcome, matches_rounded
 from .corners import corner_named
 from .docs_read import Datasheet, ReadmeRow
 from .liberty_read import LibCell
 from .physical_read import Macro
 from .simulate import CornerSims
-from .check_static import measured_pin_caps
-from .states import parse_when
-
-Vector = tuple[int, ...]
 
 
 @dataclass(frozen=True)
@@ -42,10 +39,6 @@ def _sites(width_um: float, site_um: float) -> int | None:
     return round(n) if abs(n - round(n)) < 1e-6 else None
 
 
-def _vec(v: Vector) -> str:
-    return "".join(map(str, v))
-
-
 def _function(out: Outcome, text: str, facts: CellFacts, where: str) -> None:
     """`X = A ^ B` (`;` between outputs, Verilog operators) against the Liberty functions."""
     stated = {}
@@ -61,7 +54,7 @@ def _function(out: Outcome, text: str, facts: CellFacts, where: str) -> None:
                f"{where} function names outputs {sorted(stated)}, the cell has {sorted(facts.outputs)}")
     for o, t in sorted(stated.items()):
         if o in facts.truth:
-            bad = [_vec(v) for v in all_vectors(len(facts.inputs)) if t[v] != facts.truth[o][v]]
+            bad = [vector_text(v) for v in all_vectors(len(facts.inputs)) if t[v] != facts.truth[o][v]]
             out.expect(not bad, f"{where} function of {o} differs from the Liberty function at vectors {bad}")
 
 
@@ -102,7 +95,10 @@ def check_datasheet(ds: Datasheet | None, facts: CellFacts, sims: dict[str, Corn
     if out.expect(ds.function is not None, f"{name}: no **Function:** line"):
         _function(out, ds.function, facts, name)
     typ = sims.get("typ")
-    for pin, text in sorted(ds.pin_caps.items()):
+    if ds.pin_caps is not None:
+        out.expect(sorted(ds.pin_caps) == sorted(facts.inputs),
+                   f"{name} pins: capacitance stated for {sorted(ds.pin_caps)}, the inputs are {sorted(facts.inputs)}")
+    for pin, text in sorted((ds.pin_caps or {}).items()):
         caps = measured_pin_caps(typ, list(facts.outputs), pin) if typ and pin in facts.inputs else None
         if out.expect(caps is not None, f"{name} pin {pin} capacitance: no typ measurement of an input {pin}"):
             out.compare("capacitance", CAP, float(text), max(caps), f"{name} pin {pin} capacitance (max of rise, fall; typ)")
@@ -129,7 +125,7 @@ def _leakage_table(out: Outcome, name: str, table, facts: CellFacts, sims: dict[
     out.expect(bool(m) and float(m.group(1)) == corner.vdd_v and float(m.group(2)) == corner.temp_c,
                f"{where}: conditions '{table.conditions}', corner {table.corner} is {corner.vdd_v:.2f} V {corner.temp_c:g} C")
     s = sims[table.corner]
-    vectors = {_vec(v): v for v in all_vectors(len(facts.inputs))}
+    vectors = {vector_text(v): v for v in all_vectors(len(facts.inputs))}
     out.expect(sorted(table.rows) == sorted(vectors),
                f"{where}: vectors {sorted(table.rows)}, the cell has {sorted(vectors)}")
     for text, (ours, kit_pw) in sorted(table.rows.items()):
@@ -159,6 +155,8 @@ def _delay(out: Outcome, name: str, ds: Datasheet, facts: CellFacts, sims: dict[
     if not out.expect(d.pin in facts.inputs and d.output in facts.outputs and d.corner in sims,
                       f"{where}: no such pin, output or simulated corner"):
         return
+    out.expect(sorted(d.ours) == ["fall", "rise"],
+               f"{where}: figures for {sorted(d.ours)}, not Rise (ns) and Fall (ns)")
     state = tuple((p, 0) for p in facts.inputs if p != d.pin)
     point = (float(d.slew_ns), float(d.load_pf))
     sim = sims[d.corner].arcs.get((d.output, d.pin, state), {}).get(point)
@@ -171,9 +169,9 @@ def _delay(out: Outcome, name: str, ds: Datasheet, facts: CellFacts, sims: dict[
         return
     groups = [] if kit_cell is None else [
         g for o in kit_cell.outputs if o.name == d.output for g in o.timing if g.related_pin == d.pin]
-    low = {p: 0 for p, _ in state}
-    match = [g for g in groups if g.when and parse_when(g.when) == low] or [g for g in groups if not g.when and
-                                                                        all(not x.when for x in groups)]
+    side = [p for p, _ in state]
+    match = [g for g in groups if g.when and state_of(g.when, side)[0] == state] or [
+        g for g in groups if not g.when and all(not x.when for x in groups)]
     if not out.expect(len(match) == 1, f"{where} (kit {ds.kit_cell}): the kit Liberty has no single arc "
                                        f"{d.pin}->{d.output} with the side inputs low"):
         return

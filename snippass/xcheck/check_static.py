@@ -1,13 +1,13 @@
-"""Checks of input pin capacitance, standby leakage and the logic function (DC levels,
-Liberty `function`, Verilog model). Pure functions."""
+"""Checks of input pin capacitance, standby leakage, the logic function (DC levels, Liberty
+`function`, Verilog model), the area and the header. Pure functions."""
 from __future__ import annotations
 
 from . import BadInput
-from .boolexpr import all_vectors, truth
-from .compare import CAP, LEAKAGE, Outcome, rail_level
+from .boolexpr import Vector, all_vectors, state_of, truth, vector_text, when_text
+from .compare import AREA, CAP, LEAKAGE, Outcome, rail_level
 from .liberty_read import LibCell
+from .physical_read import Macro
 from .simulate import CornerSims
-from .states import parse_when, when_text
 
 
 def measured_pin_caps(sims: CornerSims, outputs: list[str], pin: str) -> tuple[float, float] | None:
@@ -40,15 +40,14 @@ def check_leakage(cell: LibCell, sims: CornerSims) -> Outcome:
     cell_leakage_power as their mean, against the DC power of every source."""
     out = Outcome()
     inputs = sims.inputs
-    written: dict[tuple[int, ...], float] = {}
+    written: dict[Vector, float] = {}
     for when, value in cell.leakage_pw:
-        levels = parse_when(when)
-        if not out.expect(levels is not None and sorted(levels) == sorted(inputs),
+        state, in_order = state_of(when, inputs)
+        if not out.expect(state is not None,
                           f"leakage_power when \"{when}\": not one level for each input {list(inputs)}"):
             continue
-        vec = tuple(levels[p] for p in inputs)
-        out.expect(when == when_text(tuple(zip(inputs, vec))),
-                   f"leakage_power when \"{when}\": not in the cell's input order")
+        out.expect(in_order, f"leakage_power when \"{when}\": not in the cell's input order")
+        vec = tuple(b for _, b in state)
         if out.expect(vec not in written, f"leakage_power when \"{when}\": written twice"):
             written[vec] = value
     for vec in all_vectors(len(inputs)):
@@ -61,22 +60,34 @@ def check_leakage(cell: LibCell, sims: CornerSims) -> Outcome:
     return out
 
 
-def check_function(cell: LibCell, sims: CornerSims, verilog: dict[tuple[int, ...], dict[str, str]]) -> Outcome:
+def liberty_truths(cell: LibCell, inputs: tuple[str, ...]) -> tuple[dict[str, dict[Vector, int]], dict[str, str]]:
+    """Output -> its Liberty `function` per vector over `inputs`, and output -> the miss line
+    for an output whose function is missing or unreadable."""
+    truths, problems = {}, {}
+    for o in cell.outputs:
+        if o.function is None:
+            problems[o.name] = f"pin {o.name}: no function"
+            continue
+        try:
+            truths[o.name] = truth(o.function, inputs)
+        except BadInput as e:
+            problems[o.name] = f"pin {o.name} function: {e}"
+    return truths, problems
+
+
+def check_function(cell: LibCell, sims: CornerSims, verilog: dict[Vector, dict[str, str]]) -> Outcome:
     """At every vector the DC output level equals the Liberty `function` and the Verilog
     model (verilog: vector -> output -> the value Icarus printed)."""
     out = Outcome()
     vdd = sims.corner.vdd_v
+    truths, problems = liberty_truths(cell, sims.inputs)
     for o in cell.outputs:
-        lib = None
-        try:
-            lib = truth(o.function, sims.inputs) if o.function is not None else None
-        except BadInput as e:
-            out.expect(False, f"pin {o.name} function: {e}")
-        out.expect(o.function is not None, f"pin {o.name}: no function")
+        out.expect(o.name not in problems, problems.get(o.name, ""))
+        lib = truths.get(o.name)
         for vec in all_vectors(len(sims.inputs)):
             v = sims.dc[vec].volts[o.name]
             level = rail_level(v, vdd)
-            at = f"{o.name} at vector {''.join(map(str, vec))}"
+            at = f"{o.name} at vector {vector_text(vec)}"
             if not out.expect(level is not None, f"{at}: DC level {v:.3f} V is no logic level"):
                 continue
             if lib is not None:
@@ -84,6 +95,18 @@ def check_function(cell: LibCell, sims: CornerSims, verilog: dict[tuple[int, ...
                                               f"DC simulation {level}")
             out.expect(verilog[vec][o.name] == str(level), f"{at}: Verilog model gives {verilog[vec][o.name]}, "
                                                       f"DC simulation {level}")
+    return out
+
+
+def check_area(cell: LibCell, macro: Macro | None) -> Outcome:
+    """Liberty `area` against width x height of the cell's SIZE in our LEF."""
+    out = Outcome()
+    if (out.expect(cell.area_um2 is not None, "no area")
+            and out.expect(macro is not None, f"no MACRO {cell.name} with a SIZE in the LEF")):
+        lef = macro.width_um * macro.height_um
+        out.expect(AREA.ok(cell.area_um2, lef), f"area {cell.area_um2:g} um^2, LEF SIZE {macro.width_um:g} x "
+                                                f"{macro.height_um:g} = {lef:.6g} um^2 (tolerance "
+                                                f"{100 * AREA.rel:g} % or {AREA.abs_:g} um^2)")
     return out
 
 

@@ -23,6 +23,7 @@ TIME = Tol(0.05, 0.002, "ns")  # delays and transitions: 5 % or 2 ps
 CAP = Tol(0.10, 0.0, "pF")  # input pin capacitance: 10 %
 LEAKAGE = Tol(0.02, 0.05, "pW")  # standby power: 2 % or 0.05 pW
 ENERGY = Tol(0.10, 0.0005, "pJ")  # internal_power: 10 % or 0.0005 pJ
+AREA = Tol(0.001, 0.01, "um^2")  # Liberty area against the LEF SIZE: 0.1 % or 0.01 um^2
 # A node counts as settled at a rail (and a DC output as a logic level) within this fraction
 # of VDD of it.
 RAIL_FRAC = 0.10
@@ -65,16 +66,14 @@ class Outcome:
     worst_pct: dict[str, float] = field(default_factory=dict)  # entry type -> largest deviation
     misses: list[str] = field(default_factory=list)
 
-    def compare(self, kind: str, tol: Tol, stated: float, simulated: float, what: str) -> bool:
+    def compare(self, kind: str, tol: Tol, stated: float, simulated: float, what: str) -> None:
         """Count one entry; a miss line when it is off by more than `tol`."""
         self.entries += 1
         dev = deviation_pct(stated, simulated)
         self.worst_pct[kind] = max(self.worst_pct.get(kind, 0.0), dev)
-        if tol.ok(stated, simulated):
-            return True
-        self.misses.append(f"{what}: stated {stated:.6g} {tol.unit}, simulated {simulated:.6g} {tol.unit} "
-                           f"({dev:.1f} %, tolerance {100 * tol.rel:g} % or {tol.abs_:g} {tol.unit})")
-        return False
+        if not tol.ok(stated, simulated):
+            self.misses.append(f"{what}: stated {stated:.6g} {tol.unit}, simulated {simulated:.6g} {tol.unit} "
+                               f"({dev:.1f} %, tolerance {100 * tol.rel:g} % or {tol.abs_:g} {tol.unit})")
 
     def expect(self, ok: bool, miss: str) -> bool:
         """Count one entry that is right or wrong (a state, a sense, a count)."""
@@ -83,12 +82,11 @@ class Outcome:
             self.misses.append(miss)
         return ok
 
-    def merge(self, other: Outcome) -> Outcome:
+    def merge(self, other: Outcome) -> None:
         self.entries += other.entries
         for k, v in other.worst_pct.items():
             self.worst_pct[k] = max(self.worst_pct.get(k, 0.0), v)
         self.misses += other.misses
-        return self
 
 
 def table_points(n_slews: int, n_loads: int) -> list[tuple[int, int]]:

@@ -5,11 +5,13 @@ Every deck names the netlist's sha256 in a comment, so a new netlist never reuse
 """
 from __future__ import annotations
 
+import functools
 import hashlib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
+from .boolexpr import vector_text
 from .corners import Corner
 
 SUPPLY, GROUND = "VDD", "VSS"
@@ -28,10 +30,6 @@ def fmt(x: float) -> str:
     return format(x, ".6g")
 
 
-def sha256(path: Path) -> str:
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
 def spiceinit_text() -> str:
     """One thread, the kit's PSP103 models (ngspice reads .spiceinit beside the deck)."""
     osdi = [kit.kit_file(f"libs.tech/ngspice/osdi/{n}") for n in ("psp103.osdi", "psp103_nqs.osdi")]
@@ -44,11 +42,16 @@ class Dut:
     subckt: str
     ports: tuple[str, ...]
 
+    @functools.cached_property
+    def sha256(self) -> str:
+        """Hashed once per Dut: every deck of it names the same netlist."""
+        return hashlib.sha256(Path(self.netlist).read_bytes()).hexdigest()
+
 
 def _head(dut: Dut, corner: Corner, title: str) -> list[str]:
     models = kit.kit_file("libs.tech/ngspice/models/cornerMOSlv.lib")
     return [f"* xcheck {title}",
-            f"* netlist sha256 {sha256(dut.netlist)}",
+            f"* netlist sha256 {dut.sha256}",
             f".lib '{models}' {corner.model_section}",
             f".include '{Path(dut.netlist).resolve()}'",
             f".temp {fmt(corner.temp_c)}",
@@ -66,7 +69,7 @@ def _sources(inputs) -> list[str]:
 def dc_deck(dut: Dut, corner: Corner, inputs: tuple[str, ...], vector: tuple[int, ...]) -> str:
     """Inputs held at `vector`; the operating point of every port and every source's current.
     (Outputs are left open: a load capacitor carries no DC current.)"""
-    lines = _head(dut, corner, f"dc {dut.subckt} {''.join(map(str, vector))} {corner.name}")
+    lines = _head(dut, corner, f"dc {dut.subckt} {vector_text(vector)} {corner.name}")
     lines += [f"V{p} {p} 0 {fmt(corner.vdd_v * b)}" for p, b in zip(inputs, vector)]
     probes = [f"v({p})" for p in dut.ports] + [f"i({s})" for s in _sources(inputs)]
     lines += [".control", "op", "set wr_vecnames", "set wr_singlescale",
@@ -76,11 +79,13 @@ def dc_deck(dut: Dut, corner: Corner, inputs: tuple[str, ...], vector: tuple[int
 
 @dataclass(frozen=True)
 class Ramp:
-    """Times of a two-edge transient (ns): rise from t1, fall from t2, end at t_end."""
+    """Times of a two-edge transient (ns): rise from t1, fall from t2, end at t_end; `window`
+    is the factor (WINDOW_FACTORS) its settle times were made with."""
     ramp_ns: float
     t1: float
     t2: float
     t_end: float
+    window: float
 
 
 def ramp_times(slew_ns: float, load_pf: float, factor: float) -> Ramp:
@@ -88,7 +93,7 @@ def ramp_times(slew_ns: float, load_pf: float, factor: float) -> Ramp:
     settle = factor * (SETTLE_BASE_NS + SETTLE_PER_RAMP * ramp + SETTLE_NS_PER_PF * load_pf)
     t1 = FIRST_EDGE_NS
     t2 = t1 + ramp + settle
-    return Ramp(ramp, t1, t2, t2 + ramp + settle)
+    return Ramp(ramp, t1, t2, t2 + ramp + settle, factor)
 
 
 def max_step_ps(load_pf: float) -> float:
@@ -97,14 +102,13 @@ def max_step_ps(load_pf: float) -> float:
 
 
 def tran_deck(dut: Dut, corner: Corner, inputs: tuple[str, ...], pin: str, side: dict[str, int],
-              loads_pf: dict[str, float], slew_ns: float, factor: float) -> str:
-    """`pin` ramps up at t1 and down at t2; the other inputs are held at `side`; each output
-    carries its load from loads_pf."""
-    r = ramp_times(slew_ns, max(loads_pf.values()), factor)
+              loads_pf: dict[str, float], slew_ns: float, r: Ramp) -> str:
+    """`pin` ramps up at r.t1 and down at r.t2; the other inputs are held at `side`; each
+    output carries its load from loads_pf."""
     vdd = fmt(corner.vdd_v)
     title = (f"tran {dut.subckt} {pin} side {''.join(f'{p}{b}' for p, b in side.items())} "
              f"slew {fmt(slew_ns)} loads {' '.join(f'{o}={fmt(c)}' for o, c in loads_pf.items())} "
-             f"window {fmt(factor)} {corner.name}")
+             f"window {fmt(r.window)} {corner.name}")
     lines = _head(dut, corner, title)
     for p in inputs:
         if p == pin:

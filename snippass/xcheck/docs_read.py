@@ -34,10 +34,9 @@ class DelayPoint:
 
 @dataclass
 class Datasheet:
-    cell: str
     function: str | None = None
     kit_cell: str | None = None
-    pin_caps: dict[str, str] = field(default_factory=dict)  # input pin -> pF
+    pin_caps: dict[str, str] | None = None  # pin -> pF; None without a Capacitance (pF) column
     size: dict[str, tuple[str, str]] = field(default_factory=dict)  # transistors/width_sites/area -> (ours, kit)
     leakage: list[LeakageTable] = field(default_factory=list)
     delay: DelayPoint | None = None
@@ -48,52 +47,62 @@ def _cells(line: str) -> list[str]:
     return [c.strip() for c in line.strip().strip("|").split("|")]
 
 
+def _is_rule(cells: list[str]) -> bool:
+    """The |---|:--| line under a table's header."""
+    return all(set(c) <= set("-: ") for c in cells)
+
+
 def _sections(text: str, marker: str) -> list[tuple[str, list[str]]]:
     """(heading, body lines) for every heading that starts with `marker` ("## " / "### ")."""
     out: list[tuple[str, list[str]]] = []
     for line in text.splitlines():
         if line.startswith(marker):
             out.append((line[len(marker):].strip(), []))
-        elif line.startswith("#" * (len(marker) - 1) + " ") and len(marker) > 3:
-            out.append(("", []))  # a higher heading ends a sub-section
         elif out:
             out[-1][1].append(line)
     return out
 
 
-def _rows(lines: list[str]) -> list[list[str]]:
-    """Table rows without the header and the |---| rule."""
+def _table(lines: list[str]) -> tuple[list[str], list[list[str]]]:
+    """The header of the table among `lines`, and its rows without the |---| rule."""
     rows = [_cells(x) for x in lines if x.strip().startswith("|")]
-    return [r for r in rows[1:] if not all(set(c) <= set("-: ") for c in r)]
+    return (rows[0] if rows else []), [r for r in rows[1:] if not _is_rule(r)]
+
+
+def _figures(row: list[str]) -> bool:
+    """A label and two numbers (ours, the kit's)."""
+    return len(row) == 3 and all(re.fullmatch(NUMBER, c) for c in row[1:])
 
 
 SIZE_ROWS = {"Transistors": "transistors", "Width (sites of 0.48 um)": "width_sites", "Area (um^2)": "area_um2"}
 NUMBER = r"-?\d+(?:\.\d+)?"
+CAP_COLUMN = "Capacitance (pF)"
 
 
-def read_datasheet(path: Path, cell: str) -> Datasheet:
-    ds = Datasheet(cell)
+def read_datasheet(path: Path) -> Datasheet:
+    ds = Datasheet()
     text = Path(path).read_text()
     m = re.search(r"^\*\*Function:\*\*\s*`([^`]*)`", text, re.M)
     ds.function = m.group(1) if m else None
     for head, body in _sections(text, "## "):
-        if head == "Pins":
-            header = next((_cells(x) for x in body if x.strip().startswith("|")), [])
-            if "Capacitance (pF)" in header:
-                col = header.index("Capacitance (pF)")
-                for r in _rows(body):
-                    if len(r) > col and r[col] != "-":
-                        _keep(ds, r[col], f"pin {r[0]} capacitance", lambda v, p=r[0]: ds.pin_caps.__setitem__(p, v))
+        header, rows = _table(body)
+        if head == "Pins" and CAP_COLUMN in header:
+            col = header.index(CAP_COLUMN)
+            ds.pin_caps = {}
+            for r in rows:
+                value = r[col] if len(r) > col else "-"  # "-": none stated (check_datasheet wants each input's)
+                if re.fullmatch(NUMBER, value):
+                    ds.pin_caps[r[0]] = value
+                elif value != "-":
+                    ds.unreadable.append(f"pin {r[0]} capacitance: '{value}'")
         elif head == "Size":
-            header = next((_cells(x) for x in body if x.strip().startswith("|")), [])
             if len(header) == 3 and header[2].endswith(" (kit)"):
                 ds.kit_cell = header[2][:-len(" (kit)")]
-            for r in _rows(body):
-                if r[0] in SIZE_ROWS and len(r) == 3:
-                    if re.fullmatch(NUMBER, r[1]) and re.fullmatch(NUMBER, r[2]):
-                        ds.size[SIZE_ROWS[r[0]]] = (r[1], r[2])
-                    else:
-                        ds.unreadable.append(f"size row '{r[0]}': {r[1:]}")
+            for r in rows:
+                if r[0] in SIZE_ROWS and _figures(r):
+                    ds.size[SIZE_ROWS[r[0]]] = (r[1], r[2])
+                elif r[0] in SIZE_ROWS:
+                    ds.unreadable.append(f"size row '{r[0]}': {r[1:]}")
         elif head.startswith("Standby leakage"):
             _leakage(ds, body)
         elif head.startswith("Delay"):
@@ -101,23 +110,15 @@ def read_datasheet(path: Path, cell: str) -> Datasheet:
     return ds
 
 
-def _keep(ds: Datasheet, value: str, what: str, store) -> None:
-    if re.fullmatch(NUMBER, value):
-        store(value)
-    else:
-        ds.unreadable.append(f"{what}: '{value}'")
-
-
 def _leakage(ds: Datasheet, body: list[str]) -> None:
     for head, lines in _sections("\n".join(body), "### "):
         m = re.fullmatch(r"(\w+)(?: \((.*)\))?", head)
         if not m:
+            ds.unreadable.append(f"leakage heading '### {head}'")
             continue
         rows, worst = {}, None
-        for r in _rows(lines):
-            if len(r) != 3:
-                ds.unreadable.append(f"leakage {head} row {r}")
-            elif not (re.fullmatch(NUMBER, r[1]) and re.fullmatch(NUMBER, r[2])):
+        for r in _table(lines)[1]:
+            if not _figures(r):
                 ds.unreadable.append(f"leakage {head} row {r}")
             elif r[0] == "**worst**":
                 worst = (r[1], r[2])
@@ -134,9 +135,9 @@ def _delay(ds: Datasheet, head: str, body: list[str]) -> None:
         ds.unreadable.append(f"delay heading '{head}'")
         return
     ours, kit = {}, {}
-    for r in _rows(body):
+    for r in _table(body)[1]:
         edge = {"Rise (ns)": "rise", "Fall (ns)": "fall"}.get(r[0])
-        if edge and len(r) == 3 and re.fullmatch(NUMBER, r[1]) and re.fullmatch(NUMBER, r[2]):
+        if edge and _figures(r):
             ours[edge], kit[edge] = r[1], r[2]
         elif edge:
             ds.unreadable.append(f"delay row {r}")
@@ -165,20 +166,14 @@ def read_readme(path: Path) -> tuple[dict[str, ReadmeRow], list[str]]:
     rows by cell, and the rows that could not be read."""
     rows, bad, inside = {}, [], False
     for line in Path(path).read_text().splitlines():
-        if not line.strip().startswith("|"):
-            inside = False
-            continue
-        cells = _cells(line)
-        if cells == README_HEADER:
-            inside = True
-            continue
-        if not inside or all(set(c) <= set("-: ") for c in cells):
-            continue
-        row = _readme_row(cells)
-        if row is None:
-            bad.append(line.strip())
-        else:
-            rows[row.cell] = row
+        cells = _cells(line) if line.strip().startswith("|") else None
+        inside = cells is not None and (inside or cells == README_HEADER)
+        if inside and cells != README_HEADER and not _is_rule(cells):
+            row = _readme_row(cells)
+            if row is None:
+                bad.append(line.strip())
+            else:
+                rows[row.cell] = row
     return rows, bad
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import kit
 from ..errors import StageError
 from ..fileio import write_text
-from .boolexpr import all_vectors
+from .boolexpr import all_vectors, vector_text
 
 
 def verilog_truth(verilog: Path, module: str, inputs: tuple[str, ...], outputs: tuple[str, ...],
@@ -20,7 +20,7 @@ def verilog_truth(verilog: Path, module: str, inputs: tuple[str, ...], outputs: 
     tb.append("  initial begin")
     for vec in all_vectors(len(inputs)):
         tb += ["    " + " ".join(f"{p} = 1'b{b};" for p, b in zip(inputs, vec)), "    #10;",
-               f'    $display("{"".join(map(str, vec))}{" %b" * len(outputs)}", {", ".join(outputs)});']
+               f'    $display("{vector_text(vec)}{" %b" * len(outputs)}", {", ".join(outputs)});']
     tb += ["    $finish;", "  end", "endmodule"]
     write_text(run_dir / "tb.v", "\n".join(tb) + "\n")
     comp = subprocess.run([kit.tool("iverilog"), "-g2005", "-o", "tb.vvp", "tb.v", str(Path(verilog).resolve())],

@@ -5,12 +5,12 @@ from __future__ import annotations
 import functools
 
 from .. import kit
+from . import BadInput
 from .corners import Corner
 from .deck import Dut
 from .liberty_read import LibCell, read_liberty_text
-from .physical_read import Macro, Subckt, lef_macros, lef_site_width_um, subckts
-
-STDCELL = "libs.ref/sg13g2_stdcell"
+from .physical_read import Macro, Subckt, read_lef, subckts
+from .simulate import KitDut
 
 
 @functools.cache
@@ -37,27 +37,27 @@ def kit_lib_cell(corner: Corner, cell: str) -> LibCell | None:
 
 
 @functools.cache
-def kit_macros() -> dict[str, Macro]:
-    return lef_macros(kit.kit_file(f"{STDCELL}/lef/sg13g2_stdcell.lef"))
-
-
-@functools.cache
-def site_width_um() -> float:
-    return lef_site_width_um(kit.kit_file(f"{STDCELL}/lef/sg13g2_stdcell.lef"))
+def kit_lef() -> tuple[dict[str, Macro], float]:
+    """MACRO name -> SIZE, and the width of the core site."""
+    path = kit.kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+    macros, site_um = read_lef(path)
+    if site_um is None:
+        raise BadInput(f"{path}: no SITE CoreSite with a SIZE")
+    return macros, site_um
 
 
 @functools.cache
 def kit_cdl() -> dict[str, Subckt]:
-    return subckts(kit.kit_file(f"{STDCELL}/cdl/sg13g2_stdcell.cdl"))
+    return subckts(kit.stdcell_cdl())
 
 
 @functools.cache
 def _kit_spice() -> dict[str, Subckt]:
-    return subckts(kit.kit_file(f"{STDCELL}/spice/sg13g2_stdcell.spice"))
+    return subckts(kit.stdcell_spice())
 
 
-def kit_dut(cell: str, our_inputs: tuple[str, ...]) -> tuple[Dut, tuple[str, ...]] | None:
-    """The kit cell's SPICE netlist as a DUT, and its inputs in the order matching ours: by
+def kit_dut(cell: str, our_inputs: tuple[str, ...]) -> KitDut | None:
+    """The kit cell's SPICE netlist as a DUT, with its inputs in the order matching ours: by
     name when the names agree, else by position in the kit's port order. None when the kit
     has no such cell or a different number of inputs."""
     spice, cdl = _kit_spice().get(cell), kit_cdl().get(cell)
@@ -68,4 +68,4 @@ def kit_dut(cell: str, our_inputs: tuple[str, ...]) -> tuple[Dut, tuple[str, ...
         return None
     if set(kit_inputs) == set(our_inputs):
         kit_inputs = our_inputs
-    return Dut(kit.kit_file(f"{STDCELL}/spice/sg13g2_stdcell.spice"), cell, spice.ports), kit_inputs
+    return KitDut(Dut(kit.stdcell_spice(), cell, spice.ports), kit_inputs)

@@ -88,7 +88,6 @@ class Library:
     path: Path
     corner: Corner
     default_max_transition_ns: float | None
-    default_max_capacitance_pf: float | None
     header: dict[str, str]  # units and thresholds as written
     cells: dict[str, LibCell]
 
@@ -214,5 +213,4 @@ def read_liberty_text(text: str, path: Path) -> Library:
     for c in lib.get_groups("cell"):
         cell = _cell(c, templates)
         cells[cell.name] = cell
-    return Library(path, corner, _num(lib, "default_max_transition", where),
-                   _num(lib, "default_max_capacitance", where), header, cells)
+    return Library(path, corner, _num(lib, "default_max_transition", where), header, cells)

@@ -19,9 +19,9 @@ def read_wave(path: Path) -> dict[str, np.ndarray]:
     """Columns of a `wrdata` file (wr_vecnames, wr_singlescale) by lower-case name; the
     first column, the scale, is kept as `scale`."""
     try:
-        with open(path) as f:
-            names = f.readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        head, *rows = Path(path).read_text().splitlines()
+        names = head.split()
+        data = np.loadtxt(rows, ndmin=2)
     except (OSError, ValueError) as e:
         raise StageError(f"{path}: unreadable waveform ({e})") from None
     if data.shape[1] != len(names):

@@ -15,22 +15,17 @@ class Macro:
     height_um: float
 
 
-def lef_macros(path: Path) -> dict[str, Macro]:
-    """MACRO name -> SIZE of every macro in a LEF file."""
+def read_lef(path: Path) -> tuple[dict[str, Macro], float | None]:
+    """MACRO name -> SIZE of every macro in a LEF file, and the width of its SITE CoreSite
+    (None when it defines none)."""
     text = _read(path)
-    out = {}
+    macros = {}
     for m in re.finditer(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", text, re.S | re.M):
         size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(2), re.M)
         if size:
-            out[m.group(1)] = Macro(float(size.group(1)), float(size.group(2)))
-    return out
-
-
-def lef_site_width_um(path: Path, site: str = "CoreSite") -> float:
-    m = re.search(r"^\s*SITE\s+" + re.escape(site) + r"\b.*?SIZE\s+([\d.]+)\s+BY", _read(path), re.S | re.M)
-    if not m:
-        raise BadInput(f"{path}: no SITE {site} with a SIZE")
-    return float(m.group(1))
+            macros[m.group(1)] = Macro(float(size.group(1)), float(size.group(2)))
+    site = re.search(r"^\s*SITE\s+CoreSite\b.*?SIZE\s+([\d.]+)\s+BY", text, re.S | re.M)
+    return macros, float(site.group(1)) if site else None
 
 
 @dataclass(frozen=True)

@@ -12,16 +12,14 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .boolexpr import all_vectors
+from .boolexpr import State, Vector, all_vectors, bits, side_states, vector_text
 from .corners import Corner
-from .deck import WAVE_FILE, WINDOW_FACTORS, Dut, dc_deck, fmt, ramp_times, tran_deck
+from .deck import WAVE_FILE, WINDOW_FACTORS, Dut, Ramp, dc_deck, fmt, ramp_times, tran_deck
 from .measure import ArcSim, DcPoint, dc_point, measure_arc, read_wave
 from .runner import Job, run_jobs
-from .states import State, bits, side_states
 
 Point = tuple[float, float]  # (slew_ns, load_pf)
 ArcKey = tuple[str, str, State]  # (output, related pin, side state)
-Vector = tuple[int, ...]
 
 
 @dataclass(frozen=True)
@@ -74,22 +72,27 @@ class _Arc:
     def loads(self, load_pf: float) -> dict[str, float]:
         return {o: (load_pf if o == self.output else self.req.other_load_pf[o]) for o in self.req.outputs}
 
-    def job(self, k: int) -> Job:
+    def folder(self, k: int) -> Path:
         slew, load = self.point
         name = f"{self.output}-{self.pin}-{bits(self.state)}-s{fmt(slew)}-l{fmt(load)}-w{WINDOW_FACTORS[k]}"
-        deck = tran_deck(self.req.dut, self.req.corner, self.req.inputs, self.pin, dict(self.state),
-                         self.loads(load), slew, WINDOW_FACTORS[k])
-        return Job(self.req.folder / name, deck)
+        return self.req.folder / name
+
+    def ramp(self, k: int) -> Ramp:
+        slew, load = self.point
+        return ramp_times(slew, max(self.loads(load).values()), WINDOW_FACTORS[k])
+
+    def job(self, k: int) -> Job:
+        slew, load = self.point
+        return Job(self.folder(k), tran_deck(self.req.dut, self.req.corner, self.req.inputs, self.pin,
+                                             dict(self.state), self.loads(load), slew, self.ramp(k)))
 
     def vector(self, level: int) -> Vector:
         return tuple(level if p == self.pin else dict(self.state)[p] for p in self.req.inputs)
 
     def measure(self, k: int, dc: dict[Vector, DcPoint]) -> ArcSim:
-        slew, load = self.point
-        r = ramp_times(slew, max(self.loads(load).values()), WINDOW_FACTORS[k])
         static = (dc[self.vector(1)].rail_a, dc[self.vector(0)].rail_a)
-        return measure_arc(read_wave(self.job(k).folder / WAVE_FILE), r, self.pin, self.output,
-                           self.req.corner.vdd_v, load, static)
+        return measure_arc(read_wave(self.folder(k) / WAVE_FILE), self.ramp(k), self.pin, self.output,
+                           self.req.corner.vdd_v, self.point[1], static)
 
 
 def _run_arcs(arcs: list[_Arc], dc: dict[tuple[str, str], dict[Vector, DcPoint]]) -> dict[_Arc, ArcSim]:
@@ -113,10 +116,10 @@ def _run_arcs(arcs: list[_Arc], dc: dict[tuple[str, str], dict[Vector, DcPoint]]
 def _dc_jobs(req: Request) -> dict[tuple[str, Vector], Job]:
     jobs = {}
     for vec in all_vectors(len(req.inputs)):
-        jobs["ours", vec] = Job(req.folder / f"dc-{''.join(map(str, vec))}",
+        jobs["ours", vec] = Job(req.folder / f"dc-{vector_text(vec)}",
                                 dc_deck(req.dut, req.corner, req.inputs, vec))
         if req.kit:
-            jobs["kit", vec] = Job(req.folder / f"kit-dc-{''.join(map(str, vec))}",
+            jobs["kit", vec] = Job(req.folder / f"kit-dc-{vector_text(vec)}",
                                    dc_deck(req.kit.dut, req.corner, req.kit.inputs, vec))
     return jobs
 

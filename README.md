@@ -72,7 +72,9 @@ snippass/verify/           drc.py / lvs.py (kit decks; LVS verdict read from the
                            vector, stall check), timing.py (what characterisation measures, as
                            data) + characterise.py (the Liberty bench), kit_liberty.py (the kit's
                            Liberty read at run time), xor_kit.py (no kit cell copied), kit_map.py
-                           (the kit cells Yosys/abc maps a function to, as one circuit)
+                           (the kit cells Yosys/abc maps a function to, as one circuit), bench.py
+                           (one circuit's schematic benches: function, standby, arcs at the
+                           datasheet point; the kit counterpart of each spec)
 snippass/views/            lef.py, liberty.py (writer, max_capacitance), liberty_compare.py
                            (committed vs regenerated), verilog.py, datasheet.py, logic_doc.py
 snippass/xcheck/           the independent bench (`make xcheck`): its own decks, runner and
