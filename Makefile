@@ -32,15 +32,16 @@ xcheck: $(STAMP)
 
 # Rebuild from source, check every spec at schematic level, re-simulate every committed Liberty
 # entry and datasheet/README figure on xcheck's own bench, then every test (the block
-# included); the gap list is printed whatever happened, and the first failure's status is the
-# target's status.
+# included); last the gap list, printed whatever happened and checked against the brief's
+# evidence and the measured figures (it fails when GAPS.md is not current both ways). The
+# first failure's status is the target's status.
 test: $(STAMP)
 	@rc=0; \
 	$(PY) -m snippass.build || rc=$$?; \
 	$(PY) -m snippass.schematic || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
 	$(PY) -m snippass.xcheck || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
 	$(PY) -m pytest -q tests || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
-	$(PY) -m snippass.gaps; \
+	$(PY) -m snippass.gaps || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; \
 	exit $$rc
 
 clean:

@@ -1,8 +1,12 @@
-"""The gap list: every figure not yet met, in GAPS.md (the one list; CI prints it).
+"""The gap list: GAPS.md, the one list of what is not yet met or not yet built (CI prints it).
 
-A row's first cell is its id. `misses(figures)` computes which ids the current build misses;
-the test requires the two sets to be equal, so a missed figure without a row fails CI, and so
-does a row whose figure is now met (stale). No release while a row remains.
+Two sources of rows, each keyed by its id (a row's first cell):
+  - a figure the build or the schematic check measured that misses a team limit
+    (snippass/limits.py): `misses(figures, schematic)`;
+  - an item of the brief (docs/brief.yaml) whose evidence is missing: `brief.missing()`.
+`python -m snippass.gaps` prints the list with what each row waits for, and exits 1 when the
+list is not current both ways: a missed item without a row, or a row whose item is now met.
+No release while a row remains.
 """
 from __future__ import annotations
 
@@ -11,22 +15,10 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit
+from . import brief, kit
+from .limits import DELAY_LIMIT_X_KIT, delay_ok, leakage_limit_pw, leakage_ok
 
 GAPS = kit.REPO / "GAPS.md"
-KIT_CORNERS = ("typ", "slow", "fast")  # the kit's 1.2 V Liberty corners
-# Team delay limit: at the datasheet point, no edge slower than this multiple of the kit cell.
-DELAY_LIMIT_X_KIT = 2.0
-
-
-def leakage_limit_pw(kit_pw) -> float:
-    """Team leakage limit at a corner: the kit cell's worst input vector there."""
-    return max(kit_pw)
-
-
-def leakage_ok(ours_pw, kit_pw) -> bool:
-    """No vector of ours above the limit (equal is allowed)."""
-    return max(ours_pw) <= leakage_limit_pw(kit_pw)
 
 
 def rows(path: Path = GAPS) -> dict[str, str]:
@@ -36,11 +28,6 @@ def rows(path: Path = GAPS) -> dict[str, str]:
         if m:
             out[m.group(1)] = m.group(2).strip()
     return out
-
-
-def delay_ok(ours_ns: float, kit_ns: float) -> bool:
-    """Within the team delay limit (exactly DELAY_LIMIT_X_KIT times the kit is allowed)."""
-    return ours_ns <= DELAY_LIMIT_X_KIT * kit_ns
 
 
 def schematic_misses(schematic: dict) -> dict[str, str]:
@@ -64,16 +51,10 @@ def schematic_misses(schematic: dict) -> dict[str, str]:
 
 
 def misses(figures: dict, schematic: dict | None = None) -> dict[str, str]:
-    """id -> what is missed, from build/figures.json (which also names the corners the build
-    characterised) and, when given, the schematic check's figures."""
+    """id -> which limit a measured figure misses, from build/figures.json and, when given, the
+    schematic check's figures."""
     out = schematic_misses(schematic) if schematic is not None else {}
-    for c in KIT_CORNERS:
-        if c not in figures["corners"]:
-            out[f"corner/{c}"] = f"{c} corner not characterised"
     for name, f in sorted(figures["cells"].items()):
-        if not f["chosen_design"]:
-            out[f"design/{name}"] = (f"drawn with the {f['regenerator']} regenerator, not the chosen "
-                                     f"{f['chosen_regenerator']} design (docs/sizing.md)")
         for c in sorted(f["leakage_pw"]):
             ours, theirs = f["leakage_pw"][c].values(), f["kit_leakage_pw"][c].values()
             if not leakage_ok(ours, theirs):
@@ -87,28 +68,45 @@ def misses(figures: dict, schematic: dict | None = None) -> dict[str, str]:
     return out
 
 
+def brief_misses(world: brief.World | None = None, items: list[dict] | None = None) -> dict[str, str]:
+    """id -> what a brief item still waits for, for every item not yet proven."""
+    return {k: "waits for: " + "; ".join(v) for k, v in brief.missing(world, items).items() if v}
+
+
 def out_of_date(listed: dict[str, str], now: dict[str, str]) -> list[str]:
-    """Why the list is not current: a missed figure without a row, or a row whose figure is met."""
+    """Why the list is not current: a missed item without a row, or a row whose item is met."""
     return ([f"missed but not listed: {k}: {now[k]}" for k in sorted(set(now) - set(listed))]
             + [f"listed but now met (stale row): {k}" for k in sorted(set(listed) - set(now))])
 
 
-def main() -> int:
-    listed = rows()
-    print("== Gap list (GAPS.md): figures not yet met; no release while a row remains ==")
+def current(world: brief.World | None = None) -> tuple[dict[str, str], list[str]]:
+    """(id -> what is missed now, files the judgement needs but could not read)."""
+    world = world or brief.World()
+    now = brief_misses(world)
+    unreadable = []
+    paths = {"figures": world.build / "figures.json", "schematic": world.build / "schematic" / "figures.json"}
+    for p in paths.values():
+        if not p.is_file():
+            unreadable.append(f"{p} missing: the measured figures cannot be judged")
+    if not unreadable:
+        now.update(misses(*(json.loads(p.read_text()) for p in paths.values())))
+    return now, unreadable
+
+
+def main(path: Path | None = None, world: brief.World | None = None) -> int:
+    listed = rows(path or GAPS)
+    now, unreadable = current(world)
+    print(f"== Gap list (GAPS.md): {len(listed)} rows; no release while a row remains ==")
     if not listed:
         print("(empty)")
     for k, v in listed.items():
         print(f"- {k}: {v}")
-    fig, sch = kit.BUILD / "figures.json", kit.BUILD / "schematic" / "figures.json"
-    missing = [p for p in (fig, sch) if not p.exists()]
-    for p in missing:
-        print(f"! {p} missing: the gap list cannot be checked")
-    if not missing:
-        now = misses(json.loads(fig.read_text()), json.loads(sch.read_text()))
-        for line in out_of_date(listed, now):
-            print(f"! {line}")
-    return 0
+        if k in now and now[k].startswith("waits for"):
+            print(f"    {now[k]}")
+    problems = unreadable + out_of_date(listed, now)
+    for line in problems:
+        print(f"! {line}")
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

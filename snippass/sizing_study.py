@@ -17,7 +17,7 @@ from __future__ import annotations
 import argparse
 import itertools
 
-from . import gaps, kit
+from . import kit, limits
 from .errors import SnipError, SpecError, StageError, cli_error
 from .logic.netlist import cell_netlist
 from .logic.sizes import REGENERATORS, Design, check_design, regenerators_of
@@ -90,9 +90,9 @@ def designs(regenerator: str) -> dict[str, Design]:
 
 
 def fits(leak_pw: dict, kit_pw: dict, stall: list[str]) -> bool:
-    """Step 1's gate: no stalled root, and gaps.leakage_ok at every corner (corner -> pW per
+    """Step 1's gate: no stalled root, and limits.leakage_ok at every corner (corner -> pW per
     vector, ours and the kit counterpart's)."""
-    return not stall and all(gaps.leakage_ok(leak_pw[c], kit_pw[c]) for c in kit_pw)
+    return not stall and all(limits.leakage_ok(leak_pw[c], kit_pw[c]) for c in kit_pw)
 
 
 def _pw(rows) -> list[float]:
@@ -106,7 +106,7 @@ def scan(cell: str, regenerators: list[str], top: int = TOP) -> dict:
     theirs = bench.kit_circuit(spec, base / "_kit")
     kit_fig = {c: bench.measure(theirs, c, base / "_kit" / c) for c in CORNERS}
     kit_pw = {c: _pw(kit_fig[c]["leak"]) for c in CORNERS}
-    limit = {c: gaps.leakage_limit_pw(kit_pw[c]) for c in CORNERS}
+    limit = {c: limits.leakage_limit_pw(kit_pw[c]) for c in CORNERS}
     kit_arc = {c: bench.worst_arc(kit_fig[c]["arcs"]) for c in CORNERS}
     rows = []
     for regen in regenerators:

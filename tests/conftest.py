@@ -9,6 +9,31 @@ from pathlib import Path
 import pytest
 
 from snippass import kit
+from snippass.fileio import write_text
+
+# Every test's outcome in this run, by node id from the repo root: build/tests/outcomes.json is
+# the evidence the gap list reads for the brief's `tests` items (snippass/brief.py).
+_OUTCOMES: dict[str, str] = {}
+_ROOT: list[Path] = []
+
+
+def pytest_configure(config):
+    _ROOT[:] = [Path(config.rootpath)]
+
+
+def pytest_runtest_logreport(report):
+    """Passed only when setup, call and teardown all passed."""
+    path, _, rest = report.nodeid.partition("::")
+    nodeid = f"{(_ROOT[0] / path).resolve().relative_to(kit.REPO).as_posix()}::{rest}"
+    if report.failed or report.skipped:
+        _OUTCOMES[nodeid] = "failed"
+    elif report.when == "call" and _OUTCOMES.get(nodeid) != "failed":
+        _OUTCOMES[nodeid] = "passed"
+
+
+def pytest_sessionfinish(session, exitstatus):
+    write_text(kit.BUILD / "tests" / "outcomes.json",
+               json.dumps({"tests": dict(sorted(_OUTCOMES.items()))}, indent=1) + "\n")
 
 
 @pytest.fixture(scope="session", autouse=True)

@@ -1,4 +1,5 @@
 """Each check must fail on a damaged copy: every sign-off stage is shown to bite."""
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -10,7 +11,7 @@ from snippass import build, kit
 from snippass.errors import StageError
 from snippass.logic.spec import load_spec
 from snippass.rules import load_rules
-from snippass.verify import bench, leakage, pex, sim
+from snippass.verify import bench, leakage, netmap, pex, sim
 from snippass.verify.drc import run_drc
 from snippass.verify.lvs import run_lvs
 from snippass.views import lef
@@ -120,5 +121,52 @@ def test_removed_keeper_is_flagged_by_standby_check(tmp_path, corner):
     kit_rows = leakage.standby(kit_sp, bench.KIT_CELL[CELL], kit_ports, spec.inputs, corner, tmp_path / "kit")
     flags = build.standby_flags(rows, kit_rows, corner)
     # both signs of a stalled node: its voltage and the supply current behind it
+    assert any(f"node {node} high" in f for f in flags), flags
+    assert any("supply current" in f for f in flags), flags
+
+
+def _layout_device_at(device: str) -> kdb.DPoint:
+    """Where the build's LVS put a schematic device in the layout (um), from its cross-reference:
+    found this way, the fault does not depend on how the layout engine placed the device."""
+    lvsdb = kdb.LayoutVsSchematic()
+    lvsdb.read(str(kit.BUILD / "lvs" / CELL / f"{CELL}.lvsdb"))
+    xref = lvsdb.xref()
+    want = re.sub(r"^M", "", device, flags=re.I).upper()
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            if dp.first() and dp.second() and dp.second().expanded_name().upper() == want:
+                return dp.first().trans.disp.to_p()
+    raise AssertionError(f"{device} not in the LVS cross-reference")
+
+
+@pytest.mark.parametrize("corner", build.CORNERS)
+def test_keeper_removed_in_layout_is_flagged_by_the_standby_check(tmp_path, corner):
+    """The feedback PMOS cut out of the drawn GDS (its channel's Activ removed, so neither a
+    device nor a short is left), extracted by Magic: LVS fails, and the standby check on the
+    extraction flags the pass node a threshold below VDD and the supply current behind it."""
+    spec = load_spec(CELL)
+    nl = build.drawn_netlist(spec)
+    keeper = next(d for d in nl.devices if d.role == "keeper")
+    ly, cell = _layout()
+    at = _layout_device_at(keeper.name).to_itype(ly.dbu)
+    activ = _layer(ly, "Activ")
+    channels = kdb.Region(cell.shapes(_layer(ly, "GatPoly"))) & kdb.Region(cell.shapes(activ))
+    channel = [p for p in channels.each() if p.bbox().contains(at)]
+    assert len(channel) == 1, f"{len(channel)} channels at the keeper {at}"
+    cut = kdb.Region(cell.shapes(activ)) - kdb.Region(channel[0])
+    cell.shapes(activ).clear()
+    cell.shapes(activ).insert(cut)
+    gds = _write(ly, tmp_path / "nokeeper.gds")
+    if corner == "typ":
+        assert not run_lvs(gds, _cdl(), CELL, tmp_path / "lvs").match
+    (tmp_path / "pex").mkdir()
+    ext = pex.extract(gds, _cdl(), CELL, tmp_path / "pex")
+    without = dataclasses.replace(nl, devices=tuple(d for d in nl.devices if d is not keeper))
+    assert netmap.rename_nets(ext, without), "the extraction is the schematic less the keeper"
+    node = keeper.d
+    rows = leakage.standby(ext, CELL, list(nl.ports), spec.inputs, corner, tmp_path / "leak", watch_nodes=[node])
+    kit_sp, kit_ports = kit.stdcell_subckt(bench.KIT_CELL[CELL])
+    kit_rows = leakage.standby(kit_sp, bench.KIT_CELL[CELL], kit_ports, spec.inputs, corner, tmp_path / "kit")
+    flags = build.standby_flags(rows, kit_rows, corner)
     assert any(f"node {node} high" in f for f in flags), flags
     assert any("supply current" in f for f in flags), flags

@@ -1,15 +1,16 @@
 """Imports run one way: logic <- rules <- layout <- verify <- views <- block <- drivers.
 A module may import its own layer, any earlier one, and the base modules (kit, errors, fileio,
-gaps: paths, errors, atomic writes, the team's limits)."""
+limits: paths, errors, atomic writes, the team's limits). The brief's evidence and the gap list
+read what every stage made, so they come last."""
 import ast
 from pathlib import Path
 
 import snippass
 
 PACKAGE = Path(snippass.__file__).parent
-BASE = {"kit", "errors", "fileio", "gaps"}
+BASE = {"kit", "errors", "fileio", "limits"}
 LAYERS = ["logic", "rules", "layout", "verify", "views", "block",
-          "schematic", "sizing_study", "xcheck", "build"]
+          "schematic", "sizing_study", "xcheck", "build", "brief", "gaps"]
 
 
 def _layer(parts: tuple[str, ...]) -> str:

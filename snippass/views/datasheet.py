@@ -14,7 +14,7 @@ import jinja2
 
 from ..errors import SpecError
 from ..fileio import write_text
-from ..gaps import leakage_limit_pw
+from ..limits import leakage_limit_pw
 from ..rules import load_rules
 from .liberty_compare import within
 

@@ -14,20 +14,55 @@ and follower/inverter leaves, weight-heuristic order).
 ```sh
 make        # build the library: every cell from its truth table into build/, views into lib/,
             # and the schematic check of every spec in cells/ into docs/logic.md
-make test   # rebuild everything from source, check every spec at schematic level, cross-check
-            # every Liberty entry and datasheet figure (make xcheck), run the block and the
-            # sign-off tests (CI runs this)
-make xcheck # only the independent bench (needs a build: the extracted netlists in build/pex/)
+make test   # rebuild everything, check every spec at schematic level, cross-check every
+            # Liberty entry and datasheet figure, run every test, then judge the gap list
 ```
 
 Both create `.venv/` on first use (`python3 -m venv`, then the pinned packages of
-`requirements.txt` by name from PyPI) and need the kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE`
-(the kit's Python with klayout; no other python3 is substituted), magic, ngspice, iverilog,
-OpenROAD-flow-scripts at `$FLOW_HOME` and OpenSTA (`sta`), as the `chip` machine has them. A
-missing kit or tool stops with one line `snippass: nokit: ...`. `make test` ends by printing
-the gap list; `.ci/run` calls it.
+`requirements.txt` by name from PyPI) and need Python 3.11 or newer (numpy 2.4 needs 3.11), the
+kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the kit's Python with klayout; no other python3 is
+substituted), magic, ngspice, iverilog, OpenROAD-flow-scripts at `$FLOW_HOME` and OpenSTA
+(`sta`), as the `chip` machine has them. A missing kit or tool stops with one line
+`snippass: nokit: ...` and exit status 2. `.ci/run` calls `make test`.
+
+`make` prints one line per cell and stage as each ends (`leap_xor2_1 drc: 0 items (14 s)`) and
+at the end where the outputs are. It builds into fresh run folders and puts the library GDS
+(`build/gds/snippass.gds`), `build/views/`, `build/figures.json` and `lib/` in place only when
+every stage has passed: a build that stops (a missing kit, a failed stage, an interrupt) leaves
+the last good outputs byte for byte as they were.
 
 Every PyPI package the project imports is served by name; nothing is substituted.
+
+## Use it in your design (OpenROAD-flow-scripts, platform ihp-sg13g2)
+
+Run `make` once, then add to your design's `config.mk` (paths to this checkout):
+
+```make
+export ADDITIONAL_LEFS      = $(SNIPPASS)/lib/snippass.lef
+export ADDITIONAL_GDS       = $(SNIPPASS)/build/gds/snippass.gds
+export ADDITIONAL_TYP_LIBS  = $(SNIPPASS)/lib/snippass_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(SNIPPASS)/lib/snippass_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(SNIPPASS)/lib/snippass_fast_1p32V_m40C.lib
+# fill cells only: the kit's decap cells break M1.b beside some kit cells
+export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
+# optional: prefer ours for standby leakage (see below)
+export DONT_USE_CELLS       = sg13g2_xor2_1
+```
+
+- The flow reads Liberty only from `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` and
+  `ADDITIONAL_FAST_LIBS` on this platform (plain `ADDITIONAL_LIBS` is ignored).
+- abc takes one of our cells only where it wins on abc's own cost (area and delay); it knows
+  nothing of standby leakage. A design that idles and wants our leakage names the kit
+  counterparts in `DONT_USE_CELLS` (`sg13g2_xor2_1` for `leap_xor2_1`; the datasheets name each
+  cell's counterpart), so abc maps those functions to ours.
+- Full adders reach synthesis only through a map file: once the CPL full adder ships,
+  `ADDER_MAP_FILE` (Yosys `extract_fa` + techmap) names `lib/snippass_adders.v`; until then
+  there is no adder cell to map to.
+- `FILL_CELLS` must list fill cells only, as above.
+- `build/gds/snippass.gds` is made by `make` (GDS is never committed); the other files are the
+  committed views in `lib/`. `lib/snippass.cdl` and `lib/snippass.v` are the CDL and Verilog
+  models for LVS and gate-level simulation. The block test (`snippass/block/`) uses exactly these
+  variables.
 
 ## What is shipped (`lib/`)
 
@@ -48,7 +83,7 @@ The library GDS is `build/gds/snippass.gds` (never committed).
 The first six cells (`leap_xor2_1`, `leap_xnor2_1`, `leap_mux2_1`, `leap_maj3_1`, `cpl_xor2_1`,
 `cpl_fa_1`) and the chapter's `leap_fg_1` have specs in `cells/`, chosen designs and a schematic
 check beside the kit (`docs/logic.md`); only `leap_xor2_1` is drawn so far, and still with its
-issue-2 design (gap row `design/leap_xor2_1`).
+issue-2 design (gap row `cell/leap_xor2_1`).
 
 ## Pipeline (one folder per stage, one run folder per stage and cell: `build/<stage>/<cell>/`)
 
@@ -83,9 +118,11 @@ snippass/xcheck/           the independent bench (`make xcheck`): its own decks,
 snippass/schematic.py      schematic check of every spec in cells/ beside its kit counterpart
 snippass/sizing_study.py   per-cell sizing scans (docs/sizing.md)
 snippass/block/            16-input parity tree through OpenROAD-flow-scripts, DRC + LVS of the GDS
-snippass/build.py          the `make` driver; snippass/gaps.py prints and checks the gap list
-                           and holds the team's limits; snippass/fileio.py writes every output
-                           atomically (a failed stage leaves no half-written file)
+snippass/build.py          the `make` driver; snippass/limits.py holds the team's limits;
+                           snippass/brief.py judges the brief's evidence (docs/brief.yaml) and
+                           snippass/gaps.py prints and checks the gap list; snippass/fileio.py
+                           writes every output atomically (a failed stage leaves no
+                           half-written file)
 ```
 
 ## Step 1: from truth table to netlist
@@ -134,6 +171,9 @@ S CO; `leap_maj3_1`: A B C -> X).
 
 ## Checks that can fail
 
+`make xcheck` runs only the independent bench (it needs a build: the extracted netlists in
+`build/pex/`).
+
 - `make xcheck` re-simulates every Liberty entry of every cell at every corner on its own bench
   (`snippass/xcheck/`, sharing only the kit paths with the characterisation code) and every
   figure a datasheet or this README reports; it prints one line per cell and corner and fails
@@ -157,6 +197,12 @@ A second build gives byte-identical GDS, LEF and Liberty.
 
 ## Gap list
 
-`GAPS.md` is the one list of figures not yet met (a missed leakage limit, a corner not
-characterised). CI prints it at the end of every run; a test fails if a missed figure has no
-row or a row is stale. No release while it holds a row. Nothing else is skipped.
+`GAPS.md` is the one list of what is not yet met or not yet built. Its rows come from the brief
+as data (`docs/brief.yaml`: every cell, drive, corner, planted fault and block item of the
+mission and release 2, each with the evidence that proves it built, judged by
+`snippass/brief.py` from the build's figures, `lib/`, the xcheck reports and the outcome of the
+named tests in the last test run, `build/tests/outcomes.json`) and from every measured figure
+that misses a team limit (`snippass/limits.py`). `python -m snippass.gaps` prints the list with
+what each row waits for and fails when the list is not current both ways; `make test` runs it
+last, so CI prints it at the end of every run. A row leaves only when the build or the tests
+prove its item. No release while it holds a row. Nothing else is skipped.
