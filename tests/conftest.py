@@ -21,6 +21,11 @@ def pytest_configure(config):
     _ROOT[:] = [Path(config.rootpath)]
 
 
+def pytest_sessionstart(session):
+    # an earlier run's outcomes are no evidence for this one, even if this run stops early
+    (kit.BUILD / "tests" / "outcomes.json").unlink(missing_ok=True)
+
+
 def pytest_runtest_logreport(report):
     """Passed only when setup, call and teardown all passed."""
     path, _, rest = report.nodeid.partition("::")
