@@ -1,9 +1,14 @@
 """Sign-off of what the build made: kit DRC/LVS, abutment, function after extraction against
-the Verilog model (run in Icarus), no kit copy, committed views equal the regenerated ones."""
+the Verilog model (run in Icarus), no kit copy, committed views equal the regenerated ones, and
+the standby check still watching every pass node."""
+import copy
+import math
+
+import pytest
 
 from snippass import build, kit
-from snippass.logic.spec import function_expr, load_spec
-from snippass.verify import drc, lvs, sim, xor_kit
+from snippass.logic.spec import all_vectors, function_expr, load_spec
+from snippass.verify import drc, leakage, lvs, sim, xor_kit
 from snippass.views import datasheet, lef, liberty_compare, verilog
 
 
@@ -73,3 +78,98 @@ def test_opensta_reads_committed_liberty(tmp_path):
                            capture_output=True, text=True, cwd=tmp_path)
         log = p.stdout + p.stderr
         assert p.returncode == 0 and "warning" not in log.lower() and "error" not in log.lower(), log
+
+
+def pass_node_problems(figures: dict) -> list[str]:
+    """The build's standby check watched the pass nodes: for every cell, corner and input
+    vector, figures' pass_nodes_v holds exactly the drawn netlist's pass nodes, each a number
+    at a rail as leakage.stall_check judges it (within NODE_MARGIN_V of VDD or of 0)."""
+    problems = []
+    for name, fig in sorted(figures["cells"].items()):
+        spec = load_spec(name)
+        want = set(build.drawn_netlist(spec).pass_nodes)
+        vectors = [sim.vector_str(v) for v in all_vectors(len(spec.inputs))]
+        for corner in build.CORNERS:
+            by_vec = fig.get("pass_nodes_v", {}).get(corner, {})
+            if sorted(by_vec) != vectors:
+                problems.append(f"{name} {corner}: vectors {sorted(by_vec)}, expected {vectors}")
+            rows = {}
+            for v in vectors:
+                nodes = by_vec.get(v, {})
+                if set(nodes) != want:
+                    problems.append(f"{name} {corner} {v}: nodes {sorted(nodes)}, "
+                                    f"expected {sorted(want)}")
+                bad = [n for n, x in nodes.items()
+                       if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x)]
+                problems += [f"{name} {corner} {v}: node {n} is {nodes[n]!r}, not a voltage"
+                             for n in bad]
+                vec = tuple(int(b) for b in v)
+                rows[vec] = leakage.LeakRow(vec, 0.0, 0.0, 0.0,
+                                            {n: x for n, x in nodes.items() if n not in bad})
+            vdd = sim.corner_of(corner).vdd_v
+            problems += [f"{name} {corner}: {f}" for f in leakage.stall_check(rows, vdd)]
+    return problems
+
+
+def test_standby_check_watches_the_pass_nodes(figures):
+    assert figures["cells"]
+    assert pass_node_problems(figures) == []
+
+
+CELL = "leap_xor2_1"
+
+
+def _figures_at_rails() -> dict:
+    """pass_nodes_v as a sound build records it for CELL: every pass node at a rail, VDD on
+    even-numbered vectors and 0 on odd ones (both rails), every corner."""
+    spec = load_spec(CELL)
+    nodes = build.drawn_netlist(spec).pass_nodes
+    assert nodes
+    vecs = [sim.vector_str(v) for v in all_vectors(len(spec.inputs))]
+    by_corner = {c: {v: {n: sim.corner_of(c).vdd_v if k % 2 == 0 else 0.0 for n in nodes}
+                     for k, v in enumerate(vecs)} for c in build.CORNERS}
+    return {"cells": {CELL: {"pass_nodes_v": by_corner}}}
+
+
+def test_pass_node_problems_catch_damaged_figures():
+    good = _figures_at_rails()
+    assert pass_node_problems(good) == []
+    corner = build.CORNERS[0]
+    vecs = sorted(good["cells"][CELL]["pass_nodes_v"][corner])
+
+    def damaged(change) -> list[str]:
+        figs = copy.deepcopy(good)
+        change(figs["cells"][CELL]["pass_nodes_v"])
+        return pass_node_problems(figs)
+
+    node = sorted(good["cells"][CELL]["pass_nodes_v"][corner][vecs[0]])[0]
+    # one node dropped
+    problems = damaged(lambda pn: pn[corner][vecs[0]].pop(node))
+    assert len(problems) == 1 and problems[0].startswith(f"{CELL} {corner} {vecs[0]}: nodes"), problems
+    # one vector's nodes emptied; every vector's (standby run without watch_nodes)
+    assert len(damaged(lambda pn: pn[corner][vecs[1]].clear())) == 1
+    every = damaged(lambda pn: [pn[c][v].clear() for c in pn for v in pn[c]])
+    assert len(every) == len(build.CORNERS) * len(vecs)
+    # a node that is not a pass node
+    assert len(damaged(lambda pn: pn[corner][vecs[0]].update(nX=0.0))) == 1
+    # a corner not recorded: its vectors missing, and each vector without its nodes
+    assert len(damaged(lambda pn: pn.pop(corner))) == 1 + len(vecs)
+    # not a number
+    assert damaged(lambda pn: pn[corner][vecs[0]].update({node: None})) == \
+        [f"{CELL} {corner} {vecs[0]}: node {node} is None, not a voltage"]
+
+
+@pytest.mark.parametrize("offset_v, flagged", [
+    (leakage.NODE_MARGIN_V - 0.001, False), (leakage.NODE_MARGIN_V + 0.001, True)])
+def test_pass_node_off_its_rail_is_flagged(offset_v, flagged):
+    """Every pass node just inside / just past the margin from its rail (both rails)."""
+    figs = _figures_at_rails()
+    by_corner = figs["cells"][CELL]["pass_nodes_v"]
+    for c, by_vec in by_corner.items():
+        vdd = sim.corner_of(c).vdd_v
+        for nodes in by_vec.values():
+            for n, x in nodes.items():
+                nodes[n] = vdd - offset_v if x > vdd / 2 else offset_v
+    problems = pass_node_problems(figs)
+    n_nodes = sum(len(nodes) for by_vec in by_corner.values() for nodes in by_vec.values())
+    assert len(problems) == (n_nodes if flagged else 0), problems

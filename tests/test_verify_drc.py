@@ -3,6 +3,7 @@ a report left by an earlier run is never read, and a rule table that crashed in 
 parallel mode fails the run even though the deck exits 0."""
 import sys
 
+import klayout.db as kdb
 import klayout.rdb as rdb
 import pytest
 
@@ -106,3 +107,29 @@ def test_run_drc_one_item_exit_0_raises(fake_deck, monkeypatch):
     monkeypatch.setenv("FAKE_LYRDB", str(_one_item_report(fake_deck / "one.lyrdb")))
     with pytest.raises(StageError, match="exit 0 disagrees with report"):
         drc.run_drc(fake_deck / "x.gds", "cell", fake_deck / "run")
+
+
+def _report(path, items_by_rule):
+    """A KLayout report database as the kit deck writes it: one category per rule, one item
+    per violation (each with its marker box), all in one cell."""
+    db = rdb.ReportDatabase("drc")
+    cell = db.create_cell("cell")
+    for rule, n in items_by_rule.items():
+        cat = db.create_category(rule)
+        for k in range(n):
+            item = db.create_item(cell.rdb_id(), cat.rdb_id())
+            item.add_value(kdb.DBox(k, 0, k + 0.1, 0.1))
+    db.save(str(path))
+    return path
+
+
+def test_several_items_in_one_category_are_each_counted(fake_deck, monkeypatch):
+    """Counting categories (or items of the first category only) would give 2 or 3, not 5."""
+    report = _report(fake_deck / "five.lyrdb", {"M1.b": 3, "Cnt.a": 2})
+    assert drc.count_items(report) == {"M1.b": 3, "Cnt.a": 2}
+    monkeypatch.setenv("FAKE_LOG", "all tables done")
+    monkeypatch.setenv("FAKE_LYRDB", str(report))
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    result = drc.run_drc(fake_deck / "x.gds", "cell", fake_deck / "run")
+    assert (result.clean, result.errors) == (False, 5)
+    assert result.by_rule == {"M1.b": 3, "Cnt.a": 2}

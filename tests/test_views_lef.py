@@ -6,7 +6,7 @@ import pytest
 
 from snippass import kit
 from snippass.errors import SpecError
-from snippass.views.lef import _rect_region, check_lef, read_lef_macros, write_lef
+from snippass.views.lef import _rect_region, check_lef, rail_problems, read_lef_macros, write_lef
 
 RAILS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 KIT_DIRS = {
@@ -129,3 +129,67 @@ def test_write_lef_rejects_bad_pin_dirs(ours, tmp_path):
     with pytest.raises(SpecError, match="no direction for \\['Y'\\]"):
         write_lef(gds, ["sg13g2_inv_1"], tmp_path / "x.lef", dirs)
     assert not (tmp_path / "x.lef").exists()
+
+
+# ---- rails: USE POWER/GROUND and SHAPE ABUTMENT on VDD and VSS of every macro -------------
+
+def test_kit_lef_rails_pass():
+    """The convention is the kit's: every one of its macros passes rail_problems."""
+    assert len(read_lef_macros(_kit_lef())) > 80
+    assert rail_problems(_kit_lef()) == []
+
+
+def test_committed_lef_rails():
+    """lib/snippass.lef itself (not only its equality with the regenerated file)."""
+    assert read_lef_macros(kit.LIB / "snippass.lef")
+    assert rail_problems(kit.LIB / "snippass.lef") == []
+
+
+def test_our_writer_gives_kit_rails(ours):
+    _, lef = ours
+    assert rail_problems(lef) == []
+
+
+def _rail_block(text: str, pin: str) -> tuple[int, int]:
+    """Start and end of the first macro's PIN block of a rail."""
+    start = text.index(f"  PIN {pin}\n")
+    return start, text.index(f"  END {pin}\n", start)
+
+
+def test_rail_without_abutment_fails(tmp_path):
+    text = (kit.LIB / "snippass.lef").read_text()
+    cell = next(iter(read_lef_macros(kit.LIB / "snippass.lef")))
+    for pin in ("VDD", "VSS"):
+        start, end = _rail_block(text, pin)
+        block = text[start:end]
+        assert block.count("    SHAPE ABUTMENT ;\n") == 1
+        bad = tmp_path / f"no_abutment_{pin}.lef"
+        bad.write_text(text[:start] + block.replace("    SHAPE ABUTMENT ;\n", "") + text[end:])
+        assert rail_problems(bad) == [f"{cell}.{pin}: SHAPE None, expected ABUTMENT"]
+
+
+def test_rail_uses_swapped_fail(tmp_path):
+    text = (kit.LIB / "snippass.lef").read_text()
+    cell = next(iter(read_lef_macros(kit.LIB / "snippass.lef")))
+    (vs, ve), (gs, ge) = _rail_block(text, "VDD"), _rail_block(text, "VSS")
+    assert ve < gs  # VDD's block comes before VSS's
+    vdd, vss = text[vs:ve], text[gs:ge]
+    assert "USE POWER ;" in vdd and "USE GROUND ;" in vss
+    bad = tmp_path / "swapped.lef"
+    bad.write_text(text[:vs] + vdd.replace("USE POWER ;", "USE GROUND ;") + text[ve:gs]
+                   + vss.replace("USE GROUND ;", "USE POWER ;") + text[ge:])
+    assert rail_problems(bad) == [f"{cell}.VDD: USE GROUND, expected POWER",
+                                  f"{cell}.VSS: USE POWER, expected GROUND"]
+
+
+def test_rail_use_on_a_signal_pin_or_a_missing_rail_fails(tmp_path):
+    text = (kit.LIB / "snippass.lef").read_text()
+    cell = next(iter(read_lef_macros(kit.LIB / "snippass.lef")))
+    bad = tmp_path / "signal_power.lef"
+    bad.write_text(text.replace("USE SIGNAL ;", "USE POWER ;", 1))
+    assert rail_problems(bad) == [f"{cell}.A: USE POWER on a pin that is not a rail"]
+    start, end = _rail_block(text, "VSS")
+    (tmp_path / "no_vss.lef").write_text(text[:start] + text[end + len("  END VSS\n"):])
+    assert rail_problems(tmp_path / "no_vss.lef") == [f"{cell}: no VSS pin"]
+    (tmp_path / "empty.lef").write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    assert rail_problems(tmp_path / "empty.lef") == ["empty.lef: no MACRO"]

@@ -34,6 +34,7 @@ ROW_HEIGHT_DBU = _R.dbu(_R.height_um)
 SITE_WIDTH_DBU = _R.dbu(_R.site_um)
 OBS_LAYERS = (("Metal1", METAL1), ("Via1", VIA1), ("Metal2", METAL2))
 USES = ("SIGNAL", "POWER", "GROUND", "CLOCK", "ANALOG")
+RAIL_USES = {"VDD": "POWER", "VSS": "GROUND"}  # the kit's rail pins, in every macro
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
 Rect = tuple[int, int, int, int]  # x1, y1, x2, y2 in dbu (1 nm)
@@ -154,13 +155,13 @@ def _macro_lines(cp: CellPins, dirs: dict[str, tuple[str, str]]) -> list[str]:
          "  SYMMETRY X Y ;",
          "  SITE CoreSite ;"]
     # signal pins by name, then the rails (VDD, VSS) as the last pins
-    order = sorted(cp.ports, key=lambda n: (dirs[n][1] in ("POWER", "GROUND"), n))
+    order = sorted(cp.ports, key=lambda n: (dirs[n][1] in RAIL_USES.values(), n))
     for net in order:
         direction, use = dirs[net]
         if direction not in DIRECTIONS or use not in USES:
             raise SpecError(f"{cp.name}.{net}: bad direction/use {direction}/{use}")
         L += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use in ("POWER", "GROUND"):
+        if use in RAIL_USES.values():
             L += ["    SHAPE ABUTMENT ;", f'    NETEXPR "{net} {net}!" ;']
         L += ["    PORT", "      LAYER Metal1 ;"]
         L += [f"        RECT {' '.join(_um(v) for v in r)} ;" for r in _rects(cp.ports[net])]
@@ -207,6 +208,7 @@ class LefMacro:
     pins: dict[str, dict[str, list[tuple[float, ...]]]] = field(default_factory=dict)  # pin->layer->rects
     pin_use: dict[str, str] = field(default_factory=dict)
     pin_dir: dict[str, str] = field(default_factory=dict)
+    pin_shape: dict[str, str] = field(default_factory=dict)
     obs: dict[str, list[tuple[float, ...]]] = field(default_factory=dict)
 
 
@@ -243,6 +245,8 @@ def read_lef_macros(path: str | Path) -> dict[str, LefMacro]:
             m.pin_dir[pin] = tok[1]
         elif k == "USE" and pin:
             m.pin_use[pin] = tok[1]
+        elif k == "SHAPE" and pin:
+            m.pin_shape[pin] = tok[1]
         elif k == "OBS":
             in_obs, layer = True, None
         elif k == "END" and in_obs and len(tok) == 1:
@@ -253,6 +257,27 @@ def read_lef_macros(path: str | Path) -> dict[str, LefMacro]:
             r = tuple(float(v) for v in tok[1:5])
             (m.obs if in_obs else m.pins[pin]).setdefault(layer, []).append(r)
     return macros
+
+
+def rail_problems(path: str | Path) -> list[str]:
+    """Rails of every macro as the kit's LEF has them: a VDD pin with USE POWER and a VSS pin
+    with USE GROUND, each SHAPE ABUTMENT (the rails run across the cell edge and join the
+    neighbour's), and no other pin POWER or GROUND. [] means every macro has them."""
+    macros = read_lef_macros(path)
+    problems = [] if macros else [f"{Path(path).name}: no MACRO"]
+    for name, mac in sorted(macros.items()):
+        for pin, use in RAIL_USES.items():
+            if pin not in mac.pins:
+                problems.append(f"{name}: no {pin} pin")
+                continue
+            if mac.pin_use.get(pin) != use:
+                problems.append(f"{name}.{pin}: USE {mac.pin_use.get(pin)}, expected {use}")
+            if mac.pin_shape.get(pin) != "ABUTMENT":
+                problems.append(f"{name}.{pin}: SHAPE {mac.pin_shape.get(pin)}, expected ABUTMENT")
+        for pin in sorted(set(mac.pins) - set(RAIL_USES)):
+            if mac.pin_use.get(pin) in RAIL_USES.values():
+                problems.append(f"{name}.{pin}: USE {mac.pin_use[pin]} on a pin that is not a rail")
+    return problems
 
 
 def _rect_region(rects: list[tuple[float, ...]]) -> db.Region:
