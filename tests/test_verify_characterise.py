@@ -164,3 +164,24 @@ def test_bad_spec_is_rejected():
     with pytest.raises(SpecError, match="increasing"):
         ch.characterise(SCH, "leap_xor2_1", PORTS, info(), "typ", kit.run_dir("characterise", "bad"),
                         slews_ns=(0.2, 0.1), loads_pf=(0.01, 0.02))
+
+
+def _rows(nodes_by_vector: dict) -> dict:
+    from snippass.verify.leakage import LeakRow
+    return {v: LeakRow(v, 1.0, 0.1, 0.0, nodes_v=dict(n)) for v, n in nodes_by_vector.items()}
+
+
+@pytest.mark.parametrize("nodes_by_vector, ok", [
+    ({(0, 0): {"n0": 0.0}, (0, 1): {"n0": 1.2}}, True),
+    ({(0, 0): {}, (0, 1): {}}, False),                         # rows that watched nothing
+    ({(0, 0): {"n0": 0.0}, (0, 1): {}}, False),                # one vector without the node
+    ({(0, 0): {"n0": 0.0, "n1": 0.0}, (0, 1): {"n0": 1.2, "n1": 0.0}}, False),  # another node too
+])
+def test_standby_rows_must_watch_what_characterisation_waits_for(nodes_by_vector, ok):
+    """Rows handed in from the standby stage are the settle check's reference: rows that watch
+    other nodes than characterisation was asked to wait for stop it (else it waits for none)."""
+    if ok:
+        ch.check_rows_watch(_rows(nodes_by_vector), ("n0",), "c (typ)")
+    else:
+        with pytest.raises(StageError, match="characterisation waits for"):
+            ch.check_rows_watch(_rows(nodes_by_vector), ("n0",), "c (typ)")

@@ -233,12 +233,22 @@ def arcs_at_point(netlist: Path, subckt: str, ports, info: CellInfo, corner: str
     return {key[:3]: p for key, p in done.items()}
 
 
+def check_rows_watch(rows: dict, watch_nodes, where: str) -> None:
+    """The standby rows given must have watched exactly the nodes characterisation waits for:
+    rows that watched none would let every edge start before the roots settled."""
+    for v, row in sorted(rows.items()):
+        if set(row.nodes_v) != set(watch_nodes):
+            raise StageError(f"{where}: standby rows watch {sorted(row.nodes_v)} at vector "
+                             f"{''.join(map(str, v))}, characterisation waits for {sorted(watch_nodes)}")
+
+
 def _grid(netlist, subckt, ports, info: CellInfo, c: Corner, slews_ns, loads_pf, watch_nodes,
           leakage_rows, run_dir: Path) -> tuple[dict, dict]:
     """Every sensitised arc at every (slew, load): ({(pin, output, side, si, li): ArcPoint},
     the standby rows used for the settle check)."""
     rows = leakage_rows or leakage.standby(netlist, subckt, ports, info.inputs, c, run_dir / "leakage",
                                            watch_nodes=watch_nodes)
+    check_rows_watch(rows, watch_nodes, f"{subckt} ({c.name})")
     keys = {}
     for pin, out, side, sense in sensitised_arcs(info):
         for si, s in enumerate(slews_ns):

@@ -180,6 +180,18 @@ S CO; `leap_maj3_1`: A B C -> X).
   on any miss. Tests run it on damaged copies of `lib/` (a delay doubled, rise and fall tables
   swapped, a sense flipped, min for max, a pin capacitance halved, a leakage state or an
   internal_power table doubled, max_capacitance raised) and each must fail.
+- xcheck simulates 6 of the 16 entries of each 4x4 table (its 4 corners and 2 inside points).
+  Every entry, the other 10 included, is compared by `tests/test_signoff.py`
+  (`snippass/views/liberty_compare.py`: the committed `lib/` against the build's regeneration,
+  1 % or 0.5 ps); `tests/test_liberty_damage.py` damages each of the 16 positions of every table
+  of every committed Liberty once and that comparison names each damaged entry.
+- The function check after extraction enters every vector from every vector one input away (each
+  single-input toggle) and reads the settled outputs each time, so every output is moved both
+  ways; an output still moving when it is read fails. The standby check watches every restored
+  tree root (`tests/test_signoff.py` fails when the build stops recording them, and
+  characterisation stops when the standby rows it is given watch other nodes). The committed LEF
+  keeps `SHAPE ABUTMENT` on every rail, checked on the file itself; a DRC report counts every
+  item of every category.
 - Every gate (DRC count and exit code, LVS verdict, the Liberty, datasheet and xcheck
   tolerances, the leakage, stall and delay limits, settle thresholds, the block's slack and
   cell counts) has tests just inside and just past its limit, each side and each kind.
