@@ -10,7 +10,7 @@ from snippass import kit
 from snippass.errors import StageError
 from snippass.logic.netlist import cell_netlist, write_spice
 from snippass.logic.spec import CellSpec, load_spec
-from snippass.verify import sim
+from snippass.verify import leakage, sim
 
 CASES = Path(__file__).parent / "cases"
 SPEC = yaml.safe_load((kit.CELLS / "leap_xor2_1.yaml").read_text())
@@ -67,6 +67,67 @@ def test_bad_ports_and_missing_netlist():
     with pytest.raises(StageError, match="does not exist"):
         sim.settled_outputs(CASES / "nope.spice", "leap_xor2_1", PORTS, ["A", "B"], ["X"], "typ",
                             0.01, kit.run_dir("sim", "bad_netlist"))
+
+
+def test_every_vector_is_entered_from_each_neighbour_both_ways():
+    assert sim.toggle_walk((0, 1)) == [(0, 1), (1, 1), (0, 1), (0, 0), (0, 1)]
+    # over all decks: every single-input toggle (u -> u with input i flipped), both directions
+    entries = {(w[k - 1], w[k]) for v in sim.all_vectors(3) for w in [sim.toggle_walk(v)]
+               for k in range(1, len(w))}
+    assert entries == {(u, u[:i] + (1 - u[i],) + u[i + 1:]) for u in sim.all_vectors(3) for i in range(3)}
+
+
+SLOWPIN = "leap_xor2_1_slowpin"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_regenerator_that_cannot_flip_is_caught(corner):
+    # damaged copy of leap_xor2_1_sch: the pin behind 1 GOhm onto 1 pF. Its DC operating points
+    # are the truth table (and entering each vector from its complement, the old check, never
+    # makes an XOR's output move); entering 00 from 01 reads the 1 it had, and so on.
+    rows = leakage.standby(CASES / f"{SLOWPIN}_sch.spice", SLOWPIN, PORTS, SPEC["inputs"], corner,
+                           kit.run_dir("sim", f"{SLOWPIN}_dc_{corner}"), outputs=SPEC["outputs"])
+    vdd = sim.CORNERS[corner].vdd_v
+    assert {v: (sim.to_bit(r.outputs_v["X"], vdd, "X"),) for v, r in rows.items()} == spec_truth()
+    with pytest.raises(StageError) as e:
+        sim.settled_outputs(CASES / f"{SLOWPIN}_sch.spice", SLOWPIN, PORTS, SPEC["inputs"],
+                            SPEC["outputs"], corner, sim.fanout_load_pf(corner),
+                            kit.run_dir("sim", f"{SLOWPIN}_{corner}"))
+    assert str(e.value) == (f"{SLOWPIN} ({corner}) gives wrong outputs at vectors 00, 01, 10, 11: they "
+                            "depend on the previous vector (at 00: X=0 at its DC operating point, "
+                            "X=1 entered from 01)")
+
+
+# tests/cases/late_buf.spice: X = A through an ideal line of delay td. Its delays sit 10 ps either
+# side of the earlier sample (and of the sample) for these constants:
+def test_late_buf_fixture_fits_the_guard():
+    assert (sim.SETTLE_NS, sim.EDGE_NS, sim.GUARD_NS) == (3.0, 0.05, 0.5)
+    guard_ns = sim.EDGE_NS + sim.SETTLE_NS - sim.GUARD_NS  # after the input edge starts
+    assert 2.49 + sim.EDGE_NS == pytest.approx(guard_ns - 0.01)   # edge over just before it
+    assert 2.56 == pytest.approx(guard_ns + 0.01)                 # edge starts just after it
+    assert 3.06 == pytest.approx(sim.EDGE_NS + sim.SETTLE_NS + 0.01)  # ... just after the sample
+
+
+def _late_buf(name):
+    return sim.settled_outputs(CASES / "late_buf.spice", name, ["X", "A", "VDD", "VSS"], ["A"], ["X"],
+                               "typ", sim.fanout_load_pf(), kit.run_dir("sim", name))
+
+
+def test_output_settled_just_inside_the_guard_passes():
+    assert _late_buf("late_buf_2p49") == {(0,): (0,), (1,): (1,)}
+
+
+def test_output_still_moving_at_the_guard_is_an_error():
+    with pytest.raises(StageError) as e:
+        _late_buf("late_buf_2p56")
+    assert str(e.value) == "late_buf_2p56 output X at vector 1 entered from 0 (typ) is still moving at the sample"
+
+
+def test_output_later_than_the_sample_is_an_error():
+    with pytest.raises(StageError) as e:
+        _late_buf("late_buf_3p06")
+    assert str(e.value) == ("late_buf_3p06 (typ) gives wrong outputs at vectors 0, 1: they depend on "
+                            "the previous vector (at 0: X=0 at its DC operating point, X=1 entered from 1)")
 
 
 def test_verilog_x_output_is_an_error(tmp_path):

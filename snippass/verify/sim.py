@@ -23,6 +23,8 @@ GROUND_PORTS = ("VSS", "VGND")
 LOW_FRAC = 0.2
 HIGH_FRAC = 0.8
 SETTLE_NS = 3.0  # functional check: time after each vector's edges before outputs are read
+EDGE_NS = 0.05  # functional check: input edges
+GUARD_NS = 0.5  # ... and the earlier sample, which must already read the same bit
 
 
 @dataclass(frozen=True)
@@ -220,51 +222,101 @@ def to_bit(volts: float, vdd_v: float, what: str) -> int:
 
 
 def settled_bit(end_v: float, before_v: float, vdd_v: float, what: str) -> int:
-    """The bit at the end of a run; the sample 0.5 ns before must already read the same bit,
-    else the output is still moving (both samples must be defined bits)."""
+    """The bit at a sample; the sample GUARD_NS before must already read the same bit, else the
+    output is still moving (both samples must be defined bits)."""
     bit = to_bit(end_v, vdd_v, what)
-    if to_bit(before_v, vdd_v, what + " 0.5 ns before the end") != bit:
-        raise StageError(f"{what} is still moving at the end of the run")
+    if to_bit(before_v, vdd_v, f"{what} {GUARD_NS:g} ns before the sample") != bit:
+        raise StageError(f"{what} is still moving at the sample")
     return bit
+
+
+def toggle_walk(vec: Vector) -> list[Vector]:
+    """The states one deck visits: vec (its DC operating point), then for each input in turn
+    that input toggled and toggled back (enters every neighbour from vec and vec from it)."""
+    walk = [vec]
+    for i in range(len(vec)):
+        walk += [vec[:i] + (1 - vec[i],) + vec[i + 1:], vec]
+    return walk
+
+
+def _pwl(levels_v: list[float], segment_ns: float) -> str:
+    """A source holding levels_v[k] from segment k on (each change an EDGE_NS ramp)."""
+    pts = [(0.0, levels_v[0])]
+    for k in range(1, len(levels_v)):
+        if levels_v[k] != levels_v[k - 1]:
+            pts += [(k * segment_ns, levels_v[k - 1]), (k * segment_ns + EDGE_NS, levels_v[k])]
+    return "pwl(" + " ".join(f"{fmt(t)}n {fmt(v)}" for t, v in pts) + ")"
 
 
 def settled_outputs(netlist: Path, subckt: str, ports, inputs, outputs, corner: str | Corner,
                     load_pf: float, run_dir: Path) -> dict[Vector, Vector]:
-    """Apply every input vector (coming from its complement, 50 ps edges), with load_pf on
-    each output, and return the settled output bits per vector."""
+    """The settled output bits per input vector, with load_pf on each output. Every vector is
+    read at its DC operating point and entered from each vector one input away (one deck per
+    vector, toggle_walk): every output must move both ways, and every entry of a vector must
+    give the same bits (a cell whose outputs depend on the previous vector is wrong)."""
     c = corner_of(corner)
     check_ports(ports, inputs, outputs)
-    t0, edge = 0.1, 0.05
-    t_end = t0 + edge + SETTLE_NS
+    segment_ns = EDGE_NS + SETTLE_NS  # one state: its edges, then SETTLE_NS until the sample
+    vectors = all_vectors(len(inputs))
     jobs = {}
-    for vec in all_vectors(len(inputs)):
-        levels = {}
-        for p, b in zip(inputs, vec):
-            a, z = (0.0, c.vdd_v) if b else (c.vdd_v, 0.0)
-            levels[p] = (f"pwl(0 {fmt(a)} {fmt(t0)}n {fmt(a)} {fmt(t0 + edge)}n {fmt(z)})")
+    for vec in vectors:
+        walk = toggle_walk(vec)
+        levels = {p: _pwl([c.vdd_v if w[j] else 0.0 for w in walk], segment_ns)
+                  for j, p in enumerate(inputs)}
         lines = deck_header(netlist, c, f"settled outputs {subckt} {vector_str(vec)} {c.name}")
         lines += dut_lines(subckt, ports, c) + input_sources(inputs, levels)
         lines += [f"CL{o} {o} 0 {fmt(load_pf)}p" for o in outputs]
-        meas = [f"meas tran o{i} find v({o}) at={fmt(t_end)}n" for i, o in enumerate(outputs)]
-        # a second sample half a ns earlier: the output must already be there (settled)
-        meas += [f"meas tran e{i} find v({o}) at={fmt(t_end - 0.5)}n" for i, o in enumerate(outputs)]
-        res = [(f"o{i}", f"o{i}") for i in range(len(outputs))]
-        res += [(f"e{i}", f"e{i}") for i in range(len(outputs))]
-        lines += control_block(f"tran 2p {fmt(t_end + 0.05)}n 0 10p", res, meas)
+        meas = []
+        for k in range(len(walk)):
+            t_ns = (k + 1) * segment_ns
+            for j, o in enumerate(outputs):
+                meas.append(f"meas tran s{k}o{j} find v({o}) at={fmt(t_ns)}n")
+                # the earlier sample: the output must already be there (settled)
+                meas.append(f"meas tran g{k}o{j} find v({o}) at={fmt(t_ns - GUARD_NS)}n")
+        t_end = len(walk) * segment_ns
+        lines += control_block(f"tran 2p {fmt(t_end + 0.05)}n 0 10p",
+                               [(n, n) for n in _sample_names(len(walk), len(outputs))], meas)
         jobs[f"vec_{vector_str(vec)}_{c.name}"] = lines
     results = run_jobs(jobs, run_dir)
-    out: dict[Vector, Vector] = {}
-    for vec in all_vectors(len(inputs)):
+    dc: dict[Vector, Vector] = {}  # each vector's bits at its DC operating point
+    entered: list[tuple[Vector, Vector, Vector]] = []  # (vector, entered from, bits)
+    for vec in vectors:
         name = f"vec_{vector_str(vec)}_{c.name}"
         r = results[name]
-        need(r, [f"o{i}" for i in range(len(outputs))] + [f"e{i}" for i in range(len(outputs))],
-             Path(run_dir) / name)
-        bits = []
-        for i, o in enumerate(outputs):
-            what = f"{subckt} output {o} at vector {vector_str(vec)} ({c.name})"
-            bits.append(settled_bit(r[f"o{i}"], r[f"e{i}"], c.vdd_v, what))
-        out[vec] = tuple(bits)
-    return out
+        walk = toggle_walk(vec)
+        need(r, _sample_names(len(walk), len(outputs)), Path(run_dir) / name)
+        for k, state in enumerate(walk):
+            where = (f"entered from {vector_str(walk[k - 1])}" if k else "at its DC operating point")
+            bits = tuple(settled_bit(r[f"s{k}o{j}"], r[f"g{k}o{j}"], c.vdd_v,
+                                     f"{subckt} output {o} at vector {vector_str(state)} {where} ({c.name})")
+                         for j, o in enumerate(outputs))
+            if k:
+                entered.append((state, walk[k - 1], bits))
+            else:
+                dc[state] = bits
+    # the first entry of each vector that disagrees with its DC operating point
+    differ = {}
+    for vec, prev, bits in entered:
+        if bits != dc[vec] and vec not in differ:
+            differ[vec] = (prev, bits)
+    if differ:
+        vec = min(differ)
+        prev, bits = differ[vec]
+        raise StageError(
+            f"{subckt} ({c.name}) gives wrong outputs at vectors "
+            f"{', '.join(vector_str(v) for v in sorted(differ))}: they depend on the previous vector "
+            f"(at {vector_str(vec)}: {_bits_str(outputs, dc[vec])} at its DC operating point, "
+            f"{_bits_str(outputs, bits)} entered from {vector_str(prev)})")
+    return dc
+
+
+def _sample_names(states: int, outputs: int) -> list[str]:
+    """s<k>o<j>: output j at state k's sample; g<k>o<j>: GUARD_NS before it."""
+    return [f"{s}{k}o{j}" for k in range(states) for j in range(outputs) for s in "sg"]
+
+
+def _bits_str(outputs, bits: Vector) -> str:
+    return ",".join(f"{o}={b}" for o, b in zip(outputs, bits))
 
 
 def check_truth(got: dict[Vector, Vector], want: dict[Vector, Vector], what: str) -> None:
