@@ -70,11 +70,14 @@ def test_bad_ports_and_missing_netlist():
 
 
 def test_every_vector_is_entered_from_each_neighbour_both_ways():
-    assert sim.toggle_walk((0, 1)) == [(0, 1), (1, 1), (0, 1), (0, 0), (0, 1)]
-    # over all decks: every single-input toggle (u -> u with input i flipped), both directions
-    entries = {(w[k - 1], w[k]) for v in sim.all_vectors(3) for w in [sim.toggle_walk(v)]
-               for k in range(1, len(w))}
-    assert entries == {(u, u[:i] + (1 - u[i],) + u[i + 1:]) for u in sim.all_vectors(3) for i in range(3)}
+    assert sim.toggle_walk((0, 1)) == [(0, 1), (1, 1), (0, 1)]
+    assert sim.toggle_walk((1, 1)) == [(1, 1)]
+    # over all decks: every single-input toggle (u -> u with input i flipped), both directions,
+    # each exactly once
+    entries = [(w[k - 1], w[k]) for v in sim.all_vectors(3) for w in [sim.toggle_walk(v)]
+               for k in range(1, len(w))]
+    assert sorted(entries) == sorted((u, u[:i] + (1 - u[i],) + u[i + 1:]) for u in sim.all_vectors(3)
+                                     for i in range(3))
 
 
 SLOWPIN = "leap_xor2_1_slowpin"
@@ -84,7 +87,8 @@ SLOWPIN = "leap_xor2_1_slowpin"
 def test_regenerator_that_cannot_flip_is_caught(corner):
     # damaged copy of leap_xor2_1_sch: the pin behind 1 GOhm onto 1 pF. Its DC operating points
     # are the truth table (and entering each vector from its complement, the old check, never
-    # makes an XOR's output move); entering 00 from 01 reads the 1 it had, and so on.
+    # makes an XOR's output move); entering 01 from 00 reads the 0 it had, and so on (00 is
+    # entered only from 01 and 10 after the stuck output stayed 0, so it reads right).
     rows = leakage.standby(CASES / f"{SLOWPIN}_sch.spice", SLOWPIN, PORTS, SPEC["inputs"], corner,
                            kit.run_dir("sim", f"{SLOWPIN}_dc_{corner}"), outputs=SPEC["outputs"])
     vdd = sim.CORNERS[corner].vdd_v
@@ -93,9 +97,9 @@ def test_regenerator_that_cannot_flip_is_caught(corner):
         sim.settled_outputs(CASES / f"{SLOWPIN}_sch.spice", SLOWPIN, PORTS, SPEC["inputs"],
                             SPEC["outputs"], corner, sim.fanout_load_pf(corner),
                             kit.run_dir("sim", f"{SLOWPIN}_{corner}"))
-    assert str(e.value) == (f"{SLOWPIN} ({corner}) gives wrong outputs at vectors 00, 01, 10, 11: they "
-                            "depend on the previous vector (at 00: X=0 at its DC operating point, "
-                            "X=1 entered from 01)")
+    assert str(e.value) == (f"{SLOWPIN} ({corner}) gives wrong outputs at vectors 01, 10, 11: they "
+                            "depend on the previous vector (at 01: X=1 at its DC operating point, "
+                            "X=0 entered from 00)")
 
 
 # tests/cases/late_buf.spice: X = A through an ideal line of delay td. Its delays sit 10 ps either

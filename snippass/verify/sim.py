@@ -231,11 +231,13 @@ def settled_bit(end_v: float, before_v: float, vdd_v: float, what: str) -> int:
 
 
 def toggle_walk(vec: Vector) -> list[Vector]:
-    """The states one deck visits: vec (its DC operating point), then for each input in turn
-    that input toggled and toggled back (enters every neighbour from vec and vec from it)."""
+    """The states one deck visits: vec (its DC operating point), then for each input low in vec
+    that input raised and lowered again. Over the decks of all vectors every single-input
+    toggle, rising and falling, is entered exactly once."""
     walk = [vec]
     for i in range(len(vec)):
-        walk += [vec[:i] + (1 - vec[i],) + vec[i + 1:], vec]
+        if not vec[i]:
+            walk += [vec[:i] + (1,) + vec[i + 1:], vec]
     return walk
 
 

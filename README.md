@@ -151,7 +151,7 @@ family defaults in `DEFAULTS`); how they were chosen, and what sizing cannot fix
 ## Schematic check of every spec (`python -m snippass.schematic [CELL ...]`)
 
 Every spec in `cells/` (drawn or not) at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C)
-on its step-1 netlist: ngspice settles every input vector to what the Verilog model gives in
+on its step-1 netlist: ngspice settles every input vector (its DC operating point, and entered from every vector one input away) to what the Verilog model gives in
 Icarus; standby power per vector (every source, inputs included) beside the kit counterpart on
 the same bench; every restored tree root within 0.05 V of a rail at every vector (a root left a
 threshold below VDD is flagged); every sensitised arc at the datasheet point (0.174 ns, 0.039 pF).
