@@ -12,8 +12,8 @@ import klayout.db as kdb
 from ..logic.netlist import Netlist
 from ..rules import load_rules
 from .geometry import Geometry, make_geometry
-from .place import Dev, GateSlot, Placement, place
-from .route import Pin, Routing, route
+from .place import ENGINE as PLACER, Dev, GateSlot, Placement, place
+from .route import ENGINE as ROUTER, Pin, Routing, route
 
 SUPPLIES = {"VSS": "bottom", "VDD": "top"}
 UM_DIGITS = 4  # um figures in reports: 0.1 nm, finer than the 5 nm grid
@@ -26,6 +26,8 @@ class CellLayout:
     height_um: float
     ncols: int
     transistors: int
+    placer: str                                   # the engines that drew it (place.ENGINE, route.ENGINE)
+    router: str
     vias: tuple[tuple[str, int, int], ...] = ()   # (net, x, y) in dbu: where each net changes layer
 
 
@@ -129,7 +131,7 @@ def draw_cell(netlist: Netlist, layout: kdb.Layout) -> CellLayout:
     _labels(p, g, rt, io, width)
     vias = tuple((n, g.x(c), y) for n, c, y in sorted(rt.vias))
     return CellLayout(netlist.name, round(width * r.dbu_um, UM_DIGITS), round(g.height * r.dbu_um, UM_DIGITS), pl.ncols,
-                      len(devs), vias)
+                      len(devs), PLACER, ROUTER, vias)
 
 
 def _template(p: _Painter, g: Geometry, width: int) -> None:

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 
 from ..errors import StageError
 
+ENGINE = "gate-matrix"  # the placer's name in layout.json and figures.json
 ROWS = ("N", "P")
 SEARCH_LIMIT = 200_000  # branch-and-bound nodes; a count, never a time
 

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from ..errors import StageError
 from .geometry import Geometry
 
+ENGINE = "columns"  # the router's name in layout.json and figures.json
 SEARCH_LIMIT = 100_000  # depth-first nodes; a count, never a time
 
 
