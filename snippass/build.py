@@ -6,26 +6,34 @@ then library-wide: gds, abutment DRC, kit XOR, views (cdl, lef, lib, v, datashee
 figures.json. A failing stage raises StageError: the build stops with one line naming it.
 The block (OpenROAD) is a test of its own (tests/test_block.py, snippass/block/).
 `--install` copies the views into lib/ (the committed copies).
-Cells build one after another: each stage inside spreads its own jobs over the cores.
+Cells build one after another: each stage inside spreads its own jobs over the cores; each
+prints one line as it ends (its figure and wall time).
+
+The outputs (build/gds/snippass.gds, build/views/, build/figures.json and, with --install,
+lib/) are written into build/release.partial/ and put in place only once every stage has
+passed: a build that stops (a missing kit, a failed stage, Ctrl-C) leaves the last good ones
+as they were. The run folders build/<stage>/<cell>/ are working folders, not outputs.
 """
 from __future__ import annotations
 
 import argparse
 import json
+import os
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
 from .errors import SnipError, StageError, cli_error
-from .fileio import write_text
+from .fileio import atomic_path, write_text
 from .layout.gds import layout_cell, merge_gds
 from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
 from .logic.sizes import DEFAULTS, design_of
 from .logic.spec import CellSpec, function_expr, load_spec
+from .schematic import progress
 from .verify import (abut, bench, characterise, drc, kit_liberty, leakage, lvs, netmap, pex, sim, timing,
                      xor_kit)
 from .views import datasheet, lef, liberty, verilog
@@ -50,6 +58,16 @@ def library_gds() -> Path:
     return kit.BUILD / "gds" / f"{LIB_NAME}.gds"
 
 
+def figures_json() -> Path:
+    return kit.BUILD / "figures.json"
+
+
+def staging_dir() -> Path:
+    """Where a build writes its outputs (gds/, views/, figures.json, laid out as in build/)
+    until every stage has passed."""
+    return kit.BUILD / "release.partial"
+
+
 def lib_file(corner: str) -> str:
     return f"{LIB_NAME}_{sim.corner_of(corner).liberty_name}.lib"
 
@@ -66,6 +84,10 @@ class CellResult:
     width_um: float
     height_um: float
     transistors: int
+    drc_items: int                                  # from the kit deck's report (0: the build stops otherwise)
+    lvs: str                                        # "match" (the build stops otherwise)
+    placer: str                                     # the layout engines that drew it
+    router: str
     timing: dict = field(default_factory=dict)      # corner -> CellTiming
     leak: dict = field(default_factory=dict)        # corner -> {vector: LeakRow}
     kit_leak: dict = field(default_factory=dict)
@@ -86,24 +108,37 @@ def stage_netlist(spec: CellSpec) -> tuple[Netlist, Path, Path]:
     return nl, cdl, spice
 
 
-def stage_signoff(name: str, gds: Path, cdl: Path) -> None:
+def stage_signoff(name: str, gds: Path, cdl: Path) -> tuple[int, str]:
     """Kit DRC and LVS of one cell, side by side (each its own run folder; LVS takes one core,
-    DRC the rest). Raises unless DRC is clean and LVS matches."""
+    DRC the rest), each reported as it ends. Raises unless DRC is clean and LVS matches;
+    returns (DRC items, LVS verdict)."""
+    t0 = time.monotonic()
     with ThreadPoolExecutor(2) as ex:
         f_drc = ex.submit(drc.run_drc, gds, name, kit.run_dir("drc", name), cores=sim.cpu_slots() - 1)
         f_lvs = ex.submit(lvs.run_lvs, gds, cdl, name, kit.run_dir("lvs", name))
-        d, v = f_drc.result(), f_lvs.result()
-    if not d.clean:
-        raise StageError(d.summary())
-    if not v.match:
-        raise StageError(v.summary())
+        for job in as_completed((f_drc, f_lvs)):
+            r = job.result()
+            if job is f_drc:
+                progress(name, "drc", f"{r.errors} items", time.monotonic() - t0)
+                if not r.clean:
+                    raise StageError(r.summary())
+            else:
+                progress(name, "lvs", "match" if r.match else "MISMATCH", time.monotonic() - t0)
+                if not r.match:
+                    raise StageError(r.summary())
+    return f_drc.result().errors, "match"
 
 
 def stage_pex(nl: Netlist, gds: Path, cdl: Path) -> Path:
+    t0 = time.monotonic()
     out = pex.extract(gds, cdl, nl.name, kit.run_dir("pex", nl.name))
     if not netmap.rename_nets(out, nl):
         raise StageError(f"extracted netlist of {nl.name} is not the schematic circuit")
-    return pex.sort_capacitors(out)
+    out = pex.sort_capacitors(out)
+    cards = [ln[:1].upper() for ln in out.read_text().splitlines()]
+    progress(nl.name, "pex", f"{cards.count('X') + cards.count('M')} devices, {cards.count('C')} capacitors",
+             time.monotonic() - t0)
+    return out
 
 
 def standby_flags(rows: dict, kit_rows: dict, corner: str) -> list[str]:
@@ -118,6 +153,7 @@ def stage_sim(res: CellResult) -> None:
     nl, spec = res.netlist, res.spec
     kit_sp, kit_ports = kit.stdcell_subckt(res.kit_cell)
     for c in CORNERS:
+        t0 = time.monotonic()
         load = sim.fanout_load_pf(c, FANOUT)
         res.settled[c] = sim.settled_outputs(res.pex, nl.name, list(nl.ports), spec.inputs, spec.outputs,
                                              c, load, kit.run_dir("sim", f"{nl.name}/{c}"))
@@ -129,47 +165,64 @@ def stage_sim(res: CellResult) -> None:
         if stalls:
             raise StageError(f"{nl.name} {c}: " + "; ".join(stalls))
         sim.check_truth(res.settled[c], res.spec.table, f"{nl.name} {c}: extracted netlist")
+        ours, theirs = (max(r.power_pw for r in rows.values()) for rows in (res.leak[c], res.kit_leak[c]))
+        progress(nl.name, f"sim {c}", f"function ok, worst vector {ours:.1f} pW (kit {theirs:.1f} pW)",
+                 time.monotonic() - t0)
 
 
 def stage_liberty(res: CellResult) -> None:
     spec = res.spec
     info = timing.info_from_spec(spec, round(res.width_um * res.height_um, 4))
     for c in CORNERS:
+        t0 = time.monotonic()
         res.timing[c] = characterise.characterise(res.pex, spec.name, list(res.netlist.ports), info, c,
                                              kit.run_dir("liberty", f"{spec.name}/{c}"),
                                              watch_nodes=res.netlist.pass_nodes, leakage_rows=res.leak[c])
+        progress(spec.name, f"liberty {c}", f"{len(res.timing[c].arcs)} arcs", time.monotonic() - t0)
 
 
 def build_cell(name: str) -> CellResult:
+    t0 = time.monotonic()
     spec = load_spec(name)
     nl, cdl, _ = stage_netlist(spec)
+    progress(name, "netlist", f"{len(nl.devices)} transistors", time.monotonic() - t0)
+    t0 = time.monotonic()
     gds, info = layout_cell(nl, kit.run_dir("layout", name))
-    stage_signoff(name, gds, cdl)
-    res = CellResult(name, bench.KIT_CELL[name], spec, nl, cdl, gds, stage_pex(nl, gds, cdl),
-                     info.width_um, info.height_um, info.transistors)
+    progress(name, "layout", f"{round(info.width_um / _site_um())} sites, {info.width_um:g} um",
+             time.monotonic() - t0)
+    drc_items, lvs_verdict = stage_signoff(name, gds, cdl)
+    res = CellResult(name=name, kit_cell=bench.KIT_CELL[name], spec=spec, netlist=nl, cdl=cdl, gds=gds,
+                     pex=stage_pex(nl, gds, cdl), width_um=info.width_um, height_um=info.height_um,
+                     transistors=info.transistors, drc_items=drc_items, lvs=lvs_verdict,
+                     placer=info.placer, router=info.router)
     stage_sim(res)
     stage_liberty(res)
     return res
 
 
-def stage_library(results: list[CellResult]) -> dict:
-    """Library GDS, abutment DRC, kit XOR, and every view into build/views/."""
-    # Views are written to a scratch folder and moved into place only when all are good.
-    final = views_dir()
-    out = final.with_name("views.partial")
-    if out.exists():
-        shutil.rmtree(out)
+def stage_library(results: list[CellResult], staged: Path) -> dict:
+    """Library GDS, abutment DRC, kit XOR, every view and figures.json, into `staged` (a fresh
+    folder laid out as build/: gds/, views/, figures.json); publish() puts them in place."""
+    if staged.exists():  # left by a build that was killed
+        shutil.rmtree(staged)
+    out = staged / "views"
     (out / "datasheets").mkdir(parents=True)
     names = [r.name for r in results]
-    # The library GDS, too, joins build/gds/ only once every check on it has passed.
-    gds = merge_gds([r.gds for r in results], out / f"{LIB_NAME}.gds")
+    t0 = time.monotonic()
+    gds = merge_gds([r.gds for r in results], staged / "gds" / f"{LIB_NAME}.gds")
+    progress("library", "gds", f"{len(names)} cell" + "s" * (len(names) != 1), time.monotonic() - t0)
+    t0 = time.monotonic()
     ab_gds, ab_top = abut.abutment_gds(gds, names, kit.run_dir("drc", "abutment") / "abutment.gds")
     ab = drc.run_drc(ab_gds, ab_top, ab_gds.parent)
+    progress("library", "abutment drc", f"{ab.errors} items", time.monotonic() - t0)
     if not ab.clean:
         raise StageError("abutment " + ab.summary())
+    t0 = time.monotonic()
     copies = xor_kit.xor_against_kit(gds, names)
     if copies:
         raise StageError(f"cells equal to kit cells: {copies}")
+    progress("library", "kit xor", "no copy", time.monotonic() - t0)
+    t0 = time.monotonic()
     write_cdl_library([r.netlist for r in results], out / f"{LIB_NAME}.cdl")
     pin_dirs = {r.name: {**{p: ("INPUT", "SIGNAL") for p in r.spec.inputs},
                          **{p: ("OUTPUT", "SIGNAL") for p in r.spec.outputs},
@@ -193,11 +246,33 @@ def stage_library(results: list[CellResult]) -> dict:
         fig = cell_figures(r)
         figures["cells"][r.name] = fig
         datasheet.write_datasheet(datasheet_info(r, fig), out / "datasheets" / f"{r.name}.md")
-    library_gds().parent.mkdir(parents=True, exist_ok=True)
-    gds.replace(library_gds())
-    out.rename(final)
-    write_text(kit.BUILD / "figures.json", json.dumps(figures, indent=1, sort_keys=True) + "\n")
+    write_text(staged / "figures.json", json.dumps(figures, indent=1, sort_keys=True) + "\n")
+    progress("library", "views", f"cdl, lef, {len(CORNERS)} liberty, verilog, {len(names)} datasheet"
+             + "s" * (len(names) != 1), time.monotonic() - t0)
     return figures
+
+
+def publish(staged: Path, *, install_lib: bool) -> list[Path]:
+    """Put a passed build's outputs in place, each by rename: a reader sees the last good
+    library GDS, views folder and figures, or the new ones, never a half-written one. Then,
+    with install_lib, the views into lib/. Returns the paths published."""
+    final, old = views_dir(), views_dir().with_name("views.old")
+    if old.exists():
+        shutil.rmtree(old)
+    if final.exists():
+        final.rename(old)
+    (staged / "views").rename(final)
+    if old.exists():
+        shutil.rmtree(old)
+    library_gds().parent.mkdir(parents=True, exist_ok=True)
+    os.replace(staged / "gds" / library_gds().name, library_gds())
+    os.replace(staged / "figures.json", figures_json())
+    shutil.rmtree(staged)
+    done = [library_gds(), views_dir(), figures_json()]
+    if install_lib:
+        install()
+        done.append(kit.LIB)
+    return done
 
 
 def cell_figures(r: CellResult) -> dict:
@@ -210,6 +285,7 @@ def cell_figures(r: CellResult) -> dict:
         "function": {o: function_expr(r.spec, o, "liberty") for o in r.spec.outputs},
         "inputs": list(r.spec.inputs), "outputs": list(r.spec.outputs),
         "transistors": r.transistors,
+        "drc_items": r.drc_items, "lvs": r.lvs, "placer": r.placer, "router": r.router,
         # drawn with the design the sizing study chose for it (else a gap-list row)
         "chosen_design": r.netlist.devices == cell_netlist(r.spec).devices,
         "regenerator": r.netlist.regenerator,
@@ -284,13 +360,12 @@ def _site_um() -> float:
 
 
 def install() -> None:
-    """Copy the regenerated views into lib/ (what is committed)."""
+    """Copy the published views into lib/ (what is committed), each file atomically."""
     src = views_dir()
     for f in sorted(src.rglob("*")):
         if f.is_file():
-            dst = kit.LIB / f.relative_to(src)
-            dst.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(f, dst)
+            with atomic_path(kit.LIB / f.relative_to(src)) as tmp:
+                shutil.copyfile(f, tmp)
 
 
 def build(cells: list[str]) -> list[CellResult]:
@@ -307,20 +382,22 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--install", action="store_true", help="copy views into lib/")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
-    # A failed build must not leave the last good views looking current.
-    for stale in (views_dir(), kit.BUILD / "figures.json", library_gds()):
-        if stale.is_dir():
-            shutil.rmtree(stale)
-        elif stale.exists():
-            stale.unlink()
+    staged = staging_dir()
     try:
         results = build(args.cells or list(CELLS))
-        stage_library(results)
-        if args.install:
-            install()
+        stage_library(results, staged)
+        published = publish(staged, install_lib=args.install)
     except SnipError as e:
         return cli_error(e)
-    print(f"snippass: built {', '.join(r.name for r in results)} in {time.monotonic() - t0:.0f} s")
+    except KeyboardInterrupt:
+        cli_error(SnipError("interrupted; the last good outputs are kept"))
+        return 130
+    finally:
+        if staged.exists():
+            shutil.rmtree(staged)
+    print(f"snippass: built {', '.join(r.name for r in results)} in {time.monotonic() - t0:.0f} s; outputs:")
+    for path in published:
+        print(f"  {path}/" if path.is_dir() else f"  {path}", flush=True)
     return 0
 
 

@@ -16,7 +16,9 @@ summed. The benches themselves are verify.bench.
 
 `python -m snippass.schematic [CELL ...]` writes build/schematic/<cell>/ (run folders),
 build/schematic/figures.json and build/schematic/logic.md (docs/logic.md is its committed copy,
-`--install` copies it). A wrong function or a stalled node stops it with one line (exit 2).
+`--install` copies it), each atomically once every spec has passed: a wrong function or a
+stalled node stops it with one line (exit 2), Ctrl-C with exit 130, and either leaves the last
+good files in place. One line per cell and corner is printed as each ends.
 """
 from __future__ import annotations
 
@@ -37,6 +39,12 @@ from .verify.bench import (CORNERS, KIT_CELL, check_function, circuit_of, datash
 from .views import logic_doc, verilog
 
 
+def progress(cell: str, stage: str, figure: str, seconds: float) -> None:
+    """One line as a stage of a cell ends (its key figure and wall time), printed at once: the
+    drivers' only progress report (`make` runs for minutes)."""
+    print(f"{cell} {stage}: {figure} ({seconds:.0f} s)", flush=True)
+
+
 def verilog_model(spec: CellSpec, run_dir: Path) -> dict:
     """The spec's Verilog model run in Icarus over every vector (outputs per vector)."""
     funcs = {o: function_expr(spec, o, "verilog") for o in spec.outputs}
@@ -51,6 +59,7 @@ def check_cell(spec: CellSpec, run_dir: Path) -> dict:
     """Every schematic figure of one spec and its kit counterpart (raises on a wrong function
     or a stalled root). Returns plain data (figures.json, docs/logic.md)."""
     run_dir = Path(run_dir)
+    t0 = time.monotonic()
     step, nl = report.step1(spec)  # weights, order and counts as `python -m snippass.logic` says
     ours = circuit_of(nl, run_dir)
     theirs = kit_circuit(spec, run_dir / "kit")
@@ -75,7 +84,18 @@ def check_cell(spec: CellSpec, run_dir: Path) -> dict:
                              for v, r in sorted(m["leak"].items())},
             "worst_arc": worst_arc(m["arcs"]), "kit_worst_arc": worst_arc(k["arcs"]),
         }
+        progress(spec.name, corner, corner_figure(fig["corners"][corner]), time.monotonic() - t0)
+        t0 = time.monotonic()
     return fig
+
+
+def corner_figure(fc: dict) -> str:
+    """The key figures of one corner against the kit counterpart: worst-vector standby power
+    and worst arc, each with its ratio."""
+    ours, theirs = max(fc["leakage_pw"].values()), max(fc["kit_leakage_pw"].values())
+    arc, kit_arc = fc["worst_arc"]["ns"], fc["kit_worst_arc"]["ns"]
+    return (f"worst vector {ours:.1f} pW (kit {theirs:.1f} pW, x{ours / theirs:.2f}), "
+            f"worst arc {arc:.3f} ns (kit {kit_arc:.3f} ns, x{arc / kit_arc:.2f})")
 
 
 def check_all(specs: list[CellSpec]) -> dict:
@@ -100,19 +120,21 @@ def main(argv: list[str] | None = None) -> int:
     try:
         kit.pdk_root()
         names = args.cells or spec_names()
-        specs = [load_spec(n) for n in names]  # bad names fail here, before anything is touched
-        for stale in results:  # a failed run must not leave the last good figures looking current
-            if stale.exists():
-                stale.unlink()
+        specs = [load_spec(n) for n in names]  # bad names fail here, before anything is run
         figures = check_all(specs)
         text = logic_doc.logic_text(figures)
         write_text(results[0], json.dumps(figures, indent=1, sort_keys=True) + "\n")
         write_text(results[1], text)
         if args.install:
-            write_text(kit.REPO / "docs" / "logic.md", text)
+            results.append(write_text(kit.REPO / "docs" / "logic.md", text))
     except SnipError as e:
         return cli_error(e)
-    print(f"snippass: schematic check of {', '.join(names)} in {time.monotonic() - t0:.0f} s")
+    except KeyboardInterrupt:
+        cli_error(SnipError("interrupted; the last good outputs are kept"))
+        return 130
+    print(f"snippass: schematic check of {', '.join(names)} in {time.monotonic() - t0:.0f} s; outputs:")
+    for path in results:
+        print(f"  {path}", flush=True)
     return 0
 
 

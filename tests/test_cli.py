@@ -1,4 +1,6 @@
-"""Bad input at the command line: one line naming the problem, a failing status, no output."""
+"""Bad input at the command line: one line naming the problem, a failing status, and the last good
+output left as it was."""
+import hashlib
 import os
 import subprocess
 import sys
@@ -14,18 +16,43 @@ def _build(*args, env=None, build_dir=None):
                           cwd=kit.REPO, env=e)
 
 
-def test_missing_kit_is_nokit(tmp_path):
-    # what an earlier good build left must not look current after a failed one
-    stale = [tmp_path / "b" / "views" / "snippass.lef", tmp_path / "b" / "figures.json",
-             tmp_path / "b" / "gds" / "snippass.gds"]
-    for f in stale:
-        f.parent.mkdir(parents=True, exist_ok=True)
-        f.write_text("old\n")
-    p = _build(env={"PDK_ROOT": str(tmp_path / "nowhere")}, build_dir=tmp_path / "b")
-    assert p.returncode != 0
+def _hashes(root) -> dict[str, str]:
+    return {str(f.relative_to(root)): hashlib.sha256(f.read_bytes()).hexdigest()
+            for f in sorted(root.rglob("*")) if f.is_file()}
+
+
+def test_missing_kit_is_nokit_and_keeps_last_good(tmp_path):
+    """A flow points at the last good outputs: a build that cannot start leaves them, and lib/,
+    byte-identical."""
+    last_good = {"gds/snippass.gds": b"last good gds\n", "views/snippass.lef": b"last good lef\n",
+                 "views/datasheets/leap_xor2_1.md": b"last good datasheet\n", "figures.json": b'{"last": "good"}\n'}
+    b = tmp_path / "b"
+    for rel, data in last_good.items():
+        (b / rel).parent.mkdir(parents=True, exist_ok=True)
+        (b / rel).write_bytes(data)
+    lib_before = _hashes(kit.LIB)
+    p = _build("--install", env={"PDK_ROOT": str(tmp_path / "nokit")}, build_dir=b)
+    assert p.returncode == 2
     lines = p.stderr.strip().splitlines()
-    assert len(lines) == 1 and "nokit" in lines[0], p.stderr
-    assert not any(f.exists() for f in stale), [str(f) for f in stale if f.exists()]
+    assert len(lines) == 1 and lines[0].startswith("snippass: nokit: ") and str(tmp_path / "nokit") in lines[0], p.stderr
+    assert {str(f.relative_to(b)): f.read_bytes() for f in b.rglob("*") if f.is_file()} == last_good
+    assert _hashes(kit.LIB) == lib_before
+
+
+def test_schematic_missing_kit_keeps_last_good(tmp_path):
+    last_good = {"schematic/figures.json": b'{"last": "good"}\n', "schematic/logic.md": b"last good\n"}
+    b = tmp_path / "b"
+    for rel, data in last_good.items():
+        (b / rel).parent.mkdir(parents=True, exist_ok=True)
+        (b / rel).write_bytes(data)
+    docs = (kit.REPO / "docs" / "logic.md").read_bytes()
+    p = subprocess.run([sys.executable, "-m", "snippass.schematic", "--install"], capture_output=True, text=True,
+                       cwd=kit.REPO, env=dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"), SNIPPASS_BUILD=str(b)))
+    assert p.returncode == 2
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("snippass: nokit: "), p.stderr
+    assert {str(f.relative_to(b)): f.read_bytes() for f in b.rglob("*") if f.is_file()} == last_good
+    assert (kit.REPO / "docs" / "logic.md").read_bytes() == docs
 
 
 def test_unknown_cell_is_one_line(tmp_path):
