@@ -27,13 +27,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
-from .errors import SnipError, StageError, cli_error
+from .errors import SnipError, StageError, cli_error, progress
 from .fileio import atomic_path, write_text
 from .layout.gds import layout_cell, merge_gds
 from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
 from .logic.sizes import DEFAULTS, design_of
 from .logic.spec import CellSpec, function_expr, load_spec
-from .schematic import progress
 from .verify import (abut, bench, characterise, drc, kit_liberty, leakage, lvs, netmap, pex, sim, timing,
                      xor_kit)
 from .views import datasheet, lef, liberty, verilog

@@ -1,8 +1,8 @@
 """Schematic check of every spec in cells/, beside its kit counterpart on the same benches.
 
 Per cell and corner (typ: mos_tt 1.20 V 25 C, slow: mos_ss 1.08 V 125 C), on the step-1 netlist:
-  - function: ngspice settles every input vector (a transient from its complement, and the DC
-    operating point) to what the Verilog model gives in Icarus;
+  - function: ngspice settles every input vector (its DC operating point, and a transient
+    entering it from every vector one input away) to what the Verilog model gives in Icarus;
   - standby power per vector (every source, inputs included), ours and the kit counterpart's;
   - stall check: every restored tree root within NODE_MARGIN_V of its rail at every vector
     (the roots are the pass nodes that drive gates - the regenerator's inverter and, in CPL, the
@@ -29,7 +29,7 @@ import time
 from pathlib import Path
 
 from . import kit
-from .errors import SnipError, StageError, cli_error
+from .errors import SnipError, StageError, cli_error, progress
 from .fileio import write_text
 from .logic import report
 from .logic.spec import CellSpec, function_expr, load_spec, spec_names
@@ -37,12 +37,6 @@ from .verify import sim
 from .verify.bench import (CORNERS, KIT_CELL, check_function, circuit_of, datasheet_point, kit_circuit,
                            measure, worst_arc)
 from .views import logic_doc, verilog
-
-
-def progress(cell: str, stage: str, figure: str, seconds: float) -> None:
-    """One line as a stage of a cell ends (its key figure and wall time), printed at once: the
-    drivers' only progress report (`make` runs for minutes)."""
-    print(f"{cell} {stage}: {figure} ({seconds:.0f} s)", flush=True)
 
 
 def verilog_model(spec: CellSpec, run_dir: Path) -> dict:
