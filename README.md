@@ -29,7 +29,9 @@ substituted), magic, ngspice, iverilog, OpenROAD-flow-scripts at `$FLOW_HOME` an
 at the end where the outputs are. It builds into fresh run folders and puts the library GDS
 (`build/gds/snippass.gds`), `build/views/`, `build/figures.json` and `lib/` in place only when
 every stage has passed: a build that stops (a missing kit, a failed stage, an interrupt) leaves
-the last good outputs byte for byte as they were.
+the last good outputs byte for byte as they were (a failed stage: one line, exit status 2;
+Ctrl-C: one line, exit status 130). `python -m snippass.schematic` keeps its last good
+`build/schematic/` figures and `docs/logic.md` the same way.
 
 Every PyPI package the project imports is served by name; nothing is substituted.
 
