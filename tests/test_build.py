@@ -53,7 +53,8 @@ def test_lvs_mismatch_midway_keeps_last_good(last_good, monkeypatch, capsys):
 
     def keeper_lost(spec):
         nl, cdl, spice = real(spec)
-        cdl.write_text("".join(ln for ln in cdl.read_text().splitlines(True) if not ln.startswith("MP3 ")))
+        keeper = next(d.name for d in nl.devices if d.role == "keeper")
+        cdl.write_text("".join(ln for ln in cdl.read_text().splitlines(True) if not ln.startswith(keeper + " ")))
         return nl, cdl, spice
 
     monkeypatch.setattr(build, "stage_netlist", keeper_lost)
