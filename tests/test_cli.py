@@ -1,12 +1,13 @@
 """Bad input at the command line: one line naming the problem, a failing status, and the last good
 output left as it was."""
-import hashlib
 import os
 import subprocess
 import sys
 
 from snippass import kit
 from snippass.errors import NoKitError, StageError, cli_error
+
+from test_build import LAST_GOOD, hashes
 
 
 def _build(*args, env=None, build_dir=None):
@@ -16,27 +17,20 @@ def _build(*args, env=None, build_dir=None):
                           cwd=kit.REPO, env=e)
 
 
-def _hashes(root) -> dict[str, str]:
-    return {str(f.relative_to(root)): hashlib.sha256(f.read_bytes()).hexdigest()
-            for f in sorted(root.rglob("*")) if f.is_file()}
-
-
 def test_missing_kit_is_nokit_and_keeps_last_good(tmp_path):
     """A flow points at the last good outputs: a build that cannot start leaves them, and lib/,
     byte-identical."""
-    last_good = {"gds/snippass.gds": b"last good gds\n", "views/snippass.lef": b"last good lef\n",
-                 "views/datasheets/leap_xor2_1.md": b"last good datasheet\n", "figures.json": b'{"last": "good"}\n'}
     b = tmp_path / "b"
-    for rel, data in last_good.items():
+    for rel, data in LAST_GOOD.items():
         (b / rel).parent.mkdir(parents=True, exist_ok=True)
         (b / rel).write_bytes(data)
-    lib_before = _hashes(kit.LIB)
+    lib_before = hashes(kit.LIB)
     p = _build("--install", env={"PDK_ROOT": str(tmp_path / "nokit")}, build_dir=b)
     assert p.returncode == 2
     lines = p.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("snippass: nokit: ") and str(tmp_path / "nokit") in lines[0], p.stderr
-    assert {str(f.relative_to(b)): f.read_bytes() for f in b.rglob("*") if f.is_file()} == last_good
-    assert _hashes(kit.LIB) == lib_before
+    assert {str(f.relative_to(b)): f.read_bytes() for f in b.rglob("*") if f.is_file()} == LAST_GOOD
+    assert hashes(kit.LIB) == lib_before
 
 
 def test_schematic_missing_kit_keeps_last_good(tmp_path):
