@@ -156,9 +156,14 @@ def _rail_block(text: str, pin: str) -> tuple[int, int]:
     return start, text.index(f"  END {pin}\n", start)
 
 
-def test_rail_without_abutment_fails(tmp_path):
-    text = (kit.LIB / "snippass.lef").read_text()
-    cell = next(iter(read_lef_macros(kit.LIB / "snippass.lef")))
+@pytest.fixture
+def committed_lef() -> tuple[str, str]:
+    """lib/snippass.lef's text and its first macro's name, to damage copies of."""
+    return (kit.LIB / "snippass.lef").read_text(), next(iter(read_lef_macros(kit.LIB / "snippass.lef")))
+
+
+def test_rail_without_abutment_fails(tmp_path, committed_lef):
+    text, cell = committed_lef
     for pin in ("VDD", "VSS"):
         start, end = _rail_block(text, pin)
         block = text[start:end]
@@ -168,9 +173,8 @@ def test_rail_without_abutment_fails(tmp_path):
         assert rail_problems(bad) == [f"{cell}.{pin}: SHAPE None, expected ABUTMENT"]
 
 
-def test_rail_uses_swapped_fail(tmp_path):
-    text = (kit.LIB / "snippass.lef").read_text()
-    cell = next(iter(read_lef_macros(kit.LIB / "snippass.lef")))
+def test_rail_uses_swapped_fail(tmp_path, committed_lef):
+    text, cell = committed_lef
     (vs, ve), (gs, ge) = _rail_block(text, "VDD"), _rail_block(text, "VSS")
     assert ve < gs  # VDD's block comes before VSS's
     vdd, vss = text[vs:ve], text[gs:ge]
@@ -182,9 +186,8 @@ def test_rail_uses_swapped_fail(tmp_path):
                                   f"{cell}.VSS: USE POWER, expected GROUND"]
 
 
-def test_rail_use_on_a_signal_pin_or_a_missing_rail_fails(tmp_path):
-    text = (kit.LIB / "snippass.lef").read_text()
-    cell = next(iter(read_lef_macros(kit.LIB / "snippass.lef")))
+def test_rail_use_on_a_signal_pin_or_a_missing_rail_fails(tmp_path, committed_lef):
+    text, cell = committed_lef
     bad = tmp_path / "signal_power.lef"
     bad.write_text(text.replace("USE SIGNAL ;", "USE POWER ;", 1))
     assert rail_problems(bad) == [f"{cell}.A: USE POWER on a pin that is not a rail"]
