@@ -101,7 +101,9 @@ snippass/rules/            measure.py measures the row template from the kit GDS
                            values from the kit deck -> sg13g2.json, the one rule table
 snippass/layout/           geometry.py (every coordinate derived from the table), place.py
                            (gate-matrix device order), route.py (Metal1 columns + Metal2 rows),
-                           draw.py (klayout.db), gds.py (stage I/O)
+                           draw.py (klayout.db), gds.py (stage I/O), bound.py (cell width
+                           lower bound from the table) + kit_cells.py (never above the kit's
+                           79 logic cells)
 snippass/verify/           drc.py / lvs.py (kit decks; LVS verdict read from the log), abut.py
                            (rows with kit cells, mirrored rows), pex.py + pex.tcl (Magic, C only),
                            netmap.py (schematic names onto the extraction), sim.py (ngspice
