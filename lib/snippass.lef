@@ -14,7 +14,11 @@ MACRO leap_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.545 0.4 0.755 3.38 ;
+        RECT 0.91 1.965 1.2 2.175 ;
+        RECT 0.975 2.175 1.135 2.52 ;
+        RECT 0.565 2.31 0.725 2.36 ;
+        RECT 0.565 2.36 0.725 2.57 ;
+        RECT 0.725 2.36 0.975 2.52 ;
     END
   END A
   PIN B
@@ -22,7 +26,10 @@ MACRO leap_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.665 0.4 3.875 3.38 ;
+        RECT 2.71 0.55 2.97 1.05 ;
+        RECT 2.97 0.89 3.21 1.05 ;
+        RECT 3.05 1.05 3.21 1.23 ;
+        RECT 2.985 1.23 3.275 1.44 ;
     END
   END B
   PIN X
@@ -30,7 +37,13 @@ MACRO leap_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.325 0.4 1.535 3.38 ;
+        RECT 4.35 0.55 4.61 0.71 ;
+        RECT 4.4 0.71 4.56 2.15 ;
+        RECT 4.145 1.99 4.4 2.15 ;
+        RECT 4.145 2.15 4.305 2.36 ;
+        RECT 4.145 2.36 4.56 2.52 ;
+        RECT 4.4 2.52 4.56 2.73 ;
+        RECT 4.35 2.73 4.61 3.23 ;
     END
   END X
   PIN VDD
@@ -40,8 +53,12 @@ MACRO leap_xor2_1
     NETEXPR "VDD VDD!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0.935 3.02 1.145 3.56 ;
-        RECT 4.055 3.02 4.265 3.56 ;
+        RECT 4.86 2.73 5.12 3.23 ;
+        RECT 1.18 3.07 1.44 3.23 ;
+        RECT 3.29 3.07 3.55 3.23 ;
+        RECT 1.23 3.23 1.39 3.56 ;
+        RECT 3.34 3.23 3.5 3.56 ;
+        RECT 4.91 3.23 5.07 3.56 ;
         RECT 0 3.56 5.28 4 ;
     END
   END VDD
@@ -53,41 +70,75 @@ MACRO leap_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
-        RECT 0.155 0.22 0.365 0.76 ;
-        RECT 4.055 0.22 4.265 1.1 ;
+        RECT 1.23 0.22 1.39 0.55 ;
+        RECT 3.34 0.22 3.5 0.55 ;
+        RECT 4.91 0.22 5.07 0.55 ;
+        RECT 1.18 0.55 1.44 0.71 ;
+        RECT 3.29 0.55 3.55 0.71 ;
+        RECT 4.86 0.55 5.12 0.71 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.715 0.4 1.925 1.565 ;
-      RECT 2.105 0.4 2.315 3.38 ;
-      RECT 4.835 0.4 5.045 3.38 ;
-      RECT 0.935 0.5 1.145 1.625 ;
-      RECT 2.495 0.5 2.705 2.035 ;
-      RECT 3.275 0.5 3.485 3.28 ;
-      RECT 2.885 1.31 3.095 1.74 ;
-      RECT 0.155 1.335 0.365 3.28 ;
-      RECT 1.715 1.745 1.925 3.28 ;
-      RECT 4.445 1.745 4.655 2.19 ;
+      RECT 0.67 0.55 0.93 0.71 ;
+      RECT 1.69 0.55 1.95 0.71 ;
+      RECT 2.2 0.55 2.46 1.05 ;
+      RECT 3.84 0.55 4.1 0.71 ;
+      RECT 0.72 0.71 0.88 1.05 ;
+      RECT 1.74 0.71 1.9 1.415 ;
+      RECT 3.89 0.71 4.05 1.625 ;
+      RECT 0.465 0.89 0.72 1.05 ;
+      RECT 0.465 1.05 0.625 1.415 ;
+      RECT 2.25 1.05 2.41 1.255 ;
+      RECT 4.05 1.205 4.205 1.465 ;
+      RECT 4.755 1.205 4.915 1.465 ;
+      RECT 0.91 1.23 1.2 1.44 ;
+      RECT 0.21 1.255 0.465 1.415 ;
+      RECT 1.485 1.255 1.74 1.415 ;
+      RECT 2.25 1.255 2.665 1.415 ;
+      RECT 4.915 1.255 5.07 2.335 ;
+      RECT 0.21 1.415 0.37 3.045 ;
+      RECT 1.485 1.415 1.645 2.73 ;
+      RECT 2.505 1.415 2.665 2.15 ;
+      RECT 0.975 1.44 1.135 1.625 ;
+      RECT 4.91 1.465 4.915 2.545 ;
+      RECT 0.925 1.625 1.185 1.785 ;
+      RECT 1.945 1.625 2.205 1.785 ;
+      RECT 3 1.625 4.05 1.785 ;
+      RECT 1.995 1.785 2.155 1.965 ;
+      RECT 1.93 1.965 2.22 2.175 ;
+      RECT 2.665 1.99 3.825 2.15 ;
+      RECT 2.76 2.15 2.92 3.07 ;
+      RECT 3.55 2.335 3.84 2.545 ;
+      RECT 4.845 2.335 4.91 2.545 ;
+      RECT 4.915 2.335 5.135 2.545 ;
+      RECT 1.945 2.36 2.41 2.52 ;
+      RECT 2.25 2.52 2.41 3.045 ;
+      RECT 3.615 2.545 3.775 2.89 ;
+      RECT 1.485 2.73 1.74 2.89 ;
+      RECT 1.74 2.73 1.9 3.07 ;
+      RECT 3.775 2.73 4.05 2.89 ;
+      RECT 3.89 2.89 4.05 3.07 ;
+      RECT 0.145 3.045 0.435 3.255 ;
+      RECT 2.185 3.045 2.475 3.255 ;
+      RECT 0.435 3.07 0.93 3.23 ;
+      RECT 1.69 3.07 1.95 3.23 ;
+      RECT 2.71 3.07 2.97 3.23 ;
+      RECT 3.84 3.07 4.1 3.23 ;
     LAYER Via1 ;
-      RECT 1.725 0.975 1.915 1.165 ;
-      RECT 3.675 0.975 3.865 1.165 ;
-      RECT 0.165 1.385 0.355 1.575 ;
-      RECT 0.945 1.385 1.135 1.575 ;
-      RECT 2.895 1.385 3.085 1.575 ;
-      RECT 1.725 1.795 1.915 1.985 ;
-      RECT 2.505 1.795 2.695 1.985 ;
-      RECT 4.455 1.795 4.645 1.985 ;
-      RECT 0.555 2.205 0.745 2.395 ;
-      RECT 2.115 2.205 2.305 2.395 ;
-      RECT 1.335 2.615 1.525 2.805 ;
-      RECT 4.845 2.615 5.035 2.805 ;
+      RECT 0.96 1.24 1.15 1.43 ;
+      RECT 3.035 1.24 3.225 1.43 ;
+      RECT 0.96 1.975 1.15 2.165 ;
+      RECT 1.98 1.975 2.17 2.165 ;
+      RECT 3.6 2.345 3.79 2.535 ;
+      RECT 4.895 2.345 5.085 2.535 ;
+      RECT 0.195 3.055 0.385 3.245 ;
+      RECT 2.235 3.055 2.425 3.245 ;
     LAYER Metal2 ;
-      RECT 1.675 0.97 3.915 1.17 ;
-      RECT 0.115 1.38 3.135 1.58 ;
-      RECT 1.675 1.79 4.695 1.99 ;
-      RECT 0.505 2.2 2.355 2.4 ;
-      RECT 1.285 2.61 5.085 2.81 ;
+      RECT 0.91 1.235 3.275 1.435 ;
+      RECT 0.91 1.97 2.22 2.17 ;
+      RECT 3.55 2.34 5.135 2.54 ;
+      RECT 0.145 3.05 2.475 3.25 ;
   END
 END leap_xor2_1
 

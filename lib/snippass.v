@@ -21,29 +21,29 @@ module leap_xor2_1 (X, A, B);
 
 	specify
 		if ((B == 1'b0))
-			(posedge A => (X : A)) = (1.14823,1.72716);
+			(posedge A => (X : A)) = (1.17778,0.809242);
 		if ((B == 1'b0))
-			(negedge A => (X : A)) = (1.14823,1.72716);
+			(negedge A => (X : A)) = (1.17778,0.809242);
 		if ((B == 1'b1))
-			(posedge A => (X : A)) = (1.52351,1.76572);
+			(posedge A => (X : A)) = (1.06381,0.895521);
 		if ((B == 1'b1))
-			(negedge A => (X : A)) = (1.52351,1.76572);
+			(negedge A => (X : A)) = (1.06381,0.895521);
 		ifnone
-			(posedge A => (X : A)) = (1.52351,1.76572);
+			(posedge A => (X : A)) = (1.17778,0.895521);
 		ifnone
-			(negedge A => (X : A)) = (1.52351,1.76572);
+			(negedge A => (X : A)) = (1.17778,0.895521);
 		if ((A == 1'b0))
-			(posedge B => (X : B)) = (1.56846,1.66745);
+			(posedge B => (X : B)) = (0.771047,0.859111);
 		if ((A == 1'b0))
-			(negedge B => (X : B)) = (1.56846,1.66745);
+			(negedge B => (X : B)) = (0.771047,0.859111);
 		if ((A == 1'b1))
-			(posedge B => (X : B)) = (1.29004,1.38737);
+			(posedge B => (X : B)) = (1.02295,0.973338);
 		if ((A == 1'b1))
-			(negedge B => (X : B)) = (1.29004,1.38737);
+			(negedge B => (X : B)) = (1.02295,0.973338);
 		ifnone
-			(posedge B => (X : B)) = (1.56846,1.66745);
+			(posedge B => (X : B)) = (1.02295,0.973338);
 		ifnone
-			(negedge B => (X : B)) = (1.56846,1.66745);
+			(negedge B => (X : B)) = (1.02295,0.973338);
 	endspecify
 
 endmodule

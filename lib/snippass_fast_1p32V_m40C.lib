@@ -49,28 +49,28 @@ library (snippass_fast_1p32V_m40C) {
   }
   cell (leap_xor2_1) {
     area : 19.9584;
-    cell_leakage_power : 343.685;
+    cell_leakage_power : 304.792;
     leakage_power () {
-      value : 318.263;
+      value : 280.832;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 342.048;
+      value : 301.693;
       when : "!A&B";
     }
     leakage_power () {
-      value : 342.049;
+      value : 301.693;
       when : "A&!B";
     }
     leakage_power () {
-      value : 372.382;
+      value : 334.951;
       when : "A&B";
     }
     pin (X) {
       direction : "output";
       function : "(A^B)";
       min_capacitance : 0.001;
-      max_capacitance : 0.128;
+      max_capacitance : 0.2754;
       timing () {
         related_pin : "A";
         sdf_cond : "(B == 1'b0)";
@@ -81,40 +81,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0706704, 0.264955, 0.610443, 1.57295", \
-            "0.116273, 0.313257, 0.66071, 1.62366", \
-            "0.19339, 0.397246, 0.749318, 1.71554", \
-            "0.379053, 0.61763, 0.995913, 1.99723" \
+            "0.20863, 0.30836, 0.471316, 0.93745", \
+            "0.27966, 0.38375, 0.550586, 1.01675", \
+            "0.572862, 0.678389, 0.845644, 1.31194", \
+            "1.59149, 1.69817, 1.86314, 2.32894" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0388946, 0.304173, 0.786004, 2.12694", \
-            "0.0402664, 0.304176, 0.786011, 2.12694", \
-            "0.0484845, 0.306945, 0.786761, 2.12694", \
-            "0.0659467, 0.315226, 0.797139, 2.13515" \
+            "0.0352769, 0.1504, 0.392604, 1.07409", \
+            "0.0352817, 0.150123, 0.392523, 1.07404", \
+            "0.0364294, 0.150603, 0.392674, 1.07407", \
+            "0.0515108, 0.152138, 0.392587, 1.07406" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.176649, 0.418347, 0.75983, 1.58093", \
-            "0.239545, 0.486252, 0.830764, 1.65255", \
-            "0.347574, 0.616549, 0.970862, 1.80007", \
-            "0.609563, 0.919968, 1.30881, 2.20209" \
+            "0.146223, 0.245164, 0.398772, 0.822308", \
+            "0.203187, 0.301496, 0.45447, 0.878083", \
+            "0.291659, 0.390355, 0.54328, 0.96686", \
+            "0.480095, 0.578327, 0.731185, 1.15478" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0846342, 0.305961, 0.60061, 1.27564", \
-            "0.0850509, 0.306327, 0.600907, 1.27576", \
-            "0.092697, 0.32408, 0.608852, 1.27834", \
-            "0.12094, 0.360619, 0.649818, 1.33999" \
+            "0.0223811, 0.13425, 0.344967, 0.936244", \
+            "0.0223786, 0.134273, 0.344979, 0.936271", \
+            "0.0224218, 0.134362, 0.344966, 0.936269", \
+            "0.0227531, 0.134475, 0.344929, 0.93614" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.200322, 0.439327, 0.844227, 1.96125", \
-            "0.259387, 0.499499, 0.904602, 2.02133", \
-            "0.363054, 0.601558, 1.00627, 2.12225", \
-            "0.588393, 0.829676, 1.23476, 2.3501" \
+            "0.220143, 0.319481, 0.483092, 0.949294", \
+            "0.280849, 0.387369, 0.554947, 1.02116", \
+            "0.373623, 0.47975, 0.646997, 1.11319", \
+            "0.621375, 0.728876, 0.895708, 1.36181" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.05725, 0.326583, 0.824848, 2.21464", \
-            "0.0572796, 0.326602, 0.824807, 2.21463", \
-            "0.0575069, 0.32583, 0.824847, 2.21463", \
-            "0.0597071, 0.328042, 0.824388, 2.21354" \
+            "0.034988, 0.150205, 0.392641, 1.07406", \
+            "0.0350052, 0.150335, 0.392639, 1.07405", \
+            "0.0359214, 0.150586, 0.392687, 1.07408", \
+            "0.0407959, 0.151246, 0.392615, 1.07403" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.139477, 0.387439, 0.730572, 1.55381", \
-            "0.214583, 0.46395, 0.812032, 1.63659", \
-            "0.490987, 0.740743, 1.09003, 1.91728", \
-            "1.40996, 1.81334, 2.2095, 3.03805" \
+            "0.15494, 0.251875, 0.404836, 0.828459", \
+            "0.222831, 0.321164, 0.473934, 0.897585", \
+            "0.413071, 0.511049, 0.663539, 1.08722", \
+            "1.03524, 1.13226, 1.28439, 1.70808" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0844385, 0.305489, 0.59992, 1.27497", \
-            "0.0841086, 0.306098, 0.600497, 1.27525", \
-            "0.123686, 0.31164, 0.602751, 1.27612", \
-            "0.29367, 0.499635, 0.701199, 1.29115" \
+            "0.0238989, 0.134583, 0.344979, 0.936311", \
+            "0.0239158, 0.134816, 0.345016, 0.936292", \
+            "0.0243325, 0.134836, 0.345057, 0.936297", \
+            "0.0248209, 0.134709, 0.344977, 0.936174" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.200322, 0.439327, 0.844227, 1.96125", \
-            "0.259387, 0.499499, 0.904602, 2.02133", \
-            "0.363054, 0.601558, 1.00627, 2.12225", \
-            "0.588393, 0.829676, 1.23476, 2.3501" \
+            "0.220143, 0.319481, 0.483092, 0.949294", \
+            "0.280849, 0.387369, 0.554947, 1.02116", \
+            "0.572862, 0.678389, 0.845644, 1.31194", \
+            "1.59149, 1.69817, 1.86314, 2.32894" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.05725, 0.326583, 0.824848, 2.21464", \
-            "0.0572796, 0.326602, 0.824807, 2.21463", \
-            "0.0575069, 0.32583, 0.824847, 2.21463", \
-            "0.0659467, 0.328042, 0.824388, 2.21354" \
+            "0.0352769, 0.1504, 0.392641, 1.07409", \
+            "0.0352817, 0.150335, 0.392639, 1.07405", \
+            "0.0364294, 0.150603, 0.392687, 1.07408", \
+            "0.0515108, 0.152138, 0.392615, 1.07406" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.176649, 0.418347, 0.75983, 1.58093", \
-            "0.239545, 0.486252, 0.830764, 1.65255", \
-            "0.490987, 0.740743, 1.09003, 1.91728", \
-            "1.40996, 1.81334, 2.2095, 3.03805" \
+            "0.15494, 0.251875, 0.404836, 0.828459", \
+            "0.222831, 0.321164, 0.473934, 0.897585", \
+            "0.413071, 0.511049, 0.663539, 1.08722", \
+            "1.03524, 1.13226, 1.28439, 1.70808" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0846342, 0.305961, 0.60061, 1.27564", \
-            "0.0850509, 0.306327, 0.600907, 1.27576", \
-            "0.123686, 0.32408, 0.608852, 1.27834", \
-            "0.29367, 0.499635, 0.701199, 1.33999" \
+            "0.0238989, 0.134583, 0.344979, 0.936311", \
+            "0.0239158, 0.134816, 0.345016, 0.936292", \
+            "0.0243325, 0.134836, 0.345057, 0.936297", \
+            "0.0248209, 0.134709, 0.344977, 0.936174" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.16794, 0.404893, 0.806752, 1.92099", \
-            "0.23518, 0.474081, 0.878345, 1.9932", \
-            "0.461516, 0.704446, 1.11004, 2.22713", \
-            "1.23766, 1.52899, 1.96688, 3.11247" \
+            "0.154961, 0.258572, 0.424735, 0.890918", \
+            "0.16158, 0.266931, 0.434098, 0.900351", \
+            "0.155625, 0.261957, 0.428661, 0.894863", \
+            "0.0560676, 0.168787, 0.333977, 0.799657" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0572319, 0.326594, 0.824846, 2.21462", \
-            "0.0572372, 0.326517, 0.824848, 2.21463", \
-            "0.063984, 0.327092, 0.824842, 2.21464", \
-            "0.079211, 0.341248, 0.833194, 2.21466" \
+            "0.0349741, 0.150371, 0.392624, 1.07405", \
+            "0.0347, 0.15013, 0.392618, 1.07405", \
+            "0.0403911, 0.151131, 0.392763, 1.07411", \
+            "0.0571399, 0.153849, 0.392973, 1.07412" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.15076, 0.390002, 0.731226, 1.55199", \
-            "0.21361, 0.457582, 0.801816, 1.62342", \
-            "0.330108, 0.578823, 0.927589, 1.75237", \
-            "0.561251, 0.804235, 1.15447, 1.98893" \
+            "0.108907, 0.206322, 0.358748, 0.782263", \
+            "0.184683, 0.2824, 0.435179, 0.858822", \
+            "0.379328, 0.483011, 0.636431, 1.05981", \
+            "0.966797, 1.08072, 1.23453, 1.65873" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0811038, 0.305299, 0.600163, 1.27547", \
-            "0.0816047, 0.305893, 0.60063, 1.27567", \
-            "0.086202, 0.310322, 0.603653, 1.27672", \
-            "0.109453, 0.31145, 0.60638, 1.28729" \
+            "0.0223581, 0.134329, 0.344985, 0.936236", \
+            "0.0224242, 0.134058, 0.344971, 0.936277", \
+            "0.0303888, 0.137582, 0.345896, 0.936261", \
+            "0.0423066, 0.145258, 0.349697, 0.93948" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.06893, 0.266299, 0.613102, 1.57631", \
-            "0.145273, 0.341631, 0.689747, 1.65411", \
-            "0.315395, 0.573474, 0.923434, 1.88913", \
-            "0.84594, 1.31464, 1.82922, 2.8297" \
+            "0.209141, 0.309541, 0.473964, 0.940106", \
+            "0.264445, 0.369567, 0.536564, 1.00277", \
+            "0.352493, 0.457957, 0.624944, 1.09117", \
+            "0.539835, 0.645298, 0.812278, 1.27841" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0390643, 0.304208, 0.786013, 2.12694", \
-            "0.0442547, 0.304288, 0.785952, 2.12692", \
-            "0.0794307, 0.322713, 0.785947, 2.12693", \
-            "0.130699, 0.530901, 0.952371, 2.14114" \
+            "0.0352627, 0.150466, 0.392651, 1.07409", \
+            "0.0352738, 0.150277, 0.392666, 1.07407", \
+            "0.0354924, 0.150255, 0.392636, 1.07406", \
+            "0.0364278, 0.150616, 0.392573, 1.07395" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.108063, 0.356346, 0.701449, 1.5245", \
-            "0.0979221, 0.350618, 0.699215, 1.52427", \
-            "0.0766296, 0.365466, 0.725001, 1.55522", \
-            "-0.0655865, 0.366667, 0.802583, 1.70637" \
+            "0.17596, 0.271322, 0.423502, 0.847131", \
+            "0.248055, 0.34729, 0.500452, 0.924057", \
+            "0.471789, 0.569755, 0.722397, 1.14608", \
+            "1.2379, 1.33567, 1.48795, 1.91152" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0832724, 0.30533, 0.600059, 1.27506", \
-            "0.0938969, 0.307004, 0.600977, 1.27544", \
-            "0.129675, 0.334289, 0.612871, 1.27788", \
-            "0.254554, 0.48243, 0.721704, 1.35071" \
+            "0.023902, 0.134752, 0.345018, 0.93629", \
+            "0.0239053, 0.134512, 0.344915, 0.936317", \
+            "0.0244379, 0.1346, 0.345139, 0.936288", \
+            "0.0257507, 0.135184, 0.344834, 0.936109" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.16794, 0.404893, 0.806752, 1.92099", \
-            "0.23518, 0.474081, 0.878345, 1.9932", \
-            "0.461516, 0.704446, 1.11004, 2.22713", \
-            "1.23766, 1.52899, 1.96688, 3.11247" \
+            "0.209141, 0.309541, 0.473964, 0.940106", \
+            "0.264445, 0.369567, 0.536564, 1.00277", \
+            "0.352493, 0.457957, 0.624944, 1.09117", \
+            "0.539835, 0.645298, 0.812278, 1.27841" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0572319, 0.326594, 0.824846, 2.21462", \
-            "0.0572372, 0.326517, 0.824848, 2.21463", \
-            "0.0794307, 0.327092, 0.824842, 2.21464", \
-            "0.130699, 0.530901, 0.952371, 2.21466" \
+            "0.0352627, 0.150466, 0.392651, 1.07409", \
+            "0.0352738, 0.150277, 0.392666, 1.07407", \
+            "0.0403911, 0.151131, 0.392763, 1.07411", \
+            "0.0571399, 0.153849, 0.392973, 1.07412" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.15076, 0.390002, 0.731226, 1.55199", \
-            "0.21361, 0.457582, 0.801816, 1.62342", \
-            "0.330108, 0.578823, 0.927589, 1.75237", \
-            "0.561251, 0.804235, 1.15447, 1.98893" \
+            "0.17596, 0.271322, 0.423502, 0.847131", \
+            "0.248055, 0.34729, 0.500452, 0.924057", \
+            "0.471789, 0.569755, 0.722397, 1.14608", \
+            "1.2379, 1.33567, 1.48795, 1.91152" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0832724, 0.30533, 0.600163, 1.27547", \
-            "0.0938969, 0.307004, 0.600977, 1.27567", \
-            "0.129675, 0.334289, 0.612871, 1.27788", \
-            "0.254554, 0.48243, 0.721704, 1.35071" \
+            "0.023902, 0.134752, 0.345018, 0.93629", \
+            "0.0239053, 0.134512, 0.344971, 0.936317", \
+            "0.0303888, 0.137582, 0.345896, 0.936288", \
+            "0.0423066, 0.145258, 0.349697, 0.93948" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.01297, 0.0226812, 0.0382876, 0.0820347", \
-            "0.0147663, 0.0249708, 0.041251, 0.0851445", \
-            "0.0244706, 0.0350232, 0.0518359, 0.0964079", \
-            "0.0606784, 0.0732524, 0.0917507, 0.13919" \
+            "0.0194424, 0.0195873, 0.0191984, 0.0192707", \
+            "0.0205085, 0.0205958, 0.0206488, 0.0207278", \
+            "0.0263009, 0.0263413, 0.0267162, 0.0268519", \
+            "0.0510618, 0.0498404, 0.0496658, 0.0497382" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.022436, 0.0228134, 0.022822, 0.023122", \
-            "0.021854, 0.0222935, 0.0223629, 0.0225563", \
-            "0.0237807, 0.0244245, 0.0245944, 0.0247252", \
-            "0.0378104, 0.0380529, 0.0382829, 0.0385441" \
+            "0.0247228, 0.025668, 0.0260168, 0.0261279", \
+            "0.0250993, 0.0258532, 0.0259059, 0.0259406", \
+            "0.0277991, 0.0286125, 0.028655, 0.028588", \
+            "0.0404249, 0.0410563, 0.0411, 0.0411477" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0298569, 0.0424727, 0.0621484, 0.115531", \
-            "0.0299603, 0.0429732, 0.0628332, 0.116096", \
-            "0.0327692, 0.045494, 0.0652508, 0.1184", \
-            "0.0442885, 0.056884, 0.0767649, 0.130007" \
+            "0.0161061, 0.0156562, 0.0155314, 0.0156882", \
+            "0.0161886, 0.0163557, 0.0164631, 0.0165381", \
+            "0.0179015, 0.0178923, 0.0181428, 0.0181043", \
+            "0.027023, 0.0267421, 0.0268694, 0.0269735" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00607806, 0.00663448, 0.00673436, 0.00692865", \
-            "0.00593414, 0.00614844, 0.00637225, 0.00661476", \
-            "0.00959471, 0.00808141, 0.00780817, 0.00783169", \
-            "0.0276112, 0.0249285, 0.0214582, 0.0182926" \
+            "0.0173033, 0.0176767, 0.0177483, 0.0177983", \
+            "0.0210566, 0.0215659, 0.0216731, 0.0217282", \
+            "0.0357538, 0.0361544, 0.036254, 0.0363281", \
+            "0.0863104, 0.0865534, 0.0866579, 0.0867564" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0298569, 0.0424727, 0.0621484, 0.115531", \
-            "0.0299603, 0.0429732, 0.0628332, 0.116096", \
-            "0.0327692, 0.045494, 0.0652508, 0.1184", \
-            "0.0606784, 0.0732524, 0.0917507, 0.13919" \
+            "0.0194424, 0.0195873, 0.0191984, 0.0192707", \
+            "0.0205085, 0.0205958, 0.0206488, 0.0207278", \
+            "0.0263009, 0.0263413, 0.0267162, 0.0268519", \
+            "0.0510618, 0.0498404, 0.0496658, 0.0497382" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.022436, 0.0228134, 0.022822, 0.023122", \
-            "0.021854, 0.0222935, 0.0223629, 0.0225563", \
-            "0.0237807, 0.0244245, 0.0245944, 0.0247252", \
-            "0.0378104, 0.0380529, 0.0382829, 0.0385441" \
+            "0.0247228, 0.025668, 0.0260168, 0.0261279", \
+            "0.0250993, 0.0258532, 0.0259059, 0.0259406", \
+            "0.0357538, 0.0361544, 0.036254, 0.0363281", \
+            "0.0863104, 0.0865534, 0.0866579, 0.0867564" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0181947, 0.0310892, 0.050345, 0.103039", \
-            "0.01951, 0.0322945, 0.0519974, 0.104862", \
-            "0.0312385, 0.0438506, 0.0637143, 0.117067", \
-            "0.0740239, 0.0893755, 0.111395, 0.167319" \
+            "0.00821253, 0.00827288, 0.00830308, 0.00836751", \
+            "0.00858499, 0.00882866, 0.00904866, 0.00915006", \
+            "0.0122004, 0.0118701, 0.0120655, 0.0121933", \
+            "0.0301171, 0.0289997, 0.0289181, 0.0290155" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0201138, 0.0201116, 0.020107, 0.0204065", \
-            "0.0197774, 0.0199935, 0.0200604, 0.0202726", \
-            "0.0209642, 0.0211303, 0.02129, 0.0214911", \
-            "0.0281657, 0.0273652, 0.0274001, 0.0276117" \
+            "0.0222439, 0.0223396, 0.0222696, 0.0223663", \
+            "0.0256393, 0.0262202, 0.0262917, 0.0263286", \
+            "0.0371786, 0.0374997, 0.0376774, 0.0377501", \
+            "0.0783626, 0.0780598, 0.078232, 0.0783594" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0189229, 0.0292618, 0.0452454, 0.0892274", \
-            "0.0224663, 0.0328914, 0.0492937, 0.0935569", \
-            "0.0343286, 0.048572, 0.0663295, 0.111393", \
-            "0.0791999, 0.102786, 0.130494, 0.184206" \
+            "0.020994, 0.0208332, 0.0207335, 0.0208692", \
+            "0.0208808, 0.0210305, 0.0211847, 0.0212677", \
+            "0.0221238, 0.0221887, 0.0223378, 0.0225025", \
+            "0.0291812, 0.0291231, 0.0293128, 0.029426" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00619508, 0.00669432, 0.00673321, 0.00689348", \
-            "0.00667071, 0.0067313, 0.00683444, 0.00698824", \
-            "0.0106898, 0.00934472, 0.00897933, 0.00883063", \
-            "0.033073, 0.0252499, 0.0221886, 0.0198384" \
+            "0.0174016, 0.0178782, 0.0179056, 0.0179553", \
+            "0.0194501, 0.0200784, 0.0202104, 0.0202687", \
+            "0.031102, 0.0315465, 0.0316711, 0.031748", \
+            "0.0721977, 0.0724357, 0.072541, 0.0726387" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0189229, 0.0310892, 0.050345, 0.103039", \
-            "0.0224663, 0.0328914, 0.0519974, 0.104862", \
-            "0.0343286, 0.048572, 0.0663295, 0.117067", \
-            "0.0791999, 0.102786, 0.130494, 0.184206" \
+            "0.020994, 0.0208332, 0.0207335, 0.0208692", \
+            "0.0208808, 0.0210305, 0.0211847, 0.0212677", \
+            "0.0221238, 0.0221887, 0.0223378, 0.0225025", \
+            "0.0301171, 0.0291231, 0.0293128, 0.029426" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0201138, 0.0201116, 0.020107, 0.0204065", \
-            "0.0197774, 0.0199935, 0.0200604, 0.0202726", \
-            "0.0209642, 0.0211303, 0.02129, 0.0214911", \
-            "0.033073, 0.0273652, 0.0274001, 0.0276117" \
+            "0.0222439, 0.0223396, 0.0222696, 0.0223663", \
+            "0.0256393, 0.0262202, 0.0262917, 0.0263286", \
+            "0.0371786, 0.0374997, 0.0376774, 0.0377501", \
+            "0.0783626, 0.0780598, 0.078232, 0.0783594" \
           );
         }
       }
@@ -495,16 +495,16 @@ library (snippass_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00788961;
-      rise_capacitance : 0.00788636;
-      fall_capacitance : 0.00789286;
+      capacitance : 0.00475467;
+      rise_capacitance : 0.00475542;
+      fall_capacitance : 0.00475392;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0132728;
-      rise_capacitance : 0.0102054;
-      fall_capacitance : 0.0163403;
+      capacitance : 0.00899827;
+      rise_capacitance : 0.00641704;
+      fall_capacitance : 0.0115795;
     }
   }
 }

@@ -49,28 +49,28 @@ library (snippass_slow_1p08V_125C) {
   }
   cell (leap_xor2_1) {
     area : 19.9584;
-    cell_leakage_power : 826.438;
+    cell_leakage_power : 695.929;
     leakage_power () {
-      value : 606.609;
+      value : 856.942;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 977.436;
+      value : 466.045;
       when : "!A&B";
     }
     leakage_power () {
-      value : 977.295;
+      value : 465.901;
       when : "A&!B";
     }
     leakage_power () {
-      value : 744.414;
+      value : 994.828;
       when : "A&B";
     }
     pin (X) {
       direction : "output";
       function : "(A^B)";
       min_capacitance : 0.001;
-      max_capacitance : 0.128;
+      max_capacitance : 0.2754;
       timing () {
         related_pin : "A";
         sdf_cond : "(B == 1'b0)";
@@ -81,40 +81,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.170201, 0.656989, 1.53213, 3.97142", \
-            "0.233651, 0.727975, 1.60521, 4.04448", \
-            "0.390141, 0.887562, 1.76869, 4.2101", \
-            "0.817116, 1.35976, 2.2682, 4.73052" \
+            "0.716215, 0.984111, 1.39497, 2.54577", \
+            "0.773895, 1.03924, 1.45005, 2.60086", \
+            "1.04091, 1.30874, 1.72074, 2.87158", \
+            "2.26263, 2.53087, 2.94282, 4.09381" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.096086, 0.752662, 1.94593, 5.26685", \
-            "0.0960494, 0.752661, 1.94593, 5.26686", \
-            "0.101773, 0.752675, 1.94592, 5.26686", \
-            "0.127783, 0.764158, 1.95225, 5.26685" \
+            "0.117941, 0.36085, 0.947656, 2.59324", \
+            "0.117939, 0.360986, 0.94766, 2.59324", \
+            "0.117971, 0.360995, 0.947654, 2.59323", \
+            "0.120787, 0.361177, 0.947603, 2.59322" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.550974, 1.43241, 2.61128, 5.28363", \
-            "0.617079, 1.49887, 2.68088, 5.35328", \
-            "0.827335, 1.71665, 2.89908, 5.57445", \
-            "1.27945, 2.25122, 3.48452, 6.19927" \
+            "0.371335, 0.614062, 1.00174, 2.07852", \
+            "0.442076, 0.686754, 1.07599, 2.15346", \
+            "0.626051, 0.870748, 1.26022, 2.33881", \
+            "1.01003, 1.25401, 1.64328, 2.72206" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.306877, 1.05615, 1.98334, 3.97389", \
-            "0.307023, 1.0563, 1.98337, 3.9739", \
-            "0.308157, 1.05673, 1.98375, 3.97403", \
-            "0.332359, 1.12993, 2.02927, 3.99229" \
+            "0.0554615, 0.330198, 0.851207, 2.30787", \
+            "0.0554613, 0.330118, 0.851229, 2.30786", \
+            "0.0554785, 0.330194, 0.851206, 2.30787", \
+            "0.0556415, 0.33021, 0.850995, 2.30784" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.524368, 1.12648, 2.1496, 4.97688", \
-            "0.593098, 1.19662, 2.21944, 5.04651", \
-            "0.787078, 1.39233, 2.41505, 5.24048", \
-            "1.24158, 1.84451, 2.86682, 5.69136" \
+            "0.752272, 1.01621, 1.42626, 2.57702", \
+            "0.820778, 1.08579, 1.49652, 2.64732", \
+            "1.01646, 1.28446, 1.69668, 2.8475", \
+            "1.40568, 1.6755, 2.08765, 3.23852" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.137982, 0.800635, 2.02966, 5.45494", \
-            "0.137981, 0.800693, 2.02966, 5.45494", \
-            "0.138051, 0.800684, 2.02964, 5.45493", \
-            "0.139433, 0.798969, 2.02871, 5.45494" \
+            "0.117305, 0.360824, 0.947626, 2.59321", \
+            "0.117307, 0.360943, 0.947617, 2.59321", \
+            "0.117342, 0.360847, 0.947665, 2.59324", \
+            "0.120953, 0.361208, 0.947621, 2.59325" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.444393, 1.34123, 2.52897, 5.20611", \
-            "0.516767, 1.41031, 2.59957, 5.27755", \
-            "0.774273, 1.66366, 2.85604, 5.53625", \
-            "1.90647, 2.80276, 4.00132, 6.69585" \
+            "0.403915, 0.647416, 1.03622, 2.11506", \
+            "0.464871, 0.710538, 1.1, 2.17884", \
+            "0.704451, 0.949517, 1.33878, 2.41767", \
+            "1.55966, 1.80485, 2.19422, 3.27321" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.302954, 1.05288, 1.98056, 3.97176", \
-            "0.302854, 1.05307, 1.98061, 3.97177", \
-            "0.302805, 1.05366, 1.98102, 3.97197", \
-            "0.463528, 1.07508, 1.99101, 3.97777" \
+            "0.0583839, 0.330708, 0.851286, 2.30786", \
+            "0.0583848, 0.33071, 0.851288, 2.30785", \
+            "0.0584244, 0.330711, 0.851254, 2.30787", \
+            "0.0593337, 0.330874, 0.851329, 2.30788" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.524368, 1.12648, 2.1496, 4.97688", \
-            "0.593098, 1.19662, 2.21944, 5.04651", \
-            "0.787078, 1.39233, 2.41505, 5.24048", \
-            "1.24158, 1.84451, 2.86682, 5.69136" \
+            "0.752272, 1.01621, 1.42626, 2.57702", \
+            "0.820778, 1.08579, 1.49652, 2.64732", \
+            "1.04091, 1.30874, 1.72074, 2.87158", \
+            "2.26263, 2.53087, 2.94282, 4.09381" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.137982, 0.800635, 2.02966, 5.45494", \
-            "0.137981, 0.800693, 2.02966, 5.45494", \
-            "0.138051, 0.800684, 2.02964, 5.45493", \
-            "0.139433, 0.798969, 2.02871, 5.45494" \
+            "0.117941, 0.36085, 0.947656, 2.59324", \
+            "0.117939, 0.360986, 0.94766, 2.59324", \
+            "0.117971, 0.360995, 0.947665, 2.59324", \
+            "0.120953, 0.361208, 0.947621, 2.59325" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.550974, 1.43241, 2.61128, 5.28363", \
-            "0.617079, 1.49887, 2.68088, 5.35328", \
-            "0.827335, 1.71665, 2.89908, 5.57445", \
-            "1.90647, 2.80276, 4.00132, 6.69585" \
+            "0.403915, 0.647416, 1.03622, 2.11506", \
+            "0.464871, 0.710538, 1.1, 2.17884", \
+            "0.704451, 0.949517, 1.33878, 2.41767", \
+            "1.55966, 1.80485, 2.19422, 3.27321" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.306877, 1.05615, 1.98334, 3.97389", \
-            "0.307023, 1.0563, 1.98337, 3.9739", \
-            "0.308157, 1.05673, 1.98375, 3.97403", \
-            "0.463528, 1.12993, 2.02927, 3.99229" \
+            "0.0583839, 0.330708, 0.851286, 2.30787", \
+            "0.0583848, 0.33071, 0.851288, 2.30786", \
+            "0.0584244, 0.330711, 0.851254, 2.30787", \
+            "0.0593337, 0.330874, 0.851329, 2.30788" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.437234, 1.04029, 2.05739, 4.87774", \
-            "0.507616, 1.11262, 2.1317, 4.95173", \
-            "0.757659, 1.35941, 2.38249, 5.20534", \
-            "1.83187, 2.463, 3.49361, 6.3245" \
+            "0.603075, 0.866429, 1.27595, 2.42671", \
+            "0.609691, 0.877183, 1.28914, 2.43997", \
+            "0.638312, 0.906123, 1.31849, 2.46945", \
+            "0.610402, 0.884646, 1.29559, 2.44644" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.137955, 0.800676, 2.02964, 5.45494", \
-            "0.137952, 0.800681, 2.02966, 5.45493", \
-            "0.138049, 0.80069, 2.02966, 5.45494", \
-            "0.157016, 0.801982, 2.02965, 5.45494" \
+            "0.117289, 0.360825, 0.947658, 2.59324", \
+            "0.117333, 0.360854, 0.947664, 2.59324", \
+            "0.117025, 0.360891, 0.947665, 2.59324", \
+            "0.144386, 0.362131, 0.947597, 2.59337" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.480379, 1.35508, 2.53619, 5.20965", \
-            "0.548436, 1.42647, 2.60802, 5.28105", \
-            "0.756429, 1.64203, 2.82145, 5.50119", \
-            "1.2396, 2.13695, 3.33899, 6.02408" \
+            "0.269673, 0.51168, 0.899359, 1.97613", \
+            "0.345879, 0.589106, 0.977682, 2.0552", \
+            "0.601129, 0.844841, 1.23419, 2.31291", \
+            "1.43912, 1.70365, 2.09498, 3.1728" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.303887, 1.05614, 1.98336, 3.97385", \
-            "0.303901, 1.05609, 1.98332, 3.97384", \
-            "0.305241, 1.0567, 1.98398, 3.97409", \
-            "0.319341, 1.07237, 1.99724, 3.98021" \
+            "0.0554592, 0.330134, 0.851221, 2.30786", \
+            "0.0554595, 0.330074, 0.851244, 2.30786", \
+            "0.0559754, 0.330103, 0.851259, 2.30785", \
+            "0.0847933, 0.341695, 0.855736, 2.30805" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.16241, 0.660064, 1.53938, 3.98061", \
-            "0.24393, 0.740565, 1.62176, 4.06466", \
-            "0.491218, 0.994718, 1.87746, 4.32229", \
-            "1.22991, 2.00701, 2.90605, 5.35748" \
+            "0.719468, 0.984241, 1.39474, 2.54547", \
+            "0.789005, 1.05485, 1.46578, 2.61655", \
+            "0.963518, 1.23157, 1.64365, 2.79449", \
+            "1.3378, 1.6066, 2.01868, 3.16957" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0964033, 0.752672, 1.9459, 5.26686", \
-            "0.0963967, 0.752673, 1.94592, 5.26686", \
-            "0.121215, 0.752668, 1.94592, 5.26686", \
-            "0.228332, 0.859912, 1.94818, 5.26686" \
+            "0.117936, 0.360846, 0.947646, 2.59323", \
+            "0.117936, 0.360994, 0.947657, 2.59324", \
+            "0.117975, 0.36094, 0.947635, 2.59322", \
+            "0.118862, 0.361001, 0.947492, 2.59321" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.386944, 1.27533, 2.45918, 5.13415", \
-            "0.363878, 1.25699, 2.44492, 5.12168", \
-            "0.36185, 1.27084, 2.46789, 5.15271", \
-            "0.263968, 1.36655, 2.62637, 5.34474" \
+            "0.456457, 0.698664, 1.08661, 2.16547", \
+            "0.530669, 0.775591, 1.16464, 2.24349", \
+            "0.795113, 1.04041, 1.42978, 2.50864", \
+            "1.86442, 2.10956, 2.49894, 3.57794" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.300842, 1.05193, 1.98002, 3.97138", \
-            "0.301201, 1.05268, 1.98051, 3.97172", \
-            "0.356125, 1.05912, 1.98396, 3.9738", \
-            "0.491411, 1.21386, 2.06139, 3.99466" \
+            "0.0583909, 0.330728, 0.851261, 2.30786", \
+            "0.0583864, 0.330687, 0.851293, 2.30786", \
+            "0.0583916, 0.330701, 0.851291, 2.30785", \
+            "0.0595238, 0.330803, 0.851256, 2.30787" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.437234, 1.04029, 2.05739, 4.87774", \
-            "0.507616, 1.11262, 2.1317, 4.95173", \
-            "0.757659, 1.35941, 2.38249, 5.20534", \
-            "1.83187, 2.463, 3.49361, 6.3245" \
+            "0.719468, 0.984241, 1.39474, 2.54547", \
+            "0.789005, 1.05485, 1.46578, 2.61655", \
+            "0.963518, 1.23157, 1.64365, 2.79449", \
+            "1.3378, 1.6066, 2.01868, 3.16957" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.137955, 0.800676, 2.02964, 5.45494", \
-            "0.137952, 0.800681, 2.02966, 5.45493", \
-            "0.138049, 0.80069, 2.02966, 5.45494", \
-            "0.228332, 0.859912, 2.02965, 5.45494" \
+            "0.117936, 0.360846, 0.947658, 2.59324", \
+            "0.117936, 0.360994, 0.947664, 2.59324", \
+            "0.117975, 0.36094, 0.947665, 2.59324", \
+            "0.144386, 0.362131, 0.947597, 2.59337" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.480379, 1.35508, 2.53619, 5.20965", \
-            "0.548436, 1.42647, 2.60802, 5.28105", \
-            "0.756429, 1.64203, 2.82145, 5.50119", \
-            "1.2396, 2.13695, 3.33899, 6.02408" \
+            "0.456457, 0.698664, 1.08661, 2.16547", \
+            "0.530669, 0.775591, 1.16464, 2.24349", \
+            "0.795113, 1.04041, 1.42978, 2.50864", \
+            "1.86442, 2.10956, 2.49894, 3.57794" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.303887, 1.05614, 1.98336, 3.97385", \
-            "0.303901, 1.05609, 1.98332, 3.97384", \
-            "0.356125, 1.05912, 1.98398, 3.97409", \
-            "0.491411, 1.21386, 2.06139, 3.99466" \
+            "0.0583909, 0.330728, 0.851261, 2.30786", \
+            "0.0583864, 0.330687, 0.851293, 2.30786", \
+            "0.0583916, 0.330701, 0.851291, 2.30785", \
+            "0.0847933, 0.341695, 0.855736, 2.30805" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00921603, 0.0147026, 0.024389, 0.0515341", \
-            "0.00892245, 0.0146862, 0.0245897, 0.0517284", \
-            "0.0116219, 0.0178877, 0.0276802, 0.0552565", \
-            "0.022158, 0.0295192, 0.0403676, 0.0683233" \
+            "0.0122633, 0.0123063, 0.0124593, 0.0123335", \
+            "0.0124924, 0.012506, 0.0125615, 0.0124433", \
+            "0.0133573, 0.0134328, 0.0135616, 0.0135924", \
+            "0.0171432, 0.0171206, 0.0172346, 0.01734" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0149061, 0.0152914, 0.0152872, 0.015256", \
-            "0.0140797, 0.0145636, 0.0144792, 0.0145063", \
-            "0.0139436, 0.0143248, 0.0145929, 0.0144318", \
-            "0.0147596, 0.0151687, 0.0153185, 0.0155278" \
+            "0.0163416, 0.0169821, 0.0168998, 0.0169549", \
+            "0.016178, 0.0167191, 0.0167869, 0.0168554", \
+            "0.0165898, 0.0171108, 0.0171692, 0.0172282", \
+            "0.0189303, 0.0194022, 0.0194595, 0.01948" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0205239, 0.0287181, 0.0412585, 0.0748885", \
-            "0.0202929, 0.0285323, 0.0409622, 0.0746354", \
-            "0.0204276, 0.0287819, 0.0405562, 0.0748082", \
-            "0.0229415, 0.0311639, 0.0436274, 0.0768457" \
+            "0.0102968, 0.010024, 0.0101545, 0.010086", \
+            "0.0100942, 0.0101359, 0.0101931, 0.0100651", \
+            "0.010122, 0.0102055, 0.0103367, 0.0103664", \
+            "0.0108269, 0.0108913, 0.0110214, 0.0111019" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00398061, 0.00435104, 0.00441552, 0.00443486", \
-            "0.0036779, 0.0039065, 0.00400872, 0.00405547", \
-            "0.00370743, 0.00373312, 0.00383905, 0.00392345", \
-            "0.00593858, 0.004804, 0.00453249, 0.00443447" \
+            "0.0121444, 0.0126041, 0.0126612, 0.0126902", \
+            "0.0123705, 0.0128268, 0.0129099, 0.0129396", \
+            "0.0161722, 0.0165931, 0.0166744, 0.0167089", \
+            "0.0310826, 0.0314673, 0.0315623, 0.0316092" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0205239, 0.0287181, 0.0412585, 0.0748885", \
-            "0.0202929, 0.0285323, 0.0409622, 0.0746354", \
-            "0.0204276, 0.0287819, 0.0405562, 0.0748082", \
-            "0.0229415, 0.0311639, 0.0436274, 0.0768457" \
+            "0.0122633, 0.0123063, 0.0124593, 0.0123335", \
+            "0.0124924, 0.012506, 0.0125615, 0.0124433", \
+            "0.0133573, 0.0134328, 0.0135616, 0.0135924", \
+            "0.0171432, 0.0171206, 0.0172346, 0.01734" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0149061, 0.0152914, 0.0152872, 0.015256", \
-            "0.0140797, 0.0145636, 0.0144792, 0.0145063", \
-            "0.0139436, 0.0143248, 0.0145929, 0.0144318", \
-            "0.0147596, 0.0151687, 0.0153185, 0.0155278" \
+            "0.0163416, 0.0169821, 0.0168998, 0.0169549", \
+            "0.016178, 0.0167191, 0.0167869, 0.0168554", \
+            "0.0165898, 0.0171108, 0.0171692, 0.0172282", \
+            "0.0310826, 0.0314673, 0.0315623, 0.0316092" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0127705, 0.0212062, 0.0333961, 0.0666999", \
-            "0.0125153, 0.0208966, 0.033143, 0.0664306", \
-            "0.0142919, 0.0224562, 0.0342782, 0.0683563", \
-            "0.0268074, 0.0356221, 0.0483664, 0.0817619" \
+            "0.00537958, 0.00541171, 0.0054803, 0.00533615", \
+            "0.00514587, 0.00522948, 0.00533306, 0.00523319", \
+            "0.00542686, 0.00546264, 0.00559982, 0.00565978", \
+            "0.00736404, 0.00719992, 0.0073008, 0.00740613" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0131594, 0.0132339, 0.0132723, 0.0132873", \
-            "0.0128905, 0.0130918, 0.0130986, 0.0131424", \
-            "0.0127344, 0.0129824, 0.0134797, 0.013087", \
-            "0.0131846, 0.013253, 0.013362, 0.0137711" \
+            "0.0146735, 0.0151245, 0.0151311, 0.0151866", \
+            "0.0150644, 0.0154566, 0.0154762, 0.0155339", \
+            "0.0182275, 0.0186712, 0.0187398, 0.0187878", \
+            "0.02886, 0.0291762, 0.0293031, 0.0293641" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0129969, 0.0192675, 0.0292544, 0.0564794", \
-            "0.0134131, 0.0193721, 0.0295642, 0.0569502", \
-            "0.0166567, 0.0234036, 0.0332994, 0.0611652", \
-            "0.0277749, 0.039076, 0.0514193, 0.0798015" \
+            "0.0131958, 0.0129889, 0.0131019, 0.0130095", \
+            "0.0130312, 0.0130823, 0.0131555, 0.0130329", \
+            "0.0129701, 0.0130523, 0.0131847, 0.0132187", \
+            "0.0134462, 0.013516, 0.0136447, 0.0137284" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00404151, 0.00443, 0.00444938, 0.00445316", \
-            "0.00383269, 0.00409263, 0.00414074, 0.0041512", \
-            "0.00422344, 0.00411905, 0.00416083, 0.00417452", \
-            "0.0065731, 0.005615, 0.00524804, 0.00503287" \
+            "0.0121872, 0.012638, 0.0127058, 0.012736", \
+            "0.0121383, 0.0125708, 0.0126407, 0.0126712", \
+            "0.014455, 0.0148905, 0.0149714, 0.0150035", \
+            "0.0269217, 0.0273083, 0.0274057, 0.0274521" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0129969, 0.0212062, 0.0333961, 0.0666999", \
-            "0.0134131, 0.0208966, 0.033143, 0.0664306", \
-            "0.0166567, 0.0234036, 0.0342782, 0.0683563", \
-            "0.0277749, 0.039076, 0.0514193, 0.0817619" \
+            "0.0131958, 0.0129889, 0.0131019, 0.0130095", \
+            "0.0130312, 0.0130823, 0.0131555, 0.0130329", \
+            "0.0129701, 0.0130523, 0.0131847, 0.0132187", \
+            "0.0134462, 0.013516, 0.0136447, 0.0137284" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0131594, 0.0132339, 0.0132723, 0.0132873", \
-            "0.0128905, 0.0130918, 0.0130986, 0.0131424", \
-            "0.0127344, 0.0129824, 0.0134797, 0.013087", \
-            "0.0131846, 0.013253, 0.013362, 0.0137711" \
+            "0.0146735, 0.0151245, 0.0151311, 0.0151866", \
+            "0.0150644, 0.0154566, 0.0154762, 0.0155339", \
+            "0.0182275, 0.0186712, 0.0187398, 0.0187878", \
+            "0.02886, 0.0291762, 0.0293031, 0.0293641" \
           );
         }
       }
@@ -495,16 +495,16 @@ library (snippass_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00751935;
-      rise_capacitance : 0.00751917;
-      fall_capacitance : 0.00751953;
+      capacitance : 0.00443925;
+      rise_capacitance : 0.00444057;
+      fall_capacitance : 0.00443793;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0128604;
-      rise_capacitance : 0.00976176;
-      fall_capacitance : 0.0159591;
+      capacitance : 0.00865725;
+      rise_capacitance : 0.00603958;
+      fall_capacitance : 0.0112749;
     }
   }
 }

@@ -49,28 +49,28 @@ library (snippass_typ_1p20V_25C) {
   }
   cell (leap_xor2_1) {
     area : 19.9584;
-    cell_leakage_power : 159.46;
+    cell_leakage_power : 149.316;
     leakage_power () {
-      value : 137.447;
+      value : 153.174;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 169.503;
+      value : 133.488;
       when : "!A&B";
     }
     leakage_power () {
-      value : 169.503;
+      value : 133.488;
       when : "A&!B";
     }
     leakage_power () {
-      value : 161.386;
+      value : 177.113;
       when : "A&B";
     }
     pin (X) {
       direction : "output";
       function : "(A^B)";
       min_capacitance : 0.001;
-      max_capacitance : 0.128;
+      max_capacitance : 0.2754;
       timing () {
         related_pin : "A";
         sdf_cond : "(B == 1'b0)";
@@ -81,40 +81,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.106426, 0.412626, 0.961051, 2.4877", \
-            "0.16326, 0.473946, 1.02405, 2.55097", \
-            "0.278836, 0.594592, 1.14823, 2.67764", \
-            "0.585849, 0.941133, 1.52263, 3.08058" \
+            "0.393921, 0.560324, 0.820239, 1.55582", \
+            "0.455903, 0.622494, 0.885657, 1.62122", \
+            "0.746976, 0.914516, 1.17778, 1.91341", \
+            "1.94055, 2.11089, 2.37332, 3.10882" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0604938, 0.478174, 1.23679, 3.34846", \
-            "0.0611183, 0.478172, 1.23677, 3.34846", \
-            "0.0678638, 0.479432, 1.23678, 3.34846", \
-            "0.0900831, 0.488915, 1.24619, 3.35071" \
+            "0.0655539, 0.233167, 0.612829, 1.67765", \
+            "0.0655539, 0.233123, 0.612722, 1.67763", \
+            "0.0656544, 0.233253, 0.612784, 1.67765", \
+            "0.0800061, 0.234062, 0.612819, 1.67765" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.317408, 0.797999, 1.45816, 3.00141", \
-            "0.384024, 0.86612, 1.53106, 3.08073", \
-            "0.556612, 1.05382, 1.72716, 3.29087", \
-            "0.866319, 1.39268, 2.13033, 3.75685" \
+            "0.229312, 0.376597, 0.607105, 1.24701", \
+            "0.296998, 0.445511, 0.676851, 1.31676", \
+            "0.429785, 0.577868, 0.809242, 1.44917", \
+            "0.69112, 0.838747, 1.0699, 1.70984" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.167671, 0.588912, 1.1306, 2.33038", \
-            "0.167812, 0.588956, 1.13048, 2.33008", \
-            "0.182907, 0.592127, 1.13207, 2.33064", \
-            "0.189296, 0.628913, 1.20805, 2.37786" \
+            "0.0341817, 0.198404, 0.509114, 1.37984", \
+            "0.0341839, 0.198254, 0.509112, 1.37984", \
+            "0.0342019, 0.198353, 0.509221, 1.37982", \
+            "0.0344369, 0.198495, 0.509186, 1.37981" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.308167, 0.676238, 1.30539, 3.04538", \
-            "0.375397, 0.744469, 1.37346, 3.11297", \
-            "0.525034, 0.894047, 1.52351, 3.26203", \
-            "0.838402, 1.2092, 1.83864, 3.57666" \
+            "0.414904, 0.577601, 0.838676, 1.57423", \
+            "0.482066, 0.64642, 0.908673, 1.64423", \
+            "0.631818, 0.800142, 1.06381, 1.79943", \
+            "0.906275, 1.07533, 1.33881, 2.07445" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0849324, 0.506033, 1.28569, 3.45882", \
-            "0.0849292, 0.505967, 1.28571, 3.45881", \
-            "0.0843869, 0.506046, 1.2857, 3.45881", \
-            "0.0873397, 0.506089, 1.28441, 3.45852" \
+            "0.0650982, 0.23316, 0.612788, 1.67765", \
+            "0.0650991, 0.233241, 0.612781, 1.67765", \
+            "0.0662509, 0.2333, 0.612844, 1.67765", \
+            "0.0674817, 0.233164, 0.612742, 1.67763" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.252384, 0.74384, 1.41418, 2.97958", \
-            "0.325712, 0.815754, 1.48813, 3.05424", \
-            "0.603285, 1.09045, 1.76572, 3.33469", \
-            "1.68933, 2.2534, 2.92875, 4.50631" \
+            "0.236772, 0.382855, 0.613609, 1.25359", \
+            "0.303445, 0.452229, 0.683543, 1.32352", \
+            "0.516731, 0.664688, 0.895521, 1.53554", \
+            "1.22682, 1.37451, 1.60532, 2.24544" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.165665, 0.586882, 1.12863, 2.32833", \
-            "0.165424, 0.587012, 1.1287, 2.32835", \
-            "0.171742, 0.58868, 1.12968, 2.32883", \
-            "0.368785, 0.665565, 1.14649, 2.33514" \
+            "0.0359467, 0.19869, 0.50927, 1.37986", \
+            "0.03595, 0.198883, 0.509259, 1.37986", \
+            "0.0363879, 0.198979, 0.509287, 1.37987", \
+            "0.0368479, 0.199078, 0.509149, 1.37986" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.308167, 0.676238, 1.30539, 3.04538", \
-            "0.375397, 0.744469, 1.37346, 3.11297", \
-            "0.525034, 0.894047, 1.52351, 3.26203", \
-            "0.838402, 1.2092, 1.83864, 3.57666" \
+            "0.414904, 0.577601, 0.838676, 1.57423", \
+            "0.482066, 0.64642, 0.908673, 1.64423", \
+            "0.746976, 0.914516, 1.17778, 1.91341", \
+            "1.94055, 2.11089, 2.37332, 3.10882" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0849324, 0.506033, 1.28569, 3.45882", \
-            "0.0849292, 0.505967, 1.28571, 3.45881", \
-            "0.0843869, 0.506046, 1.2857, 3.45881", \
-            "0.0900831, 0.506089, 1.28441, 3.45852" \
+            "0.0655539, 0.233167, 0.612829, 1.67765", \
+            "0.0655539, 0.233241, 0.612781, 1.67765", \
+            "0.0662509, 0.2333, 0.612844, 1.67765", \
+            "0.0800061, 0.234062, 0.612819, 1.67765" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.317408, 0.797999, 1.45816, 3.00141", \
-            "0.384024, 0.86612, 1.53106, 3.08073", \
-            "0.603285, 1.09045, 1.76572, 3.33469", \
-            "1.68933, 2.2534, 2.92875, 4.50631" \
+            "0.236772, 0.382855, 0.613609, 1.25359", \
+            "0.303445, 0.452229, 0.683543, 1.32352", \
+            "0.516731, 0.664688, 0.895521, 1.53554", \
+            "1.22682, 1.37451, 1.60532, 2.24544" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.167671, 0.588912, 1.1306, 2.33038", \
-            "0.167812, 0.588956, 1.13048, 2.33008", \
-            "0.182907, 0.592127, 1.13207, 2.33064", \
-            "0.368785, 0.665565, 1.20805, 2.37786" \
+            "0.0359467, 0.19869, 0.50927, 1.37986", \
+            "0.03595, 0.198883, 0.509259, 1.37986", \
+            "0.0363879, 0.198979, 0.509287, 1.37987", \
+            "0.0368479, 0.199078, 0.509186, 1.37986" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.25334, 0.621137, 1.24656, 2.98226", \
-            "0.322342, 0.691994, 1.32001, 3.05603", \
-            "0.570586, 0.938396, 1.56846, 3.30721", \
-            "1.48113, 1.89897, 2.54974, 4.30305" \
+            "0.313886, 0.478441, 0.740019, 1.47556", \
+            "0.322018, 0.489485, 0.752837, 1.48846", \
+            "0.338859, 0.507723, 0.771047, 1.50669", \
+            "0.266558, 0.440222, 0.702451, 1.43788" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0848985, 0.506042, 1.28569, 3.45881", \
-            "0.0848857, 0.506012, 1.2857, 3.45882", \
-            "0.0874528, 0.506062, 1.2857, 3.45882", \
-            "0.109061, 0.515321, 1.28721, 3.45882" \
+            "0.0650833, 0.233173, 0.612794, 1.67765", \
+            "0.065041, 0.233085, 0.612831, 1.67765", \
+            "0.0700326, 0.233373, 0.612797, 1.67761", \
+            "0.0860573, 0.234722, 0.612983, 1.67768" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.271904, 0.747401, 1.40423, 2.94048", \
-            "0.338446, 0.819034, 1.48321, 3.02679", \
-            "0.50593, 0.995949, 1.66745, 3.2281", \
-            "0.840398, 1.32663, 2.01049, 3.59229" \
+            "0.167484, 0.313904, 0.544562, 1.18446", \
+            "0.244869, 0.391449, 0.622045, 1.26196", \
+            "0.47712, 0.628019, 0.859111, 1.49908", \
+            "1.16937, 1.33748, 1.56982, 2.21101" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.163878, 0.588498, 1.13057, 2.33054", \
-            "0.163971, 0.588403, 1.13027, 2.33013", \
-            "0.167742, 0.590416, 1.13126, 2.33028", \
-            "0.184314, 0.596719, 1.14528, 2.34385" \
+            "0.0341801, 0.198226, 0.509128, 1.37985", \
+            "0.0341865, 0.198346, 0.509213, 1.37983", \
+            "0.040384, 0.199515, 0.509288, 1.37986", \
+            "0.0602796, 0.211028, 0.515039, 1.38283" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.102151, 0.414359, 0.965079, 2.49293", \
-            "0.18212, 0.492767, 1.04459, 2.57384", \
-            "0.39165, 0.736717, 1.29004, 2.82075", \
-            "1.00176, 1.62646, 2.26828, 3.80887" \
+            "0.395462, 0.55907, 0.820325, 1.55589", \
+            "0.460446, 0.626958, 0.88996, 1.62553", \
+            "0.590881, 0.759252, 1.02295, 1.75856", \
+            "0.849776, 1.01813, 1.28154, 2.01714" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0606722, 0.478169, 1.23677, 3.34846", \
-            "0.0609025, 0.478175, 1.23678, 3.34845", \
-            "0.100442, 0.479018, 1.23677, 3.34845", \
-            "0.17327, 0.6846, 1.30355, 3.34846" \
+            "0.0655543, 0.233105, 0.612799, 1.67765", \
+            "0.0655552, 0.233272, 0.612801, 1.67765", \
+            "0.0661608, 0.233036, 0.612839, 1.67765", \
+            "0.0662366, 0.233312, 0.612678, 1.67753" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.212148, 0.699532, 1.36814, 2.93233", \
-            "0.196826, 0.688885, 1.36173, 2.92799", \
-            "0.181672, 0.707746, 1.38737, 2.96029", \
-            "0.0749009, 0.745206, 1.51402, 3.13247" \
+            "0.267919, 0.413083, 0.643025, 1.28301", \
+            "0.341705, 0.490333, 0.721634, 1.36161", \
+            "0.5942, 0.742264, 0.973338, 1.61336", \
+            "1.49401, 1.64219, 1.873, 2.51301" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.16442, 0.586406, 1.12842, 2.32815", \
-            "0.168807, 0.587363, 1.12903, 2.32852", \
-            "0.211482, 0.603847, 1.13304, 2.33036", \
-            "0.335772, 0.733341, 1.24306, 2.37095" \
+            "0.0359492, 0.198676, 0.509222, 1.37987", \
+            "0.0359543, 0.198797, 0.509237, 1.37984", \
+            "0.0360593, 0.19885, 0.509264, 1.37986", \
+            "0.0375625, 0.199076, 0.509014, 1.37979" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.25334, 0.621137, 1.24656, 2.98226", \
-            "0.322342, 0.691994, 1.32001, 3.05603", \
-            "0.570586, 0.938396, 1.56846, 3.30721", \
-            "1.48113, 1.89897, 2.54974, 4.30305" \
+            "0.395462, 0.55907, 0.820325, 1.55589", \
+            "0.460446, 0.626958, 0.88996, 1.62553", \
+            "0.590881, 0.759252, 1.02295, 1.75856", \
+            "0.849776, 1.01813, 1.28154, 2.01714" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0848985, 0.506042, 1.28569, 3.45881", \
-            "0.0848857, 0.506012, 1.2857, 3.45882", \
-            "0.100442, 0.506062, 1.2857, 3.45882", \
-            "0.17327, 0.6846, 1.30355, 3.45882" \
+            "0.0655543, 0.233173, 0.612799, 1.67765", \
+            "0.0655552, 0.233272, 0.612831, 1.67765", \
+            "0.0700326, 0.233373, 0.612839, 1.67765", \
+            "0.0860573, 0.234722, 0.612983, 1.67768" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.271904, 0.747401, 1.40423, 2.94048", \
-            "0.338446, 0.819034, 1.48321, 3.02679", \
-            "0.50593, 0.995949, 1.66745, 3.2281", \
-            "0.840398, 1.32663, 2.01049, 3.59229" \
+            "0.267919, 0.413083, 0.643025, 1.28301", \
+            "0.341705, 0.490333, 0.721634, 1.36161", \
+            "0.5942, 0.742264, 0.973338, 1.61336", \
+            "1.49401, 1.64219, 1.873, 2.51301" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.16442, 0.588498, 1.13057, 2.33054", \
-            "0.168807, 0.588403, 1.13027, 2.33013", \
-            "0.211482, 0.603847, 1.13304, 2.33036", \
-            "0.335772, 0.733341, 1.24306, 2.37095" \
+            "0.0359492, 0.198676, 0.509222, 1.37987", \
+            "0.0359543, 0.198797, 0.509237, 1.37984", \
+            "0.040384, 0.199515, 0.509288, 1.37986", \
+            "0.0602796, 0.211028, 0.515039, 1.38283" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.010986, 0.0181749, 0.0300044, 0.0624013", \
-            "0.011252, 0.019076, 0.0313387, 0.0642036", \
-            "0.0161933, 0.0243328, 0.037222, 0.0713746", \
-            "0.0347078, 0.0444351, 0.0585354, 0.0947411" \
+            "0.0154869, 0.0158635, 0.0158995, 0.015984", \
+            "0.0158951, 0.0159974, 0.0161298, 0.0162155", \
+            "0.0177065, 0.0177673, 0.0179271, 0.018032", \
+            "0.0266889, 0.0263321, 0.0264243, 0.026558" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0183602, 0.0188362, 0.0188492, 0.0191378", \
-            "0.0175294, 0.0178818, 0.0179432, 0.0182866", \
-            "0.0178143, 0.0182159, 0.0183257, 0.0185879", \
-            "0.0207996, 0.0211946, 0.0215399, 0.0217067" \
+            "0.0201746, 0.0208018, 0.0207611, 0.0208547", \
+            "0.0200657, 0.0207151, 0.0207511, 0.0207764", \
+            "0.0211987, 0.0218726, 0.0219522, 0.0220129", \
+            "0.0256665, 0.0262326, 0.0263044, 0.0263367" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0244892, 0.034126, 0.0485335, 0.0873708", \
-            "0.024248, 0.0342087, 0.0490602, 0.0882563", \
-            "0.0251968, 0.0351732, 0.0503763, 0.0908048", \
-            "0.0300202, 0.0399616, 0.0552723, 0.0963188" \
+            "0.0129117, 0.0128269, 0.0128851, 0.0130392", \
+            "0.0127283, 0.0128206, 0.0129906, 0.0130739", \
+            "0.0131189, 0.0131906, 0.0133743, 0.0134684", \
+            "0.0152331, 0.0152743, 0.0154359, 0.0155348" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00495226, 0.00544517, 0.00554226, 0.00563258", \
-            "0.00461868, 0.00487291, 0.00504122, 0.00517357", \
-            "0.00522368, 0.00498815, 0.00508047, 0.0052306", \
-            "0.0116092, 0.00914624, 0.00809005, 0.00746721" \
+            "0.0142544, 0.0147037, 0.0147324, 0.0147698", \
+            "0.0155029, 0.0161203, 0.016243, 0.0162825", \
+            "0.0229193, 0.0234171, 0.0235211, 0.0235713", \
+            "0.0489415, 0.0493581, 0.0494685, 0.0495368" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0244892, 0.034126, 0.0485335, 0.0873708", \
-            "0.024248, 0.0342087, 0.0490602, 0.0882563", \
-            "0.0251968, 0.0351732, 0.0503763, 0.0908048", \
-            "0.0347078, 0.0444351, 0.0585354, 0.0963188" \
+            "0.0154869, 0.0158635, 0.0158995, 0.015984", \
+            "0.0158951, 0.0159974, 0.0161298, 0.0162155", \
+            "0.0177065, 0.0177673, 0.0179271, 0.018032", \
+            "0.0266889, 0.0263321, 0.0264243, 0.026558" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0183602, 0.0188362, 0.0188492, 0.0191378", \
-            "0.0175294, 0.0178818, 0.0179432, 0.0182866", \
-            "0.0178143, 0.0182159, 0.0183257, 0.0185879", \
-            "0.0207996, 0.0211946, 0.0215399, 0.0217067" \
+            "0.0201746, 0.0208018, 0.0207611, 0.0208547", \
+            "0.0200657, 0.0207151, 0.0207511, 0.0207764", \
+            "0.0229193, 0.0234171, 0.0235211, 0.0235713", \
+            "0.0489415, 0.0493581, 0.0494685, 0.0495368" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0148799, 0.0249023, 0.0390139, 0.0773244", \
-            "0.0148945, 0.024957, 0.0397374, 0.0785951", \
-            "0.0201554, 0.0299371, 0.0452175, 0.0856604", \
-            "0.0429413, 0.0545184, 0.0708747, 0.112941" \
+            "0.00664647, 0.0067559, 0.00690071, 0.00697798", \
+            "0.00645357, 0.00653572, 0.00670381, 0.00679668", \
+            "0.00751996, 0.0074383, 0.00760952, 0.00773119", \
+            "0.0123399, 0.0119717, 0.0120783, 0.012212" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.01634, 0.0164716, 0.0165615, 0.016825", \
-            "0.0159652, 0.0162144, 0.016358, 0.0167665", \
-            "0.0160102, 0.0162825, 0.0164028, 0.01678", \
-            "0.0177665, 0.0176448, 0.017798, 0.0179531" \
+            "0.0180999, 0.0184033, 0.0183706, 0.0184469", \
+            "0.019446, 0.0200277, 0.0200617, 0.0200857", \
+            "0.0252669, 0.0257799, 0.0259134, 0.0259689", \
+            "0.0448522, 0.0450851, 0.0452543, 0.0453481" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0157255, 0.0237203, 0.0358148, 0.0684121", \
-            "0.0171327, 0.0249333, 0.0374455, 0.070614", \
-            "0.0230043, 0.0328552, 0.0460552, 0.0804682", \
-            "0.0435702, 0.0605748, 0.0794322, 0.117833" \
+            "0.0166862, 0.0166573, 0.0167959, 0.0169308", \
+            "0.0164608, 0.0164457, 0.0165666, 0.0166523", \
+            "0.0166229, 0.0167447, 0.0169311, 0.0170228", \
+            "0.0183448, 0.0183936, 0.0185535, 0.0186572" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00499359, 0.0054958, 0.00552579, 0.00559513", \
-            "0.00489394, 0.00517231, 0.00527917, 0.00536026", \
-            "0.00606144, 0.0056402, 0.00564883, 0.00569221", \
-            "0.0122658, 0.00996669, 0.00915466, 0.00848611" \
+            "0.0142848, 0.0148097, 0.0148667, 0.0149056", \
+            "0.014708, 0.0152895, 0.0154061, 0.0154462", \
+            "0.0204449, 0.0209249, 0.0210064, 0.0210532", \
+            "0.0425935, 0.0430115, 0.04313, 0.043199" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0157255, 0.0249023, 0.0390139, 0.0773244", \
-            "0.0171327, 0.024957, 0.0397374, 0.0785951", \
-            "0.0230043, 0.0328552, 0.0460552, 0.0856604", \
-            "0.0435702, 0.0605748, 0.0794322, 0.117833" \
+            "0.0166862, 0.0166573, 0.0167959, 0.0169308", \
+            "0.0164608, 0.0164457, 0.0165666, 0.0166523", \
+            "0.0166229, 0.0167447, 0.0169311, 0.0170228", \
+            "0.0183448, 0.0183936, 0.0185535, 0.0186572" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.01634, 0.0164716, 0.0165615, 0.016825", \
-            "0.0159652, 0.0162144, 0.016358, 0.0167665", \
-            "0.0160102, 0.0162825, 0.0164028, 0.01678", \
-            "0.0177665, 0.0176448, 0.017798, 0.0179531" \
+            "0.0180999, 0.0184033, 0.0183706, 0.0184469", \
+            "0.019446, 0.0200277, 0.0200617, 0.0200857", \
+            "0.0252669, 0.0257799, 0.0259134, 0.0259689", \
+            "0.0448522, 0.0450851, 0.0452543, 0.0453481" \
           );
         }
       }
@@ -495,16 +495,16 @@ library (snippass_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00769511;
-      rise_capacitance : 0.00769353;
-      fall_capacitance : 0.00769668;
+      capacitance : 0.00459075;
+      rise_capacitance : 0.00459171;
+      fall_capacitance : 0.00458979;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0129761;
-      rise_capacitance : 0.00992667;
-      fall_capacitance : 0.0160255;
+      capacitance : 0.00876685;
+      rise_capacitance : 0.0061972;
+      fall_capacitance : 0.0113365;
     }
   }
 }

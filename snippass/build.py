@@ -31,7 +31,7 @@ from .errors import SnipError, StageError, cli_error, progress
 from .fileio import atomic_path, write_text
 from .layout.gds import layout_cell, merge_gds
 from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
-from .logic.sizes import DEFAULTS, design_of
+from .logic.sizes import design_of
 from .logic.spec import CellSpec, function_expr, load_spec
 from .verify import (abut, bench, characterise, drc, kit_liberty, leakage, lvs, netmap, pex, sim, timing,
                      xor_kit)
@@ -39,10 +39,6 @@ from .views import datasheet, lef, liberty, verilog
 
 # The library: the cells `make` ships (each measured against its kit cell, bench.KIT_CELL).
 CELLS = ("leap_xor2_1",)
-# A shipped cell still drawn with an older design than its chosen one (sizes.CELL_DESIGNS): the
-# gate-matrix placer and column router cannot route the chosen design; the solver layout will
-# draw it. Each entry is a gap-list row (`design/<cell>`) until it is removed.
-DRAWN_DESIGNS = {"leap_xor2_1": DEFAULTS[("leap", 1)]}  # the issue-2 inverter regenerator
 CORNERS = tuple(sim.CORNERS)  # every corner the benches know: the kit's 1.2 V corners
 LIB_NAME = "snippass"
 FANOUT = 4
@@ -87,6 +83,8 @@ class CellResult:
     lvs: str                                        # "match" (the build stops otherwise)
     placer: str                                     # the layout engines that drew it
     router: str
+    bound_sites: int = 0                            # the width bound (layout/bound.py)
+    metal2_um2: float = 0.0                         # Metal2 the cell takes from the block router
     timing: dict = field(default_factory=dict)      # corner -> CellTiming
     leak: dict = field(default_factory=dict)        # corner -> {vector: LeakRow}
     kit_leak: dict = field(default_factory=dict)
@@ -94,8 +92,8 @@ class CellResult:
 
 
 def drawn_netlist(spec: CellSpec) -> Netlist:
-    """The netlist a shipped cell is drawn from: its chosen design unless DRAWN_DESIGNS says."""
-    return cell_netlist(spec, design=DRAWN_DESIGNS.get(spec.name))
+    """The netlist a shipped cell is drawn from: its chosen design (sizes.CELL_DESIGNS)."""
+    return cell_netlist(spec)
 
 
 def stage_netlist(spec: CellSpec) -> tuple[Netlist, Path, Path]:
@@ -187,13 +185,14 @@ def build_cell(name: str) -> CellResult:
     progress(name, "netlist", f"{len(nl.devices)} transistors", time.monotonic() - t0)
     t0 = time.monotonic()
     gds, info = layout_cell(nl, kit.run_dir("layout", name))
-    progress(name, "layout", f"{round(info.width_um / _site_um())} sites, {info.width_um:g} um",
-             time.monotonic() - t0)
+    progress(name, "layout", f"{info.width_sites} sites (bound {info.bound_sites}), {info.width_um:g} um, "
+             f"Metal2 {info.metal2_um2:g} um2", time.monotonic() - t0)
     drc_items, lvs_verdict = stage_signoff(name, gds, cdl)
     res = CellResult(name=name, kit_cell=bench.KIT_CELL[name], spec=spec, netlist=nl, cdl=cdl, gds=gds,
                      pex=stage_pex(nl, gds, cdl), width_um=info.width_um, height_um=info.height_um,
                      transistors=info.transistors, drc_items=drc_items, lvs=lvs_verdict,
-                     placer=info.placer, router=info.router)
+                     placer=info.placer, router=info.router, bound_sites=info.bound_sites,
+                     metal2_um2=info.metal2_um2)
     stage_sim(res)
     stage_liberty(res)
     return res
@@ -291,6 +290,8 @@ def cell_figures(r: CellResult) -> dict:
         "chosen_regenerator": design_of(r.name, r.spec.family, r.spec.drive).regenerator,
         "width_um": round(r.width_um, 3), "height_um": round(r.height_um, 3),
         "width_sites": int(round(r.width_um / _site_um())),
+        "bound_sites": r.bound_sites, "kit_width_sites": _kit_width_sites(r.kit_cell),
+        "metal2_um2": r.metal2_um2,
         "area_um2": round(r.width_um * r.height_um, 4),
         "leakage_pw": leak, "kit_leakage_pw": kleak,
         "delay": delay_point(r),

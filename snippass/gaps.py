@@ -2,7 +2,8 @@
 
 Two sources of rows, each keyed by its id (a row's first cell):
   - a figure the build or the schematic check measured that misses a team limit
-    (snippass/limits.py): `misses(figures, schematic)`;
+    (snippass/limits.py) or a shipped cell wider than its width bound (layout/bound.py):
+    `misses(figures, schematic)`;
   - an item of the brief (docs/brief.yaml) whose evidence is missing: `brief.missing()`.
 `python -m snippass.gaps` prints the list with what each row waits for, and exits 1 when the
 list is not current both ways: a missed item without a row, or a row whose item is now met.
@@ -60,6 +61,9 @@ def misses(figures: dict, schematic: dict | None = None) -> dict[str, str]:
             if not leakage_ok(ours, theirs):
                 out[f"leakage/{name}/{c}"] = (f"worst vector {max(ours):.3f} pW above kit "
                                               f"{f['kit_cell']} worst {leakage_limit_pw(theirs):.3f} pW")
+        if f.get("bound_sites") and f["width_sites"] > f["bound_sites"]:
+            out[f"width/{name}"] = (f"{f['width_sites']} sites, over its bound {f['bound_sites']} "
+                                    f"(kit {f['kit_cell']} {f.get('kit_width_sites', '?')})")
         d = f["delay"]
         worst = max(d["ours_rise_ns"] / d["kit_rise_ns"], d["ours_fall_ns"] / d["kit_fall_ns"])
         if not (delay_ok(d["ours_rise_ns"], d["kit_rise_ns"]) and delay_ok(d["ours_fall_ns"], d["kit_fall_ns"])):

@@ -64,7 +64,8 @@ def test_lvs_mismatch_midway_keeps_last_good(last_good, monkeypatch, capsys):
     assert_kept(b, lib, before)
     # progress: one line per stage as it ends, its figure and wall time
     lines = out.splitlines()
-    for want in (r"leap_xor2_1 netlist: 9 transistors \(\d+ s\)", r"leap_xor2_1 layout: 11 sites, 5\.28 um \(\d+ s\)",
+    for want in (r"leap_xor2_1 netlist: 11 transistors \(\d+ s\)",
+                 r"leap_xor2_1 layout: \d+ sites \(bound 9\), [\d.]+ um, Metal2 [\d.]+ um2 \(\d+ s\)",
                  r"leap_xor2_1 lvs: MISMATCH \(\d+ s\)"):
         assert any(re.fullmatch(want, ln) for ln in lines), (want, out)
     assert not any(ln.startswith("leap_xor2_1 pex") for ln in lines), out

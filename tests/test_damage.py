@@ -66,18 +66,16 @@ def test_removed_only_contact_is_caught_by_lvs(tmp_path):
 
 
 def _cut_pass_node(tmp_path) -> Path:
-    """Remove the via that joins the pass node to the output inverter's gate pad."""
+    """Remove the gate contacts that join the pass node's Metal1 to the regenerator's gate poly."""
     ly, cell = _layout()
-    vias = json.loads((kit.BUILD / "layout" / CELL / "layout.json").read_text())["vias"]
+    contacts = json.loads((kit.BUILD / "layout" / CELL / "layout.json").read_text())["gate_contacts"]
     node = build.drawn_netlist(load_spec(CELL)).pass_nodes[0]
-    polys = kdb.Region(cell.shapes(_layer(ly, "GatPoly")))
-    via_layer = _layer(ly, "Via1")
-    target = [(x, y) for n, x, y in vias if n == node
-              and polys.interacting(kdb.Region(kdb.Box(x - 1, 0, x + 1, load_rules().dbu(load_rules().height_um)))).count()]
-    assert target, "pass node has a via on a gate column"
-    for s in list(cell.shapes(via_layer).each()):
+    target = {(x, y) for n, x, y in contacts if n == node}
+    assert target, "the pass node reaches its gates through a gate contact"
+    cont = _layer(ly, "Cont")
+    for s in list(cell.shapes(cont).each()):
         if (s.bbox().center().x, s.bbox().center().y) in target:
-            cell.shapes(via_layer).erase(s)
+            cell.shapes(cont).erase(s)
     return _write(ly, tmp_path / "cut.gds")
 
 

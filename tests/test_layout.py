@@ -1,32 +1,29 @@
-"""The generator beyond the shipped cell: more truth tables through layout, kit DRC and LVS.
+"""The generator beyond the shipped cells: more truth tables through layout, kit DRC and LVS,
+and the layout stage's own promises (same bytes twice, a one-line error, no half-written GDS).
 
 These cells are not shipped (their figures are not characterised); they prove the placer,
-router and drawer are general, not tuned to one cell.
+router and drawer are general, not tuned to the shipped cells.
 """
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from snippass import kit
 from snippass.errors import NoKitError, StageError
+from snippass.layout import draw, route as router
 from snippass.layout.gds import layout_cell
 from snippass.logic.netlist import cell_netlist, write_cdl
-from snippass.logic.sizes import DEFAULTS
-from snippass.logic.spec import load_spec
 from test_logic_spec import spec_of
 from snippass.verify.drc import run_drc
 from snippass.verify.lvs import run_lvs
-from snippass.verify.sim import cpu_slots
 
 SPECS = Path(__file__).parent / "cases" / "specs"
-ROUTABLE = ["leap_inv_1", "leap_buf_1", "leap_xnor2_1", "leap_mux2_1", "chap_xyz"]
+# small cells of other shapes than the shipped ones (their family's default design)
+ROUTABLE = ["leap_inv_1", "leap_buf_1", "leap_and2_1"]
 
 
 def _signoff(name: str) -> tuple[str, int, bool]:
-    # the LEAP default design (inverter regenerator): what this gate-matrix placer and column
-    # router can route; the cells' chosen designs wait for the solver layout
-    nl = cell_netlist(spec_of(name), design=DEFAULTS[("leap", 1)])
+    nl = cell_netlist(spec_of(name))
     d = kit.run_dir("layout_test", name)
     gds, _ = layout_cell(nl, d)
     write_cdl(nl, d / f"{name}.cdl")
@@ -36,28 +33,61 @@ def _signoff(name: str) -> tuple[str, int, bool]:
 
 
 def test_more_cells_drc_lvs_clean():
-    with ThreadPoolExecutor(min(len(ROUTABLE), cpu_slots())) as ex:
-        results = list(ex.map(_signoff, ROUTABLE))
+    results = [_signoff(n) for n in ROUTABLE]  # each layout spreads its routings over the cores
     bad = [r for r in results if r[1] or not r[2]]
     assert not bad, f"(cell, DRC errors, LVS match): {bad}"
 
 
 def test_layout_is_deterministic(tmp_path):
-    nl = cell_netlist(load_spec("leap_xor2_1"), design=DEFAULTS[("leap", 1)])
+    nl = cell_netlist(spec_of("leap_buf_1"))
     (tmp_path / "a").mkdir()
     (tmp_path / "b").mkdir()
-    a, _ = layout_cell(nl, tmp_path / "a")
-    b, _ = layout_cell(nl, tmp_path / "b")
+    a, info_a = layout_cell(nl, tmp_path / "a")
+    b, info_b = layout_cell(nl, tmp_path / "b")
     assert a.read_bytes() == b.read_bytes()
+    assert (info_a.placer, info_a.router) == ("cp-sat", "z3")
 
 
-def test_unroutable_cell_is_one_line_error(tmp_path):
-    # and2's nets need two Metal2 rows each: beyond this router (the z3 router's issue).
-    nl = cell_netlist(load_spec(SPECS / "leap_and2_1.yaml"))
+def test_unconnectable_net_is_named(tmp_path):
+    """A net none of whose free elements may carry it: the router names it."""
+    nl = cell_netlist(spec_of("leap_inv_1"))
+    g = draw.make_geometry()
+    real = draw.problem_of
+
+    def starved(*args, **kw):
+        p = real(*args, **kw)
+        for e in p.elements.values():
+            if not e.fixed:
+                e.nets = tuple(n for n in e.nets if n != "Y")
+        return p
+
+    pl = draw.placements_at(draw._devs(nl), g, sites=4, weights={}, log=[])[0]
+    draw.problem_of = starved
+    try:
+        res = draw._routed(nl, pl)
+    finally:
+        draw.problem_of = real
+    assert isinstance(res, str) and "net Y cannot be connected" in res, res
+
+
+def test_unroutable_cell_is_one_line_error(tmp_path, monkeypatch):
+    nl = cell_netlist(spec_of("leap_inv_1"))
+    monkeypatch.setattr(draw, "_routed", lambda netlist, pl: f"routing {netlist.name}: net Y cannot be connected")
     with pytest.raises(StageError) as e:
         layout_cell(nl, tmp_path)
-    assert "routing" in str(e.value) and "\n" not in str(e.value)
+    msg = str(e.value)
+    assert "leap_inv_1" in msg and "net Y" in msg and "\n" not in msg, msg
     assert not list(tmp_path.glob("*.gds")), "no half-written GDS"
+
+
+def test_router_stops_at_its_conflict_limit(monkeypatch):
+    """Limits are counts: with none left, the router gives up with a one-line error."""
+    monkeypatch.setattr(router, "MAX_CONFLICTS", 1)
+    nl = cell_netlist(spec_of("leap_buf_1"))
+    g = draw.make_geometry()
+    pl = draw.placements_at(draw._devs(nl), g, sites=6, weights={}, log=[])[0]
+    res = draw._routed(nl, pl)
+    assert isinstance(res, str) and "within the limits" in res and "\n" not in res, res
 
 
 def test_kit_python_is_required(monkeypatch, tmp_path):

@@ -1,22 +1,29 @@
-"""Draw a cell with klayout.db: row template, devices, Metal1/Metal2 routing, pins.
+"""Draw a cell with klayout.db: row template, devices, the routed Metal1 / GatPoly, pins.
 
-`draw_cell(netlist, layout)` places (place.py), routes (route.py) and draws into a new cell of
-`layout`. Every figure comes from Geometry (geometry.py), itself derived from the rule table.
+`draw_cell(netlist, layout)` asks the CP-SAT placer (place.py) for placements from the width
+bound (bound.py) upwards and the z3 router (route.py) to route each over its grid (grid.py),
+until one routes; then draws it into a new cell of `layout`. Every figure comes from Geometry
+(geometry.py), itself derived from the rule table.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import os
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from ..errors import StageError
 from ..logic.netlist import Netlist
 from ..rules import load_rules
+from .bound import devices_of, width_bound
 from .geometry import Geometry, make_geometry
-from .place import ENGINE as PLACER, Dev, GateSlot, Placement, place
-from .route import ENGINE as ROUTER, Pin, Routing, route
+from .grid import Frame, activ_rects, frame_of, problem_of
+from .place import ENGINE as PLACER, EXTRA_SITES, Dev, Placement, WEIGHT_PASS, placements_at
+from .route import ENGINE as ROUTER, Problem, Routing, route
 
-SUPPLIES = {"VSS": "bottom", "VDD": "top"}
 UM_DIGITS = 4  # um figures in reports: 0.1 nm, finer than the 5 nm grid
+LAYER_NAMES = {"m1": "Metal1", "poly": "GatPoly", "cont": "Cont", "m2": "Metal2", "via": "Via1"}
 
 
 @dataclass(frozen=True)
@@ -24,16 +31,92 @@ class CellLayout:
     name: str
     width_um: float
     height_um: float
-    ncols: int
+    width_sites: int
+    bound_sites: int                  # the width bound (bound.py)
     transistors: int
-    placer: str                                   # the engines that drew it (place.ENGINE, route.ENGINE)
+    placer: str                       # the engines that drew it (place.ENGINE, route.ENGINE)
     router: str
-    vias: tuple[tuple[str, int, int], ...] = ()   # (net, x, y) in dbu: where each net changes layer
+    metal2_um2: float                 # Metal2 the cell takes from the block router
+    gate_contacts: tuple[tuple[str, int, int], ...] = ()   # (net, x, y) dbu: Cont on GatPoly
+    placement_log: tuple[dict, ...] = ()                   # every CP-SAT solve
+    routing_log: tuple[dict, ...] = ()                     # every z3 routing tried
+    pins: dict = field(default_factory=dict)               # net -> (x, y) dbu: its pin-grid point
 
 
 def _devs(netlist: Netlist) -> list[Dev]:
     return [Dev(d.name, "N" if d.kind == "nmos" else "P", d.g, (d.s, d.d), d.w_um, d.l_um)
             for d in netlist.devices]
+
+
+def _pin_grid(g: Geometry) -> tuple[int, int]:
+    """The kit's pin lines: x = k*site (Metal1 tracks), y = k*Metal1 pitch of the tech LEF."""
+    return g.site, g.d(g.r.raw["tracks_tech_lef"]["Metal1"]["pitch_um"])
+
+
+def _shapes(p: Problem, used: dict[tuple, str]) -> dict[str, list[tuple[tuple, str, tuple]]]:
+    out: dict[str, list] = {}
+    for key, net in used.items():
+        for layer, rects in p.elements[key].shapes.items():
+            for r in rects:
+                out.setdefault(layer, []).append((r, net, key))
+    return out
+
+
+def _region(items) -> kdb.Region:
+    reg = kdb.Region()
+    for r, _, _ in items:
+        reg.insert(kdb.Box(*r))
+    return reg.merged()
+
+
+def pin_piece(p: Problem, used: dict[tuple, str], net: str, pin_grid: tuple[int, int]):
+    """The Metal1 piece of an I/O net that crosses a pin-grid line in x and one in y, and a
+    point on it for the label: (polygon, (x, y)), or None."""
+    px, py = pin_grid
+    rects = [kdb.Box(*r) for k, n in sorted(used.items()) if n == net for r in p.elements[k].shapes.get("m1", [])]
+    for poly in kdb.Region(rects).merged().each():
+        box = poly.bbox()
+        inside = kdb.Region(poly)
+        # a line is crossed where a 1 dbu strip along it overlaps the piece
+        xs = [x for x in range(-(-box.left // px) * px, box.right, px)
+              if inside.overlapping(kdb.Region(kdb.Box(x, box.bottom, x + 1, box.top))).count()]
+        ys = [y for y in range(-(-box.bottom // py) * py, box.top, py)
+              if inside.overlapping(kdb.Region(kdb.Box(box.left, y, box.right, y + 1))).count()]
+        if xs and ys:
+            on = next(r for r in rects if inside.interacting(kdb.Region(r)).count())
+            return poly, (on.center().x, on.center().y)
+    return None
+
+
+def check_routing(p: Problem, used: dict[tuple, str], pin_grid: tuple[int, int]) -> list[tuple[str, list[tuple]]]:
+    """KLayout's space, width and area checks on the merged routed layers, and one Metal1
+    piece on the pin grid per I/O net present; each problem with the elements behind it."""
+    problems = []
+    for layer, items in sorted(_shapes(p, used).items()):
+        reg = _region(items)
+
+        def keys_in(box: kdb.Box) -> list[tuple]:
+            b = box.enlarged(1, 1)
+            return sorted({k for r, _, k in items if kdb.Box(*r).touches(b)})
+
+        space = p.space.get(layer)
+        found = []
+        if space:
+            found += [("space", ep.bbox()) for ep in reg.space_check(space).each()]
+        if layer in p.width:
+            found += [("width", ep.bbox()) for ep in reg.width_check(p.width[layer]).each()]
+        for kind, box in found:
+            problems.append((f"{layer} {kind}", keys_in(box)))
+        if layer in p.area:
+            for poly in reg.each():
+                if poly.area() < p.area[layer]:
+                    inside = kdb.Region(poly)
+                    keys = sorted({k for r, _, k in items if inside.interacting(kdb.Region(kdb.Box(*r))).count()})
+                    problems.append((f"{layer} area", keys))
+    for net in sorted(set(p.io_nets) & set(used.values())):
+        if pin_piece(p, used, net, pin_grid) is None:
+            problems.append((f"pin {net}", sorted(k for k, n in used.items() if n == net and "m1" in p.elements[k].shapes)))
+    return problems
 
 
 class _Painter:
@@ -56,82 +139,88 @@ class _Painter:
             self.cell.shapes(li).insert(self.regions[name].merged())
 
 
-def _row_span(g: Geometry, row: str, w: int) -> tuple[int, int]:
-    return (g.yn0, g.yn0 + w) if row == "N" else (g.yp1 - w, g.yp1)
+def _routed(netlist: Netlist, pl: Placement):
+    """Route one placement (a worker's job): (frame, problem, routing) or the error text."""
+    g = make_geometry()
+    devs = _devs(netlist)
+    fr = frame_of(pl, g, max(d.w_um for d in devs if d.row == "N"), max(d.w_um for d in devs if d.row == "P"))
+    try:
+        prob = problem_of(netlist.name, pl, g, fr, io_nets=tuple(netlist.inputs) + tuple(netlist.outputs),
+                          pass_nets=tuple(netlist.pass_nodes), pin_grid=_pin_grid(g))
+        rt = route(prob, lambda used: check_routing(prob, used, _pin_grid(g)))
+    except StageError as e:
+        return str(e)
+    return fr, prob, rt
 
 
-def _pad(g: Geometry, pl: Placement, col: int, row: str) -> tuple[int, int]:
-    other = "P" if row == "N" else "N"
-    o = pl.gates[other][col]
-    mine = pl.gates[row][col]
-    if isinstance(o, GateSlot) and o.dev.gate == mine.dev.gate:
-        return g.pad_mid
-    return g.pad_lo if row == "N" else g.pad_hi
-
-
-def _diff_height(g: Geometry, pl: Placement, row: str, col: int) -> int:
-    ws = [g.d(s.dev.w_um) for c in (col - 1, col + 1) if 0 <= c < pl.ncols
-          for s in [pl.gates[row][c]] if isinstance(s, GateSlot)]
-    return max(ws)
+def _route_cell(netlist: Netlist, g: Geometry, first_sites: int):
+    """Widths from the bound up; at each, the placer's best candidates routed side by side
+    (one process each, as many as the cores allow) and the first that routes, in the
+    placer's order, taken: the same result however many cores."""
+    devs = _devs(netlist)
+    weights = {n: WEIGHT_PASS for n in netlist.pass_nodes}
+    place_log: list[dict] = []
+    route_log: list[dict] = []
+    workers = max(1, len(os.sched_getaffinity(0)))
+    last = "no placement"
+    for sites in range(first_sites, first_sites + EXTRA_SITES + 1):
+        cands = placements_at(devs, g, sites=sites, weights=weights, log=place_log)
+        if not cands:
+            continue
+        with ProcessPoolExecutor(min(workers, len(cands))) as ex:
+            results = list(ex.map(_routed, [netlist] * len(cands), cands))
+        for i, (pl, res) in enumerate(zip(cands, results)):
+            if isinstance(res, str):
+                route_log.append({"sites": sites, "candidate": i, "error": res})
+                last = res
+                continue
+            fr, prob, rt = res
+            route_log.append({"sites": sites, "candidate": i, **rt.stats})
+            return pl, fr, prob, rt, place_log, route_log
+    raise StageError(f"no routable placement up to {first_sites + EXTRA_SITES} sites (last: {last})")
 
 
 def draw_cell(netlist: Netlist, layout: kdb.Layout) -> CellLayout:
-    devs = _devs(netlist)
-    g = make_geometry(max(d.w_um for d in devs if d.row == "N"), max(d.w_um for d in devs if d.row == "P"),
-                      max(d.l_um for d in devs))
-    pl = place(devs)
-    width = g.width(pl.ncols)
+    g = make_geometry()
+    bound = width_bound(devices_of(netlist), ports=set(netlist.ports))
+    try:
+        pl, fr, prob, rt, place_log, route_log = _route_cell(netlist, g, bound.sites)
+    except StageError as e:
+        raise StageError(f"layout {netlist.name}: {e}") from None
     cell = layout.create_cell(netlist.name)
     p = _Painter(layout, cell)
-    r = g.r
-    d = g.d
-    _template(p, g, width)
-
-    pins: list[Pin] = []
-    for row in ("N", "P"):
-        for c in range(0, pl.ncols, 2):
-            net = pl.d_nets[row][c]
-            if net is None:
-                continue
-            if pl.contact[row][c]:
-                lo, hi = _row_span(g, row, _diff_height(g, pl, row, c))
-                ys = g.contacts(lo, hi, from_top=(row == "P"))
-                x = g.x(c)
-                for y in ys:
-                    p.box("Cont", x - g.cont // 2, y, x + g.cont // 2, y + g.cont)
-                pins.append(Pin(net, c, min(ys) - d(r.M1_c1), max(ys) + g.cont + d(r.M1_c1)))
-        for c in range(1, pl.ncols, 2):
-            slot = pl.gates[row][c]
-            if slot is None:
-                continue
-            lo_x, hi_x = g.x(c - 1) - g.act_ext, g.x(c + 1) + g.act_ext
-            if slot == "pass":  # diffusion carried across an empty gate column
-                w = min(_diff_height(g, pl, row, c - 1), _diff_height(g, pl, row, c + 1))
-                p.box("Activ", lo_x, *_row_span(g, row, w)[:1], hi_x, _row_span(g, row, w)[1])
-                continue
-            a0, a1 = _row_span(g, row, d(slot.dev.w_um))
-            p.box("Activ", lo_x, a0, hi_x, a1)
-            x, half_l = g.x(c), d(slot.dev.l_um) // 2
-            pad = _pad(g, pl, c, row)
-            if row == "N":
-                p.box("GatPoly", x - half_l, a0 - d(r.Gat_c), x + half_l, pad[1])
-            else:
-                p.box("GatPoly", x - half_l, pad[0], x + half_l, a1 + d(r.Gat_c))
-            p.box("GatPoly", x - g.pad_w // 2, pad[0], x + g.pad_w // 2, pad[1])
-            cy = pad[0] + d(r.Cnt_d)
-            p.box("Cont", x - g.cont // 2, cy, x + g.cont // 2, cy + g.cont)
-            pins.append(Pin(slot.dev.gate, c, cy - d(r.M1_c1), cy + g.cont + d(r.M1_c1)))
-    # One pin per (net, column, extent): a shared gate pad appears once.
-    pins = sorted(set(pins), key=lambda q: (q.col, q.lo, q.net))
-
-    io = tuple(netlist.inputs) + tuple(netlist.outputs)
-    rt = route(pins, SUPPLIES, pl.ncols, width, g, io_nets=io)
-    _wires(p, g, rt, io)
+    _template(p, g, fr.width)
+    _devices(p, g, pl, fr)
+    for layer, items in _shapes(prob, rt.used).items():
+        for r, _, _ in items:
+            p.box(LAYER_NAMES[layer], *r)
+    pins = _pins(p, prob, rt, netlist, g)
+    metal2 = p.regions.get("Metal2", kdb.Region()).merged().area() * g.r.dbu_um ** 2
     p.flush()
-    _labels(p, g, rt, io, width)
-    vias = tuple((n, g.x(c), y) for n, c, y in sorted(rt.vias))
-    return CellLayout(netlist.name, round(width * r.dbu_um, UM_DIGITS), round(g.height * r.dbu_um, UM_DIGITS), pl.ncols,
-                      len(devs), PLACER, ROUTER, vias)
+    r = g.r
+    contacts = tuple(sorted((net, fr.xs[k[1]], fr.ys[k[2]]) for k, net in rt.used.items() if k[0] == "ct"))
+    return CellLayout(netlist.name, round(fr.width * r.dbu_um, UM_DIGITS), round(g.height * r.dbu_um, UM_DIGITS),
+                      pl.width_sites, bound.sites, len(netlist.devices), PLACER, ROUTER, round(metal2, UM_DIGITS), contacts,
+                      tuple(place_log), tuple(route_log), pins)
+
+
+def _devices(p: _Painter, g: Geometry, pl: Placement, fr: Frame) -> None:
+    for rect in activ_rects(pl, g, fr):
+        p.box("Activ", *rect)
+
+
+def _pins(p: _Painter, prob: Problem, rt: Routing, netlist: Netlist, g: Geometry) -> dict:
+    """Each I/O net's pin: its Metal1 piece on the pin grid (check_routing made sure of one)."""
+    pins = {}
+    for net in tuple(netlist.inputs) + tuple(netlist.outputs):
+        poly, (x, y) = pin_piece(prob, rt.used, net, _pin_grid(g))
+        p.regions.setdefault("Metal1.pin", kdb.Region()).insert(poly)
+        p.label("Metal1.text", net, x, y)
+        pins[net] = (x, y)
+    width = prob.elements["rail", "VSS"].shapes["m1"][0][2]
+    for net, y in (("VSS", 0), ("VDD", g.height)):
+        p.label("Metal1.text", net, width // 2, y)
+    return pins
 
 
 def _template(p: _Painter, g: Geometry, width: int) -> None:
@@ -152,33 +241,3 @@ def _template(p: _Painter, g: Geometry, width: int) -> None:
     p.box("pSD", -ex, d(r.psd_pmos_bottom_um), width + ex, d(r.psd_pmos_top_um))
     nx = d(r.nwell_x_ext_um)
     p.box("NWell", -nx, d(r.nwell_bottom_um), width + nx, d(r.nwell_top_um))
-
-
-def _pin_piece(rt: Routing, net: str) -> tuple[int, int, int]:
-    """The longest Metal1 piece of a net: its pin (one shape and label per pin, as the kit)."""
-    pieces = [(hi - lo, c, lo, hi) for c, ps in rt.m1.items() for n, lo, hi in ps if n == net]
-    _, c, lo, hi = max(pieces, key=lambda t: (t[0], -t[1]))
-    return c, lo, hi
-
-
-def _wires(p: _Painter, g: Geometry, rt: Routing, io: tuple[str, ...]) -> None:
-    for c, pieces in rt.m1.items():
-        x = g.x(c)
-        for net, lo, hi in pieces:
-            p.box("Metal1", x - g.wm1 // 2, lo, x + g.wm1 // 2, hi)
-    for net in io:
-        c, lo, hi = _pin_piece(rt, net)
-        p.box("Metal1.pin", g.x(c) - g.wm1 // 2, lo, g.x(c) + g.wm1 // 2, hi)
-    for net, y, lo, hi in rt.m2:
-        p.box("Metal2", lo, y - g.wm2 // 2, hi, y + g.wm2 // 2)
-    for net, c, y in rt.vias:
-        x = g.x(c)
-        p.box("Via1", x - g.via // 2, y - g.via // 2, x + g.via // 2, y + g.via // 2)
-
-
-def _labels(p: _Painter, g: Geometry, rt: Routing, io: tuple[str, ...], width: int) -> None:
-    p.label("Metal1.text", "VSS", width // 2, 0)
-    p.label("Metal1.text", "VDD", width // 2, g.height)
-    for net in io:
-        c, lo, hi = _pin_piece(rt, net)
-        p.label("Metal1.text", net, g.x(c), (lo + hi) // 2)

@@ -34,7 +34,9 @@ def layout_cell(netlist: Netlist, run_dir: Path) -> tuple[Path, CellLayout]:
     info = draw_cell(netlist, ly)
     gds = run_dir / f"{netlist.name}.gds"
     _write(ly, gds)
-    write_text(run_dir / "layout.json", json.dumps(asdict(info), indent=1, sort_keys=True) + "\n")
+    # the solvers' status and statistics beside the cell (seconds vary from run to run: they
+    # stay out of the GDS and the views)
+    write_text(run_dir / "layout.json", json.dumps(asdict(info), indent=1, sort_keys=True, default=str) + "\n")
     return gds, info
 
 

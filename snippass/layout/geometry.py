@@ -1,7 +1,12 @@
 """Every coordinate the cell generator uses, derived from the rule table (integers in dbu).
 
-Nothing here is a literal spacing: each figure is a max() of the kit rules that bind it, so a
-change of the table moves the layout with it.
+The cell is a row of slots between contact columns, shared by the NMOS and the PMOS row: a
+slot holds at most one gate per row, or nothing (a diffusion break). Its width is the
+contacted gate pitch L + 2*Cnt.f + Cnt.a (0.51 um at L 0.13) or, empty, the break
+Cnt.a + 2*Cnt.c + Act.b (also 0.51 um). Routing runs on Metal1, GatPoly and Metal2 over a
+grid of x positions (contact columns, gate centres, gate contacts beside them) and y tracks
+(the rows' contact rows and tracks between them). Nothing here is a literal spacing: each figure is a max() of the
+kit rules that bind it, so a change of the table moves the layout with it.
 """
 from __future__ import annotations
 
@@ -14,103 +19,103 @@ from ..rules import Rules, load_rules
 @dataclass(frozen=True)
 class Geometry:
     r: Rules
+    grid: int
     height: int
     site: int
     rail_half: int
-    h: int              # distance between neighbouring D and G columns
-    x0: int             # first D column from the left cell edge (and last from the right)
-    wm1: int            # width of every Metal1 column wire
+    edge: int           # cell edge to the first / last contact column
+    slot_min: int       # an empty slot (diffusion break), and the least slot width
     cont: int
-    cont_pitch: int
-    act_ext: int        # Activ beyond a contact centre line, in x
-    yn0: int            # NMOS Activ bottom
-    yp1: int            # PMOS Activ top
-    pad_w: int          # poly pad around a gate contact
-    pad_lo: tuple[int, int]    # poly pad of an NMOS-only gate (y range)
-    pad_hi: tuple[int, int]    # poly pad of a PMOS-only gate
-    pad_mid: tuple[int, int]   # poly pad of a shared N/P gate
+    cont_pitch: int     # contacts stacked in a column
+    act_ext: int        # Activ beyond a contact centre (Cnt.a/2 + Cnt.c)
+    yn0: int            # NMOS Activ bottom (every NMOS sits on it)
+    yp1: int            # PMOS Activ top (every PMOS hangs from it)
+    m1_w: int
+    m1_space: int
+    m1_rail_space: int  # to the rails (wide-metal spacing: rails are wider than M1.e_w)
+    m1_pad_half: int    # half width of Metal1 over a contact (endcaps M1.c1 on two sides)
+    poly_w: int
+    poly_space: int
+    poly_pad: int       # GatPoly around a gate contact (Cnt.d on every side)
+    gat_d: int          # GatPoly outside Activ to Activ
+    gat_c: int          # gate end cap beyond Activ
+    m2_w: int
     via: int
-    via_m1_end: int     # Metal1 beyond a via, in the wire direction (endcap)
-    via_m2_end: int
-    wm2: int
-    m2_pitch: int
-    m1_min_len: int     # Metal1 column wire length that meets the area rule
-    m2_min_len: int
-
-    def x(self, col: int) -> int:
-        return self.x0 + col * self.h
-
-    def width(self, ncols: int) -> int:
-        need = self.x(ncols - 1) + self.x0
-        return -(-need // self.site) * self.site
-
-    def m2_rows(self) -> list[int]:
-        """Metal2 row centres, evenly spread over the cell height."""
-        n = self.height // self.m2_pitch
-        first = (self.height - (n - 1) * self.m2_pitch) // 2
-        return [first + i * self.m2_pitch for i in range(n)]
-
-    def contacts(self, lo: int, hi: int, from_top: bool) -> list[int]:
-        """Bottom edges of the contacts that fit a diffusion [lo, hi], packed from one side."""
-        room = hi - lo - 2 * self.d(self.r.Cnt_c)
-        if room < self.cont:
-            raise StageError(f"diffusion of {(hi - lo) * self.r.dbu_um:.3f} um is too narrow for a contact")
-        n = (room - self.cont) // self.cont_pitch + 1
-        if from_top:
-            top = hi - self.d(self.r.Cnt_c)
-            return [top - self.cont - i * self.cont_pitch for i in range(n)]
-        return [lo + self.d(self.r.Cnt_c) + i * self.cont_pitch for i in range(n)]
+    via_m1_end: int     # Metal1 beyond Via1 along the wire (V1.c1) and across it (V1.c)
+    via_m1_side: int
+    via_m2_end: int     # Metal2 beyond Via1 along the wire (M2.c1)
+    contact_offset: int  # a gate contact beside its gate: Metal1 clear of the far contact column,
+                         # poly pad clear of the neighbouring gate (midway between the two limits)
 
     def d(self, um: float) -> int:
         return self.r.dbu(um)
+
+    def slot_width(self, l_um: float) -> int:
+        """A slot holding a gate of length l_um: contact, Cnt.f, gate, Cnt.f, contact."""
+        return _up(max(self.slot_min, self.d(l_um) + 2 * self.d(self.r.Cnt_f) + self.cont), 2 * self.grid)
+
+    def contacts_in(self, w_um: float) -> int:
+        """Contacts stacked across a diffusion of width w_um."""
+        room = self.d(w_um) - 2 * self.d(self.r.Cnt_c)
+        if room < self.cont:
+            raise StageError(f"diffusion of {w_um:.3f} um is too narrow for a contact")
+        return (room - self.cont) // self.cont_pitch + 1
+
+    def contact_rows(self, row: str, count: int) -> list[int]:
+        """Centres of the first `count` contacts of a row, from its fixed edge inwards."""
+        first = self.d(self.r.Cnt_c) + self.cont // 2
+        if row == "N":
+            return [self.yn0 + first + i * self.cont_pitch for i in range(count)]
+        return [self.yp1 - first - i * self.cont_pitch for i in range(count)]
+
+    def tracks(self, wn_max_um: float, wp_max_um: float) -> list[int]:
+        """Metal1 tracks, bottom to top: the NMOS contact rows, tracks spread evenly at least a
+        Metal1 pitch apart between the rows, the PMOS contact rows. GatPoly and gate contacts
+        use them too, wherever they keep Gat.d / Cnt.e from every Activ (grid.py)."""
+        n_rows = self.contact_rows("N", self.contacts_in(wn_max_um))
+        p_rows = self.contact_rows("P", self.contacts_in(wp_max_um))
+        lo, hi = n_rows[-1], p_rows[-1]
+        pitch = self.m1_w + self.m1_space
+        gaps = (hi - lo) // pitch
+        if gaps < 1:
+            raise StageError("no room between the NMOS and PMOS contact rows")
+        inner = [lo + (hi - lo) * i // gaps // self.grid * self.grid for i in range(1, gaps)]
+        return sorted(n_rows + inner + p_rows)
 
 
 def _up(v: int, g: int) -> int:
     return -(-v // g) * g
 
 
-def make_geometry(wn_max_um: float, wp_max_um: float, l_max_um: float, rules: Rules | None = None) -> Geometry:
+def make_geometry(rules: Rules | None = None) -> Geometry:
     r = rules or load_rules()
     d = r.dbu
     g = d(r.grid)
-    cont, via = d(r.Cnt_a), d(r.V1_a)
-    # One width for every Metal1 column wire: it must hold a contact and a via.
-    wm1 = max(d(r.M1_a), cont + 2 * d(r.M1_c), via + 2 * d(r.V1_c))
-    pad_w = cont + 2 * d(r.Cnt_d)
-    # D-to-G distance: contact clear of the gate, and two Metal1 column wires side by side.
-    h = _up(max(max(d(r.Gat_a), d(l_max_um)) // 2 + d(r.Cnt_f) + cont // 2, wm1 + d(r.M1_b)), g)
+    cont = d(r.Cnt_a)
     act_ext = cont // 2 + d(r.Cnt_c)
-    via_m2_end = via // 2 + d(r.M2_c1)
-    # Half of each spacing rule on the cell edge, so any two cells abut cleanly.
-    # (pSD reaches only psd_x_ext beyond the edge, and must enclose P+ Activ by pSD.c.)
-    x0 = _up(max(d(r.Act_b) // 2 + act_ext, d(r.pSD_c) - d(r.psd_x_ext_um) + act_ext, d(r.M1_b) // 2 + wm1 // 2,
-                 d(r.Mn_b) // 2 + via_m2_end, d(r.Gat_b) // 2 + pad_w // 2), g)
+    # Half of each spacing rule on the cell edge, so any two cells abut cleanly; pSD reaches
+    # only psd_x_ext past the edge and must enclose P+ Activ by pSD.c.
+    edge = _up(max(d(r.Act_b) // 2, d(r.pSD_c) - d(r.psd_x_ext_um)) + act_ext, g)
+    slot_min = _up(max(2 * act_ext + d(r.Act_b), d(r.Gat_a) + 2 * d(r.Cnt_f) + cont), 2 * g)
     height, rail_half = d(r.height_um), d(r.rail_half_width_um)
     vss_tap_top, vdd_tap_bot = d(r.tap_vss_top_um), d(r.tap_vdd_bottom_um)
-    m1_c1, cnt_c = d(r.M1_c1), d(r.Cnt_c)
-    # NMOS gates keep pSD.j from the tie's pSD; PMOS gates stay pSD.i inside the PMOS pSD.
+    m1_space, cnt_c = d(r.M1_b), d(r.Cnt_c)
+    # NMOS gates keep pSD.j from the tie's pSD, their end caps Gat.d from the tie; PMOS gates
+    # stay pSD.i inside the PMOS pSD; contact Metal1 keeps M1.b from the rails.
     yn0 = _up(max(vss_tap_top + d(r.Act_b), vss_tap_top + d(r.Gat_d) + d(r.Gat_c),
-                  d(r.psd_tap_top_um) + d(r.pSD_j),
-                  rail_half + d(r.M1_b) + m1_c1 - cnt_c), g)
+                  d(r.psd_tap_top_um) + d(r.pSD_j), rail_half + m1_space - cnt_c), g)
     yp1 = min(vdd_tap_bot - d(r.Act_b), vdd_tap_bot - d(r.Gat_d) - d(r.Gat_c),
-              d(r.psd_pmos_top_um) - d(r.pSD_i),
-              height - rail_half - d(r.M1_b) - m1_c1 + cnt_c) // g * g
-    yn1, yp0 = yn0 + d(wn_max_um), yp1 - d(wp_max_um)
-    # Poly pads sit in the channel between the rows: clear of Activ (Gat.d) with the
-    # contact clear of Activ (Cnt.e).
-    clear = max(d(r.Gat_d), d(r.Cnt_e) - d(r.Cnt_d))
-    pad_lo = (yn1 + clear, yn1 + clear + pad_w)
-    pad_hi = (yp0 - clear - pad_w, yp0 - clear)
-    if pad_lo[1] + d(r.Gat_b) > pad_hi[0]:
-        raise StageError("channel between NMOS and PMOS rows too short for two gate pads")
-    mid = _up((yn1 + yp0 - pad_w) // 2, g)
-    wm2 = max(d(r.Mn_a), via + 2 * d(r.Mn_c))
+              d(r.psd_pmos_top_um) - d(r.pSD_i), height - rail_half - m1_space + cnt_c) // g * g
+    m1_w, poly_pad, gat_a = d(r.M1_a), cont + 2 * d(r.Cnt_d), d(r.Gat_a)
+    off_lo = m1_w + m1_space - slot_min // 2
+    off_hi = slot_min - poly_pad // 2 - gat_a // 2 - d(r.Gat_b)
+    if off_lo > off_hi:
+        raise StageError("no room for a gate contact beside its gate")
     return Geometry(
-        r=r, height=height, site=d(r.site_um), rail_half=rail_half, h=h, x0=x0, wm1=wm1,
-        cont=cont, cont_pitch=cont + d(r.Cnt_b), act_ext=act_ext, yn0=yn0, yp1=yp1,
-        pad_w=pad_w, pad_lo=pad_lo, pad_hi=pad_hi, pad_mid=(mid, mid + pad_w), via=via,
-        via_m1_end=via // 2 + d(r.V1_c1), via_m2_end=via_m2_end, wm2=wm2,
-        m2_pitch=_up(wm2 + d(r.Mn_b), g),
-        m1_min_len=_up(-(-int(round(r.M1_d / r.dbu_um ** 2)) // wm1), g),
-        m2_min_len=_up(-(-int(round(r.Mn_d / r.dbu_um ** 2)) // wm2), g),
-    )
+        r=r, grid=g, height=height, site=d(r.site_um), rail_half=rail_half, edge=edge,
+        slot_min=slot_min, cont=cont, cont_pitch=cont + d(r.Cnt_b), act_ext=act_ext, yn0=yn0, yp1=yp1,
+        m1_w=d(r.M1_a), m1_space=m1_space, m1_rail_space=max(m1_space, d(r.M1_e)),
+        m1_pad_half=cont // 2 + d(r.M1_c1), poly_w=d(r.Gat_a), poly_space=d(r.Gat_b),
+        poly_pad=cont + 2 * d(r.Cnt_d), gat_d=d(r.Gat_d), gat_c=d(r.Gat_c),
+        m2_w=max(d(r.Mn_a), d(r.V1_a) + 2 * d(r.Mn_c)), via=d(r.V1_a), via_m1_end=d(r.V1_c1),
+        via_m1_side=d(r.V1_c), via_m2_end=d(r.M2_c1), contact_offset=(off_lo + off_hi) // 2 // g * g)

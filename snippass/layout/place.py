@@ -1,21 +1,41 @@
-"""Device placement: a gate matrix of alternating diffusion (D) and gate (G) columns.
+"""Device placement with OR-Tools CP-SAT: each transistor's slot and orientation in its row.
 
-Every NMOS sits in the N row, every PMOS in the P row. An NMOS and a PMOS with the same gate
-net share one G column (one straight poly strip). Neighbouring devices in a row share a D
-column when they have a source/drain net in common (diffusion sharing); otherwise the row is
-broken by an empty G column. The order of columns is found by a bounded branch-and-bound
-search (fewest columns, ties broken by the order in which candidates are tried, so the result
-is deterministic). The CP-SAT placer replaces this in a later issue.
+The cell is a row of slots (geometry.py) shared by the NMOS and the PMOS row. Each device takes
+one slot of its row, source/drain either way round; two devices in neighbouring slots of a row
+share their diffusion column, so they must have that net in common, else a slot stays empty
+between them (a break). The two rows order their devices independently: poly turns outside
+Activ (the router joins gates of one net at different x).
+
+For a given width in sites the model fits the slots (each as wide as its longest gate needs)
+into the cell and minimises the wiring the router will need: each net's span in x (tree roots
+and pass nodes weighted highest), less a bonus for a gate net shared by both rows in one slot
+(one straight poly) and for a net on the same column in both rows (one Metal1 strap). The
+widths are tried from the lower bound upwards; at each width the best placements come first.
+One worker, a fixed seed and a conflict limit: a run repeats exactly.
 """
 from __future__ import annotations
 
+import time
 from dataclasses import dataclass, field
 
-from ..errors import StageError
+from ortools.sat.python import cp_model
 
-ENGINE = "gate-matrix"  # the placer's name in layout.json and figures.json
+from ..errors import StageError
+from .geometry import Geometry
+
+ENGINE = "cp-sat"  # the placer's name in layout.json and figures.json
 ROWS = ("N", "P")
-SEARCH_LIMIT = 200_000  # branch-and-bound nodes; a count, never a time
+SUPPLIES = ("VDD", "VSS")
+SEED = 1
+MAX_CONFLICTS = 200_000      # per solve; a count, never a time
+CANDIDATES_PER_WIDTH = 4     # placements offered to the router at one width, best first
+EXTRA_SITES = 5              # widths tried above the lower bound
+WEIGHT_PASS = 4              # per half-slot of span: tree roots and pass nodes
+WEIGHT_SIGNAL = 1
+WEIGHT_DENSITY = 12          # per net in the densest cut of the channel
+BONUS_STRAIGHT_GATE = 30
+PENALTY_STRAP_BESIDE_GATE = 3
+PENALTY_NO_FREE_SIDE = 10   # a gate with no free column beside it
 
 
 @dataclass(frozen=True)
@@ -30,113 +50,237 @@ class Dev:
 
 
 @dataclass(frozen=True)
-class GateSlot:
+class Slotted:
     dev: Dev
-    left: str         # net on the D column left of the gate
+    slot: int
+    left: str         # net on the contact column left of the gate
     right: str
 
 
 @dataclass
 class Placement:
-    """columns[k] for k even is a D column, odd a G column.
+    width_sites: int
+    slot_w: list[int]                         # dbu, per slot
+    rows: dict[str, dict[int, Slotted]]       # row -> slot -> device
+    stats: dict = field(default_factory=dict)
 
-    d_nets[row][k]: the net on D column k of that row (None: no diffusion there).
-    gates[row][k]: the GateSlot on G column k of that row (None: no device; "pass": no
-    device, but the row's diffusion runs on through the column).
-    contact[row][k]: whether D column k of that row carries contacts.
-    """
-    ncols: int
-    d_nets: dict[str, list[str | None]] = field(default_factory=dict)
-    gates: dict[str, list[GateSlot | None]] = field(default_factory=dict)
-    contact: dict[str, list[bool]] = field(default_factory=dict)
+    @property
+    def slots(self) -> int:
+        return len(self.slot_w)
 
+    def column_x(self, g: Geometry, c: int) -> int:
+        return g.edge + sum(self.slot_w[:c])
 
-def _items(devs: list[Dev]) -> list[tuple[Dev | None, Dev | None]]:
-    """Pair each NMOS with a PMOS of the same gate net (in name order); others stay single."""
-    pmos = [d for d in devs if d.row == "P"]
-    items: list[tuple[Dev | None, Dev | None]] = []
-    for n in (d for d in devs if d.row == "N"):
-        mate = next((p for p in pmos if p.gate == n.gate), None)
-        if mate is not None:
-            pmos.remove(mate)
-        items.append((n, mate))
-    items.extend((None, p) for p in pmos)
-    return items
+    def gate_x(self, g: Geometry, k: int) -> int:
+        return self.column_x(g, k) + self.slot_w[k] // 2
+
+    def column_net(self, row: str, c: int) -> str | None:
+        left, right = self.rows[row].get(c - 1), self.rows[row].get(c)
+        return (left.right if left else None) or (right.left if right else None)
 
 
-def _orientations(dev: Dev) -> list[GateSlot]:
+def _orients(dev: Dev) -> list[tuple[str, str]]:
     a, b = dev.sd
-    return [GateSlot(dev, a, b)] if a == b else [GateSlot(dev, a, b), GateSlot(dev, b, a)]
+    return [(a, b)] if a == b else [(a, b), (b, a)]
 
 
-def place(devs: list[Dev]) -> Placement:
-    """Fewest-column placement of `devs` (see module docstring)."""
-    items = _items(devs)
-    best: dict = {"cols": None, "seq": None}
-    budget = [SEARCH_LIMIT]
+def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
+           exclude: list[list[tuple[int, int, int]]]) -> tuple[Placement | None, dict]:
+    budget = sites * g.site - 2 * g.edge
+    nslots = budget // g.slot_min
+    m = cp_model.CpModel()
+    place: dict[tuple[int, int, int], cp_model.IntVar] = {}  # (device, slot, orientation)
+    for i, dv in enumerate(devs):
+        for k in range(nslots):
+            for o in range(len(_orients(dv))):
+                place[i, k, o] = m.new_bool_var(f"d{i}_s{k}_o{o}")
+        m.add_exactly_one(place[i, k, o] for k in range(nslots) for o in range(len(_orients(dv))))
+    active = [m.new_bool_var(f"act{k}") for k in range(nslots)]
+    for k in range(nslots - 1):
+        m.add_implication(active[k + 1], active[k])  # unused slots only at the right end
+    slot_w = [m.new_int_var(0, budget, f"w{k}") for k in range(nslots)]
+    for k in range(nslots):
+        needs = [g.slot_min * active[k]]
+        for row in ROWS:
+            here = [place[i, k, o] for i, dv in enumerate(devs) if dv.row == row
+                    for o in range(len(_orients(dv)))]
+            m.add_at_most_one(here)
+            for lit in here:
+                m.add_implication(lit, active[k])
+        for (i, kk, o), lit in place.items():
+            if kk == k:
+                needs.append(g.slot_width(devs[i].l_um) * lit)
+        m.add_max_equality(slot_w[k], needs)  # as wide as its longest gate needs, no wider
+    m.add(sum(slot_w) <= budget)
+    # The net on each contact column of each row: devices either side must agree on it.
+    nets = sorted({n for dv in devs for n in dv.sd + (dv.gate,)})
+    column: dict[tuple[str, int, str], cp_model.IntVar] = {}
+    for row in ROWS:
+        for c in range(nslots + 1):
+            causes: dict[str, list] = {}
+            for i, dv in enumerate(devs):
+                if dv.row != row:
+                    continue
+                for o, (left, right) in enumerate(_orients(dv)):
+                    if c - 1 >= 0:
+                        causes.setdefault(right, []).append(place[i, c - 1, o])
+                    if c < nslots:
+                        causes.setdefault(left, []).append(place[i, c, o])
+            here = []
+            for n, lits in sorted(causes.items()):
+                v = m.new_bool_var(f"col_{row}{c}_{n}")
+                for lit in lits:
+                    m.add_implication(lit, v)
+                m.add_bool_or(lits).only_enforce_if(v)
+                column[row, c, n] = v
+                here.append(v)
+            m.add_at_most_one(here)
 
-    # A step appends one item: either straight after the current D column, or after a gap
-    # (empty G column + new D column). `state[row]` is the net at the open right end of the
-    # row's diffusion, or None when the row has no open diffusion.
-    def extend(seq: list, state: dict[str, str | None], used: frozenset, cols: int) -> None:
-        budget[0] -= 1
-        if budget[0] < 0:
-            return
-        if best["cols"] is not None and cols + 2 * (len(items) - len(used)) >= best["cols"]:
-            return
-        if len(used) == len(items):
-            best["cols"], best["seq"] = cols, list(seq)
-            return
-        for i, (n, p) in enumerate(items):
-            if i in used:
+    # Wiring: each net's span in half-slot units (gate k at 2k+1, column c at 2c).
+    cost = []
+    spans = []
+    for n in nets:
+        w = weights.get(n, WEIGHT_SIGNAL)
+        if n in SUPPLIES or not w:
+            continue
+        lo, hi = m.new_int_var(0, 2 * nslots, f"lo_{n}"), m.new_int_var(0, 2 * nslots, f"hi_{n}")
+        m.add(lo <= hi)
+        for (i, k, o), lit in place.items():
+            if devs[i].gate == n:
+                m.add(lo <= 2 * k + 1).only_enforce_if(lit)
+                m.add(hi >= 2 * k + 1).only_enforce_if(lit)
+        for (row, c, net), lit in column.items():
+            if net == n:
+                m.add(lo <= 2 * c).only_enforce_if(lit)
+                m.add(hi >= 2 * c).only_enforce_if(lit)
+        cost.append(w * (hi - lo))
+        spans.append((lo, hi))
+    # Channel density: the most nets spanning one x; each needs a horizontal track there.
+    density = m.new_int_var(0, len(spans), "density")
+    for x in range(2 * nslots + 1):
+        inside = []
+        for j, (lo, hi) in enumerate(spans):
+            a, b, v = m.new_bool_var(f"l{j}_{x}"), m.new_bool_var(f"h{j}_{x}"), m.new_bool_var(f"in{j}_{x}")
+            m.add(lo <= x).only_enforce_if(a)
+            m.add(lo > x).only_enforce_if(a.Not())
+            m.add(hi > x).only_enforce_if(b)
+            m.add(hi <= x).only_enforce_if(b.Not())
+            m.add_min_equality(v, [a, b])
+            inside.append(v)
+        m.add(density >= sum(inside))
+    cost.append(WEIGHT_DENSITY * density)
+    # Routability: a gate contact sits in the channel on its gate's x, where Metal1 of both
+    # neighbouring contact columns must be free; a net on one column in both rows (a strap)
+    # crosses the channel there. A gate between two straps of other nets gets no contact.
+    gate_here: dict[tuple[int, str], cp_model.IntVar] = {}
+    any_gate = []
+    for k in range(nslots):
+        lits_k = [lit for (i, kk, o), lit in place.items() if kk == k]
+        g_any = m.new_bool_var(f"gate_{k}")
+        m.add_max_equality(g_any, lits_k) if lits_k else m.add(g_any == 0)
+        any_gate.append(g_any)
+        for n in nets:
+            lits = [lit for (i, kk, o), lit in place.items() if kk == k and devs[i].gate == n]
+            if lits:
+                v = m.new_bool_var(f"gnet_{k}_{n}")
+                m.add_max_equality(v, lits)
+                gate_here[k, n] = v
+    strap: dict[tuple[int, str], cp_model.IntVar] = {}
+    for c in range(nslots + 1):
+        for n in nets:
+            if n not in SUPPLIES and ("N", c, n) in column and ("P", c, n) in column:
+                v = m.new_bool_var(f"strap_{c}_{n}")
+                m.add_min_equality(v, [column["N", c, n], column["P", c, n]])
+                strap[c, n] = v
+    penalty = []
+    for k in range(nslots):
+        sides = []
+        for c in (k, k + 1):
+            bad = m.new_bool_var(f"bad_{k}_{c}")
+            for n in nets:
+                if (c, n) in strap:
+                    # a strap of net n beside a gate of another net
+                    other = [v for (kk, gn), v in gate_here.items() if kk == k and gn != n]
+                    for v in other:
+                        m.add_bool_or([strap[c, n].Not(), v.Not(), bad])
+            sides.append(bad)
+            penalty.append(PENALTY_STRAP_BESIDE_GATE * bad)
+        m.add_bool_or([sides[0].Not(), sides[1].Not()])
+        # a strap on the cell's edge column has no room to step aside: no gate of another net
+        # beside it
+        m.add_implication(sides[0], active[k - 1]) if k else m.add(sides[0] == 0)
+        m.add_implication(sides[1], active[k + 1]) if k + 1 < nslots else m.add(sides[1] == 0)
+    # A column with no signal diffusion in either row is free in the channel: a gate beside
+    # one can take its contact there (poly pad turned towards it), and wires can cross there.
+    free = []
+    for c in range(nslots + 1):
+        v = m.new_bool_var(f"free_{c}")
+        for (row, cc, n), lit in column.items():
+            if cc == c and n not in SUPPLIES:
+                m.add_implication(v, lit.Not())
+        free.append(v)
+    for k in range(nslots):
+        reach = m.new_bool_var(f"reach_{k}")
+        m.add_bool_or([free[k], free[k + 1]]).only_enforce_if(reach)
+        no = m.new_bool_var(f"noreach_{k}")
+        m.add_bool_or([reach, no]).only_enforce_if(any_gate[k])
+        penalty.append(PENALTY_NO_FREE_SIDE * no)
+    bonus = []
+    for k in range(nslots):
+        for n in nets:
+            if n in SUPPLIES:
                 continue
-            opts_n = _orientations(n) if n else [None]
-            opts_p = _orientations(p) if p else [None]
-            for on in opts_n:
-                for op in opts_p:
-                    pair = {"N": on, "P": op}
-                    shares = all(pair[r] is None or state[r] is None or pair[r].left == state[r] for r in ROWS)
-                    gap = 0 if shares else 2
-                    new_state = {r: (pair[r].right if pair[r] else None) for r in ROWS}
-                    seq.append((gap, pair))
-                    extend(seq, new_state, used | {i}, cols + gap + 2)
-                    seq.pop()
+            both = []
+            for row in ROWS:
+                lits = [lit for (i, kk, o), lit in place.items() if kk == k and devs[i].row == row and devs[i].gate == n]
+                if not lits:
+                    break
+                both.append(lits)
+            if len(both) == 2:
+                s = m.new_bool_var(f"straight_{k}_{n}")
+                m.add_bool_or(both[0]).only_enforce_if(s)
+                m.add_bool_or(both[1]).only_enforce_if(s)
+                bonus.append(BONUS_STRAIGHT_GATE * s)
+    for chosen in exclude:  # placements already offered
+        m.add_bool_or([place[key].Not() for key in chosen])
+    m.minimize(sum(cost) + sum(penalty) - sum(bonus))
 
-    extend([], {"N": None, "P": None}, frozenset(), 1)
-    if best["seq"] is None:
-        raise StageError(f"placement: no solution within {SEARCH_LIMIT} search nodes")
-    return _columns(best["seq"], best["cols"])
+    solver = cp_model.CpSolver()
+    solver.parameters.random_seed = SEED
+    solver.parameters.num_workers = 1
+    solver.parameters.max_number_of_conflicts = MAX_CONFLICTS
+    t0 = time.monotonic()
+    status = solver.solve(m)
+    stats = {"sites": sites, "slots_max": nslots, "status": solver.status_name(status),
+             "conflicts": solver.num_conflicts, "branches": solver.num_branches,
+             "seconds": round(time.monotonic() - t0, 3)}
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return None, stats
+    stats["objective"] = int(solver.objective_value)
+    rows: dict[str, dict[int, Slotted]] = {r: {} for r in ROWS}
+    chosen = []
+    for (i, k, o), lit in place.items():
+        if solver.value(lit):
+            left, right = _orients(devs[i])[o]
+            rows[devs[i].row][k] = Slotted(devs[i], k, left, right)
+            chosen.append((i, k, o))
+    used = sum(solver.value(a) for a in active)
+    widths = [solver.value(w) for w in slot_w[:used]]
+    stats["chosen"] = sorted(chosen)
+    return Placement(sites, widths, rows, stats), stats
 
 
-def _columns(seq: list, ncols: int) -> Placement:
-    pl = Placement(ncols,
-                   {r: [None] * ncols for r in ROWS},
-                   {r: [None] * ncols for r in ROWS},
-                   {r: [False] * ncols for r in ROWS})
-    k = 0  # current D column
-    state: dict[str, str | None] = {"N": None, "P": None}
-    for gap, pair in seq:
-        if gap:
-            # Rows whose next device continues the open net carry their diffusion across the
-            # empty G column (no contact needed on the far side); the others end here.
-            for r in ROWS:
-                if state[r] is not None and pair[r] is not None and pair[r].left == state[r]:
-                    pl.d_nets[r][k + 2] = state[r]
-                    pl.gates[r][k + 1] = "pass"  # diffusion without a gate
-                else:
-                    state[r] = None
-            k += 2
-        for r in ROWS:
-            slot = pair[r]
-            if slot is None:
-                state[r] = None
-                continue
-            if pl.d_nets[r][k] is None:  # else reached through a pass-through: no contact of its own
-                pl.d_nets[r][k] = slot.left
-                pl.contact[r][k] = True
-            pl.gates[r][k + 1] = slot
-            pl.d_nets[r][k + 2] = slot.right
-            pl.contact[r][k + 2] = True
-            state[r] = slot.right
-        k += 2
-    return pl
+def placements_at(devs: list[Dev], g: Geometry, *, sites: int, weights: dict[str, int],
+                  log: list[dict]) -> list[Placement]:
+    """The best CANDIDATES_PER_WIDTH placements at one width, best first (fewer if no more
+    exist). Every solve's status and statistics are appended to `log`."""
+    out: list[Placement] = []
+    offered: list[list[tuple[int, int, int]]] = []
+    for _ in range(CANDIDATES_PER_WIDTH):
+        pl, stats = _solve(devs, g, sites, weights, offered)
+        log.append(stats)
+        if pl is None:
+            break
+        offered.append(stats["chosen"])
+        out.append(pl)
+    return out

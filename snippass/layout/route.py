@@ -1,199 +1,418 @@
-"""Routing on two layers: vertical Metal1 wires on the columns, horizontal Metal2 rows.
+"""Routing with z3: every net of a placed cell on Metal1, GatPoly and Metal2, spaced by the
+rule table.
 
-Each column carries Metal1 wire pieces (`Seg`). A pin is a piece that must exist (contacts
-on diffusion, a gate pad contact). A signal net whose pins lie in one column is joined by
-Metal1 alone; otherwise it takes one Metal2 row, and each of its pins grows along its column
-to a via on that row. Supply pins grow to their rail. A depth-first search assigns rows
-(nets in a fixed order, rows by Metal1 length added), checking Metal1 spacing per column and
-Metal2 spacing per row after every step; it stops after a fixed count of nodes. The z3
-router replaces this in a later issue.
+The routing space is a set of elements, each a few rectangles on named layers ('m1', 'poly',
+'cont', 'm2', 'via'): grid points and the edges joining neighbouring ones on Metal1, GatPoly
+(where it clears every Activ) and Metal2, gate contacts joining poly and Metal1, Via1 joining
+Metal1 and Metal2, drops from the outermost tracks onto the rails, and the fixed pieces the
+devices bring (contact stacks, gate strips, rails); see grid.py.
+
+The model (pure SAT, z3's finite-domain solver):
+  - each net is a set of paths, one from its root piece to each of its other pieces: a path's
+    ends have degree one, every other point degree zero or two; so a net is one piece;
+  - an element carries the net of a path through it, and at most one net;
+  - two elements closer than their layer's spacing carry one net (or one is unused); cuts
+    (Cont, Via1) closer than their spacing are never both used; one net's elements closer than
+    the spacing but apart are joined by an element touching both that leaves no notch;
+  - each I/O net's Metal1 crosses a pin-grid line in x (k*0.48 um) and one in y (k*0.42 um).
+What the model leaves open is checked on each result and turned into clauses before z3 solves
+again: a loop a path left beside it (forbidden), and KLayout's space, width, area and pin checks
+on the merged layers (the elements behind a violation are forbidden together, or a piece too
+small must grow); never by loosening a rule. Among legal routings the weighted wire length is
+lowered in bounded rounds: pass nodes weigh most, Metal2 and Via1 cost most (Metal1 first).
+Fixed seed, conflicts limited by count: a run repeats exactly. An unroutable placement is a
+one-line error naming the cell and, where one net alone cannot be connected, the net.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import math
+import time
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+import z3
 
 from ..errors import StageError
-from .geometry import Geometry
 
-ENGINE = "columns"  # the router's name in layout.json and figures.json
-SEARCH_LIMIT = 100_000  # depth-first nodes; a count, never a time
+ENGINE = "z3"  # the router's name in layout.json and figures.json
+SEED = 1
+MAX_CONFLICTS = 1_000_000   # per z3 check; a count, never a time
+IMPROVE_ROUNDS = 12         # shorter-wiring rounds after the first legal routing
+MAX_LAZY = 2000             # loop and geometry clauses added after solving, per placement
+POLY_COST = 1               # a um of GatPoly costs as much as one of Metal1 (short hops)
+CONTACT_COST = 300          # nm of Metal1 a gate contact is worth
+METAL2_COST = 4             # a um of Metal2 costs four of Metal1: the block router needs it
+VIA_COST = 1000             # nm of Metal1 a Via1 is worth
+PASS_WEIGHT = 4
+COST_UNIT = 10              # nm per unit of the wiring cost (small PB coefficients)
+
+Rect = tuple[int, int, int, int]
 
 
-@dataclass(frozen=True)
-class Pin:
-    net: str
-    col: int
-    lo: int
-    hi: int
+@dataclass
+class Element:
+    key: tuple
+    shapes: dict[str, list[Rect]]
+    nets: tuple[str, ...]           # nets allowed on it
+    fixed: str | None = None        # the net it carries whatever happens
+    needs: tuple[tuple, ...] = ()   # elements that carry its net whenever it is used
+    cost: int = 0                   # nm
+    covers: tuple[bool, bool] = (False, False)  # its Metal1 crosses a pin-grid x line, a y line
+
+
+@dataclass
+class Problem:
+    """What the router is given: elements, the rule figures, the nets and their roles."""
+    name: str
+    elements: dict[tuple, Element]
+    space: dict[str, int]           # layer -> minimum spacing (cuts: any two)
+    width: dict[str, int]
+    area: dict[str, int]            # layer -> minimum area (nm^2)
+    cut_layers: tuple[str, ...]
+    nets: tuple[str, ...]
+    io_nets: tuple[str, ...]
+    pass_nets: tuple[str, ...]
+    roots: dict[str, tuple]         # net -> a fixed element of it
+    rail_space: int = 0             # Metal1 to the rails (wide metal)
+    rails: tuple[tuple, ...] = ()
 
 
 @dataclass
 class Routing:
-    m1: dict[int, list[tuple[str, int, int]]]        # column -> (net, lo, hi)
-    m2: list[tuple[str, int, int, int]]              # (net, y, x_lo, x_hi)
-    vias: list[tuple[str, int, int]]                 # (net, col, y)
+    used: dict[tuple, str]                           # element key -> net
+    stats: dict = field(default_factory=dict)
 
 
-def _merge(pieces: list[tuple[str, int, int]], g: Geometry) -> list[tuple[str, int, int]] | None:
-    """Join same-net pieces closer than M1 spacing, meet the area rule, check spacing.
-
-    Returns the final pieces of one column, or None when two nets come too close.
-    """
-    space = g.d(g.r.M1_b)
-    out: list[list] = []
-    for net, lo, hi in sorted(pieces, key=lambda p: (p[1], p[2], p[0])):
-        same = [p for p in out if p[0] == net and lo - p[2] < space and p[1] - hi < space]
-        if same:
-            s = same[0]
-            s[1], s[2] = min(s[1], lo), max(s[2], hi)
-        else:
-            out.append([net, lo, hi])
-    out.sort(key=lambda p: p[1])
-    for i, p in enumerate(out):
-        short = g.m1_min_len - (p[2] - p[1])
-        if short > 0:
-            # Grow towards the side with room; rails never need it.
-            up_room = (out[i + 1][1] - space - p[2]) if i + 1 < len(out) else short
-            grow_up = min(short, max(up_room, 0))
-            p[2] += grow_up
-            p[1] -= short - grow_up
-    for a, b in zip(out, out[1:]):
-        if b[1] - a[2] < space:  # pieces grown for area now too close (same net or not)
-            return None
-    return [tuple(p) for p in out]
+def _gap(a: Rect, b: Rect) -> float:
+    """Euclidean distance between two rectangles; 0 when they touch or overlap."""
+    dx = max(b[0] - a[2], a[0] - b[2], 0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0)
+    return math.hypot(dx, dy)
 
 
-def _m2_ok(spans: list[tuple[str, int, int, int]], g: Geometry) -> bool:
-    space = g.d(g.r.Mn_b)
-    by_row: dict[int, list] = {}
-    for net, y, lo, hi in spans:
-        by_row.setdefault(y, []).append((lo, hi, net))
-    for items in by_row.values():
-        items.sort()
-        for (alo, ahi, an), (blo, bhi, bn) in zip(items, items[1:]):
-            if blo - ahi < space:
-                return False
-    return True
+class _Space:
+    """Which elements touch (one net's path may step between them) and which may not carry
+    different nets (closer than a spacing) or be used at all together (cuts)."""
 
-
-def _vias_apart(cols: list[int], g: Geometry) -> bool:
-    """Vias of one net share a row: neighbouring columns would put them closer than V1.b."""
-    cols = sorted(cols)
-    return all(g.x(b) - g.x(a) - g.via >= g.d(g.r.V1_b) for a, b in zip(cols, cols[1:]))
-
-
-def _m2_span(net: str, y: int, cols: list[int], g: Geometry, width: int) -> tuple[str, int, int, int]:
-    lo = g.x(min(cols)) - g.via_m2_end
-    hi = g.x(max(cols)) + g.via_m2_end
-    short = g.m2_min_len - (hi - lo)
-    if short > 0:
-        lo -= short // 2
-        hi += short - short // 2
-        edge = g.d(g.r.Mn_b) // 2
-        if lo < edge:  # keep half a spacing from the cell edge for abutment
-            hi += edge - lo
-            lo = edge
-        if hi > width - edge:
-            lo -= hi - (width - edge)
-            hi = width - edge
-    return (net, y, lo, hi)
-
-
-def route(pins: list[Pin], supplies: dict[str, str], ncols: int, width: int, g: Geometry,
-          io_nets: tuple[str, ...] = ()) -> Routing:
-    """supplies: {'VSS': 'bottom', 'VDD': 'top'}. io_nets: pins grown as long as room allows."""
-    fixed: dict[int, list] = {c: [] for c in range(ncols)}
-    rails = {"bottom": (-g.rail_half, g.rail_half), "top": (g.height - g.rail_half, g.height + g.rail_half)}
-    for c in range(ncols):
-        for net, side in supplies.items():
-            fixed[c].append((net, *rails[side]))
-    by_net: dict[str, list[Pin]] = {}
-    for p in pins:
-        if p.net in supplies:
-            lo, hi = rails[supplies[p.net]]
-            fixed[p.col].append((p.net, min(p.lo, lo), max(p.hi, hi)))
-        else:
-            by_net.setdefault(p.net, []).append(p)
-    for c in range(ncols):
-        if _merge(fixed[c], g) is None:
-            raise StageError(f"routing: supply wires collide in column {c}")
-
-    rows = g.m2_rows()
-    nets = sorted(by_net, key=lambda n: (-len({p.col for p in by_net[n]}), n))
-    options: dict[str, list] = {}
-    for n in nets:
-        ps = by_net[n]
-        cols = sorted({p.col for p in ps})
-        opts = []
-        if len(cols) == 1:
-            lo, hi = min(p.lo for p in ps), max(p.hi for p in ps)
-            opts.append((0, None, [(ps[0].col, lo, hi)]))
-        else:
-            for y in rows:
-                vlo, vhi = y - g.via_m1_end, y + g.via_m1_end
-                pieces, cost = [], 0
-                for c in cols:
-                    cp = [p for p in ps if p.col == c]
-                    lo, hi = min(p.lo for p in cp), max(p.hi for p in cp)
-                    nlo, nhi = min(lo, vlo), max(hi, vhi)
-                    cost += (nhi - nlo) - (hi - lo)
-                    pieces.append((c, nlo, nhi))
-                opts.append((cost, y, pieces))
-        opts.sort(key=lambda o: (o[0], -1 if o[1] is None else o[1]))
-        options[n] = opts
-
-    state = {"nodes": 0, "result": None}
-
-    def columns_ok(m1: dict[int, list], touched: set[int]) -> bool:
-        return all(_merge(m1[c], g) is not None for c in touched)
-
-    def dfs(i: int, m1: dict[int, list], m2: list, chosen: dict) -> bool:
-        state["nodes"] += 1
-        if state["nodes"] > SEARCH_LIMIT:
-            return False
-        if i == len(nets):
-            state["result"] = (m1, m2, dict(chosen))
-            return True
-        n = nets[i]
-        for cost, y, pieces in options[n]:
-            m1n = {c: list(v) for c, v in m1.items()}
-            for c, lo, hi in pieces:
-                m1n[c].append((n, lo, hi))
-            if not columns_ok(m1n, {c for c, _, _ in pieces}):
-                continue
-            m2n = list(m2)
-            if y is not None and not _vias_apart([c for c, _, _ in pieces], g):
-                continue
-            if y is not None:
-                m2n.append(_m2_span(n, y, [c for c, _, _ in pieces], g, width))
-                if not _m2_ok(m2n, g):
+    def __init__(self, p: Problem):
+        self.p = p
+        E = p.elements
+        self.touch: dict[tuple, set] = {k: set() for k in E}
+        self.clash: dict[tuple, set] = {k: {k} for k in E}     # not two different nets
+        self.cut_clash: dict[tuple, set] = {k: set() for k in E}
+        self.near: dict[tuple, set] = {k: set() for k in E}      # closer than spacing, apart
+        reach = max(max(p.space.values()), p.rail_space)
+        items = sorted(((r[0], key, layer, r) for key, e in E.items() for layer, rects in e.shapes.items()
+                        for r in rects), key=lambda t: (t[0], t[1], t[2]))
+        for i, (_, ka, la, ra) in enumerate(items):
+            for x1, kb, lb, rb in items[i + 1:]:
+                if x1 > ra[2] + reach:
+                    break
+                if la != lb or ka == kb:
                     continue
-            chosen[n] = y
-            if dfs(i + 1, m1n, m2n, chosen):
-                return True
-            del chosen[n]
-        return False
+                gap = _gap(ra, rb)
+                space = p.rail_space if la == "m1" and (ka in p.rails or kb in p.rails) else p.space[la]
+                if gap == 0:
+                    self.touch[ka].add(kb)
+                    self.touch[kb].add(ka)
+                if gap < space:
+                    (self.cut_clash if la in p.cut_layers else self.clash)[ka].add(kb)
+                    (self.cut_clash if la in p.cut_layers else self.clash)[kb].add(ka)
+                    if gap > 0 and la not in p.cut_layers:
+                        self.near[ka].add(kb)
+                        self.near[kb].add(ka)
+        # one net's elements closer than a spacing: joined cleanly only by an element touching
+        # both whose union with them leaves no notch
+        self.joins: dict[tuple, list] = {}
+        for a in E:
+            for b in self.near[a]:
+                if b > a:
+                    self.joins[a, b] = [c for c in sorted(self.touch[a] & self.touch[b]) if self._clean(a, b, c)]
+        # elements a net may never use: next to another net's fixed pieces
+        self._allowed: dict[str, dict[tuple, bool]] = {}
+        self.blocked: dict[str, set] = {n: set() for n in p.nets}
+        for k, e in E.items():
+            if e.fixed:
+                for n in p.nets:
+                    if n != e.fixed:
+                        self.blocked[n] |= self.clash[k] | self.cut_clash[k]
 
-    m1_start = {c: list(v) for c, v in fixed.items()}
-    if not dfs(0, m1_start, [], {}):
-        why = "search limit" if state["nodes"] > SEARCH_LIMIT else "no legal assignment"
-        raise StageError(f"routing: {why} for nets {', '.join(nets)}")
-    m1, m2, chosen = state["result"]
-    final = {c: _merge(m1[c], g) for c in range(ncols)}
-    _grow_io(final, io_nets, g)
-    vias = [(n, c, y) for n, y in chosen.items() if y is not None
-            for c in sorted({p.col for p in by_net[n]})]
-    return Routing(final, m2, vias)
-
-
-def _grow_io(m1: dict[int, list], io_nets: tuple[str, ...], g: Geometry) -> None:
-    """Lengthen I/O pin wires to all the free room in their column: more access points."""
-    space = g.d(g.r.M1_b)
-    for c, pieces in m1.items():
-        pieces.sort(key=lambda p: p[1])
-        for i, (net, lo, hi) in enumerate(pieces):
-            if net not in io_nets:
+    def _clean(self, a: tuple, b: tuple, c: tuple) -> bool:
+        E = self.p.elements
+        for layer in set(E[a].shapes) & set(E[b].shapes):
+            if layer in self.p.cut_layers:
                 continue
-            below = pieces[i - 1][2] + space if i > 0 else lo
-            above = pieces[i + 1][1] - space if i + 1 < len(pieces) else hi
-            pieces[i] = (net, min(lo, below), max(hi, above))
+            reg = kdb.Region()
+            for k in (a, b, c):
+                for r in E[k].shapes.get(layer, []):
+                    reg.insert(kdb.Box(*r))
+            if not reg.merged().space_check(self.p.space[layer]).is_empty():
+                return False
+        return True
+
+    def allowed(self, key: tuple, net: str) -> bool:
+        """The net may use the element, and every element it needs."""
+        memo = self._allowed.setdefault(net, {})
+        if key not in memo:
+            e = self.p.elements[key]
+            memo[key] = e.fixed == net or (not e.fixed and net in e.nets and key not in self.blocked[net]
+                                           and all(self.allowed(k, net) for k in e.needs))
+        return memo[key]
+
+    def terminals(self, net: str) -> list[set]:
+        """The net's fixed pieces, each a set of touching fixed elements."""
+        fixed = sorted(k for k, e in self.p.elements.items() if e.fixed == net)
+        left, groups = set(fixed), []
+        for start in fixed:
+            if start not in left:
+                continue
+            group, todo = {start}, [start]
+            left.discard(start)
+            while todo:
+                k = todo.pop()
+                for f in self.touch[k]:
+                    if f in left:
+                        left.discard(f)
+                        group.add(f)
+                        todo.append(f)
+            groups.append(group)
+        return groups
+
+
+NODE_KINDS = ("n", "pn", "m2n")   # grid points; every other free element joins two of them
+
+
+class _Model:
+    """One Boolean per element and net it may carry, and per path and edge: each net is a
+    set of paths from its root piece to each of its other pieces (a path: its ends of degree
+    one, every other point of degree zero or two), so a net is one piece by construction.
+    The spacing rules above are clauses on the elements the paths use."""
+
+    def __init__(self, sp: _Space, only_nets: tuple[str, ...] = ()):
+        self.sp, self.p = sp, sp.p
+        p, E = self.p, self.p.elements
+        nets = only_nets or p.nets
+        self.nets = nets
+        self.s = z3.SolverFor("QF_FD")
+        self.s.set("random_seed", SEED)
+        self.s.set("max_conflicts", MAX_CONFLICTS)
+        add = self.s.add
+        # vertices: free grid points and each net's fixed pieces
+        group_of: dict[tuple, tuple] = {}
+        self.groups: dict[str, list[set]] = {}
+        for n in p.nets:
+            self.groups[n] = sp.terminals(n)
+            for i, g in enumerate(self.groups[n]):
+                for k in g:
+                    group_of[k] = ("group", n, i)
+        edges: dict[tuple, tuple] = {}
+        for key, e in E.items():
+            if e.fixed or key[0] in NODE_KINDS:
+                continue
+            ends = tuple(dict.fromkeys(group_of.get(k, k) for k in e.needs))
+            if len(ends) == 2:
+                edges[key] = ends
+        self.use: dict[tuple, dict[str, z3.BoolRef]] = {}
+        self.used: dict[tuple, z3.BoolRef] = {}
+        path: dict[str, list[dict[tuple, z3.BoolRef]]] = {}
+        for n in nets:
+            root = group_of[p.roots[n]]
+            sinks = [("group", n, i) for i in range(len(self.groups[n])) if ("group", n, i) != root]
+            ok = [k for k in edges if sp.allowed(k, n)]
+            path[n] = []
+            self.path = path
+            for j, sink in enumerate(sinks):
+                x = {k: z3.Bool(f"x_{n}_{j}_{'_'.join(map(str, k))}") for k in ok}
+                path[n].append(x)
+                incident: dict[tuple, list] = {}
+                for k in ok:
+                    for v in edges[k]:
+                        incident.setdefault(v, []).append(x[k])
+                for v, lits in incident.items():
+                    if v in (root, sink):
+                        add(z3.PbEq([(l, 1) for l in lits], 1))
+                    else:
+                        add(z3.AtMost(*lits, 2))
+                        for l in lits:
+                            add(z3.Or(z3.Not(l), *[m for m in lits if m is not l]))
+                for v in (root, sink):
+                    if v not in incident:
+                        add(z3.BoolVal(False))  # an end nothing reaches
+        for i, (key, e) in enumerate(E.items()):
+            if e.fixed:
+                self.use[key] = {e.fixed: z3.BoolVal(True)}
+                self.used[key] = z3.BoolVal(True)
+                continue
+            lits = {}
+            for n in nets:
+                if not sp.allowed(key, n):
+                    continue
+                if key in edges:
+                    through = [x[key] for x in path[n] if key in x]
+                else:  # a grid point: used where an edge of the net ends on it
+                    through = [x[k] for x in path[n] for k in x if key in edges[k]]
+                if through:
+                    u = z3.Bool(f"u{i}_{n}")
+                    add(u == z3.Or(*through))
+                    lits[n] = u
+            self.use[key] = lits
+            if lits:
+                self.used[key] = z3.Bool(f"used{i}")
+                add(self.used[key] == z3.Or(*lits.values()))
+                if len(lits) > 1:
+                    add(z3.AtMost(*lits.values(), 1))
+            else:
+                self.used[key] = z3.BoolVal(False)
+        for key in E:
+            for f in sorted(sp.clash[key]):
+                if f <= key:
+                    continue
+                for n, lit in self.use[key].items():
+                    add(z3.Or(z3.Not(lit), z3.Not(self.used[f]), self.u(f, n)))
+                for n, lit in self.use[f].items():
+                    if n not in self.use[key]:
+                        add(z3.Or(z3.Not(lit), z3.Not(self.used[key])))
+            for f in sorted(sp.cut_clash[key]):
+                if f > key:
+                    add(z3.Or(z3.Not(self.used[key]), z3.Not(self.used[f])))
+            for f in sorted(sp.near[key]):
+                if f <= key:
+                    continue
+                for n in set(self.use[key]) & set(self.use[f]):
+                    add(z3.Or(z3.Not(self.u(key, n)), z3.Not(self.u(f, n)), *[self.u(b, n) for b in sp.joins[key, f]]))
+        for n in p.io_nets:
+            if n in nets:
+                for axis in (0, 1):
+                    add(z3.Or(*[self.u(k, n) for k, e in E.items() if e.covers[axis] and n in self.use[k]]))
+
+    def u(self, key: tuple, net: str):
+        return self.use[key].get(net, z3.BoolVal(False))
+
+    def read(self) -> dict[tuple, str]:
+        m = self.s.model()
+        out = {}
+        for key, lits in self.use.items():
+            for n, lit in lits.items():
+                if n in self.nets and z3.is_true(m.eval(lit, model_completion=True)):
+                    out[key] = n
+                    break
+        return out
+
+    def cost_terms(self) -> list[tuple[z3.BoolRef, int]]:
+        return [(lit, self.weight(k, n)) for k, e in self.p.elements.items() if not e.fixed and e.cost
+                for n, lit in self.use[k].items()]
+
+    def weight(self, key: tuple, net: str) -> int:
+        w = PASS_WEIGHT if net in self.p.pass_nets else 1
+        return max(1, self.p.elements[key].cost * w // COST_UNIT)
+
+    def apart(self, used: dict[tuple, str]) -> list[tuple[str, set]]:
+        """Pieces of a net apart from the one holding its root (loops a path left behind)."""
+        out = []
+        for n in self.nets:
+            keys = sorted(k for k, m in used.items() if m == n)
+            left, comps = set(keys), []
+            for start in keys:
+                if start not in left:
+                    continue
+                comp, todo = {start}, [start]
+                left.discard(start)
+                while todo:
+                    k = todo.pop()
+                    for f in self.sp.touch[k]:
+                        if f in left:
+                            left.discard(f)
+                            comp.add(f)
+                            todo.append(f)
+                comps.append(comp)
+            root = self.p.roots.get(n)
+            out += [(n, c) for c in comps if root not in c]
+        return out
+
+    def check(self, stats: dict, assume=()) -> z3.CheckSatResult:
+        stats["checks"] += 1
+        r = self.s.check(*assume)
+        st = self.s.statistics()
+        stats["conflicts"] += sum(int(st.get_key_value(k)) for k in st.keys() if k.endswith("conflicts"))
+        return r
+
+
+def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple, str] | None:
+    """A routing with every net in one piece that passes the geometry checks, or None."""
+    while True:
+        verdict = model.check(stats, assume)
+        stats["last_status"] = str(verdict)
+        if verdict != z3.sat:
+            return None
+        used = model.read()
+        loops = model.apart(used)
+        if loops:  # a loop a path left beside it: forbid that loop (subtour elimination)
+            stats["cuts"] += len(loops)
+            m = model.s.model()
+            for n, comp in loops:
+                for x in model.path[n]:
+                    lits = [x[k] for k in sorted(comp) if k in x and z3.is_true(m.eval(x[k], model_completion=True))]
+                    if lits:
+                        model.s.add(z3.Or(*[z3.Not(l) for l in lits]))
+        else:
+            problems = check_geometry(used)
+            if not problems:
+                return used
+            stats["repairs"] += len(problems)
+            for kind, keys in problems:
+                lits = [model.u(k, used[k]) for k in keys if not model.p.elements[k].fixed]
+                if kind.endswith(" area") or kind.startswith("pin "):
+                    # the piece grows by an element of its net and layer
+                    if kind.startswith("pin "):
+                        net, layer = kind.split()[1], "m1"
+                    else:
+                        net, layer = used[keys[0]], kind.split()[0]
+                    more = sorted({f for k in keys for f in model.sp.touch[k] if f not in keys and net in model.use[f]
+                                   and layer in model.p.elements[f].shapes})
+                    model.s.add(z3.Or(*[z3.Not(x) for x in lits], *[model.u(f, net) for f in more]))
+                elif lits:
+                    model.s.add(z3.Not(z3.And(*lits)))
+                else:
+                    raise StageError(f"routing {model.p.name}: fixed geometry breaks {kind} ({keys[:3]})")
+        if stats["cuts"] + stats["repairs"] > MAX_LAZY:
+            stats["last_status"] = "lazy-clause limit"
+            return None
+
+
+def route(p: Problem, check_geometry) -> Routing:
+    """Route `p`. `check_geometry(used) -> [(kind, keys)]` judges drawn elements (KLayout
+    checks on the merged layers, and the I/O pins of the nets present)."""
+    t0 = time.monotonic()
+    sp = _Space(p)
+    model = _Model(sp)
+    stats = {"elements": len(p.elements), "nets": len(p.nets), "checks": 0, "conflicts": 0,
+             "cuts": 0, "repairs": 0, "improve_rounds": 0}
+    best = _legal(model, check_geometry, stats)
+    if best is None:
+        stats["seconds"] = round(time.monotonic() - t0, 3)
+        raise StageError(f"routing {p.name}: {_blame(sp, check_geometry, stats)}")
+    terms = model.cost_terms()
+    cost = sum(model.weight(k, n) for k, n in best.items() if not p.elements[k].fixed and p.elements[k].cost)
+    while stats["improve_rounds"] < IMPROVE_ROUNDS:
+        stats["improve_rounds"] += 1
+        guard = z3.Bool(f"cheaper{stats['improve_rounds']}")
+        model.s.add(z3.Implies(guard, z3.PbLe(terms, cost - 1)))
+        better = _legal(model, check_geometry, stats, [guard])
+        if better is None:
+            break
+        best = better
+        cost = sum(model.weight(k, n) for k, n in best.items() if not p.elements[k].fixed and p.elements[k].cost)
+    stats["cost"] = cost
+    stats["seconds"] = round(time.monotonic() - t0, 3)
+    return Routing(best, stats)
+
+
+def _blame(sp: _Space, check_geometry, stats: dict) -> str:
+    """Which net cannot be routed: the first that fails alone, the others' fixed pieces kept."""
+    if stats.get("last_status") != "unsat":
+        return f"no routing within the limits ({stats.get('last_status')})"
+    for n in sp.p.nets:
+        alone = _Model(sp, only_nets=(n,))
+        if _legal(alone, lambda used: [], {"checks": 0, "conflicts": 0, "cuts": 0, "repairs": 0}) is None:
+            return f"net {n} cannot be connected"
+    return "the nets cannot all be routed together"
