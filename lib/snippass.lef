@@ -14,11 +14,19 @@ MACRO leap_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 1.945 1.625 2.205 1.785 ;
+        RECT 1.995 1.785 2.155 1.965 ;
         RECT 0.91 1.965 1.2 2.175 ;
+        RECT 1.93 1.965 2.22 2.175 ;
         RECT 0.975 2.175 1.135 2.52 ;
         RECT 0.565 2.31 0.725 2.36 ;
         RECT 0.565 2.36 0.725 2.57 ;
         RECT 0.725 2.36 0.975 2.52 ;
+      LAYER Via1 ;
+        RECT 0.96 1.975 1.15 2.165 ;
+        RECT 1.98 1.975 2.17 2.165 ;
+      LAYER Metal2 ;
+        RECT 0.91 1.97 2.22 2.17 ;
     END
   END A
   PIN B
@@ -29,7 +37,15 @@ MACRO leap_xor2_1
         RECT 2.71 0.55 2.97 1.05 ;
         RECT 2.97 0.89 3.21 1.05 ;
         RECT 3.05 1.05 3.21 1.23 ;
+        RECT 0.91 1.23 1.2 1.44 ;
         RECT 2.985 1.23 3.275 1.44 ;
+        RECT 0.975 1.44 1.135 1.625 ;
+        RECT 0.925 1.625 1.185 1.785 ;
+      LAYER Via1 ;
+        RECT 0.96 1.24 1.15 1.43 ;
+        RECT 3.035 1.24 3.225 1.43 ;
+      LAYER Metal2 ;
+        RECT 0.91 1.235 3.275 1.435 ;
     END
   END B
   PIN X
@@ -80,65 +96,56 @@ MACRO leap_xor2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.67 0.55 0.93 0.71 ;
+      RECT 0.465 0.55 0.93 0.71 ;
       RECT 1.69 0.55 1.95 0.71 ;
       RECT 2.2 0.55 2.46 1.05 ;
       RECT 3.84 0.55 4.1 0.71 ;
-      RECT 0.72 0.71 0.88 1.05 ;
-      RECT 1.74 0.71 1.9 1.415 ;
-      RECT 3.89 0.71 4.05 1.625 ;
-      RECT 0.465 0.89 0.72 1.05 ;
-      RECT 0.465 1.05 0.625 1.415 ;
+      RECT 0.465 0.71 0.625 1.255 ;
+      RECT 1.74 0.71 1.9 1.05 ;
+      RECT 3.89 0.71 4.05 1.205 ;
+      RECT 1.485 0.89 1.74 1.05 ;
+      RECT 1.485 1.05 1.645 2.73 ;
       RECT 2.25 1.05 2.41 1.255 ;
-      RECT 4.05 1.205 4.205 1.465 ;
+      RECT 3.89 1.205 4.205 1.255 ;
       RECT 4.755 1.205 4.915 1.465 ;
-      RECT 0.91 1.23 1.2 1.44 ;
-      RECT 0.21 1.255 0.465 1.415 ;
-      RECT 1.485 1.255 1.74 1.415 ;
+      RECT 0.21 1.255 0.625 1.415 ;
       RECT 2.25 1.255 2.665 1.415 ;
+      RECT 3.615 1.255 4.045 1.415 ;
+      RECT 4.045 1.255 4.205 1.465 ;
       RECT 4.915 1.255 5.07 2.335 ;
-      RECT 0.21 1.415 0.37 3.045 ;
-      RECT 1.485 1.415 1.645 2.73 ;
+      RECT 0.21 1.415 0.37 3.07 ;
       RECT 2.505 1.415 2.665 2.15 ;
-      RECT 0.975 1.44 1.135 1.625 ;
+      RECT 3.615 1.415 3.775 1.785 ;
       RECT 4.91 1.465 4.915 2.545 ;
-      RECT 0.925 1.625 1.185 1.785 ;
-      RECT 1.945 1.625 2.205 1.785 ;
-      RECT 3 1.625 4.05 1.785 ;
-      RECT 1.995 1.785 2.155 1.965 ;
-      RECT 1.93 1.965 2.22 2.175 ;
+      RECT 3 1.625 3.615 1.785 ;
       RECT 2.665 1.99 3.825 2.15 ;
-      RECT 2.76 2.15 2.92 3.07 ;
+      RECT 3.05 2.15 3.21 2.89 ;
       RECT 3.55 2.335 3.84 2.545 ;
       RECT 4.845 2.335 4.91 2.545 ;
       RECT 4.915 2.335 5.135 2.545 ;
-      RECT 1.945 2.36 2.41 2.52 ;
+      RECT 2.25 2.36 2.715 2.52 ;
       RECT 2.25 2.52 2.41 3.045 ;
       RECT 3.615 2.545 3.775 2.89 ;
       RECT 1.485 2.73 1.74 2.89 ;
       RECT 1.74 2.73 1.9 3.07 ;
+      RECT 2.76 2.73 3.05 2.89 ;
       RECT 3.775 2.73 4.05 2.89 ;
+      RECT 2.76 2.89 2.92 3.07 ;
       RECT 3.89 2.89 4.05 3.07 ;
-      RECT 0.145 3.045 0.435 3.255 ;
+      RECT 0.655 3.045 0.945 3.255 ;
       RECT 2.185 3.045 2.475 3.255 ;
-      RECT 0.435 3.07 0.93 3.23 ;
+      RECT 0.21 3.07 0.655 3.23 ;
       RECT 1.69 3.07 1.95 3.23 ;
       RECT 2.71 3.07 2.97 3.23 ;
       RECT 3.84 3.07 4.1 3.23 ;
     LAYER Via1 ;
-      RECT 0.96 1.24 1.15 1.43 ;
-      RECT 3.035 1.24 3.225 1.43 ;
-      RECT 0.96 1.975 1.15 2.165 ;
-      RECT 1.98 1.975 2.17 2.165 ;
       RECT 3.6 2.345 3.79 2.535 ;
       RECT 4.895 2.345 5.085 2.535 ;
-      RECT 0.195 3.055 0.385 3.245 ;
+      RECT 0.705 3.055 0.895 3.245 ;
       RECT 2.235 3.055 2.425 3.245 ;
     LAYER Metal2 ;
-      RECT 0.91 1.235 3.275 1.435 ;
-      RECT 0.91 1.97 2.22 2.17 ;
       RECT 3.55 2.34 5.135 2.54 ;
-      RECT 0.145 3.05 2.475 3.25 ;
+      RECT 0.655 3.05 2.475 3.25 ;
   END
 END leap_xor2_1
 

@@ -21,29 +21,29 @@ module leap_xor2_1 (X, A, B);
 
 	specify
 		if ((B == 1'b0))
-			(posedge A => (X : A)) = (1.17778,0.809242);
+			(posedge A => (X : A)) = (1.17995,0.804785);
 		if ((B == 1'b0))
-			(negedge A => (X : A)) = (1.17778,0.809242);
+			(negedge A => (X : A)) = (1.17995,0.804785);
 		if ((B == 1'b1))
-			(posedge A => (X : A)) = (1.06381,0.895521);
+			(posedge A => (X : A)) = (1.05759,0.897227);
 		if ((B == 1'b1))
-			(negedge A => (X : A)) = (1.06381,0.895521);
+			(negedge A => (X : A)) = (1.05759,0.897227);
 		ifnone
-			(posedge A => (X : A)) = (1.17778,0.895521);
+			(posedge A => (X : A)) = (1.17995,0.897227);
 		ifnone
-			(negedge A => (X : A)) = (1.17778,0.895521);
+			(negedge A => (X : A)) = (1.17995,0.897227);
 		if ((A == 1'b0))
-			(posedge B => (X : B)) = (0.771047,0.859111);
+			(posedge B => (X : B)) = (0.77123,0.859906);
 		if ((A == 1'b0))
-			(negedge B => (X : B)) = (0.771047,0.859111);
+			(negedge B => (X : B)) = (0.77123,0.859906);
 		if ((A == 1'b1))
-			(posedge B => (X : B)) = (1.02295,0.973338);
+			(posedge B => (X : B)) = (1.02652,0.974669);
 		if ((A == 1'b1))
-			(negedge B => (X : B)) = (1.02295,0.973338);
+			(negedge B => (X : B)) = (1.02652,0.974669);
 		ifnone
-			(posedge B => (X : B)) = (1.02295,0.973338);
+			(posedge B => (X : B)) = (1.02652,0.974669);
 		ifnone
-			(negedge B => (X : B)) = (1.02295,0.973338);
+			(negedge B => (X : B)) = (1.02652,0.974669);
 	endspecify
 
 endmodule

@@ -81,40 +81,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.20863, 0.30836, 0.471316, 0.93745", \
-            "0.27966, 0.38375, 0.550586, 1.01675", \
-            "0.572862, 0.678389, 0.845644, 1.31194", \
-            "1.59149, 1.69817, 1.86314, 2.32894" \
+            "0.208841, 0.308021, 0.47083, 0.936959", \
+            "0.280329, 0.384636, 0.55145, 1.01762", \
+            "0.573735, 0.679519, 0.846769, 1.31305", \
+            "1.59423, 1.70132, 1.86637, 2.33214" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0352769, 0.1504, 0.392604, 1.07409", \
-            "0.0352817, 0.150123, 0.392523, 1.07404", \
-            "0.0364294, 0.150603, 0.392674, 1.07407", \
-            "0.0515108, 0.152138, 0.392587, 1.07406" \
+            "0.0353541, 0.150382, 0.392565, 1.07403", \
+            "0.0353659, 0.15013, 0.392505, 1.07397", \
+            "0.036468, 0.150657, 0.392639, 1.07402", \
+            "0.0516184, 0.151891, 0.392539, 1.07401" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.146223, 0.245164, 0.398772, 0.822308", \
-            "0.203187, 0.301496, 0.45447, 0.878083", \
-            "0.291659, 0.390355, 0.54328, 0.96686", \
-            "0.480095, 0.578327, 0.731185, 1.15478" \
+            "0.144814, 0.243896, 0.397321, 0.820852", \
+            "0.201316, 0.299656, 0.452572, 0.876159", \
+            "0.288776, 0.387478, 0.540368, 0.96394", \
+            "0.476026, 0.574187, 0.727132, 1.15073" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0223811, 0.13425, 0.344967, 0.936244", \
-            "0.0223786, 0.134273, 0.344979, 0.936271", \
-            "0.0224218, 0.134362, 0.344966, 0.936269", \
-            "0.0227531, 0.134475, 0.344929, 0.93614" \
+            "0.0223099, 0.134223, 0.344847, 0.936172", \
+            "0.022317, 0.134096, 0.344894, 0.936163", \
+            "0.0223548, 0.134282, 0.344866, 0.936149", \
+            "0.0226836, 0.134389, 0.344795, 0.936065" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.220143, 0.319481, 0.483092, 0.949294", \
-            "0.280849, 0.387369, 0.554947, 1.02116", \
-            "0.373623, 0.47975, 0.646997, 1.11319", \
-            "0.621375, 0.728876, 0.895708, 1.36181" \
+            "0.21835, 0.317568, 0.480988, 0.947157", \
+            "0.278374, 0.385133, 0.552821, 1.019", \
+            "0.368555, 0.474901, 0.64219, 1.10838", \
+            "0.614454, 0.722242, 0.889128, 1.35522" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.034988, 0.150205, 0.392641, 1.07406", \
-            "0.0350052, 0.150335, 0.392639, 1.07405", \
-            "0.0359214, 0.150586, 0.392687, 1.07408", \
-            "0.0407959, 0.151246, 0.392615, 1.07403" \
+            "0.0350652, 0.150372, 0.392548, 1.07398", \
+            "0.0350633, 0.150148, 0.392543, 1.07398", \
+            "0.0359494, 0.150312, 0.392579, 1.07398", \
+            "0.0410335, 0.150903, 0.392723, 1.07403" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.15494, 0.251875, 0.404836, 0.828459", \
-            "0.222831, 0.321164, 0.473934, 0.897585", \
-            "0.413071, 0.511049, 0.663539, 1.08722", \
-            "1.03524, 1.13226, 1.28439, 1.70808" \
+            "0.155638, 0.252578, 0.405544, 0.829159", \
+            "0.223582, 0.32195, 0.474687, 0.898338", \
+            "0.414207, 0.512237, 0.664731, 1.0884", \
+            "1.03682, 1.1339, 1.28604, 1.70971" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0238989, 0.134583, 0.344979, 0.936311", \
-            "0.0239158, 0.134816, 0.345016, 0.936292", \
-            "0.0243325, 0.134836, 0.345057, 0.936297", \
-            "0.0248209, 0.134709, 0.344977, 0.936174" \
+            "0.0238566, 0.134562, 0.344877, 0.936224", \
+            "0.0238723, 0.134742, 0.344921, 0.936206", \
+            "0.0242985, 0.134719, 0.344959, 0.936213", \
+            "0.0247873, 0.134701, 0.344849, 0.936083" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.220143, 0.319481, 0.483092, 0.949294", \
-            "0.280849, 0.387369, 0.554947, 1.02116", \
-            "0.572862, 0.678389, 0.845644, 1.31194", \
-            "1.59149, 1.69817, 1.86314, 2.32894" \
+            "0.21835, 0.317568, 0.480988, 0.947157", \
+            "0.280329, 0.385133, 0.552821, 1.019", \
+            "0.573735, 0.679519, 0.846769, 1.31305", \
+            "1.59423, 1.70132, 1.86637, 2.33214" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0352769, 0.1504, 0.392641, 1.07409", \
-            "0.0352817, 0.150335, 0.392639, 1.07405", \
-            "0.0364294, 0.150603, 0.392687, 1.07408", \
-            "0.0515108, 0.152138, 0.392615, 1.07406" \
+            "0.0353541, 0.150382, 0.392565, 1.07403", \
+            "0.0353659, 0.150148, 0.392543, 1.07398", \
+            "0.036468, 0.150657, 0.392639, 1.07402", \
+            "0.0516184, 0.151891, 0.392723, 1.07403" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.15494, 0.251875, 0.404836, 0.828459", \
-            "0.222831, 0.321164, 0.473934, 0.897585", \
-            "0.413071, 0.511049, 0.663539, 1.08722", \
-            "1.03524, 1.13226, 1.28439, 1.70808" \
+            "0.155638, 0.252578, 0.405544, 0.829159", \
+            "0.223582, 0.32195, 0.474687, 0.898338", \
+            "0.414207, 0.512237, 0.664731, 1.0884", \
+            "1.03682, 1.1339, 1.28604, 1.70971" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0238989, 0.134583, 0.344979, 0.936311", \
-            "0.0239158, 0.134816, 0.345016, 0.936292", \
-            "0.0243325, 0.134836, 0.345057, 0.936297", \
-            "0.0248209, 0.134709, 0.344977, 0.936174" \
+            "0.0238566, 0.134562, 0.344877, 0.936224", \
+            "0.0238723, 0.134742, 0.344921, 0.936206", \
+            "0.0242985, 0.134719, 0.344959, 0.936213", \
+            "0.0247873, 0.134701, 0.344849, 0.936083" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.154961, 0.258572, 0.424735, 0.890918", \
-            "0.16158, 0.266931, 0.434098, 0.900351", \
-            "0.155625, 0.261957, 0.428661, 0.894863", \
-            "0.0560676, 0.168787, 0.333977, 0.799657" \
+            "0.155338, 0.25931, 0.425479, 0.891666", \
+            "0.161526, 0.267119, 0.434298, 0.900546", \
+            "0.155533, 0.26213, 0.428851, 0.895053", \
+            "0.0563875, 0.169483, 0.33471, 0.80039" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0349741, 0.150371, 0.392624, 1.07405", \
-            "0.0347, 0.15013, 0.392618, 1.07405", \
-            "0.0403911, 0.151131, 0.392763, 1.07411", \
-            "0.0571399, 0.153849, 0.392973, 1.07412" \
+            "0.0350458, 0.150415, 0.392592, 1.074", \
+            "0.0347548, 0.150111, 0.392576, 1.07399", \
+            "0.0402708, 0.151129, 0.392724, 1.07406", \
+            "0.0569947, 0.153863, 0.392912, 1.07407" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.108907, 0.206322, 0.358748, 0.782263", \
-            "0.184683, 0.2824, 0.435179, 0.858822", \
-            "0.379328, 0.483011, 0.636431, 1.05981", \
-            "0.966797, 1.08072, 1.23453, 1.65873" \
+            "0.109297, 0.206723, 0.359162, 0.782674", \
+            "0.185057, 0.282759, 0.435541, 0.859177", \
+            "0.379886, 0.483609, 0.637044, 1.06043", \
+            "0.967612, 1.0816, 1.23542, 1.65966" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0223581, 0.134329, 0.344985, 0.936236", \
-            "0.0224242, 0.134058, 0.344971, 0.936277", \
-            "0.0303888, 0.137582, 0.345896, 0.936261", \
-            "0.0423066, 0.145258, 0.349697, 0.93948" \
+            "0.0223025, 0.134253, 0.344893, 0.936148", \
+            "0.0223405, 0.133996, 0.344876, 0.936188", \
+            "0.0302739, 0.137453, 0.345828, 0.936162", \
+            "0.0421159, 0.145218, 0.349604, 0.939447" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.209141, 0.309541, 0.473964, 0.940106", \
-            "0.264445, 0.369567, 0.536564, 1.00277", \
-            "0.352493, 0.457957, 0.624944, 1.09117", \
-            "0.539835, 0.645298, 0.812278, 1.27841" \
+            "0.210406, 0.311146, 0.475571, 0.941703", \
+            "0.265778, 0.371208, 0.538191, 1.00438", \
+            "0.354176, 0.459911, 0.626901, 1.0931", \
+            "0.542078, 0.647851, 0.814794, 1.28092" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0352627, 0.150466, 0.392651, 1.07409", \
-            "0.0352738, 0.150277, 0.392666, 1.07407", \
-            "0.0354924, 0.150255, 0.392636, 1.07406", \
-            "0.0364278, 0.150616, 0.392573, 1.07395" \
+            "0.0353469, 0.150531, 0.392571, 1.07403", \
+            "0.0353557, 0.150402, 0.392636, 1.07402", \
+            "0.0355838, 0.150263, 0.392602, 1.07402", \
+            "0.0365659, 0.150695, 0.392448, 1.07387" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.17596, 0.271322, 0.423502, 0.847131", \
-            "0.248055, 0.34729, 0.500452, 0.924057", \
-            "0.471789, 0.569755, 0.722397, 1.14608", \
-            "1.2379, 1.33567, 1.48795, 1.91152" \
+            "0.17676, 0.27212, 0.424294, 0.847924", \
+            "0.248797, 0.34806, 0.50123, 0.924827", \
+            "0.472766, 0.570762, 0.723395, 1.14708", \
+            "1.2395, 1.33732, 1.48962, 1.91317" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.023902, 0.134752, 0.345018, 0.93629", \
-            "0.0239053, 0.134512, 0.344915, 0.936317", \
-            "0.0244379, 0.1346, 0.345139, 0.936288", \
-            "0.0257507, 0.135184, 0.344834, 0.936109" \
+            "0.0238551, 0.13471, 0.344923, 0.936204", \
+            "0.0238606, 0.134503, 0.344804, 0.936225", \
+            "0.0243996, 0.134603, 0.345045, 0.936204", \
+            "0.0257266, 0.135202, 0.344744, 0.935999" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.209141, 0.309541, 0.473964, 0.940106", \
-            "0.264445, 0.369567, 0.536564, 1.00277", \
-            "0.352493, 0.457957, 0.624944, 1.09117", \
-            "0.539835, 0.645298, 0.812278, 1.27841" \
+            "0.210406, 0.311146, 0.475571, 0.941703", \
+            "0.265778, 0.371208, 0.538191, 1.00438", \
+            "0.354176, 0.459911, 0.626901, 1.0931", \
+            "0.542078, 0.647851, 0.814794, 1.28092" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0352627, 0.150466, 0.392651, 1.07409", \
-            "0.0352738, 0.150277, 0.392666, 1.07407", \
-            "0.0403911, 0.151131, 0.392763, 1.07411", \
-            "0.0571399, 0.153849, 0.392973, 1.07412" \
+            "0.0353469, 0.150531, 0.392592, 1.07403", \
+            "0.0353557, 0.150402, 0.392636, 1.07402", \
+            "0.0402708, 0.151129, 0.392724, 1.07406", \
+            "0.0569947, 0.153863, 0.392912, 1.07407" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.17596, 0.271322, 0.423502, 0.847131", \
-            "0.248055, 0.34729, 0.500452, 0.924057", \
-            "0.471789, 0.569755, 0.722397, 1.14608", \
-            "1.2379, 1.33567, 1.48795, 1.91152" \
+            "0.17676, 0.27212, 0.424294, 0.847924", \
+            "0.248797, 0.34806, 0.50123, 0.924827", \
+            "0.472766, 0.570762, 0.723395, 1.14708", \
+            "1.2395, 1.33732, 1.48962, 1.91317" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.023902, 0.134752, 0.345018, 0.93629", \
-            "0.0239053, 0.134512, 0.344971, 0.936317", \
-            "0.0303888, 0.137582, 0.345896, 0.936288", \
-            "0.0423066, 0.145258, 0.349697, 0.93948" \
+            "0.0238551, 0.13471, 0.344923, 0.936204", \
+            "0.0238606, 0.134503, 0.344876, 0.936225", \
+            "0.0302739, 0.137453, 0.345828, 0.936204", \
+            "0.0421159, 0.145218, 0.349604, 0.939447" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0194424, 0.0195873, 0.0191984, 0.0192707", \
-            "0.0205085, 0.0205958, 0.0206488, 0.0207278", \
-            "0.0263009, 0.0263413, 0.0267162, 0.0268519", \
-            "0.0510618, 0.0498404, 0.0496658, 0.0497382" \
+            "0.019294, 0.0193604, 0.0189594, 0.0190305", \
+            "0.0203953, 0.02046, 0.0205142, 0.0205918", \
+            "0.026188, 0.026209, 0.0265816, 0.0267147", \
+            "0.0509557, 0.0497145, 0.0495497, 0.0496154" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0247228, 0.025668, 0.0260168, 0.0261279", \
-            "0.0250993, 0.0258532, 0.0259059, 0.0259406", \
-            "0.0277991, 0.0286125, 0.028655, 0.028588", \
-            "0.0404249, 0.0410563, 0.0411, 0.0411477" \
+            "0.0245868, 0.0255592, 0.025816, 0.0259262", \
+            "0.0250012, 0.0257561, 0.025797, 0.0258308", \
+            "0.0277216, 0.0285542, 0.0286032, 0.0284876", \
+            "0.0404452, 0.0410598, 0.0411015, 0.041148" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0161061, 0.0156562, 0.0155314, 0.0156882", \
-            "0.0161886, 0.0163557, 0.0164631, 0.0165381", \
-            "0.0179015, 0.0178923, 0.0181428, 0.0181043", \
-            "0.027023, 0.0267421, 0.0268694, 0.0269735" \
+            "0.0158471, 0.0153753, 0.015245, 0.0153991", \
+            "0.015962, 0.0161085, 0.0162017, 0.0162754", \
+            "0.0176828, 0.0176608, 0.0179303, 0.0178918", \
+            "0.026912, 0.0266056, 0.0267256, 0.0268296" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0173033, 0.0176767, 0.0177483, 0.0177983", \
-            "0.0210566, 0.0215659, 0.0216731, 0.0217282", \
-            "0.0357538, 0.0361544, 0.036254, 0.0363281", \
-            "0.0863104, 0.0865534, 0.0866579, 0.0867564" \
+            "0.0173319, 0.0176941, 0.0177705, 0.0178195", \
+            "0.0211339, 0.0216338, 0.0217311, 0.0217853", \
+            "0.0358794, 0.0362742, 0.0363763, 0.0364494", \
+            "0.0864881, 0.086724, 0.0868272, 0.0869239" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0194424, 0.0195873, 0.0191984, 0.0192707", \
-            "0.0205085, 0.0205958, 0.0206488, 0.0207278", \
-            "0.0263009, 0.0263413, 0.0267162, 0.0268519", \
-            "0.0510618, 0.0498404, 0.0496658, 0.0497382" \
+            "0.019294, 0.0193604, 0.0189594, 0.0190305", \
+            "0.0203953, 0.02046, 0.0205142, 0.0205918", \
+            "0.026188, 0.026209, 0.0265816, 0.0267147", \
+            "0.0509557, 0.0497145, 0.0495497, 0.0496154" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0247228, 0.025668, 0.0260168, 0.0261279", \
-            "0.0250993, 0.0258532, 0.0259059, 0.0259406", \
-            "0.0357538, 0.0361544, 0.036254, 0.0363281", \
-            "0.0863104, 0.0865534, 0.0866579, 0.0867564" \
+            "0.0245868, 0.0255592, 0.025816, 0.0259262", \
+            "0.0250012, 0.0257561, 0.025797, 0.0258308", \
+            "0.0358794, 0.0362742, 0.0363763, 0.0364494", \
+            "0.0864881, 0.086724, 0.0868272, 0.0869239" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00821253, 0.00827288, 0.00830308, 0.00836751", \
-            "0.00858499, 0.00882866, 0.00904866, 0.00915006", \
-            "0.0122004, 0.0118701, 0.0120655, 0.0121933", \
-            "0.0301171, 0.0289997, 0.0289181, 0.0290155" \
+            "0.00815033, 0.00819936, 0.0082384, 0.00830019", \
+            "0.00851225, 0.00874893, 0.00896814, 0.00906822", \
+            "0.012117, 0.0117847, 0.0119784, 0.0121049", \
+            "0.0300398, 0.0289205, 0.0288336, 0.0289284" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0222439, 0.0223396, 0.0222696, 0.0223663", \
-            "0.0256393, 0.0262202, 0.0262917, 0.0263286", \
-            "0.0371786, 0.0374997, 0.0376774, 0.0377501", \
-            "0.0783626, 0.0780598, 0.078232, 0.0783594" \
+            "0.0223226, 0.0224052, 0.0223372, 0.0224336", \
+            "0.0257141, 0.026283, 0.0263493, 0.0263853", \
+            "0.0372628, 0.0375788, 0.0377549, 0.0378242", \
+            "0.0784624, 0.0781569, 0.0783265, 0.078452" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.020994, 0.0208332, 0.0207335, 0.0208692", \
-            "0.0208808, 0.0210305, 0.0211847, 0.0212677", \
-            "0.0221238, 0.0221887, 0.0223378, 0.0225025", \
-            "0.0291812, 0.0291231, 0.0293128, 0.029426" \
+            "0.0210893, 0.0209095, 0.0208088, 0.0209445", \
+            "0.0209731, 0.0211165, 0.0212481, 0.0213297", \
+            "0.0222121, 0.0222547, 0.0224289, 0.0225633", \
+            "0.0292637, 0.0291994, 0.0293603, 0.0294722" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0174016, 0.0178782, 0.0179056, 0.0179553", \
-            "0.0194501, 0.0200784, 0.0202104, 0.0202687", \
-            "0.031102, 0.0315465, 0.0316711, 0.031748", \
-            "0.0721977, 0.0724357, 0.072541, 0.0726387" \
+            "0.0174873, 0.0179528, 0.0179774, 0.0180261", \
+            "0.0195252, 0.020148, 0.0202791, 0.0203365", \
+            "0.031183, 0.0316225, 0.0317472, 0.0318231", \
+            "0.0723161, 0.0725466, 0.0726487, 0.072745" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.020994, 0.0208332, 0.0207335, 0.0208692", \
-            "0.0208808, 0.0210305, 0.0211847, 0.0212677", \
-            "0.0221238, 0.0221887, 0.0223378, 0.0225025", \
-            "0.0301171, 0.0291231, 0.0293128, 0.029426" \
+            "0.0210893, 0.0209095, 0.0208088, 0.0209445", \
+            "0.0209731, 0.0211165, 0.0212481, 0.0213297", \
+            "0.0222121, 0.0222547, 0.0224289, 0.0225633", \
+            "0.0300398, 0.0291994, 0.0293603, 0.0294722" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0222439, 0.0223396, 0.0222696, 0.0223663", \
-            "0.0256393, 0.0262202, 0.0262917, 0.0263286", \
-            "0.0371786, 0.0374997, 0.0376774, 0.0377501", \
-            "0.0783626, 0.0780598, 0.078232, 0.0783594" \
+            "0.0223226, 0.0224052, 0.0223372, 0.0224336", \
+            "0.0257141, 0.026283, 0.0263493, 0.0263853", \
+            "0.0372628, 0.0375788, 0.0377549, 0.0378242", \
+            "0.0784624, 0.0781569, 0.0783265, 0.078452" \
           );
         }
       }
@@ -495,16 +495,16 @@ library (snippass_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00475467;
-      rise_capacitance : 0.00475542;
-      fall_capacitance : 0.00475392;
+      capacitance : 0.00462874;
+      rise_capacitance : 0.00462952;
+      fall_capacitance : 0.00462797;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00899827;
-      rise_capacitance : 0.00641704;
-      fall_capacitance : 0.0115795;
+      capacitance : 0.00905673;
+      rise_capacitance : 0.00644963;
+      fall_capacitance : 0.0116638;
     }
   }
 }

@@ -81,40 +81,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.716215, 0.984111, 1.39497, 2.54577", \
-            "0.773895, 1.03924, 1.45005, 2.60086", \
-            "1.04091, 1.30874, 1.72074, 2.87158", \
-            "2.26263, 2.53087, 2.94282, 4.09381" \
+            "0.718064, 0.986891, 1.3975, 2.54829", \
+            "0.776449, 1.04294, 1.45377, 2.60458", \
+            "1.04399, 1.3129, 1.72486, 2.87569", \
+            "2.26624, 2.53558, 2.94751, 4.09845" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.117941, 0.36085, 0.947656, 2.59324", \
-            "0.117939, 0.360986, 0.94766, 2.59324", \
-            "0.117971, 0.360995, 0.947654, 2.59323", \
-            "0.120787, 0.361177, 0.947603, 2.59322" \
+            "0.118439, 0.360959, 0.947537, 2.5931", \
+            "0.11844, 0.360916, 0.947518, 2.59309", \
+            "0.11847, 0.361004, 0.9475, 2.59307", \
+            "0.121155, 0.361219, 0.947516, 2.59309" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.371335, 0.614062, 1.00174, 2.07852", \
-            "0.442076, 0.686754, 1.07599, 2.15346", \
-            "0.626051, 0.870748, 1.26022, 2.33881", \
-            "1.01003, 1.25401, 1.64328, 2.72206" \
+            "0.367287, 0.60995, 0.997676, 2.07444", \
+            "0.438487, 0.683148, 1.07234, 2.14979", \
+            "0.620132, 0.864844, 1.25429, 2.33286", \
+            "0.998854, 1.24283, 1.63207, 2.71083" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0554615, 0.330198, 0.851207, 2.30787", \
-            "0.0554613, 0.330118, 0.851229, 2.30786", \
-            "0.0554785, 0.330194, 0.851206, 2.30787", \
-            "0.0556415, 0.33021, 0.850995, 2.30784" \
+            "0.0552731, 0.329847, 0.850991, 2.3076", \
+            "0.0552743, 0.329945, 0.850938, 2.30761", \
+            "0.0552879, 0.329875, 0.851001, 2.3076", \
+            "0.0554582, 0.329854, 0.850717, 2.3076" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.752272, 1.01621, 1.42626, 2.57702", \
-            "0.820778, 1.08579, 1.49652, 2.64732", \
-            "1.01646, 1.28446, 1.69668, 2.8475", \
-            "1.40568, 1.6755, 2.08765, 3.23852" \
+            "0.749017, 1.01393, 1.42395, 2.57468", \
+            "0.817799, 1.08361, 1.49422, 2.645", \
+            "1.00996, 1.279, 1.6912, 2.84199", \
+            "1.38735, 1.65824, 2.0704, 3.22122" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.117305, 0.360824, 0.947626, 2.59321", \
-            "0.117307, 0.360943, 0.947617, 2.59321", \
-            "0.117342, 0.360847, 0.947665, 2.59324", \
-            "0.120953, 0.361208, 0.947621, 2.59325" \
+            "0.117768, 0.360861, 0.947521, 2.59309", \
+            "0.117771, 0.36092, 0.947515, 2.59308", \
+            "0.117805, 0.360965, 0.947503, 2.59309", \
+            "0.121335, 0.361228, 0.947514, 2.59312" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.403915, 0.647416, 1.03622, 2.11506", \
-            "0.464871, 0.710538, 1.1, 2.17884", \
-            "0.704451, 0.949517, 1.33878, 2.41767", \
-            "1.55966, 1.80485, 2.19422, 3.27321" \
+            "0.406277, 0.649812, 1.03859, 2.11742", \
+            "0.467054, 0.712761, 1.1022, 2.18103", \
+            "0.706945, 0.952059, 1.3413, 2.42017", \
+            "1.563, 1.80827, 2.1976, 3.27659" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0583839, 0.330708, 0.851286, 2.30786", \
-            "0.0583848, 0.33071, 0.851288, 2.30785", \
-            "0.0584244, 0.330711, 0.851254, 2.30787", \
-            "0.0593337, 0.330874, 0.851329, 2.30788" \
+            "0.0582648, 0.330503, 0.851014, 2.30762", \
+            "0.0582662, 0.330504, 0.851039, 2.30759", \
+            "0.0582999, 0.330513, 0.85097, 2.30762", \
+            "0.0592228, 0.330584, 0.851043, 2.30762" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.752272, 1.01621, 1.42626, 2.57702", \
-            "0.820778, 1.08579, 1.49652, 2.64732", \
-            "1.04091, 1.30874, 1.72074, 2.87158", \
-            "2.26263, 2.53087, 2.94282, 4.09381" \
+            "0.749017, 1.01393, 1.42395, 2.57468", \
+            "0.817799, 1.08361, 1.49422, 2.645", \
+            "1.04399, 1.3129, 1.72486, 2.87569", \
+            "2.26624, 2.53558, 2.94751, 4.09845" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.117941, 0.36085, 0.947656, 2.59324", \
-            "0.117939, 0.360986, 0.94766, 2.59324", \
-            "0.117971, 0.360995, 0.947665, 2.59324", \
-            "0.120953, 0.361208, 0.947621, 2.59325" \
+            "0.118439, 0.360959, 0.947537, 2.5931", \
+            "0.11844, 0.36092, 0.947518, 2.59309", \
+            "0.11847, 0.361004, 0.947503, 2.59309", \
+            "0.121335, 0.361228, 0.947516, 2.59312" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.403915, 0.647416, 1.03622, 2.11506", \
-            "0.464871, 0.710538, 1.1, 2.17884", \
-            "0.704451, 0.949517, 1.33878, 2.41767", \
-            "1.55966, 1.80485, 2.19422, 3.27321" \
+            "0.406277, 0.649812, 1.03859, 2.11742", \
+            "0.467054, 0.712761, 1.1022, 2.18103", \
+            "0.706945, 0.952059, 1.3413, 2.42017", \
+            "1.563, 1.80827, 2.1976, 3.27659" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0583839, 0.330708, 0.851286, 2.30787", \
-            "0.0583848, 0.33071, 0.851288, 2.30786", \
-            "0.0584244, 0.330711, 0.851254, 2.30787", \
-            "0.0593337, 0.330874, 0.851329, 2.30788" \
+            "0.0582648, 0.330503, 0.851014, 2.30762", \
+            "0.0582662, 0.330504, 0.851039, 2.30761", \
+            "0.0582999, 0.330513, 0.851001, 2.30762", \
+            "0.0592228, 0.330584, 0.851043, 2.30762" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.603075, 0.866429, 1.27595, 2.42671", \
-            "0.609691, 0.877183, 1.28914, 2.43997", \
-            "0.638312, 0.906123, 1.31849, 2.46945", \
-            "0.610402, 0.884646, 1.29559, 2.44644" \
+            "0.60535, 0.869715, 1.27924, 2.42999", \
+            "0.610844, 0.879386, 1.29133, 2.44214", \
+            "0.638326, 0.907177, 1.31954, 2.47047", \
+            "0.610208, 0.885557, 1.29654, 2.44741" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.117289, 0.360825, 0.947658, 2.59324", \
-            "0.117333, 0.360854, 0.947664, 2.59324", \
-            "0.117025, 0.360891, 0.947665, 2.59324", \
-            "0.144386, 0.362131, 0.947597, 2.59337" \
+            "0.117752, 0.360873, 0.947539, 2.5931", \
+            "0.11779, 0.360857, 0.947533, 2.59309", \
+            "0.117453, 0.360941, 0.947537, 2.5931", \
+            "0.143874, 0.362142, 0.947485, 2.59324" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.269673, 0.51168, 0.899359, 1.97613", \
-            "0.345879, 0.589106, 0.977682, 2.0552", \
-            "0.601129, 0.844841, 1.23419, 2.31291", \
-            "1.43912, 1.70365, 2.09498, 3.1728" \
+            "0.27086, 0.512871, 0.900505, 1.97726", \
+            "0.346961, 0.590238, 0.978787, 2.05629", \
+            "0.602196, 0.845912, 1.23523, 2.31394", \
+            "1.44092, 1.70555, 2.09693, 3.17476" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0554592, 0.330134, 0.851221, 2.30786", \
-            "0.0554595, 0.330074, 0.851244, 2.30786", \
-            "0.0559754, 0.330103, 0.851259, 2.30785", \
-            "0.0847933, 0.341695, 0.855736, 2.30805" \
+            "0.0552683, 0.329915, 0.850953, 2.30761", \
+            "0.0552701, 0.329835, 0.850994, 2.3076", \
+            "0.0557694, 0.329836, 0.850996, 2.3076", \
+            "0.0844042, 0.341436, 0.855512, 2.30779" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.719468, 0.984241, 1.39474, 2.54547", \
-            "0.789005, 1.05485, 1.46578, 2.61655", \
-            "0.963518, 1.23157, 1.64365, 2.79449", \
-            "1.3378, 1.6066, 2.01868, 3.16957" \
+            "0.72428, 0.990177, 1.40066, 2.55138", \
+            "0.793826, 1.06078, 1.4717, 2.62247", \
+            "0.968674, 1.23778, 1.64989, 2.80069", \
+            "1.34463, 1.61453, 2.02658, 3.17744" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.117936, 0.360846, 0.947646, 2.59323", \
-            "0.117936, 0.360994, 0.947657, 2.59324", \
-            "0.117975, 0.36094, 0.947635, 2.59322", \
-            "0.118862, 0.361001, 0.947492, 2.59321" \
+            "0.118436, 0.361015, 0.947534, 2.5931", \
+            "0.118437, 0.360908, 0.947529, 2.59309", \
+            "0.118472, 0.360895, 0.947484, 2.59309", \
+            "0.119373, 0.360922, 0.947346, 2.59308" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.456457, 0.698664, 1.08661, 2.16547", \
-            "0.530669, 0.775591, 1.16464, 2.24349", \
-            "0.795113, 1.04041, 1.42978, 2.50864", \
-            "1.86442, 2.10956, 2.49894, 3.57794" \
+            "0.458892, 0.701141, 1.08908, 2.16792", \
+            "0.533036, 0.778002, 1.16703, 2.24586", \
+            "0.7973, 1.04267, 1.43201, 2.51085", \
+            "1.86751, 2.1127, 2.50207, 3.58104" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0583909, 0.330728, 0.851261, 2.30786", \
-            "0.0583864, 0.330687, 0.851293, 2.30786", \
-            "0.0583916, 0.330701, 0.851291, 2.30785", \
-            "0.0595238, 0.330803, 0.851256, 2.30787" \
+            "0.0582655, 0.330507, 0.851025, 2.3076", \
+            "0.0582666, 0.330497, 0.851024, 2.30761", \
+            "0.0582729, 0.330421, 0.85104, 2.3076", \
+            "0.0594063, 0.330575, 0.851029, 2.30761" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.719468, 0.984241, 1.39474, 2.54547", \
-            "0.789005, 1.05485, 1.46578, 2.61655", \
-            "0.963518, 1.23157, 1.64365, 2.79449", \
-            "1.3378, 1.6066, 2.01868, 3.16957" \
+            "0.72428, 0.990177, 1.40066, 2.55138", \
+            "0.793826, 1.06078, 1.4717, 2.62247", \
+            "0.968674, 1.23778, 1.64989, 2.80069", \
+            "1.34463, 1.61453, 2.02658, 3.17744" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.117936, 0.360846, 0.947658, 2.59324", \
-            "0.117936, 0.360994, 0.947664, 2.59324", \
-            "0.117975, 0.36094, 0.947665, 2.59324", \
-            "0.144386, 0.362131, 0.947597, 2.59337" \
+            "0.118436, 0.361015, 0.947539, 2.5931", \
+            "0.118437, 0.360908, 0.947533, 2.59309", \
+            "0.118472, 0.360941, 0.947537, 2.5931", \
+            "0.143874, 0.362142, 0.947485, 2.59324" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.456457, 0.698664, 1.08661, 2.16547", \
-            "0.530669, 0.775591, 1.16464, 2.24349", \
-            "0.795113, 1.04041, 1.42978, 2.50864", \
-            "1.86442, 2.10956, 2.49894, 3.57794" \
+            "0.458892, 0.701141, 1.08908, 2.16792", \
+            "0.533036, 0.778002, 1.16703, 2.24586", \
+            "0.7973, 1.04267, 1.43201, 2.51085", \
+            "1.86751, 2.1127, 2.50207, 3.58104" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0583909, 0.330728, 0.851261, 2.30786", \
-            "0.0583864, 0.330687, 0.851293, 2.30786", \
-            "0.0583916, 0.330701, 0.851291, 2.30785", \
-            "0.0847933, 0.341695, 0.855736, 2.30805" \
+            "0.0582655, 0.330507, 0.851025, 2.30761", \
+            "0.0582666, 0.330497, 0.851024, 2.30761", \
+            "0.0582729, 0.330421, 0.85104, 2.3076", \
+            "0.0844042, 0.341436, 0.855512, 2.30779" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0122633, 0.0123063, 0.0124593, 0.0123335", \
-            "0.0124924, 0.012506, 0.0125615, 0.0124433", \
-            "0.0133573, 0.0134328, 0.0135616, 0.0135924", \
-            "0.0171432, 0.0171206, 0.0172346, 0.01734" \
+            "0.0121433, 0.0121748, 0.0123199, 0.0121931", \
+            "0.0123961, 0.0124074, 0.0124632, 0.0123439", \
+            "0.0132622, 0.0133314, 0.0134579, 0.0134876", \
+            "0.0170345, 0.0170074, 0.0171191, 0.0172233" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0163416, 0.0169821, 0.0168998, 0.0169549", \
-            "0.016178, 0.0167191, 0.0167869, 0.0168554", \
-            "0.0165898, 0.0171108, 0.0171692, 0.0172282", \
-            "0.0189303, 0.0194022, 0.0194595, 0.01948" \
+            "0.0162455, 0.0168791, 0.0168024, 0.016856", \
+            "0.0161043, 0.0166372, 0.0167057, 0.0167731", \
+            "0.0165332, 0.0170506, 0.0171006, 0.0171604", \
+            "0.0188977, 0.0193645, 0.01942, 0.0194398" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0102968, 0.010024, 0.0101545, 0.010086", \
-            "0.0100942, 0.0101359, 0.0101931, 0.0100651", \
-            "0.010122, 0.0102055, 0.0103367, 0.0103664", \
-            "0.0108269, 0.0108913, 0.0110214, 0.0111019" \
+            "0.0101129, 0.00983496, 0.00996122, 0.00989051", \
+            "0.00992909, 0.00996366, 0.0100203, 0.00989231", \
+            "0.00996591, 0.0100423, 0.0101725, 0.0102012", \
+            "0.0106771, 0.0107356, 0.0108648, 0.0109442" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0121444, 0.0126041, 0.0126612, 0.0126902", \
-            "0.0123705, 0.0128268, 0.0129099, 0.0129396", \
-            "0.0161722, 0.0165931, 0.0166744, 0.0167089", \
-            "0.0310826, 0.0314673, 0.0315623, 0.0316092" \
+            "0.0121751, 0.0126259, 0.01268, 0.0127083", \
+            "0.0124157, 0.0128717, 0.0129549, 0.012984", \
+            "0.0162404, 0.0166558, 0.0167356, 0.0167693", \
+            "0.0311729, 0.0315525, 0.0316465, 0.0316928" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0122633, 0.0123063, 0.0124593, 0.0123335", \
-            "0.0124924, 0.012506, 0.0125615, 0.0124433", \
-            "0.0133573, 0.0134328, 0.0135616, 0.0135924", \
-            "0.0171432, 0.0171206, 0.0172346, 0.01734" \
+            "0.0121433, 0.0121748, 0.0123199, 0.0121931", \
+            "0.0123961, 0.0124074, 0.0124632, 0.0123439", \
+            "0.0132622, 0.0133314, 0.0134579, 0.0134876", \
+            "0.0170345, 0.0170074, 0.0171191, 0.0172233" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0163416, 0.0169821, 0.0168998, 0.0169549", \
-            "0.016178, 0.0167191, 0.0167869, 0.0168554", \
-            "0.0165898, 0.0171108, 0.0171692, 0.0172282", \
-            "0.0310826, 0.0314673, 0.0315623, 0.0316092" \
+            "0.0162455, 0.0168791, 0.0168024, 0.016856", \
+            "0.0161043, 0.0166372, 0.0167057, 0.0167731", \
+            "0.0165332, 0.0170506, 0.0171006, 0.0171604", \
+            "0.0311729, 0.0315525, 0.0316465, 0.0316928" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00537958, 0.00541171, 0.0054803, 0.00533615", \
-            "0.00514587, 0.00522948, 0.00533306, 0.00523319", \
-            "0.00542686, 0.00546264, 0.00559982, 0.00565978", \
-            "0.00736404, 0.00719992, 0.0073008, 0.00740613" \
+            "0.00533742, 0.0053616, 0.00543062, 0.00528539", \
+            "0.00510011, 0.00517785, 0.00527906, 0.00517811", \
+            "0.0053783, 0.00540929, 0.00554474, 0.00560362", \
+            "0.00730704, 0.00714268, 0.0072414, 0.00734673" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0146735, 0.0151245, 0.0151311, 0.0151866", \
-            "0.0150644, 0.0154566, 0.0154762, 0.0155339", \
-            "0.0182275, 0.0186712, 0.0187398, 0.0187878", \
-            "0.02886, 0.0291762, 0.0293031, 0.0293641" \
+            "0.0147367, 0.0151837, 0.0151864, 0.0152414", \
+            "0.0151237, 0.0155146, 0.0155335, 0.0155906", \
+            "0.018287, 0.018726, 0.018793, 0.0188402", \
+            "0.0289317, 0.0292438, 0.0293691, 0.029429" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0131958, 0.0129889, 0.0131019, 0.0130095", \
-            "0.0130312, 0.0130823, 0.0131555, 0.0130329", \
-            "0.0129701, 0.0130523, 0.0131847, 0.0132187", \
-            "0.0134462, 0.013516, 0.0136447, 0.0137284" \
+            "0.013256, 0.0130323, 0.0131494, 0.0130581", \
+            "0.0130906, 0.0131376, 0.0132073, 0.0130826", \
+            "0.0130284, 0.0131039, 0.0132343, 0.0132662", \
+            "0.0135022, 0.0135653, 0.0136922, 0.0137749" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0121872, 0.012638, 0.0127058, 0.012736", \
-            "0.0121383, 0.0125708, 0.0126407, 0.0126712", \
-            "0.014455, 0.0148905, 0.0149714, 0.0150035", \
-            "0.0269217, 0.0273083, 0.0274057, 0.0274521" \
+            "0.0122582, 0.0127037, 0.0127703, 0.0127998", \
+            "0.0122065, 0.0126334, 0.012702, 0.0127319", \
+            "0.0145137, 0.014944, 0.0150241, 0.0150556", \
+            "0.026991, 0.0273726, 0.0274687, 0.0275144" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0131958, 0.0129889, 0.0131019, 0.0130095", \
-            "0.0130312, 0.0130823, 0.0131555, 0.0130329", \
-            "0.0129701, 0.0130523, 0.0131847, 0.0132187", \
-            "0.0134462, 0.013516, 0.0136447, 0.0137284" \
+            "0.013256, 0.0130323, 0.0131494, 0.0130581", \
+            "0.0130906, 0.0131376, 0.0132073, 0.0130826", \
+            "0.0130284, 0.0131039, 0.0132343, 0.0132662", \
+            "0.0135022, 0.0135653, 0.0136922, 0.0137749" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0146735, 0.0151245, 0.0151311, 0.0151866", \
-            "0.0150644, 0.0154566, 0.0154762, 0.0155339", \
-            "0.0182275, 0.0186712, 0.0187398, 0.0187878", \
-            "0.02886, 0.0291762, 0.0293031, 0.0293641" \
+            "0.0147367, 0.0151837, 0.0151864, 0.0152414", \
+            "0.0151237, 0.0155146, 0.0155335, 0.0155906", \
+            "0.018287, 0.018726, 0.018793, 0.0188402", \
+            "0.0289317, 0.0292438, 0.0293691, 0.029429" \
           );
         }
       }
@@ -495,16 +495,16 @@ library (snippass_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00443925;
-      rise_capacitance : 0.00444057;
-      fall_capacitance : 0.00443793;
+      capacitance : 0.00431329;
+      rise_capacitance : 0.00431456;
+      fall_capacitance : 0.00431201;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00865725;
-      rise_capacitance : 0.00603958;
-      fall_capacitance : 0.0112749;
+      capacitance : 0.00871956;
+      rise_capacitance : 0.00607134;
+      fall_capacitance : 0.0113678;
     }
   }
 }

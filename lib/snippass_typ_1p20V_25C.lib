@@ -81,40 +81,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.393921, 0.560324, 0.820239, 1.55582", \
-            "0.455903, 0.622494, 0.885657, 1.62122", \
-            "0.746976, 0.914516, 1.17778, 1.91341", \
-            "1.94055, 2.11089, 2.37332, 3.10882" \
+            "0.394773, 0.561195, 0.820625, 1.5562", \
+            "0.457377, 0.624526, 0.887674, 1.62323", \
+            "0.748622, 0.916711, 1.17995, 1.91558", \
+            "1.94349, 2.11446, 2.37692, 3.11242" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0655539, 0.233167, 0.612829, 1.67765", \
-            "0.0655539, 0.233123, 0.612722, 1.67763", \
-            "0.0656544, 0.233253, 0.612784, 1.67765", \
-            "0.0800061, 0.234062, 0.612819, 1.67765" \
+            "0.0657707, 0.233208, 0.612756, 1.67757", \
+            "0.0657661, 0.233217, 0.612687, 1.67756", \
+            "0.0658642, 0.233307, 0.612738, 1.67757", \
+            "0.0800995, 0.233995, 0.612788, 1.67757" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.229312, 0.376597, 0.607105, 1.24701", \
-            "0.296998, 0.445511, 0.676851, 1.31676", \
-            "0.429785, 0.577868, 0.809242, 1.44917", \
-            "0.69112, 0.838747, 1.0699, 1.70984" \
+            "0.226911, 0.374272, 0.604842, 1.24474", \
+            "0.294544, 0.443155, 0.674598, 1.3145", \
+            "0.425375, 0.573446, 0.804785, 1.44472", \
+            "0.68397, 0.831624, 1.06271, 1.70265" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0341817, 0.198404, 0.509114, 1.37984", \
-            "0.0341839, 0.198254, 0.509112, 1.37984", \
-            "0.0342019, 0.198353, 0.509221, 1.37982", \
-            "0.0344369, 0.198495, 0.509186, 1.37981" \
+            "0.0340669, 0.19831, 0.509016, 1.3797", \
+            "0.0340665, 0.198102, 0.509011, 1.3797", \
+            "0.034086, 0.198262, 0.509012, 1.37969", \
+            "0.0343271, 0.198143, 0.508909, 1.37964" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.414904, 0.577601, 0.838676, 1.57423", \
-            "0.482066, 0.64642, 0.908673, 1.64423", \
-            "0.631818, 0.800142, 1.06381, 1.79943", \
-            "0.906275, 1.07533, 1.33881, 2.07445" \
+            "0.41247, 0.575542, 0.836562, 1.5721", \
+            "0.47953, 0.644899, 0.907302, 1.64285", \
+            "0.624966, 0.793845, 1.05759, 1.79316", \
+            "0.894059, 1.06371, 1.32718, 2.06277" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0650982, 0.23316, 0.612788, 1.67765", \
-            "0.0650991, 0.233241, 0.612781, 1.67765", \
-            "0.0662509, 0.2333, 0.612844, 1.67765", \
-            "0.0674817, 0.233164, 0.612742, 1.67763" \
+            "0.0652908, 0.233064, 0.612675, 1.67756", \
+            "0.0652888, 0.233253, 0.61268, 1.67756", \
+            "0.0665755, 0.233045, 0.612706, 1.67756", \
+            "0.0677342, 0.233414, 0.612626, 1.67751" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.236772, 0.382855, 0.613609, 1.25359", \
-            "0.303445, 0.452229, 0.683543, 1.32352", \
-            "0.516731, 0.664688, 0.895521, 1.53554", \
-            "1.22682, 1.37451, 1.60532, 2.24544" \
+            "0.237942, 0.384039, 0.614785, 1.25476", \
+            "0.304519, 0.453346, 0.684637, 1.3246", \
+            "0.518413, 0.666413, 0.897227, 1.53724", \
+            "1.22898, 1.37674, 1.60753, 2.24764" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0359467, 0.19869, 0.50927, 1.37986", \
-            "0.03595, 0.198883, 0.509259, 1.37986", \
-            "0.0363879, 0.198979, 0.509287, 1.37987", \
-            "0.0368479, 0.199078, 0.509149, 1.37986" \
+            "0.0358694, 0.19862, 0.509121, 1.37971", \
+            "0.0358734, 0.198752, 0.509115, 1.37971", \
+            "0.0363114, 0.198748, 0.509127, 1.37972", \
+            "0.036779, 0.198888, 0.509032, 1.37972" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.414904, 0.577601, 0.838676, 1.57423", \
-            "0.482066, 0.64642, 0.908673, 1.64423", \
-            "0.746976, 0.914516, 1.17778, 1.91341", \
-            "1.94055, 2.11089, 2.37332, 3.10882" \
+            "0.41247, 0.575542, 0.836562, 1.5721", \
+            "0.47953, 0.644899, 0.907302, 1.64285", \
+            "0.748622, 0.916711, 1.17995, 1.91558", \
+            "1.94349, 2.11446, 2.37692, 3.11242" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0655539, 0.233167, 0.612829, 1.67765", \
-            "0.0655539, 0.233241, 0.612781, 1.67765", \
-            "0.0662509, 0.2333, 0.612844, 1.67765", \
-            "0.0800061, 0.234062, 0.612819, 1.67765" \
+            "0.0657707, 0.233208, 0.612756, 1.67757", \
+            "0.0657661, 0.233253, 0.612687, 1.67756", \
+            "0.0665755, 0.233307, 0.612738, 1.67757", \
+            "0.0800995, 0.233995, 0.612788, 1.67757" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.236772, 0.382855, 0.613609, 1.25359", \
-            "0.303445, 0.452229, 0.683543, 1.32352", \
-            "0.516731, 0.664688, 0.895521, 1.53554", \
-            "1.22682, 1.37451, 1.60532, 2.24544" \
+            "0.237942, 0.384039, 0.614785, 1.25476", \
+            "0.304519, 0.453346, 0.684637, 1.3246", \
+            "0.518413, 0.666413, 0.897227, 1.53724", \
+            "1.22898, 1.37674, 1.60753, 2.24764" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0359467, 0.19869, 0.50927, 1.37986", \
-            "0.03595, 0.198883, 0.509259, 1.37986", \
-            "0.0363879, 0.198979, 0.509287, 1.37987", \
-            "0.0368479, 0.199078, 0.509186, 1.37986" \
+            "0.0358694, 0.19862, 0.509121, 1.37971", \
+            "0.0358734, 0.198752, 0.509115, 1.37971", \
+            "0.0363114, 0.198748, 0.509127, 1.37972", \
+            "0.036779, 0.198888, 0.509032, 1.37972" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.313886, 0.478441, 0.740019, 1.47556", \
-            "0.322018, 0.489485, 0.752837, 1.48846", \
-            "0.338859, 0.507723, 0.771047, 1.50669", \
-            "0.266558, 0.440222, 0.702451, 1.43788" \
+            "0.31486, 0.480036, 0.741649, 1.47718", \
+            "0.322274, 0.490271, 0.753605, 1.48922", \
+            "0.33844, 0.507906, 0.77123, 1.50686", \
+            "0.266912, 0.441147, 0.703423, 1.43885" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0650833, 0.233173, 0.612794, 1.67765", \
-            "0.065041, 0.233085, 0.612831, 1.67765", \
-            "0.0700326, 0.233373, 0.612797, 1.67761", \
-            "0.0860573, 0.234722, 0.612983, 1.67768" \
+            "0.0652728, 0.23322, 0.612739, 1.67757", \
+            "0.0652283, 0.233125, 0.612761, 1.67757", \
+            "0.070192, 0.233381, 0.612722, 1.67753", \
+            "0.0858089, 0.234677, 0.612911, 1.6776" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.167484, 0.313904, 0.544562, 1.18446", \
-            "0.244869, 0.391449, 0.622045, 1.26196", \
-            "0.47712, 0.628019, 0.859111, 1.49908", \
-            "1.16937, 1.33748, 1.56982, 2.21101" \
+            "0.168157, 0.314574, 0.545207, 1.1851", \
+            "0.245484, 0.392059, 0.622638, 1.26254", \
+            "0.477922, 0.628839, 0.859906, 1.49987", \
+            "1.17062, 1.3388, 1.57118, 2.21243" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0341801, 0.198226, 0.509128, 1.37985", \
-            "0.0341865, 0.198346, 0.509213, 1.37983", \
-            "0.040384, 0.199515, 0.509288, 1.37986", \
-            "0.0602796, 0.211028, 0.515039, 1.38283" \
+            "0.0340631, 0.198062, 0.508963, 1.37969", \
+            "0.0340657, 0.198175, 0.509073, 1.37968", \
+            "0.0402048, 0.199355, 0.509125, 1.37971", \
+            "0.0600024, 0.210785, 0.514916, 1.38273" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.395462, 0.55907, 0.820325, 1.55589", \
-            "0.460446, 0.626958, 0.88996, 1.62553", \
-            "0.590881, 0.759252, 1.02295, 1.75856", \
-            "0.849776, 1.01813, 1.28154, 2.01714" \
+            "0.39805, 0.562279, 0.823521, 1.55909", \
+            "0.463058, 0.63006, 0.893032, 1.62861", \
+            "0.593913, 0.762854, 1.02652, 1.7621", \
+            "0.85389, 1.02277, 1.28623, 2.02179" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0655543, 0.233105, 0.612799, 1.67765", \
-            "0.0655552, 0.233272, 0.612801, 1.67765", \
-            "0.0661608, 0.233036, 0.612839, 1.67765", \
-            "0.0662366, 0.233312, 0.612678, 1.67753" \
+            "0.0657638, 0.233243, 0.612757, 1.67757", \
+            "0.0657651, 0.233281, 0.612757, 1.67757", \
+            "0.066357, 0.233172, 0.612768, 1.67756", \
+            "0.0664872, 0.233152, 0.612568, 1.67741" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.267919, 0.413083, 0.643025, 1.28301", \
-            "0.341705, 0.490333, 0.721634, 1.36161", \
-            "0.5942, 0.742264, 0.973338, 1.61336", \
-            "1.49401, 1.64219, 1.873, 2.51301" \
+            "0.269204, 0.414399, 0.644318, 1.2843", \
+            "0.342921, 0.49157, 0.722843, 1.36281", \
+            "0.595514, 0.743625, 0.974669, 1.61469", \
+            "1.49618, 1.64443, 1.87521, 2.5152" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0359492, 0.198676, 0.509222, 1.37987", \
-            "0.0359543, 0.198797, 0.509237, 1.37984", \
-            "0.0360593, 0.19885, 0.509264, 1.37986", \
-            "0.0375625, 0.199076, 0.509014, 1.37979" \
+            "0.0358711, 0.198479, 0.509049, 1.37972", \
+            "0.0358734, 0.198615, 0.509099, 1.3797", \
+            "0.0359804, 0.198712, 0.509119, 1.37971", \
+            "0.0374967, 0.198841, 0.508837, 1.37963" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.395462, 0.55907, 0.820325, 1.55589", \
-            "0.460446, 0.626958, 0.88996, 1.62553", \
-            "0.590881, 0.759252, 1.02295, 1.75856", \
-            "0.849776, 1.01813, 1.28154, 2.01714" \
+            "0.39805, 0.562279, 0.823521, 1.55909", \
+            "0.463058, 0.63006, 0.893032, 1.62861", \
+            "0.593913, 0.762854, 1.02652, 1.7621", \
+            "0.85389, 1.02277, 1.28623, 2.02179" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0655543, 0.233173, 0.612799, 1.67765", \
-            "0.0655552, 0.233272, 0.612831, 1.67765", \
-            "0.0700326, 0.233373, 0.612839, 1.67765", \
-            "0.0860573, 0.234722, 0.612983, 1.67768" \
+            "0.0657638, 0.233243, 0.612757, 1.67757", \
+            "0.0657651, 0.233281, 0.612761, 1.67757", \
+            "0.070192, 0.233381, 0.612768, 1.67756", \
+            "0.0858089, 0.234677, 0.612911, 1.6776" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.267919, 0.413083, 0.643025, 1.28301", \
-            "0.341705, 0.490333, 0.721634, 1.36161", \
-            "0.5942, 0.742264, 0.973338, 1.61336", \
-            "1.49401, 1.64219, 1.873, 2.51301" \
+            "0.269204, 0.414399, 0.644318, 1.2843", \
+            "0.342921, 0.49157, 0.722843, 1.36281", \
+            "0.595514, 0.743625, 0.974669, 1.61469", \
+            "1.49618, 1.64443, 1.87521, 2.5152" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0359492, 0.198676, 0.509222, 1.37987", \
-            "0.0359543, 0.198797, 0.509237, 1.37984", \
-            "0.040384, 0.199515, 0.509288, 1.37986", \
-            "0.0602796, 0.211028, 0.515039, 1.38283" \
+            "0.0358711, 0.198479, 0.509049, 1.37972", \
+            "0.0358734, 0.198615, 0.509099, 1.3797", \
+            "0.0402048, 0.199355, 0.509125, 1.37971", \
+            "0.0600024, 0.210785, 0.514916, 1.38273" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0154869, 0.0158635, 0.0158995, 0.015984", \
-            "0.0158951, 0.0159974, 0.0161298, 0.0162155", \
-            "0.0177065, 0.0177673, 0.0179271, 0.018032", \
-            "0.0266889, 0.0263321, 0.0264243, 0.026558" \
+            "0.0153512, 0.0156897, 0.0157087, 0.015792", \
+            "0.0157879, 0.015886, 0.0160158, 0.0161015", \
+            "0.0175991, 0.017652, 0.0178071, 0.017912", \
+            "0.0265715, 0.0262116, 0.0263019, 0.0264332" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0201746, 0.0208018, 0.0207611, 0.0208547", \
-            "0.0200657, 0.0207151, 0.0207511, 0.0207764", \
-            "0.0211987, 0.0218726, 0.0219522, 0.0220129", \
-            "0.0256665, 0.0262326, 0.0263044, 0.0263367" \
+            "0.0200591, 0.0206808, 0.0206662, 0.0207584", \
+            "0.0199827, 0.0206195, 0.0206735, 0.0206979", \
+            "0.0211309, 0.0217897, 0.0218551, 0.0219351", \
+            "0.0256419, 0.0262028, 0.0262708, 0.0263028" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0129117, 0.0128269, 0.0128851, 0.0130392", \
-            "0.0127283, 0.0128206, 0.0129906, 0.0130739", \
-            "0.0131189, 0.0131906, 0.0133743, 0.0134684", \
-            "0.0152331, 0.0152743, 0.0154359, 0.0155348" \
+            "0.012691, 0.0125844, 0.0126379, 0.0127908", \
+            "0.0125306, 0.0126291, 0.0128022, 0.0128843", \
+            "0.0129326, 0.0129951, 0.0131847, 0.0132776", \
+            "0.0150678, 0.0150997, 0.0152607, 0.0153584" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0142544, 0.0147037, 0.0147324, 0.0147698", \
-            "0.0155029, 0.0161203, 0.016243, 0.0162825", \
-            "0.0229193, 0.0234171, 0.0235211, 0.0235713", \
-            "0.0489415, 0.0493581, 0.0494685, 0.0495368" \
+            "0.014279, 0.0147148, 0.0147457, 0.0147825", \
+            "0.0155506, 0.0161578, 0.0162809, 0.0163196", \
+            "0.0230144, 0.0235049, 0.0236081, 0.0236572", \
+            "0.049061, 0.0494712, 0.0495806, 0.049648" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0154869, 0.0158635, 0.0158995, 0.015984", \
-            "0.0158951, 0.0159974, 0.0161298, 0.0162155", \
-            "0.0177065, 0.0177673, 0.0179271, 0.018032", \
-            "0.0266889, 0.0263321, 0.0264243, 0.026558" \
+            "0.0153512, 0.0156897, 0.0157087, 0.015792", \
+            "0.0157879, 0.015886, 0.0160158, 0.0161015", \
+            "0.0175991, 0.017652, 0.0178071, 0.017912", \
+            "0.0265715, 0.0262116, 0.0263019, 0.0264332" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0201746, 0.0208018, 0.0207611, 0.0208547", \
-            "0.0200657, 0.0207151, 0.0207511, 0.0207764", \
-            "0.0229193, 0.0234171, 0.0235211, 0.0235713", \
-            "0.0489415, 0.0493581, 0.0494685, 0.0495368" \
+            "0.0200591, 0.0206808, 0.0206662, 0.0207584", \
+            "0.0199827, 0.0206195, 0.0206735, 0.0206979", \
+            "0.0230144, 0.0235049, 0.0236081, 0.0236572", \
+            "0.049061, 0.0494712, 0.0495806, 0.049648" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00664647, 0.0067559, 0.00690071, 0.00697798", \
-            "0.00645357, 0.00653572, 0.00670381, 0.00679668", \
-            "0.00751996, 0.0074383, 0.00760952, 0.00773119", \
-            "0.0123399, 0.0119717, 0.0120783, 0.012212" \
+            "0.00659466, 0.00669842, 0.00684071, 0.00691678", \
+            "0.00639619, 0.00646996, 0.00663661, 0.00672708", \
+            "0.00745645, 0.0073711, 0.00753992, 0.00765919", \
+            "0.0122717, 0.0119017, 0.0120063, 0.0121376" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0180999, 0.0184033, 0.0183706, 0.0184469", \
-            "0.019446, 0.0200277, 0.0200617, 0.0200857", \
-            "0.0252669, 0.0257799, 0.0259134, 0.0259689", \
-            "0.0448522, 0.0450851, 0.0452543, 0.0453481" \
+            "0.0181708, 0.0184654, 0.0184259, 0.0185016", \
+            "0.0195112, 0.0200833, 0.0201148, 0.0201379", \
+            "0.0253397, 0.0258473, 0.0259786, 0.0260328", \
+            "0.0449388, 0.0451674, 0.0453343, 0.0454267" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0166862, 0.0166573, 0.0167959, 0.0169308", \
-            "0.0164608, 0.0164457, 0.0165666, 0.0166523", \
-            "0.0166229, 0.0167447, 0.0169311, 0.0170228", \
-            "0.0183448, 0.0183936, 0.0185535, 0.0186572" \
+            "0.0167619, 0.0167214, 0.0168619, 0.0169968", \
+            "0.0165361, 0.0165108, 0.0166326, 0.0167183", \
+            "0.0166946, 0.0168057, 0.0169899, 0.0170792", \
+            "0.0184138, 0.0184532, 0.0186147, 0.0187184" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0142848, 0.0148097, 0.0148667, 0.0149056", \
-            "0.014708, 0.0152895, 0.0154061, 0.0154462", \
-            "0.0204449, 0.0209249, 0.0210064, 0.0210532", \
-            "0.0425935, 0.0430115, 0.04313, 0.043199" \
+            "0.0143605, 0.0148786, 0.0149341, 0.0149723", \
+            "0.014778, 0.0153511, 0.015466, 0.0155053", \
+            "0.0205103, 0.0209844, 0.0210654, 0.0211114", \
+            "0.0426812, 0.0430928, 0.0432098, 0.0432778" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0166862, 0.0166573, 0.0167959, 0.0169308", \
-            "0.0164608, 0.0164457, 0.0165666, 0.0166523", \
-            "0.0166229, 0.0167447, 0.0169311, 0.0170228", \
-            "0.0183448, 0.0183936, 0.0185535, 0.0186572" \
+            "0.0167619, 0.0167214, 0.0168619, 0.0169968", \
+            "0.0165361, 0.0165108, 0.0166326, 0.0167183", \
+            "0.0166946, 0.0168057, 0.0169899, 0.0170792", \
+            "0.0184138, 0.0184532, 0.0186147, 0.0187184" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0180999, 0.0184033, 0.0183706, 0.0184469", \
-            "0.019446, 0.0200277, 0.0200617, 0.0200857", \
-            "0.0252669, 0.0257799, 0.0259134, 0.0259689", \
-            "0.0448522, 0.0450851, 0.0452543, 0.0453481" \
+            "0.0181708, 0.0184654, 0.0184259, 0.0185016", \
+            "0.0195112, 0.0200833, 0.0201148, 0.0201379", \
+            "0.0253397, 0.0258473, 0.0259786, 0.0260328", \
+            "0.0449388, 0.0451674, 0.0453343, 0.0454267" \
           );
         }
       }
@@ -495,16 +495,16 @@ library (snippass_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00459075;
-      rise_capacitance : 0.00459171;
-      fall_capacitance : 0.00458979;
+      capacitance : 0.00446478;
+      rise_capacitance : 0.00446573;
+      fall_capacitance : 0.00446384;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00876685;
-      rise_capacitance : 0.0061972;
-      fall_capacitance : 0.0113365;
+      capacitance : 0.00882699;
+      rise_capacitance : 0.00622941;
+      fall_capacitance : 0.0114246;
     }
   }
 }

@@ -129,6 +129,13 @@ def test_delay_row_each_edge(edge, ratio, missed):
     assert set(now) == ({"delay/c1/typ"} if missed else set())
 
 
+@pytest.mark.parametrize("width, bound, missed", [(9, 9, False), (8, 9, False), (10, 9, True)])
+def test_width_over_the_bound_is_a_row(width, bound, missed):
+    """A count: at the bound (or under it) no row, one site over it a row."""
+    now = gaps.misses(_figures(width_sites=width, bound_sites=bound, kit_width_sites=8))
+    assert set(now) == ({"width/c1"} if missed else set())
+
+
 def _schematic_corners(corner: str, leak_pw: float = 100.0, ratio: float = 1.5) -> dict:
     """Schematic figures judged at typ and slow; `corner` gets leak_pw and ratio x the kit's
     worst arc, the other corner stays well inside."""

@@ -1,5 +1,6 @@
 """The README as a user reads it: exactly two commands under "Two commands", and a "Use it in your
 design" section whose variables, files and values are the ones the block flow really uses."""
+import json
 import re
 import sys
 
@@ -91,3 +92,25 @@ def test_a_wrong_design_value_is_caught(var, value):
 def test_python_version_stated_is_met():
     m = re.search(r"Python (\d+)\.(\d+) or newer", README.read_text())
     assert sys.version_info[:2] >= (int(m.group(1)), int(m.group(2)))
+
+
+def _width_table(text: str) -> dict[str, tuple[int, int, int]]:
+    rows = re.findall(r"^\| `(\w+)` \| (\d+) \| (\d+) \| (\d+) \|$", text, re.M)
+    return {c: (int(w), int(b), int(k)) for c, w, b, k in rows}
+
+
+def test_width_table_states_the_built_widths():
+    """Each shipped cell's width, bound and kit width as the build measured them."""
+    figures = json.loads(build.figures_json().read_text())["cells"]
+    stated = _width_table(README.read_text())
+    assert set(stated) == set(figures), (sorted(stated), sorted(figures))
+    for name, f in figures.items():
+        assert stated[name] == (f["width_sites"], f["bound_sites"], f["kit_width_sites"]), name
+
+
+def test_a_wrong_width_is_caught():
+    text = README.read_text()
+    name = next(iter(_width_table(text)))
+    w, b, k = _width_table(text)[name]
+    damaged = text.replace(f"| `{name}` | {w} | {b} | {k} |", f"| `{name}` | {w - 1} | {b} | {k} |")
+    assert _width_table(damaged)[name] != _width_table(text)[name]

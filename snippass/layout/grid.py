@@ -21,6 +21,7 @@ from .place import ROWS, SUPPLIES, Placement
 from .route import CONTACT_COST, METAL2_COST, POLY_COST, VIA_COST, Element, Problem
 
 SPAN_MARGIN = 4   # x positions a net may reach beyond its terminals (one slot)
+METAL2 = True     # Metal2 and Via1 offered to the router (priced high: route.METAL2_COST)
 
 
 @dataclass(frozen=True)
@@ -265,7 +266,7 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
     # Metal2: horizontal wires on the tracks, Via1 down to Metal1 (dear: Metal2 in a cell is
     # taken from the block router)
     m2h, vh = g.m2_w // 2, g.via // 2
-    m2_x = [xi for xi in range(len(xs)) if kinds[xi] != "q"]
+    m2_x = [xi for xi in range(len(xs)) if kinds[xi] != "q"] if METAL2 else []
     for xi in m2_x:
         x = xs[xi]
         for yi, y in enumerate(ys):

@@ -14,7 +14,9 @@ The model (pure SAT, z3's finite-domain solver):
   - two elements closer than their layer's spacing carry one net (or one is unused); cuts
     (Cont, Via1) closer than their spacing are never both used; one net's elements closer than
     the spacing but apart are joined by an element touching both that leaves no notch;
-  - each I/O net's Metal1 crosses a pin-grid line in x (k*0.48 um) and one in y (k*0.42 um).
+  - each I/O net's Metal1 crosses a pin-grid line in x (k*0.48 um) and one in y (k*0.42 um);
+    an I/O net's own Via1 and Metal2 join its LEF pin (views/lef.py), where the block router
+    may reach it too.
 What the model leaves open is checked on each result and turned into clauses before z3 solves
 again: a loop a path left beside it (forbidden), and KLayout's space, width, area and pin checks
 on the merged layers (the elements behind a violation are forbidden together, or a piece too

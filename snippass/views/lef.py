@@ -49,6 +49,7 @@ class CellPins:
     ports: dict[str, db.Region] = field(default_factory=dict)      # net -> Metal1 region
     pin_shapes: dict[str, db.Region] = field(default_factory=dict)  # net -> 8/2 region
     obs: dict[str, db.Region] = field(default_factory=dict)         # LEF layer -> region
+    upper: dict[str, dict[str, db.Region]] = field(default_factory=dict)  # net -> Via1/Metal2 of its port
 
 
 def _um(v_dbu: int) -> str:
@@ -127,6 +128,20 @@ def read_cell_pins(layout: db.Layout, cell_name: str) -> CellPins:
     ports: dict[str, db.Region] = {}
     for net in sorted(pin_shapes):
         ports[net] = m1.interacting(pin_shapes[net])
+    # A pin net that goes on through Via1 and Metal2 brings them into its PORT: the block
+    # router may reach it there (and they are no obstruction to the net itself).
+    vias, m2 = _region(layout, cell, VIA1), _region(layout, cell, METAL2)
+    upper: dict[str, dict[str, db.Region]] = {}
+    for net in sorted(ports):
+        v2, m22 = db.Region(), db.Region()
+        for _ in range(8):  # a few hops suffice in a cell
+            v_new = vias.interacting(ports[net]) + vias.interacting(m22)
+            m_new = m2.interacting(v_new)
+            p_new = ports[net] + m1.interacting(v_new)
+            if v_new.merged().count() == v2.merged().count() and m_new.merged().count() == m22.merged().count():
+                break
+            v2, m22, ports[net] = v_new.merged(), m_new.merged(), p_new.merged()
+        upper[net] = {"Via1": v2, "Metal2": m22}
     nets = sorted(ports)
     for i, a in enumerate(nets):
         for other in nets[i + 1:]:
@@ -137,8 +152,11 @@ def read_cell_pins(layout: db.Layout, cell_name: str) -> CellPins:
         all_ports += r
     obs = {"Metal1": (m1 - all_ports).merged()}
     for lef_name, ld in OBS_LAYERS[1:]:
-        obs[lef_name] = _region(layout, cell, ld)
-    return CellPins(cell_name, b.right, b.top, ports, pin_shapes, obs)
+        taken = db.Region()
+        for u in upper.values():
+            taken += u[lef_name]
+        obs[lef_name] = (_region(layout, cell, ld) - taken).merged()
+    return CellPins(cell_name, b.right, b.top, ports, pin_shapes, obs, upper)
 
 
 def _macro_lines(cp: CellPins, dirs: dict[str, tuple[str, str]]) -> list[str]:
@@ -165,6 +183,10 @@ def _macro_lines(cp: CellPins, dirs: dict[str, tuple[str, str]]) -> list[str]:
             L += ["    SHAPE ABUTMENT ;", f'    NETEXPR "{net} {net}!" ;']
         L += ["    PORT", "      LAYER Metal1 ;"]
         L += [f"        RECT {' '.join(_um(v) for v in r)} ;" for r in _rects(cp.ports[net])]
+        for layer in ("Via1", "Metal2"):
+            rects = _rects(cp.upper.get(net, {}).get(layer, db.Region()))
+            if rects:
+                L += [f"      LAYER {layer} ;"] + [f"        RECT {' '.join(_um(v) for v in r)} ;" for r in rects]
         L += ["    END", f"  END {net}"]
     obs_lines = []
     for lef_name, _ in OBS_LAYERS:

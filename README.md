@@ -80,12 +80,21 @@ The library GDS is `build/gds/snippass.gds` (never committed).
 
 | cell | function | transistors | width | vs kit |
 |---|---|---|---|---|
-| `leap_xor2_1` | X = A ^ B | 9 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
+| `leap_xor2_1` | X = A ^ B | 11 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
+
+Width beside the width bound (`snippass/layout/bound.py`: each row's gates at the rule table's
+minimum pitches with the fewest diffusion breaks, never above the kit's own width over its 79
+logic cells) and beside the kit cell, in sites of 0.48 um (a cell over its bound is a gap-list
+row `width/<cell>`):
+
+| cell | width | bound | kit |
+|---|---|---|---|
+| `leap_xor2_1` | 11 | 9 | 8 |
 
 The first six cells (`leap_xor2_1`, `leap_xnor2_1`, `leap_mux2_1`, `leap_maj3_1`, `cpl_xor2_1`,
 `cpl_fa_1`) and the chapter's `leap_fg_1` have specs in `cells/`, chosen designs and a schematic
-check beside the kit (`docs/logic.md`); only `leap_xor2_1` is drawn so far, and still with its
-issue-2 design (gap row `cell/leap_xor2_1`).
+check beside the kit (`docs/logic.md`); `leap_xor2_1` is drawn with its chosen design by the
+solver layout, the others are not drawn yet (gap rows `cell/<cell>`).
 
 ## Pipeline (one folder per stage, one run folder per stage and cell: `build/<stage>/<cell>/`)
 
@@ -100,10 +109,13 @@ snippass/logic/            spec.py (load/validate) -> synth.py (minimal gate cir
 snippass/rules/            measure.py measures the row template from the kit GDS and takes DRC
                            values from the kit deck -> sg13g2.json, the one rule table
 snippass/layout/           geometry.py (every coordinate derived from the table), place.py
-                           (gate-matrix device order), route.py (Metal1 columns + Metal2 rows),
-                           draw.py (klayout.db), gds.py (stage I/O), bound.py (cell width
-                           lower bound from the table) + kit_cells.py (never above the kit's
-                           79 logic cells)
+                           (OR-Tools CP-SAT: each device's slot and orientation, widths from
+                           the bound up), grid.py (the routing elements of a placement),
+                           route.py (z3: one path per net piece on Metal1/GatPoly/Metal2, every
+                           spacing as clauses, KLayout checks on the result turned into more
+                           clauses), draw.py (klayout.db), gds.py (stage I/O), bound.py (cell
+                           width lower bound from the table) + kit_cells.py (never above the
+                           kit's 79 logic cells)
 snippass/verify/           drc.py / lvs.py (kit decks; LVS verdict read from the log), abut.py
                            (rows with kit cells, mirrored rows), pex.py + pex.tcl (Magic, C only),
                            netmap.py (schematic names onto the extraction), sim.py (ngspice
@@ -204,7 +216,12 @@ S CO; `leap_maj3_1`: A B C -> X).
 
 ## Determinism and cores
 
-Placement and routing searches stop after a fixed count of nodes, never a time. ngspice runs
+Placement (CP-SAT: one worker, `random_seed` fixed, `max_number_of_conflicts`) and routing (z3:
+`random_seed` fixed, `max_conflicts` per check, counted rounds) stop after fixed counts, never a
+time; the placer's best candidates at one width are routed side by side (one process each, as
+many as the CPU affinity allows) and the first that routes in the placer's order is taken, so the
+result does not depend on the number of cores. Each cell's solver status and statistics are in
+`build/layout/<cell>/layout.json`. ngspice runs
 one thread per process (`set num_threads=1` in the `.spiceinit` beside each deck), with at most
 `nproc` processes at once; the kit's DRC runs `--mp=N --density_thr=1` (N processes of one
 thread, N + the one-thread LVS beside it <= `nproc`); cells build one after another; the flow's
