@@ -82,7 +82,7 @@ def test_interrupt_keeps_last_good(last_good, monkeypatch, capsys):
     assert build.main(["--install"]) == 130
     out, err = capsys.readouterr()
     assert err == "snippass: interrupted; the last good outputs are kept\n", err
-    assert "leap_xor2_1 netlist: 9 transistors" in out
+    assert "leap_xor2_1 netlist: 11 transistors" in out
     assert_kept(b, lib, before)
 
 

@@ -43,24 +43,31 @@ def test_metal1_spacing_cut_is_caught_by_drc(tmp_path):
     ly, cell = _layout()
     m1 = _layer(ly, "Metal1")
     space, grid = r.dbu(r.M1_b), r.dbu(r.grid)
-    boxes = sorted(s.bbox() for s in cell.shapes(m1).each())
-    # Two wires exactly one spacing apart, side by side: widen one by a grid step.
-    pair = next((a, b) for a in boxes for b in boxes
-                if b.left - a.right == space and min(a.top, b.top) > max(a.bottom, b.bottom))
-    a, b = pair
-    cell.shapes(m1).insert(kdb.Box(a.right, max(a.bottom, b.bottom), a.right + grid, min(a.top, b.top)))
+    # Two wires facing each other across x, at least one spacing apart: bring one a grid step
+    # closer than the spacing.
+    near = kdb.Region(cell.shapes(m1)).merged().space_check(space + 100, False, kdb.Metrics.Projection)
+    pairs = sorted((min(ep.first.x1, ep.second.x1), ep) for ep in near.each()
+                   if ep.first.dx() == 0 and ep.second.dx() == 0 and ep.distance() >= space
+                   and abs(ep.first.y1 - ep.first.y2) > space)
+    assert pairs, "two wires a little more than a spacing apart"
+    ep = pairs[0][1]
+    x0, x1 = sorted((ep.first.x1, ep.second.x1))
+    ys = sorted([ep.first.y1, ep.first.y2, ep.second.y1, ep.second.y2])
+    cell.shapes(m1).insert(kdb.Box(x0, ys[1], x1 - space + grid, ys[2]))
     res = run_drc(_write(ly, tmp_path / "d.gds"), CELL, tmp_path / "drc")
     assert res.by_rule.get("M1.b", 0) >= 1, res.summary()
 
 
 def test_removed_only_contact_is_caught_by_lvs(tmp_path):
     ly, cell = _layout()
-    cont, poly = _layer(ly, "Cont"), _layer(ly, "GatPoly")
-    polys = kdb.Region(cell.shapes(poly))
-    # A contact on a gate pad is the only contact of that gate net.
-    pad_conts = [s for s in cell.shapes(cont).each() if polys.interacting(kdb.Region(s.bbox())).count()]
-    assert pad_conts
-    cell.shapes(cont).erase(sorted(pad_conts, key=lambda s: (s.bbox().left, s.bbox().bottom))[-1])
+    cont = _layer(ly, "Cont")
+    # A gate contact that is the only gate contact of its net (layout.json lists them).
+    contacts = json.loads((kit.BUILD / "layout" / CELL / "layout.json").read_text())["gate_contacts"]
+    nets = [n for n, _, _ in contacts]
+    only = sorted((x, y) for n, x, y in contacts if nets.count(n) == 1)
+    assert only, "some gate net has one gate contact"
+    target = next(s for s in cell.shapes(cont).each() if (s.bbox().center().x, s.bbox().center().y) == tuple(only[-1]))
+    cell.shapes(cont).erase(target)
     res = run_lvs(_write(ly, tmp_path / "d.gds"), _cdl(), CELL, tmp_path / "lvs")
     assert not res.match
 
@@ -110,7 +117,8 @@ def test_removed_keeper_is_flagged_by_standby_check(tmp_path, corner):
     nl = build.drawn_netlist(spec)
     node = nl.pass_nodes[0]
     src = (kit.BUILD / "pex" / CELL / f"{CELL}.pex.spice").read_text().splitlines()
-    keeper = [l for l in src if "sg13_lv_pmos" in l and l.split()[2] in spec.outputs and node in l.split()[1:5]]
+    # the keeper: the PMOS with the pass node on its drain or source (d g s b), not its gate
+    keeper = [l for l in src if "sg13_lv_pmos" in l and node in (l.split()[1], l.split()[3])]
     assert len(keeper) == 1
     (tmp_path / "nokeeper.spice").write_text("\n".join(l for l in src if l not in keeper) + "\n")
     rows = leakage.standby(tmp_path / "nokeeper.spice", CELL, list(nl.ports), spec.inputs, corner,

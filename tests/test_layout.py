@@ -64,15 +64,20 @@ def test_unconnectable_net_is_named(tmp_path):
     pl = draw.placements_at(draw._devs(nl), g, sites=4, weights={}, log=[])[0]
     draw.problem_of = starved
     try:
-        res = draw._routed(nl, pl)
+        res = draw._routed(nl, pl, blame=True)
     finally:
         draw.problem_of = real
-    assert isinstance(res, str) and "net Y cannot be connected" in res, res
+    assert isinstance(res, dict) and "net Y cannot be connected" in res["error"], res
+
+
+def _never_routes(netlist, pl, blame=False):
+    # module level: the placement candidates are routed in worker processes
+    return {"error": f"routing {netlist.name}: net Y cannot be connected"}
 
 
 def test_unroutable_cell_is_one_line_error(tmp_path, monkeypatch):
     nl = cell_netlist(spec_of("leap_inv_1"))
-    monkeypatch.setattr(draw, "_routed", lambda netlist, pl: f"routing {netlist.name}: net Y cannot be connected")
+    monkeypatch.setattr(draw, "_routed", _never_routes)
     with pytest.raises(StageError) as e:
         layout_cell(nl, tmp_path)
     msg = str(e.value)
@@ -87,7 +92,8 @@ def test_router_stops_at_its_conflict_limit(monkeypatch):
     g = draw.make_geometry()
     pl = draw.placements_at(draw._devs(nl), g, sites=6, weights={}, log=[])[0]
     res = draw._routed(nl, pl)
-    assert isinstance(res, str) and "within the limits" in res and "\n" not in res, res
+    assert isinstance(res, dict) and "within the limits" in res["error"] and "\n" not in res["error"], res
+    assert res["last_status"] == "unknown", res
 
 
 def test_kit_python_is_required(monkeypatch, tmp_path):

@@ -216,12 +216,11 @@ def test_area_off_the_lef_is_caught(tmp_path, baseline):
     assert any(m.startswith("area ") and "LEF SIZE" in m for m in new), new
 
 
-def test_max_capacitance_of_0p3_pf_is_caught(tmp_path, baseline):
+def test_doubled_max_capacitance_is_caught(tmp_path, baseline):
     def edit(cell):
-        x = _pin(cell, "X")
-        _scale_attr(x, "max_capacitance", 0.3 / float(x["max_capacitance"]))
+        _scale_attr(_pin(cell, "X"), "max_capacitance", 2.0)
     new = _damaged(tmp_path, baseline, lambda lib: _edit_lib(lib, edit))
-    assert any("max_capacitance 0.3 pF: rise_transition" in m and "above default_max_transition" in m
+    assert any(re.search(r"max_capacitance [\d.]+ pF: rise_transition", m) and "above default_max_transition" in m
                for m in new), new
 
 
@@ -254,7 +253,7 @@ TEXT_DAMAGE = [
     (TYP, "sdf_cond : \"(B == 1'b0)\";", "sdf_cond : \"(B == 1'b1)\";", 'X<-A timing when "!B": sdf_cond'),
     ("snippass.v", "assign X = (A^B);", "assign X = (A|B);", "X at vector 11: Verilog model gives 1"),
     (f"datasheets/{CELL}.md", "**pass**", "**MISS**", f"datasheets/{CELL}.md leakage typ: says MISS"),
-    ("../README.md", "9 (kit: 10)", "9 (kit: 11)", f"README {CELL} kit sg13g2_xor2_1 transistors"),
+    ("../README.md", "11 (kit: 10)", "11 (kit: 11)", f"README {CELL} kit sg13g2_xor2_1 transistors"),
 ]
 
 

@@ -7,8 +7,8 @@ until one routes; then draws it into a new cell of `layout`. Every figure comes 
 """
 from __future__ import annotations
 
+import multiprocessing
 import os
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -19,7 +19,7 @@ from ..rules import load_rules
 from .bound import devices_of, width_bound
 from .geometry import Geometry, make_geometry
 from .grid import Frame, activ_rects, frame_of, problem_of
-from .place import ENGINE as PLACER, EXTRA_SITES, Dev, Placement, WEIGHT_PASS, placements_at
+from .place import ENGINE as PLACER, EXTRA_SITES, Dev, Placement, WEIGHT_PASS, least_sites, placements_at
 from .route import ENGINE as ROUTER, Problem, Routing, route
 
 UM_DIGITS = 4  # um figures in reports: 0.1 nm, finer than the 5 nm grid
@@ -139,52 +139,63 @@ class _Painter:
             self.cell.shapes(li).insert(self.regions[name].merged())
 
 
-def _routed(netlist: Netlist, pl: Placement):
-    """Route one placement (a worker's job): (frame, problem, routing) or the error text."""
+def _routed(netlist: Netlist, pl: Placement, blame: bool = False):
+    """Route one placement (a worker's job): (frame, problem, routing), or the error and the
+    solver's statistics as a dict."""
     g = make_geometry()
     devs = _devs(netlist)
     fr = frame_of(pl, g, max(d.w_um for d in devs if d.row == "N"), max(d.w_um for d in devs if d.row == "P"))
     try:
         prob = problem_of(netlist.name, pl, g, fr, io_nets=tuple(netlist.inputs) + tuple(netlist.outputs),
                           pass_nets=tuple(netlist.pass_nodes), pin_grid=_pin_grid(g))
-        rt = route(prob, lambda used: check_routing(prob, used, _pin_grid(g)))
+        rt = route(prob, lambda used: check_routing(prob, used, _pin_grid(g)), blame=blame)
     except StageError as e:
-        return str(e)
+        return {"error": str(e), **getattr(e, "stats", {})}
     return fr, prob, rt
+
+
+def _routed_job(job):
+    return _routed(*job)
 
 
 def _route_cell(netlist: Netlist, g: Geometry, first_sites: int):
     """Widths from the bound up; at each, the placer's best candidates routed side by side
-    (one process each, as many as the cores allow) and the first that routes, in the
+    (one process each, as many as the CPU affinity allows) and the first that routes, in the
     placer's order, taken: the same result however many cores."""
     devs = _devs(netlist)
     weights = {n: WEIGHT_PASS for n in netlist.pass_nodes}
     place_log: list[dict] = []
     route_log: list[dict] = []
     workers = max(1, len(os.sched_getaffinity(0)))
-    last = "no placement"
+    last, first = "no placement", None
     for sites in range(first_sites, first_sites + EXTRA_SITES + 1):
         cands = placements_at(devs, g, sites=sites, weights=weights, log=place_log)
         if not cands:
             continue
-        with ProcessPoolExecutor(min(workers, len(cands))) as ex:
-            results = list(ex.map(_routed, [netlist] * len(cands), cands))
-        for i, (pl, res) in enumerate(zip(cands, results)):
-            if isinstance(res, str):
-                route_log.append({"sites": sites, "candidate": i, "error": res})
-                last = res
-                continue
-            fr, prob, rt = res
-            route_log.append({"sites": sites, "candidate": i, **rt.stats})
-            return pl, fr, prob, rt, place_log, route_log
-    raise StageError(f"no routable placement up to {first_sites + EXTRA_SITES} sites (last: {last})")
+        first = first or cands[0]
+        with multiprocessing.get_context("fork").Pool(min(workers, len(cands))) as pool:
+            # results in the placer's order; at the first that routes the rest are stopped
+            for i, res in enumerate(pool.imap(_routed_job, [(netlist, pl) for pl in cands])):
+                if isinstance(res, dict):
+                    route_log.append({"sites": sites, "candidate": i, **res})
+                    last = res["error"]
+                    continue
+                pool.terminate()
+                fr, prob, rt = res
+                route_log.append({"sites": sites, "candidate": i, **rt.stats})
+                return cands[i], fr, prob, rt, place_log, route_log
+    if first is not None:  # which net: asked once, of the best placement at the narrowest width
+        res = _routed(netlist, first, blame=True)
+        last = res["error"] if isinstance(res, dict) else last
+    raise StageError(f"no routable placement up to {first_sites + EXTRA_SITES} sites ({last})")
 
 
 def draw_cell(netlist: Netlist, layout: kdb.Layout) -> CellLayout:
     g = make_geometry()
     bound = width_bound(devices_of(netlist), ports=set(netlist.ports))
     try:
-        pl, fr, prob, rt, place_log, route_log = _route_cell(netlist, g, bound.sites)
+        pl, fr, prob, rt, place_log, route_log = _route_cell(netlist, g, max(bound.sites, least_sites(
+            _devs(netlist), g, bound)))
     except StageError as e:
         raise StageError(f"layout {netlist.name}: {e}") from None
     cell = layout.create_cell(netlist.name)

@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from ..errors import StageError
 from .geometry import Geometry
 from .place import ROWS, SUPPLIES, Placement
-from .route import CONTACT_COST, METAL2_COST, POLY_COST, VIA_COST, Element, Problem
+from .route import CONTACT_COST, METAL2_COST, POLY_COST, VIA_COST, Element, Problem, rect_gap
 
 SPAN_MARGIN = 4   # x positions a net may reach beyond its terminals (one slot)
 METAL2 = True     # Metal2 and Via1 offered to the router (priced high: route.METAL2_COST)
@@ -118,9 +118,7 @@ def _box(x: int, y: int, hw: int, hh: int) -> tuple[int, int, int, int]:
 
 
 def _gap_box(a: tuple, b: tuple) -> float:
-    dx = max(b[0] - a[2], a[0] - b[2], 0)
-    dy = max(b[1] - a[3], a[1] - b[3], 0)
-    return (dx * dx + dy * dy) ** 0.5
+    return rect_gap(a, b)
 
 
 def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tuple[str, ...],
@@ -138,7 +136,11 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
         for k, s in pl.rows[row].items():
             where.setdefault(s.dev.gate, []).append(fr.gate_xi[k])
             gate_nets.add(s.dev.gate)
-    signal = sorted(n for n in where if n not in SUPPLIES)
+    # a supply on a diffusion of the far row (a pass device's VDD leaf in the NMOS row) routes
+    # like a signal to its rail; otherwise supplies only drop onto their rails
+    far = {"VDD": "N", "VSS": "P"}
+    signal = sorted(n for n in where if n not in SUPPLIES
+                    or any(net == n and row == far[n] for (row, c), (net, _) in fr.stacks.items()))
     span = {n: (min(v) - SPAN_MARGIN, max(v) + SPAN_MARGIN) for n, v in where.items()}
 
     def nets_at(*xis: int, gates_only: bool = False) -> tuple[str, ...]:
@@ -299,6 +301,6 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
         width={"m1": g.m1_w, "poly": g.poly_w, "m2": g.m2_w},
         area={"m1": int(round(r.M1_d / r.dbu_um ** 2)), "poly": int(round(r.Gat_e / r.dbu_um ** 2)),
               "m2": int(round(r.Mn_d / r.dbu_um ** 2))},
-        cut_layers=("cont", "via"), nets=tuple(signal) + tuple(n for n in SUPPLIES if n in where),
+        cut_layers=("cont", "via"), nets=tuple(signal) + tuple(n for n in SUPPLIES if n in where and n not in signal),
         io_nets=io_nets, pass_nets=pass_nets, roots=roots, rail_space=g.m1_rail_space,
         rails=(("rail", "VSS"), ("rail", "VDD")))

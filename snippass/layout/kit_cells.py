@@ -18,6 +18,9 @@ from ..rules import Rules, load_rules
 from .bound import ROW_OF_KIND, BoundDevice, width_bound
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+UNIT_UM = {"n": 1e-3, "u": 1.0}  # CDL length suffixes
+LENGTH_DIGITS = 6                # um digits kept of a CDL length (1 pm)
+DEVICE_FIELDS = 6                # name d g s b model
 
 
 @dataclass(frozen=True)
@@ -36,10 +39,10 @@ def _param(words: list[str], key: str) -> str:
 
 
 def _length_um(value: str) -> float:
-    scale = {"n": 1e-3, "u": 1.0}
+    scale = UNIT_UM
     if value[-1:].lower() not in scale:
         raise NoKitError(f"kit CDL length {value!r}: unit not n or u")
-    return round(float(value[:-1]) * scale[value[-1].lower()], 6)
+    return round(float(value[:-1]) * scale[value[-1].lower()], LENGTH_DIGITS)
 
 
 def cdl_devices(block: str) -> tuple[tuple[str, ...], list[BoundDevice]]:
@@ -51,7 +54,7 @@ def cdl_devices(block: str) -> tuple[tuple[str, ...], list[BoundDevice]]:
         words = line.split()
         if not words or words[0][:1].upper() != "M":
             continue
-        _, d, g, s, _b, model = words[:6]
+        _, d, g, s, _b, model = words[:DEVICE_FIELDS]
         if model not in MODELS:
             raise NoKitError(f"kit CDL transistor model {model} is neither of {sorted(MODELS)}")
         fingers = int(_param(words, "m")) * int(_param(words, "ng"))

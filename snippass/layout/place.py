@@ -36,6 +36,7 @@ WEIGHT_DENSITY = 12          # per net in the densest cut of the channel
 BONUS_STRAIGHT_GATE = 30
 PENALTY_STRAP_BESIDE_GATE = 3
 PENALTY_NO_FREE_SIDE = 10   # a gate with no free column beside it
+SECONDS_DIGITS = 3           # wall time in the statistics (not part of any output)
 
 
 @dataclass(frozen=True)
@@ -253,7 +254,7 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
     status = solver.solve(m)
     stats = {"sites": sites, "slots_max": nslots, "status": solver.status_name(status),
              "conflicts": solver.num_conflicts, "branches": solver.num_branches,
-             "seconds": round(time.monotonic() - t0, 3)}
+             "seconds": round(time.monotonic() - t0, SECONDS_DIGITS)}
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return None, stats
     stats["objective"] = int(solver.objective_value)
@@ -284,3 +285,16 @@ def placements_at(devs: list[Dev], g: Geometry, *, sites: int, weights: dict[str
         offered.append(stats["chosen"])
         out.append(pl)
     return out
+
+
+def least_sites(devs: list[Dev], g: Geometry, bound) -> int:
+    """The narrowest cell the slot model can hold: each row's devices in slots of their own
+    width and the bound's fewest breaks as empty slots (it has no uncontacted pitch, so a row
+    of series devices may need more than the bound)."""
+    need = 0
+    for row in ROWS:
+        mine = [d for d in devs if d.row == row]
+        if mine:
+            need = max(need, 2 * g.edge + sum(g.slot_width(d.l_um) for d in mine)
+                       + bound.rows[row].breaks * g.slot_min)
+    return -(-need // g.site)

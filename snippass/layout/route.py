@@ -47,6 +47,7 @@ METAL2_COST = 4             # a um of Metal2 costs four of Metal1: the block rou
 VIA_COST = 1000             # nm of Metal1 a Via1 is worth
 PASS_WEIGHT = 4
 COST_UNIT = 10              # nm per unit of the wiring cost (small PB coefficients)
+SECONDS_DIGITS = 3          # wall time in the statistics (not part of any output)
 
 Rect = tuple[int, int, int, int]
 
@@ -85,11 +86,30 @@ class Routing:
     stats: dict = field(default_factory=dict)
 
 
-def _gap(a: Rect, b: Rect) -> float:
+def rect_gap(a: Rect, b: Rect) -> float:
     """Euclidean distance between two rectangles; 0 when they touch or overlap."""
-    dx = max(b[0] - a[2], a[0] - b[2], 0)
-    dy = max(b[1] - a[3], a[1] - b[3], 0)
-    return math.hypot(dx, dy)
+    ax0, ay0, ax1, ay1 = a
+    bx0, by0, bx1, by1 = b
+    return math.hypot(max(bx0 - ax1, ax0 - bx1, 0), max(by0 - ay1, ay0 - by1, 0))
+
+
+def pieces(keys: list[tuple], touch: dict[tuple, set]) -> list[set]:
+    """`keys` split into sets of elements that touch one another, in the order of `keys`."""
+    left, out = set(keys), []
+    for start in keys:
+        if start not in left:
+            continue
+        piece, todo = {start}, [start]
+        left.discard(start)
+        while todo:
+            k = todo.pop()
+            for f in touch[k]:
+                if f in left:
+                    left.discard(f)
+                    piece.add(f)
+                    todo.append(f)
+        out.append(piece)
+    return out
 
 
 class _Space:
@@ -112,7 +132,7 @@ class _Space:
                     break
                 if la != lb or ka == kb:
                     continue
-                gap = _gap(ra, rb)
+                gap = rect_gap(ra, rb)
                 space = p.rail_space if la == "m1" and (ka in p.rails or kb in p.rails) else p.space[la]
                 if gap == 0:
                     self.touch[ka].add(kb)
@@ -163,22 +183,7 @@ class _Space:
 
     def terminals(self, net: str) -> list[set]:
         """The net's fixed pieces, each a set of touching fixed elements."""
-        fixed = sorted(k for k, e in self.p.elements.items() if e.fixed == net)
-        left, groups = set(fixed), []
-        for start in fixed:
-            if start not in left:
-                continue
-            group, todo = {start}, [start]
-            left.discard(start)
-            while todo:
-                k = todo.pop()
-                for f in self.touch[k]:
-                    if f in left:
-                        left.discard(f)
-                        group.add(f)
-                        todo.append(f)
-            groups.append(group)
-        return groups
+        return pieces(sorted(k for k, e in self.p.elements.items() if e.fixed == net), self.touch)
 
 
 NODE_KINDS = ("n", "pn", "m2n")   # grid points; every other free element joins two of them
@@ -312,21 +317,7 @@ class _Model:
         """Pieces of a net apart from the one holding its root (loops a path left behind)."""
         out = []
         for n in self.nets:
-            keys = sorted(k for k, m in used.items() if m == n)
-            left, comps = set(keys), []
-            for start in keys:
-                if start not in left:
-                    continue
-                comp, todo = {start}, [start]
-                left.discard(start)
-                while todo:
-                    k = todo.pop()
-                    for f in self.sp.touch[k]:
-                        if f in left:
-                            left.discard(f)
-                            comp.add(f)
-                            todo.append(f)
-                comps.append(comp)
+            comps = pieces(sorted(k for k, m in used.items() if m == n), self.sp.touch)
             root = self.p.roots.get(n)
             out += [(n, c) for c in comps if root not in c]
         return out
@@ -375,15 +366,16 @@ def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple,
                 elif lits:
                     model.s.add(z3.Not(z3.And(*lits)))
                 else:
-                    raise StageError(f"routing {model.p.name}: fixed geometry breaks {kind} ({keys[:3]})")
+                    raise StageError(f"routing {model.p.name}: fixed geometry breaks {kind} ({', '.join(map(str, keys))})")
         if stats["cuts"] + stats["repairs"] > MAX_LAZY:
             stats["last_status"] = "lazy-clause limit"
             return None
 
 
-def route(p: Problem, check_geometry) -> Routing:
+def route(p: Problem, check_geometry, *, blame: bool = False) -> Routing:
     """Route `p`. `check_geometry(used) -> [(kind, keys)]` judges drawn elements (KLayout
-    checks on the merged layers, and the I/O pins of the nets present)."""
+    checks on the merged layers, and the I/O pins of the nets present). With `blame`, a
+    failure names the first net that cannot be connected alone (one more solve per net)."""
     t0 = time.monotonic()
     sp = _Space(p)
     model = _Model(sp)
@@ -391,8 +383,13 @@ def route(p: Problem, check_geometry) -> Routing:
              "cuts": 0, "repairs": 0, "improve_rounds": 0}
     best = _legal(model, check_geometry, stats)
     if best is None:
-        stats["seconds"] = round(time.monotonic() - t0, 3)
-        raise StageError(f"routing {p.name}: {_blame(sp, check_geometry, stats)}")
+        stats["seconds"] = round(time.monotonic() - t0, SECONDS_DIGITS)
+        why = _blame(sp, check_geometry, stats) if blame else (
+            "the nets cannot all be routed together" if stats.get("last_status") == "unsat"
+            else f"no routing within the limits ({stats.get('last_status')})")
+        err = StageError(f"routing {p.name}: {why}")
+        err.stats = stats  # the solver's status and counts, for the cell's run folder
+        raise err
     terms = model.cost_terms()
     cost = sum(model.weight(k, n) for k, n in best.items() if not p.elements[k].fixed and p.elements[k].cost)
     while stats["improve_rounds"] < IMPROVE_ROUNDS:
@@ -405,7 +402,7 @@ def route(p: Problem, check_geometry) -> Routing:
         best = better
         cost = sum(model.weight(k, n) for k, n in best.items() if not p.elements[k].fixed and p.elements[k].cost)
     stats["cost"] = cost
-    stats["seconds"] = round(time.monotonic() - t0, 3)
+    stats["seconds"] = round(time.monotonic() - t0, SECONDS_DIGITS)
     return Routing(best, stats)
 
 

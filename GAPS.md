@@ -9,18 +9,17 @@ without a row fails, and so does a row whose figure is met or whose item is prov
 Rows come from two places: every item of the brief (`docs/brief.yaml`: the cells, the solver
 layout, the corner sweep, the planted faults, the block) until the build and the tests prove it
 (the brief names the evidence), and every measured figure that misses a team limit
-(`snippass/limits.py`). A row leaves only when that evidence or figure says so: editing this
+(`snippass/limits.py`) or a shipped cell wider than its width bound (`snippass/layout/bound.py`). A row leaves only when that evidence or figure says so: editing this
 file alone fails CI.
 
 | id | what is missed | since |
 |----|----------------|-------|
-| `cell/leap_xor2_1` | drawn (lib/) with the issue-2 inverter regenerator, not the chosen buffered design (docs/sizing.md: worst arc 0.488 vs 0.669 ns, schematic); the gate-matrix placer and column router cannot route its 11 devices, the solver layout will | issue 6 |
-| `cell/leap_xnor2_1` | not built yet: LEAP XNOR2, drive 1 (pins as sg13g2_xnor2_1) | issue 16 |
+| `cell/leap_xnor2_1` | not built yet: LEAP XNOR2, drive 1 (pins as sg13g2_xnor2_1); the solver layout found no routable placement of its chosen design (PMOS 1.0 um, three contact rows) from its bound 9 up to 14 sites | issue 16 |
 | `cell/leap_mux2_1` | not built yet: LEAP MUX2, drive 1 (pins as sg13g2_mux2_1) | issue 16 |
 | `cell/leap_maj3_1` | not built yet: LEAP 3-input majority, drive 1 | issue 16 |
 | `cell/cpl_xor2_1` | not built yet: CPL XOR2, drive 1 | issue 16 |
 | `cell/cpl_fa_1` | not built yet: CPL full adder, drive 1 | issue 16 |
-| `layout/solver` | not built yet: every shipped cell placed by OR-Tools CP-SAT and routed by z3, no other engine in snippass/layout/ | issue 16 |
+| `width/leap_xor2_1` | 11 sites, over its bound 9 (kit sg13g2_xor2_1 8): no placement at 9 or 10 sites routes (z3 proves each of the placer's best 4 unroutable); the cell uses 1.416 um^2 of Metal2 | issue 17 |
 | `cell/leap_xor2_2` | not built yet: LEAP XOR2, drive 2 | issue 16 |
 | `cell/leap_xor2_4` | not built yet: LEAP XOR2, drive 4 | issue 16 |
 | `cell/leap_xnor2_2` | not built yet: LEAP XNOR2, drive 2 | issue 16 |
@@ -54,6 +53,5 @@ file alone fails CI.
 | `block/gate_sim` | not built yet: the routed netlist simulated in Icarus (10,000 random vectors, all-zeros, all-ones, walking ones) against a reference model | issue 16 |
 | `block/signoff` | not built yet: the block's merged GDS kit DRC 0 items and LVS (deep) match | issue 16 |
 | `block/kit_only` | not built yet: the same RTL through the same flow with kit cells only, beside ours (area, leakage, slack per corner) | issue 16 |
-| `delay/leap_xor2_1/typ` | A->X fall 0.87 ns vs sg13g2_xor2_1 0.24 ns at 0.174 ns / 0.039 pF (3.7x; limit 2x): the NMOS-only tree lifts the root to VDD-Vth only (docs/sizing.md) | issue 2 |
 | `schematic/delay/leap_maj3_1/typ` | worst arc B->X (A=1, C=0) rise 0.655 ns, 2.59x `sg13g2_a21o_1` 0.253 ns at the datasheet point (limit 2x, schematic): the root rises through two NMOS in series to VDD-Vth; no design of the scan within the leakage limit does better (docs/sizing.md) | issue 6 |
 | `schematic/delay/leap_maj3_1/slow` | same arc 1.112 ns, 2.97x `sg13g2_a21o_1` 0.375 ns (limit 2x, schematic) | issue 6 |

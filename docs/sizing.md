@@ -57,9 +57,11 @@ cell, not drive 1.
 - `leap_maj3_1` against `sg13g2_a21o_1`: the worst arc (B rising with A=1, C=0: the root rises
   through two NMOS in series to VDD-Vth) stays at 2.6x typ / 3.0x slow, and the leakage limit
   leaves 29 designs. Gap rows `schematic/delay/leap_maj3_1/typ` and `/slow`.
-- The drawn `leap_xor2_1` (lib/) is still the issue-2 inverter design: the gate-matrix placer and
-  column router cannot route the buffered design (11 devices); the solver layout will draw it.
-  Gap row `design/leap_xor2_1`; its extracted delay row `delay/leap_xor2_1/typ` stays too.
+- The drawn `leap_xor2_1` (lib/) is the buffered design, placed by CP-SAT and routed by z3
+  (issue 17): extracted, A->X at the datasheet point is 0.62 ns rise / 0.44 ns fall (typ), 1.75x /
+  1.88x the kit's, within the 2x limit; the issue-2 inverter design's fall was 0.87 ns (3.7x).
+  Its width (11 sites against a bound of 9) is gap row `width/leap_xor2_1`. `leap_xnor2_1` is
+  not drawn yet: no placement of its buffered design routes up to 14 sites (gap row).
 
 ## The scans (top five within the limits, and the best design of the other regenerator)
 
