@@ -7,10 +7,12 @@ between them (a break). The two rows order their devices independently: poly tur
 Activ (the router joins gates of one net at different x).
 
 For a given width in sites the model fits the slots (each as wide as its longest gate needs)
-into the cell and minimises the wiring the router will need: each net's span in x (tree roots
-and pass nodes weighted highest), less a bonus for a gate net shared by both rows in one slot
-(one straight poly) and for a net on the same column in both rows (one Metal1 strap). The
-widths are tried from the lower bound upwards; at each width the best placements come first.
+into the cell and minimises what makes the router's work hard: each net's span in x (tree
+roots and pass nodes weighted highest), the channel density (most nets spanning one x), a
+strap (a net on one column in both rows) beside a gate of another net, a gate with no free
+column beside it; less a bonus for a gate net shared by both rows in one slot (one straight
+poly). A gate between two straps of other nets, or beside a strap on the cell edge, is not
+allowed. The caller tries widths from the bound upwards, the best placements first at each.
 One worker, a fixed seed and a conflict limit: a run repeats exactly.
 """
 from __future__ import annotations
@@ -20,7 +22,6 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from ..errors import StageError
 from .geometry import Geometry
 
 ENGINE = "cp-sat"  # the placer's name in layout.json and figures.json
@@ -33,8 +34,8 @@ EXTRA_SITES = 5              # widths tried above the lower bound
 WEIGHT_PASS = 4              # per half-slot of span: tree roots and pass nodes
 WEIGHT_SIGNAL = 1
 WEIGHT_DENSITY = 12          # per net in the densest cut of the channel
-BONUS_STRAIGHT_GATE = 30
-PENALTY_STRAP_BESIDE_GATE = 3
+BONUS_STRAIGHT_GATE = 30     # one poly for the N and P gate of a slot
+PENALTY_STRAP_BESIDE_GATE = 3  # per side
 PENALTY_NO_FREE_SIDE = 10   # a gate with no free column beside it
 SECONDS_DIGITS = 3           # wall time in the statistics (not part of any output)
 
