@@ -52,7 +52,7 @@ class Geometry:
 
     def slot_width(self, l_um: float) -> int:
         """A slot holding a gate of length l_um: contact, Cnt.f, gate, Cnt.f, contact."""
-        return _up(max(self.slot_min, self.d(l_um) + 2 * self.d(self.r.Cnt_f) + self.cont), 2 * self.grid)
+        return round_up(max(self.slot_min, self.d(l_um) + 2 * self.d(self.r.Cnt_f) + self.cont), 2 * self.grid)
 
     def contacts_in(self, w_um: float) -> int:
         """Contacts stacked across a diffusion of width w_um."""
@@ -83,7 +83,7 @@ class Geometry:
         return sorted(n_rows + inner + p_rows)
 
 
-def _up(v: int, g: int) -> int:
+def round_up(v: int, g: int) -> int:
     return -(-v // g) * g
 
 
@@ -95,14 +95,14 @@ def make_geometry(rules: Rules | None = None) -> Geometry:
     act_ext = cont // 2 + d(r.Cnt_c)
     # Half of each spacing rule on the cell edge, so any two cells abut cleanly; pSD reaches
     # only psd_x_ext past the edge and must enclose P+ Activ by pSD.c.
-    edge = _up(max(d(r.Act_b) // 2, d(r.pSD_c) - d(r.psd_x_ext_um)) + act_ext, g)
-    slot_min = _up(max(2 * act_ext + d(r.Act_b), d(r.Gat_a) + 2 * d(r.Cnt_f) + cont), 2 * g)
+    edge = round_up(max(d(r.Act_b) // 2, d(r.pSD_c) - d(r.psd_x_ext_um)) + act_ext, g)
+    slot_min = round_up(max(2 * act_ext + d(r.Act_b), d(r.Gat_a) + 2 * d(r.Cnt_f) + cont), 2 * g)
     height, rail_half = d(r.height_um), d(r.rail_half_width_um)
     vss_tap_top, vdd_tap_bot = d(r.tap_vss_top_um), d(r.tap_vdd_bottom_um)
     m1_space, cnt_c = d(r.M1_b), d(r.Cnt_c)
     # NMOS gates keep pSD.j from the tie's pSD, their end caps Gat.d from the tie; PMOS gates
     # stay pSD.i inside the PMOS pSD; contact Metal1 keeps M1.b from the rails.
-    yn0 = _up(max(vss_tap_top + d(r.Act_b), vss_tap_top + d(r.Gat_d) + d(r.Gat_c),
+    yn0 = round_up(max(vss_tap_top + d(r.Act_b), vss_tap_top + d(r.Gat_d) + d(r.Gat_c),
                   d(r.psd_tap_top_um) + d(r.pSD_j), rail_half + m1_space - cnt_c), g)
     yp1 = min(vdd_tap_bot - d(r.Act_b), vdd_tap_bot - d(r.Gat_d) - d(r.Gat_c),
               d(r.psd_pmos_top_um) - d(r.pSD_i), height - rail_half - m1_space + cnt_c) // g * g

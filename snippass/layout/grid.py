@@ -16,7 +16,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..errors import StageError
-from .geometry import Geometry
+from .geometry import Geometry, round_up
 from .place import ROWS, SUPPLIES, Placement
 from .route import CONTACT_COST, METAL2_COST, POLY_COST, VIA_COST, Element, Problem, rect_gap
 
@@ -94,7 +94,7 @@ def _widened(pl: Placement, g: Geometry, spare: int) -> list[int]:
     widened so that Metal1 on its gate column clears Metal1 on both contact columns becomes a
     routing column of its own. Gates beside a strap (a net on one column in both rows) first."""
     widths = list(pl.slot_w)
-    free = _up(2 * (g.m1_w + g.m1_space), 2 * g.grid)  # gate column a Metal1 pitch from each side
+    free = round_up(2 * (g.m1_w + g.m1_space), 2 * g.grid)  # gate column a Metal1 pitch from each side
     straps = {c for c in range(pl.slots + 1) if pl.column_net("N", c) and pl.column_net("N", c) == pl.column_net("P", c)
               and pl.column_net("N", c) not in SUPPLIES}
     has_gate = [any(k in pl.rows[r] for r in ROWS) for k in range(pl.slots)]
@@ -109,16 +109,8 @@ def _widened(pl: Placement, g: Geometry, spare: int) -> list[int]:
     return widths
 
 
-def _up(v: int, g: int) -> int:
-    return -(-v // g) * g
-
-
 def _box(x: int, y: int, hw: int, hh: int) -> tuple[int, int, int, int]:
     return (x - hw, y - hh, x + hw, y + hh)
-
-
-def _gap_box(a: tuple, b: tuple) -> float:
-    return rect_gap(a, b)
 
 
 def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tuple[str, ...],
@@ -202,7 +194,7 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
     r = g.r
 
     def clear(rect, space) -> bool:
-        return all(_gap_box(rect, a) >= space for a in activ)
+        return all(rect_gap(rect, a) >= space for a in activ)
 
     pad = g.poly_pad // 2
     fixed_poly: dict[tuple, str] = {}
@@ -247,7 +239,7 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
         key = ("pn", xi, yi)
         pad_box = _box(x, y, pad, pad)
         # a pad beside a gate strip (not on it) would leave a notch or a short: none there
-        beside = any(0 < _gap_box(pad_box, rr) < g.poly_space for rr in strips)
+        beside = any(0 < rect_gap(pad_box, rr) < g.poly_space for rr in strips)
         if not beside and clear(pad_box, g.gat_d) and clear(_box(x, y, ch, ch), g.d(r.Cnt_e)) \
                 and ("n", xi, yi) in E:
             # Metal1 endcaps across the track, or (beside a gate) along it: narrow in x
