@@ -40,7 +40,7 @@ class CellLayout:
     gate_contacts: tuple[tuple[str, int, int], ...] = ()   # (net, x, y) dbu: Cont on GatPoly
     placement_log: tuple[dict, ...] = ()                   # every CP-SAT solve
     routing_log: tuple[dict, ...] = ()                     # every z3 routing tried
-    pins: dict = field(default_factory=dict)               # net -> (x, y) dbu: its pin-grid point
+    pins: dict = field(default_factory=dict)               # net -> (x, y) dbu: its label on the pin piece
 
 
 def _devs(netlist: Netlist) -> list[Dev]:
