@@ -38,7 +38,7 @@ from .verify import (abut, bench, characterise, drc, kit_liberty, leakage, lvs, 
 from .views import datasheet, lef, liberty, verilog
 
 # The library: the cells `make` ships (each measured against its kit cell, bench.KIT_CELL).
-CELLS = ("leap_xor2_1",)
+CELLS = ("leap_xor2_1", "leap_xnor2_1")
 CORNERS = tuple(sim.CORNERS)  # every corner the benches know: the kit's 1.2 V corners
 LIB_NAME = "snippass"
 FANOUT = 4

@@ -148,11 +148,14 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
                 stack_at[fr.col_xi[c], yi] = net
         contact_at |= {(fr.col_xi[c], ys.index(y)) for y in rows_y}
 
-    # Metal1 grid (the offsets beside the gates only where a gate contact may go: off the rows'
-    # contact rows)
+    # Metal1 grid (the offsets beside the gates only where a gate contact may go: not beside
+    # a contact stack of the neighbouring column on that track)
     kinds = fr.kinds
-    contact_rows = {yi for (xi, yi) in contact_at}
-    nodes_on = {yi: [xi for xi in range(len(xs)) if kinds[xi] != "q" or yi not in contact_rows]
+
+    def by_stack(xi: int, yi: int) -> bool:
+        return any((c, yi) in stack_at for c in (xi - 1, xi + 1) if 0 <= c < len(xs) and kinds[c] == "c")
+
+    nodes_on = {yi: [xi for xi in range(len(xs)) if kinds[xi] != "q" or not by_stack(xi, yi)]
                 for yi in range(len(ys))}
     for yi, y in enumerate(ys):
         for xi in nodes_on[yi]:
@@ -238,9 +241,7 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
         x, y = xs[xi], ys[yi]
         key = ("pn", xi, yi)
         pad_box = _box(x, y, pad, pad)
-        # a pad beside a gate strip (not on it) would leave a notch or a short: none there
-        beside = any(0 < rect_gap(pad_box, rr) < g.poly_space for rr in strips)
-        if not beside and clear(pad_box, g.gat_d) and clear(_box(x, y, ch, ch), g.d(r.Cnt_e)) \
+        if clear(pad_box, g.gat_d) and clear(_box(x, y, ch, ch), g.d(r.Cnt_e)) \
                 and ("n", xi, yi) in E:
             # Metal1 endcaps across the track, or (beside a gate) along it: narrow in x
             m1 = _box(x, y, ch, g.m1_pad_half) if kinds[xi] == "q" else _box(x, y, g.m1_pad_half, ch)

@@ -37,6 +37,8 @@ WEIGHT_DENSITY = 12          # per net in the densest cut of the channel
 BONUS_STRAIGHT_GATE = 30     # one poly for the N and P gate of a slot
 PENALTY_STRAP_BESIDE_GATE = 3  # per side
 PENALTY_NO_FREE_SIDE = 10   # a gate with no free column beside it
+PENALTY_CROSS_POLY = 10      # a gate net crossing another net's strap (on poly)
+PENALTY_CROSS_METAL2 = 40    # any other net crossing a strap (on Metal2)
 SECONDS_DIGITS = 3           # wall time in the statistics (not part of any output)
 
 
@@ -141,6 +143,7 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
     # Wiring: each net's span in half-slot units (gate k at 2k+1, column c at 2c).
     cost = []
     spans = []
+    nets_spanned = []
     for n in nets:
         w = weights.get(n, WEIGHT_SIGNAL)
         if n in SUPPLIES or not w:
@@ -157,8 +160,10 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
                 m.add(hi >= 2 * c).only_enforce_if(lit)
         cost.append(w * (hi - lo))
         spans.append((lo, hi))
+        nets_spanned.append(n)
     # Channel density: the most nets spanning one x; each needs a horizontal track there.
     density = m.new_int_var(0, len(spans), "density")
+    inside_at = {}
     for x in range(2 * nslots + 1):
         inside = []
         for j, (lo, hi) in enumerate(spans):
@@ -169,8 +174,10 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
             m.add(hi <= x).only_enforce_if(b.Not())
             m.add_min_equality(v, [a, b])
             inside.append(v)
+            inside_at[j, x] = v
         m.add(density >= sum(inside))
     cost.append(WEIGHT_DENSITY * density)
+    span_in = {(nets_spanned[j], x): v for (j, x), v in inside_at.items()}
     # Routability: a gate contact sits in the channel on its gate's x, where Metal1 of both
     # neighbouring contact columns must be free; a net on one column in both rows (a strap)
     # crosses the channel there. A gate between two straps of other nets gets no contact.
@@ -212,6 +219,17 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
         # beside it
         m.add_implication(sides[0], active[k - 1]) if k else m.add(sides[0] == 0)
         m.add_implication(sides[1], active[k + 1]) if k + 1 < nslots else m.add(sides[1] == 0)
+    # A net with terminals on both sides of a strap of another net crosses it: on poly if it
+    # is a gate net, else on Metal2 (dear).
+    gate_nets = {dv.gate for dv in devs}
+    for (c, n), v in strap.items():
+        for other in nets_spanned:
+            if other == n or c == 0 or c == nslots:
+                continue
+            left, right = span_in[other, 2 * c - 1], span_in[other, 2 * c]
+            cross = m.new_bool_var(f"cross_{c}_{n}_{other}")
+            m.add_bool_or([v.Not(), left.Not(), right.Not(), cross])
+            penalty.append((PENALTY_CROSS_POLY if other in gate_nets else PENALTY_CROSS_METAL2) * cross)
     # A column with no signal diffusion in either row is free in the channel: a gate beside
     # one can take its contact there (poly pad turned towards it), and wires can cross there.
     free = []

@@ -9,7 +9,7 @@ import klayout.db as kdb
 from .. import kit
 from ..rules import load_rules
 
-KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_xor2_1")
+KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_xor2_1", "sg13g2_xnor2_1")
 
 
 def _row(top: kdb.Cell, cells: list[kdb.Cell], y: int, mirror_y: bool, prb: int) -> None:
