@@ -39,6 +39,8 @@ PENALTY_STRAP_BESIDE_GATE = 3  # per side
 PENALTY_NO_FREE_SIDE = 10   # a gate with no free column beside it
 PENALTY_CROSS_POLY = 10      # a gate net crossing another net's strap (on poly)
 PENALTY_CROSS_METAL2 = 40    # any other net crossing a strap (on Metal2)
+import os
+NO_CROSS = bool(os.environ.get('NO_CROSS'))
 SECONDS_DIGITS = 3           # wall time in the statistics (not part of any output)
 
 
@@ -222,7 +224,7 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
     # A net with terminals on both sides of a strap of another net crosses it: on poly if it
     # is a gate net, else on Metal2 (dear).
     gate_nets = {dv.gate for dv in devs}
-    for (c, n), v in strap.items():
+    for (c, n), v in (strap.items() if not NO_CROSS else ()):
         for other in nets_spanned:
             if other == n or c == 0 or c == nslots:
                 continue

@@ -189,11 +189,27 @@ class _Space:
 NODE_KINDS = ("n", "pn", "m2n")   # grid points; every other free element joins two of them
 
 
+TRUE, FALSE = "true", "false"
+
+
+def _or(lits: list[str]) -> str:
+    lits = [l for l in lits if l != FALSE]
+    if TRUE in lits:
+        return TRUE
+    return FALSE if not lits else lits[0] if len(lits) == 1 else f"(or {' '.join(lits)})"
+
+
+def _not(lit: str) -> str:
+    return FALSE if lit == TRUE else TRUE if lit == FALSE else f"(not {lit})"
+
+
 class _Model:
     """One Boolean per element and net it may carry, and per path and edge: each net is a
     set of paths from its root piece to each of its other pieces (a path: its ends of degree
     one, every other point of degree zero or two), so a net is one piece by construction.
-    The spacing rules above are clauses on the elements the paths use."""
+    The spacing rules above are clauses on the elements the paths use. The clauses are
+    written as SMT-LIB text and parsed by z3 in one go (z3's Python objects, one per term,
+    cost ten times the solving)."""
 
     def __init__(self, sp: _Space, only_nets: tuple[str, ...] = ()):
         self.sp, self.p = sp, sp.p
@@ -203,7 +219,16 @@ class _Model:
         self.s = z3.SolverFor("QF_FD")
         self.s.set("random_seed", SEED)
         self.s.set("max_conflicts", MAX_CONFLICTS)
-        add = self.s.add
+        decls: list[str] = []
+        text: list[str] = []
+
+        def var(name: str) -> str:
+            decls.append(f"(declare-const {name} Bool)")
+            return name
+
+        def add(clause: str) -> None:
+            text.append(f"(assert {clause})")
+
         # vertices: free grid points and each net's fixed pieces
         group_of: dict[tuple, tuple] = {}
         self.groups: dict[str, list[set]] = {}
@@ -219,94 +244,105 @@ class _Model:
             ends = tuple(dict.fromkeys(group_of.get(k, k) for k in e.needs))
             if len(ends) == 2:
                 edges[key] = ends
-        self.use: dict[tuple, dict[str, z3.BoolRef]] = {}
-        self.used: dict[tuple, z3.BoolRef] = {}
-        path: dict[str, list[dict[tuple, z3.BoolRef]]] = {}
+        names = {key: "_".join(map(str, key)) for key in E}
+        self.use: dict[tuple, dict[str, str]] = {}
+        self.used: dict[tuple, str] = {}
+        self.path: dict[str, list[dict[tuple, str]]] = {}
         for n in nets:
             root = group_of[p.roots[n]]
             sinks = [("group", n, i) for i in range(len(self.groups[n])) if ("group", n, i) != root]
             ok = [k for k in edges if sp.allowed(k, n)]
-            path[n] = []
-            self.path = path
+            self.path[n] = []
             for j, sink in enumerate(sinks):
-                x = {k: z3.Bool(f"x_{n}_{j}_{'_'.join(map(str, k))}") for k in ok}
-                path[n].append(x)
+                x = {k: var(f"x_{n}_{j}_{names[k]}") for k in ok}
+                self.path[n].append(x)
                 incident: dict[tuple, list] = {}
                 for k in ok:
                     for v in edges[k]:
                         incident.setdefault(v, []).append(x[k])
                 for v, lits in incident.items():
                     if v in (root, sink):
-                        add(z3.PbEq([(l, 1) for l in lits], 1))
+                        add(f"((_ pbeq 1 {' '.join('1' * len(lits))}) {' '.join(lits)})")
                     else:
-                        add(z3.AtMost(*lits, 2))
+                        add(f"((_ at-most 2) {' '.join(lits)})")
                         for l in lits:
-                            add(z3.Or(z3.Not(l), *[m for m in lits if m is not l]))
+                            add(_or([_not(l)] + [m for m in lits if m is not l]))
                 for v in (root, sink):
                     if v not in incident:
-                        add(z3.BoolVal(False))  # an end nothing reaches
+                        add(FALSE)  # an end nothing reaches
         for i, (key, e) in enumerate(E.items()):
             if e.fixed:
-                self.use[key] = {e.fixed: z3.BoolVal(True)}
-                self.used[key] = z3.BoolVal(True)
+                self.use[key] = {e.fixed: TRUE}
+                self.used[key] = TRUE
                 continue
             lits = {}
             for n in nets:
                 if not sp.allowed(key, n):
                     continue
                 if key in edges:
-                    through = [x[key] for x in path[n] if key in x]
+                    through = [x[key] for x in self.path[n] if key in x]
                 else:  # a grid point: used where an edge of the net ends on it
-                    through = [x[k] for x in path[n] for k in x if key in edges[k]]
+                    through = [x[k] for x in self.path[n] for k in x if key in edges[k]]
                 if through:
-                    u = z3.Bool(f"u{i}_{n}")
-                    add(u == z3.Or(*through))
+                    u = var(f"u{i}_{n}")
+                    add(f"(= {u} {_or(through)})")
                     lits[n] = u
             self.use[key] = lits
             if lits:
-                self.used[key] = z3.Bool(f"used{i}")
-                add(self.used[key] == z3.Or(*lits.values()))
+                self.used[key] = var(f"used{i}")
+                add(f"(= {self.used[key]} {_or(list(lits.values()))})")
                 if len(lits) > 1:
-                    add(z3.AtMost(*lits.values(), 1))
+                    add(f"((_ at-most 1) {' '.join(lits.values())})")
             else:
-                self.used[key] = z3.BoolVal(False)
+                self.used[key] = FALSE
         for key in E:
             for f in sorted(sp.clash[key]):
                 if f <= key:
                     continue
                 for n, lit in self.use[key].items():
-                    add(z3.Or(z3.Not(lit), z3.Not(self.used[f]), self.u(f, n)))
+                    add(_or([_not(lit), _not(self.used[f]), self.u(f, n)]))
                 for n, lit in self.use[f].items():
                     if n not in self.use[key]:
-                        add(z3.Or(z3.Not(lit), z3.Not(self.used[key])))
+                        add(_or([_not(lit), _not(self.used[key])]))
             for f in sorted(sp.cut_clash[key]):
                 if f > key:
-                    add(z3.Or(z3.Not(self.used[key]), z3.Not(self.used[f])))
+                    add(_or([_not(self.used[key]), _not(self.used[f])]))
             for f in sorted(sp.near[key]):
                 if f <= key:
                     continue
                 for n in set(self.use[key]) & set(self.use[f]):
-                    add(z3.Or(z3.Not(self.u(key, n)), z3.Not(self.u(f, n)), *[self.u(b, n) for b in sp.joins[key, f]]))
+                    add(_or([_not(self.u(key, n)), _not(self.u(f, n))] + [self.u(b, n) for b in sp.joins[key, f]]))
         for n in p.io_nets:
             if n in nets:
                 for axis in (0, 1):
-                    add(z3.Or(*[self.u(k, n) for k, e in E.items() if e.covers[axis] and n in self.use[k]]))
+                    add(_or([self.u(k, n) for k, e in E.items() if e.covers[axis] and n in self.use[k]]))
+        self.s.from_string("\n".join(decls + text))
+        self._true: set[str] = set()
 
-    def u(self, key: tuple, net: str):
-        return self.use[key].get(net, z3.BoolVal(False))
+    def u(self, key: tuple, net: str) -> str:
+        return self.use[key].get(net, FALSE)
+
+    def z(self, lit: str) -> z3.BoolRef:
+        """The z3 term of a literal (for clauses added after solving)."""
+        return z3.BoolVal(lit == TRUE) if lit in (TRUE, FALSE) else z3.Bool(lit)
+
+    def is_true(self, lit: str) -> bool:
+        """In the last model read."""
+        return lit == TRUE or lit in self._true
 
     def read(self) -> dict[tuple, str]:
         m = self.s.model()
+        self._true = {d.name() for d in m.decls() if z3.is_true(m[d])}
         out = {}
         for key, lits in self.use.items():
             for n, lit in lits.items():
-                if n in self.nets and z3.is_true(m.eval(lit, model_completion=True)):
+                if n in self.nets and self.is_true(lit):
                     out[key] = n
                     break
         return out
 
     def cost_terms(self) -> list[tuple[z3.BoolRef, int]]:
-        return [(lit, self.weight(k, n)) for k, e in self.p.elements.items() if not e.fixed and e.cost
+        return [(self.z(lit), self.weight(k, n)) for k, e in self.p.elements.items() if not e.fixed and e.cost
                 for n, lit in self.use[k].items()]
 
     def weight(self, key: tuple, net: str) -> int:
@@ -341,10 +377,9 @@ def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple,
         loops = model.apart(used)
         if loops:  # a loop a path left beside it: forbid that loop (subtour elimination)
             stats["cuts"] += len(loops)
-            m = model.s.model()
             for n, comp in loops:
                 for x in model.path[n]:
-                    lits = [x[k] for k in sorted(comp) if k in x and z3.is_true(m.eval(x[k], model_completion=True))]
+                    lits = [model.z(x[k]) for k in sorted(comp) if k in x and model.is_true(x[k])]
                     if lits:
                         model.s.add(z3.Or(*[z3.Not(l) for l in lits]))
         else:
@@ -353,7 +388,7 @@ def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple,
                 return used
             stats["repairs"] += len(problems)
             for kind, keys in problems:
-                lits = [model.u(k, used[k]) for k in keys if not model.p.elements[k].fixed]
+                lits = [model.z(model.u(k, used[k])) for k in keys if not model.p.elements[k].fixed]
                 if kind.endswith(" area") or kind.startswith("pin "):
                     # the piece grows by an element of its net and layer
                     if kind.startswith("pin "):
@@ -362,7 +397,7 @@ def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple,
                         net, layer = used[keys[0]], kind.split()[0]
                     more = sorted({f for k in keys for f in model.sp.touch[k] if f not in keys and net in model.use[f]
                                    and layer in model.p.elements[f].shapes})
-                    model.s.add(z3.Or(*[z3.Not(x) for x in lits], *[model.u(f, net) for f in more]))
+                    model.s.add(z3.Or(*[z3.Not(x) for x in lits], *[model.z(model.u(f, net)) for f in more]))
                 elif lits:
                     model.s.add(z3.Not(z3.And(*lits)))
                 else:
