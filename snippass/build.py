@@ -138,13 +138,6 @@ def stage_pex(nl: Netlist, gds: Path, cdl: Path) -> Path:
     return out
 
 
-def standby_flags(rows: dict, kit_rows: dict, corner: str) -> list[str]:
-    """Stalled pass nodes: a node below VDD-margin, or a supply current above the kit cell's
-    worst vector (a half-on inverter behind a stalled node draws tens of times more)."""
-    limit = max(r.i_vdd_na for r in kit_rows.values())
-    return leakage.stall_check(rows, sim.corner_of(corner).vdd_v, i_vdd_limit_na=limit)
-
-
 def stage_sim(res: CellResult) -> None:
     """Settled outputs and standby leakage on the extracted netlist, ours and the kit's."""
     nl, spec = res.netlist, res.spec
@@ -158,7 +151,9 @@ def stage_sim(res: CellResult) -> None:
                                       kit.run_dir("leakage", f"{nl.name}/{c}"), watch_nodes=nl.pass_nodes)
         res.kit_leak[c] = leakage.standby(kit_sp, res.kit_cell, kit_ports, spec.inputs, c,
                                           kit.run_dir("leakage", f"{res.kit_cell}/{c}"))
-        stalls = standby_flags(res.leak[c], res.kit_leak[c], c)
+        # a pass node off its rail is a stall: the cell is broken. Leakage above the kit cell's
+        # worst vector is a missed limit, judged with the others in the gap list (limits.py).
+        stalls = leakage.stall_check(res.leak[c], sim.corner_of(c).vdd_v)
         if stalls:
             raise StageError(f"{nl.name} {c}: " + "; ".join(stalls))
         sim.check_truth(res.settled[c], res.spec.table, f"{nl.name} {c}: extracted netlist")

@@ -125,7 +125,8 @@ def test_removed_keeper_is_flagged_by_standby_check(tmp_path, corner):
                            tmp_path / "leak", watch_nodes=[node])
     kit_sp, kit_ports = kit.stdcell_subckt(bench.KIT_CELL[CELL])
     kit_rows = leakage.standby(kit_sp, bench.KIT_CELL[CELL], kit_ports, spec.inputs, corner, tmp_path / "kit")
-    flags = build.standby_flags(rows, kit_rows, corner)
+    flags = leakage.stall_check(rows, sim.corner_of(corner).vdd_v,
+                                i_vdd_limit_na=max(r.i_vdd_na for r in kit_rows.values()))
     # both signs of a stalled node: its voltage and the supply current behind it
     assert any(f"node {node} high" in f for f in flags), flags
     assert any("supply current" in f for f in flags), flags
@@ -173,6 +174,7 @@ def test_keeper_removed_in_layout_is_flagged_by_the_standby_check(tmp_path, corn
     rows = leakage.standby(ext, CELL, list(nl.ports), spec.inputs, corner, tmp_path / "leak", watch_nodes=[node])
     kit_sp, kit_ports = kit.stdcell_subckt(bench.KIT_CELL[CELL])
     kit_rows = leakage.standby(kit_sp, bench.KIT_CELL[CELL], kit_ports, spec.inputs, corner, tmp_path / "kit")
-    flags = build.standby_flags(rows, kit_rows, corner)
+    flags = leakage.stall_check(rows, sim.corner_of(corner).vdd_v,
+                                i_vdd_limit_na=max(r.i_vdd_na for r in kit_rows.values()))
     assert any(f"node {node} high" in f for f in flags), flags
     assert any("supply current" in f for f in flags), flags

@@ -48,15 +48,16 @@ export ADDITIONAL_FAST_LIBS = $(SNIPPASS)/lib/snippass_fast_1p32V_m40C.lib
 # fill cells only: the kit's decap cells break M1.b beside some kit cells
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
 # optional: prefer ours for standby leakage (see below)
-export DONT_USE_CELLS       = sg13g2_xor2_1
+export DONT_USE_CELLS       = sg13g2_xor2_1 sg13g2_xnor2_1
 ```
 
 - The flow reads Liberty only from `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` and
   `ADDITIONAL_FAST_LIBS` on this platform (plain `ADDITIONAL_LIBS` is ignored).
 - abc takes one of our cells only where it wins on abc's own cost (area and delay); it knows
   nothing of standby leakage. A design that idles and wants our leakage names the kit
-  counterparts in `DONT_USE_CELLS` (`sg13g2_xor2_1` for `leap_xor2_1`; the datasheets name each
-  cell's counterpart), so abc maps those functions to ours.
+  counterparts in `DONT_USE_CELLS` (`sg13g2_xor2_1` for `leap_xor2_1`, `sg13g2_xnor2_1` for
+  `leap_xnor2_1`; the datasheets name each cell's counterpart), so abc maps those functions to
+  ours.
 - Full adders reach synthesis only through a map file: once the CPL full adder ships,
   `ADDER_MAP_FILE` (Yosys `extract_fa` + techmap) names `lib/snippass_adders.v`; until then
   there is no adder cell to map to.
@@ -81,6 +82,7 @@ The library GDS is `build/gds/snippass.gds` (never committed).
 | cell | function | transistors | width | vs kit |
 |---|---|---|---|---|
 | `leap_xor2_1` | X = A ^ B | 11 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
+| `leap_xnor2_1` | Y = !(A ^ B) | 11 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xnor2_1`: 8 sites, 14.52 um^2 |
 
 Width beside the width bound (`snippass/layout/bound.py`: each row's gates at the rule table's
 minimum pitches with the fewest diffusion breaks, never above the kit's own width over its 79
@@ -90,11 +92,12 @@ row `width/<cell>`):
 | cell | width | bound | kit |
 |---|---|---|---|
 | `leap_xor2_1` | 11 | 9 | 8 |
+| `leap_xnor2_1` | 11 | 9 | 8 |
 
 The first six cells (`leap_xor2_1`, `leap_xnor2_1`, `leap_mux2_1`, `leap_maj3_1`, `cpl_xor2_1`,
 `cpl_fa_1`) and the chapter's `leap_fg_1` have specs in `cells/`, chosen designs and a schematic
-check beside the kit (`docs/logic.md`); `leap_xor2_1` is drawn with its chosen design by the
-solver layout, the others are not drawn yet (gap rows `cell/<cell>`).
+check beside the kit (`docs/logic.md`); `leap_xor2_1` and `leap_xnor2_1` are drawn with their
+chosen designs by the solver layout, the others are not drawn yet (gap rows `cell/<cell>`).
 
 ## Pipeline (one folder per stage, one run folder per stage and cell: `build/<stage>/<cell>/`)
 

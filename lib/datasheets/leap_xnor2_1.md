@@ -1,0 +1,77 @@
+# leap_xnor2_1
+
+LEAP pass-transistor cell, drive 1.
+
+**Function:** `Y = ~(A^B)`
+
+## Pins
+
+| Pin | Direction | Use | Capacitance (pF) |
+|-----|-----------|-----|------------------|
+| A | input | signal | 0.00406 |
+| B | input | signal | 0.01200 |
+| Y | output | signal | - |
+| VDD | inout | power | - |
+| VSS | inout | ground | - |
+
+## Size
+
+| | leap_xnor2_1 | sg13g2_xnor2_1 (kit) |
+|---|---|---|
+| Transistors | 11 | 10 |
+| Width (sites of 0.48 um) | 11 | 8 |
+| Area (um^2) | 19.9584 | 14.5152 |
+
+## Standby leakage per input vector (pW)
+
+Team limit: no vector of ours above the kit cell's worst vector at that corner.
+
+### typ (1.20 V 25 C)
+
+| Vector | leap_xnor2_1 | sg13g2_xnor2_1 |
+|--------|------|------|
+| 00 | 147.315 | 110.984 |
+| 01 | 191.992 | 209.861 |
+| 10 | 191.992 | 201.525 |
+| 11 | 171.254 | 217.155 |
+| **worst** | 191.992 | 217.155 |
+
+Limit 217.155 pW: **pass**
+
+### slow (1.08 V 125 C)
+
+| Vector | leap_xnor2_1 | sg13g2_xnor2_1 |
+|--------|------|------|
+| 00 | 422.852 | 271.973 |
+| 01 | 1161.776 | 1055.448 |
+| 10 | 1161.615 | 1213.978 |
+| 11 | 560.724 | 856.231 |
+| **worst** | 1161.776 | 1213.978 |
+
+Limit 1213.978 pW: **pass**
+
+### fast (1.32 V -40 C)
+
+| Vector | leap_xnor2_1 | sg13g2_xnor2_1 |
+|--------|------|------|
+| 00 | 378.522 | 248.833 |
+| 01 | 336.354 | 430.740 |
+| 10 | 336.354 | 458.037 |
+| 11 | 432.641 | 575.152 |
+| **worst** | 432.641 | 575.152 |
+
+Limit 575.152 pW: **pass**
+
+## Delay (A -> Y, typ, input slew 0.1740 ns, load 0.0390 pF)
+
+| | leap_xnor2_1 | sg13g2_xnor2_1 |
+|---|---|---|
+| Rise (ns) | 0.5765 | 0.3374 |
+| Fall (ns) | 0.3525 | 0.2802 |
+
+## Sign-off
+
+| Check | Status |
+|-------|--------|
+| DRC (kit deck) | clean (0 items) |
+| LVS (kit deck) | match |
