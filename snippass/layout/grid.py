@@ -201,7 +201,6 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
 
     pad = g.poly_pad // 2
     fixed_poly: dict[tuple, str] = {}
-    strips = []
     for row in ROWS:
         for k, s in pl.rows[row].items():
             gx = fr.gate_xi[k]
@@ -222,7 +221,6 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
             if fixed_poly.get(("pn", gx, end), s.dev.gate) != s.dev.gate:
                 raise StageError(f"{name}: the gates of slot {k} meet on one track")
             fixed_poly["pn", gx, end] = s.dev.gate
-            strips.append(rect)
             E["gate", s.dev.name] = Element(("gate", s.dev.name), {"poly": [rect]}, (s.dev.gate,), fixed=s.dev.gate)
     poly_ok = {}
     for xi, x in enumerate(xs):
@@ -241,6 +239,8 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
         x, y = xs[xi], ys[yi]
         key = ("pn", xi, yi)
         pad_box = _box(x, y, pad, pad)
+        # a pad near a gate strip: of another net, kept apart by the spacing clauses; of its
+        # own net, joined to it without a notch (route.py)
         if clear(pad_box, g.gat_d) and clear(_box(x, y, ch, ch), g.d(r.Cnt_e)) \
                 and ("n", xi, yi) in E:
             # Metal1 endcaps across the track, or (beside a gate) along it: narrow in x
