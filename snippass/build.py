@@ -6,8 +6,10 @@ then library-wide: gds, abutment DRC, kit XOR, views (cdl, lef, lib, v, datashee
 figures.json. A failing stage raises StageError: the build stops with one line naming it.
 The block (OpenROAD) is a test of its own (tests/test_block.py, snippass/block/).
 `--install` copies the views into lib/ (the committed copies).
-Cells build one after another: each stage inside spreads its own jobs over the cores; each
-prints one line as it ends (its figure and wall time).
+The netlists and layouts of all cells come first, the layouts side by side (the placer is
+single-threaded; each cell's routings share the cores); then the cells build one after another,
+each stage spreading its own jobs over the cores. Each stage prints one line as it ends (its
+figure and wall time).
 
 The outputs (build/gds/snippass.gds, build/views/, build/figures.json and, with --install,
 lib/) are written into build/release.partial/ and put in place only once every stage has
@@ -22,13 +24,15 @@ import os
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
 from .errors import SnipError, StageError, cli_error, progress
 from .fileio import atomic_path, write_text
+from .layout.draw import CellLayout
 from .layout.gds import layout_cell, merge_gds
 from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
 from .logic.sizes import design_of
@@ -173,15 +177,35 @@ def stage_liberty(res: CellResult) -> None:
         progress(spec.name, f"liberty {c}", f"{len(res.timing[c].arcs)} arcs", time.monotonic() - t0)
 
 
-def build_cell(name: str) -> CellResult:
+def _layout_job(nl: Netlist, workers: int):
     t0 = time.monotonic()
+    gds, info = layout_cell(nl, kit.run_dir("layout", nl.name), workers=workers)
+    return gds, info, time.monotonic() - t0
+
+
+def stage_layouts(netlists: list[Netlist]) -> dict[str, tuple[Path, CellLayout]]:
+    """Every cell's layout, side by side in processes of their own (each with its share of
+    the cores for its routings); each reported as it ends. The first failure stops the build."""
+    cores = sim.cpu_slots()
+    workers = max(1, cores // len(netlists))
+    out = {}
+    with ProcessPoolExecutor(min(cores, len(netlists)), mp_context=multiprocessing.get_context("fork")) as ex:
+        jobs = {ex.submit(_layout_job, nl, workers): nl.name for nl in netlists}
+        try:
+            for job in as_completed(jobs):
+                gds, info, seconds = job.result()
+                progress(jobs[job], "layout", f"{info.width_sites} sites (bound {info.bound_sites}), "
+                         f"{info.width_um:g} um, Metal2 {info.metal2_um2:g} um2", seconds)
+                out[jobs[job]] = gds, info
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
+    return out
+
+
+def build_cell(name: str, nl: Netlist, cdl: Path, gds: Path, info: CellLayout) -> CellResult:
     spec = load_spec(name)
-    nl, cdl, _ = stage_netlist(spec)
-    progress(name, "netlist", f"{len(nl.devices)} transistors", time.monotonic() - t0)
-    t0 = time.monotonic()
-    gds, info = layout_cell(nl, kit.run_dir("layout", name))
-    progress(name, "layout", f"{info.width_sites} sites (bound {info.bound_sites}), {info.width_um:g} um, "
-             f"Metal2 {info.metal2_um2:g} um2", time.monotonic() - t0)
     drc_items, lvs_verdict = stage_signoff(name, gds, cdl)
     res = CellResult(name=name, kit_cell=bench.KIT_CELL[name], spec=spec, netlist=nl, cdl=cdl, gds=gds,
                      pex=stage_pex(nl, gds, cdl), width_um=info.width_um, height_um=info.height_um,
@@ -368,7 +392,13 @@ def build(cells: list[str]) -> list[CellResult]:
     if unknown:
         raise SnipError(f"unknown cell(s): {', '.join(unknown)} (known: {', '.join(CELLS)})")
     kit.pdk_root()
-    return [build_cell(c) for c in cells]
+    netlists = {}
+    for c in cells:
+        t0 = time.monotonic()
+        netlists[c] = stage_netlist(load_spec(c))
+        progress(c, "netlist", f"{len(netlists[c][0].devices)} transistors", time.monotonic() - t0)
+    layouts = stage_layouts([nl for nl, _, _ in netlists.values()])
+    return [build_cell(c, netlists[c][0], netlists[c][1], *layouts[c]) for c in cells]
 
 
 def main(argv: list[str] | None = None) -> int:

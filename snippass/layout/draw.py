@@ -158,7 +158,7 @@ def _routed_job(job):
     return _routed(*job)
 
 
-def _route_cell(netlist: Netlist, g: Geometry, first_sites: int):
+def _route_cell(netlist: Netlist, g: Geometry, first_sites: int, workers: int):
     """Widths from the bound up; at each, the placer's best candidates routed side by side
     (one process each, as many as the CPU affinity allows) and the first that routes, in the
     placer's order, taken: the same result however many cores."""
@@ -166,7 +166,6 @@ def _route_cell(netlist: Netlist, g: Geometry, first_sites: int):
     weights = {n: WEIGHT_PASS for n in netlist.pass_nodes}
     place_log: list[dict] = []
     route_log: list[dict] = []
-    workers = max(1, len(os.sched_getaffinity(0)))
     last, first = "no placement", None
     for sites in range(first_sites, first_sites + EXTRA_SITES + 1):
         cands = placements_at(devs, g, sites=sites, weights=weights, log=place_log)
@@ -190,12 +189,14 @@ def _route_cell(netlist: Netlist, g: Geometry, first_sites: int):
     raise StageError(f"no routable placement up to {first_sites + EXTRA_SITES} sites ({last})")
 
 
-def draw_cell(netlist: Netlist, layout: kdb.Layout) -> CellLayout:
+def draw_cell(netlist: Netlist, layout: kdb.Layout, *, workers: int | None = None) -> CellLayout:
+    """`workers`: processes for the routings (default: one per core of the CPU affinity)."""
     g = make_geometry()
+    workers = workers or max(1, len(os.sched_getaffinity(0)))
     bound = width_bound(devices_of(netlist), ports=set(netlist.ports))
     try:
         pl, fr, prob, rt, place_log, route_log = _route_cell(netlist, g, max(bound.sites, least_sites(
-            _devs(netlist), g, bound)))
+            _devs(netlist), g, bound)), workers)
     except StageError as e:
         raise StageError(f"layout {netlist.name}: {e}") from None
     cell = layout.create_cell(netlist.name)

@@ -29,9 +29,10 @@ def _write(ly: kdb.Layout, path: Path) -> None:
         ly.write(str(tmp), opt)
 
 
-def layout_cell(netlist: Netlist, run_dir: Path) -> tuple[Path, CellLayout]:
+def layout_cell(netlist: Netlist, run_dir: Path, *, workers: int | None = None) -> tuple[Path, CellLayout]:
+    """`workers`: processes for the routings (default: one per core of the CPU affinity)."""
     ly = _new_layout()
-    info = draw_cell(netlist, ly)
+    info = draw_cell(netlist, ly, workers=workers)
     gds = run_dir / f"{netlist.name}.gds"
     _write(ly, gds)
     # the solvers' status and statistics beside the cell (seconds vary from run to run: they

@@ -6,7 +6,8 @@ y tracks: the NMOS and PMOS contact rows and the tracks between them (geometry.p
 Fixed elements: the rails, each diffusion's contact stack (Cont + Metal1), each gate's poly
 strip from its Activ to the first track past its end cap where poly clears every Activ.
 Free elements: Metal1 nodes and edges everywhere, GatPoly nodes and edges and gate contacts
-wherever they keep Gat.d / Cnt.e from every Activ, drops from the
+(each with its Metal1 endcaps along or across the track) wherever they keep Gat.d / Cnt.e
+from every Activ, drops from the
 outermost tracks onto the rails (supplies only), horizontal Metal2 on every track with Via1
 to Metal1 (priced high: the router takes it only where Metal1 and poly cannot do). A net may use the grid over its own terminals'
 x span and one slot either side.
@@ -243,10 +244,12 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
         # own net, joined to it without a notch (route.py)
         if clear(pad_box, g.gat_d) and clear(_box(x, y, ch, ch), g.d(r.Cnt_e)) \
                 and ("n", xi, yi) in E:
-            # Metal1 endcaps across the track, or (beside a gate) along it: narrow in x
-            m1 = _box(x, y, ch, g.m1_pad_half) if kinds[xi] == "q" else _box(x, y, g.m1_pad_half, ch)
-            E["ct", xi, yi] = Element(("ct", xi, yi), {"cont": [_box(x, y, ch, ch)], "poly": [pad_box], "m1": [m1]},
-                                      nets_at(xi, gates_only=True), needs=(("n", xi, yi), key), cost=CONTACT_COST)
+            # Metal1 endcaps along the track (clear of the tracks above and below) or across
+            # it (narrow in x: clear of a strap on the far column); the router picks one
+            for end, m1 in (("h", _box(x, y, g.m1_pad_half, ch)), ("v", _box(x, y, ch, g.m1_pad_half))):
+                E["ct", xi, yi, end] = Element(("ct", xi, yi, end), {"cont": [_box(x, y, ch, ch)], "poly": [pad_box],
+                                                                    "m1": [m1]},
+                                               nets_at(xi, gates_only=True), needs=(("n", xi, yi), key), cost=CONTACT_COST)
         right = next((b for b in range(xi + 1, len(xs)) if (b, yi) in poly_ok), None)
         if right is not None and right == xi + 1:
             rect = (x - ph, y - ph, xs[right] + ph, y + ph)

@@ -9,12 +9,13 @@ Activ (the router joins gates of one net at different x).
 For a given width in sites the model fits the slots (each as wide as its longest gate needs)
 into the cell and minimises what makes the router's work hard: each net's span in x (tree
 roots and pass nodes weighted highest), the channel density (most nets spanning one x), a
-strap (a net on one column in both rows) beside a gate of another net, a gate with no free
-column beside it; less a bonus for a gate net shared by both rows in one slot (one straight
-poly). A gate between two straps of other nets, or beside a strap on the cell edge, is not
-allowed. A second objective also counts the nets that cross a strap (on poly if they are gate
-nets, else on Metal2): neither objective predicts routability alone, so each offers its best
-placements. The caller tries widths from the bound upwards, the best placements first at each.
+strap (a net on one column in both rows) beside a gate of another net, a net crossing a strap
+of another net (on poly if it is a gate net, else on Metal2), a gate with no free column beside
+it, a straight gate beside a strap of another net (a poly wall beside a Metal1 wall: nothing
+else passes there but on Metal2); less a bonus for a gate net shared by both rows in one slot
+(one straight poly). A gate between two straps of other nets, or beside a strap on the cell
+edge, is not allowed. The caller tries widths from the bound upwards, the best placements
+first at each.
 One worker, a fixed seed and a conflict limit: a run repeats exactly.
 """
 from __future__ import annotations
@@ -31,8 +32,7 @@ ROWS = ("N", "P")
 SUPPLIES = ("VDD", "VSS")
 SEED = 1
 MAX_CONFLICTS = 200_000      # per solve; a count, never a time
-OBJECTIVES = ("wiring", "crossings")  # each offers its best placements at a width
-CANDIDATES_PER_OBJECTIVE = 2  # so 4 placements are offered to the router at one width
+CANDIDATES_PER_WIDTH = 4     # placements offered to the router at one width, best first
 EXTRA_SITES = 5              # widths tried above the lower bound
 WEIGHT_PASS = 4              # per half-slot of span: tree roots and pass nodes
 WEIGHT_SIGNAL = 1
@@ -42,6 +42,7 @@ PENALTY_STRAP_BESIDE_GATE = 3  # per side
 PENALTY_NO_FREE_SIDE = 10   # a gate with no free column beside it
 PENALTY_CROSS_POLY = 10      # a gate net crossing another net's strap (on poly)
 PENALTY_CROSS_METAL2 = 40    # any other net crossing a strap (on Metal2)
+PENALTY_WALL = 40            # a straight gate beside a strap of another net
 SECONDS_DIGITS = 3           # wall time in the statistics (not part of any output)
 
 
@@ -92,7 +93,7 @@ def _orients(dev: Dev) -> list[tuple[str, str]]:
 
 
 def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
-           exclude: list[list[tuple[int, int, int]]], objective: str) -> tuple[Placement | None, dict]:
+           exclude: list[list[tuple[int, int, int]]]) -> tuple[Placement | None, dict]:
     budget = sites * g.site - 2 * g.edge
     nslots = budget // g.slot_min
     m = cp_model.CpModel()
@@ -225,7 +226,7 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
     # A net with terminals on both sides of a strap of another net crosses it: on poly if it
     # is a gate net, else on Metal2 (dear).
     gate_nets = {dv.gate for dv in devs}
-    for (c, n), v in (strap.items() if objective == "crossings" else ()):
+    for (c, n), v in strap.items():
         for other in nets_spanned:
             if other == n or c == 0 or c == nslots:
                 continue
@@ -264,6 +265,14 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
                 m.add_bool_or(both[0]).only_enforce_if(s)
                 m.add_bool_or(both[1]).only_enforce_if(s)
                 bonus.append(BONUS_STRAIGHT_GATE * s)
+                # a straight gate is a poly wall across the cell, a strap a Metal1 wall: side
+                # by side, other nets pass them only on Metal2
+                for c in (k, k + 1):
+                    for (cc, sn), v in strap.items():
+                        if cc == c and sn != n:
+                            wall = m.new_bool_var(f"wall_{k}_{n}_{c}_{sn}")
+                            m.add_bool_or([s.Not(), v.Not(), wall])
+                            penalty.append(PENALTY_WALL * wall)
     for chosen in exclude:  # placements already offered
         m.add_bool_or([place[key].Not() for key in chosen])
     m.minimize(sum(cost) + sum(penalty) - sum(bonus))
@@ -274,7 +283,7 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
     solver.parameters.max_number_of_conflicts = MAX_CONFLICTS
     t0 = time.monotonic()
     status = solver.solve(m)
-    stats = {"sites": sites, "objective_kind": objective, "slots_max": nslots, "status": solver.status_name(status),
+    stats = {"sites": sites, "slots_max": nslots, "status": solver.status_name(status),
              "conflicts": solver.num_conflicts, "branches": solver.num_branches,
              "seconds": round(time.monotonic() - t0, SECONDS_DIGITS)}
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -295,19 +304,17 @@ def _solve(devs: list[Dev], g: Geometry, sites: int, weights: dict[str, int],
 
 def placements_at(devs: list[Dev], g: Geometry, *, sites: int, weights: dict[str, int],
                   log: list[dict]) -> list[Placement]:
-    """The best CANDIDATES_PER_OBJECTIVE placements of each objective at one width, each
-    objective's best first (fewer if no more exist). Every solve's status and statistics are
-    appended to `log`."""
+    """The best CANDIDATES_PER_WIDTH placements at one width, best first (fewer if no more
+    exist). Every solve's status and statistics are appended to `log`."""
     out: list[Placement] = []
     offered: list[list[tuple[int, int, int]]] = []
-    for objective in OBJECTIVES:
-        for _ in range(CANDIDATES_PER_OBJECTIVE):
-            pl, stats = _solve(devs, g, sites, weights, offered, objective)
-            log.append(stats)
-            if pl is None:
-                break
-            offered.append(stats["chosen"])
-            out.append(pl)
+    for _ in range(CANDIDATES_PER_WIDTH):
+        pl, stats = _solve(devs, g, sites, weights, offered)
+        log.append(stats)
+        if pl is None:
+            break
+        offered.append(stats["chosen"])
+        out.append(pl)
     return out
 
 

@@ -146,6 +146,7 @@ class _Space:
         # one net's elements closer than a spacing: joined cleanly only by an element touching
         # both whose union with them leaves no notch
         self.joins: dict[tuple, list] = {}
+        self._notch_free: dict[tuple, bool] = {}
         for a in E:
             for b in self.near[a]:
                 if b > a:
@@ -164,11 +165,16 @@ class _Space:
         for layer in set(E[a].shapes) & set(E[b].shapes):
             if layer in self.p.cut_layers:
                 continue
-            reg = kdb.Region()
-            for k in (a, b, c):
-                for r in E[k].shapes.get(layer, []):
+            rects = sorted(r for k in (a, b, c) for r in E[k].shapes.get(layer, []))
+            # the same shapes recur all over the grid: judged once per shape, wherever it lies
+            x0, y0 = min(r[0] for r in rects), min(r[1] for r in rects)
+            shape = (layer, tuple((r[0] - x0, r[1] - y0, r[2] - x0, r[3] - y0) for r in rects))
+            if shape not in self._notch_free:
+                reg = kdb.Region()
+                for r in shape[1]:
                     reg.insert(kdb.Box(*r))
-            if not reg.merged().space_check(self.p.space[layer]).is_empty():
+                self._notch_free[shape] = reg.merged().space_check(self.p.space[layer]).is_empty()
+            if not self._notch_free[shape]:
                 return False
         return True
 
@@ -189,18 +195,12 @@ class _Space:
 NODE_KINDS = ("n", "pn", "m2n")   # grid points; every other free element joins two of them
 
 
-TRUE, FALSE = "true", "false"
-
-
-def _or(lits: list[str]) -> str:
-    lits = [l for l in lits if l != FALSE]
-    if TRUE in lits:
-        return TRUE
-    return FALSE if not lits else lits[0] if len(lits) == 1 else f"(or {' '.join(lits)})"
+def _or(lits) -> str:
+    return "false" if not lits else lits[0] if len(lits) == 1 else f"(or {' '.join(lits)})"
 
 
 def _not(lit: str) -> str:
-    return FALSE if lit == TRUE else TRUE if lit == FALSE else f"(not {lit})"
+    return {"true": "false", "false": "true"}.get(lit, f"(not {lit})")
 
 
 class _Model:
@@ -208,8 +208,8 @@ class _Model:
     set of paths from its root piece to each of its other pieces (a path: its ends of degree
     one, every other point of degree zero or two), so a net is one piece by construction.
     The spacing rules above are clauses on the elements the paths use. The clauses are
-    written as SMT-LIB text and parsed by z3 in one go (z3's Python objects, one per term,
-    cost ten times the solving)."""
+    written as SMT-LIB text and parsed by z3 at once (building them one by one through z3's
+    Python API took most of a routing's time); literals are variable names, or true / false."""
 
     def __init__(self, sp: _Space, only_nets: tuple[str, ...] = ()):
         self.sp, self.p = sp, sp.p
@@ -219,16 +219,18 @@ class _Model:
         self.s = z3.SolverFor("QF_FD")
         self.s.set("random_seed", SEED)
         self.s.set("max_conflicts", MAX_CONFLICTS)
-        decls: list[str] = []
+        self._vars: dict[str, z3.BoolRef] = {}
+        names: list[str] = []
         text: list[str] = []
 
-        def var(name: str) -> str:
-            decls.append(f"(declare-const {name} Bool)")
+        def add(lit: str) -> None:
+            text.append(f"(assert {lit})")
+
+        def new(name: str) -> str:
+            names.append(name)
             return name
 
-        def add(clause: str) -> None:
-            text.append(f"(assert {clause})")
-
+        net_no = {n: i for i, n in enumerate(p.nets)}
         # vertices: free grid points and each net's fixed pieces
         group_of: dict[tuple, tuple] = {}
         self.groups: dict[str, list[set]] = {}
@@ -244,7 +246,7 @@ class _Model:
             ends = tuple(dict.fromkeys(group_of.get(k, k) for k in e.needs))
             if len(ends) == 2:
                 edges[key] = ends
-        names = {key: "_".join(map(str, key)) for key in E}
+        index = {key: i for i, key in enumerate(E)}
         self.use: dict[tuple, dict[str, str]] = {}
         self.used: dict[tuple, str] = {}
         self.path: dict[str, list[dict[tuple, str]]] = {}
@@ -254,7 +256,7 @@ class _Model:
             ok = [k for k in edges if sp.allowed(k, n)]
             self.path[n] = []
             for j, sink in enumerate(sinks):
-                x = {k: var(f"x_{n}_{j}_{names[k]}") for k in ok}
+                x = {k: new(f"x{net_no[n]}_{j}_{index[k]}") for k in ok}
                 self.path[n].append(x)
                 incident: dict[tuple, list] = {}
                 for k in ok:
@@ -262,18 +264,18 @@ class _Model:
                         incident.setdefault(v, []).append(x[k])
                 for v, lits in incident.items():
                     if v in (root, sink):
-                        add(f"((_ pbeq 1 {' '.join('1' * len(lits))}) {' '.join(lits)})")
+                        add(f"((_ pbeq 1{' 1' * len(lits)}) {' '.join(lits)})")
                     else:
                         add(f"((_ at-most 2) {' '.join(lits)})")
                         for l in lits:
-                            add(_or([_not(l)] + [m for m in lits if m is not l]))
+                            add(_or([_not(l)] + [m for m in lits if m != l]))
                 for v in (root, sink):
                     if v not in incident:
-                        add(FALSE)  # an end nothing reaches
+                        add("false")  # an end nothing reaches
         for i, (key, e) in enumerate(E.items()):
             if e.fixed:
-                self.use[key] = {e.fixed: TRUE}
-                self.used[key] = TRUE
+                self.use[key] = {e.fixed: "true"}
+                self.used[key] = "true"
                 continue
             lits = {}
             for n in nets:
@@ -284,23 +286,23 @@ class _Model:
                 else:  # a grid point: used where an edge of the net ends on it
                     through = [x[k] for x in self.path[n] for k in x if key in edges[k]]
                 if through:
-                    u = var(f"u{i}_{n}")
+                    u = new(f"u{i}_{net_no[n]}")
                     add(f"(= {u} {_or(through)})")
                     lits[n] = u
             self.use[key] = lits
             if lits:
-                self.used[key] = var(f"used{i}")
+                self.used[key] = new(f"used{i}")
                 add(f"(= {self.used[key]} {_or(list(lits.values()))})")
                 if len(lits) > 1:
                     add(f"((_ at-most 1) {' '.join(lits.values())})")
             else:
-                self.used[key] = FALSE
+                self.used[key] = "false"
         for key in E:
             for f in sorted(sp.clash[key]):
                 if f <= key:
                     continue
                 for n, lit in self.use[key].items():
-                    add(_or([_not(lit), _not(self.used[f]), self.u(f, n)]))
+                    add(_or([_not(lit), _not(self.used[f]), self.use[f].get(n, "false")]))
                 for n, lit in self.use[f].items():
                     if n not in self.use[key]:
                         add(_or([_not(lit), _not(self.used[key])]))
@@ -311,38 +313,35 @@ class _Model:
                 if f <= key:
                     continue
                 for n in set(self.use[key]) & set(self.use[f]):
-                    add(_or([_not(self.u(key, n)), _not(self.u(f, n))] + [self.u(b, n) for b in sp.joins[key, f]]))
+                    add(_or([_not(self.use[key][n]), _not(self.use[f][n])]
+                            + [self.use[b].get(n, "false") for b in sp.joins[key, f]]))
         for n in p.io_nets:
             if n in nets:
                 for axis in (0, 1):
-                    add(_or([self.u(k, n) for k, e in E.items() if e.covers[axis] and n in self.use[k]]))
-        self.s.from_string("\n".join(decls + text))
-        self._true: set[str] = set()
+                    add(_or([self.use[k][n] for k, e in E.items() if e.covers[axis] and n in self.use[k]]))
+        self.s.from_string("".join(f"(declare-const {v} Bool)" for v in names) + "".join(text))
 
-    def u(self, key: tuple, net: str) -> str:
-        return self.use[key].get(net, FALSE)
+    def var(self, lit: str) -> z3.BoolRef:
+        """The z3 expression of a literal."""
+        if lit not in self._vars:
+            self._vars[lit] = z3.BoolVal(lit == "true") if lit in ("true", "false") else z3.Bool(lit)
+        return self._vars[lit]
 
-    def z(self, lit: str) -> z3.BoolRef:
-        """The z3 term of a literal (for clauses added after solving)."""
-        return z3.BoolVal(lit == TRUE) if lit in (TRUE, FALSE) else z3.Bool(lit)
-
-    def is_true(self, lit: str) -> bool:
-        """In the last model read."""
-        return lit == TRUE or lit in self._true
+    def u(self, key: tuple, net: str) -> z3.BoolRef:
+        return self.var(self.use[key].get(net, "false"))
 
     def read(self) -> dict[tuple, str]:
         m = self.s.model()
-        self._true = {d.name() for d in m.decls() if z3.is_true(m[d])}
         out = {}
         for key, lits in self.use.items():
             for n, lit in lits.items():
-                if n in self.nets and self.is_true(lit):
+                if n in self.nets and z3.is_true(m.eval(self.var(lit), model_completion=True)):
                     out[key] = n
                     break
         return out
 
     def cost_terms(self) -> list[tuple[z3.BoolRef, int]]:
-        return [(self.z(lit), self.weight(k, n)) for k, e in self.p.elements.items() if not e.fixed and e.cost
+        return [(self.var(lit), self.weight(k, n)) for k, e in self.p.elements.items() if not e.fixed and e.cost
                 for n, lit in self.use[k].items()]
 
     def weight(self, key: tuple, net: str) -> int:
@@ -377,9 +376,11 @@ def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple,
         loops = model.apart(used)
         if loops:  # a loop a path left beside it: forbid that loop (subtour elimination)
             stats["cuts"] += len(loops)
+            m = model.s.model()
             for n, comp in loops:
                 for x in model.path[n]:
-                    lits = [model.z(x[k]) for k in sorted(comp) if k in x and model.is_true(x[k])]
+                    lits = [model.var(x[k]) for k in sorted(comp)
+                            if k in x and z3.is_true(m.eval(model.var(x[k]), model_completion=True))]
                     if lits:
                         model.s.add(z3.Or(*[z3.Not(l) for l in lits]))
         else:
@@ -388,7 +389,7 @@ def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple,
                 return used
             stats["repairs"] += len(problems)
             for kind, keys in problems:
-                lits = [model.z(model.u(k, used[k])) for k in keys if not model.p.elements[k].fixed]
+                lits = [model.u(k, used[k]) for k in keys if not model.p.elements[k].fixed]
                 if kind.endswith(" area") or kind.startswith("pin "):
                     # the piece grows by an element of its net and layer
                     if kind.startswith("pin "):
@@ -397,7 +398,7 @@ def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple,
                         net, layer = used[keys[0]], kind.split()[0]
                     more = sorted({f for k in keys for f in model.sp.touch[k] if f not in keys and net in model.use[f]
                                    and layer in model.p.elements[f].shapes})
-                    model.s.add(z3.Or(*[z3.Not(x) for x in lits], *[model.z(model.u(f, net)) for f in more]))
+                    model.s.add(z3.Or(*[z3.Not(x) for x in lits], *[model.u(f, net) for f in more]))
                 elif lits:
                     model.s.add(z3.Not(z3.And(*lits)))
                 else:
