@@ -21,29 +21,29 @@ module leap_xnor2_1 (Y, A, B);
 
 	specify
 		if ((B == 1'b0))
-			(posedge A => (Y : A)) = (0.936465,0.677808);
+			(posedge A => (Y : A)) = (0.910481,0.666741);
 		if ((B == 1'b0))
-			(negedge A => (Y : A)) = (0.936465,0.677808);
+			(negedge A => (Y : A)) = (0.910481,0.666741);
 		if ((B == 1'b1))
-			(posedge A => (Y : A)) = (1.04823,0.854026);
+			(posedge A => (Y : A)) = (1.0289,0.838119);
 		if ((B == 1'b1))
-			(negedge A => (Y : A)) = (1.04823,0.854026);
+			(negedge A => (Y : A)) = (1.0289,0.838119);
 		ifnone
-			(posedge A => (Y : A)) = (1.04823,0.854026);
+			(posedge A => (Y : A)) = (1.0289,0.838119);
 		ifnone
-			(negedge A => (Y : A)) = (1.04823,0.854026);
+			(negedge A => (Y : A)) = (1.0289,0.838119);
 		if ((A == 1'b0))
-			(posedge B => (Y : B)) = (0.894295,0.939518);
+			(posedge B => (Y : B)) = (0.871402,0.926963);
 		if ((A == 1'b0))
-			(negedge B => (Y : B)) = (0.894295,0.939518);
+			(negedge B => (Y : B)) = (0.871402,0.926963);
 		if ((A == 1'b1))
-			(posedge B => (Y : B)) = (0.621167,0.80261);
+			(posedge B => (Y : B)) = (0.598509,0.790659);
 		if ((A == 1'b1))
-			(negedge B => (Y : B)) = (0.621167,0.80261);
+			(negedge B => (Y : B)) = (0.598509,0.790659);
 		ifnone
-			(posedge B => (Y : B)) = (0.894295,0.939518);
+			(posedge B => (Y : B)) = (0.871402,0.926963);
 		ifnone
-			(negedge B => (Y : B)) = (0.894295,0.939518);
+			(negedge B => (Y : B)) = (0.871402,0.926963);
 	endspecify
 
 endmodule
@@ -73,29 +73,29 @@ module leap_xor2_1 (X, A, B);
 
 	specify
 		if ((B == 1'b0))
-			(posedge A => (X : A)) = (1.17945,0.799721);
+			(posedge A => (X : A)) = (1.14456,0.771109);
 		if ((B == 1'b0))
-			(negedge A => (X : A)) = (1.17945,0.799721);
+			(negedge A => (X : A)) = (1.14456,0.771109);
 		if ((B == 1'b1))
-			(posedge A => (X : A)) = (1.05314,0.896802);
+			(posedge A => (X : A)) = (1.01197,0.883143);
 		if ((B == 1'b1))
-			(negedge A => (X : A)) = (1.05314,0.896802);
+			(negedge A => (X : A)) = (1.01197,0.883143);
 		ifnone
-			(posedge A => (X : A)) = (1.17945,0.896802);
+			(posedge A => (X : A)) = (1.14456,0.883143);
 		ifnone
-			(negedge A => (X : A)) = (1.17945,0.896802);
+			(negedge A => (X : A)) = (1.14456,0.883143);
 		if ((A == 1'b0))
-			(posedge B => (X : B)) = (0.770534,0.85706);
+			(posedge B => (X : B)) = (0.732793,0.837444);
 		if ((A == 1'b0))
-			(negedge B => (X : B)) = (0.770534,0.85706);
+			(negedge B => (X : B)) = (0.732793,0.837444);
 		if ((A == 1'b1))
-			(posedge B => (X : B)) = (1.02809,0.973955);
+			(posedge B => (X : B)) = (0.992139,0.956236);
 		if ((A == 1'b1))
-			(negedge B => (X : B)) = (1.02809,0.973955);
+			(negedge B => (X : B)) = (0.992139,0.956236);
 		ifnone
-			(posedge B => (X : B)) = (1.02809,0.973955);
+			(posedge B => (X : B)) = (0.992139,0.956236);
 		ifnone
-			(negedge B => (X : B)) = (1.02809,0.973955);
+			(negedge B => (X : B)) = (0.992139,0.956236);
 	endspecify
 
 endmodule

@@ -48,7 +48,7 @@ library (snippass_typ_1p20V_25C) {
     index_2 ("0.001, 0.039, 0.108, 0.3");
   }
   cell (leap_xnor2_1) {
-    area : 19.9584;
+    area : 18.144;
     cell_leakage_power : 175.638;
     leakage_power () {
       value : 147.315;
@@ -81,40 +81,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.370609, 0.507918, 0.717507, 1.30777", \
-            "0.437982, 0.576543, 0.787035, 1.37729", \
-            "0.582044, 0.724596, 0.936465, 1.52673", \
-            "0.853357, 0.996369, 1.20789, 1.79811" \
+            "0.350307, 0.482562, 0.691964, 1.28193", \
+            "0.418209, 0.551824, 0.762236, 1.35221", \
+            "0.560708, 0.698751, 0.910481, 1.50047", \
+            "0.832996, 0.970944, 1.18248, 1.77252" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0562026, 0.189898, 0.493467, 1.34963", \
-            "0.0562025, 0.189855, 0.493505, 1.34964", \
-            "0.0580274, 0.18999, 0.493507, 1.34964", \
-            "0.0583432, 0.190174, 0.493531, 1.34956" \
+            "0.0532251, 0.189811, 0.494355, 1.35059", \
+            "0.0532291, 0.189851, 0.494353, 1.35059", \
+            "0.0551183, 0.190013, 0.494358, 1.35058", \
+            "0.054931, 0.190126, 0.494338, 1.35051" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.165155, 0.289963, 0.480501, 1.00813", \
-            "0.224967, 0.352509, 0.543499, 1.07114", \
-            "0.359552, 0.486877, 0.677808, 1.20547", \
-            "0.777292, 0.904424, 1.09516, 1.62281" \
+            "0.155896, 0.278159, 0.468307, 0.995707", \
+            "0.217181, 0.341776, 0.532325, 1.05978", \
+            "0.351876, 0.476322, 0.666741, 1.19413", \
+            "0.767499, 0.891674, 1.08212, 1.60949" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0324612, 0.166388, 0.420082, 1.13577", \
-            "0.0324656, 0.166373, 0.419996, 1.13575", \
-            "0.0328481, 0.166088, 0.419985, 1.13573", \
-            "0.0336877, 0.166682, 0.420003, 1.13545" \
+            "0.0324446, 0.166756, 0.421059, 1.13687", \
+            "0.0324452, 0.166712, 0.421156, 1.13689", \
+            "0.032808, 0.166713, 0.421132, 1.1369", \
+            "0.0336276, 0.167105, 0.421139, 1.13668" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.324017, 0.459049, 0.666853, 1.25712", \
-            "0.402875, 0.543068, 0.754189, 1.34451", \
-            "0.695942, 0.83696, 1.04823, 1.63857", \
-            "1.85045, 1.99928, 2.20934, 2.7993" \
+            "0.307732, 0.43758, 0.645512, 1.23603", \
+            "0.387033, 0.522317, 0.733658, 1.32422", \
+            "0.681387, 0.817552, 1.0289, 1.61949", \
+            "1.82559, 1.96877, 2.17886, 2.76897" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.056094, 0.189924, 0.49351, 1.34965", \
-            "0.0560875, 0.189881, 0.493394, 1.3496", \
-            "0.0562361, 0.189933, 0.493496, 1.34964", \
-            "0.07569, 0.192063, 0.493633, 1.34965" \
+            "0.0537705, 0.189908, 0.494328, 1.35058", \
+            "0.0537754, 0.189947, 0.494221, 1.35054", \
+            "0.0540158, 0.189837, 0.494337, 1.35058", \
+            "0.0739836, 0.191834, 0.494337, 1.35054" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.336985, 0.46481, 0.655281, 1.18295", \
-            "0.403685, 0.531985, 0.722881, 1.25056", \
-            "0.533711, 0.662846, 0.854026, 1.3817", \
-            "0.806602, 0.935722, 1.12687, 1.65464" \
+            "0.325203, 0.449996, 0.64047, 1.16829", \
+            "0.391873, 0.517264, 0.708167, 1.23598", \
+            "0.520737, 0.646981, 0.838119, 1.36596", \
+            "0.790567, 0.916794, 1.10785, 1.63576" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0346494, 0.166963, 0.420048, 1.13572", \
-            "0.0346466, 0.167036, 0.420119, 1.13575", \
-            "0.0346043, 0.167201, 0.420069, 1.13573", \
-            "0.0348182, 0.167044, 0.420232, 1.1358" \
+            "0.0345153, 0.167119, 0.421216, 1.13691", \
+            "0.0345148, 0.167365, 0.421167, 1.13689", \
+            "0.0344852, 0.167461, 0.421204, 1.13689", \
+            "0.0346604, 0.167201, 0.42124, 1.13692" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.370609, 0.507918, 0.717507, 1.30777", \
-            "0.437982, 0.576543, 0.787035, 1.37729", \
-            "0.695942, 0.83696, 1.04823, 1.63857", \
-            "1.85045, 1.99928, 2.20934, 2.7993" \
+            "0.350307, 0.482562, 0.691964, 1.28193", \
+            "0.418209, 0.551824, 0.762236, 1.35221", \
+            "0.681387, 0.817552, 1.0289, 1.61949", \
+            "1.82559, 1.96877, 2.17886, 2.76897" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0562026, 0.189924, 0.49351, 1.34965", \
-            "0.0562025, 0.189881, 0.493505, 1.34964", \
-            "0.0580274, 0.18999, 0.493507, 1.34964", \
-            "0.07569, 0.192063, 0.493633, 1.34965" \
+            "0.0537705, 0.189908, 0.494355, 1.35059", \
+            "0.0537754, 0.189947, 0.494353, 1.35059", \
+            "0.0551183, 0.190013, 0.494358, 1.35058", \
+            "0.0739836, 0.191834, 0.494338, 1.35054" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.336985, 0.46481, 0.655281, 1.18295", \
-            "0.403685, 0.531985, 0.722881, 1.25056", \
-            "0.533711, 0.662846, 0.854026, 1.3817", \
-            "0.806602, 0.935722, 1.12687, 1.65464" \
+            "0.325203, 0.449996, 0.64047, 1.16829", \
+            "0.391873, 0.517264, 0.708167, 1.23598", \
+            "0.520737, 0.646981, 0.838119, 1.36596", \
+            "0.790567, 0.916794, 1.10785, 1.63576" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0346494, 0.166963, 0.420082, 1.13577", \
-            "0.0346466, 0.167036, 0.420119, 1.13575", \
-            "0.0346043, 0.167201, 0.420069, 1.13573", \
-            "0.0348182, 0.167044, 0.420232, 1.1358" \
+            "0.0345153, 0.167119, 0.421216, 1.13691", \
+            "0.0345148, 0.167365, 0.421167, 1.13689", \
+            "0.0344852, 0.167461, 0.421204, 1.1369", \
+            "0.0346604, 0.167201, 0.42124, 1.13692" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.329605, 0.465775, 0.67482, 1.26506", \
-            "0.397726, 0.536711, 0.747433, 1.33768", \
-            "0.540423, 0.682724, 0.894295, 1.48456", \
-            "0.813787, 0.955595, 1.16713, 1.75741" \
+            "0.311133, 0.442401, 0.651484, 1.24171", \
+            "0.379607, 0.513663, 0.72434, 1.31456", \
+            "0.523308, 0.660159, 0.871402, 1.46165", \
+            "0.798601, 0.935499, 1.14707, 1.73736" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0561551, 0.189775, 0.493516, 1.34965", \
-            "0.0561594, 0.189865, 0.493499, 1.34964", \
-            "0.0571626, 0.189969, 0.493523, 1.34965", \
-            "0.056745, 0.189971, 0.493521, 1.34957" \
+            "0.0531229, 0.189898, 0.49435, 1.35059", \
+            "0.053133, 0.189848, 0.494351, 1.35059", \
+            "0.0540526, 0.189899, 0.494354, 1.35059", \
+            "0.0538696, 0.189959, 0.494355, 1.35049" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.296685, 0.42181, 0.611483, 1.13917", \
-            "0.367169, 0.495717, 0.686701, 1.21437", \
-            "0.620333, 0.74868, 0.939518, 1.46724", \
-            "1.5391, 1.66801, 1.85881, 2.38661" \
+            "0.287285, 0.409416, 0.598824, 1.12641", \
+            "0.357732, 0.483268, 0.674033, 1.20165", \
+            "0.610985, 0.736313, 0.926963, 1.45461", \
+            "1.52685, 1.65258, 1.84318, 2.37089" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0346466, 0.167168, 0.420153, 1.13576", \
-            "0.034647, 0.166881, 0.420067, 1.13571", \
-            "0.0347003, 0.167107, 0.42015, 1.13574", \
-            "0.036294, 0.167613, 0.420132, 1.13576" \
+            "0.0345144, 0.16742, 0.421172, 1.13689", \
+            "0.0345099, 0.16734, 0.421237, 1.13692", \
+            "0.0345848, 0.167136, 0.421225, 1.13692", \
+            "0.0362179, 0.167868, 0.421294, 1.13692" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.289061, 0.42862, 0.638844, 1.2291", \
-            "0.274307, 0.415503, 0.626955, 1.21725", \
-            "0.265923, 0.410032, 0.621167, 1.21146", \
-            "0.135294, 0.287507, 0.497549, 1.08744" \
+            "0.271971, 0.406512, 0.616752, 1.20698", \
+            "0.258421, 0.394795, 0.606268, 1.19656", \
+            "0.24829, 0.387271, 0.598509, 1.18881", \
+            "0.114484, 0.260602, 0.470733, 1.06065" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.056084, 0.189917, 0.493488, 1.34964", \
-            "0.056122, 0.189921, 0.493509, 1.34964", \
-            "0.0624822, 0.190571, 0.493433, 1.34961", \
-            "0.0782841, 0.192893, 0.493666, 1.34947" \
+            "0.0537637, 0.189904, 0.49434, 1.35058", \
+            "0.0538312, 0.189834, 0.49434, 1.35058", \
+            "0.0607471, 0.190486, 0.494305, 1.35056", \
+            "0.0765981, 0.192512, 0.494572, 1.35044" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.164185, 0.289085, 0.479379, 1.00701", \
-            "0.245033, 0.371604, 0.562164, 1.0898", \
-            "0.480625, 0.611664, 0.80261, 1.33032", \
-            "1.18599, 1.3361, 1.52912, 2.05843" \
+            "0.156658, 0.279007, 0.469074, 0.996587", \
+            "0.238015, 0.361808, 0.552136, 1.0797", \
+            "0.471523, 0.599906, 0.790659, 1.31823", \
+            "1.1702, 1.31526, 1.50755, 2.03632" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0324639, 0.166369, 0.420077, 1.13576", \
-            "0.0324589, 0.166421, 0.420025, 1.13575", \
-            "0.038283, 0.167769, 0.420238, 1.13576", \
-            "0.0569329, 0.181157, 0.426601, 1.13932" \
+            "0.0324487, 0.166682, 0.421072, 1.13687", \
+            "0.0324412, 0.166502, 0.421154, 1.13689", \
+            "0.0387157, 0.168188, 0.421276, 1.13688", \
+            "0.0573214, 0.180538, 0.427248, 1.14022" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.329605, 0.465775, 0.67482, 1.26506", \
-            "0.397726, 0.536711, 0.747433, 1.33768", \
-            "0.540423, 0.682724, 0.894295, 1.48456", \
-            "0.813787, 0.955595, 1.16713, 1.75741" \
+            "0.311133, 0.442401, 0.651484, 1.24171", \
+            "0.379607, 0.513663, 0.72434, 1.31456", \
+            "0.523308, 0.660159, 0.871402, 1.46165", \
+            "0.798601, 0.935499, 1.14707, 1.73736" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0561551, 0.189917, 0.493516, 1.34965", \
-            "0.0561594, 0.189921, 0.493509, 1.34964", \
-            "0.0624822, 0.190571, 0.493523, 1.34965", \
-            "0.0782841, 0.192893, 0.493666, 1.34957" \
+            "0.0537637, 0.189904, 0.49435, 1.35059", \
+            "0.0538312, 0.189848, 0.494351, 1.35059", \
+            "0.0607471, 0.190486, 0.494354, 1.35059", \
+            "0.0765981, 0.192512, 0.494572, 1.35049" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.296685, 0.42181, 0.611483, 1.13917", \
-            "0.367169, 0.495717, 0.686701, 1.21437", \
-            "0.620333, 0.74868, 0.939518, 1.46724", \
-            "1.5391, 1.66801, 1.85881, 2.38661" \
+            "0.287285, 0.409416, 0.598824, 1.12641", \
+            "0.357732, 0.483268, 0.674033, 1.20165", \
+            "0.610985, 0.736313, 0.926963, 1.45461", \
+            "1.52685, 1.65258, 1.84318, 2.37089" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0346466, 0.167168, 0.420153, 1.13576", \
-            "0.034647, 0.166881, 0.420067, 1.13575", \
-            "0.038283, 0.167769, 0.420238, 1.13576", \
-            "0.0569329, 0.181157, 0.426601, 1.13932" \
+            "0.0345144, 0.16742, 0.421172, 1.13689", \
+            "0.0345099, 0.16734, 0.421237, 1.13692", \
+            "0.0387157, 0.168188, 0.421276, 1.13692", \
+            "0.0573214, 0.180538, 0.427248, 1.14022" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.017464, 0.0173534, 0.0173922, 0.0175342", \
-            "0.0170908, 0.0170357, 0.0171389, 0.0172209", \
-            "0.0174966, 0.0175272, 0.0176966, 0.0177869", \
-            "0.0201132, 0.0200743, 0.0202308, 0.020326" \
+            "0.0167428, 0.0167619, 0.0167898, 0.0168478", \
+            "0.0164429, 0.0164844, 0.0165569, 0.0165537", \
+            "0.0168431, 0.0169988, 0.0171962, 0.0172037", \
+            "0.0194752, 0.0195471, 0.0196548, 0.0196732" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0141575, 0.0144092, 0.0144345, 0.0144651", \
-            "0.0149417, 0.0156049, 0.0157664, 0.0158011", \
-            "0.0200002, 0.020479, 0.0205863, 0.0206374", \
-            "0.0392732, 0.0396424, 0.0397599, 0.0398349" \
+            "0.0134496, 0.0136716, 0.0136147, 0.0135994", \
+            "0.0144486, 0.0150283, 0.0150902, 0.0150737", \
+            "0.0195874, 0.0200275, 0.0200372, 0.0200111", \
+            "0.038834, 0.0392072, 0.0392815, 0.0392651" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00970273, 0.00980804, 0.00991739, 0.00999928", \
-            "0.00953054, 0.00960284, 0.00977087, 0.00985756", \
-            "0.0101019, 0.010105, 0.0102337, 0.0103396", \
-            "0.0161987, 0.0156366, 0.0156574, 0.0157657" \
+            "0.0094052, 0.00956516, 0.00973739, 0.00987088", \
+            "0.00921571, 0.00935708, 0.00955247, 0.00969196", \
+            "0.0098111, 0.00987163, 0.0100585, 0.0102172", \
+            "0.0158642, 0.0153746, 0.0154102, 0.0155269" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.022843, 0.0231697, 0.0232478, 0.0233654", \
-            "0.0227149, 0.0231371, 0.0232548, 0.0233143", \
-            "0.0237493, 0.024235, 0.024377, 0.0244373", \
-            "0.0282395, 0.0286838, 0.0288164, 0.0288814" \
+            "0.0220893, 0.0224519, 0.0225642, 0.0227236", \
+            "0.0220037, 0.0224608, 0.0226113, 0.0227137", \
+            "0.0230531, 0.0235798, 0.0237568, 0.023867", \
+            "0.0275104, 0.0279832, 0.0281318, 0.0282405" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.017464, 0.0173534, 0.0173922, 0.0175342", \
-            "0.0170908, 0.0170357, 0.0171389, 0.0172209", \
-            "0.0174966, 0.0175272, 0.0176966, 0.0177869", \
-            "0.0201132, 0.0200743, 0.0202308, 0.020326" \
+            "0.0167428, 0.0167619, 0.0167898, 0.0168478", \
+            "0.0164429, 0.0164844, 0.0165569, 0.0165537", \
+            "0.0168431, 0.0169988, 0.0171962, 0.0172037", \
+            "0.0194752, 0.0195471, 0.0196548, 0.0196732" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.022843, 0.0231697, 0.0232478, 0.0233654", \
-            "0.0227149, 0.0231371, 0.0232548, 0.0233143", \
-            "0.0237493, 0.024235, 0.024377, 0.0244373", \
-            "0.0392732, 0.0396424, 0.0397599, 0.0398349" \
+            "0.0220893, 0.0224519, 0.0225642, 0.0227236", \
+            "0.0220037, 0.0224608, 0.0226113, 0.0227137", \
+            "0.0230531, 0.0235798, 0.0237568, 0.023867", \
+            "0.038834, 0.0392072, 0.0392815, 0.0392651" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0166317, 0.0165491, 0.0166554, 0.0167818", \
-            "0.0164279, 0.0163925, 0.0165125, 0.0165921", \
-            "0.0166256, 0.0167178, 0.0169322, 0.0170225", \
-            "0.0184122, 0.0183928, 0.0185448, 0.0186496" \
+            "0.0159767, 0.0159671, 0.0160518, 0.0161614", \
+            "0.0157612, 0.0158186, 0.0159125, 0.0159741", \
+            "0.0159701, 0.0160812, 0.016187, 0.0162557", \
+            "0.0177895, 0.017848, 0.0179976, 0.018088" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0171991, 0.0175541, 0.0176133, 0.017671", \
-            "0.0175652, 0.0180041, 0.0181359, 0.0181944", \
-            "0.0233634, 0.0237597, 0.0238744, 0.0239405", \
-            "0.0463331, 0.0466481, 0.0467831, 0.0468716" \
+            "0.016794, 0.0171604, 0.0171903, 0.017227", \
+            "0.0171528, 0.0176051, 0.0177084, 0.0177452", \
+            "0.0229638, 0.0233661, 0.0234572, 0.023501", \
+            "0.0458431, 0.0461722, 0.0462919, 0.0463609" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00955787, 0.00956588, 0.00971099, 0.00979408", \
-            "0.00946183, 0.009476, 0.00966167, 0.00975676", \
-            "0.0106459, 0.0104932, 0.0106153, 0.0107308", \
-            "0.0161604, 0.0156425, 0.015697, 0.0158089" \
+            "0.00926126, 0.0093434, 0.00947459, 0.00953968", \
+            "0.00918254, 0.00928808, 0.00943607, 0.00951796", \
+            "0.010373, 0.0102844, 0.0104065, 0.0105112", \
+            "0.0159638, 0.0155135, 0.0155734, 0.0156865" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0167274, 0.016868, 0.0168749, 0.0169529", \
-            "0.0180835, 0.0186588, 0.0187473, 0.0187836", \
-            "0.0240022, 0.0244105, 0.0245715, 0.0246442", \
-            "0.0443255, 0.0443719, 0.0445396, 0.0446502" \
+            "0.0161049, 0.0162721, 0.0162483, 0.016312", \
+            "0.0175331, 0.0181023, 0.0181619, 0.0181808", \
+            "0.0233806, 0.0238112, 0.0239508, 0.0240007", \
+            "0.0435185, 0.0436165, 0.0437787, 0.0438722" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0166317, 0.0165491, 0.0166554, 0.0167818", \
-            "0.0164279, 0.0163925, 0.0165125, 0.0165921", \
-            "0.0166256, 0.0167178, 0.0169322, 0.0170225", \
-            "0.0184122, 0.0183928, 0.0185448, 0.0186496" \
+            "0.0159767, 0.0159671, 0.0160518, 0.0161614", \
+            "0.0157612, 0.0158186, 0.0159125, 0.0159741", \
+            "0.0159701, 0.0160812, 0.016187, 0.0162557", \
+            "0.0177895, 0.017848, 0.0179976, 0.018088" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0171991, 0.0175541, 0.0176133, 0.017671", \
-            "0.0180835, 0.0186588, 0.0187473, 0.0187836", \
-            "0.0240022, 0.0244105, 0.0245715, 0.0246442", \
-            "0.0463331, 0.0466481, 0.0467831, 0.0468716" \
+            "0.016794, 0.0171604, 0.0171903, 0.017227", \
+            "0.0175331, 0.0181023, 0.0181619, 0.0181808", \
+            "0.0233806, 0.0238112, 0.0239508, 0.0240007", \
+            "0.0458431, 0.0461722, 0.0462919, 0.0463609" \
           );
         }
       }
@@ -495,20 +495,20 @@ library (snippass_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00406094;
-      rise_capacitance : 0.00405884;
-      fall_capacitance : 0.00406304;
+      capacitance : 0.00392914;
+      rise_capacitance : 0.00392841;
+      fall_capacitance : 0.00392986;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00911537;
-      rise_capacitance : 0.00622719;
-      fall_capacitance : 0.0120035;
+      capacitance : 0.00891205;
+      rise_capacitance : 0.0061941;
+      fall_capacitance : 0.01163;
     }
   }
   cell (leap_xor2_1) {
-    area : 19.9584;
+    area : 18.144;
     cell_leakage_power : 149.316;
     leakage_power () {
       value : 153.174;
@@ -530,7 +530,7 @@ library (snippass_typ_1p20V_25C) {
       direction : "output";
       function : "(A^B)";
       min_capacitance : 0.001;
-      max_capacitance : 0.2755;
+      max_capacitance : 0.2754;
       timing () {
         related_pin : "A";
         sdf_cond : "(B == 1'b0)";
@@ -541,40 +541,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.391913, 0.558704, 0.817818, 1.55333", \
-            "0.455485, 0.623541, 0.886681, 1.62219", \
-            "0.747191, 0.916204, 1.17945, 1.91503", \
-            "1.94326, 2.1157, 2.3782, 3.11368" \
+            "0.358709, 0.52065, 0.779476, 1.51458", \
+            "0.422173, 0.584969, 0.848068, 1.58317", \
+            "0.717396, 0.881292, 1.14456, 1.87988", \
+            "1.899, 2.06735, 2.33012, 3.06551" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0648289, 0.232814, 0.61238, 1.6772", \
-            "0.0648285, 0.232907, 0.612317, 1.67719", \
-            "0.0649251, 0.233031, 0.612383, 1.6772", \
-            "0.0789986, 0.233693, 0.612451, 1.6772" \
+            "0.0580417, 0.232732, 0.613131, 1.67798", \
+            "0.0580481, 0.232659, 0.61308, 1.67797", \
+            "0.0582538, 0.232853, 0.613149, 1.67797", \
+            "0.0728966, 0.233435, 0.613047, 1.67796" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.22354, 0.370099, 0.600636, 1.24046", \
-            "0.29123, 0.439043, 0.670422, 1.31025", \
-            "0.421268, 0.568578, 0.799721, 1.43958", \
-            "0.678747, 0.825568, 1.05655, 1.69643" \
+            "0.207172, 0.349179, 0.579067, 1.21849", \
+            "0.274245, 0.417637, 0.648467, 1.28785", \
+            "0.397781, 0.540411, 0.771109, 1.41057", \
+            "0.641494, 0.783792, 1.0143, 1.65386" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0330773, 0.197282, 0.508193, 1.37884", \
-            "0.0330792, 0.197287, 0.50819, 1.37884", \
-            "0.0330975, 0.197082, 0.508216, 1.37884", \
-            "0.0333444, 0.197371, 0.508143, 1.37881" \
+            "0.0311685, 0.195847, 0.507581, 1.37821", \
+            "0.0311762, 0.196063, 0.507581, 1.37821", \
+            "0.0312074, 0.195999, 0.507565, 1.37818", \
+            "0.0314339, 0.195866, 0.507561, 1.37812" \
           );
         }
       }
@@ -588,40 +588,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.409126, 0.57293, 0.83393, 1.56942", \
-            "0.476226, 0.642667, 0.90511, 1.64061", \
-            "0.619558, 0.789384, 1.05314, 1.78865", \
-            "0.887392, 1.05796, 1.32145, 2.05702" \
+            "0.374457, 0.532209, 0.792741, 1.52841", \
+            "0.441831, 0.603006, 0.865442, 1.60111", \
+            "0.582684, 0.748137, 1.01197, 1.74749", \
+            "0.840315, 1.00608, 1.26976, 2.00532" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0643545, 0.232696, 0.612328, 1.67718", \
-            "0.0643478, 0.232955, 0.612313, 1.67718", \
-            "0.0656845, 0.232968, 0.612337, 1.67718", \
-            "0.0667303, 0.232865, 0.612351, 1.67717" \
+            "0.0575781, 0.232844, 0.613066, 1.67795", \
+            "0.0575774, 0.232549, 0.613027, 1.67796", \
+            "0.0601197, 0.232898, 0.613079, 1.67795", \
+            "0.0602254, 0.232934, 0.613275, 1.67817" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.237705, 0.383035, 0.613608, 1.25351", \
-            "0.304283, 0.452373, 0.683546, 1.32345", \
-            "0.518863, 0.66614, 0.896802, 1.53674", \
-            "1.23061, 1.37769, 1.60833, 2.24836" \
+            "0.230108, 0.370704, 0.601048, 1.24093", \
+            "0.296364, 0.439751, 0.670617, 1.31051", \
+            "0.510386, 0.652905, 0.883143, 1.52299", \
+            "1.21773, 1.35991, 1.5901, 2.22991" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0349464, 0.197573, 0.50823, 1.37884", \
-            "0.034953, 0.197776, 0.508217, 1.37884", \
-            "0.0353825, 0.197789, 0.508242, 1.37885", \
-            "0.0359018, 0.19788, 0.508157, 1.37886" \
+            "0.0328803, 0.196365, 0.507616, 1.37834", \
+            "0.0328877, 0.196342, 0.507639, 1.37834", \
+            "0.0332843, 0.196441, 0.507608, 1.37834", \
+            "0.0338802, 0.19653, 0.507671, 1.37838" \
           );
         }
       }
@@ -633,40 +633,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.409126, 0.57293, 0.83393, 1.56942", \
-            "0.476226, 0.642667, 0.90511, 1.64061", \
-            "0.747191, 0.916204, 1.17945, 1.91503", \
-            "1.94326, 2.1157, 2.3782, 3.11368" \
+            "0.374457, 0.532209, 0.792741, 1.52841", \
+            "0.441831, 0.603006, 0.865442, 1.60111", \
+            "0.717396, 0.881292, 1.14456, 1.87988", \
+            "1.899, 2.06735, 2.33012, 3.06551" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0648289, 0.232814, 0.61238, 1.6772", \
-            "0.0648285, 0.232955, 0.612317, 1.67719", \
-            "0.0656845, 0.233031, 0.612383, 1.6772", \
-            "0.0789986, 0.233693, 0.612451, 1.6772" \
+            "0.0580417, 0.232844, 0.613131, 1.67798", \
+            "0.0580481, 0.232659, 0.61308, 1.67797", \
+            "0.0601197, 0.232898, 0.613149, 1.67797", \
+            "0.0728966, 0.233435, 0.613275, 1.67817" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.237705, 0.383035, 0.613608, 1.25351", \
-            "0.304283, 0.452373, 0.683546, 1.32345", \
-            "0.518863, 0.66614, 0.896802, 1.53674", \
-            "1.23061, 1.37769, 1.60833, 2.24836" \
+            "0.230108, 0.370704, 0.601048, 1.24093", \
+            "0.296364, 0.439751, 0.670617, 1.31051", \
+            "0.510386, 0.652905, 0.883143, 1.52299", \
+            "1.21773, 1.35991, 1.5901, 2.22991" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0349464, 0.197573, 0.50823, 1.37884", \
-            "0.034953, 0.197776, 0.508217, 1.37884", \
-            "0.0353825, 0.197789, 0.508242, 1.37885", \
-            "0.0359018, 0.19788, 0.508157, 1.37886" \
+            "0.0328803, 0.196365, 0.507616, 1.37834", \
+            "0.0328877, 0.196342, 0.507639, 1.37834", \
+            "0.0332843, 0.196441, 0.507608, 1.37834", \
+            "0.0338802, 0.19653, 0.507671, 1.37838" \
           );
         }
       }
@@ -680,40 +680,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.314202, 0.480346, 0.74197, 1.47746", \
-            "0.321046, 0.489927, 0.753257, 1.48882", \
-            "0.336629, 0.50719, 0.770534, 1.50611", \
-            "0.262913, 0.438792, 0.701117, 1.43655" \
+            "0.27475, 0.434119, 0.695094, 1.43046", \
+            "0.286476, 0.450375, 0.713858, 1.44931", \
+            "0.303454, 0.469276, 0.732793, 1.46828", \
+            "0.223444, 0.395487, 0.65815, 1.39352" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0643393, 0.232958, 0.612394, 1.6772", \
-            "0.0642864, 0.232833, 0.612411, 1.6772", \
-            "0.0692679, 0.233142, 0.61239, 1.67717", \
-            "0.0845269, 0.234543, 0.612581, 1.67727" \
+            "0.0575208, 0.232824, 0.613042, 1.67796", \
+            "0.0574662, 0.23274, 0.613148, 1.67798", \
+            "0.0630398, 0.233055, 0.613058, 1.67795", \
+            "0.0782668, 0.234018, 0.613253, 1.67788" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.166577, 0.312156, 0.542599, 1.18243", \
-            "0.243814, 0.389556, 0.619996, 1.25984", \
-            "0.475814, 0.626107, 0.85706, 1.49695", \
-            "1.1673, 1.33463, 1.56689, 2.20826" \
+            "0.155186, 0.296371, 0.526303, 1.16595", \
+            "0.232742, 0.373665, 0.603612, 1.24326", \
+            "0.461208, 0.606985, 0.837444, 1.47707", \
+            "1.1399, 1.29987, 1.53112, 2.17161" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0330714, 0.197191, 0.508146, 1.37884", \
-            "0.0330785, 0.19728, 0.50814, 1.37881", \
-            "0.0391447, 0.19841, 0.508263, 1.37884", \
-            "0.0580964, 0.209404, 0.513864, 1.38191" \
+            "0.0311668, 0.195925, 0.507443, 1.3782", \
+            "0.0311757, 0.196013, 0.507568, 1.37819", \
+            "0.0371675, 0.197289, 0.507633, 1.37821", \
+            "0.0540561, 0.205829, 0.511943, 1.38052" \
           );
         }
       }
@@ -727,40 +727,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.397476, 0.562707, 0.823985, 1.55951", \
-            "0.462588, 0.630383, 0.893312, 1.62884", \
-            "0.59456, 0.764431, 1.02809, 1.76361", \
-            "0.857741, 1.02761, 1.29103, 2.02653" \
+            "0.36441, 0.524017, 0.785171, 1.52058", \
+            "0.430118, 0.59265, 0.855573, 1.59098", \
+            "0.563536, 0.728382, 0.992139, 1.72754", \
+            "0.82533, 0.990036, 1.25366, 1.98914" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0648261, 0.232987, 0.612412, 1.6772", \
-            "0.0648295, 0.23301, 0.612411, 1.6772", \
-            "0.0653875, 0.232969, 0.612412, 1.67719", \
-            "0.0655482, 0.232899, 0.61215, 1.67706" \
+            "0.0580376, 0.232615, 0.613146, 1.67798", \
+            "0.058044, 0.232844, 0.613148, 1.67797", \
+            "0.0587771, 0.232722, 0.613073, 1.67795", \
+            "0.0586601, 0.232692, 0.613035, 1.67794" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.269403, 0.41384, 0.6436, 1.28352", \
-            "0.34302, 0.490886, 0.721985, 1.36189", \
-            "0.595679, 0.743055, 0.973955, 1.6139", \
-            "1.49765, 1.64525, 1.87587, 2.51578" \
+            "0.255244, 0.394614, 0.623807, 1.26349", \
+            "0.329493, 0.472429, 0.703006, 1.34266", \
+            "0.583289, 0.725872, 0.956236, 1.5959", \
+            "1.48212, 1.62488, 1.8551, 2.49483" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0349547, 0.197545, 0.508181, 1.37886", \
-            "0.0349528, 0.197675, 0.508197, 1.37883", \
-            "0.0350705, 0.197744, 0.508228, 1.37884", \
-            "0.0366429, 0.197824, 0.507927, 1.37876" \
+            "0.0328825, 0.196297, 0.507606, 1.37834", \
+            "0.0328829, 0.196362, 0.507636, 1.37831", \
+            "0.0330538, 0.196352, 0.507659, 1.37834", \
+            "0.034622, 0.196658, 0.507574, 1.37835" \
           );
         }
       }
@@ -772,40 +772,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.397476, 0.562707, 0.823985, 1.55951", \
-            "0.462588, 0.630383, 0.893312, 1.62884", \
-            "0.59456, 0.764431, 1.02809, 1.76361", \
-            "0.857741, 1.02761, 1.29103, 2.02653" \
+            "0.36441, 0.524017, 0.785171, 1.52058", \
+            "0.430118, 0.59265, 0.855573, 1.59098", \
+            "0.563536, 0.728382, 0.992139, 1.72754", \
+            "0.82533, 0.990036, 1.25366, 1.98914" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0648261, 0.232987, 0.612412, 1.6772", \
-            "0.0648295, 0.23301, 0.612411, 1.6772", \
-            "0.0692679, 0.233142, 0.612412, 1.67719", \
-            "0.0845269, 0.234543, 0.612581, 1.67727" \
+            "0.0580376, 0.232824, 0.613146, 1.67798", \
+            "0.058044, 0.232844, 0.613148, 1.67798", \
+            "0.0630398, 0.233055, 0.613073, 1.67795", \
+            "0.0782668, 0.234018, 0.613253, 1.67794" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.269403, 0.41384, 0.6436, 1.28352", \
-            "0.34302, 0.490886, 0.721985, 1.36189", \
-            "0.595679, 0.743055, 0.973955, 1.6139", \
-            "1.49765, 1.64525, 1.87587, 2.51578" \
+            "0.255244, 0.394614, 0.623807, 1.26349", \
+            "0.329493, 0.472429, 0.703006, 1.34266", \
+            "0.583289, 0.725872, 0.956236, 1.5959", \
+            "1.48212, 1.62488, 1.8551, 2.49483" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0349547, 0.197545, 0.508181, 1.37886", \
-            "0.0349528, 0.197675, 0.508197, 1.37883", \
-            "0.0391447, 0.19841, 0.508263, 1.37884", \
-            "0.0580964, 0.209404, 0.513864, 1.38191" \
+            "0.0328825, 0.196297, 0.507606, 1.37834", \
+            "0.0328829, 0.196362, 0.507636, 1.37831", \
+            "0.0371675, 0.197289, 0.507659, 1.37834", \
+            "0.0540561, 0.205829, 0.511943, 1.38052" \
           );
         }
       }
@@ -816,20 +816,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0152428, 0.0155308, 0.0155203, 0.0155928", \
-            "0.0157501, 0.0158302, 0.0159414, 0.0160151", \
-            "0.0175932, 0.0176264, 0.0177675, 0.0178592", \
-            "0.026577, 0.02621, 0.0262899, 0.026408" \
+            "0.0143028, 0.0146809, 0.0145699, 0.014532", \
+            "0.0145945, 0.0147058, 0.0147402, 0.0147083", \
+            "0.0163643, 0.0164207, 0.0164955, 0.0165056", \
+            "0.0251634, 0.0248558, 0.0249255, 0.0249956" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0197462, 0.0203154, 0.0203127, 0.0203971", \
-            "0.0197005, 0.0202842, 0.0203316, 0.0203497", \
-            "0.0208517, 0.0214581, 0.0215015, 0.0215796", \
-            "0.0253653, 0.0258791, 0.0259331, 0.0259578" \
+            "0.0189279, 0.0192598, 0.0191865, 0.0191942", \
+            "0.0188917, 0.0192966, 0.0192432, 0.0191751", \
+            "0.0199894, 0.0203876, 0.0203657, 0.0203637", \
+            "0.0244108, 0.0247656, 0.0247738, 0.0247529" \
           );
         }
       }
@@ -840,20 +840,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0124499, 0.0123093, 0.0123475, 0.0124896", \
-            "0.0123115, 0.0123933, 0.0125526, 0.0126239", \
-            "0.012717, 0.0127584, 0.0129351, 0.013016", \
-            "0.0148626, 0.0148745, 0.0150219, 0.0151076" \
+            "0.0118215, 0.0117274, 0.0117007, 0.0118584", \
+            "0.0116931, 0.0118154, 0.0119238, 0.0120071", \
+            "0.012166, 0.0122817, 0.0124179, 0.0124796", \
+            "0.0144672, 0.014521, 0.0146055, 0.0146336" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0141964, 0.0145744, 0.0145915, 0.0146211", \
-            "0.0154862, 0.016048, 0.0161594, 0.0161904", \
-            "0.0229715, 0.0234195, 0.0235087, 0.023549", \
-            "0.0490482, 0.0494181, 0.0495144, 0.0495725" \
+            "0.0128474, 0.0131398, 0.0131515, 0.0131927", \
+            "0.0140906, 0.0145187, 0.0146168, 0.0146655", \
+            "0.021505, 0.0218592, 0.0219126, 0.0219477", \
+            "0.0473865, 0.0476504, 0.0476995, 0.0477204" \
           );
         }
       }
@@ -863,20 +863,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0152428, 0.0155308, 0.0155203, 0.0155928", \
-            "0.0157501, 0.0158302, 0.0159414, 0.0160151", \
-            "0.0175932, 0.0176264, 0.0177675, 0.0178592", \
-            "0.026577, 0.02621, 0.0262899, 0.026408" \
+            "0.0143028, 0.0146809, 0.0145699, 0.014532", \
+            "0.0145945, 0.0147058, 0.0147402, 0.0147083", \
+            "0.0163643, 0.0164207, 0.0164955, 0.0165056", \
+            "0.0251634, 0.0248558, 0.0249255, 0.0249956" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0197462, 0.0203154, 0.0203127, 0.0203971", \
-            "0.0197005, 0.0202842, 0.0203316, 0.0203497", \
-            "0.0229715, 0.0234195, 0.0235087, 0.023549", \
-            "0.0490482, 0.0494181, 0.0495144, 0.0495725" \
+            "0.0189279, 0.0192598, 0.0191865, 0.0191942", \
+            "0.0188917, 0.0192966, 0.0192432, 0.0191751", \
+            "0.021505, 0.0218592, 0.0219126, 0.0219477", \
+            "0.0473865, 0.0476504, 0.0476995, 0.0477204" \
           );
         }
       }
@@ -887,20 +887,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00641414, 0.00649874, 0.00662471, 0.00668998", \
-            "0.00621346, 0.00626332, 0.00641461, 0.00649428", \
-            "0.0072817, 0.00717586, 0.00732992, 0.00743599", \
-            "0.0120948, 0.0117143, 0.0118059, 0.0119252" \
+            "0.00579927, 0.00590486, 0.00597071, 0.00599158", \
+            "0.00563935, 0.00571888, 0.00584461, 0.00587748", \
+            "0.00676262, 0.00669178, 0.00679472, 0.00685279", \
+            "0.0117103, 0.0113924, 0.0114495, 0.0115328" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0181542, 0.0183913, 0.0183282, 0.0184031", \
-            "0.0194812, 0.0199995, 0.0200161, 0.0200328", \
-            "0.0252858, 0.0257537, 0.0258687, 0.0259136", \
-            "0.0448654, 0.0450735, 0.0452238, 0.0453041" \
+            "0.0171162, 0.0172132, 0.0170745, 0.0171135", \
+            "0.0184762, 0.0187917, 0.0187467, 0.0187339", \
+            "0.0241071, 0.0244685, 0.0245172, 0.0245136", \
+            "0.0432154, 0.0434033, 0.0434973, 0.0435252" \
           );
         }
       }
@@ -911,20 +911,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0169072, 0.016839, 0.0169639, 0.0170928", \
-            "0.0166797, 0.0166307, 0.0167358, 0.0168095", \
-            "0.016831, 0.0169197, 0.0170895, 0.0171668", \
-            "0.0185445, 0.018565, 0.0187167, 0.0188072" \
+            "0.0158074, 0.0158095, 0.0158743, 0.0159456", \
+            "0.0156115, 0.0155964, 0.015645, 0.0156695", \
+            "0.0158038, 0.0159567, 0.0161235, 0.016154", \
+            "0.0175366, 0.0176083, 0.0177207, 0.0177644" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0141793, 0.0146548, 0.0146953, 0.0147262", \
-            "0.0145828, 0.0151063, 0.0152042, 0.0152359", \
-            "0.0202913, 0.0207222, 0.020789, 0.0208264", \
-            "0.0424907, 0.0428628, 0.0429657, 0.0430241" \
+            "0.0132254, 0.013516, 0.0134699, 0.013464", \
+            "0.0137038, 0.0140725, 0.0140973, 0.0140918", \
+            "0.0195287, 0.0198168, 0.0198076, 0.0197992", \
+            "0.04163, 0.0418965, 0.0419442, 0.041956" \
           );
         }
       }
@@ -934,20 +934,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0169072, 0.016839, 0.0169639, 0.0170928", \
-            "0.0166797, 0.0166307, 0.0167358, 0.0168095", \
-            "0.016831, 0.0169197, 0.0170895, 0.0171668", \
-            "0.0185445, 0.018565, 0.0187167, 0.0188072" \
+            "0.0158074, 0.0158095, 0.0158743, 0.0159456", \
+            "0.0156115, 0.0155964, 0.015645, 0.0156695", \
+            "0.0158038, 0.0159567, 0.0161235, 0.016154", \
+            "0.0175366, 0.0176083, 0.0177207, 0.0177644" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0181542, 0.0183913, 0.0183282, 0.0184031", \
-            "0.0194812, 0.0199995, 0.0200161, 0.0200328", \
-            "0.0252858, 0.0257537, 0.0258687, 0.0259136", \
-            "0.0448654, 0.0450735, 0.0452238, 0.0453041" \
+            "0.0171162, 0.0172132, 0.0170745, 0.0171135", \
+            "0.0184762, 0.0187917, 0.0187467, 0.0187339", \
+            "0.0241071, 0.0244685, 0.0245172, 0.0245136", \
+            "0.0432154, 0.0434033, 0.0434973, 0.0435252" \
           );
         }
       }
@@ -955,16 +955,16 @@ library (snippass_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00433339;
-      rise_capacitance : 0.00433432;
-      fall_capacitance : 0.00433245;
+      capacitance : 0.00477368;
+      rise_capacitance : 0.00477587;
+      fall_capacitance : 0.00477149;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00907337;
-      rise_capacitance : 0.00644112;
-      fall_capacitance : 0.0117056;
+      capacitance : 0.00851508;
+      rise_capacitance : 0.00605741;
+      fall_capacitance : 0.0109727;
     }
   }
 }

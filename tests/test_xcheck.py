@@ -136,10 +136,14 @@ def _group(cell, kind: str, pin: str, when: str):
 
 
 def _replace(lib: Path, old: str, new: str, name: str = TYP) -> None:
+    """The first `old` in CELL's part of the file (from its first mention on), else in the file."""
     path = lib / name
     text = path.read_text()
-    assert old in text, old
-    path.write_text(text.replace(old, new, 1))
+    start = text.find(CELL)
+    at = text.find(old, start) if start >= 0 else -1
+    at = at if at >= 0 else text.find(old)
+    assert at >= 0, old
+    path.write_text(text[:at] + new + text[at + len(old):])
 
 
 def test_round_trip_of_the_edit_adds_no_miss(tmp_path, baseline):
@@ -554,5 +558,5 @@ def test_corners_that_disagree_on_pin_directions_stop(tmp_path, monkeypatch):
 
 
 def test_cell_without_extracted_netlist_is_one_line(tmp_path):
-    p = _cli("--report-dir", str(tmp_path / "r"), env={"SNIPPASS_BUILD": str(tmp_path / "build")})
+    p = _cli("--cells", CELL, "--report-dir", str(tmp_path / "r"), env={"SNIPPASS_BUILD": str(tmp_path / "build")})
     _one_line(p, CELL, "no extracted netlist")

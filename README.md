@@ -81,8 +81,8 @@ The library GDS is `build/gds/snippass.gds` (never committed).
 
 | cell | function | transistors | width | vs kit |
 |---|---|---|---|---|
-| `leap_xor2_1` | X = A ^ B | 11 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
-| `leap_xnor2_1` | Y = !(A ^ B) | 11 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xnor2_1`: 8 sites, 14.52 um^2 |
+| `leap_xor2_1` | X = A ^ B | 11 (kit: 10) | 10 sites, 4.8 um, 18.14 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
+| `leap_xnor2_1` | Y = !(A ^ B) | 11 (kit: 10) | 10 sites, 4.8 um, 18.14 um^2 | `sg13g2_xnor2_1`: 8 sites, 14.52 um^2 |
 
 Width beside the width bound (`snippass/layout/bound.py`: each row's gates at the rule table's
 minimum pitches with the fewest diffusion breaks, never above the kit's own width over its 79
@@ -91,8 +91,8 @@ row `width/<cell>`):
 
 | cell | width | bound | kit |
 |---|---|---|---|
-| `leap_xor2_1` | 11 | 9 | 8 |
-| `leap_xnor2_1` | 11 | 9 | 8 |
+| `leap_xor2_1` | 10 | 9 | 8 |
+| `leap_xnor2_1` | 10 | 9 | 8 |
 
 The first six cells (`leap_xor2_1`, `leap_xnor2_1`, `leap_mux2_1`, `leap_maj3_1`, `cpl_xor2_1`,
 `cpl_fa_1`) and the chapter's `leap_fg_1` have specs in `cells/`, chosen designs and a schematic

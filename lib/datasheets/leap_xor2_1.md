@@ -8,8 +8,8 @@ LEAP pass-transistor cell, drive 1.
 
 | Pin | Direction | Use | Capacitance (pF) |
 |-----|-----------|-----|------------------|
-| A | input | signal | 0.00433 |
-| B | input | signal | 0.01171 |
+| A | input | signal | 0.00478 |
+| B | input | signal | 0.01097 |
 | X | output | signal | - |
 | VDD | inout | power | - |
 | VSS | inout | ground | - |
@@ -19,8 +19,8 @@ LEAP pass-transistor cell, drive 1.
 | | leap_xor2_1 | sg13g2_xor2_1 (kit) |
 |---|---|---|
 | Transistors | 11 | 10 |
-| Width (sites of 0.48 um) | 11 | 8 |
-| Area (um^2) | 19.9584 | 14.5152 |
+| Width (sites of 0.48 um) | 10 | 8 |
+| Area (um^2) | 18.1440 | 14.5152 |
 
 ## Standby leakage per input vector (pW)
 
@@ -43,8 +43,8 @@ Limit 185.922 pW: **pass**
 | Vector | leap_xor2_1 | sg13g2_xor2_1 |
 |--------|------|------|
 | 00 | 856.942 | 667.584 |
-| 01 | 466.045 | 683.281 |
-| 10 | 465.901 | 828.883 |
+| 01 | 466.054 | 683.281 |
+| 10 | 465.910 | 828.883 |
 | 11 | 994.828 | 1236.067 |
 | **worst** | 994.828 | 1236.067 |
 
@@ -66,8 +66,8 @@ Limit 464.655 pW: **pass**
 
 | | leap_xor2_1 | sg13g2_xor2_1 |
 |---|---|---|
-| Rise (ns) | 0.6235 | 0.3566 |
-| Fall (ns) | 0.4390 | 0.2361 |
+| Rise (ns) | 0.5850 | 0.3566 |
+| Fall (ns) | 0.4176 | 0.2361 |
 
 ## Sign-off
 
