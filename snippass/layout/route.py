@@ -361,7 +361,8 @@ class _Model:
         stats["checks"] += 1
         r = self.s.check(*assume)
         st = self.s.statistics()
-        stats["conflicts"] += sum(int(st.get_key_value(k)) for k in st.keys() if k.endswith("conflicts"))
+        # z3 counts over the solver's life: the total so far, not a sum of totals
+        stats["conflicts"] = sum(int(st.get_key_value(k)) for k in st.keys() if k.endswith("conflicts"))
         return r
 
 
