@@ -168,7 +168,7 @@ class _Space:
             rects = sorted(r for k in (a, b, c) for r in E[k].shapes.get(layer, []))
             # the same shapes recur all over the grid: judged once per shape, wherever it lies
             x0, y0 = min(r[0] for r in rects), min(r[1] for r in rects)
-            shape = (layer, tuple((r[0] - x0, r[1] - y0, r[2] - x0, r[3] - y0) for r in rects))
+            shape = (layer, tuple((l - x0, b - y0, r - x0, t - y0) for l, b, r, t in rects))
             if shape not in self._notch_free:
                 reg = kdb.Region()
                 for r in shape[1]:
