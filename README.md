@@ -221,13 +221,14 @@ S CO; `leap_maj3_1`: A B C -> X).
 
 Placement (CP-SAT: one worker, `random_seed` fixed, `max_number_of_conflicts`) and routing (z3:
 `random_seed` fixed, `max_conflicts` per check, counted rounds) stop after fixed counts, never a
-time; the placer's best candidates at one width are routed side by side (one process each, as
-many as the CPU affinity allows) and the first that routes in the placer's order is taken, so the
-result does not depend on the number of cores. Each cell's solver status and statistics are in
+time; the cells' layouts run side by side, and each routes the placer's best candidates at one
+width side by side in its share of the CPU affinity (one process each); the first that routes in
+the placer's order is taken, so the result does not depend on the number of cores. Each cell's solver status and statistics are in
 `build/layout/<cell>/layout.json`. ngspice runs
 one thread per process (`set num_threads=1` in the `.spiceinit` beside each deck), with at most
 `nproc` processes at once; the kit's DRC runs `--mp=N --density_thr=1` (N processes of one
-thread, N + the one-thread LVS beside it <= `nproc`); cells build one after another; the flow's
+thread, N + the one-thread LVS beside it <= `nproc`); after the layouts, cells build one after another;
+the flow's
 `OR_SEED` is fixed. GDS is written without timestamps.
 A second build gives byte-identical GDS, LEF and Liberty.
 
