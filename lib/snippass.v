@@ -21,29 +21,29 @@ module leap_xnor2_1 (Y, A, B);
 
 	specify
 		if ((B == 1'b0))
-			(posedge A => (Y : A)) = (0.910481,0.666741);
+			(posedge A => (Y : A)) = (0.909957,0.668195);
 		if ((B == 1'b0))
-			(negedge A => (Y : A)) = (0.910481,0.666741);
+			(negedge A => (Y : A)) = (0.909957,0.668195);
 		if ((B == 1'b1))
-			(posedge A => (Y : A)) = (1.0289,0.838119);
+			(posedge A => (Y : A)) = (1.03074,0.843429);
 		if ((B == 1'b1))
-			(negedge A => (Y : A)) = (1.0289,0.838119);
+			(negedge A => (Y : A)) = (1.03074,0.843429);
 		ifnone
-			(posedge A => (Y : A)) = (1.0289,0.838119);
+			(posedge A => (Y : A)) = (1.03074,0.843429);
 		ifnone
-			(negedge A => (Y : A)) = (1.0289,0.838119);
+			(negedge A => (Y : A)) = (1.03074,0.843429);
 		if ((A == 1'b0))
-			(posedge B => (Y : B)) = (0.871402,0.926963);
+			(posedge B => (Y : B)) = (0.882028,0.932853);
 		if ((A == 1'b0))
-			(negedge B => (Y : B)) = (0.871402,0.926963);
+			(negedge B => (Y : B)) = (0.882028,0.932853);
 		if ((A == 1'b1))
-			(posedge B => (Y : B)) = (0.598509,0.790659);
+			(posedge B => (Y : B)) = (0.596384,0.790447);
 		if ((A == 1'b1))
-			(negedge B => (Y : B)) = (0.598509,0.790659);
+			(negedge B => (Y : B)) = (0.596384,0.790447);
 		ifnone
-			(posedge B => (Y : B)) = (0.871402,0.926963);
+			(posedge B => (Y : B)) = (0.882028,0.932853);
 		ifnone
-			(negedge B => (Y : B)) = (0.871402,0.926963);
+			(negedge B => (Y : B)) = (0.882028,0.932853);
 	endspecify
 
 endmodule
@@ -73,29 +73,29 @@ module leap_xor2_1 (X, A, B);
 
 	specify
 		if ((B == 1'b0))
-			(posedge A => (X : A)) = (1.14456,0.771109);
+			(posedge A => (X : A)) = (1.15359,0.779542);
 		if ((B == 1'b0))
-			(negedge A => (X : A)) = (1.14456,0.771109);
+			(negedge A => (X : A)) = (1.15359,0.779542);
 		if ((B == 1'b1))
-			(posedge A => (X : A)) = (1.01197,0.883143);
+			(posedge A => (X : A)) = (1.02584,0.885399);
 		if ((B == 1'b1))
-			(negedge A => (X : A)) = (1.01197,0.883143);
+			(negedge A => (X : A)) = (1.02584,0.885399);
 		ifnone
-			(posedge A => (X : A)) = (1.14456,0.883143);
+			(posedge A => (X : A)) = (1.15359,0.885399);
 		ifnone
-			(negedge A => (X : A)) = (1.14456,0.883143);
+			(negedge A => (X : A)) = (1.15359,0.885399);
 		if ((A == 1'b0))
-			(posedge B => (X : B)) = (0.732793,0.837444);
+			(posedge B => (X : B)) = (0.741068,0.841731);
 		if ((A == 1'b0))
-			(negedge B => (X : B)) = (0.732793,0.837444);
+			(negedge B => (X : B)) = (0.741068,0.841731);
 		if ((A == 1'b1))
-			(posedge B => (X : B)) = (0.992139,0.956236);
+			(posedge B => (X : B)) = (1.00078,0.960119);
 		if ((A == 1'b1))
-			(negedge B => (X : B)) = (0.992139,0.956236);
+			(negedge B => (X : B)) = (1.00078,0.960119);
 		ifnone
-			(posedge B => (X : B)) = (0.992139,0.956236);
+			(posedge B => (X : B)) = (1.00078,0.960119);
 		ifnone
-			(negedge B => (X : B)) = (0.992139,0.956236);
+			(negedge B => (X : B)) = (1.00078,0.960119);
 	endspecify
 
 endmodule

@@ -48,7 +48,7 @@ library (snippass_fast_1p32V_m40C) {
     index_2 ("0.001, 0.039, 0.108, 0.3");
   }
   cell (leap_xnor2_1) {
-    area : 18.144;
+    area : 19.9584;
     cell_leakage_power : 370.968;
     leakage_power () {
       value : 378.522;
@@ -81,40 +81,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.190213, 0.270694, 0.402671, 0.776914", \
-            "0.250546, 0.337125, 0.471908, 0.846132", \
-            "0.341166, 0.427304, 0.561768, 0.936018", \
-            "0.581265, 0.669122, 0.803191, 1.17739" \
+            "0.189821, 0.270588, 0.402156, 0.77625", \
+            "0.250184, 0.336847, 0.471572, 0.845625", \
+            "0.339451, 0.425714, 0.56016, 0.93424", \
+            "0.576816, 0.665101, 0.79919, 1.1733" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0287633, 0.12271, 0.317143, 0.865548", \
-            "0.0287957, 0.12291, 0.317077, 0.865562", \
-            "0.0293291, 0.123048, 0.317024, 0.865562", \
-            "0.0337988, 0.12375, 0.317339, 0.865575" \
+            "0.0280541, 0.1227, 0.317214, 0.865633", \
+            "0.0281097, 0.122904, 0.317176, 0.865644", \
+            "0.0286318, 0.123005, 0.317168, 0.865644", \
+            "0.032801, 0.123779, 0.317287, 0.865671" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.102119, 0.183776, 0.30995, 0.660346", \
-            "0.152691, 0.23574, 0.362231, 0.712591", \
-            "0.252543, 0.335343, 0.461661, 0.811965", \
-            "0.551381, 0.633519, 0.759497, 1.10994" \
+            "0.102057, 0.183195, 0.309129, 0.659377", \
+            "0.153521, 0.236065, 0.36222, 0.71243", \
+            "0.254516, 0.336851, 0.462948, 0.813058", \
+            "0.555788, 0.637579, 0.763484, 1.11372" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0213057, 0.113663, 0.286346, 0.774627", \
-            "0.0213744, 0.113486, 0.286503, 0.774697", \
-            "0.0217744, 0.113826, 0.286343, 0.774608", \
-            "0.0226026, 0.11407, 0.286412, 0.774374" \
+            "0.0210718, 0.113427, 0.286092, 0.774169", \
+            "0.0211477, 0.11317, 0.286182, 0.774242", \
+            "0.0215509, 0.113459, 0.286003, 0.774141", \
+            "0.0224455, 0.113899, 0.286116, 0.774137" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.165564, 0.242926, 0.374375, 0.748874", \
-            "0.24841, 0.332502, 0.466679, 0.841197", \
-            "0.538202, 0.623305, 0.756989, 1.13151", \
-            "1.49198, 1.58182, 1.71385, 2.08759" \
+            "0.166673, 0.24404, 0.375456, 0.750076", \
+            "0.249083, 0.333259, 0.467585, 0.842229", \
+            "0.538774, 0.624157, 0.758, 1.13263", \
+            "1.49234, 1.58351, 1.71584, 2.08971" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0291156, 0.122843, 0.317113, 0.865561", \
-            "0.0291389, 0.122792, 0.317225, 0.865536", \
-            "0.0322483, 0.123076, 0.317221, 0.865552", \
-            "0.0482708, 0.125636, 0.317422, 0.86549" \
+            "0.0285654, 0.122853, 0.317148, 0.865643", \
+            "0.0285815, 0.122723, 0.317288, 0.86563", \
+            "0.0316005, 0.12315, 0.317278, 0.865639", \
+            "0.0469347, 0.125608, 0.317438, 0.865584" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.213025, 0.2969, 0.423229, 0.77392", \
-            "0.268063, 0.354062, 0.481676, 0.832298", \
-            "0.356858, 0.442034, 0.569198, 0.919861", \
-            "0.559514, 0.643962, 0.770814, 1.12149" \
+            "0.216869, 0.30041, 0.426753, 0.777461", \
+            "0.271786, 0.357349, 0.484867, 0.835537", \
+            "0.360706, 0.445503, 0.57258, 0.923276", \
+            "0.564718, 0.648877, 0.77561, 1.12634" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0230538, 0.114162, 0.286434, 0.774673", \
-            "0.023054, 0.114028, 0.286598, 0.774731", \
-            "0.0230613, 0.113903, 0.286565, 0.774721", \
-            "0.0232499, 0.114079, 0.28675, 0.774673" \
+            "0.0228274, 0.114079, 0.286201, 0.774403", \
+            "0.0228371, 0.113563, 0.286313, 0.77442", \
+            "0.022826, 0.11397, 0.286302, 0.774418", \
+            "0.0229949, 0.114048, 0.286389, 0.774318" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.190213, 0.270694, 0.402671, 0.776914", \
-            "0.250546, 0.337125, 0.471908, 0.846132", \
-            "0.538202, 0.623305, 0.756989, 1.13151", \
-            "1.49198, 1.58182, 1.71385, 2.08759" \
+            "0.189821, 0.270588, 0.402156, 0.77625", \
+            "0.250184, 0.336847, 0.471572, 0.845625", \
+            "0.538774, 0.624157, 0.758, 1.13263", \
+            "1.49234, 1.58351, 1.71584, 2.08971" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0291156, 0.122843, 0.317143, 0.865561", \
-            "0.0291389, 0.12291, 0.317225, 0.865562", \
-            "0.0322483, 0.123076, 0.317221, 0.865562", \
-            "0.0482708, 0.125636, 0.317422, 0.865575" \
+            "0.0285654, 0.122853, 0.317214, 0.865643", \
+            "0.0285815, 0.122904, 0.317288, 0.865644", \
+            "0.0316005, 0.12315, 0.317278, 0.865644", \
+            "0.0469347, 0.125608, 0.317438, 0.865671" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.213025, 0.2969, 0.423229, 0.77392", \
-            "0.268063, 0.354062, 0.481676, 0.832298", \
-            "0.356858, 0.442034, 0.569198, 0.919861", \
-            "0.559514, 0.643962, 0.770814, 1.12149" \
+            "0.216869, 0.30041, 0.426753, 0.777461", \
+            "0.271786, 0.357349, 0.484867, 0.835537", \
+            "0.360706, 0.445503, 0.57258, 0.923276", \
+            "0.564718, 0.648877, 0.77561, 1.12634" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0230538, 0.114162, 0.286434, 0.774673", \
-            "0.023054, 0.114028, 0.286598, 0.774731", \
-            "0.0230613, 0.113903, 0.286565, 0.774721", \
-            "0.0232499, 0.114079, 0.28675, 0.774673" \
+            "0.0228274, 0.114079, 0.286201, 0.774403", \
+            "0.0228371, 0.113563, 0.286313, 0.77442", \
+            "0.022826, 0.11397, 0.286302, 0.774418", \
+            "0.0229949, 0.114048, 0.286389, 0.774318" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.167315, 0.247447, 0.379812, 0.754175", \
-            "0.228163, 0.313235, 0.44764, 0.82201", \
-            "0.323768, 0.409077, 0.543321, 0.917758", \
-            "0.521598, 0.606865, 0.741023, 1.11548" \
+            "0.170795, 0.251321, 0.383865, 0.758243", \
+            "0.231658, 0.316782, 0.451185, 0.825547", \
+            "0.329842, 0.415253, 0.549546, 0.923928", \
+            "0.530833, 0.616466, 0.750647, 1.12502" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0286025, 0.122897, 0.317097, 0.865562", \
-            "0.0286331, 0.122889, 0.317207, 0.865546", \
-            "0.0287457, 0.122926, 0.317064, 0.865563", \
-            "0.0304821, 0.12307, 0.31715, 0.865552" \
+            "0.0279318, 0.122785, 0.317199, 0.865633", \
+            "0.0279548, 0.122678, 0.317186, 0.865644", \
+            "0.0281382, 0.122895, 0.317314, 0.865591", \
+            "0.0297967, 0.123197, 0.317351, 0.8656" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.190244, 0.270485, 0.396262, 0.746723", \
-            "0.259478, 0.344171, 0.471161, 0.821662", \
-            "0.487902, 0.57131, 0.697784, 1.04832", \
-            "1.27385, 1.35726, 1.48337, 1.83392" \
+            "0.194631, 0.274556, 0.400114, 0.750534", \
+            "0.263477, 0.347735, 0.47456, 0.825022", \
+            "0.492618, 0.575614, 0.701981, 1.05247", \
+            "1.28089, 1.3641, 1.4901, 1.84052" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0230503, 0.114344, 0.28663, 0.774734", \
-            "0.0230493, 0.114233, 0.286563, 0.774692", \
-            "0.0235546, 0.114188, 0.286782, 0.774717", \
-            "0.024898, 0.114674, 0.286612, 0.774598" \
+            "0.0228264, 0.11373, 0.286284, 0.774395", \
+            "0.0228366, 0.114105, 0.28615, 0.774346", \
+            "0.0233486, 0.113845, 0.286375, 0.774344", \
+            "0.0246984, 0.114726, 0.286433, 0.774318" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.137909, 0.222206, 0.355908, 0.730234", \
-            "0.129165, 0.213084, 0.346796, 0.721196", \
-            "0.104562, 0.191738, 0.325572, 0.69988", \
-            "-0.0622912, 0.0336807, 0.165953, 0.539674" \
+            "0.137402, 0.221907, 0.355588, 0.729888", \
+            "0.127799, 0.211697, 0.345453, 0.719824", \
+            "0.103455, 0.190864, 0.324807, 0.699117", \
+            "-0.0643305, 0.0325823, 0.165152, 0.538969" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0291148, 0.122865, 0.317232, 0.865529", \
-            "0.0298683, 0.122314, 0.317168, 0.865536", \
-            "0.0351158, 0.123809, 0.317338, 0.865545", \
-            "0.0524533, 0.127757, 0.317867, 0.865667" \
+            "0.0285483, 0.122846, 0.317317, 0.865607", \
+            "0.0291338, 0.122273, 0.317261, 0.8656", \
+            "0.0342588, 0.12382, 0.317419, 0.865633", \
+            "0.0507871, 0.127798, 0.317895, 0.865742" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.103304, 0.184822, 0.310792, 0.66122", \
-            "0.181652, 0.2647, 0.391208, 0.741722", \
-            "0.378693, 0.4675, 0.594921, 0.945142", \
-            "0.987463, 1.08582, 1.21382, 1.5648" \
+            "0.103238, 0.184342, 0.310218, 0.660561", \
+            "0.181891, 0.264495, 0.390863, 0.741306", \
+            "0.37918, 0.467625, 0.594926, 0.945091", \
+            "0.987956, 1.08607, 1.21402, 1.56493" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0213073, 0.113654, 0.286462, 0.774658", \
-            "0.0213365, 0.113485, 0.286439, 0.774653", \
-            "0.0289916, 0.117549, 0.287836, 0.774697", \
-            "0.0398234, 0.125303, 0.291609, 0.77766" \
+            "0.0210693, 0.113358, 0.286195, 0.774226", \
+            "0.021098, 0.113191, 0.286135, 0.774199", \
+            "0.0284312, 0.117096, 0.287457, 0.774246", \
+            "0.038753, 0.124609, 0.291015, 0.777127" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.167315, 0.247447, 0.379812, 0.754175", \
-            "0.228163, 0.313235, 0.44764, 0.82201", \
-            "0.323768, 0.409077, 0.543321, 0.917758", \
-            "0.521598, 0.606865, 0.741023, 1.11548" \
+            "0.170795, 0.251321, 0.383865, 0.758243", \
+            "0.231658, 0.316782, 0.451185, 0.825547", \
+            "0.329842, 0.415253, 0.549546, 0.923928", \
+            "0.530833, 0.616466, 0.750647, 1.12502" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0291148, 0.122897, 0.317232, 0.865562", \
-            "0.0298683, 0.122889, 0.317207, 0.865546", \
-            "0.0351158, 0.123809, 0.317338, 0.865563", \
-            "0.0524533, 0.127757, 0.317867, 0.865667" \
+            "0.0285483, 0.122846, 0.317317, 0.865633", \
+            "0.0291338, 0.122678, 0.317261, 0.865644", \
+            "0.0342588, 0.12382, 0.317419, 0.865633", \
+            "0.0507871, 0.127798, 0.317895, 0.865742" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.190244, 0.270485, 0.396262, 0.746723", \
-            "0.259478, 0.344171, 0.471161, 0.821662", \
-            "0.487902, 0.57131, 0.697784, 1.04832", \
-            "1.27385, 1.35726, 1.48337, 1.83392" \
+            "0.194631, 0.274556, 0.400114, 0.750534", \
+            "0.263477, 0.347735, 0.47456, 0.825022", \
+            "0.492618, 0.575614, 0.701981, 1.05247", \
+            "1.28089, 1.3641, 1.4901, 1.84052" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0230503, 0.114344, 0.28663, 0.774734", \
-            "0.0230493, 0.114233, 0.286563, 0.774692", \
-            "0.0289916, 0.117549, 0.287836, 0.774717", \
-            "0.0398234, 0.125303, 0.291609, 0.77766" \
+            "0.0228264, 0.11373, 0.286284, 0.774395", \
+            "0.0228366, 0.114105, 0.28615, 0.774346", \
+            "0.0284312, 0.117096, 0.287457, 0.774344", \
+            "0.038753, 0.124609, 0.291015, 0.777127" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.021006, 0.0208215, 0.0207516, 0.0208022", \
-            "0.0209727, 0.0210724, 0.0213493, 0.0213273", \
-            "0.0228514, 0.02307, 0.0228769, 0.0231229", \
-            "0.0349571, 0.0347411, 0.0349303, 0.0349426" \
+            "0.021518, 0.0213322, 0.0211304, 0.0210926", \
+            "0.021468, 0.0215455, 0.0217307, 0.0216111", \
+            "0.0233584, 0.0235584, 0.0232835, 0.0234305", \
+            "0.0354735, 0.0352583, 0.0353883, 0.0353122" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0164324, 0.0167398, 0.016775, 0.0167522", \
-            "0.0190846, 0.0195317, 0.0196376, 0.0196221", \
-            "0.0291543, 0.0295272, 0.0295797, 0.0295498", \
-            "0.0668445, 0.0670635, 0.0671434, 0.0671503" \
+            "0.0159159, 0.0160559, 0.0159688, 0.0158865", \
+            "0.0186036, 0.0189048, 0.0188769, 0.018786", \
+            "0.0287473, 0.0290184, 0.0289561, 0.0288284", \
+            "0.0666445, 0.066794, 0.0668254, 0.0667448" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.011884, 0.0119939, 0.0121003, 0.0122117", \
-            "0.0118854, 0.0119394, 0.012364, 0.0125137", \
-            "0.015597, 0.0153943, 0.0154823, 0.0156676", \
-            "0.0330925, 0.0315786, 0.0314918, 0.031487" \
+            "0.0122929, 0.0123705, 0.0125333, 0.0126843", \
+            "0.0122749, 0.0122983, 0.0127429, 0.0129374", \
+            "0.0159441, 0.0157674, 0.0158598, 0.0160702", \
+            "0.033288, 0.0318718, 0.0318033, 0.0317879" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0272859, 0.0274774, 0.0275051, 0.027698", \
-            "0.0276632, 0.0284471, 0.0288026, 0.0289318", \
-            "0.0303863, 0.0309506, 0.0311858, 0.0313363", \
-            "0.0416025, 0.0420327, 0.042223, 0.0423535" \
+            "0.0272507, 0.0273627, 0.0273922, 0.0276303", \
+            "0.0276057, 0.0282882, 0.0286534, 0.0288194", \
+            "0.0303231, 0.0308142, 0.0310381, 0.0312253", \
+            "0.0416148, 0.0419793, 0.0421492, 0.0422993" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.021006, 0.0208215, 0.0207516, 0.0208022", \
-            "0.0209727, 0.0210724, 0.0213493, 0.0213273", \
-            "0.0228514, 0.02307, 0.0228769, 0.0231229", \
-            "0.0349571, 0.0347411, 0.0349303, 0.0349426" \
+            "0.021518, 0.0213322, 0.0211304, 0.0210926", \
+            "0.021468, 0.0215455, 0.0217307, 0.0216111", \
+            "0.0233584, 0.0235584, 0.0232835, 0.0234305", \
+            "0.0354735, 0.0352583, 0.0353883, 0.0353122" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0272859, 0.0274774, 0.0275051, 0.027698", \
-            "0.0276632, 0.0284471, 0.0288026, 0.0289318", \
-            "0.0303863, 0.0309506, 0.0311858, 0.0313363", \
-            "0.0668445, 0.0670635, 0.0671434, 0.0671503" \
+            "0.0272507, 0.0273627, 0.0273922, 0.0276303", \
+            "0.0276057, 0.0282882, 0.0286534, 0.0288194", \
+            "0.0303231, 0.0308142, 0.0310381, 0.0312253", \
+            "0.0666445, 0.066794, 0.0668254, 0.0667448" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0200333, 0.0199503, 0.0199675, 0.0200696", \
-            "0.0199519, 0.0202406, 0.0202999, 0.020361", \
-            "0.0212743, 0.0214153, 0.0215239, 0.0214993", \
-            "0.0286004, 0.0284446, 0.0287289, 0.0288284" \
+            "0.0204396, 0.0203238, 0.0204163, 0.0204933", \
+            "0.0202922, 0.0205236, 0.0205995, 0.0206303", \
+            "0.0215898, 0.0217617, 0.0217233, 0.0218293", \
+            "0.028845, 0.0287268, 0.0290233, 0.0290977" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0208, 0.0209398, 0.0209574, 0.0210086", \
-            "0.022726, 0.0232499, 0.023412, 0.0234666", \
-            "0.0348382, 0.0351903, 0.0353499, 0.0354242", \
-            "0.0778147, 0.0779185, 0.0780282, 0.0781275" \
+            "0.0210583, 0.0211031, 0.0210618, 0.0210815", \
+            "0.0229034, 0.0233375, 0.0234537, 0.0234745", \
+            "0.0350223, 0.0353039, 0.0354279, 0.0354642", \
+            "0.0781314, 0.0781741, 0.0782541, 0.0783198" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0116762, 0.0117318, 0.0117624, 0.0118157", \
-            "0.0122367, 0.0116384, 0.0114955, 0.0115686", \
-            "0.0161291, 0.0157293, 0.0159984, 0.01609", \
-            "0.0367967, 0.0354406, 0.0352762, 0.0353176" \
+            "0.0121562, 0.0121744, 0.012165, 0.0121919", \
+            "0.0126577, 0.0120138, 0.0118387, 0.0118854", \
+            "0.0165214, 0.016135, 0.0163773, 0.0164398", \
+            "0.0371856, 0.035859, 0.0356775, 0.0356938" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0197751, 0.0198875, 0.0198831, 0.0199562", \
-            "0.0232885, 0.0238049, 0.0238822, 0.023912", \
-            "0.0352096, 0.0353855, 0.0355653, 0.0356284", \
-            "0.0789704, 0.078443, 0.0785769, 0.0786952" \
+            "0.0193095, 0.0192147, 0.0192634, 0.0193086", \
+            "0.022872, 0.0232933, 0.0233187, 0.0233197", \
+            "0.034766, 0.0349109, 0.0350487, 0.0350739", \
+            "0.0784474, 0.0779563, 0.0780617, 0.078146" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0200333, 0.0199503, 0.0199675, 0.0200696", \
-            "0.0199519, 0.0202406, 0.0202999, 0.020361", \
-            "0.0212743, 0.0214153, 0.0215239, 0.0214993", \
-            "0.0367967, 0.0354406, 0.0352762, 0.0353176" \
+            "0.0204396, 0.0203238, 0.0204163, 0.0204933", \
+            "0.0202922, 0.0205236, 0.0205995, 0.0206303", \
+            "0.0215898, 0.0217617, 0.0217233, 0.0218293", \
+            "0.0371856, 0.035859, 0.0356775, 0.0356938" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0208, 0.0209398, 0.0209574, 0.0210086", \
-            "0.0232885, 0.0238049, 0.0238822, 0.023912", \
-            "0.0352096, 0.0353855, 0.0355653, 0.0356284", \
-            "0.0789704, 0.078443, 0.0785769, 0.0786952" \
+            "0.0210583, 0.0211031, 0.0210618, 0.0210815", \
+            "0.0229034, 0.0233375, 0.0234537, 0.0234745", \
+            "0.0350223, 0.0353039, 0.0354279, 0.0354642", \
+            "0.0784474, 0.0781741, 0.0782541, 0.0783198" \
           );
         }
       }
@@ -495,16 +495,16 @@ library (snippass_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0040939;
-      rise_capacitance : 0.00409123;
-      fall_capacitance : 0.00409657;
+      capacitance : 0.00437825;
+      rise_capacitance : 0.0043757;
+      fall_capacitance : 0.0043808;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00920011;
-      rise_capacitance : 0.00643623;
-      fall_capacitance : 0.011964;
+      capacitance : 0.00920128;
+      rise_capacitance : 0.00639859;
+      fall_capacitance : 0.012004;
     }
   }
   cell (leap_xor2_1) {
@@ -541,40 +541,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.191461, 0.287293, 0.449658, 0.915514", \
-            "0.264537, 0.366256, 0.532867, 0.99878", \
-            "0.558665, 0.662162, 0.829267, 1.29532", \
-            "1.56062, 1.66636, 1.83174, 2.29748" \
+            "0.195727, 0.293106, 0.455413, 0.921175", \
+            "0.268358, 0.370586, 0.537165, 1.00297", \
+            "0.563143, 0.667134, 0.834291, 1.30026", \
+            "1.57114, 1.67737, 1.84262, 2.30835" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0318643, 0.149756, 0.392807, 1.07428", \
-            "0.0318802, 0.149859, 0.392776, 1.07422", \
-            "0.0336829, 0.150305, 0.392877, 1.07428", \
-            "0.0469001, 0.151426, 0.392767, 1.0742" \
+            "0.0325609, 0.150289, 0.392739, 1.07425", \
+            "0.0325805, 0.150183, 0.392881, 1.07428", \
+            "0.0342228, 0.150524, 0.39284, 1.0743", \
+            "0.0478242, 0.151845, 0.392828, 1.0742" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.133067, 0.228951, 0.381247, 0.804481", \
-            "0.188032, 0.283195, 0.435656, 0.858951", \
-            "0.270633, 0.365852, 0.518736, 0.942036", \
-            "0.449201, 0.543952, 0.696457, 1.11984" \
+            "0.13667, 0.232788, 0.385384, 0.808589", \
+            "0.192053, 0.287411, 0.439872, 0.863063", \
+            "0.2755, 0.37115, 0.523954, 0.947194", \
+            "0.455398, 0.550744, 0.703162, 1.12652" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0205961, 0.132865, 0.344166, 0.935245", \
-            "0.0206109, 0.132758, 0.344155, 0.935287", \
-            "0.0206548, 0.132677, 0.344073, 0.935259", \
-            "0.020974, 0.133121, 0.344167, 0.935213" \
+            "0.0209077, 0.132713, 0.344222, 0.935357", \
+            "0.0209184, 0.13309, 0.344154, 0.935376", \
+            "0.020944, 0.133075, 0.344124, 0.935366", \
+            "0.0212895, 0.132898, 0.344168, 0.935255" \
           );
         }
       }
@@ -588,40 +588,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.200177, 0.295434, 0.458287, 0.924527", \
-            "0.260235, 0.364507, 0.532263, 0.998522", \
-            "0.345754, 0.449586, 0.616956, 1.08305", \
-            "0.583799, 0.689329, 0.856232, 1.32231" \
+            "0.205858, 0.302514, 0.46586, 0.932266", \
+            "0.26606, 0.370891, 0.538757, 1.00516", \
+            "0.353591, 0.457971, 0.625368, 1.09162", \
+            "0.594044, 0.700113, 0.867014, 1.33319" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0315597, 0.150146, 0.392701, 1.07422", \
-            "0.0315982, 0.149994, 0.392757, 1.07421", \
-            "0.0324707, 0.150047, 0.392794, 1.07425", \
-            "0.0374224, 0.15047, 0.392902, 1.0745" \
+            "0.03228, 0.15003, 0.392883, 1.07429", \
+            "0.0323032, 0.15017, 0.392889, 1.07429", \
+            "0.0331325, 0.150303, 0.392956, 1.07428", \
+            "0.0380059, 0.151075, 0.393122, 1.07469" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.151657, 0.244998, 0.397697, 0.82123", \
-            "0.219596, 0.314577, 0.467031, 0.890593", \
-            "0.409129, 0.503511, 0.655726, 1.0792", \
-            "1.03037, 1.12376, 1.27551, 1.69901" \
+            "0.152384, 0.246374, 0.399222, 0.822875", \
+            "0.220239, 0.315773, 0.468398, 0.892083", \
+            "0.409758, 0.504744, 0.657028, 1.08063", \
+            "1.03121, 1.1252, 1.277, 1.70059" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0221045, 0.133287, 0.344174, 0.935399", \
-            "0.022125, 0.133102, 0.344122, 0.935446", \
-            "0.0225579, 0.133137, 0.344119, 0.93545", \
-            "0.0231351, 0.133667, 0.344225, 0.935347" \
+            "0.0224129, 0.133391, 0.344257, 0.935548", \
+            "0.0224334, 0.133385, 0.344225, 0.935551", \
+            "0.0228505, 0.13346, 0.344235, 0.935557", \
+            "0.0234296, 0.133874, 0.344345, 0.93556" \
           );
         }
       }
@@ -633,40 +633,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.200177, 0.295434, 0.458287, 0.924527", \
-            "0.264537, 0.366256, 0.532867, 0.99878", \
-            "0.558665, 0.662162, 0.829267, 1.29532", \
-            "1.56062, 1.66636, 1.83174, 2.29748" \
+            "0.205858, 0.302514, 0.46586, 0.932266", \
+            "0.268358, 0.370891, 0.538757, 1.00516", \
+            "0.563143, 0.667134, 0.834291, 1.30026", \
+            "1.57114, 1.67737, 1.84262, 2.30835" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0318643, 0.150146, 0.392807, 1.07428", \
-            "0.0318802, 0.149994, 0.392776, 1.07422", \
-            "0.0336829, 0.150305, 0.392877, 1.07428", \
-            "0.0469001, 0.151426, 0.392902, 1.0745" \
+            "0.0325609, 0.150289, 0.392883, 1.07429", \
+            "0.0325805, 0.150183, 0.392889, 1.07429", \
+            "0.0342228, 0.150524, 0.392956, 1.0743", \
+            "0.0478242, 0.151845, 0.393122, 1.07469" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.151657, 0.244998, 0.397697, 0.82123", \
-            "0.219596, 0.314577, 0.467031, 0.890593", \
-            "0.409129, 0.503511, 0.655726, 1.0792", \
-            "1.03037, 1.12376, 1.27551, 1.69901" \
+            "0.152384, 0.246374, 0.399222, 0.822875", \
+            "0.220239, 0.315773, 0.468398, 0.892083", \
+            "0.409758, 0.504744, 0.657028, 1.08063", \
+            "1.03121, 1.1252, 1.277, 1.70059" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0221045, 0.133287, 0.344174, 0.935399", \
-            "0.022125, 0.133102, 0.344155, 0.935446", \
-            "0.0225579, 0.133137, 0.344119, 0.93545", \
-            "0.0231351, 0.133667, 0.344225, 0.935347" \
+            "0.0224129, 0.133391, 0.344257, 0.935548", \
+            "0.0224334, 0.133385, 0.344225, 0.935551", \
+            "0.0228505, 0.13346, 0.344235, 0.935557", \
+            "0.0234296, 0.133874, 0.344345, 0.93556" \
           );
         }
       }
@@ -680,40 +680,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.136568, 0.237223, 0.403258, 0.869331", \
-            "0.145435, 0.247487, 0.413982, 0.880115", \
-            "0.138352, 0.242951, 0.409683, 0.875758", \
-            "0.0298539, 0.141292, 0.306952, 0.772689" \
+            "0.139868, 0.241061, 0.407087, 0.873188", \
+            "0.148382, 0.251099, 0.417776, 0.883913", \
+            "0.142104, 0.247195, 0.413882, 0.879996", \
+            "0.0353816, 0.14744, 0.313014, 0.77872" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0314893, 0.14976, 0.39277, 1.07421", \
-            "0.0315943, 0.149873, 0.392787, 1.07423", \
-            "0.0373007, 0.150712, 0.392871, 1.07425", \
-            "0.0524517, 0.152722, 0.393214, 1.07426" \
+            "0.0322217, 0.150134, 0.392871, 1.07428", \
+            "0.0321382, 0.149748, 0.392873, 1.07429", \
+            "0.0379872, 0.150881, 0.392852, 1.07428", \
+            "0.0532639, 0.153234, 0.393145, 1.07428" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.101624, 0.195831, 0.347946, 0.771303", \
-            "0.177612, 0.271886, 0.424247, 0.847645", \
-            "0.367712, 0.467467, 0.620397, 1.04357", \
-            "0.946141, 1.05467, 1.20788, 1.63169" \
+            "0.10317, 0.197827, 0.349942, 0.773319", \
+            "0.179174, 0.273977, 0.426383, 0.849809", \
+            "0.370137, 0.470484, 0.623515, 1.04676", \
+            "0.95007, 1.05955, 1.21284, 1.63674" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0205972, 0.132847, 0.344086, 0.935307", \
-            "0.0206849, 0.132822, 0.344013, 0.935304", \
-            "0.0279082, 0.13557, 0.344953, 0.93524", \
-            "0.037942, 0.141647, 0.347606, 0.937875" \
+            "0.0209091, 0.132873, 0.344102, 0.935378", \
+            "0.0209812, 0.132951, 0.344163, 0.935362", \
+            "0.0282745, 0.135911, 0.345072, 0.935345", \
+            "0.0385323, 0.142135, 0.347953, 0.938048" \
           );
         }
       }
@@ -727,40 +727,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.19498, 0.2929, 0.457209, 0.923241", \
-            "0.251287, 0.354153, 0.521208, 0.987269", \
-            "0.340672, 0.443841, 0.61086, 1.07693", \
-            "0.529918, 0.633087, 0.799991, 1.26612" \
+            "0.198678, 0.297256, 0.461492, 0.927568", \
+            "0.254851, 0.358296, 0.525312, 0.991372", \
+            "0.344046, 0.447746, 0.61478, 1.08085", \
+            "0.533221, 0.636866, 0.803841, 1.26996" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0318502, 0.150116, 0.392753, 1.07427", \
-            "0.0318738, 0.150032, 0.392867, 1.07428", \
-            "0.0321032, 0.150123, 0.392838, 1.07428", \
-            "0.0329608, 0.150293, 0.392816, 1.07422" \
+            "0.0325581, 0.150351, 0.392763, 1.07424", \
+            "0.0325603, 0.150362, 0.39283, 1.0743", \
+            "0.0328055, 0.150145, 0.392806, 1.0743", \
+            "0.0336295, 0.15026, 0.392892, 1.07426" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.16853, 0.26025, 0.411954, 0.835356", \
-            "0.241146, 0.336936, 0.489767, 0.913149", \
-            "0.465197, 0.559683, 0.71193, 1.13535", \
-            "1.23032, 1.32456, 1.47638, 1.89982" \
+            "0.170559, 0.262834, 0.41457, 0.837995", \
+            "0.243061, 0.339407, 0.492239, 0.915659", \
+            "0.467071, 0.562136, 0.71442, 1.13786", \
+            "1.23249, 1.32734, 1.47917, 1.90266" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0221068, 0.13335, 0.344041, 0.935473", \
-            "0.0221033, 0.133383, 0.344168, 0.935412", \
-            "0.0227265, 0.133433, 0.344102, 0.935472", \
-            "0.0240345, 0.13388, 0.344209, 0.935368" \
+            "0.0224153, 0.133416, 0.344128, 0.935587", \
+            "0.0224196, 0.133559, 0.344256, 0.935547", \
+            "0.0230273, 0.133539, 0.34424, 0.935584", \
+            "0.0243402, 0.134, 0.34429, 0.935512" \
           );
         }
       }
@@ -772,40 +772,40 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.19498, 0.2929, 0.457209, 0.923241", \
-            "0.251287, 0.354153, 0.521208, 0.987269", \
-            "0.340672, 0.443841, 0.61086, 1.07693", \
-            "0.529918, 0.633087, 0.799991, 1.26612" \
+            "0.198678, 0.297256, 0.461492, 0.927568", \
+            "0.254851, 0.358296, 0.525312, 0.991372", \
+            "0.344046, 0.447746, 0.61478, 1.08085", \
+            "0.533221, 0.636866, 0.803841, 1.26996" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0318502, 0.150116, 0.39277, 1.07427", \
-            "0.0318738, 0.150032, 0.392867, 1.07428", \
-            "0.0373007, 0.150712, 0.392871, 1.07428", \
-            "0.0524517, 0.152722, 0.393214, 1.07426" \
+            "0.0325581, 0.150351, 0.392871, 1.07428", \
+            "0.0325603, 0.150362, 0.392873, 1.0743", \
+            "0.0379872, 0.150881, 0.392852, 1.0743", \
+            "0.0532639, 0.153234, 0.393145, 1.07428" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.16853, 0.26025, 0.411954, 0.835356", \
-            "0.241146, 0.336936, 0.489767, 0.913149", \
-            "0.465197, 0.559683, 0.71193, 1.13535", \
-            "1.23032, 1.32456, 1.47638, 1.89982" \
+            "0.170559, 0.262834, 0.41457, 0.837995", \
+            "0.243061, 0.339407, 0.492239, 0.915659", \
+            "0.467071, 0.562136, 0.71442, 1.13786", \
+            "1.23249, 1.32734, 1.47917, 1.90266" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0221068, 0.13335, 0.344086, 0.935473", \
-            "0.0221033, 0.133383, 0.344168, 0.935412", \
-            "0.0279082, 0.13557, 0.344953, 0.935472", \
-            "0.037942, 0.141647, 0.347606, 0.937875" \
+            "0.0224153, 0.133416, 0.344128, 0.935587", \
+            "0.0224196, 0.133559, 0.344256, 0.935547", \
+            "0.0282745, 0.135911, 0.345072, 0.935584", \
+            "0.0385323, 0.142135, 0.347953, 0.938048" \
           );
         }
       }
@@ -816,20 +816,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0179534, 0.0179788, 0.0175853, 0.0175283", \
-            "0.0188847, 0.0188943, 0.0189394, 0.0188917", \
-            "0.0246935, 0.0248285, 0.0250517, 0.0250831", \
-            "0.0488462, 0.0477828, 0.0477954, 0.047807" \
+            "0.0183422, 0.0184843, 0.0179866, 0.0178887", \
+            "0.0191734, 0.0191977, 0.0191493, 0.0190593", \
+            "0.0249462, 0.0250537, 0.0253065, 0.0253155", \
+            "0.0492004, 0.048134, 0.0480634, 0.0480724" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.023185, 0.0239333, 0.0237522, 0.023763", \
-            "0.0236951, 0.0242283, 0.0240902, 0.0240128", \
-            "0.02631, 0.0268814, 0.0270268, 0.0267586", \
-            "0.0392015, 0.0395444, 0.039562, 0.0395425" \
+            "0.0238146, 0.0245237, 0.0244898, 0.0244692", \
+            "0.0242567, 0.0247509, 0.0245871, 0.0244774", \
+            "0.0268221, 0.0274404, 0.0275326, 0.0272177", \
+            "0.0395947, 0.0399731, 0.0399582, 0.039935" \
           );
         }
       }
@@ -840,20 +840,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0147782, 0.0142879, 0.0141665, 0.0143445", \
-            "0.0149283, 0.0150106, 0.015188, 0.0152762", \
-            "0.016801, 0.016903, 0.0168426, 0.0170602", \
-            "0.0263432, 0.0261445, 0.026282, 0.0263042" \
+            "0.0153005, 0.0148497, 0.0146932, 0.0149305", \
+            "0.0154018, 0.0155303, 0.0156605, 0.0158068", \
+            "0.0172359, 0.0173033, 0.0173878, 0.017542", \
+            "0.0266615, 0.0264715, 0.0265856, 0.0266342" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0156537, 0.0158756, 0.0159478, 0.0160015", \
-            "0.0194122, 0.0197522, 0.0197959, 0.0198555", \
-            "0.033971, 0.0342137, 0.034227, 0.034262", \
-            "0.0845275, 0.0846151, 0.0846434, 0.0846853" \
+            "0.0157746, 0.0160534, 0.016176, 0.0162766", \
+            "0.0194903, 0.0198721, 0.0199803, 0.0200955", \
+            "0.0340561, 0.034326, 0.034373, 0.0344578", \
+            "0.0846258, 0.084732, 0.0847762, 0.084842" \
           );
         }
       }
@@ -863,20 +863,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0179534, 0.0179788, 0.0175853, 0.0175283", \
-            "0.0188847, 0.0188943, 0.0189394, 0.0188917", \
-            "0.0246935, 0.0248285, 0.0250517, 0.0250831", \
-            "0.0488462, 0.0477828, 0.0477954, 0.047807" \
+            "0.0183422, 0.0184843, 0.0179866, 0.0178887", \
+            "0.0191734, 0.0191977, 0.0191493, 0.0190593", \
+            "0.0249462, 0.0250537, 0.0253065, 0.0253155", \
+            "0.0492004, 0.048134, 0.0480634, 0.0480724" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.023185, 0.0239333, 0.0237522, 0.023763", \
-            "0.0236951, 0.0242283, 0.0240902, 0.0240128", \
-            "0.033971, 0.0342137, 0.034227, 0.034262", \
-            "0.0845275, 0.0846151, 0.0846434, 0.0846853" \
+            "0.0238146, 0.0245237, 0.0244898, 0.0244692", \
+            "0.0242567, 0.0247509, 0.0245871, 0.0244774", \
+            "0.0340561, 0.034326, 0.034373, 0.0344578", \
+            "0.0846258, 0.084732, 0.0847762, 0.084842" \
           );
         }
       }
@@ -887,20 +887,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00712054, 0.00715049, 0.00720616, 0.00721911", \
-            "0.00759902, 0.00748437, 0.00743562, 0.00746706", \
-            "0.0112958, 0.0110636, 0.0110241, 0.0110806", \
-            "0.0295754, 0.0285773, 0.028567, 0.0285971" \
+            "0.00736158, 0.00741106, 0.00741736, 0.00743955", \
+            "0.00777736, 0.00774731, 0.00774582, 0.00778914", \
+            "0.0114528, 0.0112038, 0.011193, 0.0112588", \
+            "0.0296402, 0.028611, 0.0286052, 0.0286459" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0210464, 0.0208465, 0.0206968, 0.020746", \
-            "0.0244365, 0.0247498, 0.0247028, 0.0246843", \
-            "0.0355856, 0.0358327, 0.035906, 0.035921", \
-            "0.0760937, 0.0759047, 0.076, 0.0760492" \
+            "0.0214504, 0.0212819, 0.0211307, 0.0211883", \
+            "0.0248263, 0.0251796, 0.0251567, 0.0251484", \
+            "0.0360031, 0.0362584, 0.0363473, 0.0363727", \
+            "0.0765796, 0.0763754, 0.0764798, 0.076541" \
           );
         }
       }
@@ -911,20 +911,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0199283, 0.0197833, 0.0197198, 0.0197934", \
-            "0.0198309, 0.0199502, 0.0201829, 0.0202024", \
-            "0.0210998, 0.0212222, 0.0211551, 0.0213555", \
-            "0.0281608, 0.0280892, 0.0283162, 0.0283621" \
+            "0.0202675, 0.0201347, 0.020026, 0.0201102", \
+            "0.0201402, 0.0202398, 0.0204508, 0.0204796", \
+            "0.0214003, 0.0215102, 0.0214679, 0.0216828", \
+            "0.0284576, 0.0283871, 0.0286013, 0.0286578" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0161333, 0.0163411, 0.0162736, 0.0162688", \
-            "0.0182898, 0.0187265, 0.0187556, 0.0187521", \
-            "0.0299736, 0.0302319, 0.0302408, 0.0302438", \
-            "0.0709982, 0.0710902, 0.0711256, 0.0711548" \
+            "0.0163444, 0.0165869, 0.016534, 0.0165379", \
+            "0.0184587, 0.0189177, 0.0189648, 0.0189722", \
+            "0.0301315, 0.030412, 0.0304402, 0.0304561", \
+            "0.0711779, 0.0712847, 0.0713259, 0.0713668" \
           );
         }
       }
@@ -934,20 +934,20 @@ library (snippass_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0199283, 0.0197833, 0.0197198, 0.0197934", \
-            "0.0198309, 0.0199502, 0.0201829, 0.0202024", \
-            "0.0210998, 0.0212222, 0.0211551, 0.0213555", \
-            "0.0295754, 0.0285773, 0.028567, 0.0285971" \
+            "0.0202675, 0.0201347, 0.020026, 0.0201102", \
+            "0.0201402, 0.0202398, 0.0204508, 0.0204796", \
+            "0.0214003, 0.0215102, 0.0214679, 0.0216828", \
+            "0.0296402, 0.028611, 0.0286052, 0.0286578" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0210464, 0.0208465, 0.0206968, 0.020746", \
-            "0.0244365, 0.0247498, 0.0247028, 0.0246843", \
-            "0.0355856, 0.0358327, 0.035906, 0.035921", \
-            "0.0760937, 0.0759047, 0.076, 0.0760492" \
+            "0.0214504, 0.0212819, 0.0211307, 0.0211883", \
+            "0.0248263, 0.0251796, 0.0251567, 0.0251484", \
+            "0.0360031, 0.0362584, 0.0363473, 0.0363727", \
+            "0.0765796, 0.0763754, 0.0764798, 0.076541" \
           );
         }
       }
@@ -955,16 +955,16 @@ library (snippass_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00493919;
-      rise_capacitance : 0.00493957;
-      fall_capacitance : 0.00493882;
+      capacitance : 0.00511991;
+      rise_capacitance : 0.00512033;
+      fall_capacitance : 0.00511949;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00874937;
-      rise_capacitance : 0.00628286;
-      fall_capacitance : 0.0112159;
+      capacitance : 0.00881864;
+      rise_capacitance : 0.00631161;
+      fall_capacitance : 0.0113257;
     }
   }
 }

@@ -48,10 +48,10 @@ library (snippass_slow_1p08V_125C) {
     index_2 ("0.001, 0.039, 0.108, 0.3");
   }
   cell (leap_xnor2_1) {
-    area : 18.144;
-    cell_leakage_power : 826.742;
+    area : 19.9584;
+    cell_leakage_power : 826.87;
     leakage_power () {
-      value : 422.852;
+      value : 423.109;
       when : "!A&!B";
     }
     leakage_power () {
@@ -63,7 +63,7 @@ library (snippass_slow_1p08V_125C) {
       when : "A&!B";
     }
     leakage_power () {
-      value : 560.733;
+      value : 560.99;
       when : "A&B";
     }
     pin (Y) {
@@ -81,40 +81,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.619142, 0.834936, 1.16382, 2.08735", \
-            "0.689214, 0.906188, 1.23566, 2.1592", \
-            "0.881587, 1.10105, 1.43185, 2.3554", \
-            "1.25925, 1.48031, 1.81116, 2.73474" \
+            "0.619504, 0.836712, 1.1655, 2.08861", \
+            "0.689253, 0.907653, 1.23707, 2.16018", \
+            "0.881837, 1.10272, 1.43357, 2.35671", \
+            "1.25377, 1.47655, 1.80753, 2.73077" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.095204, 0.293594, 0.763948, 2.08688", \
-            "0.0952075, 0.293681, 0.763942, 2.08688", \
-            "0.0952812, 0.293706, 0.763859, 2.08688", \
-            "0.0971367, 0.29395, 0.76389, 2.08687" \
+            "0.092426, 0.293698, 0.76415, 2.08706", \
+            "0.0924315, 0.293819, 0.764142, 2.08706", \
+            "0.0925293, 0.29376, 0.764102, 2.08705", \
+            "0.0942432, 0.294024, 0.764056, 2.08706" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.248938, 0.450032, 0.768781, 1.65444", \
-            "0.317706, 0.521637, 0.840897, 1.72656", \
-            "0.488269, 0.69246, 1.01202, 1.89762", \
-            "1.01557, 1.21992, 1.53962, 2.42509" \
+            "0.24883, 0.448595, 0.766679, 1.65201", \
+            "0.318556, 0.520927, 0.839522, 1.72482", \
+            "0.491638, 0.694573, 1.01346, 1.89861", \
+            "1.0241, 1.22746, 1.54671, 2.43167" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0524793, 0.275531, 0.700807, 1.89327", \
-            "0.0524796, 0.275477, 0.7008, 1.89328", \
-            "0.0527396, 0.275586, 0.700823, 1.89328", \
-            "0.053803, 0.275716, 0.700495, 1.89318" \
+            "0.0517521, 0.274608, 0.699717, 1.89224", \
+            "0.051749, 0.274489, 0.699711, 1.89224", \
+            "0.0520378, 0.274624, 0.699735, 1.89223", \
+            "0.0530962, 0.274749, 0.699606, 1.89214" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.549473, 0.764471, 1.09373, 2.0181", \
-            "0.625551, 0.842244, 1.17232, 2.0967", \
-            "0.904821, 1.12373, 1.45466, 2.37907", \
-            "2.10975, 2.33173, 2.66225, 3.58643" \
+            "0.553137, 0.769458, 1.09917, 2.02388", \
+            "0.629023, 0.84685, 1.17727, 2.10199", \
+            "0.907592, 1.12789, 1.4591, 2.38382", \
+            "2.11293, 2.33685, 2.66769, 3.59198" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0959871, 0.293738, 0.763906, 2.08686", \
-            "0.0959861, 0.29375, 0.763937, 2.08687", \
-            "0.0960586, 0.293641, 0.7639, 2.08687", \
-            "0.106739, 0.294346, 0.763965, 2.08689" \
+            "0.0936147, 0.293729, 0.764136, 2.08705", \
+            "0.0936175, 0.293766, 0.764115, 2.08706", \
+            "0.0937084, 0.29381, 0.764143, 2.08704", \
+            "0.104052, 0.294617, 0.764113, 2.08705" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.546942, 0.75171, 1.07107, 1.95726", \
-            "0.618205, 0.824418, 1.14455, 2.03082", \
-            "0.793639, 1.00079, 1.32147, 2.20784", \
-            "1.17823, 1.38504, 1.70553, 2.59202" \
+            "0.559715, 0.763607, 1.08285, 1.96918", \
+            "0.630778, 0.836048, 1.1561, 2.04254", \
+            "0.805662, 1.01187, 1.33248, 2.219", \
+            "1.19121, 1.39708, 1.71737, 2.60394" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.055916, 0.276308, 0.700879, 1.89329", \
-            "0.0559215, 0.276366, 0.700893, 1.8933", \
-            "0.0559212, 0.276358, 0.700847, 1.89332", \
-            "0.0559993, 0.276393, 0.700815, 1.89337" \
+            "0.0552258, 0.27537, 0.699851, 1.89235", \
+            "0.055225, 0.275248, 0.699819, 1.89234", \
+            "0.0552257, 0.275329, 0.699887, 1.89233", \
+            "0.0552642, 0.27544, 0.699767, 1.8924" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.619142, 0.834936, 1.16382, 2.08735", \
-            "0.689214, 0.906188, 1.23566, 2.1592", \
-            "0.904821, 1.12373, 1.45466, 2.37907", \
-            "2.10975, 2.33173, 2.66225, 3.58643" \
+            "0.619504, 0.836712, 1.1655, 2.08861", \
+            "0.689253, 0.907653, 1.23707, 2.16018", \
+            "0.907592, 1.12789, 1.4591, 2.38382", \
+            "2.11293, 2.33685, 2.66769, 3.59198" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0959871, 0.293738, 0.763948, 2.08688", \
-            "0.0959861, 0.29375, 0.763942, 2.08688", \
-            "0.0960586, 0.293706, 0.7639, 2.08688", \
-            "0.106739, 0.294346, 0.763965, 2.08689" \
+            "0.0936147, 0.293729, 0.76415, 2.08706", \
+            "0.0936175, 0.293819, 0.764142, 2.08706", \
+            "0.0937084, 0.29381, 0.764143, 2.08705", \
+            "0.104052, 0.294617, 0.764113, 2.08706" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.546942, 0.75171, 1.07107, 1.95726", \
-            "0.618205, 0.824418, 1.14455, 2.03082", \
-            "0.793639, 1.00079, 1.32147, 2.20784", \
-            "1.17823, 1.38504, 1.70553, 2.59202" \
+            "0.559715, 0.763607, 1.08285, 1.96918", \
+            "0.630778, 0.836048, 1.1561, 2.04254", \
+            "0.805662, 1.01187, 1.33248, 2.219", \
+            "1.19121, 1.39708, 1.71737, 2.60394" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.055916, 0.276308, 0.700879, 1.89329", \
-            "0.0559215, 0.276366, 0.700893, 1.8933", \
-            "0.0559212, 0.276358, 0.700847, 1.89332", \
-            "0.0559993, 0.276393, 0.700815, 1.89337" \
+            "0.0552258, 0.27537, 0.699851, 1.89235", \
+            "0.055225, 0.275248, 0.699819, 1.89234", \
+            "0.0552257, 0.275329, 0.699887, 1.89233", \
+            "0.0552642, 0.27544, 0.699767, 1.8924" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.559253, 0.774548, 1.10345, 2.02739", \
-            "0.629516, 0.846407, 1.17615, 2.1001", \
-            "0.821871, 1.04107, 1.372, 2.29596", \
-            "1.21829, 1.43846, 1.76949, 2.69353" \
+            "0.569618, 0.786615, 1.11589, 2.03977", \
+            "0.63938, 0.857884, 1.18789, 2.11177", \
+            "0.834899, 1.05559, 1.38671, 2.31065", \
+            "1.24467, 1.46657, 1.79782, 2.72184" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0951207, 0.293587, 0.763946, 2.08688", \
-            "0.0951265, 0.293631, 0.763935, 2.08689", \
-            "0.0952226, 0.293582, 0.763859, 2.08688", \
-            "0.0962229, 0.2937, 0.763852, 2.08688" \
+            "0.0923519, 0.293679, 0.764116, 2.08704", \
+            "0.0923557, 0.293799, 0.764136, 2.08703", \
+            "0.0924575, 0.293697, 0.764131, 2.08706", \
+            "0.0936758, 0.293915, 0.764136, 2.08706" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.486942, 0.690163, 1.00871, 1.89469", \
-            "0.558294, 0.764062, 1.08384, 1.96981", \
-            "0.818815, 1.02521, 1.34533, 2.23132", \
-            "1.90087, 2.10731, 2.42739, 3.31347" \
+            "0.500782, 0.702973, 1.0212, 1.90696", \
+            "0.571519, 0.776284, 1.0957, 1.98148", \
+            "0.830864, 1.03627, 1.35608, 2.24183", \
+            "1.91647, 2.12201, 2.4418, 3.32767" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.055916, 0.276262, 0.700859, 1.8933", \
-            "0.0559224, 0.27632, 0.700894, 1.8933", \
-            "0.0559235, 0.276246, 0.700836, 1.89331", \
-            "0.0571253, 0.276659, 0.700941, 1.89329" \
+            "0.0552252, 0.275333, 0.699875, 1.89235", \
+            "0.0552254, 0.275385, 0.699815, 1.89235", \
+            "0.0552278, 0.275346, 0.699894, 1.89234", \
+            "0.0564411, 0.275661, 0.699893, 1.89234" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.499904, 0.716909, 1.04626, 1.97021", \
-            "0.478691, 0.697503, 1.02819, 1.95215", \
-            "0.483248, 0.703191, 1.03381, 1.95783", \
-            "0.363813, 0.594333, 0.923942, 1.84768" \
+            "0.500199, 0.718638, 1.04818, 1.97208", \
+            "0.474102, 0.694198, 1.02501, 1.94892", \
+            "0.47749, 0.698632, 1.0295, 1.95351", \
+            "0.359634, 0.592629, 0.922749, 1.84656" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0959688, 0.293687, 0.763931, 2.08689", \
-            "0.0960374, 0.293682, 0.763927, 2.08685", \
-            "0.1005, 0.293885, 0.763898, 2.08687", \
-            "0.123328, 0.295937, 0.764002, 2.08685" \
+            "0.0935941, 0.293739, 0.764118, 2.08706", \
+            "0.0936298, 0.293875, 0.7641, 2.08705", \
+            "0.0974745, 0.293926, 0.764092, 2.08706", \
+            "0.119477, 0.296017, 0.764228, 2.08703" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.249387, 0.450742, 0.769548, 1.65521", \
-            "0.332273, 0.536007, 0.855495, 1.74127", \
-            "0.590955, 0.795284, 1.11532, 2.00127", \
-            "1.42896, 1.65461, 1.9765, 2.86205" \
+            "0.24934, 0.449624, 0.768086, 1.65358", \
+            "0.332772, 0.535389, 0.854525, 1.74013", \
+            "0.591807, 0.795111, 1.11481, 2.00055", \
+            "1.43134, 1.65596, 1.97755, 2.86298" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0524786, 0.275477, 0.700806, 1.89328", \
-            "0.0524796, 0.275408, 0.700746, 1.8933", \
-            "0.0531719, 0.275489, 0.700813, 1.89329", \
-            "0.0811179, 0.288345, 0.706139, 1.89429" \
+            "0.0517513, 0.274506, 0.699701, 1.89223", \
+            "0.0517523, 0.274457, 0.69967, 1.89226", \
+            "0.05245, 0.274479, 0.699721, 1.89224", \
+            "0.0790947, 0.28671, 0.704724, 1.89318" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.559253, 0.774548, 1.10345, 2.02739", \
-            "0.629516, 0.846407, 1.17615, 2.1001", \
-            "0.821871, 1.04107, 1.372, 2.29596", \
-            "1.21829, 1.43846, 1.76949, 2.69353" \
+            "0.569618, 0.786615, 1.11589, 2.03977", \
+            "0.63938, 0.857884, 1.18789, 2.11177", \
+            "0.834899, 1.05559, 1.38671, 2.31065", \
+            "1.24467, 1.46657, 1.79782, 2.72184" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0959688, 0.293687, 0.763946, 2.08689", \
-            "0.0960374, 0.293682, 0.763935, 2.08689", \
-            "0.1005, 0.293885, 0.763898, 2.08688", \
-            "0.123328, 0.295937, 0.764002, 2.08688" \
+            "0.0935941, 0.293739, 0.764118, 2.08706", \
+            "0.0936298, 0.293875, 0.764136, 2.08705", \
+            "0.0974745, 0.293926, 0.764131, 2.08706", \
+            "0.119477, 0.296017, 0.764228, 2.08706" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.486942, 0.690163, 1.00871, 1.89469", \
-            "0.558294, 0.764062, 1.08384, 1.96981", \
-            "0.818815, 1.02521, 1.34533, 2.23132", \
-            "1.90087, 2.10731, 2.42739, 3.31347" \
+            "0.500782, 0.702973, 1.0212, 1.90696", \
+            "0.571519, 0.776284, 1.0957, 1.98148", \
+            "0.830864, 1.03627, 1.35608, 2.24183", \
+            "1.91647, 2.12201, 2.4418, 3.32767" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.055916, 0.276262, 0.700859, 1.8933", \
-            "0.0559224, 0.27632, 0.700894, 1.8933", \
-            "0.0559235, 0.276246, 0.700836, 1.89331", \
-            "0.0811179, 0.288345, 0.706139, 1.89429" \
+            "0.0552252, 0.275333, 0.699875, 1.89235", \
+            "0.0552254, 0.275385, 0.699815, 1.89235", \
+            "0.0552278, 0.275346, 0.699894, 1.89234", \
+            "0.0790947, 0.28671, 0.704724, 1.89318" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0133488, 0.0133352, 0.0133634, 0.0133847", \
-            "0.013, 0.0130752, 0.0131319, 0.013109", \
-            "0.0130107, 0.0131054, 0.0131914, 0.0131901", \
-            "0.0137679, 0.0138502, 0.0139446, 0.0139551" \
+            "0.0137981, 0.0137688, 0.0137403, 0.0136957", \
+            "0.0134179, 0.0134801, 0.0134829, 0.0133898", \
+            "0.0134298, 0.01351, 0.0135511, 0.0134817", \
+            "0.0141902, 0.0142617, 0.0143182, 0.0142672" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0109877, 0.0112697, 0.0112204, 0.0112032", \
-            "0.0112446, 0.0116241, 0.0115928, 0.0115779", \
-            "0.0140524, 0.0144281, 0.0144335, 0.014411", \
-            "0.0246557, 0.0249944, 0.0250444, 0.0250194" \
+            "0.0106436, 0.010832, 0.0107097, 0.0106517", \
+            "0.0109024, 0.01115, 0.0110447, 0.0109868", \
+            "0.0137394, 0.0140215, 0.0139513, 0.0138721", \
+            "0.0244479, 0.0247273, 0.0247296, 0.0246365" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00745994, 0.00760211, 0.00775658, 0.00784409", \
-            "0.00729077, 0.00738967, 0.00754879, 0.00764386", \
-            "0.00732467, 0.00741375, 0.00755505, 0.00767495", \
-            "0.00939395, 0.00930459, 0.00941068, 0.00952627" \
+            "0.00777887, 0.00790472, 0.00807302, 0.00818969", \
+            "0.00759658, 0.00767727, 0.00784687, 0.00797217", \
+            "0.00762479, 0.00769401, 0.00783261, 0.00797951", \
+            "0.00966735, 0.00956897, 0.00966124, 0.00977358" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0183329, 0.0186531, 0.0187605, 0.0188945", \
-            "0.018198, 0.0185432, 0.018656, 0.0187489", \
-            "0.0185334, 0.0189319, 0.0190676, 0.0191555", \
-            "0.0207936, 0.0211732, 0.0212936, 0.021381" \
+            "0.0183659, 0.018631, 0.0187419, 0.0189071", \
+            "0.0182227, 0.0185131, 0.0186305, 0.0187501", \
+            "0.0185311, 0.018877, 0.0190145, 0.0191286", \
+            "0.0208007, 0.0211283, 0.0212409, 0.0213478" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0133488, 0.0133352, 0.0133634, 0.0133847", \
-            "0.013, 0.0130752, 0.0131319, 0.013109", \
-            "0.0130107, 0.0131054, 0.0131914, 0.0131901", \
-            "0.0137679, 0.0138502, 0.0139446, 0.0139551" \
+            "0.0137981, 0.0137688, 0.0137403, 0.0136957", \
+            "0.0134179, 0.0134801, 0.0134829, 0.0133898", \
+            "0.0134298, 0.01351, 0.0135511, 0.0134817", \
+            "0.0141902, 0.0142617, 0.0143182, 0.0142672" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0183329, 0.0186531, 0.0187605, 0.0188945", \
-            "0.018198, 0.0185432, 0.018656, 0.0187489", \
-            "0.0185334, 0.0189319, 0.0190676, 0.0191555", \
-            "0.0246557, 0.0249944, 0.0250444, 0.0250194" \
+            "0.0183659, 0.018631, 0.0187419, 0.0189071", \
+            "0.0182227, 0.0185131, 0.0186305, 0.0187501", \
+            "0.0185311, 0.018877, 0.0190145, 0.0191286", \
+            "0.0244479, 0.0247273, 0.0247296, 0.0246365" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0126965, 0.0127059, 0.0127867, 0.0128533", \
-            "0.0125247, 0.0126134, 0.0127151, 0.0127493", \
-            "0.0124776, 0.0125839, 0.0127022, 0.0127602", \
-            "0.0130104, 0.0130936, 0.0132102, 0.0132812" \
+            "0.0130513, 0.013052, 0.0131117, 0.0131568", \
+            "0.01286, 0.0129364, 0.0130142, 0.013028", \
+            "0.0127897, 0.0128853, 0.0129851, 0.0130216", \
+            "0.0133067, 0.0133794, 0.0134769, 0.0135285" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0141237, 0.0145006, 0.0145607, 0.0145896", \
-            "0.0140419, 0.014396, 0.0144686, 0.0144979", \
-            "0.0163168, 0.0166868, 0.0167732, 0.0168031", \
-            "0.0290834, 0.0294018, 0.029501, 0.0295463" \
+            "0.0143456, 0.0146564, 0.0146837, 0.0146902", \
+            "0.014228, 0.0145226, 0.0145651, 0.0145721", \
+            "0.0164481, 0.0167595, 0.0168164, 0.0168232", \
+            "0.0292538, 0.0295202, 0.0295958, 0.0296183" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00734721, 0.00742402, 0.00752114, 0.00755033", \
-            "0.00718576, 0.00727897, 0.00739543, 0.00743974", \
-            "0.00759322, 0.00757078, 0.00766305, 0.00773867", \
-            "0.00972222, 0.00954133, 0.0096256, 0.00971959" \
+            "0.00771402, 0.00776983, 0.00784082, 0.00785057", \
+            "0.00753537, 0.00760859, 0.00770215, 0.00772485", \
+            "0.00792088, 0.00788247, 0.00795573, 0.00800975", \
+            "0.0100276, 0.00984945, 0.00992044, 0.00999822" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0130867, 0.0133479, 0.0133458, 0.0133948", \
-            "0.013558, 0.0139107, 0.013926, 0.0139436", \
-            "0.0167237, 0.0171057, 0.0171757, 0.017202", \
-            "0.0274543, 0.0276798, 0.0278051, 0.0278653" \
+            "0.0127734, 0.0129795, 0.0129478, 0.0129788", \
+            "0.0132732, 0.0135571, 0.0135412, 0.0135417", \
+            "0.0164484, 0.0167727, 0.0168105, 0.0168152", \
+            "0.0271978, 0.0273921, 0.0274913, 0.0275259" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0126965, 0.0127059, 0.0127867, 0.0128533", \
-            "0.0125247, 0.0126134, 0.0127151, 0.0127493", \
-            "0.0124776, 0.0125839, 0.0127022, 0.0127602", \
-            "0.0130104, 0.0130936, 0.0132102, 0.0132812" \
+            "0.0130513, 0.013052, 0.0131117, 0.0131568", \
+            "0.01286, 0.0129364, 0.0130142, 0.013028", \
+            "0.0127897, 0.0128853, 0.0129851, 0.0130216", \
+            "0.0133067, 0.0133794, 0.0134769, 0.0135285" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0141237, 0.0145006, 0.0145607, 0.0145896", \
-            "0.0140419, 0.014396, 0.0144686, 0.0144979", \
-            "0.0167237, 0.0171057, 0.0171757, 0.017202", \
-            "0.0290834, 0.0294018, 0.029501, 0.0295463" \
+            "0.0143456, 0.0146564, 0.0146837, 0.0146902", \
+            "0.014228, 0.0145226, 0.0145651, 0.0145721", \
+            "0.0164484, 0.0167727, 0.0168164, 0.0168232", \
+            "0.0292538, 0.0295202, 0.0295958, 0.0296183" \
           );
         }
       }
@@ -495,16 +495,16 @@ library (snippass_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00377928;
-      rise_capacitance : 0.00377823;
-      fall_capacitance : 0.00378034;
+      capacitance : 0.00406369;
+      rise_capacitance : 0.00406281;
+      fall_capacitance : 0.00406457;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00875314;
-      rise_capacitance : 0.00601936;
-      fall_capacitance : 0.0114869;
+      capacitance : 0.00880222;
+      rise_capacitance : 0.00601712;
+      fall_capacitance : 0.0115873;
     }
   }
   cell (leap_xor2_1) {
@@ -541,40 +541,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.648854, 0.910871, 1.32114, 2.4712", \
-            "0.705668, 0.965356, 1.37627, 2.52635", \
-            "0.979537, 1.24162, 1.65374, 2.80395", \
-            "2.20511, 2.46859, 2.88082, 4.03148" \
+            "0.665565, 0.929359, 1.33983, 2.4896", \
+            "0.721531, 0.982658, 1.39331, 2.5431", \
+            "0.994955, 1.25866, 1.67065, 2.82062", \
+            "2.22274, 2.48763, 2.89969, 4.05026" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.103356, 0.360196, 0.947998, 2.59355", \
-            "0.103355, 0.360133, 0.947963, 2.59353", \
-            "0.103436, 0.360225, 0.947998, 2.59355", \
-            "0.108266, 0.360467, 0.947971, 2.59353" \
+            "0.10623, 0.360511, 0.94807, 2.59364", \
+            "0.106227, 0.360522, 0.948055, 2.59363", \
+            "0.106297, 0.360596, 0.948036, 2.59363", \
+            "0.110619, 0.360787, 0.948045, 2.59362" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.334331, 0.568413, 0.954687, 2.03069", \
-            "0.405369, 0.641329, 1.0292, 2.10588", \
-            "0.579985, 0.815917, 1.20413, 2.28192", \
-            "0.935201, 1.17075, 1.559, 2.63715" \
+            "0.344562, 0.579704, 0.965786, 2.04163", \
+            "0.414857, 0.651919, 1.03965, 2.11612", \
+            "0.591935, 0.829055, 1.21729, 2.29488", \
+            "0.952434, 1.18908, 1.57732, 2.65528" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.050501, 0.326607, 0.848437, 2.30528", \
-            "0.0504959, 0.326489, 0.848412, 2.30529", \
-            "0.050592, 0.326518, 0.848375, 2.3053", \
-            "0.0507121, 0.326537, 0.848185, 2.30524" \
+            "0.0513215, 0.326938, 0.848594, 2.3055", \
+            "0.0513171, 0.326951, 0.848637, 2.30549", \
+            "0.0514354, 0.32688, 0.848632, 2.3055", \
+            "0.0515322, 0.326828, 0.848213, 2.30534" \
           );
         }
       }
@@ -588,40 +588,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.676404, 0.933948, 1.34392, 2.49484", \
-            "0.745702, 1.00377, 1.41411, 2.56508", \
-            "0.93699, 1.19918, 1.61157, 2.76245", \
-            "1.29331, 1.55784, 1.97041, 3.121" \
+            "0.696815, 0.956402, 1.36665, 2.51796", \
+            "0.765442, 1.02571, 1.43645, 2.58779", \
+            "0.957727, 1.22158, 1.63415, 2.78536", \
+            "1.32405, 1.59004, 2.00274, 3.15354" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.102699, 0.360068, 0.947989, 2.59356", \
-            "0.102703, 0.360201, 0.947983, 2.59355", \
-            "0.102841, 0.36013, 0.947983, 2.59357", \
-            "0.106162, 0.360614, 0.948212, 2.59362" \
+            "0.105618, 0.360558, 0.948028, 2.59362", \
+            "0.10562, 0.360477, 0.948025, 2.59362", \
+            "0.105714, 0.360473, 0.948066, 2.59365", \
+            "0.108734, 0.36104, 0.948307, 2.59368" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.392756, 0.627501, 1.01564, 2.09435", \
-            "0.453211, 0.690081, 1.07875, 2.1575", \
-            "0.692514, 0.929077, 1.31751, 2.39623", \
-            "1.54285, 1.77946, 2.16792, 3.24644" \
+            "0.395295, 0.631571, 1.02012, 2.09914", \
+            "0.456063, 0.694359, 1.08345, 2.16254", \
+            "0.694838, 0.932812, 1.32157, 2.40066", \
+            "1.54578, 1.7837, 2.17242, 3.25118" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0532831, 0.32682, 0.848646, 2.30535", \
-            "0.0532885, 0.326834, 0.84863, 2.30535", \
-            "0.0533373, 0.326848, 0.848631, 2.30536", \
-            "0.0542721, 0.327136, 0.848743, 2.30534" \
+            "0.054169, 0.327344, 0.84884, 2.30557", \
+            "0.0541683, 0.327344, 0.848876, 2.30555", \
+            "0.0542134, 0.327325, 0.848815, 2.30557", \
+            "0.0551167, 0.327682, 0.849017, 2.30557" \
           );
         }
       }
@@ -633,40 +633,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.676404, 0.933948, 1.34392, 2.49484", \
-            "0.745702, 1.00377, 1.41411, 2.56508", \
-            "0.979537, 1.24162, 1.65374, 2.80395", \
-            "2.20511, 2.46859, 2.88082, 4.03148" \
+            "0.696815, 0.956402, 1.36665, 2.51796", \
+            "0.765442, 1.02571, 1.43645, 2.58779", \
+            "0.994955, 1.25866, 1.67065, 2.82062", \
+            "2.22274, 2.48763, 2.89969, 4.05026" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.103356, 0.360196, 0.947998, 2.59356", \
-            "0.103355, 0.360201, 0.947983, 2.59355", \
-            "0.103436, 0.360225, 0.947998, 2.59357", \
-            "0.108266, 0.360614, 0.948212, 2.59362" \
+            "0.10623, 0.360558, 0.94807, 2.59364", \
+            "0.106227, 0.360522, 0.948055, 2.59363", \
+            "0.106297, 0.360596, 0.948066, 2.59365", \
+            "0.110619, 0.36104, 0.948307, 2.59368" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.392756, 0.627501, 1.01564, 2.09435", \
-            "0.453211, 0.690081, 1.07875, 2.1575", \
-            "0.692514, 0.929077, 1.31751, 2.39623", \
-            "1.54285, 1.77946, 2.16792, 3.24644" \
+            "0.395295, 0.631571, 1.02012, 2.09914", \
+            "0.456063, 0.694359, 1.08345, 2.16254", \
+            "0.694838, 0.932812, 1.32157, 2.40066", \
+            "1.54578, 1.7837, 2.17242, 3.25118" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0532831, 0.32682, 0.848646, 2.30535", \
-            "0.0532885, 0.326834, 0.84863, 2.30535", \
-            "0.0533373, 0.326848, 0.848631, 2.30536", \
-            "0.0542721, 0.327136, 0.848743, 2.30534" \
+            "0.054169, 0.327344, 0.84884, 2.30557", \
+            "0.0541683, 0.327344, 0.848876, 2.30555", \
+            "0.0542134, 0.327325, 0.848815, 2.30557", \
+            "0.0551167, 0.327682, 0.849017, 2.30557" \
           );
         }
       }
@@ -680,40 +680,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.528923, 0.784931, 1.19372, 2.34422", \
-            "0.540003, 0.801826, 1.21395, 2.36451", \
-            "0.574757, 0.837248, 1.24995, 2.40063", \
-            "0.533161, 0.805554, 1.21714, 2.36776" \
+            "0.543918, 0.80205, 1.21099, 2.36154", \
+            "0.553214, 0.816671, 1.22881, 2.37941", \
+            "0.5872, 0.851119, 1.26375, 2.41451", \
+            "0.550745, 0.824545, 1.23602, 2.38664" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.102654, 0.360059, 0.947989, 2.59357", \
-            "0.102788, 0.360179, 0.947985, 2.59356", \
-            "0.1037, 0.360152, 0.947966, 2.59356", \
-            "0.130771, 0.361349, 0.947795, 2.59356" \
+            "0.105578, 0.360441, 0.948023, 2.59364", \
+            "0.105684, 0.360499, 0.948077, 2.59365", \
+            "0.105934, 0.36052, 0.948045, 2.59363", \
+            "0.134021, 0.361846, 0.94787, 2.59365" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.248946, 0.482902, 0.869596, 1.94599", \
-            "0.325157, 0.560057, 0.94765, 2.02481", \
-            "0.579684, 0.81511, 1.20336, 2.28161", \
-            "1.398, 1.65167, 2.04133, 3.1189" \
+            "0.253292, 0.488316, 0.875143, 1.95159", \
+            "0.329553, 0.565591, 0.95332, 2.03054", \
+            "0.584348, 0.820935, 1.20936, 2.28767", \
+            "1.40594, 1.66137, 2.05134, 3.12899" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0505004, 0.326584, 0.848424, 2.30529", \
-            "0.050502, 0.326533, 0.848423, 2.30529", \
-            "0.0515634, 0.326521, 0.848364, 2.3053", \
-            "0.0766534, 0.335647, 0.852037, 2.30564" \
+            "0.0513184, 0.326964, 0.848647, 2.30548", \
+            "0.0513183, 0.326976, 0.848583, 2.3055", \
+            "0.0522302, 0.326993, 0.848642, 2.30549", \
+            "0.0778051, 0.336349, 0.852451, 2.30582" \
           );
         }
       }
@@ -727,40 +727,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.65832, 0.917071, 1.3276, 2.47805", \
-            "0.728094, 0.988074, 1.39907, 2.54956", \
-            "0.90688, 1.16914, 1.5814, 2.73194", \
-            "1.28617, 1.54938, 1.96179, 3.11243" \
+            "0.673487, 0.93393, 1.34444, 2.49495", \
+            "0.74281, 1.00447, 1.41546, 2.56601", \
+            "0.921606, 1.18551, 1.59777, 2.74834", \
+            "1.30034, 1.56524, 1.97761, 3.12828" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.10335, 0.360101, 0.947952, 2.59353", \
-            "0.103352, 0.360226, 0.947936, 2.59354", \
-            "0.103414, 0.360123, 0.947994, 2.59355", \
-            "0.10439, 0.360197, 0.947886, 2.59354" \
+            "0.106221, 0.360455, 0.948049, 2.59363", \
+            "0.106224, 0.360592, 0.948035, 2.59362", \
+            "0.106276, 0.360485, 0.948075, 2.59364", \
+            "0.107339, 0.36057, 0.947995, 2.59364" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.434829, 0.668074, 1.05488, 2.13323", \
-            "0.509204, 0.745321, 1.13329, 2.21164", \
-            "0.775451, 1.01214, 1.40046, 2.47879", \
-            "1.84453, 2.08129, 2.46968, 3.54809" \
+            "0.440712, 0.675336, 1.06226, 2.14069", \
+            "0.514878, 0.752292, 1.14042, 2.21884", \
+            "0.780639, 1.01863, 1.40709, 2.4855", \
+            "1.85, 2.08798, 2.47651, 3.55501" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0532861, 0.326953, 0.84865, 2.30534", \
-            "0.053289, 0.32694, 0.848581, 2.30536", \
-            "0.0532922, 0.326851, 0.848602, 2.30536", \
-            "0.0545906, 0.3271, 0.84867, 2.30534" \
+            "0.0541697, 0.327294, 0.848825, 2.30557", \
+            "0.0541692, 0.327332, 0.848867, 2.30555", \
+            "0.054176, 0.327376, 0.848852, 2.30556", \
+            "0.0554437, 0.32743, 0.848852, 2.30557" \
           );
         }
       }
@@ -772,40 +772,40 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.65832, 0.917071, 1.3276, 2.47805", \
-            "0.728094, 0.988074, 1.39907, 2.54956", \
-            "0.90688, 1.16914, 1.5814, 2.73194", \
-            "1.28617, 1.54938, 1.96179, 3.11243" \
+            "0.673487, 0.93393, 1.34444, 2.49495", \
+            "0.74281, 1.00447, 1.41546, 2.56601", \
+            "0.921606, 1.18551, 1.59777, 2.74834", \
+            "1.30034, 1.56524, 1.97761, 3.12828" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.10335, 0.360101, 0.947989, 2.59357", \
-            "0.103352, 0.360226, 0.947985, 2.59356", \
-            "0.1037, 0.360152, 0.947994, 2.59356", \
-            "0.130771, 0.361349, 0.947886, 2.59356" \
+            "0.106221, 0.360455, 0.948049, 2.59364", \
+            "0.106224, 0.360592, 0.948077, 2.59365", \
+            "0.106276, 0.36052, 0.948075, 2.59364", \
+            "0.134021, 0.361846, 0.947995, 2.59365" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.434829, 0.668074, 1.05488, 2.13323", \
-            "0.509204, 0.745321, 1.13329, 2.21164", \
-            "0.775451, 1.01214, 1.40046, 2.47879", \
-            "1.84453, 2.08129, 2.46968, 3.54809" \
+            "0.440712, 0.675336, 1.06226, 2.14069", \
+            "0.514878, 0.752292, 1.14042, 2.21884", \
+            "0.780639, 1.01863, 1.40709, 2.4855", \
+            "1.85, 2.08798, 2.47651, 3.55501" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0532861, 0.326953, 0.84865, 2.30534", \
-            "0.053289, 0.32694, 0.848581, 2.30536", \
-            "0.0532922, 0.326851, 0.848602, 2.30536", \
-            "0.0766534, 0.335647, 0.852037, 2.30564" \
+            "0.0541697, 0.327294, 0.848825, 2.30557", \
+            "0.0541692, 0.327332, 0.848867, 2.30555", \
+            "0.054176, 0.327376, 0.848852, 2.30556", \
+            "0.0778051, 0.336349, 0.852451, 2.30582" \
           );
         }
       }
@@ -816,20 +816,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0113538, 0.0114874, 0.0114829, 0.0112448", \
-            "0.0114894, 0.0115119, 0.0114999, 0.0112887", \
-            "0.0122725, 0.0123467, 0.0124103, 0.0123579", \
-            "0.0160033, 0.0159721, 0.0160434, 0.0160904" \
+            "0.0116415, 0.0117536, 0.0117605, 0.0114965", \
+            "0.0117177, 0.0117248, 0.0116975, 0.0114561", \
+            "0.0124719, 0.0125368, 0.012595, 0.0125189", \
+            "0.0161924, 0.0161517, 0.0162194, 0.01626" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0153065, 0.0156468, 0.0155269, 0.0155221", \
-            "0.0151773, 0.0154999, 0.0154695, 0.0154588", \
-            "0.0156343, 0.015947, 0.0159135, 0.0158815", \
-            "0.0178603, 0.0181572, 0.0181523, 0.0181245" \
+            "0.0157468, 0.0161173, 0.0159492, 0.0159216", \
+            "0.0155684, 0.0159067, 0.015847, 0.0158138", \
+            "0.0160074, 0.0163315, 0.0162817, 0.016239", \
+            "0.0182037, 0.0185168, 0.0185159, 0.0184776" \
           );
         }
       }
@@ -840,20 +840,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00945416, 0.00929053, 0.0093035, 0.00921983", \
-            "0.00926756, 0.00928898, 0.00932042, 0.00920111", \
-            "0.00931647, 0.00939384, 0.00947918, 0.00949594", \
-            "0.0101341, 0.0102036, 0.0102794, 0.010307" \
+            "0.00981069, 0.00962187, 0.00967826, 0.00964319", \
+            "0.00959455, 0.00960564, 0.00966062, 0.00958235", \
+            "0.009627, 0.00970067, 0.0098075, 0.00986314", \
+            "0.0104184, 0.0104857, 0.0105754, 0.0106278" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0109985, 0.0113127, 0.0113408, 0.0113729", \
-            "0.0112144, 0.0115261, 0.0115809, 0.0116186", \
-            "0.0150073, 0.0152958, 0.015333, 0.0153653", \
-            "0.0297552, 0.0300131, 0.0300592, 0.0300718" \
+            "0.0111074, 0.0114602, 0.0115335, 0.0115998", \
+            "0.0113151, 0.0116538, 0.0117516, 0.0118259", \
+            "0.0150773, 0.0153934, 0.0154638, 0.0155354", \
+            "0.0298467, 0.0301219, 0.0301826, 0.0302217" \
           );
         }
       }
@@ -863,20 +863,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0113538, 0.0114874, 0.0114829, 0.0112448", \
-            "0.0114894, 0.0115119, 0.0114999, 0.0112887", \
-            "0.0122725, 0.0123467, 0.0124103, 0.0123579", \
-            "0.0160033, 0.0159721, 0.0160434, 0.0160904" \
+            "0.0116415, 0.0117536, 0.0117605, 0.0114965", \
+            "0.0117177, 0.0117248, 0.0116975, 0.0114561", \
+            "0.0124719, 0.0125368, 0.012595, 0.0125189", \
+            "0.0161924, 0.0161517, 0.0162194, 0.01626" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0153065, 0.0156468, 0.0155269, 0.0155221", \
-            "0.0151773, 0.0154999, 0.0154695, 0.0154588", \
-            "0.0156343, 0.015947, 0.0159135, 0.0158815", \
-            "0.0297552, 0.0300131, 0.0300592, 0.0300718" \
+            "0.0157468, 0.0161173, 0.0159492, 0.0159216", \
+            "0.0155684, 0.0159067, 0.015847, 0.0158138", \
+            "0.0160074, 0.0163315, 0.0162817, 0.016239", \
+            "0.0298467, 0.0301219, 0.0301826, 0.0302217" \
           );
         }
       }
@@ -887,20 +887,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00471846, 0.00478153, 0.00477506, 0.00457907", \
-            "0.0044954, 0.00457284, 0.0046235, 0.00448367", \
-            "0.00482745, 0.00485957, 0.00495722, 0.00496858", \
-            "0.00678477, 0.00664793, 0.0067176, 0.00678081" \
+            "0.00487826, 0.00493035, 0.00493382, 0.00474539", \
+            "0.00463296, 0.00470319, 0.00476174, 0.00462731", \
+            "0.00494172, 0.00496822, 0.00507062, 0.00508954", \
+            "0.00689602, 0.0067474, 0.00681804, 0.00688665" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0138592, 0.0141004, 0.0140581, 0.014089", \
-            "0.0142746, 0.0144878, 0.014439, 0.0144661", \
-            "0.0173532, 0.0176362, 0.0176353, 0.0176442", \
-            "0.0276326, 0.0278672, 0.0279288, 0.0279386" \
+            "0.0141419, 0.0144098, 0.0143761, 0.0144117", \
+            "0.0145478, 0.0147787, 0.0147398, 0.0147726", \
+            "0.0176359, 0.0179375, 0.0179482, 0.0179642", \
+            "0.027935, 0.0281757, 0.0282467, 0.0282657" \
           );
         }
       }
@@ -911,20 +911,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0125212, 0.0123989, 0.0124053, 0.0122492", \
-            "0.012356, 0.0124054, 0.0124265, 0.0122586", \
-            "0.0123107, 0.012394, 0.0124708, 0.0124541", \
-            "0.0128064, 0.0128791, 0.01296, 0.012993" \
+            "0.012749, 0.0126002, 0.0126245, 0.0124793", \
+            "0.0125681, 0.0126079, 0.0126403, 0.0124789", \
+            "0.0125119, 0.0125879, 0.0126706, 0.0126625", \
+            "0.013001, 0.0130659, 0.0131512, 0.0131917" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0113102, 0.0115899, 0.0115807, 0.0115718", \
-            "0.0112702, 0.0115404, 0.0115393, 0.0115307", \
-            "0.0136781, 0.013963, 0.0139761, 0.0139656", \
-            "0.0261272, 0.0263811, 0.0264188, 0.0264178" \
+            "0.0114699, 0.0117726, 0.0117765, 0.0117744", \
+            "0.011412, 0.0117006, 0.0117113, 0.0117095", \
+            "0.0137912, 0.0140936, 0.0141179, 0.014115", \
+            "0.0262429, 0.0265102, 0.026557, 0.0265644" \
           );
         }
       }
@@ -934,20 +934,20 @@ library (snippass_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0125212, 0.0123989, 0.0124053, 0.0122492", \
-            "0.012356, 0.0124054, 0.0124265, 0.0122586", \
-            "0.0123107, 0.012394, 0.0124708, 0.0124541", \
-            "0.0128064, 0.0128791, 0.01296, 0.012993" \
+            "0.012749, 0.0126002, 0.0126245, 0.0124793", \
+            "0.0125681, 0.0126079, 0.0126403, 0.0124789", \
+            "0.0125119, 0.0125879, 0.0126706, 0.0126625", \
+            "0.013001, 0.0130659, 0.0131512, 0.0131917" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0138592, 0.0141004, 0.0140581, 0.014089", \
-            "0.0142746, 0.0144878, 0.014439, 0.0144661", \
-            "0.0173532, 0.0176362, 0.0176353, 0.0176442", \
-            "0.0276326, 0.0278672, 0.0279288, 0.0279386" \
+            "0.0141419, 0.0144098, 0.0143761, 0.0144117", \
+            "0.0145478, 0.0147787, 0.0147398, 0.0147726", \
+            "0.0176359, 0.0179375, 0.0179482, 0.0179642", \
+            "0.027935, 0.0281757, 0.0282467, 0.0282657" \
           );
         }
       }
@@ -955,16 +955,16 @@ library (snippass_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00462386;
-      rise_capacitance : 0.00462485;
-      fall_capacitance : 0.00462287;
+      capacitance : 0.00480451;
+      rise_capacitance : 0.00480552;
+      fall_capacitance : 0.00480351;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00839735;
-      rise_capacitance : 0.00589961;
-      fall_capacitance : 0.0108951;
+      capacitance : 0.00846997;
+      rise_capacitance : 0.00592923;
+      fall_capacitance : 0.0110107;
     }
   }
 }

@@ -48,7 +48,7 @@ library (snippass_typ_1p20V_25C) {
     index_2 ("0.001, 0.039, 0.108, 0.3");
   }
   cell (leap_xnor2_1) {
-    area : 18.144;
+    area : 19.9584;
     cell_leakage_power : 175.638;
     leakage_power () {
       value : 147.315;
@@ -81,40 +81,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.350307, 0.482562, 0.691964, 1.28193", \
-            "0.418209, 0.551824, 0.762236, 1.35221", \
-            "0.560708, 0.698751, 0.910481, 1.50047", \
-            "0.832996, 0.970944, 1.18248, 1.77252" \
+            "0.349726, 0.482413, 0.691654, 1.28134", \
+            "0.417557, 0.551499, 0.761765, 1.35146", \
+            "0.559586, 0.698257, 0.909957, 1.49969", \
+            "0.827286, 0.965977, 1.17755, 1.76736" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0532251, 0.189811, 0.494355, 1.35059", \
-            "0.0532291, 0.189851, 0.494353, 1.35059", \
-            "0.0551183, 0.190013, 0.494358, 1.35058", \
-            "0.054931, 0.190126, 0.494338, 1.35051" \
+            "0.051669, 0.189837, 0.494505, 1.35072", \
+            "0.0516733, 0.189876, 0.494501, 1.35072", \
+            "0.0536602, 0.19007, 0.494506, 1.35072", \
+            "0.0532048, 0.190018, 0.494416, 1.3506" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.155896, 0.278159, 0.468307, 0.995707", \
-            "0.217181, 0.341776, 0.532325, 1.05978", \
-            "0.351876, 0.476322, 0.666741, 1.19413", \
-            "0.767499, 0.891674, 1.08212, 1.60949" \
+            "0.155679, 0.277032, 0.466835, 0.994044", \
+            "0.218015, 0.341735, 0.53175, 1.05898", \
+            "0.354412, 0.478149, 0.668195, 1.19529", \
+            "0.773678, 0.897305, 1.08751, 1.61455" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0324446, 0.166756, 0.421059, 1.13687", \
-            "0.0324452, 0.166712, 0.421156, 1.13689", \
-            "0.032808, 0.166713, 0.421132, 1.1369", \
-            "0.0336276, 0.167105, 0.421139, 1.13668" \
+            "0.0320002, 0.166256, 0.420501, 1.13618", \
+            "0.0320064, 0.166175, 0.420548, 1.13618", \
+            "0.0323751, 0.166139, 0.420532, 1.13619", \
+            "0.0332325, 0.166408, 0.420494, 1.1361" \
           );
         }
       }
@@ -128,40 +128,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.307732, 0.43758, 0.645512, 1.23603", \
-            "0.387033, 0.522317, 0.733658, 1.32422", \
-            "0.681387, 0.817552, 1.0289, 1.61949", \
-            "1.82559, 1.96877, 2.17886, 2.76897" \
+            "0.309525, 0.439845, 0.648, 1.2387", \
+            "0.388401, 0.524091, 0.735616, 1.32639", \
+            "0.682604, 0.819239, 1.03074, 1.62146", \
+            "1.82651, 1.97136, 2.18176, 2.77194" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0537705, 0.189908, 0.494328, 1.35058", \
-            "0.0537754, 0.189947, 0.494221, 1.35054", \
-            "0.0540158, 0.189837, 0.494337, 1.35058", \
-            "0.0739836, 0.191834, 0.494337, 1.35054" \
+            "0.0524772, 0.189926, 0.494487, 1.35072", \
+            "0.052481, 0.189962, 0.494412, 1.35069", \
+            "0.052757, 0.189965, 0.494493, 1.35072", \
+            "0.0718915, 0.191773, 0.494547, 1.3507" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.325203, 0.449996, 0.64047, 1.16829", \
-            "0.391873, 0.517264, 0.708167, 1.23598", \
-            "0.520737, 0.646981, 0.838119, 1.36596", \
-            "0.790567, 0.916794, 1.10785, 1.63576" \
+            "0.331504, 0.455777, 0.646196, 1.17411", \
+            "0.398083, 0.522923, 0.713707, 1.24163", \
+            "0.526786, 0.652405, 0.843429, 1.37138", \
+            "0.798052, 0.923676, 1.11467, 1.64261" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0345153, 0.167119, 0.421216, 1.13691", \
-            "0.0345148, 0.167365, 0.421167, 1.13689", \
-            "0.0344852, 0.167461, 0.421204, 1.13689", \
-            "0.0346604, 0.167201, 0.42124, 1.13692" \
+            "0.0340902, 0.166827, 0.42063, 1.13634", \
+            "0.0340905, 0.166825, 0.42063, 1.13633", \
+            "0.0340497, 0.166538, 0.420643, 1.13634", \
+            "0.034198, 0.16692, 0.420643, 1.13631" \
           );
         }
       }
@@ -173,40 +173,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.350307, 0.482562, 0.691964, 1.28193", \
-            "0.418209, 0.551824, 0.762236, 1.35221", \
-            "0.681387, 0.817552, 1.0289, 1.61949", \
-            "1.82559, 1.96877, 2.17886, 2.76897" \
+            "0.349726, 0.482413, 0.691654, 1.28134", \
+            "0.417557, 0.551499, 0.761765, 1.35146", \
+            "0.682604, 0.819239, 1.03074, 1.62146", \
+            "1.82651, 1.97136, 2.18176, 2.77194" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0537705, 0.189908, 0.494355, 1.35059", \
-            "0.0537754, 0.189947, 0.494353, 1.35059", \
-            "0.0551183, 0.190013, 0.494358, 1.35058", \
-            "0.0739836, 0.191834, 0.494338, 1.35054" \
+            "0.0524772, 0.189926, 0.494505, 1.35072", \
+            "0.052481, 0.189962, 0.494501, 1.35072", \
+            "0.0536602, 0.19007, 0.494506, 1.35072", \
+            "0.0718915, 0.191773, 0.494547, 1.3507" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.325203, 0.449996, 0.64047, 1.16829", \
-            "0.391873, 0.517264, 0.708167, 1.23598", \
-            "0.520737, 0.646981, 0.838119, 1.36596", \
-            "0.790567, 0.916794, 1.10785, 1.63576" \
+            "0.331504, 0.455777, 0.646196, 1.17411", \
+            "0.398083, 0.522923, 0.713707, 1.24163", \
+            "0.526786, 0.652405, 0.843429, 1.37138", \
+            "0.798052, 0.923676, 1.11467, 1.64261" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0345153, 0.167119, 0.421216, 1.13691", \
-            "0.0345148, 0.167365, 0.421167, 1.13689", \
-            "0.0344852, 0.167461, 0.421204, 1.1369", \
-            "0.0346604, 0.167201, 0.42124, 1.13692" \
+            "0.0340902, 0.166827, 0.42063, 1.13634", \
+            "0.0340905, 0.166825, 0.42063, 1.13633", \
+            "0.0340497, 0.166538, 0.420643, 1.13634", \
+            "0.034198, 0.16692, 0.420643, 1.13631" \
           );
         }
       }
@@ -220,40 +220,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.311133, 0.442401, 0.651484, 1.24171", \
-            "0.379607, 0.513663, 0.72434, 1.31456", \
-            "0.523308, 0.660159, 0.871402, 1.46165", \
-            "0.798601, 0.935499, 1.14707, 1.73736" \
+            "0.316993, 0.449255, 0.65855, 1.24875", \
+            "0.384786, 0.518945, 0.729494, 1.3197", \
+            "0.532685, 0.670504, 0.882028, 1.47229", \
+            "0.814862, 0.952444, 1.16414, 1.75443" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0531229, 0.189898, 0.49435, 1.35059", \
-            "0.053133, 0.189848, 0.494351, 1.35059", \
-            "0.0540526, 0.189899, 0.494354, 1.35059", \
-            "0.0538696, 0.189959, 0.494355, 1.35049" \
+            "0.0515679, 0.189818, 0.494443, 1.3507", \
+            "0.0515776, 0.189872, 0.494437, 1.35069", \
+            "0.052557, 0.189967, 0.494364, 1.35066", \
+            "0.05248, 0.190016, 0.49448, 1.35063" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.287285, 0.409416, 0.598824, 1.12641", \
-            "0.357732, 0.483268, 0.674033, 1.20165", \
-            "0.610985, 0.736313, 0.926963, 1.45461", \
-            "1.52685, 1.65258, 1.84318, 2.37089" \
+            "0.29437, 0.415942, 0.605092, 1.1326", \
+            "0.364348, 0.489282, 0.679815, 1.2073", \
+            "0.61766, 0.742372, 0.932853, 1.46034", \
+            "1.537, 1.6623, 1.85271, 2.38026" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0345144, 0.16742, 0.421172, 1.13689", \
-            "0.0345099, 0.16734, 0.421237, 1.13692", \
-            "0.0345848, 0.167136, 0.421225, 1.13692", \
-            "0.0362179, 0.167868, 0.421294, 1.13692" \
+            "0.0340853, 0.166508, 0.420636, 1.13634", \
+            "0.0340897, 0.166847, 0.420609, 1.13633", \
+            "0.0341634, 0.16685, 0.420536, 1.13631", \
+            "0.035831, 0.167172, 0.420573, 1.1363" \
           );
         }
       }
@@ -267,40 +267,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.271971, 0.406512, 0.616752, 1.20698", \
-            "0.258421, 0.394795, 0.606268, 1.19656", \
-            "0.24829, 0.387271, 0.598509, 1.18881", \
-            "0.114484, 0.260602, 0.470733, 1.06065" \
+            "0.271435, 0.406585, 0.616886, 1.20708", \
+            "0.25493, 0.391673, 0.603208, 1.19345", \
+            "0.24532, 0.384992, 0.596384, 1.18665", \
+            "0.111735, 0.259269, 0.46976, 1.05976" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0537637, 0.189904, 0.49434, 1.35058", \
-            "0.0538312, 0.189834, 0.49434, 1.35058", \
-            "0.0607471, 0.190486, 0.494305, 1.35056", \
-            "0.0765981, 0.192512, 0.494572, 1.35044" \
+            "0.052464, 0.189938, 0.494482, 1.35071", \
+            "0.052411, 0.189966, 0.494494, 1.35072", \
+            "0.0589257, 0.190552, 0.494476, 1.35071", \
+            "0.0742531, 0.192606, 0.494702, 1.35058" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.156658, 0.279007, 0.469074, 0.996587", \
-            "0.238015, 0.361808, 0.552136, 1.0797", \
-            "0.471523, 0.599906, 0.790659, 1.31823", \
-            "1.1702, 1.31526, 1.50755, 2.03632" \
+            "0.156461, 0.278117, 0.468008, 0.995427", \
+            "0.238247, 0.361342, 0.551427, 1.07888", \
+            "0.472125, 0.599884, 0.790447, 1.31789", \
+            "1.17167, 1.31613, 1.50829, 2.03691" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0324487, 0.166682, 0.421072, 1.13687", \
-            "0.0324412, 0.166502, 0.421154, 1.13689", \
-            "0.0387157, 0.168188, 0.421276, 1.13688", \
-            "0.0573214, 0.180538, 0.427248, 1.14022" \
+            "0.0319925, 0.166149, 0.420504, 1.13618", \
+            "0.0319916, 0.165966, 0.420543, 1.13618", \
+            "0.0380016, 0.16757, 0.420683, 1.13618", \
+            "0.0557697, 0.179404, 0.426238, 1.13929" \
           );
         }
       }
@@ -312,40 +312,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.311133, 0.442401, 0.651484, 1.24171", \
-            "0.379607, 0.513663, 0.72434, 1.31456", \
-            "0.523308, 0.660159, 0.871402, 1.46165", \
-            "0.798601, 0.935499, 1.14707, 1.73736" \
+            "0.316993, 0.449255, 0.65855, 1.24875", \
+            "0.384786, 0.518945, 0.729494, 1.3197", \
+            "0.532685, 0.670504, 0.882028, 1.47229", \
+            "0.814862, 0.952444, 1.16414, 1.75443" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0537637, 0.189904, 0.49435, 1.35059", \
-            "0.0538312, 0.189848, 0.494351, 1.35059", \
-            "0.0607471, 0.190486, 0.494354, 1.35059", \
-            "0.0765981, 0.192512, 0.494572, 1.35049" \
+            "0.052464, 0.189938, 0.494482, 1.35071", \
+            "0.052411, 0.189966, 0.494494, 1.35072", \
+            "0.0589257, 0.190552, 0.494476, 1.35071", \
+            "0.0742531, 0.192606, 0.494702, 1.35063" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.287285, 0.409416, 0.598824, 1.12641", \
-            "0.357732, 0.483268, 0.674033, 1.20165", \
-            "0.610985, 0.736313, 0.926963, 1.45461", \
-            "1.52685, 1.65258, 1.84318, 2.37089" \
+            "0.29437, 0.415942, 0.605092, 1.1326", \
+            "0.364348, 0.489282, 0.679815, 1.2073", \
+            "0.61766, 0.742372, 0.932853, 1.46034", \
+            "1.537, 1.6623, 1.85271, 2.38026" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0345144, 0.16742, 0.421172, 1.13689", \
-            "0.0345099, 0.16734, 0.421237, 1.13692", \
-            "0.0387157, 0.168188, 0.421276, 1.13692", \
-            "0.0573214, 0.180538, 0.427248, 1.14022" \
+            "0.0340853, 0.166508, 0.420636, 1.13634", \
+            "0.0340897, 0.166847, 0.420609, 1.13633", \
+            "0.0380016, 0.16757, 0.420683, 1.13631", \
+            "0.0557697, 0.179404, 0.426238, 1.13929" \
           );
         }
       }
@@ -356,20 +356,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0167428, 0.0167619, 0.0167898, 0.0168478", \
-            "0.0164429, 0.0164844, 0.0165569, 0.0165537", \
-            "0.0168431, 0.0169988, 0.0171962, 0.0172037", \
-            "0.0194752, 0.0195471, 0.0196548, 0.0196732" \
+            "0.0172697, 0.0172331, 0.0171858, 0.017161", \
+            "0.0168958, 0.0169147, 0.0169157, 0.0168249", \
+            "0.0173066, 0.0174491, 0.0175874, 0.0175097", \
+            "0.0199464, 0.0200149, 0.0200832, 0.0200284" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0134496, 0.0136716, 0.0136147, 0.0135994", \
-            "0.0144486, 0.0150283, 0.0150902, 0.0150737", \
-            "0.0195874, 0.0200275, 0.0200372, 0.0200111", \
-            "0.038834, 0.0392072, 0.0392815, 0.0392651" \
+            "0.0130193, 0.0131058, 0.0129673, 0.0129028", \
+            "0.014037, 0.0144728, 0.0144152, 0.0143424", \
+            "0.0192224, 0.0195605, 0.0194784, 0.0193771", \
+            "0.0386277, 0.0389326, 0.0389593, 0.0388638" \
           );
         }
       }
@@ -380,20 +380,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0094052, 0.00956516, 0.00973739, 0.00987088", \
-            "0.00921571, 0.00935708, 0.00955247, 0.00969196", \
-            "0.0098111, 0.00987163, 0.0100585, 0.0102172", \
-            "0.0158642, 0.0153746, 0.0154102, 0.0155269" \
+            "0.009761, 0.00991004, 0.010095, 0.0102633", \
+            "0.00956626, 0.0096884, 0.00989927, 0.010076", \
+            "0.0101486, 0.0101897, 0.0103609, 0.0105424", \
+            "0.0161364, 0.0156714, 0.0157066, 0.0158113" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0220893, 0.0224519, 0.0225642, 0.0227236", \
-            "0.0220037, 0.0224608, 0.0226113, 0.0227137", \
-            "0.0230531, 0.0235798, 0.0237568, 0.023867", \
-            "0.0275104, 0.0279832, 0.0281318, 0.0282405" \
+            "0.0220765, 0.0223639, 0.0224816, 0.0226779", \
+            "0.0219724, 0.0223675, 0.0225259, 0.0226596", \
+            "0.0230007, 0.0234558, 0.0236321, 0.0237706", \
+            "0.0275046, 0.0279149, 0.0280549, 0.0281848" \
           );
         }
       }
@@ -403,20 +403,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0167428, 0.0167619, 0.0167898, 0.0168478", \
-            "0.0164429, 0.0164844, 0.0165569, 0.0165537", \
-            "0.0168431, 0.0169988, 0.0171962, 0.0172037", \
-            "0.0194752, 0.0195471, 0.0196548, 0.0196732" \
+            "0.0172697, 0.0172331, 0.0171858, 0.017161", \
+            "0.0168958, 0.0169147, 0.0169157, 0.0168249", \
+            "0.0173066, 0.0174491, 0.0175874, 0.0175097", \
+            "0.0199464, 0.0200149, 0.0200832, 0.0200284" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0220893, 0.0224519, 0.0225642, 0.0227236", \
-            "0.0220037, 0.0224608, 0.0226113, 0.0227137", \
-            "0.0230531, 0.0235798, 0.0237568, 0.023867", \
-            "0.038834, 0.0392072, 0.0392815, 0.0392651" \
+            "0.0220765, 0.0223639, 0.0224816, 0.0226779", \
+            "0.0219724, 0.0223675, 0.0225259, 0.0226596", \
+            "0.0230007, 0.0234558, 0.0236321, 0.0237706", \
+            "0.0386277, 0.0389326, 0.0389593, 0.0388638" \
           );
         }
       }
@@ -427,20 +427,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0159767, 0.0159671, 0.0160518, 0.0161614", \
-            "0.0157612, 0.0158186, 0.0159125, 0.0159741", \
-            "0.0159701, 0.0160812, 0.016187, 0.0162557", \
-            "0.0177895, 0.017848, 0.0179976, 0.018088" \
+            "0.0163467, 0.0163503, 0.0163914, 0.0164746", \
+            "0.0161042, 0.0161481, 0.0162089, 0.0162465", \
+            "0.0162879, 0.0164546, 0.0165878, 0.0166361", \
+            "0.0180786, 0.0181355, 0.018282, 0.0183508" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.016794, 0.0171604, 0.0171903, 0.017227", \
-            "0.0171528, 0.0176051, 0.0177084, 0.0177452", \
-            "0.0229638, 0.0233661, 0.0234572, 0.023501", \
-            "0.0458431, 0.0461722, 0.0462919, 0.0463609" \
+            "0.0170167, 0.0173029, 0.0172898, 0.0172998", \
+            "0.0173201, 0.0176938, 0.0177552, 0.0177654", \
+            "0.0230994, 0.0234346, 0.0234894, 0.0235039", \
+            "0.0460696, 0.0463371, 0.0464302, 0.0464727" \
           );
         }
       }
@@ -451,20 +451,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00926126, 0.0093434, 0.00947459, 0.00953968", \
-            "0.00918254, 0.00928808, 0.00943607, 0.00951796", \
-            "0.010373, 0.0102844, 0.0104065, 0.0105112", \
-            "0.0159638, 0.0155135, 0.0155734, 0.0156865" \
+            "0.00968252, 0.00974192, 0.00984059, 0.00988288", \
+            "0.00957639, 0.00966488, 0.00979007, 0.00984436", \
+            "0.0107286, 0.0106405, 0.0107389, 0.0108184", \
+            "0.0163125, 0.0158723, 0.0159166, 0.0160093" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0161049, 0.0162721, 0.0162483, 0.016312", \
-            "0.0175331, 0.0181023, 0.0181619, 0.0181808", \
-            "0.0233806, 0.0238112, 0.0239508, 0.0240007", \
-            "0.0435185, 0.0436165, 0.0437787, 0.0438722" \
+            "0.0157151, 0.0158064, 0.0157473, 0.0157888", \
+            "0.0171811, 0.0176562, 0.0176721, 0.017669", \
+            "0.0230396, 0.0234135, 0.0235141, 0.0235356", \
+            "0.0431798, 0.0432584, 0.0433915, 0.0434538" \
           );
         }
       }
@@ -474,20 +474,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0159767, 0.0159671, 0.0160518, 0.0161614", \
-            "0.0157612, 0.0158186, 0.0159125, 0.0159741", \
-            "0.0159701, 0.0160812, 0.016187, 0.0162557", \
-            "0.0177895, 0.017848, 0.0179976, 0.018088" \
+            "0.0163467, 0.0163503, 0.0163914, 0.0164746", \
+            "0.0161042, 0.0161481, 0.0162089, 0.0162465", \
+            "0.0162879, 0.0164546, 0.0165878, 0.0166361", \
+            "0.0180786, 0.0181355, 0.018282, 0.0183508" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.016794, 0.0171604, 0.0171903, 0.017227", \
-            "0.0175331, 0.0181023, 0.0181619, 0.0181808", \
-            "0.0233806, 0.0238112, 0.0239508, 0.0240007", \
-            "0.0458431, 0.0461722, 0.0462919, 0.0463609" \
+            "0.0170167, 0.0173029, 0.0172898, 0.0172998", \
+            "0.0173201, 0.0176938, 0.0177552, 0.0177654", \
+            "0.0230994, 0.0234346, 0.0235141, 0.0235356", \
+            "0.0460696, 0.0463371, 0.0464302, 0.0464727" \
           );
         }
       }
@@ -495,16 +495,16 @@ library (snippass_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00392914;
-      rise_capacitance : 0.00392841;
-      fall_capacitance : 0.00392986;
+      capacitance : 0.00421478;
+      rise_capacitance : 0.00421294;
+      fall_capacitance : 0.00421661;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00891205;
-      rise_capacitance : 0.0061941;
-      fall_capacitance : 0.01163;
+      capacitance : 0.0089309;
+      rise_capacitance : 0.00617058;
+      fall_capacitance : 0.0116912;
     }
   }
   cell (leap_xor2_1) {
@@ -541,40 +541,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.358709, 0.52065, 0.779476, 1.51458", \
-            "0.422173, 0.584969, 0.848068, 1.58317", \
-            "0.717396, 0.881292, 1.14456, 1.87988", \
-            "1.899, 2.06735, 2.33012, 3.06551" \
+            "0.367427, 0.531143, 0.790413, 1.52532", \
+            "0.430173, 0.59394, 0.856869, 1.59181", \
+            "0.72554, 0.890309, 1.15359, 1.88876", \
+            "1.91228, 2.08144, 2.3441, 3.07944" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0580417, 0.232732, 0.613131, 1.67798", \
-            "0.0580481, 0.232659, 0.61308, 1.67797", \
-            "0.0582538, 0.232853, 0.613149, 1.67797", \
-            "0.0728966, 0.233435, 0.613047, 1.67796" \
+            "0.0595353, 0.233096, 0.613118, 1.67798", \
+            "0.0595423, 0.233092, 0.613191, 1.67801", \
+            "0.0597157, 0.232954, 0.613086, 1.67799", \
+            "0.0742609, 0.233695, 0.613192, 1.678" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.207172, 0.349179, 0.579067, 1.21849", \
-            "0.274245, 0.417637, 0.648467, 1.28785", \
-            "0.397781, 0.540411, 0.771109, 1.41057", \
-            "0.641494, 0.783792, 1.0143, 1.65386" \
+            "0.213216, 0.355805, 0.58538, 1.22473", \
+            "0.280276, 0.424136, 0.654768, 1.29406", \
+            "0.405633, 0.549011, 0.779542, 1.41892", \
+            "0.652162, 0.795199, 1.02571, 1.66517" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0311685, 0.195847, 0.507581, 1.37821", \
-            "0.0311762, 0.196063, 0.507581, 1.37821", \
-            "0.0312074, 0.195999, 0.507565, 1.37818", \
-            "0.0314339, 0.195866, 0.507561, 1.37812" \
+            "0.0316672, 0.196363, 0.507649, 1.37833", \
+            "0.0316667, 0.196271, 0.507651, 1.37833", \
+            "0.0317072, 0.196191, 0.507722, 1.37834", \
+            "0.0319255, 0.196293, 0.507534, 1.37807" \
           );
         }
       }
@@ -588,40 +588,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.374457, 0.532209, 0.792741, 1.52841", \
-            "0.441831, 0.603006, 0.865442, 1.60111", \
-            "0.582684, 0.748137, 1.01197, 1.74749", \
-            "0.840315, 1.00608, 1.26976, 2.00532" \
+            "0.385583, 0.544858, 0.805756, 1.54169", \
+            "0.452785, 0.61451, 0.876917, 1.61283", \
+            "0.595788, 0.761941, 1.02584, 1.76158", \
+            "0.858536, 1.02516, 1.2889, 2.02466" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0575781, 0.232844, 0.613066, 1.67795", \
-            "0.0575774, 0.232549, 0.613027, 1.67796", \
-            "0.0601197, 0.232898, 0.613079, 1.67795", \
-            "0.0602254, 0.232934, 0.613275, 1.67817" \
+            "0.059103, 0.23301, 0.613194, 1.67801", \
+            "0.0591109, 0.233032, 0.613194, 1.678", \
+            "0.0610344, 0.232976, 0.613197, 1.67801", \
+            "0.0615504, 0.233106, 0.613429, 1.6783" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.230108, 0.370704, 0.601048, 1.24093", \
-            "0.296364, 0.439751, 0.670617, 1.31051", \
-            "0.510386, 0.652905, 0.883143, 1.52299", \
-            "1.21773, 1.35991, 1.5901, 2.22991" \
+            "0.231582, 0.373129, 0.603724, 1.24378", \
+            "0.29791, 0.442192, 0.673275, 1.31338", \
+            "0.511622, 0.654969, 0.885399, 1.52545", \
+            "1.21933, 1.36237, 1.59268, 2.23268" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0328803, 0.196365, 0.507616, 1.37834", \
-            "0.0328877, 0.196342, 0.507639, 1.37834", \
-            "0.0332843, 0.196441, 0.507608, 1.37834", \
-            "0.0338802, 0.19653, 0.507671, 1.37838" \
+            "0.0334047, 0.196684, 0.507646, 1.37847", \
+            "0.0334041, 0.196533, 0.50768, 1.37847", \
+            "0.0337863, 0.196827, 0.507641, 1.37846", \
+            "0.034377, 0.196748, 0.507884, 1.37858" \
           );
         }
       }
@@ -633,40 +633,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.374457, 0.532209, 0.792741, 1.52841", \
-            "0.441831, 0.603006, 0.865442, 1.60111", \
-            "0.717396, 0.881292, 1.14456, 1.87988", \
-            "1.899, 2.06735, 2.33012, 3.06551" \
+            "0.385583, 0.544858, 0.805756, 1.54169", \
+            "0.452785, 0.61451, 0.876917, 1.61283", \
+            "0.72554, 0.890309, 1.15359, 1.88876", \
+            "1.91228, 2.08144, 2.3441, 3.07944" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0580417, 0.232844, 0.613131, 1.67798", \
-            "0.0580481, 0.232659, 0.61308, 1.67797", \
-            "0.0601197, 0.232898, 0.613149, 1.67797", \
-            "0.0728966, 0.233435, 0.613275, 1.67817" \
+            "0.0595353, 0.233096, 0.613194, 1.67801", \
+            "0.0595423, 0.233092, 0.613194, 1.67801", \
+            "0.0610344, 0.232976, 0.613197, 1.67801", \
+            "0.0742609, 0.233695, 0.613429, 1.6783" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.230108, 0.370704, 0.601048, 1.24093", \
-            "0.296364, 0.439751, 0.670617, 1.31051", \
-            "0.510386, 0.652905, 0.883143, 1.52299", \
-            "1.21773, 1.35991, 1.5901, 2.22991" \
+            "0.231582, 0.373129, 0.603724, 1.24378", \
+            "0.29791, 0.442192, 0.673275, 1.31338", \
+            "0.511622, 0.654969, 0.885399, 1.52545", \
+            "1.21933, 1.36237, 1.59268, 2.23268" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0328803, 0.196365, 0.507616, 1.37834", \
-            "0.0328877, 0.196342, 0.507639, 1.37834", \
-            "0.0332843, 0.196441, 0.507608, 1.37834", \
-            "0.0338802, 0.19653, 0.507671, 1.37838" \
+            "0.0334047, 0.196684, 0.507649, 1.37847", \
+            "0.0334041, 0.196533, 0.50768, 1.37847", \
+            "0.0337863, 0.196827, 0.507722, 1.37846", \
+            "0.034377, 0.196748, 0.507884, 1.37858" \
           );
         }
       }
@@ -680,40 +680,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.27475, 0.434119, 0.695094, 1.43046", \
-            "0.286476, 0.450375, 0.713858, 1.44931", \
-            "0.303454, 0.469276, 0.732793, 1.46828", \
-            "0.223444, 0.395487, 0.65815, 1.39352" \
+            "0.282296, 0.442836, 0.703849, 1.43927", \
+            "0.292809, 0.45767, 0.721141, 1.4566", \
+            "0.310985, 0.477637, 0.741068, 1.4766", \
+            "0.232932, 0.405848, 0.668478, 1.4038" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0575208, 0.232824, 0.613042, 1.67796", \
-            "0.0574662, 0.23274, 0.613148, 1.67798", \
-            "0.0630398, 0.233055, 0.613058, 1.67795", \
-            "0.0782668, 0.234018, 0.613253, 1.67788" \
+            "0.0590545, 0.232909, 0.613182, 1.67801", \
+            "0.0589745, 0.232984, 0.613149, 1.67798", \
+            "0.0643303, 0.233091, 0.613179, 1.67801", \
+            "0.0798556, 0.234523, 0.613234, 1.67789" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.155186, 0.296371, 0.526303, 1.16595", \
-            "0.232742, 0.373665, 0.603612, 1.24326", \
-            "0.461208, 0.606985, 0.837444, 1.47707", \
-            "1.1399, 1.29987, 1.53112, 2.17161" \
+            "0.157766, 0.299654, 0.529685, 1.16935", \
+            "0.235337, 0.377082, 0.607101, 1.24678", \
+            "0.464662, 0.611208, 0.841731, 1.48142", \
+            "1.14543, 1.30674, 1.53818, 2.17885" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0311668, 0.195925, 0.507443, 1.3782", \
-            "0.0311757, 0.196013, 0.507568, 1.37819", \
-            "0.0371675, 0.197289, 0.507633, 1.37821", \
-            "0.0540561, 0.205829, 0.511943, 1.38052" \
+            "0.0316653, 0.196131, 0.507653, 1.3783", \
+            "0.0316713, 0.196161, 0.507714, 1.37833", \
+            "0.0376333, 0.1975, 0.507728, 1.37834", \
+            "0.0549025, 0.206548, 0.512236, 1.38078" \
           );
         }
       }
@@ -727,40 +727,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.36441, 0.524017, 0.785171, 1.52058", \
-            "0.430118, 0.59265, 0.855573, 1.59098", \
-            "0.563536, 0.728382, 0.992139, 1.72754", \
-            "0.82533, 0.990036, 1.25366, 1.98914" \
+            "0.372242, 0.532894, 0.794082, 1.5295", \
+            "0.437629, 0.601011, 0.864007, 1.59941", \
+            "0.571244, 0.737032, 1.00078, 1.73623", \
+            "0.83234, 0.998046, 1.26158, 1.9971" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0580376, 0.232615, 0.613146, 1.67798", \
-            "0.058044, 0.232844, 0.613148, 1.67797", \
-            "0.0587771, 0.232722, 0.613073, 1.67795", \
-            "0.0586601, 0.232692, 0.613035, 1.67794" \
+            "0.0595324, 0.233091, 0.613105, 1.67799", \
+            "0.0595383, 0.232921, 0.613097, 1.67799", \
+            "0.0603318, 0.233114, 0.613172, 1.67801", \
+            "0.0601333, 0.233125, 0.613133, 1.67796" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.255244, 0.394614, 0.623807, 1.26349", \
-            "0.329493, 0.472429, 0.703006, 1.34266", \
-            "0.583289, 0.725872, 0.956236, 1.5959", \
-            "1.48212, 1.62488, 1.8551, 2.49483" \
+            "0.258665, 0.398882, 0.62816, 1.26788", \
+            "0.33274, 0.476518, 0.707168, 1.34687", \
+            "0.586272, 0.729696, 0.960119, 1.59985", \
+            "1.48542, 1.62902, 1.85929, 2.49908" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0328825, 0.196297, 0.507606, 1.37834", \
-            "0.0328829, 0.196362, 0.507636, 1.37831", \
-            "0.0330538, 0.196352, 0.507659, 1.37834", \
-            "0.034622, 0.196658, 0.507574, 1.37835" \
+            "0.0334101, 0.196451, 0.507586, 1.37846", \
+            "0.0333999, 0.196507, 0.50773, 1.37847", \
+            "0.0335645, 0.196585, 0.507706, 1.37847", \
+            "0.0351376, 0.196803, 0.507646, 1.37847" \
           );
         }
       }
@@ -772,40 +772,40 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.36441, 0.524017, 0.785171, 1.52058", \
-            "0.430118, 0.59265, 0.855573, 1.59098", \
-            "0.563536, 0.728382, 0.992139, 1.72754", \
-            "0.82533, 0.990036, 1.25366, 1.98914" \
+            "0.372242, 0.532894, 0.794082, 1.5295", \
+            "0.437629, 0.601011, 0.864007, 1.59941", \
+            "0.571244, 0.737032, 1.00078, 1.73623", \
+            "0.83234, 0.998046, 1.26158, 1.9971" \
           );
         }
         rise_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0580376, 0.232824, 0.613146, 1.67798", \
-            "0.058044, 0.232844, 0.613148, 1.67798", \
-            "0.0630398, 0.233055, 0.613073, 1.67795", \
-            "0.0782668, 0.234018, 0.613253, 1.67794" \
+            "0.0595324, 0.233091, 0.613182, 1.67801", \
+            "0.0595383, 0.232984, 0.613149, 1.67799", \
+            "0.0643303, 0.233114, 0.613179, 1.67801", \
+            "0.0798556, 0.234523, 0.613234, 1.67796" \
           );
         }
         cell_fall (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.255244, 0.394614, 0.623807, 1.26349", \
-            "0.329493, 0.472429, 0.703006, 1.34266", \
-            "0.583289, 0.725872, 0.956236, 1.5959", \
-            "1.48212, 1.62488, 1.8551, 2.49483" \
+            "0.258665, 0.398882, 0.62816, 1.26788", \
+            "0.33274, 0.476518, 0.707168, 1.34687", \
+            "0.586272, 0.729696, 0.960119, 1.59985", \
+            "1.48542, 1.62902, 1.85929, 2.49908" \
           );
         }
         fall_transition (snippass_delay_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0328825, 0.196297, 0.507606, 1.37834", \
-            "0.0328829, 0.196362, 0.507636, 1.37831", \
-            "0.0371675, 0.197289, 0.507659, 1.37834", \
-            "0.0540561, 0.205829, 0.511943, 1.38052" \
+            "0.0334101, 0.196451, 0.507653, 1.37846", \
+            "0.0333999, 0.196507, 0.50773, 1.37847", \
+            "0.0376333, 0.1975, 0.507728, 1.37847", \
+            "0.0549025, 0.206548, 0.512236, 1.38078" \
           );
         }
       }
@@ -816,20 +816,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0143028, 0.0146809, 0.0145699, 0.014532", \
-            "0.0145945, 0.0147058, 0.0147402, 0.0147083", \
-            "0.0163643, 0.0164207, 0.0164955, 0.0165056", \
-            "0.0251634, 0.0248558, 0.0249255, 0.0249956" \
+            "0.0146342, 0.0150611, 0.0149335, 0.0148596", \
+            "0.0148552, 0.0149423, 0.0149622, 0.0148943", \
+            "0.0165907, 0.0166314, 0.0167115, 0.0167", \
+            "0.0254008, 0.0250846, 0.0251475, 0.025214" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0189279, 0.0192598, 0.0191865, 0.0191942", \
-            "0.0188917, 0.0192966, 0.0192432, 0.0191751", \
-            "0.0199894, 0.0203876, 0.0203657, 0.0203637", \
-            "0.0244108, 0.0247656, 0.0247738, 0.0247529" \
+            "0.0194615, 0.0198025, 0.0196415, 0.0196257", \
+            "0.0193541, 0.0197432, 0.0196555, 0.0195588", \
+            "0.0204294, 0.0208584, 0.0208057, 0.0207906", \
+            "0.0248009, 0.0251804, 0.0251839, 0.0251547" \
           );
         }
       }
@@ -840,20 +840,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0118215, 0.0117274, 0.0117007, 0.0118584", \
-            "0.0116931, 0.0118154, 0.0119238, 0.0120071", \
-            "0.012166, 0.0122817, 0.0124179, 0.0124796", \
-            "0.0144672, 0.014521, 0.0146055, 0.0146336" \
+            "0.012245, 0.0121836, 0.0121879, 0.0123996", \
+            "0.0120922, 0.0122009, 0.0123306, 0.0124667", \
+            "0.012528, 0.0126451, 0.0127887, 0.01289", \
+            "0.0147957, 0.014838, 0.0149523, 0.015002" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0128474, 0.0131398, 0.0131515, 0.0131927", \
-            "0.0140906, 0.0145187, 0.0146168, 0.0146655", \
-            "0.021505, 0.0218592, 0.0219126, 0.0219477", \
-            "0.0473865, 0.0476504, 0.0476995, 0.0477204" \
+            "0.0129692, 0.0133133, 0.0133738, 0.0134531", \
+            "0.0141889, 0.0146609, 0.0148096, 0.0149024", \
+            "0.0215808, 0.0219649, 0.0220498, 0.0221295", \
+            "0.0474871, 0.0477696, 0.0478339, 0.047881" \
           );
         }
       }
@@ -863,20 +863,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0143028, 0.0146809, 0.0145699, 0.014532", \
-            "0.0145945, 0.0147058, 0.0147402, 0.0147083", \
-            "0.0163643, 0.0164207, 0.0164955, 0.0165056", \
-            "0.0251634, 0.0248558, 0.0249255, 0.0249956" \
+            "0.0146342, 0.0150611, 0.0149335, 0.0148596", \
+            "0.0148552, 0.0149423, 0.0149622, 0.0148943", \
+            "0.0165907, 0.0166314, 0.0167115, 0.0167", \
+            "0.0254008, 0.0250846, 0.0251475, 0.025214" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0189279, 0.0192598, 0.0191865, 0.0191942", \
-            "0.0188917, 0.0192966, 0.0192432, 0.0191751", \
-            "0.021505, 0.0218592, 0.0219126, 0.0219477", \
-            "0.0473865, 0.0476504, 0.0476995, 0.0477204" \
+            "0.0194615, 0.0198025, 0.0196415, 0.0196257", \
+            "0.0193541, 0.0197432, 0.0196555, 0.0195588", \
+            "0.0215808, 0.0219649, 0.0220498, 0.0221295", \
+            "0.0474871, 0.0477696, 0.0478339, 0.047881" \
           );
         }
       }
@@ -887,20 +887,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.00579927, 0.00590486, 0.00597071, 0.00599158", \
-            "0.00563935, 0.00571888, 0.00584461, 0.00587748", \
-            "0.00676262, 0.00669178, 0.00679472, 0.00685279", \
-            "0.0117103, 0.0113924, 0.0114495, 0.0115328" \
+            "0.00599703, 0.0061031, 0.00618791, 0.00621838", \
+            "0.00580099, 0.00587356, 0.00600901, 0.00605268", \
+            "0.00690121, 0.0068233, 0.00693752, 0.00700399", \
+            "0.0118174, 0.011488, 0.0115419, 0.0116288" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0171162, 0.0172132, 0.0170745, 0.0171135", \
-            "0.0184762, 0.0187917, 0.0187467, 0.0187339", \
-            "0.0241071, 0.0244685, 0.0245172, 0.0245136", \
-            "0.0432154, 0.0434033, 0.0434973, 0.0435252" \
+            "0.0174562, 0.0175812, 0.0174569, 0.0175028", \
+            "0.0188029, 0.0191495, 0.0191157, 0.0191095", \
+            "0.0244557, 0.024834, 0.0248961, 0.0249036", \
+            "0.0435874, 0.0437759, 0.0438801, 0.043919" \
           );
         }
       }
@@ -911,20 +911,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0158074, 0.0158095, 0.0158743, 0.0159456", \
-            "0.0156115, 0.0155964, 0.015645, 0.0156695", \
-            "0.0158038, 0.0159567, 0.0161235, 0.016154", \
-            "0.0175366, 0.0176083, 0.0177207, 0.0177644" \
+            "0.0160817, 0.0160834, 0.0161419, 0.0162228", \
+            "0.0158683, 0.0158406, 0.0158898, 0.0159239", \
+            "0.0160526, 0.0161814, 0.0163467, 0.0163868", \
+            "0.0177766, 0.017839, 0.0179463, 0.0179996" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0132254, 0.013516, 0.0134699, 0.013464", \
-            "0.0137038, 0.0140725, 0.0140973, 0.0140918", \
-            "0.0195287, 0.0198168, 0.0198076, 0.0197992", \
-            "0.04163, 0.0418965, 0.0419442, 0.041956" \
+            "0.0134121, 0.0137345, 0.0137051, 0.0137069", \
+            "0.0138586, 0.0142513, 0.0142905, 0.0142928", \
+            "0.0196568, 0.0199674, 0.0199733, 0.0199749", \
+            "0.0417687, 0.0420501, 0.0421086, 0.0421302" \
           );
         }
       }
@@ -934,20 +934,20 @@ library (snippass_typ_1p20V_25C) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0158074, 0.0158095, 0.0158743, 0.0159456", \
-            "0.0156115, 0.0155964, 0.015645, 0.0156695", \
-            "0.0158038, 0.0159567, 0.0161235, 0.016154", \
-            "0.0175366, 0.0176083, 0.0177207, 0.0177644" \
+            "0.0160817, 0.0160834, 0.0161419, 0.0162228", \
+            "0.0158683, 0.0158406, 0.0158898, 0.0159239", \
+            "0.0160526, 0.0161814, 0.0163467, 0.0163868", \
+            "0.0177766, 0.017839, 0.0179463, 0.0179996" \
           );
         }
         fall_power (snippass_power_4x4_71782) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.001, 0.039, 0.108, 0.3");
           values ( \
-            "0.0171162, 0.0172132, 0.0170745, 0.0171135", \
-            "0.0184762, 0.0187917, 0.0187467, 0.0187339", \
-            "0.0241071, 0.0244685, 0.0245172, 0.0245136", \
-            "0.0432154, 0.0434033, 0.0434973, 0.0435252" \
+            "0.0174562, 0.0175812, 0.0174569, 0.0175028", \
+            "0.0188029, 0.0191495, 0.0191157, 0.0191095", \
+            "0.0244557, 0.024834, 0.0248961, 0.0249036", \
+            "0.0435874, 0.0437759, 0.0438801, 0.043919" \
           );
         }
       }
@@ -955,16 +955,16 @@ library (snippass_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00477368;
-      rise_capacitance : 0.00477587;
-      fall_capacitance : 0.00477149;
+      capacitance : 0.00495446;
+      rise_capacitance : 0.00495675;
+      fall_capacitance : 0.00495218;
     }
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00851508;
-      rise_capacitance : 0.00605741;
-      fall_capacitance : 0.0109727;
+      capacitance : 0.00858572;
+      rise_capacitance : 0.00608721;
+      fall_capacitance : 0.0110842;
     }
   }
 }

@@ -2,8 +2,8 @@
 
 Stages per cell, each a plain function writing into build/<stage>/<cell>/:
   netlist -> layout -> drc -> lvs -> pex -> sim (+ leakage) -> liberty
-then library-wide: gds, abutment DRC, kit XOR, views (cdl, lef, lib, v, datasheets),
-figures.json. A failing stage raises StageError: the build stops with one line naming it.
+then library-wide: gds, abutment DRC, kit XOR, views (cdl, lef, lib, v, datasheets), the
+pin-access check of the LEF (OpenROAD, block/pin_access.py), figures.json. A failing stage raises StageError: the build stops with one line naming it.
 The block (OpenROAD) is a test of its own (tests/test_block.py, snippass/block/).
 `--install` copies the views into lib/ (the committed copies).
 The netlists and layouts of all cells come first, the layouts side by side (the placer is
@@ -40,6 +40,7 @@ from .logic.spec import CellSpec, function_expr, load_spec
 from .verify import (abut, bench, characterise, drc, kit_liberty, leakage, lvs, netmap, pex, sim, timing,
                      xor_kit)
 from .views import datasheet, lef, liberty, verilog
+from .block import pin_access
 
 # The library: the cells `make` ships (each measured against its kit cell, bench.KIT_CELL).
 CELLS = ("leap_xor2_1", "leap_xnor2_1")
@@ -248,6 +249,14 @@ def stage_library(results: list[CellResult], staged: Path) -> dict:
     problems = lef.check_lef(out / f"{LIB_NAME}.lef", gds)
     if problems:
         raise StageError(f"LEF check: {problems[0]}")
+    progress("library", "lef", f"{len(names)} macro" + "s" * (len(names) != 1), time.monotonic() - t0)
+    # every pin of every cell reachable by OpenROAD's detailed router, in every instance class
+    access = pin_access.check_pin_access(out / f"{LIB_NAME}.lef", names, kit.run_dir("pin_access", "library"))
+    access.require()
+    progress("library", "pin access", ", ".join(
+        f"{c} " + " ".join(f"{p}:{n}" for p, n in pins.items()) for c, pins in access.figures().items())
+        + f" (least access points per pin, at least {access.min_access_points})", access.seconds)
+    t0 = time.monotonic()
     # one max_capacitance per output, good at every corner
     max_cap = {r.name: liberty.max_capacitance_pf([r.timing[c] for c in CORNERS]) for r in results}
     for c in CORNERS:
@@ -261,10 +270,11 @@ def stage_library(results: list[CellResult], staged: Path) -> dict:
     figures = {"corners": list(CORNERS), "cells": {}}
     for r in results:
         fig = cell_figures(r)
+        fig["access_points"] = access.figures()[r.name]  # least over every instance class, per pin
         figures["cells"][r.name] = fig
         datasheet.write_datasheet(datasheet_info(r, fig), out / "datasheets" / f"{r.name}.md")
     write_text(staged / "figures.json", json.dumps(figures, indent=1, sort_keys=True) + "\n")
-    progress("library", "views", f"cdl, lef, {len(CORNERS)} liberty, verilog, {len(names)} datasheet"
+    progress("library", "views", f"cdl, {len(CORNERS)} liberty, verilog, {len(names)} datasheet"
              + "s" * (len(names) != 1), time.monotonic() - t0)
     return figures
 

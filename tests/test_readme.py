@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from snippass import build, kit
+from snippass.block import readme_flow
 
 README = kit.REPO / "README.md"
 CONFIG_MK = kit.REPO / "snippass" / "block" / "config.mk.in"
@@ -33,9 +34,9 @@ def commands(text: str) -> list[str]:
 
 
 def design_exports(text: str) -> dict[str, str]:
-    """`export NAME = value` lines of the "Use it in your design" code block."""
-    code = _code(_section(text, "Use it in your design"))
-    return {m.group(1): m.group(2).strip() for m in re.finditer(r"^export (\w+)\s*=\s*(.*)$", code, re.M)}
+    """`export NAME = value` lines of the "Use it in your design" code block, read as the
+    README flow reads them (snippass/block/readme_flow.py)."""
+    return readme_flow.howto_exports(text)
 
 
 def test_two_commands_are_two():

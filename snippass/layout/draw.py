@@ -20,7 +20,7 @@ from .bound import devices_of, width_bound
 from .geometry import Geometry, make_geometry
 from .grid import Frame, activ_rects, frame_of, problem_of
 from .place import ENGINE as PLACER, EXTRA_SITES, Dev, Placement, WEIGHT_PASS, least_sites, placements_at
-from .route import ENGINE as ROUTER, Problem, Routing, route
+from .route import ENGINE as ROUTER, Problem, Routing, is_access, route
 
 UM_DIGITS = 4  # um figures in reports: 0.1 nm, finer than the 5 nm grid
 LAYER_NAMES = {"m1": "Metal1", "poly": "GatPoly", "cont": "Cont", "m2": "Metal2", "via": "Via1"}
@@ -48,14 +48,13 @@ def _devs(netlist: Netlist) -> list[Dev]:
             for d in netlist.devices]
 
 
-def _pin_grid(g: Geometry) -> tuple[int, int]:
-    """The kit's pin lines: x = k*site (Metal1 tracks), y = k*Metal1 pitch of the tech LEF."""
-    return g.site, g.d(g.r.raw["tracks_tech_lef"]["Metal1"]["pitch_um"])
-
-
 def _shapes(p: Problem, used: dict[tuple, str]) -> dict[str, list[tuple[tuple, str, tuple]]]:
+    """The drawn shapes of a routing by layer: every used element but the virtual access
+    elements (room kept for the block router's via, route.py)."""
     out: dict[str, list] = {}
     for key, net in used.items():
+        if is_access(key):
+            continue
         for layer, rects in p.elements[key].shapes.items():
             for r in rects:
                 out.setdefault(layer, []).append((r, net, key))
@@ -69,30 +68,53 @@ def _region(items) -> kdb.Region:
     return reg.merged()
 
 
-def pin_piece(p: Problem, used: dict[tuple, str], net: str, pin_grid: tuple[int, int]):
-    """The Metal1 piece of an I/O net that crosses a pin-grid line in x and one in y, and a
-    point on it for the label: (polygon, (x, y)), or None."""
-    px, py = pin_grid
-    rects = [kdb.Box(*r) for k, n in sorted(used.items()) if n == net for r in p.elements[k].shapes.get("m1", [])]
-    for poly in kdb.Region(rects).merged().each():
-        box = poly.bbox()
-        inside = kdb.Region(poly)
-        # a line is crossed where a 1 dbu strip along it overlaps the piece
-        xs = [x for x in range(-(-box.left // px) * px, box.right, px)
-              if inside.overlapping(kdb.Region(kdb.Box(x, box.bottom, x + 1, box.top))).count()]
-        ys = [y for y in range(-(-box.bottom // py) * py, box.top, py)
-              if inside.overlapping(kdb.Region(kdb.Box(box.left, y, box.right, y + 1))).count()]
-        if xs and ys:
-            on = next(r for r in rects if inside.interacting(kdb.Region(r)).count())
-            return poly, (on.center().x, on.center().y)
-    return None
+CONDUCTORS = ("m1", "via", "m2")  # what a LEF port joins: Metal1, Via1, Metal2 (views/lef.py)
 
 
-def check_routing(p: Problem, used: dict[tuple, str], pin_grid: tuple[int, int]) -> list[tuple[str, list[tuple]]]:
-    """KLayout's space, width and area checks on the merged routed layers, and one Metal1
-    piece on the pin grid per I/O net present; each problem with the elements behind it."""
+def pin_piece(p: Problem, used: dict[tuple, str], net: str):
+    """The pin of an I/O net: the net's Metal1, Via1 and Metal2 joined to its access elements
+    (the block router lands there; the LEF port holds all of it, views/lef.py), drawn on one of
+    its Metal1 polygons; (polygon, label point), or None when the net has no access element,
+    they lie on pieces apart, or the piece has no Metal1."""
+    keys = sorted(k for k, n in used.items() if n == net and not is_access(k)
+                  and any(layer in p.elements[k].shapes for layer in CONDUCTORS))
+    stretches = [k for k, n in sorted(used.items()) if n == net and is_access(k)]
+    if not stretches:
+        return None
+    boxes = {k: [(layer, kdb.Box(*r)) for layer in CONDUCTORS for r in p.elements[k].shapes.get(layer, [])]
+             for k in keys}
+    root = {k: k for k in keys}
+
+    def find(k):
+        while root[k] != k:
+            root[k] = root[root[k]]
+            k = root[k]
+        return k
+
+    for i, a in enumerate(keys):
+        for b in keys[i + 1:]:
+            if any(la == lb and ba.touches(bb) for la, ba in boxes[a] for lb, bb in boxes[b]):
+                root[find(a)] = find(b)
+    homes = {find(e) for k in stretches for e in p.elements[k].needs}
+    if len(homes) != 1:
+        return None
+    home = homes.pop()
+    m1 = [box for k in keys if find(k) == home for layer, box in boxes[k] if layer == "m1"]
+    if not m1:
+        return None
+    poly = next(kdb.Region(m1).merged().each())
+    label = next(box for box in m1 if kdb.Region(poly).interacting(kdb.Region(box)).count()).center()
+    return poly, (label.x, label.y)
+
+
+def check_routing(p: Problem, used: dict[tuple, str]) -> list[tuple[str, list[tuple]]]:
+    """KLayout's space, width and area checks on the merged routed layers; then, for each
+    access element taken, the space and width checks again with its via drawn in (the via the
+    block router may drop there breaks no rule), and all of an I/O net's access elements on
+    one Metal1 piece, its pin. Each problem with the elements behind it."""
     problems = []
-    for layer, items in sorted(_shapes(p, used).items()):
+    drawn = _shapes(p, used)
+    for layer, items in sorted(drawn.items()):
         reg = _region(items)
 
         def keys_in(box: kdb.Box) -> list[tuple]:
@@ -113,9 +135,25 @@ def check_routing(p: Problem, used: dict[tuple, str], pin_grid: tuple[int, int])
                     inside = kdb.Region(poly)
                     keys = sorted({k for r, _, k in items if inside.interacting(kdb.Region(kdb.Box(*r))).count()})
                     problems.append((f"{layer} area", keys))
+    for acc in sorted(k for k in used if is_access(k)):
+        for layer, rects in sorted(p.elements[acc].shapes.items()):
+            items = drawn.get(layer, []) + [(r, used[acc], acc) for r in rects]
+            reg = _region(items)
+            via = kdb.Region([kdb.Box(*r) for r in rects])
+            found = []
+            if p.space.get(layer):
+                found += list(reg.space_check(p.space[layer]).each())
+            if layer in p.width:
+                found += list(reg.width_check(p.width[layer]).each())
+            for ep in found:
+                box = ep.bbox().enlarged(1, 1)
+                if not via.interacting(kdb.Region(box)).count():
+                    continue  # not the via's: the checks above report it
+                keys = sorted({k for r, _, k in items if kdb.Box(*r).touches(box)} | {acc})
+                problems.append((f"access {layer}", keys))
     for net in sorted(set(p.io_nets) & set(used.values())):
-        if pin_piece(p, used, net, pin_grid) is None:
-            problems.append((f"pin {net}", sorted(k for k, n in used.items() if n == net and "m1" in p.elements[k].shapes)))
+        if pin_piece(p, used, net) is None:
+            problems.append((f"access {net}", sorted(k for k, n in used.items() if n == net and is_access(k))))
     return problems
 
 
@@ -147,8 +185,8 @@ def _routed(netlist: Netlist, pl: Placement, blame: bool = False):
     fr = frame_of(pl, g, max(d.w_um for d in devs if d.row == "N"), max(d.w_um for d in devs if d.row == "P"))
     try:
         prob = problem_of(netlist.name, pl, g, fr, io_nets=tuple(netlist.inputs) + tuple(netlist.outputs),
-                          pass_nets=tuple(netlist.pass_nodes), pin_grid=_pin_grid(g))
-        rt = route(prob, lambda used: check_routing(prob, used, _pin_grid(g)), blame=blame)
+                          pass_nets=tuple(netlist.pass_nodes))
+        rt = route(prob, lambda used: check_routing(prob, used), blame=blame)
     except StageError as e:
         return {"error": str(e), **getattr(e, "stats", {})}
     return fr, prob, rt
@@ -222,10 +260,11 @@ def _devices(p: _Painter, g: Geometry, pl: Placement, fr: Frame) -> None:
 
 
 def _pins(p: _Painter, prob: Problem, rt: Routing, netlist: Netlist, g: Geometry) -> dict:
-    """Each I/O net's pin: its Metal1 piece on the pin grid (check_routing made sure of one)."""
+    """Each I/O net's pin: the Metal1 piece holding its access elements (check_routing made
+    sure of one)."""
     pins = {}
     for net in tuple(netlist.inputs) + tuple(netlist.outputs):
-        poly, (x, y) = pin_piece(prob, rt.used, net, _pin_grid(g))
+        poly, (x, y) = pin_piece(prob, rt.used, net)
         p.regions.setdefault("Metal1.pin", kdb.Region()).insert(poly)
         p.label("Metal1.text", net, x, y)
         pins[net] = (x, y)

@@ -11,6 +11,11 @@ from every Activ, drops from the
 outermost tracks onto the rails (supplies only), horizontal Metal2 on every track with Via1
 to Metal1 (priced high: the router takes it only where Metal1 and poly cannot do). A net may use the grid over its own terminals'
 x span and one slot either side.
+Access elements (virtual, route.py): for each I/O net, the platform's Via1 swept along a
+vertical Metal1 edge or a horizontal run between two columns or gate centres; the block
+router's candidate via positions along a pin are its tracks and half-tracks (Metal1 in y,
+Metal2 in x, from the flow's make_tracks), so a stretch of length L holds at least
+floor(L / half-pitch) of them in any row phase.
 """
 from __future__ import annotations
 
@@ -23,6 +28,9 @@ from .route import CONTACT_COST, METAL2_COST, POLY_COST, VIA_COST, Element, Prob
 
 SPAN_MARGIN = 4   # x positions a net may reach beyond its terminals (one slot)
 METAL2 = True     # Metal2 and Via1 offered to the router (priced high: route.METAL2_COST)
+# Access points each I/O pin keeps for the block router in every row phase and orientation;
+# at least what the pin-access check (block/pin_access.py) asks of every pin.
+ACCESS_POINTS = 3
 
 
 @dataclass(frozen=True)
@@ -114,8 +122,15 @@ def _box(x: int, y: int, hw: int, hh: int) -> tuple[int, int, int, int]:
     return (x - hw, y - hh, x + hw, y + hh)
 
 
+def access_steps(g: Geometry) -> tuple[int, int]:
+    """Spacing of the block router's candidate via positions along a pin: its on- and
+    half-track positions, half the flow's Metal2 pitch in x and half its Metal1 pitch in y."""
+    tracks = g.r.raw["tracks_flow"]
+    return g.d(tracks["Metal2"]["x_pitch_um"]) // 2, g.d(tracks["Metal1"]["y_pitch_um"]) // 2
+
+
 def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tuple[str, ...],
-               pass_nets: tuple[str, ...], pin_grid: tuple[int, int]) -> Problem:
+               pass_nets: tuple[str, ...]) -> Problem:
     xs, ys = fr.xs, fr.ys
     m1h, ph, ch = g.m1_w // 2, g.poly_w // 2, g.cont // 2
     E: dict[tuple, Element] = {}
@@ -278,12 +293,7 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
             E["m2h", a, yi] = Element(("m2h", a, yi), {"m2": [(xs[a] - m2h, y - m2h, xs[b] + m2h, y + m2h)]},
                                       nets_at(a, b), needs=(("m2n", a, yi), ("m2n", b, yi)),
                                       cost=METAL2_COST * (xs[b] - xs[a]))
-    # pin grid lines crossed by each Metal1 element
-    px, py = pin_grid
-    for key, e in E.items():
-        if "m1" in e.shapes and key[0] not in ("rail", "drop"):
-            x0, y0, x1, y1 = e.shapes["m1"][0]
-            e.covers = (x1 // px * px >= x0, y1 // py * py >= y0)
+    _access(E, g, fr, nodes_on, io_nets)
 
     roots = {"VSS": ("rail", "VSS"), "VDD": ("rail", "VDD")}
     for key, e in E.items():
@@ -299,4 +309,91 @@ def problem_of(name: str, pl: Placement, g: Geometry, fr: Frame, *, io_nets: tup
               "m2": int(round(r.Mn_d / r.dbu_um ** 2))},
         cut_layers=("cont", "via"), nets=tuple(signal) + tuple(n for n in SUPPLIES if n in where and n not in signal),
         io_nets=io_nets, pass_nets=pass_nets, roots=roots, rail_space=g.m1_rail_space,
-        rails=(("rail", "VSS"), ("rail", "VDD")))
+        rails=(("rail", "VSS"), ("rail", "VDD")), access_points=ACCESS_POINTS)
+
+
+ACCESS_RUN = 2   # Metal1 / Metal2 segments one access element may span
+
+
+def _access(E: dict[tuple, Element], g: Geometry, fr: Frame, nodes_on: dict[int, list[int]],
+            io_nets: tuple[str, ...]) -> None:
+    """Access elements of the I/O nets (route.py).
+
+    On Metal1: one of the platform's Via1 swept along a run of one or two vertical edges or
+    horizontal segments (between columns and gate centres) of the net, its Metal1 along the
+    run (Via1_YY / Via1_YX on a vertical run, Via1_XX / Via1_XY on a horizontal one) and its
+    Metal2 either way (the block router tries each); ends from V1.c, V1.c1, Mn.c, M2.c1. The
+    via centre keeps back from the run's ends so that its Metal1 never passes the wire's own
+    end, and a run promises floor(room / step) access points. On Metal2: the net's own
+    horizontal Metal2 (part of its LEF pin), where a Via2 lands inside the wire (nothing on
+    Metal3 in a cell). Every shape stays half a spacing inside the cell's side edges, so that
+    a neighbour's metal may come as close as the rules let it."""
+    xs, ys, kinds = fr.xs, fr.ys, fr.kinds
+    step_x, step_y = access_steps(g)
+    r = g.r
+    vh, m1h = g.via // 2, g.m1_w // 2
+    m1_end, m1_side = vh + g.via_m1_end, vh + g.via_m1_side
+    m2_end, m2_side = vh + g.via_m2_end, g.m2_w // 2
+    back = max(0, m1_end - m1h)  # the via's Metal1 end no further than the wire's
+    inset = {"m1": round_up(g.m1_space // 2, g.grid), "m2": round_up(g.d(r.Mn_b) // 2, g.grid),
+             "via": round_up(g.d(r.V1_b) // 2, g.grid)}
+
+    def inside(shapes) -> bool:
+        return all(inset[layer] <= rect[0] and rect[2] <= fr.width - inset[layer]
+                   for layer, rects in shapes.items() for rect in rects)
+
+    def nets_of(run) -> tuple[str, ...]:
+        e0 = E[run[0]]
+        cands = (e0.fixed,) if e0.fixed else e0.nets
+        return tuple(n for n in cands if n in io_nets and all(
+            E[k].fixed == n or (not E[k].fixed and n in E[k].nets) for k in run))
+
+    def via_run(key, x0, y0, x1, y1, run, step):
+        # (x0, y0)-(x1, y1): the run's wire centre line; the via centre keeps `back` inside it
+        vertical = x0 == x1
+        length = (y1 - y0 if vertical else x1 - x0) - 2 * back
+        points, nets = length // step, nets_of(run)
+        if points <= 0 or not nets:
+            return
+        if vertical:
+            y0, y1 = y0 + back, y1 - back
+        else:
+            x0, x1 = x0 + back, x1 - back
+        m1x, m1y = (m1_side, m1_end) if vertical else (m1_end, m1_side)
+        for m2_dir, (m2x, m2y) in (("v", (m2_side, m2_end)), ("h", (m2_end, m2_side))):
+            shapes = {"m1": [(x0 - m1x, y0 - m1y, x1 + m1x, y1 + m1y)],
+                      "m2": [(x0 - m2x, y0 - m2y, x1 + m2x, y1 + m2y)],
+                      "via": [(x0 - vh, y0 - vh, x1 + vh, y1 + vh)]}
+            if inside(shapes):
+                E[key + (m2_dir,)] = Element(key + (m2_dir,), shapes, nets, needs=run, access_points=points)
+
+    for xi, x in enumerate(xs):
+        for yi in range(len(ys)):
+            for n in range(1, ACCESS_RUN + 1):
+                run = tuple(("v", xi, yj) for yj in range(yi, yi + n))
+                if all(k in E for k in run):
+                    via_run(("acc", "v", xi, yi, n), x, ys[yi], x, ys[yi + n], run, step_y)
+    for yi, y in enumerate(ys):
+        stops = [xi for xi in nodes_on[yi] if kinds[xi] != "q"]
+        for i, a in enumerate(stops):
+            for n in range(1, ACCESS_RUN + 1):
+                if i + n >= len(stops):
+                    break
+                b = stops[i + n]
+                run = tuple(("h", u, yi) for u in nodes_on[yi] if a <= u < b)
+                if all(k in E for k in run):
+                    via_run(("acc", "h", a, yi, n), xs[a], y, xs[b], y, run, step_x)
+    m2 = {(k[1], k[2]): k for k in E if k[0] == "m2h"}
+    for (a, yi), first in sorted(m2.items()):
+        run, y = [first], ys[yi]
+        while len(run) <= ACCESS_RUN:
+            b = E[run[-1]].needs[1][1]
+            room = xs[b] - xs[a] - 2 * max(0, m2_end - m2_side)  # the Via2's Metal2 end inside the wire
+            shapes = {"m2": [(xs[a] - m2_side, y - m2_side, xs[b] + m2_side, y + m2_side)]}
+            nets = nets_of(tuple(run))
+            if room // step_x > 0 and nets and inside(shapes):
+                key = ("acc", "m2", a, yi, len(run))
+                E[key] = Element(key, shapes, nets, needs=tuple(run), access_points=room // step_x)
+            if (b, yi) not in m2:
+                break
+            run.append(m2[b, yi])

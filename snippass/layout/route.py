@@ -14,11 +14,14 @@ The model (pure SAT, z3's finite-domain solver):
   - two elements closer than their layer's spacing carry one net (or one is unused); cuts
     (Cont, Via1) closer than their spacing are never both used; one net's elements closer than
     the spacing but apart are joined by an element touching both that leaves no notch;
-  - each I/O net's Metal1 crosses a pin-grid line in x (k*0.48 um) and one in y (k*0.42 um);
-    an I/O net's own Via1 and Metal2 join its LEF pin (views/lef.py), where the block router
-    may reach it too.
+  - each I/O net keeps room for the block router's Via1 (its pin model): access elements, each
+    the Metal1, Via1 and Metal2 of the platform's Via1 swept along a stretch of the net's
+    Metal1, are virtual (never drawn) but spaced from every other net like real metal; a net's
+    access elements must promise at least Problem.access_points access points, whatever the
+    track phase of the row it is placed in (grid.py). An I/O net's own Via1 and Metal2 join its
+    LEF pin (views/lef.py), where the block router may reach it too.
 What the model leaves open is checked on each result and turned into clauses before z3 solves
-again: a loop a path left beside it (forbidden), and KLayout's space, width, area and pin checks
+again: a loop a path left beside it (forbidden), and KLayout's space, width, area and access checks
 on the merged layers (the elements behind a violation are forbidden together, or a piece too
 small must grow); never by loosening a rule. Among legal routings the weighted wire length is
 lowered in bounded rounds: pass nodes weigh most, Metal2 and Via1 cost most (Metal1 first).
@@ -52,6 +55,11 @@ SECONDS_DIGITS = 3          # wall time in the statistics (not part of any outpu
 Rect = tuple[int, int, int, int]
 
 
+def is_access(key: tuple) -> bool:
+    """An access element: virtual room for the block router's Via1, never drawn."""
+    return key[0] == "acc"
+
+
 @dataclass
 class Element:
     key: tuple
@@ -60,7 +68,7 @@ class Element:
     fixed: str | None = None        # the net it carries whatever happens
     needs: tuple[tuple, ...] = ()   # elements that carry its net whenever it is used
     cost: int = 0                   # nm
-    covers: tuple[bool, bool] = (False, False)  # its Metal1 crosses a pin-grid x line, a y line
+    access_points: int = 0          # virtual: a Via1 landing stretch promising this many access points
 
 
 @dataclass
@@ -78,6 +86,7 @@ class Problem:
     roots: dict[str, tuple]         # net -> a fixed element of it
     rail_space: int = 0             # Metal1 to the rails (wide metal)
     rails: tuple[tuple, ...] = ()
+    access_points: int = 0          # access points each I/O net's access elements must promise
 
 
 @dataclass
@@ -132,15 +141,18 @@ class _Space:
                     break
                 if la != lb or ka == kb:
                     continue
+                both_access = is_access(ka) and is_access(kb)
                 gap = rect_gap(ra, rb)
                 space = p.rail_space if la == "m1" and (ka in p.rails or kb in p.rails) else p.space[la]
                 if gap == 0:
                     self.touch[ka].add(kb)
                     self.touch[kb].add(ka)
                 if gap < space:
+                    if la in p.cut_layers and both_access:
+                        continue  # one Via1 per pin: two landing stretches are never both taken
                     (self.cut_clash if la in p.cut_layers else self.clash)[ka].add(kb)
                     (self.cut_clash if la in p.cut_layers else self.clash)[kb].add(ka)
-                    if gap > 0 and la not in p.cut_layers:
+                    if gap > 0 and la not in p.cut_layers and not both_access:
                         self.near[ka].add(kb)
                         self.near[kb].add(ka)
         # one net's elements closer than a spacing: joined cleanly only by an element touching
@@ -150,7 +162,9 @@ class _Space:
         for a in E:
             for b in self.near[a]:
                 if b > a:
-                    self.joins[a, b] = [c for c in sorted(self.touch[a] & self.touch[b]) if self._clean(a, b, c)]
+                    # an access element is never drawn: it joins nothing
+                    self.joins[a, b] = [c for c in sorted(self.touch[a] & self.touch[b])
+                                        if not is_access(c) and self._clean(a, b, c)]
         # elements a net may never use: next to another net's fixed pieces
         self._allowed: dict[str, dict[tuple, bool]] = {}
         self.blocked: dict[str, set] = {n: set() for n in p.nets}
@@ -241,7 +255,7 @@ class _Model:
                     group_of[k] = ("group", n, i)
         edges: dict[tuple, tuple] = {}
         for key, e in E.items():
-            if e.fixed or key[0] in NODE_KINDS:
+            if e.fixed or key[0] in NODE_KINDS or is_access(key):
                 continue
             ends = tuple(dict.fromkeys(group_of.get(k, k) for k in e.needs))
             if len(ends) == 2:
@@ -273,6 +287,8 @@ class _Model:
                     if v not in incident:
                         add("false")  # an end nothing reaches
         for i, (key, e) in enumerate(E.items()):
+            if is_access(key):
+                continue  # below, once the elements it needs have their literals
             if e.fixed:
                 self.use[key] = {e.fixed: "true"}
                 self.used[key] = "true"
@@ -297,6 +313,24 @@ class _Model:
                     add(f"((_ at-most 1) {' '.join(lits.values())})")
             else:
                 self.used[key] = "false"
+        # access elements: taken by a net only where the net runs along the whole stretch
+        for i, (key, e) in enumerate(E.items()):
+            if not is_access(key):
+                continue
+            lits = {}
+            for n in nets:
+                if n not in p.io_nets or not sp.allowed(key, n):
+                    continue
+                a = new(f"a{i}_{net_no[n]}")
+                for k in e.needs:
+                    add(_or([_not(a), self.use[k].get(n, "false")]))
+                lits[n] = a
+            self.use[key] = lits
+            self.used[key] = new(f"used{i}") if lits else "false"
+            if lits:
+                add(f"(= {self.used[key]} {_or(list(lits.values()))})")
+                if len(lits) > 1:
+                    add(f"((_ at-most 1) {' '.join(lits.values())})")
         for key in E:
             for f in sorted(sp.clash[key]):
                 if f <= key:
@@ -315,10 +349,15 @@ class _Model:
                 for n in set(self.use[key]) & set(self.use[f]):
                     add(_or([_not(self.use[key][n]), _not(self.use[f][n])]
                             + [self.use[b].get(n, "false") for b in sp.joins[key, f]]))
+        # each I/O net: access elements promising at least p.access_points access points
         for n in p.io_nets:
-            if n in nets:
-                for axis in (0, 1):
-                    add(_or([self.use[k][n] for k, e in E.items() if e.covers[axis] and n in self.use[k]]))
+            if n in nets and p.access_points > 0:
+                terms = [(E[k].access_points, self.use[k][n]) for k in E if is_access(k) and n in self.use[k]]
+                if not terms:
+                    add("false")  # no room for the block router's via anywhere along the net
+                else:
+                    add(f"((_ pbge {p.access_points} {' '.join(str(w) for w, _ in terms)}) "
+                        f"{' '.join(l for _, l in terms)})")
         self.s.from_string("".join(f"(declare-const {v} Bool)" for v in names) + "".join(text))
 
     def var(self, lit: str) -> z3.BoolRef:
@@ -352,7 +391,7 @@ class _Model:
         """Pieces of a net apart from the one holding its root (loops a path left behind)."""
         out = []
         for n in self.nets:
-            comps = pieces(sorted(k for k, m in used.items() if m == n), self.sp.touch)
+            comps = pieces(sorted(k for k, m in used.items() if m == n and not is_access(k)), self.sp.touch)
             root = self.p.roots.get(n)
             out += [(n, c) for c in comps if root not in c]
         return out
@@ -391,14 +430,11 @@ def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple,
             stats["repairs"] += len(problems)
             for kind, keys in problems:
                 lits = [model.u(k, used[k]) for k in keys if not model.p.elements[k].fixed]
-                if kind.endswith(" area") or kind.startswith("pin "):
+                if kind.endswith(" area"):
                     # the piece grows by an element of its net and layer
-                    if kind.startswith("pin "):
-                        net, layer = kind.split()[1], "m1"
-                    else:
-                        net, layer = used[keys[0]], kind.split()[0]
+                    net, layer = used[keys[0]], kind.split()[0]
                     more = sorted({f for k in keys for f in model.sp.touch[k] if f not in keys and net in model.use[f]
-                                   and layer in model.p.elements[f].shapes})
+                                   and layer in model.p.elements[f].shapes and not is_access(f)})
                     model.s.add(z3.Or(*[z3.Not(x) for x in lits], *[model.u(f, net) for f in more]))
                 elif lits:
                     model.s.add(z3.Not(z3.And(*lits)))
@@ -411,7 +447,7 @@ def _legal(model: _Model, check_geometry, stats: dict, assume=()) -> dict[tuple,
 
 def route(p: Problem, check_geometry, *, blame: bool = False) -> Routing:
     """Route `p`. `check_geometry(used) -> [(kind, keys)]` judges drawn elements (KLayout
-    checks on the merged layers, and the I/O pins of the nets present). With `blame`, a
+    checks on the merged layers, and the access elements of the I/O nets present). With `blame`, a
     failure names the first net that cannot be connected alone (one more solve per net)."""
     t0 = time.monotonic()
     sp = _Space(p)

@@ -18,8 +18,8 @@ file alone fails CI.
 | `cell/leap_maj3_1` | not built yet: LEAP 3-input majority, drive 1 | issue 16 |
 | `cell/cpl_xor2_1` | not built yet: CPL XOR2, drive 1 | issue 16 |
 | `cell/cpl_fa_1` | not built yet: CPL full adder, drive 1 | issue 16 |
-| `width/leap_xor2_1` | 10 sites, over its bound 9 (kit sg13g2_xor2_1 8): no placement at 9 sites routes (z3 proves each of the placer's best 4 unroutable); the cell uses 0.844 um^2 of Metal2 | issue 17 |
-| `width/leap_xnor2_1` | 10 sites, over its bound 9 (kit sg13g2_xnor2_1 8): no placement at 9 sites routes (z3 proves each of the placer's best 4 unroutable); the cell uses 1.056 um^2 of Metal2 | issue 17 |
+| `width/leap_xor2_1` | 10 sites, over its bound 9 (kit sg13g2_xor2_1 8): no placement at 9 sites routes (z3 proves each of the placer's best 4 unroutable); the cell uses 1.114 um^2 of Metal2 | issue 17 |
+| `width/leap_xnor2_1` | 11 sites, over its bound 9 (kit sg13g2_xnor2_1 8): with room for the block router's via on every pin (3 access points in every row phase, issue 26) none of the placer's best 4 routes at 9 or 10 sites (z3 proves each unroutable); the cell uses 0.64 um^2 of Metal2 | issue 17 |
 | `cell/leap_xor2_2` | not built yet: LEAP XOR2, drive 2 | issue 16 |
 | `cell/leap_xor2_4` | not built yet: LEAP XOR2, drive 4 | issue 16 |
 | `cell/leap_xnor2_2` | not built yet: LEAP XNOR2, drive 2 | issue 16 |

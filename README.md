@@ -66,6 +66,12 @@ export DONT_USE_CELLS       = sg13g2_xor2_1 sg13g2_xnor2_1
   committed views in `lib/`. `lib/snippass.cdl` and `lib/snippass.v` are the CDL and Verilog
   models for LVS and gate-level simulation. The block test (`snippass/block/`) uses exactly these
   variables.
+- `tests/test_readme_flow.py` runs this how-to as a new user would (`snippass/block/readme_flow.py`):
+  it reads the block above from this README, adds only the design's own variables (name,
+  platform, Verilog, SDC, die and core, density, `OR_SEED`, `NUM_CORES`) and takes a small
+  behavioural design of XOR and XNOR words, where synthesis picks both shipped cells, from
+  Verilog to a routed `6_final.gds`; any `[ERROR` line (DRT-0073 among them), a shipped cell
+  missing from the final netlist or a detailed-route DRC count other than 0 fails it.
 
 ## What is shipped (`lib/`)
 
@@ -82,7 +88,7 @@ The library GDS is `build/gds/snippass.gds` (never committed).
 | cell | function | transistors | width | vs kit |
 |---|---|---|---|---|
 | `leap_xor2_1` | X = A ^ B | 11 (kit: 10) | 10 sites, 4.8 um, 18.14 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
-| `leap_xnor2_1` | Y = !(A ^ B) | 11 (kit: 10) | 10 sites, 4.8 um, 18.14 um^2 | `sg13g2_xnor2_1`: 8 sites, 14.52 um^2 |
+| `leap_xnor2_1` | Y = !(A ^ B) | 11 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xnor2_1`: 8 sites, 14.52 um^2 |
 
 Width beside the width bound (`snippass/layout/bound.py`: each row's gates at the rule table's
 minimum pitches with the fewest diffusion breaks, never above the kit's own width over its 79
@@ -92,7 +98,7 @@ row `width/<cell>`):
 | cell | width | bound | kit |
 |---|---|---|---|
 | `leap_xor2_1` | 10 | 9 | 8 |
-| `leap_xnor2_1` | 10 | 9 | 8 |
+| `leap_xnor2_1` | 11 | 9 | 8 |
 
 The first six cells (`leap_xor2_1`, `leap_xnor2_1`, `leap_mux2_1`, `leap_maj3_1`, `cpl_xor2_1`,
 `cpl_fa_1`) and the chapter's `leap_fg_1` have specs in `cells/`, chosen designs and a schematic
@@ -115,8 +121,10 @@ snippass/layout/           geometry.py (every coordinate derived from the table)
                            (OR-Tools CP-SAT: each device's slot and orientation, widths from
                            the bound up), grid.py (the routing elements of a placement),
                            route.py (z3: one path per net piece on Metal1/GatPoly/Metal2, every
-                           spacing as clauses, KLayout checks on the result turned into more
-                           clauses), draw.py (klayout.db), gds.py (stage I/O), bound.py (cell
+                           spacing as clauses, room for the block router's via on every pin,
+                           KLayout checks on the result turned into more clauses), draw.py
+                           (klayout.db; the pin is the piece holding that room), gds.py (stage
+                           I/O), bound.py (cell
                            width lower bound from the table) + kit_cells.py (never above the
                            kit's 79 logic cells)
 snippass/verify/           drc.py / lvs.py (kit decks; LVS verdict read from the log), abut.py
@@ -136,7 +144,10 @@ snippass/xcheck/           the independent bench (`make xcheck`): its own decks,
                            netlists (imports nothing of verify/ or views/)
 snippass/schematic.py      schematic check of every spec in cells/ beside its kit counterpart
 snippass/sizing_study.py   per-cell sizing scans (docs/sizing.md)
-snippass/block/            16-input parity tree through OpenROAD-flow-scripts, DRC + LVS of the GDS
+snippass/block/            flow.py + parity.py (16-input parity tree through OpenROAD-flow-scripts,
+                           DRC + LVS of the GDS), pin_access.py + pin_access_or.py (every pin of
+                           every cell through OpenROAD's pin access, in every instance class),
+                           readme_flow.py (the how-to above, run as a new user would)
 snippass/build.py          the `make` driver; snippass/limits.py holds the team's limits;
                            snippass/brief.py judges the brief's evidence (docs/brief.yaml) and
                            snippass/gaps.py prints and checks the gap list; snippass/fileio.py
@@ -211,6 +222,26 @@ S CO; `leap_maj3_1`: A B C -> X).
   characterisation stops when the standby rows it is given watch other nodes). The committed LEF
   keeps `SHAPE ABUTMENT` on every rail, checked on the file itself; a DRC report counts every
   item of every category.
+- Pin access (issue 26), a build stage after the LEF (`snippass/block/pin_access.py`, its
+  OpenROAD driver `pin_access_or.py`): OpenROAD's `pin_access` (the detailed router's, as
+  ORFS's global route runs it, Metal2 to Metal5 on the platform's tracks) on a design holding
+  every cell of the LEF once per instance class: 4 orientations (N and FN in N rows, FS and S in
+  FS rows: ORFS mirrors cells) x 8 row offsets to the Metal1 tracks x 7 site offsets to the
+  Metal2 tracks = 224 per cell, each under a name of its own so that its access points are read
+  alone, in rows abutting our cells and the kit's. A DRT-0073 (no access point), any other DRT
+  error or warning, or a signal pin with fewer than 3 access points in any class
+  (`MIN_ACCESS_POINTS`: the least that the kit's `sg13g2_inv_1`, `xor2_1`, `xnor2_1`, `mux2_1`
+  and `a21o_1` have in any class) stops the build, naming cell, pin and class; figures.json
+  records each pin's least (`access_points`). A damaged LEF copy with pin X of `leap_xor2_1`
+  shrunk under Metal2 must fail, naming it (`tests/test_block_pin_access.py`).
+  The router keeps the room: every I/O pin holds access elements (the platform's Via1 swept
+  along its Metal1, or its own Metal2) that promise `grid.ACCESS_POINTS` = 3 access points on
+  the flow's tracks and half-tracks in any row phase (`tests/test_layout_access.py`).
+  Least access points per pin over the 224 classes, measured by the check
+  (`python -m snippass.block.pin_access --lef L CELL...`, one-thread OpenROAD runs on 8 cores
+  of the `chip` machine): with `lib/snippass.lef` of commit 3e95bf5, `leap_xnor2_1` A had none
+  in 200 classes (2 in the other 24; B 3, Y 3) and `leap_xor2_1` A 3, B 3, X 3; with the LEF
+  of the commit that closes issue 26 every pin of both cells has 3.
 - Every gate (DRC count and exit code, LVS verdict, the Liberty, datasheet and xcheck
   tolerances, the leakage, stall and delay limits, settle thresholds, the block's slack and
   cell counts) has tests just inside and just past its limit, each side and each kind.
@@ -229,7 +260,9 @@ one thread per process (`set num_threads=1` in the `.spiceinit` beside each deck
 `nproc` processes at once; the kit's DRC runs `--mp=N --density_thr=1` (N processes of one
 thread, N + the one-thread LVS beside it <= `nproc`); after the layouts, cells build one after another;
 the flow's
-`OR_SEED` is fixed. GDS is written without timestamps.
+`OR_SEED` is fixed; the pin-access check deals its rows out over one-thread OpenROAD runs, one
+per core (a class's access points come from that instance alone, so the split changes no
+figure). GDS is written without timestamps.
 A second build gives byte-identical GDS, LEF and Liberty.
 
 ## Gap list

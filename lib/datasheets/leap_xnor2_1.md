@@ -8,8 +8,8 @@ LEAP pass-transistor cell, drive 1.
 
 | Pin | Direction | Use | Capacitance (pF) |
 |-----|-----------|-----|------------------|
-| A | input | signal | 0.00393 |
-| B | input | signal | 0.01163 |
+| A | input | signal | 0.00422 |
+| B | input | signal | 0.01169 |
 | Y | output | signal | - |
 | VDD | inout | power | - |
 | VSS | inout | ground | - |
@@ -19,8 +19,8 @@ LEAP pass-transistor cell, drive 1.
 | | leap_xnor2_1 | sg13g2_xnor2_1 (kit) |
 |---|---|---|
 | Transistors | 11 | 10 |
-| Width (sites of 0.48 um) | 10 | 8 |
-| Area (um^2) | 18.1440 | 14.5152 |
+| Width (sites of 0.48 um) | 11 | 8 |
+| Area (um^2) | 19.9584 | 14.5152 |
 
 ## Standby leakage per input vector (pW)
 
@@ -42,10 +42,10 @@ Limit 217.155 pW: **pass**
 
 | Vector | leap_xnor2_1 | sg13g2_xnor2_1 |
 |--------|------|------|
-| 00 | 422.852 | 271.973 |
+| 00 | 423.109 | 271.973 |
 | 01 | 1161.767 | 1055.448 |
 | 10 | 1161.615 | 1213.978 |
-| 11 | 560.733 | 856.231 |
+| 11 | 560.990 | 856.231 |
 | **worst** | 1161.767 | 1213.978 |
 
 Limit 1213.978 pW: **pass**
@@ -66,8 +66,8 @@ Limit 575.152 pW: **pass**
 
 | | leap_xnor2_1 | sg13g2_xnor2_1 |
 |---|---|---|
-| Rise (ns) | 0.5518 | 0.3374 |
-| Fall (ns) | 0.3418 | 0.2802 |
+| Rise (ns) | 0.5515 | 0.3374 |
+| Fall (ns) | 0.3417 | 0.2802 |
 
 ## Sign-off
 

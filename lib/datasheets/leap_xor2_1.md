@@ -8,8 +8,8 @@ LEAP pass-transistor cell, drive 1.
 
 | Pin | Direction | Use | Capacitance (pF) |
 |-----|-----------|-----|------------------|
-| A | input | signal | 0.00478 |
-| B | input | signal | 0.01097 |
+| A | input | signal | 0.00496 |
+| B | input | signal | 0.01108 |
 | X | output | signal | - |
 | VDD | inout | power | - |
 | VSS | inout | ground | - |
@@ -66,8 +66,8 @@ Limit 464.655 pW: **pass**
 
 | | leap_xor2_1 | sg13g2_xor2_1 |
 |---|---|---|
-| Rise (ns) | 0.5850 | 0.3566 |
-| Fall (ns) | 0.4176 | 0.2361 |
+| Rise (ns) | 0.5939 | 0.3566 |
+| Fall (ns) | 0.4241 | 0.2361 |
 
 ## Sign-off
 
