@@ -32,9 +32,9 @@ xcheck: $(STAMP)
 
 # Rebuild from source, check every spec at schematic level, re-simulate every committed Liberty
 # entry and datasheet/README figure on xcheck's own bench, then every test (the block
-# included); last the gap list, printed whatever happened and checked against the brief's
-# evidence and the measured figures (it fails when GAPS.md is not current both ways). The
-# first failure's status is the target's status.
+# included); last the gap list, printed whatever happened and checked against the release
+# plan's evidence and the measured figures (it fails when GAPS.md is not current both ways).
+# The first failure's status is the target's status.
 test: $(STAMP)
 	@rc=0; \
 	$(PY) -m snippass.build || rc=$$?; \

@@ -9,6 +9,19 @@ MACRO leap_xnor2_1
   SIZE 5.28 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.8 0.55 4.06 0.71 ;
+        RECT 3.85 0.71 4.01 1.05 ;
+        RECT 3.27 0.89 3.85 1.05 ;
+        RECT 3.27 1.05 3.43 2.39 ;
+        RECT 2.71 2.39 2.97 3.23 ;
+        RECT 2.97 2.39 3.43 2.55 ;
+    END
+  END Y
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -34,19 +47,6 @@ MACRO leap_xnor2_1
         RECT 0.725 1.965 0.88 2.175 ;
     END
   END B
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.8 0.55 4.06 0.71 ;
-        RECT 3.85 0.71 4.01 1.05 ;
-        RECT 3.27 0.89 3.85 1.05 ;
-        RECT 3.27 1.05 3.43 2.39 ;
-        RECT 2.71 2.39 2.97 3.23 ;
-        RECT 2.97 2.39 3.43 2.55 ;
-    END
-  END Y
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
@@ -138,6 +138,18 @@ MACRO leap_xor2_1
   SIZE 4.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.235 0.55 1.495 0.71 ;
+        RECT 1.285 0.71 1.445 2.36 ;
+        RECT 1.285 2.36 2.375 2.52 ;
+        RECT 2.375 2.36 2.535 2.73 ;
+        RECT 2.325 2.73 2.585 3.23 ;
+    END
+  END X
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -171,18 +183,6 @@ MACRO leap_xor2_1
         RECT 2.82 1.235 4.64 1.435 ;
     END
   END B
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.235 0.55 1.495 0.71 ;
-        RECT 1.285 0.71 1.445 2.36 ;
-        RECT 1.285 2.36 2.375 2.52 ;
-        RECT 2.375 2.36 2.535 2.73 ;
-        RECT 2.325 2.73 2.585 3.23 ;
-    END
-  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

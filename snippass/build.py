@@ -36,7 +36,7 @@ from .layout.draw import CellLayout
 from .layout.gds import layout_cell, merge_gds
 from .logic.netlist import Netlist, cell_netlist, write_cdl, write_cdl_library, write_spice
 from .logic.sizes import design_of
-from .logic.spec import CellSpec, function_expr, load_spec
+from .logic.spec import CellSpec, declared_pins, function_expr, load_spec
 from .verify import (abut, bench, characterise, drc, kit_liberty, leakage, lvs, netmap, pex, sim, timing,
                      xor_kit)
 from .views import datasheet, lef, liberty, verilog
@@ -46,6 +46,7 @@ from .block import pin_access
 CELLS = ("leap_xor2_1", "leap_xnor2_1")
 CORNERS = tuple(sim.CORNERS)  # every corner the benches know: the kit's 1.2 V corners
 LIB_NAME = "snippass"
+LEF_PIN = {"I": ("INPUT", "SIGNAL"), "O": ("OUTPUT", "SIGNAL")}  # *.PININFO letter -> LEF DIRECTION, USE
 FANOUT = 4
 
 
@@ -110,14 +111,17 @@ def stage_netlist(spec: CellSpec) -> tuple[Netlist, Path, Path]:
     return nl, cdl, spice
 
 
-def stage_signoff(name: str, gds: Path, cdl: Path) -> tuple[int, str]:
+def stage_signoff(spec: CellSpec, gds: Path, cdl: Path) -> tuple[int, str]:
     """Kit DRC and LVS of one cell, side by side (each its own run folder; LVS takes one core,
-    DRC the rest), each reported as it ends. Raises unless DRC is clean and LVS matches;
+    DRC the rest), each reported as it ends. LVS also checks the CDL's .SUBCKT line and
+    *.PININFO against the spec's declared pins. Raises unless DRC is clean and LVS matches;
     returns (DRC items, LVS verdict)."""
+    name = spec.name
     t0 = time.monotonic()
     with ThreadPoolExecutor(2) as ex:
         f_drc = ex.submit(drc.run_drc, gds, name, kit.run_dir("drc", name), cores=sim.cpu_slots() - 1)
-        f_lvs = ex.submit(lvs.run_lvs, gds, cdl, name, kit.run_dir("lvs", name))
+        f_lvs = ex.submit(lvs.run_lvs, gds, cdl, name, kit.run_dir("lvs", name),
+                          declared={name: declared_pins(spec)})
         for job in as_completed((f_drc, f_lvs)):
             r = job.result()
             if job is f_drc:
@@ -125,7 +129,8 @@ def stage_signoff(name: str, gds: Path, cdl: Path) -> tuple[int, str]:
                 if not r.clean:
                     raise StageError(r.summary())
             else:
-                progress(name, "lvs", "match" if r.match else "MISMATCH", time.monotonic() - t0)
+                progress(name, "lvs", "match" if r.match else "MISMATCH"
+                         + (f" ({'; '.join(r.port_problems)})" if r.port_problems else ""), time.monotonic() - t0)
                 if not r.match:
                     raise StageError(r.summary())
     return f_drc.result().errors, "match"
@@ -207,7 +212,7 @@ def stage_layouts(netlists: list[Netlist]) -> dict[str, tuple[Path, CellLayout]]
 
 def build_cell(name: str, nl: Netlist, cdl: Path, gds: Path, info: CellLayout) -> CellResult:
     spec = load_spec(name)
-    drc_items, lvs_verdict = stage_signoff(name, gds, cdl)
+    drc_items, lvs_verdict = stage_signoff(spec, gds, cdl)
     res = CellResult(name=name, kit_cell=bench.KIT_CELL[name], spec=spec, netlist=nl, cdl=cdl, gds=gds,
                      pex=stage_pex(nl, gds, cdl), width_um=info.width_um, height_um=info.height_um,
                      transistors=info.transistors, drc_items=drc_items, lvs=lvs_verdict,
@@ -242,9 +247,8 @@ def stage_library(results: list[CellResult], staged: Path) -> dict:
     progress("library", "kit xor", "no copy", time.monotonic() - t0)
     t0 = time.monotonic()
     write_cdl_library([r.netlist for r in results], out / f"{LIB_NAME}.cdl")
-    pin_dirs = {r.name: {**{p: ("INPUT", "SIGNAL") for p in r.spec.inputs},
-                         **{p: ("OUTPUT", "SIGNAL") for p in r.spec.outputs},
-                         "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")} for r in results}
+    pin_dirs = {r.name: {p: LEF_PIN[d] if d != "B" else ("INOUT", lef.RAIL_USES[p])
+                         for p, d in declared_pins(r.spec).items()} for r in results}
     lef.write_lef(gds, names, out / f"{LIB_NAME}.lef", pin_dirs)
     problems = lef.check_lef(out / f"{LIB_NAME}.lef", gds)
     if problems:
@@ -358,11 +362,11 @@ def datasheet_info(r: CellResult, fig: dict) -> dict:
                    "vectors": [{"vector": v, "ours_pw": fig["leakage_pw"][c][v],
                                 "kit_pw": fig["kit_leakage_pw"][c][v]} for v in sorted(fig["leakage_pw"][c])]}
     caps = r.timing["typ"].pin_cap_pf
-    pins = [{"name": p, "direction": "input", "use": "signal", "capacitance_pf": max(caps[p])}
-            for p in r.spec.inputs]
-    pins += [{"name": p, "direction": "output", "use": "signal"} for p in r.spec.outputs]
-    pins += [{"name": "VDD", "direction": "inout", "use": "power"},
-             {"name": "VSS", "direction": "inout", "use": "ground"}]
+    pins = []  # in the declared order, the .SUBCKT line's
+    for p, d in declared_pins(r.spec).items():
+        direction, use = LEF_PIN[d] if d != "B" else ("INOUT", lef.RAIL_USES[p])
+        pins.append({"name": p, "direction": direction.lower(), "use": use.lower(),
+                     **({"capacitance_pf": max(caps[p])} if d == "I" else {})})
     funcs = "; ".join(f"{o} = {function_expr(r.spec, o, 'verilog')}" for o in r.spec.outputs)
     return {"name": r.name, "description": f"{r.spec.family.upper()} pass-transistor cell, drive {r.spec.drive}.",
             "function": funcs, "pins": pins, "transistors": r.transistors,
@@ -370,7 +374,7 @@ def datasheet_info(r: CellResult, fig: dict) -> dict:
             "kit": {"name": r.kit_cell, "transistors": kit_tr, "width_sites": kit_w},
             "leakage": leak, "delay": fig["delay"],
             # the build stops before this point unless both are clean (stage_signoff)
-            "drc": "clean (0 items)", "lvs": "match"}
+            "drc": "clean (0 items)", "lvs": "match, ports in the declared order"}
 
 
 def _kit_width_sites(cell: str) -> int:

@@ -1,10 +1,11 @@
 """The gap list: GAPS.md, the one list of what is not yet met or not yet built (CI prints it).
 
 Two sources of rows, each keyed by its id (a row's first cell):
-  - a figure the build or the schematic check measured that misses a team limit
+  - a figure the build or the schematic check measured that misses the specification's limit
     (snippass/limits.py) or a shipped cell wider than its width bound (layout/bound.py):
     `misses(figures, schematic)`;
-  - an item of the brief (docs/brief.yaml) whose evidence is missing: `brief.missing()`.
+  - an item of the release plan (docs/release_plan.yaml) whose evidence is missing:
+    `release_plan.missing()`.
 `python -m snippass.gaps` prints the list with what each row waits for, and exits 1 when the
 list is not current both ways: a missed item without a row, or a row whose item is now met.
 No release while a row remains.
@@ -16,7 +17,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import brief, kit
+from . import kit, release_plan
 from .limits import DELAY_LIMIT_X_KIT, delay_ok, leakage_limit_pw, leakage_ok
 
 GAPS = kit.REPO / "GAPS.md"
@@ -72,9 +73,10 @@ def misses(figures: dict, schematic: dict | None = None) -> dict[str, str]:
     return out
 
 
-def brief_misses(world: brief.World | None = None, items: list[dict] | None = None) -> dict[str, str]:
-    """id -> what a brief item still waits for, for every item not yet proven."""
-    return {k: "waits for: " + "; ".join(v) for k, v in brief.missing(world, items).items() if v}
+def release_plan_misses(world: release_plan.World | None = None,
+                        items: list[dict] | None = None) -> dict[str, str]:
+    """id -> what an item of the release plan still waits for, for every item not yet proven."""
+    return {k: "waits for: " + "; ".join(v) for k, v in release_plan.missing(world, items).items() if v}
 
 
 def out_of_date(listed: dict[str, str], now: dict[str, str]) -> list[str]:
@@ -83,10 +85,10 @@ def out_of_date(listed: dict[str, str], now: dict[str, str]) -> list[str]:
             + [f"listed but now met (stale row): {k}" for k in sorted(set(listed) - set(now))])
 
 
-def current(world: brief.World | None = None) -> tuple[dict[str, str], list[str]]:
+def current(world: release_plan.World | None = None) -> tuple[dict[str, str], list[str]]:
     """(id -> what is missed now, files the judgement needs but could not read)."""
-    world = world or brief.World()
-    now = brief_misses(world)
+    world = world or release_plan.World()
+    now = release_plan_misses(world)
     unreadable = []
     paths = {"figures": world.build / "figures.json", "schematic": world.build / "schematic" / "figures.json"}
     for p in paths.values():
@@ -97,7 +99,7 @@ def current(world: brief.World | None = None) -> tuple[dict[str, str], list[str]
     return now, unreadable
 
 
-def main(path: Path | None = None, world: brief.World | None = None) -> int:
+def main(path: Path | None = None, world: release_plan.World | None = None) -> int:
     listed = rows(path or GAPS)
     now, unreadable = current(world)
     print(f"== Gap list (GAPS.md): {len(listed)} rows; no release while a row remains ==")

@@ -1,4 +1,4 @@
-"""The team's limits, in one place: what a cell must meet beside its kit counterpart.
+"""The specification's limits, in one place: what a cell must meet beside its kit counterpart.
 
 The gap list (snippass.gaps) judges every figure with these; the datasheets and the sizing study
 state and use the same functions.

@@ -12,7 +12,7 @@ from snippass import kit
 from snippass.fileio import write_text
 
 # Every test's outcome in this run, by node id from the repo root: build/tests/outcomes.json is
-# the evidence the gap list reads for the brief's `tests` items (snippass/brief.py).
+# the evidence the gap list reads for the release plan's `tests` items (snippass/release_plan.py).
 _OUTCOMES: dict[str, str] = {}
 _ROOT: list[Path] = []
 

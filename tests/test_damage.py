@@ -9,7 +9,7 @@ import pytest
 
 from snippass import build, kit
 from snippass.errors import StageError
-from snippass.logic.spec import load_spec
+from snippass.logic.spec import declared_pins, load_spec
 from snippass.rules import load_rules
 from snippass.verify import bench, leakage, netmap, pex, sim
 from snippass.verify.drc import run_drc
@@ -32,6 +32,11 @@ def _write(ly: kdb.Layout, path: Path) -> Path:
 
 def _cdl() -> Path:
     return kit.BUILD / "netlist" / CELL / f"{CELL}.cdl"
+
+
+def _lvs(gds: Path, run_dir: Path):
+    """The LVS stage on a damaged layout against the cell's own CDL (its ports are right)."""
+    return run_lvs(gds, _cdl(), CELL, run_dir, declared={CELL: declared_pins(load_spec(CELL))})
 
 
 def _layer(ly, name):
@@ -68,8 +73,8 @@ def test_removed_only_contact_is_caught_by_lvs(tmp_path):
     assert only, "some gate net has one gate contact"
     target = next(s for s in cell.shapes(cont).each() if (s.bbox().center().x, s.bbox().center().y) == tuple(only[-1]))
     cell.shapes(cont).erase(target)
-    res = run_lvs(_write(ly, tmp_path / "d.gds"), _cdl(), CELL, tmp_path / "lvs")
-    assert not res.match
+    res = _lvs(_write(ly, tmp_path / "d.gds"), tmp_path / "lvs")
+    assert not res.match and res.deck_match is False, res.summary()
 
 
 def _cut_pass_node(tmp_path) -> Path:
@@ -88,7 +93,8 @@ def _cut_pass_node(tmp_path) -> Path:
 
 def test_inner_node_cut_is_caught_by_lvs_and_simulation(tmp_path):
     gds = _cut_pass_node(tmp_path)
-    assert not run_lvs(gds, _cdl(), CELL, tmp_path / "lvs").match
+    res = _lvs(gds, tmp_path / "lvs")
+    assert not res.match and res.deck_match is False, res.summary()
     spec = load_spec(CELL)
     nl = build.drawn_netlist(spec)
     (tmp_path / "pex").mkdir()
@@ -165,7 +171,8 @@ def test_keeper_removed_in_layout_is_flagged_by_the_standby_check(tmp_path, corn
     cell.shapes(activ).insert(cut)
     gds = _write(ly, tmp_path / "nokeeper.gds")
     if corner == "typ":
-        assert not run_lvs(gds, _cdl(), CELL, tmp_path / "lvs").match
+        res = _lvs(gds, tmp_path / "lvs")
+        assert not res.match and res.deck_match is False, res.summary()
     (tmp_path / "pex").mkdir()
     ext = pex.extract(gds, _cdl(), CELL, tmp_path / "pex")
     without = dataclasses.replace(nl, devices=tuple(d for d in nl.devices if d is not keeper))

@@ -1,6 +1,6 @@
-"""The gap list is the one place an unmet figure or an unbuilt item of the brief may live, and it
-must be current both ways: a missed item without a row fails, and so does a row whose item is
-now proven. The real list is judged by `python -m snippass.gaps`, which `make test` runs last,
+"""The gap list is the one place an unmet figure or an unbuilt item of the release plan may live,
+and it must be current both ways: a missed item without a row fails, and so does a row whose item
+is now proven. The real list is judged by `python -m snippass.gaps`, which `make test` runs last,
 after the tests whose outcomes are evidence; here the judgement itself is tested on made-up
 figures and a made-up world of build outputs."""
 import copy
@@ -8,7 +8,7 @@ import json
 
 import pytest
 
-from snippass import brief, build, gaps
+from snippass import build, gaps, release_plan
 from snippass.limits import delay_ok, leakage_limit_pw, leakage_ok
 from snippass.logic.spec import load_spec
 
@@ -166,10 +166,11 @@ def test_schematic_leakage_row_at_each_corner(corner, leak_pw, missed):
     assert set(now) == ({f"schematic/leakage/c1/{corner}"} if missed else set())
 
 
-# ---------------------------------------------------------------- the brief
+# ---------------------------------------------------------------- the release plan
 
-# Every item the brief (the mission and release 2) names: dropping one from docs/brief.yaml fails.
-BRIEF_IDS = (
+# Every item the release plan (the mission and release 2) names: dropping one from
+# docs/release_plan.yaml fails.
+PLAN_IDS = (
     {f"cell/{c}" for c in ("leap_xor2_1", "leap_xnor2_1", "leap_mux2_1", "leap_maj3_1", "cpl_xor2_1", "cpl_fa_1")}
     | {"layout/solver"}
     | {f"cell/{c}_{d}" for c in ("leap_xor2", "leap_xnor2", "leap_mux2", "leap_maj3", "cpl_xor2", "cpl_fa")
@@ -179,20 +180,20 @@ BRIEF_IDS = (
        "corner/fs_1p20V_25C", "corner/temperature_sweep"}
     | {"fault/keeper/netlist", "fault/keeper/layout", "fault/mux2_s_a0/netlist", "fault/mux2_s_a0/layout",
        "fault/fg_x1_x3/netlist", "fault/cpl_cut/netlist", "fault/cpl_cut/layout/cpl_xor2_1",
-       "fault/cpl_cut/layout/cpl_fa_1"}
+       "fault/cpl_cut/layout/cpl_fa_1", "fault/lvs/device_size", "fault/lvs/ports"}
     | {f"block/{b}" for b in ("rtl", "every_cell", "corners", "spec_check", "gate_sim", "signoff", "kit_only")})
 
 
-def test_brief_holds_every_item():
-    assert {it["id"] for it in brief.load_items()} == BRIEF_IDS
+def test_release_plan_holds_every_item():
+    assert {it["id"] for it in release_plan.load_items()} == PLAN_IDS
 
 
-def test_brief_cell_functions_are_those_of_the_specs_that_exist():
-    """Every function the brief states is the one its spec in cells/ computes, where it exists."""
-    for it in brief.load_items():
+def test_release_plan_cell_functions_are_those_of_the_specs_that_exist():
+    """Every function the release plan states is the one its spec in cells/ computes, where it exists."""
+    for it in release_plan.load_items():
         if "cell" in it:
             for name in it["cell"]["names"]:
-                out = brief._function_missing(name, it["cell"])
+                out = release_plan._function_missing(name, it["cell"])
                 assert out == [] or out == [f"no spec cells/{name}.yaml"], (it["id"], out)
 
 
@@ -203,17 +204,17 @@ def test_brief_cell_functions_are_those_of_the_specs_that_exist():
     "items:\n  - {id: a, what: x, tests: [t]}\n  - {id: a, what: y, tests: [u]}\n",  # id twice
     "items:\n  - {id: a, what: x, tests: [t], since: 3}\n",                 # unknown key
 ])
-def test_malformed_brief_is_an_error(bad, tmp_path):
+def test_malformed_release_plan_is_an_error(bad, tmp_path):
     from snippass.errors import SpecError
-    (tmp_path / "b.yaml").write_text(bad)
+    (tmp_path / "plan.yaml").write_text(bad)
     with pytest.raises(SpecError):
-        brief.load_items(tmp_path / "b.yaml")
+        release_plan.load_items(tmp_path / "plan.yaml")
 
 
 CELL = "leap_xor2_1"  # a real spec: the made-up world ships it
 
 
-def _proven_world(tmp_path) -> brief.World:
+def _proven_world(tmp_path) -> release_plan.World:
     """A made-up build, lib/ and layout package in which cell/leap_xor2_1 and layout/solver are
     proven and nothing else is."""
     b, lib, pkg = tmp_path / "build", tmp_path / "lib", tmp_path / "layout"
@@ -229,7 +230,7 @@ def _proven_world(tmp_path) -> brief.World:
     for c in build.CORNERS:
         (lib / build.lib_file(c)).write_text(f"library (x) {{\n  cell ({CELL}) {{\n  }}\n}}\n")
     (lib / "datasheets" / f"{CELL}.md").write_text("# x\n")
-    for part in brief.XCHECK_PARTS:
+    for part in release_plan.XCHECK_PARTS:
         (b / "xcheck" / CELL / part).mkdir(parents=True)
         (b / "xcheck" / CELL / part / "report.json").write_text(json.dumps({"ok": True}))
     (b / "tests").mkdir()
@@ -238,22 +239,22 @@ def _proven_world(tmp_path) -> brief.World:
         "tests/test_signoff.py::test_committed_lef_equals_regenerated": "passed"}}))
     (pkg / "place.py").write_text('ENGINE = "cp-sat"\n')
     (pkg / "route.py").write_text('ENGINE = "z3"\n')
-    return brief.World(build=b, lib=lib, layout_pkg=pkg)
+    return release_plan.World(build=b, lib=lib, layout_pkg=pkg)
 
 
 def _item(item_id):
-    return next(it for it in brief.load_items() if it["id"] == item_id)
+    return next(it for it in release_plan.load_items() if it["id"] == item_id)
 
 
 def test_every_item_of_an_empty_world_is_a_row(tmp_path):
-    world = brief.World(build=tmp_path / "build", lib=tmp_path / "lib", layout_pkg=tmp_path / "layout")
-    assert set(gaps.brief_misses(world)) == BRIEF_IDS
+    world = release_plan.World(build=tmp_path / "build", lib=tmp_path / "lib", layout_pkg=tmp_path / "layout")
+    assert set(gaps.release_plan_misses(world)) == PLAN_IDS
 
 
 def test_a_proven_world_leaves_only_its_unbuilt_items(tmp_path):
     world = _proven_world(tmp_path)
-    now = gaps.brief_misses(world)
-    assert set(now) == BRIEF_IDS - {f"cell/{CELL}", "layout/solver"}
+    now = gaps.release_plan_misses(world)
+    assert set(now) == PLAN_IDS - {f"cell/{CELL}", "layout/solver"}
     # GAPS.md still holding the proven item's row is stale; dropping an unbuilt item's row is a miss
     assert gaps.out_of_date({**now, f"cell/{CELL}": "old"}, now) == [f"listed but now met (stale row): cell/{CELL}"]
     dropped = dict(now)
@@ -261,7 +262,7 @@ def test_a_proven_world_leaves_only_its_unbuilt_items(tmp_path):
     assert gaps.out_of_date(dropped, now) == [f"missed but not listed: cell/leap_xnor2_1: {now['cell/leap_xnor2_1']}"]
 
 
-def _damage(world: brief.World, what: str) -> None:
+def _damage(world: release_plan.World, what: str) -> None:
     b, lib = world.build, world.lib
     fig = json.loads((b / "figures.json").read_text())
     cell = fig["cells"][CELL]
@@ -308,18 +309,18 @@ def _damage(world: brief.World, what: str) -> None:
 ])
 def test_each_missing_piece_of_evidence_keeps_the_row(what, item, reason, tmp_path):
     world = _proven_world(tmp_path)
-    assert brief.missing(world, [_item(item)]) == {item: []}
+    assert release_plan.missing(world, [_item(item)]) == {item: []}
     _damage(world, what)
-    got = brief.missing(world, [_item(item)])[item]
+    got = release_plan.missing(world, [_item(item)])[item]
     assert any(reason in x for x in got), got
 
 
 def test_a_wrong_function_keeps_the_row(tmp_path):
     world = _proven_world(tmp_path)
     wrong = {"id": "cell/x", "what": "x", "cell": {"names": [CELL], "inputs": ["A", "B"], "function": {"X": "A & B"}}}
-    assert brief.missing(world, [wrong])["cell/x"] == [f"cells/{CELL}.yaml output X is not A & B"]
+    assert release_plan.missing(world, [wrong])["cell/x"] == [f"cells/{CELL}.yaml output X is not A & B"]
     pins = {"id": "cell/x", "what": "x", "cell": {"names": [CELL], "inputs": ["A", "C"], "function": {"X": "A ^ C"}}}
-    assert "the brief says" in brief.missing(world, [pins])["cell/x"][0]
+    assert "the release plan says" in release_plan.missing(world, [pins])["cell/x"][0]
 
 
 @pytest.mark.parametrize("outcomes, ok", [
@@ -333,7 +334,7 @@ def test_a_wrong_function_keeps_the_row(tmp_path):
 def test_tests_evidence(outcomes, ok, tmp_path):
     (tmp_path / "tests").mkdir()
     (tmp_path / "tests" / "outcomes.json").write_text(json.dumps({"tests": outcomes}))
-    assert (brief.tests_missing(brief.World(build=tmp_path), ["tests/t.py::test_a"]) == []) is ok
+    assert (release_plan.tests_missing(release_plan.World(build=tmp_path), ["tests/t.py::test_a"]) == []) is ok
 
 
 @pytest.mark.parametrize("outcomes, ok", [
@@ -344,25 +345,25 @@ def test_tests_evidence(outcomes, ok, tmp_path):
 def test_tests_evidence_of_a_whole_file(outcomes, ok, tmp_path):
     (tmp_path / "tests").mkdir()
     (tmp_path / "tests" / "outcomes.json").write_text(json.dumps({"tests": outcomes}))
-    assert (brief.tests_missing(brief.World(build=tmp_path), ["tests/t.py"]) == []) is ok
+    assert (release_plan.tests_missing(release_plan.World(build=tmp_path), ["tests/t.py"]) == []) is ok
 
 
 def test_liberty_and_temperature_evidence(tmp_path):
     world = _proven_world(tmp_path)
     lib_item = {"file": "snippass_typ_1p50V_25C.lib"}
-    assert brief.liberty_missing(world, lib_item) == ["no lib/snippass_typ_1p50V_25C.lib"]
+    assert release_plan.liberty_missing(world, lib_item) == ["no lib/snippass_typ_1p50V_25C.lib"]
     (world.lib / "snippass_typ_1p50V_25C.lib").write_text("library (x) {\n  cell (other) {\n  }\n}\n")
-    assert brief.liberty_missing(world, lib_item) == [f"{CELL} not in lib/snippass_typ_1p50V_25C.lib"]
+    assert release_plan.liberty_missing(world, lib_item) == [f"{CELL} not in lib/snippass_typ_1p50V_25C.lib"]
     (world.lib / "snippass_typ_1p50V_25C.lib").write_text(f"library (x) {{\n  cell ({CELL}) {{\n  }}\n}}\n")
-    assert brief.liberty_missing(world, lib_item) == []
+    assert release_plan.liberty_missing(world, lib_item) == []
     temps = {"temps_c": [-40, 25, 125]}
-    assert brief.temperatures_missing(world, temps) == ["no build/corners/temperature.json"]
+    assert release_plan.temperatures_missing(world, temps) == ["no build/corners/temperature.json"]
     (world.build / "corners").mkdir()
     (world.build / "corners" / "temperature.json").write_text(json.dumps({"cells": {CELL: {"-40": {}, "25": {}}}}))
-    assert brief.temperatures_missing(world, temps) == [f"{CELL} not at [125] C"]
+    assert release_plan.temperatures_missing(world, temps) == [f"{CELL} not at [125] C"]
     (world.build / "corners" / "temperature.json").write_text(
         json.dumps({"cells": {CELL: {"-40": {}, "25": {}, "125": {}}}}))
-    assert brief.temperatures_missing(world, temps) == []
+    assert release_plan.temperatures_missing(world, temps) == []
 
 
 # The block's record with every condition met (build/block/figures.json).
@@ -392,7 +393,7 @@ def test_block_conditions_each_side(path, value, condition, tmp_path):
     (world.build / "block").mkdir()
     record = copy.deepcopy(_BLOCK)
     (world.build / "block" / "figures.json").write_text(json.dumps(record))
-    assert brief.block_missing(world, list(brief.BLOCK_CONDITIONS)) == []
+    assert release_plan.block_missing(world, list(release_plan.BLOCK_CONDITIONS)) == []
     node = record
     for key in path[:-1]:
         node = node[key]
@@ -401,8 +402,9 @@ def test_block_conditions_each_side(path, value, condition, tmp_path):
     else:
         node[path[-1]] = value
     (world.build / "block" / "figures.json").write_text(json.dumps(record))
-    assert brief.block_missing(world, [c for c in brief.BLOCK_CONDITIONS if c != condition]) == []
-    assert brief.block_missing(world, [condition]) != []
+    others = [c for c in release_plan.BLOCK_CONDITIONS if c != condition]
+    assert release_plan.block_missing(world, others) == []
+    assert release_plan.block_missing(world, [condition]) != []
 
 
 # ---------------------------------------------------------------- the command
@@ -419,11 +421,11 @@ def test_main_passes_only_on_a_current_list(tmp_path, capsys):
     fig = json.loads((world.build / "figures.json").read_text())
     fig["cells"][CELL].update(copy.deepcopy(_CELL))  # met figures: no figure row
     (world.build / "figures.json").write_text(json.dumps(fig))
-    rows = sorted(BRIEF_IDS - {f"cell/{CELL}", "layout/solver"})
+    rows = sorted(PLAN_IDS - {f"cell/{CELL}", "layout/solver"})
     assert gaps.main(_gaps_md(tmp_path / "GAPS.md", rows), world) == 0
     out = capsys.readouterr().out
     assert "    waits for: leap_xnor2_1 not built" in out and "! " not in out
-    # a brief row dropped from GAPS.md
+    # a release plan row dropped from GAPS.md
     assert gaps.main(_gaps_md(tmp_path / "GAPS.md", rows[1:]), world) == 1
     assert f"! missed but not listed: {rows[0]}" in capsys.readouterr().out
     # a row kept for an item the made-up build proves
@@ -433,7 +435,7 @@ def test_main_passes_only_on_a_current_list(tmp_path, capsys):
 
 def test_main_names_a_missing_figures_file(tmp_path, capsys):
     world = _proven_world(tmp_path)
-    rows = sorted(BRIEF_IDS - {f"cell/{CELL}", "layout/solver"})
+    rows = sorted(PLAN_IDS - {f"cell/{CELL}", "layout/solver"})
     assert gaps.main(_gaps_md(tmp_path / "GAPS.md", rows), world) == 1
     out = capsys.readouterr().out
     assert [x for x in out.splitlines() if x.startswith("! ")] == [

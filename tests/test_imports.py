@@ -1,7 +1,7 @@
 """Imports run one way: logic <- rules <- layout <- verify <- views <- block <- drivers.
 A module may import its own layer, any earlier one, and the base modules (kit, errors, fileio,
-limits: paths, errors, atomic writes, the team's limits). The brief's evidence and the gap list
-read what every stage made, so they come last."""
+limits: paths, errors, atomic writes, the specification's limits). The release plan's evidence
+and the gap list read what every stage made, so they come last."""
 import ast
 from pathlib import Path
 
@@ -10,7 +10,7 @@ import snippass
 PACKAGE = Path(snippass.__file__).parent
 BASE = {"kit", "errors", "fileio", "limits"}
 LAYERS = ["logic", "rules", "layout", "verify", "views", "block",
-          "schematic", "sizing_study", "xcheck", "build", "brief", "gaps"]
+          "schematic", "sizing_study", "xcheck", "build", "release_plan", "gaps"]
 
 
 def _layer(parts: tuple[str, ...]) -> str:

@@ -13,6 +13,7 @@ from snippass.errors import NoKitError, StageError
 from snippass.layout import draw, route as router
 from snippass.layout.gds import layout_cell
 from snippass.logic.netlist import cell_netlist, write_cdl
+from snippass.logic.spec import declared_pins
 from test_logic_spec import spec_of
 from snippass.verify.drc import run_drc
 from snippass.verify.lvs import run_lvs
@@ -23,12 +24,13 @@ ROUTABLE = ["leap_inv_1", "leap_buf_1", "leap_and2_1"]
 
 
 def _signoff(name: str) -> tuple[str, int, bool]:
-    nl = cell_netlist(spec_of(name))
+    spec = spec_of(name)
+    nl = cell_netlist(spec)
     d = kit.run_dir("layout_test", name)
     gds, _ = layout_cell(nl, d)
     write_cdl(nl, d / f"{name}.cdl")
     drc = run_drc(gds, name, d / "drc", cores=1)  # one core per cell: cells run side by side
-    lvs = run_lvs(gds, d / f"{name}.cdl", name, d / "lvs")
+    lvs = run_lvs(gds, d / f"{name}.cdl", name, d / "lvs", declared={name: declared_pins(spec)})
     return name, drc.errors, lvs.match
 
 

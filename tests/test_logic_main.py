@@ -15,7 +15,7 @@ from snippass.logic.sizes import DEFAULTS
 from snippass.logic.spec import load_spec
 
 SPECS = Path(__file__).parent / "cases" / "specs"
-FG = str(kit.CELLS / "leap_fg_1.yaml")
+FG = str(kit.CELLS / "leap_fg_1.yaml")  # the F/G cell of Logic families for cell design, 2.2.1, fig. 2.31
 
 
 def run(*args):
@@ -35,7 +35,7 @@ def test_text_report_of_the_chapter_fg_cell():
     assert ["  F -> #0", "  G -> #1", "  #0 X3: 0 -> X2, 1 -> X1", "  #1 X3: 0 -> X1, 1 -> #2",
             "  #2 X1: 0 -> 0, 1 -> X2'"] == [ln for ln in lines if ln.startswith(("  F ->", "  G ->", "  #"))]
     # the cell is built with its chosen buffered regenerator (sizes.CELL_DESIGNS): 2 x (2 + 2 + 1)
-    # around the tree; the chapter's fig. 2.32 regenerator (inverter + keeper) gives 18
+    # around the tree; the chapter's regenerator (2.2.2, fig. 2.32: inverter + keeper) gives 18
     assert lines[-1] == "transistors: 6 in the tree, 22 in all"
     assert len(cell_netlist(load_spec(FG), design=DEFAULTS[("leap", 1)]).devices) == 18
 

@@ -19,7 +19,7 @@ LEAP_CASES = ["leap_and2_1", "leap_mux2_1", "leap_xnor2_1", "chap_xyz", "leap_ma
               "leap_ha_1", "leap_nand3b_1", "leap_inv_1", "leap_buf_1", "leap_fg_1"]
 CPL_CASES = ["cpl_xor2_1", "cpl_fa_1"]
 # the LEAP default with its inverter regenerator turned into a buffer (sizes are not judged here)
-INVERTER = DEFAULTS[("leap", 1)]  # the chapter's LEAP regenerator (fig. 2.32)
+INVERTER = DEFAULTS[("leap", 1)]  # the LEAP regenerator of Logic families for cell design, 2.2.2, fig. 2.32
 BUFFER = Design("buffer", dict(DEFAULTS[("leap", 1)].sizes, regen_inv_n=(0.74, 0.17),
                                regen_inv_p=(0.40, 0.13)))
 

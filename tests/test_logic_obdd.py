@@ -1,5 +1,5 @@
-"""OBDD, the chapter's two reduction rules and unary leaves, on the chapter's worked example
-F = X.(Y xor Z) (reference 2.2.1, figures 2.26-2.29) and on the test specs."""
+"""OBDD, the two reduction rules and unary leaves of Logic families for cell design, 2.2.1, on the
+chapter's worked example F = X.(Y xor Z) (fig. 2.26-2.29) and on the test specs."""
 import itertools
 
 import networkx as nx

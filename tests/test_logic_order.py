@@ -15,7 +15,8 @@ def order_problems(got, want) -> list[str]:
     return [] if list(got) == list(want) else [f"order {' '.join(got)} != {' '.join(want)}"]
 
 
-# spec -> (order, rule that decided, tree transistors under it)
+# spec -> (order, rule that decided, tree transistors under it); chap_* are the worked case of
+# Logic families for cell design, 2.2.1.
 WANT = {
     "chap_xyz": (["X", "Y", "Z"], "pin order", 4),           # fig. 2.29: 4 transistors
     "chap_xyz_worse": (["Y", "Z", "X"], "spec", 6),          # fig. 2.29: 6 transistors

@@ -9,10 +9,11 @@ from snippass.logic.spec import vectors
 from test_logic_spec import spec_of
 
 
-# (spec, 2-input gates, XOR gates, gates read twice, minimal circuits kept)
+# (spec, 2-input gates, XOR gates, gates read twice, minimal circuits kept); chap_xyz and
+# leap_fg_1 are the worked cases of Logic families for cell design, 2.2.1.
 COUNTS = [
-    ("chap_xyz", 2, 1, 0, 1),      # AND(X, XOR(Y, Z)), chapter fig. 2.30
-    ("leap_fg_1", 5, 0, 0, 2),     # chapter fig. 2.31: ANDs and ORs, F as SOP or POS
+    ("chap_xyz", 2, 1, 0, 1),      # AND(X, XOR(Y, Z)), the chapter's fig. 2.30
+    ("leap_fg_1", 5, 0, 0, 2),     # the chapter's fig. 2.31: ANDs and ORs, F as SOP or POS
     ("leap_xor2_1", 1, 1, 0, 1),
     ("leap_xnor2_1", 1, 1, 0, 1),
     ("leap_mux2_1", 3, 0, 0, 2),

@@ -1,5 +1,6 @@
-"""The chapter's weights (2.2.1, fig. 2.30-2.31) from minimal circuits: chain merging, fan-out,
-several outputs, ties between circuits; names and column order change nothing."""
+"""The weights of Logic families for cell design, 2.2.1, fig. 2.30-2.31, from minimal circuits:
+chain merging, fan-out, several outputs, ties between circuits; names and column order change
+nothing."""
 from fractions import Fraction as Fr
 
 import pytest

@@ -1,5 +1,6 @@
 """Functional simulation of schematics against Verilog models and truth tables, every vector:
-the LEAP XOR2, and the step-1 netlists of the chapter's worked cases."""
+the LEAP XOR2, and the step-1 netlists of the worked cases of Logic families for cell design,
+2.2.1."""
 import dataclasses
 from pathlib import Path
 

@@ -53,7 +53,7 @@ def test_datasheet_content(tmp_path):
     assert "Limit 4500.000 pW: **MISS** (vector A=0 B=0 at 5000.000 pW)" in text
     assert text.index("### typ") < text.index("### slow")
     assert "| Rise (ns) | 0.5000 | 0.5414 |" in text
-    assert "| LVS (kit deck) | match |" in text
+    assert "| LVS (kit deck and port check) | match |" in text
 
 
 def test_limit_per_corner(tmp_path):

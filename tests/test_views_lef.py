@@ -190,7 +190,8 @@ def test_rail_use_on_a_signal_pin_or_a_missing_rail_fails(tmp_path, committed_le
     text, cell = committed_lef
     bad = tmp_path / "signal_power.lef"
     bad.write_text(text.replace("USE SIGNAL ;", "USE POWER ;", 1))
-    assert rail_problems(bad) == [f"{cell}.A: USE POWER on a pin that is not a rail"]
+    first = text[text.index("USE SIGNAL ;") - 200:text.index("USE SIGNAL ;")].rsplit("PIN ", 1)[1].split()[0]
+    assert rail_problems(bad) == [f"{cell}.{first}: USE POWER on a pin that is not a rail"]
     start, end = _rail_block(text, "VSS")
     (tmp_path / "no_vss.lef").write_text(text[:start] + text[end + len("  END VSS\n"):])
     assert rail_problems(tmp_path / "no_vss.lef") == [f"{cell}: no VSS pin"]

@@ -439,8 +439,9 @@ def test_measure_arc_on_a_synthetic_waveform():
 
 # ---------------------------------------------------------------- tolerances at their edges
 
-# Each case: (tolerance, stated, simulated, passes), the numbers written out from the brief
-# (not from the constants), so a changed constant fails here. "Relative" cases sit where the
+# Each case: (tolerance, stated, simulated, passes), the numbers written out by hand from each
+# tolerance as stated (the comment over its group), not from the constants in
+# snippass/xcheck/compare.py, so a changed constant fails here. "Relative" cases sit where the
 # relative part is the larger one, "absolute" ones where the absolute floor is.
 EDGES = [
     # 5 % or 2 ps

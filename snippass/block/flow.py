@@ -19,6 +19,7 @@ from string import Template
 from .. import kit
 from ..errors import NoKitError, SpecError, StageError
 from ..fileio import write_text
+from ..logic.spec import declared_pins, load_spec
 from ..verify import sim
 from ..verify.drc import DrcResult, run_drc
 from ..verify.lvs import LvsResult, run_lvs
@@ -198,7 +199,10 @@ def run_block(*, lef: Path | None = None, gds: Path | None = None, libs: dict[st
     drc_parts = max(1, cores - 1)
     with ThreadPoolExecutor(max_workers=2) as pool:
         drc_job = pool.submit(timed, "drc", run_drc, final_gds, DESIGN, run_dir / "drc", cores=drc_parts)
-        lvs_job = pool.submit(timed, "lvs", run_lvs, final_gds, lvs_cdl, DESIGN, run_dir / "lvs", deep=True)
+        # our cells' .SUBCKT lines are what OpenROAD's write_cdl read the instances' pin order from
+        declared = {m: declared_pins(load_spec(m)) for m in used if m in our_blocks}
+        lvs_job = pool.submit(timed, "lvs", run_lvs, final_gds, lvs_cdl, DESIGN, run_dir / "lvs",
+                              declared=declared, deep=True)
         drc, lvs = drc_job.result(), lvs_job.result()
 
     metrics = _final_metrics(work / "logs" / PLATFORM / DESIGN / "base" / "6_report.json")

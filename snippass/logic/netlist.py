@@ -1,8 +1,8 @@
 """Transistor netlist of a cell from its spec: NMOS pass trees + a regenerator.
 
-LEAP (reference chapter 2.2.2, fig. 2.32): one single-rail tree, the reduced OBDD (with unary
-leaves) of the outputs, one shared diagram for all outputs of a cell, so a node their trees
-share is drawn once. Each decision node is a net; its 0-branch is an NMOS gated by the
+LEAP (Logic families for cell design, 2.2.2, fig. 2.32): one single-rail tree, the reduced OBDD
+(with unary leaves) of the outputs, one shared diagram for all outputs of a cell, so a node
+their trees share is drawn once. Each decision node is a net; its 0-branch is an NMOS gated by the
 complemented variable, its 1-branch an NMOS gated by the variable. Leaves are inputs
 (follower), inverted inputs (inverter leaf) or VDD/VSS. One inverter per needed complement,
 shared by gates and leaves. Regenerator (sizes.py): 'inverter' - the tree carries the
@@ -10,7 +10,7 @@ complement, an inverter drives the pin and a feedback PMOS keeper (gate = pin) l
 from VDD-Vth to VDD; 'buffer' - the tree carries the function, a first inverter with the keeper
 on its output, a second inverter drives the pin.
 
-CPL (chapter 2.2.2, fig. 2.33a: "un arbol de transistores de paso diferencial, y un bloque
+CPL (the chapter, 2.2.2, fig. 2.33a: "un arbol de transistores de paso diferencial, y un bloque
 regenerador formado por dos inversores y dos transistores PMOS de pull-up controlados por la
 sefial de salida complementaria"): per output two trees, one of the function and one of its
 complement, same order, in the same shared diagram (so rails of different outputs share equal
@@ -29,7 +29,7 @@ from ..fileio import write_text
 from . import obdd
 from .order import cell_order
 from .sizes import RESTORING_ROLES, Design, check_design, design_of
-from .spec import CellSpec
+from .spec import CellSpec, declared_pins
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -55,7 +55,7 @@ class Netlist:
     family: str
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
-    ports: tuple[str, ...]          # kit order: outputs, inputs, VDD, VSS
+    ports: tuple[str, ...]          # the declared order (spec.declared_pins): outputs, inputs, VDD, VSS
     devices: tuple[Device, ...]
     regenerator: str
     # tree roots a regenerator restores (they drive gates: a root left at VDD-Vth leaks)
@@ -105,7 +105,7 @@ def cell_netlist(spec: CellSpec, *, order: Sequence[str] | None = None,
         design = design_of(spec.name, spec.family, spec.drive)
     else:
         check_design(design, spec.family, spec.name)
-    ports = tuple(spec.outputs) + tuple(spec.inputs) + ("VDD", "VSS")
+    ports = tuple(declared_pins(spec))
     b = _Builder(spec, ports)
     tree = obdd.cell_diagram(spec, order, complement=design.regenerator == "inverter")
     net = b.trees(tree)

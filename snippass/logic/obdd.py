@@ -1,9 +1,9 @@
-"""OBDD of a cell's outputs, its reduction and the unary-function leaves (reference chapter
-2.2.1).
+"""OBDD of a cell's outputs, its reduction and the unary-function leaves (Logic families for
+cell design, 2.2.1).
 
 One diagram holds every output of a cell: each output has its root, and the first reduction
 rule merges equal nodes across outputs too, so outputs share the nodes where their
-sub-functions coincide (chapter: "En el caso de que tengamos un funcion multisalida, podemos
+sub-functions coincide (the chapter: "En el caso de que tengamos un funcion multisalida, podemos
 aprovechar parte de un BDD para obtener el arbol de la salida restante.").
 
 Graph form (networkx.MultiDiGraph, so a node whose two branches meet keeps both edges):
@@ -41,8 +41,8 @@ def children(g: nx.MultiDiGraph, node: str) -> tuple[str, str]:
 
 def build_obdd(truth: Mapping[tuple[int, ...], int], variables: Sequence[str],
                order: Sequence[str], *, name: str = "F") -> nx.MultiDiGraph:
-    """The full ordered decision tree of one function with its terminals merged (chapter
-    figure 2.27a). truth maps a bit vector in `variables` order to 0/1; `order` lists the
+    """The full ordered decision tree of one function with its terminals merged (the
+    chapter, fig. 2.27a). truth maps a bit vector in `variables` order to 0/1; `order` lists the
     variables root first."""
     return build_shared({name: truth}, variables, order)
 
@@ -105,8 +105,8 @@ def reduce_obdd(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
 
 
 def apply_unary(g: nx.MultiDiGraph) -> nx.MultiDiGraph:
-    """Replace a decision node whose children are the constants by a unary leaf (chapter fig.
-    2.28): children (0, 1) -> follower "x", (1, 0) -> inverter "x'". The input then drives the
+    """Replace a decision node whose children are the constants by a unary leaf (the chapter,
+    fig. 2.28): children (0, 1) -> follower "x", (1, 0) -> inverter "x'". The input then drives the
     transistor source directly."""
     g = _copy(g)
     for n in sorted(g.nodes):
@@ -167,7 +167,7 @@ def decision_nodes(g: nx.MultiDiGraph) -> list[str]:
 
 
 def pass_transistors(g: nx.MultiDiGraph) -> int:
-    """One pass transistor per branch of a decision node (chapter: as many as arcs); a node
+    """One pass transistor per branch of a decision node (the chapter: as many as arcs); a node
     that outputs share counts once."""
     return 2 * len(decision_nodes(g))
 

@@ -1,4 +1,5 @@
-"""The OBDD's variable order: the weight heuristic (reference chapter 2.2.1, fig. 2.30).
+"""The OBDD's variable order: the weight heuristic (Logic families for cell design, 2.2.1,
+fig. 2.30).
 
 "cuanto mayor sea la influencia de una sefial en la funcion légica, su posicion en el OBDD debe
 ser lo mas alta posible": inputs in descending weight (weights.py), root first. Inputs of equal

@@ -1,6 +1,7 @@
 """Step 1 of a cell as plain data: weights, order, reduced diagram, transistor counts.
 
-`python -m snippass.logic` prints it (text or JSON); tests compare it with the chapter.
+`python -m snippass.logic` prints it (text or JSON); tests compare it with
+the worked examples of Logic families for cell design, 2.2.1-2.2.2 (fig. 2.26-2.32).
 """
 from __future__ import annotations
 

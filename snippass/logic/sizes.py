@@ -3,13 +3,14 @@
 A cell's design is its regenerator (how the tree roots are restored and the pins driven) and
 one (width_um, length_um) per device role. The roles, by regenerator:
 
-  LEAP 'inverter' (chapter fig. 2.32): the tree carries the complement; out_inv (root -> pin),
-           keeper PMOS gated by the pin.
+  LEAP 'inverter' (Logic families for cell design, 2.2.2, fig. 2.32): the tree carries the
+           complement; out_inv (root -> pin), keeper PMOS gated by the pin.
   LEAP 'buffer': the tree carries the function; regen_inv (root -> its complement, skewed low
            because the root rises only to VDD-Vth), keeper gated by regen_inv's output, then
            out_inv drives the pin.
-  CPL 'cross' (chapter fig. 2.33a): a tree per rail; pullup PMOS on each root gated by the
-           other rail's root (cross-coupled); out_inv on the complement rail drives the pin.
+  CPL 'cross' (the chapter, 2.2.2, fig. 2.33a): a tree per rail; pullup PMOS on each root
+           gated by the other rail's root (cross-coupled); out_inv on the complement rail
+           drives the pin.
   every design: in_inv (the complements the trees need), pass (tree NMOS).
 
 Chosen per cell from measured scans (snippass/sizing_study.py, docs/sizing.md); a cell

@@ -44,6 +44,19 @@ class CellSpec:
         return {v: self.table[v][k] for v in vectors(self)}
 
 
+# The cell's one declared pin order, the kit's style (`.SUBCKT sg13g2_xor2_1 X A B VDD VSS`):
+# outputs, inputs, then the rails. Every positional use reads it (the CDL's .SUBCKT line, the
+# Verilog module header, the block netlist written against lib/snippass.cdl, our benches), and
+# the LEF and Liberty list their pins in it; the LVS stage checks the CDL against it.
+RAILS = RESERVED
+PIN_DIRECTIONS = ("I", "O", "B")  # CDL *.PININFO letters: input, output, both (the rails)
+
+
+def declared_pins(spec: CellSpec) -> dict[str, str]:
+    """Pin -> *.PININFO direction, in the declared order (outputs, inputs, VDD, VSS)."""
+    return {**{p: "O" for p in spec.outputs}, **{p: "I" for p in spec.inputs}, **{r: "B" for r in RAILS}}
+
+
 def vectors(spec: CellSpec) -> list[tuple[int, ...]]:
     """All input vectors of a spec in truth-table order."""
     return all_vectors(len(spec.inputs))

@@ -1,9 +1,9 @@
 """A minimal gate circuit of a cell's function, by exact synthesis with z3 (mission step 1).
 
-The weight heuristic (reference chapter 2.2.1, fig. 2.30) weighs the inputs of a minimal
-circuit of logic gates (AND, OR, XOR; a negated input costs nothing). Here a circuit is a chain
-of 2-input gates in normal form (each gate gives 0 when both inputs are 0, so an inverter is
-always folded into the gate or output that reads the signal):
+The weight heuristic (Logic families for cell design, 2.2.1, fig. 2.30) weighs the inputs of a
+minimal circuit of logic gates (AND, OR, XOR; a negated input costs nothing). Here a circuit is
+a chain of 2-input gates in normal form (each gate gives 0 when both inputs are 0, so an
+inverter is always folded into the gate or output that reads the signal):
 
     and        a & b          or         a | b
     and_not_b  a & ~b         xor        a ^ b
@@ -13,7 +13,7 @@ and each output is one signal of the chain (an input or a gate), possibly negate
 
 Which minimal circuits count, in this order (each step keeps the ties of the one before):
   1. fewest 2-input gates (exact: every smaller count is proved impossible);
-  2. fewest XOR gates (the costliest 2-input gate in static CMOS, chapter 2.1.2; the chapter's
+  2. fewest XOR gates (the costliest 2-input gate in static CMOS, the chapter, 2.1.2; the chapter's
      own circuits use XOR only where the function is a parity);
   3. fewest gates read more than once (the chapter's circuits are formulas: fig. 2.30, 2.31).
 Every circuit left after step 3 is returned, not one the solver happened to find first: the

@@ -1,11 +1,12 @@
-"""Input weights of the weight heuristic (reference chapter 2.2.1, fig. 2.30), exact fractions.
+"""Input weights of the weight heuristic (Logic families for cell design, 2.2.1, fig. 2.30),
+exact fractions.
 
 The chapter's rules:
     "Si se trata de la sefial de salida, el peso de dicha serd 1."
     "El peso de la salida de una puerta es dividido uniformemente entre sus entradas."
     "Siuna senal estd conectada a mas de una puerta, el peso de dicha sefial sera la acumu-
     lacion de las contribuciones de todas las puertas conectadas."
-A multi-output cell adds the weights of all its outputs (chapter, fig. 2.31).
+A multi-output cell adds the weights of all its outputs (the chapter, fig. 2.31).
 
 Its gates have more than two inputs where that is natural, so the 2-input chains that
 synth.py finds are first merged: a gate read only by a gate of the same associative kind (AND

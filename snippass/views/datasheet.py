@@ -1,7 +1,8 @@
 """Markdown datasheet per cell (lib/datasheets/<cell>.md), rendered with jinja2.
 
-All figures arrive in one plain dict; this module only formats them and applies the team's
-leakage limit (no vector of ours above the kit cell's worst vector at that corner).
+All figures arrive in one plain dict; this module only formats them and applies the
+specification's leakage limit (no vector of ours above the kit cell's worst vector at that
+corner).
 compare_numbers_text is the tolerance a regenerated datasheet is held to.
 """
 from __future__ import annotations

@@ -172,9 +172,8 @@ def _macro_lines(cp: CellPins, dirs: dict[str, tuple[str, str]]) -> list[str]:
          f"  SIZE {_um(cp.width_dbu)} BY {_um(cp.height_dbu)} ;",
          "  SYMMETRY X Y ;",
          "  SITE CoreSite ;"]
-    # signal pins by name, then the rails (VDD, VSS) as the last pins
-    order = sorted(cp.ports, key=lambda n: (dirs[n][1] in RAIL_USES.values(), n))
-    for net in order:
+    # in the order of `dirs`: the cell's declared order (outputs, inputs, VDD, VSS), as every view
+    for net in dirs:
         direction, use = dirs[net]
         if direction not in DIRECTIONS or use not in USES:
             raise SpecError(f"{cp.name}.{net}: bad direction/use {direction}/{use}")
@@ -205,7 +204,8 @@ def write_lef(gds_path: str | Path, cells: list[str], path: str | Path,
               pin_dirs: dict[str, dict[str, tuple[str, str]]]) -> Path:
     """Write one LEF 5.8 file with a MACRO per cell (sorted by name); returns the path.
 
-    pin_dirs[cell][pin] = (DIRECTION, USE), e.g. ("INPUT", "SIGNAL"), ("INOUT", "POWER").
+    pin_dirs[cell][pin] = (DIRECTION, USE), e.g. ("INPUT", "SIGNAL"), ("INOUT", "POWER"), in the
+    order the macro lists its pins (the cell's declared order, logic/spec.declared_pins).
     The site CoreSite and the layers come from the kit's tech LEF, which the flow reads first.
     """
     layout = db.Layout()

@@ -1,4 +1,5 @@
-# test spec written for tests/test_logic_*.py: the chapter's F/G cell (leap_fg_1) with its inputs renamed and reordered
+# test spec written for tests/test_logic_*.py: the F/G cell (leap_fg_1) of Logic families for cell design, 2.2.1,
+# fig. 2.31, with its inputs renamed and reordered
 # renamed X1->P, X2->Q, X3->R; columns R, P, Q
 name: chap_fg_renamed
 family: leap

@@ -1,4 +1,5 @@
-# test spec written for tests/test_logic_*.py: the chapter's F = X.(Y xor Z) with its inputs renamed and reordered
+# test spec written for tests/test_logic_*.py: F = X.(Y xor Z) of Logic families for cell design, 2.2.1,
+# fig. 2.26-2.30, with its inputs renamed and reordered
 # renamed X->K, Y->M, Z->L; columns M, L, K
 name: chap_xyz_renamed
 family: leap

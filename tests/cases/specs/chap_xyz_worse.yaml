@@ -1,5 +1,5 @@
-# test spec written for tests/test_logic_*.py: the chapter's F = X.(Y xor Z) under the worse
-# order (Y, Z, X) of fig. 2.29; the spec's `order` overrides the weight heuristic
+# test spec written for tests/test_logic_*.py: F = X.(Y xor Z) of Logic families for cell design, 2.2.1,
+# under the worse order (Y, Z, X) of fig. 2.29; the spec's `order` overrides the weight heuristic
 name: chap_xyz_worse
 family: leap
 drive: 1

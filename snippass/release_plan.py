@@ -1,5 +1,5 @@
-"""The brief as data (docs/brief.yaml): every item of the mission, and what is still missing
-for each, read from what the build and the tests produced.
+"""The release plan as data (docs/release_plan.yaml): every item of the mission, and what is
+still missing for each, read from what the build and the tests produced.
 
 `missing(world)` gives item id -> the evidence it still waits for (empty list: proven). An item
 with missing evidence is a row of the gap list (snippass.gaps). A `World` says where the
@@ -22,7 +22,7 @@ from .errors import SnipError, SpecError
 from .logic.spec import load_spec
 from .xcheck.boolexpr import truth
 
-BRIEF = kit.REPO / "docs" / "brief.yaml"
+RELEASE_PLAN = kit.REPO / "docs" / "release_plan.yaml"
 XCHECK_PARTS = CORNERS + ("docs",)
 SIGNOFF_TESTS = "tests/test_signoff.py"
 GATE_SIM_VECTORS = 10_000  # random vectors the block's gate-level simulation runs at least
@@ -56,8 +56,8 @@ class World:
         return path.read_text() if path.is_file() else ""
 
 
-def load_items(path: Path = BRIEF) -> list[dict]:
-    """The brief's items, each with an id, a `what` and exactly one evidence kind."""
+def load_items(path: Path = RELEASE_PLAN) -> list[dict]:
+    """The release plan's items, each with an id, a `what` and exactly one evidence kind."""
     items = yaml.safe_load(Path(path).read_text())["items"]
     seen = set()
     for it in items:
@@ -93,7 +93,7 @@ def _function_missing(name: str, want: dict) -> list[str]:
     except SnipError:
         return [f"no spec cells/{name}.yaml"]
     if set(spec.inputs) != set(want["inputs"]) or set(spec.outputs) != set(want["function"]):
-        return [f"cells/{name}.yaml pins {spec.inputs} -> {spec.outputs}, the brief says "
+        return [f"cells/{name}.yaml pins {spec.inputs} -> {spec.outputs}, the release plan says "
                 f"{want['inputs']} -> {list(want['function'])}"]
     return [f"cells/{name}.yaml output {o} is not {expr}" for o, expr in want["function"].items()
             if truth(expr, tuple(spec.inputs)) != spec.output_column(o)]

@@ -2,15 +2,16 @@
 
 The one list of what is not yet met or not yet built. CI prints it at the end of every run
 (`python -m snippass.gaps`, the last step of `make test`), with what each row waits for, and
-fails unless the list is current both ways: a missed figure or an unproven item of the brief
-without a row fails, and so does a row whose figure is met or whose item is proven.
+fails unless the list is current both ways: a missed figure or an unproven item of the release
+plan without a row fails, and so does a row whose figure is met or whose item is proven.
 **No release is cut while this list holds a row.** Nothing else in the repo is skipped.
 
-Rows come from two places: every item of the brief (`docs/brief.yaml`: the cells, the solver
-layout, the corner sweep, the planted faults, the block) until the build and the tests prove it
-(the brief names the evidence), and every measured figure that misses a team limit
-(`snippass/limits.py`) or a shipped cell wider than its width bound (`snippass/layout/bound.py`). A row leaves only when that evidence or figure says so: editing this
-file alone fails CI.
+Rows come from two places: every item of the release plan (`docs/release_plan.yaml`: the cells,
+the solver layout, the corner sweep, the planted faults, the block) until the build and the
+tests prove it (the release plan names the evidence), and every measured figure that misses the
+specification's limit (`snippass/limits.py`) or a shipped cell wider than its width bound
+(`snippass/layout/bound.py`). A row leaves only when that evidence or figure says so: editing
+this file alone fails CI.
 
 | id | what is missed | since |
 |----|----------------|-------|

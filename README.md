@@ -6,8 +6,8 @@ rails, ties, wells, pin layers and site.
 
 Families: **LEAP** (single-rail NMOS pass tree + regenerator: inverter and feedback PMOS
 keeper) and **CPL** (dual-rail NMOS trees, cross-coupled PMOS pull-ups, output inverter); DPL
-later. Method: the reference chapter in `../shared/reference/` (OBDD with the two reduction rules
-and follower/inverter leaves, weight-heuristic order).
+later. Method: Logic families for cell design, 2.2.1 (OBDD with the two reduction rules and
+follower/inverter leaves, weight-heuristic order) and 2.2.2 (the LEAP and CPL families).
 
 ## Two commands
 
@@ -25,7 +25,8 @@ substituted), magic, ngspice, iverilog, OpenROAD-flow-scripts at `$FLOW_HOME` an
 (`sta`), as the `chip` machine has them. A missing kit or tool stops with one line
 `snippass: nokit: ...` and exit status 2. `.ci/run` calls `make test`.
 
-`make` prints one line per cell and stage as each ends (`leap_xor2_1 drc: 0 items (14 s)`) and
+`make` prints one line per cell and stage as each ends (`leap_xor2_1 drc: 0 items (14 s)`: the
+wall time of a `make` run on 8 cores of `chip` before commit 7394ad6, which quotes it) and
 at the end where the outputs are. It builds into fresh run folders and puts the library GDS
 (`build/gds/snippass.gds`), `build/views/`, `build/figures.json` and `lib/` in place only when
 every stage has passed: a build that stops (a missing kit, a failed stage, an interrupt) leaves
@@ -75,6 +76,11 @@ export DONT_USE_CELLS       = sg13g2_xor2_1 sg13g2_xnor2_1
 
 ## What is shipped (`lib/`)
 
+Written by `make` (`python -m snippass.build --install`); `tests/test_signoff.py` checks each
+committed file against the build's regeneration. 2.5074 ns is the kit's `default_max_transition`
+(`MAX_TRANSITION_NS` of `snippass/views/liberty.py`, checked against the kit's Liberty by
+`tests/test_views_liberty.py`); x 0.95 is `MAX_CAP_MARGIN` there.
+
 | file | what |
 |---|---|
 | `snippass.cdl` | schematic netlists (kit CDL style), written from the function, never from layout |
@@ -85,6 +91,10 @@ export DONT_USE_CELLS       = sg13g2_xor2_1 sg13g2_xnor2_1
 
 The library GDS is `build/gds/snippass.gds` (never committed).
 
+The shipped cells, figures written from the views `make` builds (transistors: device lines of
+`lib/snippass.cdl`; width and area: the `SIZE` in `lib/snippass.lef`; the kit's: its CDL and
+LEF); `make xcheck` re-checks every one against those views (`snippass/xcheck/check_docs.py`):
+
 | cell | function | transistors | width | vs kit |
 |---|---|---|---|---|
 | `leap_xor2_1` | X = A ^ B | 11 (kit: 10) | 10 sites, 4.8 um, 18.14 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
@@ -92,8 +102,10 @@ The library GDS is `build/gds/snippass.gds` (never committed).
 
 Width beside the width bound (`snippass/layout/bound.py`: each row's gates at the rule table's
 minimum pitches with the fewest diffusion breaks, never above the kit's own width over its 79
-logic cells) and beside the kit cell, in sites of 0.48 um (a cell over its bound is a gap-list
-row `width/<cell>`):
+logic cells, as `tests/test_layout_bound.py` counts them) and beside the kit cell, in sites of
+0.48 um (a cell over its bound is a gap-list row `width/<cell>`); written from `make`'s
+`build/figures.json` (`width_sites`, `bound_sites`, `kit_width_sites`), checked against it by
+`tests/test_readme.py`:
 
 | cell | width | bound | kit |
 |---|---|---|---|
@@ -127,7 +139,8 @@ snippass/layout/           geometry.py (every coordinate derived from the table)
                            I/O), bound.py (cell
                            width lower bound from the table) + kit_cells.py (never above the
                            kit's 79 logic cells)
-snippass/verify/           drc.py / lvs.py (kit decks; LVS verdict read from the log), abut.py
+snippass/verify/           drc.py / lvs.py (kit decks; LVS verdict read from the log, and the
+                           CDL's .SUBCKT ports and *.PININFO against the declared pins), abut.py
                            (rows with kit cells, mirrored rows), pex.py + pex.tcl (Magic, C only),
                            netmap.py (schematic names onto the extraction), sim.py (ngspice
                            plumbing, functional check, Icarus), leakage.py (standby power per
@@ -148,8 +161,9 @@ snippass/block/            flow.py + parity.py (16-input parity tree through Ope
                            DRC + LVS of the GDS), pin_access.py + pin_access_or.py (every pin of
                            every cell through OpenROAD's pin access, in every instance class),
                            readme_flow.py (the how-to above, run as a new user would)
-snippass/build.py          the `make` driver; snippass/limits.py holds the team's limits;
-                           snippass/brief.py judges the brief's evidence (docs/brief.yaml) and
+snippass/build.py          the `make` driver; snippass/limits.py holds the specification's
+                           limits; snippass/release_plan.py judges the release plan's evidence
+                           (docs/release_plan.yaml) and
                            snippass/gaps.py prints and checks the gap list; snippass/fileio.py
                            writes every output atomically (a failed stage leaves no
                            half-written file)
@@ -163,7 +177,7 @@ snippass/build.py          the `make` driver; snippass/limits.py holds the team'
 .venv/bin/python -m snippass.logic SPEC.yaml --order A,B,C --cdl out.cdl
 ```
 
-The order follows the reference chapter's weight heuristic (2.2.1, fig. 2.30): a minimal circuit
+The order follows the chapter's weight heuristic (2.2.1, fig. 2.30): a minimal circuit
 of AND, OR and XOR gates (exact synthesis: fewest 2-input gates, then fewest XOR, then fewest
 gates read twice), same-kind chains merged, weights as exact fractions; when the circuits left
 weigh the inputs differently, each input takes the mean over the distinct weightings (each
@@ -192,12 +206,16 @@ Kit counterparts: `sg13g2_xor2_1` (leap_xor2_1, cpl_xor2_1), `sg13g2_xnor2_1`, `
 `sg13g2_a21o_1` (leap_maj3_1); a function the kit has no cell for (the full adder `cpl_fa_1`,
 `leap_fg_1`) is measured against the kit cells Yosys/abc maps it to with the flow's own abc
 script (`snippass/verify/kit_map.py`): the full adder takes `sg13g2_a21oi_1` + 2 x
-`sg13g2_nor2_1` + 2 x `sg13g2_xnor2_1`, simulated as one circuit so their leakage is summed per
-vector.
+`sg13g2_nor2_1` + 2 x `sg13g2_xnor2_1` (the mapping `tests/test_verify_kit_map.py` checks on
+every test run), simulated as one circuit so their leakage is summed per vector.
 
 Pins follow the kit where it has the function (`leap_xnor2_1`: A B -> Y; `leap_mux2_1`: A0 A1 S
 -> X; `cpl_xor2_1`: A B -> X), and the common full-adder names otherwise (`cpl_fa_1`: A B CI ->
-S CO; `leap_maj3_1`: A B C -> X).
+S CO; `leap_maj3_1`: A B C -> X). Each cell has one declared pin order, the kit's style: outputs,
+inputs, then VDD VSS (`leap_xor2_1`: `X A B VDD VSS`; `leap_xnor2_1`: `Y A B VDD VSS`;
+`snippass/logic/spec.py`, `declared_pins`). The CDL's `.SUBCKT` line, the Verilog module header
+(without the rails), the LEF's PIN blocks, the Liberty pin groups and the datasheet's pin table
+all list the pins so (`tests/test_views_pin_order.py`); every positional use of the CDL reads it.
 
 ## Checks that can fail
 
@@ -231,17 +249,30 @@ S CO; `leap_maj3_1`: A B C -> X).
   alone, in rows abutting our cells and the kit's. A DRT-0073 (no access point), any other DRT
   error or warning, or a signal pin with fewer than 3 access points in any class
   (`MIN_ACCESS_POINTS`: the least that the kit's `sg13g2_inv_1`, `xor2_1`, `xnor2_1`, `mux2_1`
-  and `a21o_1` have in any class) stops the build, naming cell, pin and class; figures.json
-  records each pin's least (`access_points`). A damaged LEF copy with pin X of `leap_xor2_1`
-  shrunk under Metal2 must fail, naming it (`tests/test_block_pin_access.py`).
+  and `a21o_1` have in any class, in the run below) stops the build, naming cell, pin and
+  class; figures.json records each pin's least (`access_points`). A damaged LEF copy with pin
+  X of `leap_xor2_1` shrunk under Metal2 must fail, naming it (`tests/test_block_pin_access.py`).
   The router keeps the room: every I/O pin holds access elements (the platform's Via1 swept
   along its Metal1, or its own Metal2) that promise `grid.ACCESS_POINTS` = 3 access points on
   the flow's tracks and half-tracks in any row phase (`tests/test_layout_access.py`).
-  Least access points per pin over the 224 classes, measured by the check
+  Least access points per pin over the 224 classes, measured by the check of commit 54d201f
   (`python -m snippass.block.pin_access --lef L CELL...`, one-thread OpenROAD runs on 8 cores
   of the `chip` machine): with `lib/snippass.lef` of commit 3e95bf5, `leap_xnor2_1` A had none
-  in 200 classes (2 in the other 24; B 3, Y 3) and `leap_xor2_1` A 3, B 3, X 3; with the LEF
-  of the commit that closes issue 26 every pin of both cells has 3.
+  in 200 classes (2 in the other 24; B 3, Y 3) and `leap_xor2_1` A 3, B 3, X 3; with
+  `lib/snippass.lef` of commit 54d201f (the commit that closes issue 26) every pin of both
+  cells has 3; with the kit's LEF the 16 signal pins of those five kit cells have at least 3 in
+  every class, and all but `sg13g2_xnor2_1` A exactly 3 in some class.
+- LVS (`snippass/verify/lvs.py`, the build's and the block's): a match needs the kit deck's match
+  AND, for each of our cells in the CDL, its `.SUBCKT` ports in the declared order AND a
+  `*.PININFO` giving every pin once with its declared direction; the one-line error names the
+  port problem (`LVS leap_xor2_1: MISMATCH: leap_xor2_1: .SUBCKT ports X B A VDD VSS, declared X A
+  B VDD VSS`). The kit's deck reads neither the port order nor `*.PININFO`, and sets no W/L
+  tolerance for `sg13_lv_nmos`/`sg13_lv_pmos`, so KLayout's default applies (1e-6 of the mean,
+  relative, 0 absolute: `MOS_WL_RELATIVE_TOLERANCE`, with the deck's and KLayout's source cited).
+  `tests/test_lvs_damage.py` edits copies of every shipped cell's CDL and asserts the LVS verdict
+  alone: one device's W, then its L, x(1 + 2e-6) fails and x(1 + 5e-7) matches; two inputs, an
+  input and the output, or VDD and VSS swapped in the `.SUBCKT` line, and one `*.PININFO`
+  direction flipped, each fail naming it.
 - Every gate (DRC count and exit code, LVS verdict, the Liberty, datasheet and xcheck
   tolerances, the leakage, stall and delay limits, settle thresholds, the block's slack and
   cell counts) has tests just inside and just past its limit, each side and each kind.
@@ -267,12 +298,12 @@ A second build gives byte-identical GDS, LEF and Liberty.
 
 ## Gap list
 
-`GAPS.md` is the one list of what is not yet met or not yet built. Its rows come from the brief
-as data (`docs/brief.yaml`: every cell, drive, corner, planted fault and block item of the
-mission and release 2, each with the evidence that proves it built, judged by
-`snippass/brief.py` from the build's figures, `lib/`, the xcheck reports and the outcome of the
-named tests in the last test run, `build/tests/outcomes.json`) and from every measured figure
-that misses a team limit (`snippass/limits.py`). `python -m snippass.gaps` prints the list with
-what each row waits for and fails when the list is not current both ways; `make test` runs it
-last, so CI prints it at the end of every run. A row leaves only when the build or the tests
-prove its item. No release while it holds a row. Nothing else is skipped.
+`GAPS.md` is the one list of what is not yet met or not yet built. Its rows come from the
+release plan as data (`docs/release_plan.yaml`: every cell, drive, corner, planted fault and
+block item of the mission and release 2, each with the evidence that proves it built, judged by
+`snippass/release_plan.py` from the build's figures, `lib/`, the xcheck reports and the outcome
+of the named tests in the last test run, `build/tests/outcomes.json`) and from every measured
+figure that misses the specification's limit (`snippass/limits.py`). `python -m snippass.gaps`
+prints the list with what each row waits for and fails when the list is not current both ways;
+`make test` runs it last, so CI prints it at the end of every run. A row leaves only when the
+build or the tests prove its item. No release while it holds a row. Nothing else is skipped.

@@ -17,6 +17,11 @@ finger in the row), 0.13 <= L <= 0.20.
 
 ## Chosen per cell
 
+Each row is the chosen design of its cell's scan below (`python -m snippass.sizing_study CELL`,
+commit 470bf15, 8 cores): leakage and arc are its row and the kit's, the ratio is ours over the
+kit's arc, and the best inverter design is the inverter row of the same scan. The leakage and
+arc figures equal the rows of docs/logic.md at commit 54d201f (its regeneration, which CI checks).
+
 | cell | regenerator | worst leakage typ / slow (pW), ours / kit | worst arc typ (ns), ours / kit | why |
 |---|---|---|---|---|
 | `leap_xor2_1` | buffer | 177.1 / 185.9, 994.8 / 1236.1 | 0.488 / 0.352 (1.39x) | the best inverter design (the issue-2 sizes) is 0.669 ns |
@@ -36,13 +41,17 @@ the flow's abc script (full adder: `sg13g2_a21oi_1` + 2 x `sg13g2_nor2_1` + 2 x
 - **CPL, 12-transistor XOR2 as first benched** (single output inverter, pass 0.50/0.13,
   cross-coupled PMOS 0.30/0.13, output inverter 0.60/0.60 um W, input inverters 0.30): on our
   bench 154.5 pW typ / 726.3 pW slow worst vector (kit 185.9 / 1236.1) and worst arc 0.391 ns
-  against the kit's 0.352 ns (1.11x): the figures the issue quotes. The scan's winner trades a
+  against the kit's 0.352 ns (1.11x): the figures the issue quotes, measured on the schematic
+  bench before commit 470bf15, which brought them (8 cores; the command line is not recorded:
+  the design is `cro_min_pa50_pu30_o60_60` of the `cpl_xor2_1` scan below, whose table does
+  not show it). The scan's winner trades a
   little slow leakage (822.3 pW, still under the kit's 1236.1) for a wider output PMOS (1.00 um)
   and minimum pass devices (0.30 um: less junction on the rails): 0.328 ns, faster than the kit.
 - **LEAP with a buffered output** (the tree carries the function, a skewed first inverter with the
   feedback PMOS on it, a second inverter drives the pin) against today's regenerator (the tree
   carries the complement, one inverter drives the pin and the keeper): the buffer wins every
-  LEAP cell, by 27-42 % on the worst arc at the same leakage limit. The first inverter only sees
+  LEAP cell, by 27-42 % on the worst arc at the same leakage limit (each LEAP scan below: its
+  winner against its inverter row; commit 470bf15, 8 cores). The first inverter only sees
   its own input, the keeper and the second inverter, so its trip point can sit low (NMOS 0.50-0.74
   um, L 0.17: lower Vth in this kit) without a PMOS fighting a heavy load; the degraded root is
   restored one stage earlier; the second inverter is sized for the load alone.
@@ -56,17 +65,27 @@ cell, not drive 1.
 
 - `leap_maj3_1` against `sg13g2_a21o_1`: the worst arc (B rising with A=1, C=0: the root rises
   through two NMOS in series to VDD-Vth) stays at 2.6x typ / 3.0x slow, and the leakage limit
-  leaves 29 designs. Gap rows `schematic/delay/leap_maj3_1/typ` and `/slow`.
-- The drawn `leap_xor2_1` (lib/) is the buffered design, placed by CP-SAT and routed by z3
-  (issue 17): extracted, A->X at the datasheet point is 0.62 ns rise / 0.44 ns fall (typ), 1.75x /
-  1.88x the kit's, within the 2x limit; the issue-2 inverter design's fall was 0.87 ns (3.7x).
-  Its width (11 sites against a bound of 9) is gap row `width/leap_xor2_1`. `leap_xnor2_1` is
-  not drawn yet: no placement of its buffered design routes up to 14 sites (gap row).
+  leaves 29 designs (the `leap_maj3_1` scan below: `python -m snippass.sizing_study leap_maj3_1`,
+  commit 470bf15, 8 cores). Gap rows `schematic/delay/leap_maj3_1/typ` and `/slow`.
+- At commit a237778 (`make`, 8 cores: its `lib/datasheets/leap_xor2_1.md`) the drawn
+  `leap_xor2_1` was the buffered design, placed by CP-SAT and routed by z3 (issue 17):
+  extracted, A->X at the datasheet point 0.62 ns rise / 0.44 ns fall (typ), 1.75x / 1.88x the
+  kit's, within the 2x limit; the issue-2 inverter design's fall was 0.87 ns (3.7x; the datasheet
+  of commit 30bfeaf, `python -m snippass.build leap_xor2_1`, 8 cores). Its width then (11 sites
+  against a bound of 9) was gap row `width/leap_xor2_1`, and `leap_xnor2_1` was not drawn: no
+  placement of its buffered design routed up to 14 sites. Both are drawn since (commits 17bd89c,
+  a1dc93b, 54d201f); their widths are the README's width table and their delays the datasheets
+  in `lib/datasheets/` (written by `make`, re-simulated by `make xcheck`).
 
 ## The scans (top five within the limits, and the best design of the other regenerator)
 
+Each section is the stdout of `python -m snippass.sizing_study CELL` as committed with commit
+470bf15 (8 cores). `snippass/sizing_study.py` and the bench have changed since (commits 4a37dc6,
+d011872, 7394ad6); the scans have not been rerun.
+
 ### leap_xor2_1
 
+Output of `python -m snippass.sizing_study leap_xor2_1`, commit 470bf15, 8 cores:
 leap_xor2_1: 594 designs, 199 within the leakage limit (kit sg13g2_xor2_1: worst vector 185.9 pW typ / 1236.1 pW slow; worst arc 0.352 ns typ / 0.526 ns slow)
 
 | design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
@@ -83,6 +102,7 @@ sizes: in_inv_n 0.30/0.13, in_inv_p 0.30/0.13, keeper 0.30/0.20, out_inv_n 0.50/
 
 ### leap_xnor2_1
 
+Output of `python -m snippass.sizing_study leap_xnor2_1`, commit 470bf15, 8 cores:
 leap_xnor2_1: 594 designs, 387 within the leakage limit (kit sg13g2_xnor2_1: worst vector 217.2 pW typ / 1214.0 pW slow; worst arc 0.328 ns typ / 0.489 ns slow)
 
 | design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
@@ -99,6 +119,7 @@ sizes: in_inv_n 0.30/0.13, in_inv_p 0.30/0.13, keeper 0.30/0.20, out_inv_n 0.60/
 
 ### leap_mux2_1
 
+Output of `python -m snippass.sizing_study leap_mux2_1`, commit 470bf15, 8 cores:
 leap_mux2_1: 594 designs, 555 within the leakage limit (kit sg13g2_mux2_1: worst vector 260.7 pW typ / 1481.0 pW slow; worst arc 0.292 ns typ / 0.442 ns slow)
 
 | design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
@@ -115,6 +136,7 @@ sizes: in_inv_n 0.50/0.13, in_inv_p 0.50/0.13, keeper 0.30/0.13, out_inv_n 0.60/
 
 ### leap_maj3_1
 
+Output of `python -m snippass.sizing_study leap_maj3_1`, commit 470bf15, 8 cores:
 leap_maj3_1: 594 designs, 29 within the leakage limit (kit sg13g2_a21o_1: worst vector 169.4 pW typ / 1039.7 pW slow; worst arc 0.253 ns typ / 0.375 ns slow)
 
 | design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
@@ -131,6 +153,7 @@ sizes: in_inv_n 0.30/0.13, in_inv_p 0.30/0.13, keeper 0.30/0.13, out_inv_n 0.30/
 
 ### leap_fg_1
 
+Output of `python -m snippass.sizing_study leap_fg_1`, commit 470bf15, 8 cores:
 leap_fg_1: 594 designs, 509 within the leakage limit (kit sg13g2_a21oi_1 x1 + sg13g2_inv_1 x1 + sg13g2_mux2_1 x1: worst vector 475.2 pW typ / 2635.0 pW slow; worst arc 0.337 ns typ / 0.511 ns slow)
 
 | design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
@@ -147,6 +170,7 @@ sizes: in_inv_n 0.50/0.13, in_inv_p 0.50/0.13, keeper 0.30/0.13, out_inv_n 0.60/
 
 ### cpl_xor2_1
 
+Output of `python -m snippass.sizing_study cpl_xor2_1`, commit 470bf15, 8 cores:
 cpl_xor2_1: 144 designs, 45 within the leakage limit (kit sg13g2_xor2_1: worst vector 185.9 pW typ / 1236.1 pW slow; worst arc 0.352 ns typ / 0.526 ns slow)
 
 | design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
@@ -162,6 +186,7 @@ sizes: in_inv_n 0.30/0.13, in_inv_p 0.30/0.13, out_inv_n 0.50/0.13, out_inv_p 1.
 
 ### cpl_fa_1
 
+Output of `python -m snippass.sizing_study cpl_fa_1`, commit 470bf15, 8 cores:
 cpl_fa_1: 144 designs, 144 within the leakage limit (kit sg13g2_a21oi_1 x1 + sg13g2_nor2_1 x2 + sg13g2_xnor2_1 x2: worst vector 718.4 pW typ / 3806.3 pW slow; worst arc 0.432 ns typ / 0.650 ns slow)
 
 | design | leak typ / slow worst (pW) | worst arc typ (ns) | worst arc slow (ns) | func typ/slow |
@@ -176,6 +201,12 @@ chosen: cro_in74_pa30_pu30_o50_100
 sizes: in_inv_n 0.74/0.13, in_inv_p 0.74/0.13, out_inv_n 0.50/0.13, out_inv_p 1.00/0.13, pass 0.30/0.13, pullup 0.30/0.13
 
 ## Earlier findings (leap_xor2_1, issue 2: extracted layout, inverter regenerator)
+
+Runs: the schematic figures are the bench `python -m snippass.logic.sizing_study` (a module since
+replaced by `snippass/sizing_study.py`) of commit 30bfeaf, 6 ngspice jobs under `taskset -c 0-5`
+(6 cores); the extracted ones `python -m snippass.build leap_xor2_1` of commit 30bfeaf, 8 cores;
+the two-finger layout was built and extracted before commit b9209a4 (8 cores; the command line
+is not recorded).
 
 - In this kit a longer L raises NMOS leakage (halo: lower Vth) and lowers PMOS leakage; an NMOS
   with L 0.17 drives more at low gate voltage, which the degraded root needs.

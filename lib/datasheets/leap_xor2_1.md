@@ -6,11 +6,14 @@ LEAP pass-transistor cell, drive 1.
 
 ## Pins
 
+In the cell's one pin order: the `.SUBCKT` line of `snippass.cdl` and the Verilog module header
+(without the rails) list them so, and LVS checks the CDL against it.
+
 | Pin | Direction | Use | Capacitance (pF) |
 |-----|-----------|-----|------------------|
+| X | output | signal | - |
 | A | input | signal | 0.00496 |
 | B | input | signal | 0.01108 |
-| X | output | signal | - |
 | VDD | inout | power | - |
 | VSS | inout | ground | - |
 
@@ -24,7 +27,7 @@ LEAP pass-transistor cell, drive 1.
 
 ## Standby leakage per input vector (pW)
 
-Team limit: no vector of ours above the kit cell's worst vector at that corner.
+The specification's limit: no vector of ours above the kit cell's worst vector at that corner.
 
 ### typ (1.20 V 25 C)
 
@@ -74,4 +77,4 @@ Limit 464.655 pW: **pass**
 | Check | Status |
 |-------|--------|
 | DRC (kit deck) | clean (0 items) |
-| LVS (kit deck) | match |
+| LVS (kit deck and port check) | match, ports in the declared order |
