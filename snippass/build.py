@@ -46,7 +46,6 @@ from .block import pin_access
 CELLS = ("leap_xor2_1", "leap_xnor2_1")
 CORNERS = tuple(sim.CORNERS)  # every corner the benches know: the kit's 1.2 V corners
 LIB_NAME = "snippass"
-LEF_PIN = {"I": ("INPUT", "SIGNAL"), "O": ("OUTPUT", "SIGNAL")}  # *.PININFO letter -> LEF DIRECTION, USE
 FANOUT = 4
 
 
@@ -247,8 +246,7 @@ def stage_library(results: list[CellResult], staged: Path) -> dict:
     progress("library", "kit xor", "no copy", time.monotonic() - t0)
     t0 = time.monotonic()
     write_cdl_library([r.netlist for r in results], out / f"{LIB_NAME}.cdl")
-    pin_dirs = {r.name: {p: LEF_PIN[d] if d != "B" else ("INOUT", lef.RAIL_USES[p])
-                         for p, d in declared_pins(r.spec).items()} for r in results}
+    pin_dirs = {r.name: lef.pin_dirs_of(declared_pins(r.spec)) for r in results}
     lef.write_lef(gds, names, out / f"{LIB_NAME}.lef", pin_dirs)
     problems = lef.check_lef(out / f"{LIB_NAME}.lef", gds)
     if problems:
@@ -362,11 +360,10 @@ def datasheet_info(r: CellResult, fig: dict) -> dict:
                    "vectors": [{"vector": v, "ours_pw": fig["leakage_pw"][c][v],
                                 "kit_pw": fig["kit_leakage_pw"][c][v]} for v in sorted(fig["leakage_pw"][c])]}
     caps = r.timing["typ"].pin_cap_pf
-    pins = []  # in the declared order, the .SUBCKT line's
-    for p, d in declared_pins(r.spec).items():
-        direction, use = LEF_PIN[d] if d != "B" else ("INOUT", lef.RAIL_USES[p])
-        pins.append({"name": p, "direction": direction.lower(), "use": use.lower(),
-                     **({"capacitance_pf": max(caps[p])} if d == "I" else {})})
+    # in the declared order, the .SUBCKT line's; as the LEF states them
+    pins = [{"name": p, "direction": direction.lower(), "use": use.lower(),
+             **({"capacitance_pf": max(caps[p])} if direction == "INPUT" else {})}
+            for p, (direction, use) in lef.pin_dirs_of(declared_pins(r.spec)).items()]
     funcs = "; ".join(f"{o} = {function_expr(r.spec, o, 'verilog')}" for o in r.spec.outputs)
     return {"name": r.name, "description": f"{r.spec.family.upper()} pass-transistor cell, drive {r.spec.drive}.",
             "function": funcs, "pins": pins, "transistors": r.transistors,

@@ -103,7 +103,7 @@ def _result(counts=None, setup_ns=0.0, hold_ns=0.0) -> BlockResult:
     """A block result as run_block returns it, with made-up figures."""
     return BlockResult(design="parity16", cell=CELL,
                        cell_counts={CELL: 15, "sg13g2_dfrbpq_1": 17} if counts is None else counts,
-                       drc=DrcResult("parity16", 0), lvs=LvsResult("parity16", True, Path("lvs_run.txt")),
+                       drc=DrcResult("parity16", 0), lvs=LvsResult("parity16", deck_match=True, log=Path("lvs_run.txt")),
                        core_area_um2=10000.0, cell_area_um2=900.0, setup_ws_ns=setup_ns,
                        hold_ws_ns=hold_ns, run_dir=Path("run"), gds=Path("6_final.gds"),
                        cdl=Path("parity16_lvs.cdl"), netlist=Path("6_final.v"))

@@ -197,3 +197,11 @@ def test_rail_use_on_a_signal_pin_or_a_missing_rail_fails(tmp_path, committed_le
     assert rail_problems(tmp_path / "no_vss.lef") == [f"{cell}: no VSS pin"]
     (tmp_path / "empty.lef").write_text("VERSION 5.8 ;\nEND LIBRARY\n")
     assert rail_problems(tmp_path / "empty.lef") == ["empty.lef: no MACRO"]
+
+
+def test_pin_dirs_of_declared_pins_keeps_the_order():
+    from snippass.logic.spec import declared_pins, load_spec
+    from snippass.views.lef import pin_dirs_of
+    got = pin_dirs_of(declared_pins(load_spec("leap_xnor2_1")))
+    assert list(got.items()) == [("Y", ("OUTPUT", "SIGNAL")), ("A", ("INPUT", "SIGNAL")), ("B", ("INPUT", "SIGNAL")),
+                                 ("VDD", ("INOUT", "POWER")), ("VSS", ("INOUT", "GROUND"))]

@@ -48,13 +48,10 @@ class CellSpec:
 # outputs, inputs, then the rails. Every positional use reads it (the CDL's .SUBCKT line, the
 # Verilog module header, the block netlist written against lib/snippass.cdl, our benches), and
 # the LEF and Liberty list their pins in it; the LVS stage checks the CDL against it.
-RAILS = RESERVED
-PIN_DIRECTIONS = ("I", "O", "B")  # CDL *.PININFO letters: input, output, both (the rails)
-
-
 def declared_pins(spec: CellSpec) -> dict[str, str]:
-    """Pin -> *.PININFO direction, in the declared order (outputs, inputs, VDD, VSS)."""
-    return {**{p: "O" for p in spec.outputs}, **{p: "I" for p in spec.inputs}, **{r: "B" for r in RAILS}}
+    """Pin -> *.PININFO direction (I, O, or B for the rails), in the declared order (outputs,
+    inputs, VDD, VSS)."""
+    return {**{p: "O" for p in spec.outputs}, **{p: "I" for p in spec.inputs}, **{r: "B" for r in RESERVED}}
 
 
 def vectors(spec: CellSpec) -> list[tuple[int, ...]]:

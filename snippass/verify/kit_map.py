@@ -36,7 +36,7 @@ from pathlib import Path
 from .. import kit
 from ..errors import NoKitError, StageError
 from ..fileio import write_text
-from ..logic.spec import CellSpec, function_expr
+from ..logic.spec import CellSpec, declared_pins, function_expr
 from . import sim
 
 PLATFORM = "ihp-sg13g2"
@@ -293,7 +293,7 @@ def map_to_kit(spec: CellSpec, run_dir: Path) -> KitMapping:
     subckt = f"kit_{spec.name}"
     spice = run_dir / f"{subckt}.spice"
     spice.unlink(missing_ok=True)  # a failed rerun must not leave the old one looking current
-    ports = tuple(spec.outputs) + tuple(spec.inputs) + RAILS
+    ports = tuple(declared_pins(spec))
     mapped = _run_yosys(spec, run_dir)
     instances, assigns = parse_mapped(mapped, spec, run_dir / "mapped.v")
     text, cells = spice_text(spec, subckt, ports, instances, assigns, run_dir / "mapped.v")

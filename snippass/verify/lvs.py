@@ -40,15 +40,17 @@ MOS_WL_ABSOLUTE_TOLERANCE_UM = 0.0
 @dataclass(frozen=True)
 class LvsResult:
     topcell: str
-    match: bool                         # the deck matched and no port problem
+    deck_match: bool                     # the kit deck's own verdict
     log: Path
-    deck_match: bool | None = None      # the kit deck's own verdict
     port_problems: tuple[str, ...] = ()  # .SUBCKT order / *.PININFO against the declared pins
 
+    @property
+    def match(self) -> bool:
+        return self.deck_match and not self.port_problems
+
     def summary(self) -> str:
-        why = ([] if self.deck_match in (None, True) else ["the kit deck's compare fails"]) + list(self.port_problems)
-        return (f"LVS {self.topcell}: {'match' if self.match else 'MISMATCH'}"
-                + (f": {'; '.join(why)}" if why and not self.match else "") + f" ({self.log})")
+        why = ([] if self.deck_match else ["the kit deck's compare fails"]) + list(self.port_problems)
+        return f"LVS {self.topcell}: " + (f"MISMATCH: {'; '.join(why)}" if why else "match") + f" ({self.log})"
 
 
 def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, *,
@@ -65,9 +67,8 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, *,
     log_path = run_dir / LOG
     with open(log_path, "w") as log:
         subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
-    deck = read_verdict(log_path)
-    problems = tuple(port_problems(Path(cdl).read_text(errors="replace"), declared))
-    return LvsResult(topcell, deck and not problems, log_path, deck_match=deck, port_problems=problems)
+    return LvsResult(topcell, read_verdict(log_path), log_path,
+                     tuple(port_problems(Path(cdl).read_text(errors="replace"), declared)))
 
 
 def read_verdict(log_path: Path) -> bool:

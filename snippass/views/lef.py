@@ -36,6 +36,7 @@ OBS_LAYERS = (("Metal1", METAL1), ("Via1", VIA1), ("Metal2", METAL2))
 USES = ("SIGNAL", "POWER", "GROUND", "CLOCK", "ANALOG")
 RAIL_USES = {"VDD": "POWER", "VSS": "GROUND"}  # the kit's rail pins, in every macro
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+PININFO_DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}  # CDL *.PININFO letter -> LEF
 
 Rect = tuple[int, int, int, int]  # x1, y1, x2, y2 in dbu (1 nm)
 
@@ -198,6 +199,12 @@ def _macro_lines(cp: CellPins, dirs: dict[str, tuple[str, str]]) -> list[str]:
     L.append(f"END {cp.name}")
     return L
 
+
+
+def pin_dirs_of(declared: dict[str, str]) -> dict[str, tuple[str, str]]:
+    """A cell's declared pins (pin -> *.PININFO letter, logic/spec.declared_pins) as write_lef's
+    (DIRECTION, USE), in the same order: the rails are INOUT POWER / GROUND."""
+    return {p: (PININFO_DIRECTIONS[d], RAIL_USES[p] if d == "B" else "SIGNAL") for p, d in declared.items()}
 
 
 def write_lef(gds_path: str | Path, cells: list[str], path: str | Path,
