@@ -5,7 +5,9 @@ the build ran LVS against) and runs the LVS stage on the cell's drawn GDS
 (build/layout/<cell>/<cell>.gds); the assertion is on the LVS verdict, never a later stage.
 - One device's W, then its L, scaled just past the setup's tolerance (x(1 + 2 REL)) must fail
   and just inside it (x(1 + REL/2)) must match, REL = lvs.MOS_WL_RELATIVE_TOLERANCE (the kit
-  deck sets none for its MOS classes, so KLayout's default applies; see lvs.py).
+  deck sets none for its MOS classes, so KLayout's default applies; see lvs.py). The absolute
+  tolerance is lvs.MOS_WL_ABSOLUTE_TOLERANCE_UM = 0: one grid step (1 nm, the layout's
+  database unit) past it must fail; just inside it is the undamaged netlist, which matches.
 - In the `.SUBCKT` line: two inputs swapped, an input swapped with the output, VDD swapped with
   VSS; in `*.PININFO`: one input's direction flipped to O. The kit's deck matches all four (it
   reads neither); the port check names each.
@@ -24,24 +26,30 @@ from snippass.logic.spec import declared_pins, load_spec
 from snippass.verify import lvs, sim
 
 REL = lvs.MOS_WL_RELATIVE_TOLERANCE
-SIZE_CASES = {  # case -> (parameter, factor, matches)
-    "w_just_past": ("w", 1 + 2 * REL, False),
-    "w_just_inside": ("w", 1 + REL / 2, True),
-    "l_just_past": ("l", 1 + 2 * REL, False),
-    "l_just_inside": ("l", 1 + REL / 2, True),
+ABS_PAST_UM = lvs.MOS_WL_ABSOLUTE_TOLERANCE_UM + 0.001  # one database unit past it
+SIZE_CASES = {  # case -> (parameter, factor, added um, matches)
+    "w_just_past": ("w", 1 + 2 * REL, 0.0, False),
+    "w_just_inside": ("w", 1 + REL / 2, 0.0, True),
+    "l_just_past": ("l", 1 + 2 * REL, 0.0, False),
+    "l_just_inside": ("l", 1 + REL / 2, 0.0, True),
+    "w_grid_step_past_absolute": ("w", 1.0, ABS_PAST_UM, False),
+    "l_grid_step_past_absolute": ("l", 1.0, ABS_PAST_UM, False),
 }
+UNIT_NM = {"n": 1.0, "u": 1e3}  # CDL length suffixes, in nm
 PORT_CASES = ("inputs_swapped", "input_output_swapped", "vdd_vss_swapped", "pininfo_direction_flipped")
 _NUMBER = re.compile(r"([0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)\Z")
 
 
-def _scaled(cdl: str, param: str, factor: float) -> tuple[str, str]:
-    """The CDL with the first device's `param` (w or l) times factor; and that device's name."""
+def _scaled(cdl: str, param: str, factor: float, add_um: float = 0.0) -> tuple[str, str]:
+    """The CDL with the first device's `param` (w or l) times factor plus add_um; and that
+    device's name."""
     lines = cdl.splitlines()
     i = next(k for k, ln in enumerate(lines) if ln[:1] in ("M", "m"))
     words = lines[i].split()
     j = next(k for k, w in enumerate(words) if w.lower().startswith(param + "="))
     num, unit = _NUMBER.match(words[j].split("=", 1)[1]).groups()
-    words[j] = f"{param}={float(num) * factor:.12g}{unit}"
+    nm = float(num) * UNIT_NM[unit.lower()] * factor + add_um * 1e3
+    words[j] = f"{param}={nm:.12g}n"
     lines[i] = " ".join(words)
     return "\n".join(lines) + "\n", words[0]
 
@@ -65,8 +73,8 @@ def _pininfo_flipped(cdl: str, pin: str) -> str:
 def damaged_cdl(cell: str, case: str, cdl: str) -> str:
     spec = load_spec(cell)
     if case in SIZE_CASES:
-        param, factor, _ = SIZE_CASES[case]
-        return _scaled(cdl, param, factor)[0]
+        param, factor, add_um, _ = SIZE_CASES[case]
+        return _scaled(cdl, param, factor, add_um)[0]
     if case == "inputs_swapped":
         return _header_swapped(cdl, spec.inputs[0], spec.inputs[1])
     if case == "input_output_swapped":
@@ -104,7 +112,7 @@ def verdicts(tmp_path_factory) -> dict[tuple[str, str], lvs.LvsResult]:
 @pytest.mark.parametrize("cell,case", [c for c in CASES if c[1] in SIZE_CASES])
 def test_device_size_damage_by_lvs_alone(verdicts, cell, case):
     res = verdicts[cell, case]
-    matches = SIZE_CASES[case][2]
+    matches = SIZE_CASES[case][3]
     assert res.match is matches, res.summary()
     assert res.deck_match is matches and res.port_problems == (), res.summary()
     if not matches:  # the deck's log pairs the device and names the parameter mismatch
@@ -134,3 +142,13 @@ def test_scaled_device_is_the_first_and_only_one_changed():
     old = float(re.search(r"\bw=([0-9.]+)n", changed[0][0]).group(1))
     new = float(re.search(r"\bw=([0-9.eE+-]+)n", changed[0][1]).group(1))
     assert new / old == pytest.approx(1 + 2 * REL, rel=1e-9)
+
+
+def test_grid_step_is_added_to_the_first_device_only():
+    cdl = (kit.BUILD / "netlist" / build.CELLS[0] / f"{build.CELLS[0]}.cdl").read_text()
+    out, device = _scaled(cdl, "l", 1.0, ABS_PAST_UM)
+    changed = [(a, b) for a, b in zip(cdl.splitlines(), out.splitlines()) if a != b]
+    assert len(changed) == 1 and changed[0][1].startswith(device + " ")
+    old = float(re.search(r"\bl=([0-9.]+)n", changed[0][0]).group(1))
+    new = float(re.search(r"\bl=([0-9.eE+-]+)n", changed[0][1]).group(1))
+    assert new - old == pytest.approx(1.0, abs=1e-9)

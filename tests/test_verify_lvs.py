@@ -116,7 +116,11 @@ def test_each_port_problem_is_named(text, problem):
 def test_only_the_declared_cells_are_checked():
     other = CDL.replace("leap_xor2_1", "other_cell").replace("X A B VDD", "B A X VDD")
     assert lvs.port_problems(CDL + other, {"leap_xor2_1": XOR2}) == []
-    assert lvs.port_problems(CDL + other, {"leap_xor2_1": XOR2, "other_cell": XOR2}) != []
+    # one failing cell among passing ones is named, and only it
+    assert lvs.port_problems(CDL + other, {"leap_xor2_1": XOR2, "other_cell": XOR2}) == [
+        "other_cell: .SUBCKT ports B A X VDD VSS, declared X A B VDD VSS"]
+    assert lvs.port_problems(other + CDL, {"other_cell": XOR2, "leap_xor2_1": XOR2}) == [
+        "other_cell: .SUBCKT ports B A X VDD VSS, declared X A B VDD VSS"]
 
 
 # ---------------------------------------------------------------- the verdict: deck AND ports

@@ -270,7 +270,8 @@ all list the pins so (`tests/test_views_pin_order.py`); every positional use of 
   tolerance for `sg13_lv_nmos`/`sg13_lv_pmos`, so KLayout's default applies (1e-6 of the mean,
   relative, 0 absolute: `MOS_WL_RELATIVE_TOLERANCE`, with the deck's and KLayout's source cited).
   `tests/test_lvs_damage.py` edits copies of every shipped cell's CDL and asserts the LVS verdict
-  alone: one device's W, then its L, x(1 + 2e-6) fails and x(1 + 5e-7) matches; two inputs, an
+  alone: one device's W, then its L, x(1 + 2e-6) fails and x(1 + 5e-7) matches, and 1 nm longer
+  (one grid step past the absolute tolerance, 0) fails; two inputs, an
   input and the output, or VDD and VSS swapped in the `.SUBCKT` line, and one `*.PININFO`
   direction flipped, each fail naming it.
 - Every gate (DRC count and exit code, LVS verdict, the Liberty, datasheet and xcheck
