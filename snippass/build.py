@@ -43,7 +43,7 @@ from .views import datasheet, lef, liberty, verilog
 from .block import pin_access
 
 # The library: the cells `make` ships (each measured against its kit cell, bench.KIT_CELL).
-CELLS = ("leap_xor2_1", "leap_xnor2_1")
+CELLS = ("leap_xor2_1", "leap_xnor2_1", "leap_mux2_1")
 CORNERS = tuple(sim.CORNERS)  # every corner the benches know: the kit's 1.2 V corners
 LIB_NAME = "snippass"
 FANOUT = 4
@@ -367,7 +367,7 @@ def datasheet_info(r: CellResult, fig: dict) -> dict:
     funcs = "; ".join(f"{o} = {function_expr(r.spec, o, 'verilog')}" for o in r.spec.outputs)
     return {"name": r.name, "description": f"{r.spec.family.upper()} pass-transistor cell, drive {r.spec.drive}.",
             "function": funcs, "pins": pins, "transistors": r.transistors,
-            "width_sites": fig["width_sites"],
+            "width_sites": fig["width_sites"], "bound_sites": fig["bound_sites"],
             "kit": {"name": r.kit_cell, "transistors": kit_tr, "width_sites": kit_w},
             "leakage": leak, "delay": fig["delay"],
             # the build stops before this point unless both are clean (stage_signoff)

@@ -19,10 +19,10 @@ from snippass.views import lef
 CELL = "leap_xor2_1"
 
 
-def _layout() -> tuple[kdb.Layout, kdb.Cell]:
+def _layout(cell: str = CELL) -> tuple[kdb.Layout, kdb.Cell]:
     ly = kdb.Layout()
-    ly.read(str(kit.BUILD / "layout" / CELL / f"{CELL}.gds"))
-    return ly, ly.cell(CELL)
+    ly.read(str(kit.BUILD / "layout" / cell / f"{cell}.gds"))
+    return ly, ly.cell(cell)
 
 
 def _write(ly: kdb.Layout, path: Path) -> Path:
@@ -30,13 +30,13 @@ def _write(ly: kdb.Layout, path: Path) -> Path:
     return path
 
 
-def _cdl() -> Path:
-    return kit.BUILD / "netlist" / CELL / f"{CELL}.cdl"
+def _cdl(cell: str = CELL) -> Path:
+    return kit.BUILD / "netlist" / cell / f"{cell}.cdl"
 
 
-def _lvs(gds: Path, run_dir: Path):
+def _lvs(gds: Path, run_dir: Path, cell: str = CELL):
     """The LVS stage on a damaged layout against the cell's own CDL (its ports are right)."""
-    return run_lvs(gds, _cdl(), CELL, run_dir, declared={CELL: declared_pins(load_spec(CELL))})
+    return run_lvs(gds, _cdl(cell), cell, run_dir, declared={cell: declared_pins(load_spec(cell))})
 
 
 def _layer(ly, name):
@@ -185,3 +185,59 @@ def test_keeper_removed_in_layout_is_flagged_by_the_standby_check(tmp_path, corn
                                 i_vdd_limit_na=max(r.i_vdd_na for r in kit_rows.values()))
     assert any(f"node {node} high" in f for f in flags), flags
     assert any("supply current" in f for f in flags), flags
+
+
+# ---- leap_mux2_1 with S and A0 swapped in its layout (issue 28)
+
+MUX = "leap_mux2_1"
+
+
+def _mux_with_s_and_a0_swapped(tmp_path) -> Path:
+    """The drawn GDS of leap_mux2_1 with its S and A0 pins exchanged: each pin's Metal1.pin
+    shape and its Metal1.text label go to the other's place, so the label S now names the
+    Metal1 that the cell's tree takes as A0, and the reverse. The drawn Metal1, the devices and
+    every other label are left as they were."""
+    ly, cell = _layout(MUX)
+    pin_layer, text_layer = _layer(ly, "Metal1.pin"), _layer(ly, "Metal1.text")
+    labels = {s.text_string: s for s in cell.shapes(text_layer).each() if s.is_text()}
+    assert {"S", "A0"} <= set(labels), sorted(labels)
+    at = {name: labels[name].text_pos for name in ("S", "A0")}
+    shapes = {name: [s for s in cell.shapes(pin_layer).each() if s.polygon.inside(at[name])]
+              for name in ("S", "A0")}
+    assert all(len(v) == 1 for v in shapes.values()), {k: len(v) for k, v in shapes.items()}
+    moved = {name: (shapes[name][0].polygon, labels[name].text_trans) for name in ("S", "A0")}
+    for name in ("S", "A0"):
+        cell.shapes(pin_layer).erase(shapes[name][0])
+        cell.shapes(text_layer).erase(labels[name])
+    for name, other in (("S", "A0"), ("A0", "S")):
+        poly, trans = moved[other]
+        cell.shapes(pin_layer).insert(poly)
+        cell.shapes(text_layer).insert(kdb.Text(name, trans))
+    return _write(ly, tmp_path / "mux_s_a0.gds")
+
+
+def test_mux2_s_a0_swapped_in_layout_fails_lvs(tmp_path):
+    """Caught by the LVS stage (the kit deck): the labels do not change the .SUBCKT line, so
+    the port check alone would pass it; the deck's compare fails."""
+    res = _lvs(_mux_with_s_and_a0_swapped(tmp_path), tmp_path / "lvs", MUX)
+    assert not res.match and res.deck_match is False and res.port_problems == (), res.summary()
+
+
+@pytest.fixture(scope="module")
+def mux_s_a0_extracted(tmp_path_factory) -> Path:
+    """The swapped layout through the build's extraction (Magic, ports in the CDL's order)."""
+    d = tmp_path_factory.mktemp("mux_s_a0")
+    (d / "pex").mkdir()
+    return pex.extract(_mux_with_s_and_a0_swapped(d), _cdl(MUX), MUX, d / "pex")
+
+
+@pytest.mark.parametrize("corner", build.CORNERS)
+def test_mux2_s_a0_swapped_in_layout_fails_the_extracted_function_check(tmp_path, mux_s_a0_extracted, corner):
+    """Caught by the extracted function check of the sim stage, at every corner: the settled
+    outputs of the extraction are not the truth table."""
+    spec = load_spec(MUX)
+    nl = build.drawn_netlist(spec)
+    got = sim.settled_outputs(mux_s_a0_extracted, MUX, list(nl.ports), spec.inputs, spec.outputs, corner,
+                              sim.fanout_load_pf(corner, build.FANOUT), tmp_path / "sim")
+    with pytest.raises(StageError, match="gives wrong outputs at vectors"):
+        sim.check_truth(got, spec.table, f"{MUX} {corner}: extracted netlist")

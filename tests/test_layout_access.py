@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import pytest
 
+from snippass.errors import StageError
 from snippass.layout import draw, grid, route as router
 from snippass.layout.geometry import make_geometry
 from snippass.logic.netlist import cell_netlist
@@ -139,3 +140,52 @@ def test_router_refuses_a_promise_it_cannot_keep(inverter, monkeypatch):
     monkeypatch.setattr(grid, "ACCESS_POINTS", 1000)
     res = draw._routed(nl, pl)
     assert isinstance(res, dict) and "cannot all be routed together" in res["error"], res
+
+
+# ---- the stub: an I/O net's room off the paths joining its pieces (route._Model._stub)
+
+def _line(left_points: int, right_points: int, need: int) -> router.Problem:
+    """Net A of one piece, the fixed point in the middle of a Metal1 line of five points
+    1000 nm apart; an access stretch on the outer edge at each end, promising `left_points`
+    and `right_points`. Only a stub can reach either: A has no other piece to route to."""
+    h = G.m1_w // 2
+
+    def node(i: int) -> router.Element:
+        return router.Element(("n", i, 0), {"m1": [(i * 1000 - h, -h, i * 1000 + h, h)]}, ("A",),
+                              fixed="A" if i == 2 else None)
+
+    elements = {("n", i, 0): node(i) for i in range(5)}
+    for i in range(4):
+        elements["h", i, 0] = router.Element(("h", i, 0), {"m1": [(i * 1000 - h, -h, i * 1000 + 1000 + h, h)]},
+                                             ("A",), needs=(("n", i, 0), ("n", i + 1, 0)), cost=1000)
+    for i, points in ((0, left_points), (3, right_points)):
+        key = ("acc", "h", i, 0, 1, "v")
+        elements[key] = router.Element(key, {"m1": [(i * 1000 + 100, -h, i * 1000 + 900, h)]}, ("A",),
+                                       needs=(("h", i, 0),), access_points=points)
+    return router.Problem(name="stub", elements=elements, space={"m1": M1_SPACE}, width={"m1": G.m1_w}, area={},
+                          cut_layers=(), nets=("A",), io_nets=("A",), pass_nets=(), roots={"A": ("n", 2, 0)},
+                          access_points=need)
+
+
+def test_a_one_piece_io_net_reaches_its_access_room_by_a_stub():
+    """Room for 3 on the left only: the stub runs from the middle to the left end, no further."""
+    rt = router.route(_line(3, 2, 3), lambda used: [])
+    assert sorted(k for k, n in rt.used.items() if not router.is_access(k) and k[0] == "h") == [("h", 0, 0), ("h", 1, 0)]
+    assert [k for k in rt.used if router.is_access(k)] == [("acc", "h", 0, 0, 1, "v")]
+
+
+@pytest.mark.parametrize("left,right,need,routes", [
+    (2, 2, 3, False),   # 2 + 2 on opposite sides: the stub is one path, it cannot take both
+    (2, 2, 2, True),    # either side alone keeps the promise
+    (2, 3, 3, True),    # the right side alone
+    (2, 1, 3, False),   # one short on each side
+])
+def test_a_stub_is_one_path_from_the_root(left, right, need, routes):
+    p = _line(left, right, need)
+    if routes:
+        rt = router.route(p, lambda used: [])
+        taken = [k for k in rt.used if router.is_access(k)]
+        assert sum(p.elements[k].access_points for k in taken) >= need and len(taken) == 1, taken
+    else:
+        with pytest.raises(StageError, match="cannot all be routed together"):
+            router.route(p, lambda used: [])

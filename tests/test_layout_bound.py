@@ -113,6 +113,19 @@ def test_chosen_xor2_xnor2_bound_9_sites(name):
     assert (b.rows["N"].breaks, b.rows["P"].breaks) == (1, 2)
 
 
+def test_chosen_mux2_bound_9_sites_one_under_the_kit():
+    """leap_mux2_1: 5 NMOS (S inverter, two pass devices, regenerator, output) and 4 PMOS; the
+    N row's two breaks set 9 sites, one under sg13g2_mux2_1's 10."""
+    nl = cell_netlist(load_spec("leap_mux2_1"))
+    devs = devices_of(nl)
+    assert (sum(d.row == "N" for d in devs), sum(d.row == "P" for d in devs)) == (5, 4)
+    b = width_bound(devs, ports=set(nl.ports))
+    assert (b.sites, b.rows["N"].breaks, b.rows["P"].breaks) == (9, 2, 1)
+    assert b.width_um == pytest.approx(4.32, abs=1e-9)
+    kit = {c.cell: c for c in compare(logic_cells())}["sg13g2_mux2_1"]
+    assert b.sites < kit.real_sites == 10
+
+
 # ---- hand-made rows on each side of the figures
 
 def test_trail_cover():

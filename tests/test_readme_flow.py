@@ -1,6 +1,6 @@
 """The README's "Use it in your design" how-to tried as a new user would (issue 26): a small
 behavioural design, nothing instantiated, through OpenROAD-flow-scripts to a routed GDS with only
-the README's variables; synthesis must take both shipped cells and pin access and routing must
+the README's variables; synthesis must take every shipped cell and pin access and routing must
 accept them."""
 from __future__ import annotations
 
@@ -113,11 +113,12 @@ def test_readme_paths_are_this_checkouts_views():
 
 # --- the generated design and config ---------------------------------------------------------
 
-def test_verilog_is_behavioural_and_has_both_functions():
+def test_verilog_is_behavioural_and_has_every_function():
     text = rf.readme_verilog()
     assert not re.search(r"\b(leap|cpl|sg13g2)_\w+", text)  # no cell named: synthesis chooses
     assert "x <= a_q ^ b_q;" in text and "y <= a_q ~^ c_q;" in text and "eq <= b_q == c_q;" in text
-    assert text.startswith(f"module {rf.DESIGN} (clk,") and "input [7:0] a, b, c;" in text
+    assert "m <= (s_q & b_q) | (~s_q & a_q);" in text
+    assert text.startswith(f"module {rf.DESIGN} (clk,") and "input [7:0] a, b, c, s;" in text
     with pytest.raises(SpecError):
         rf.readme_verilog(design="bad-name")
     with pytest.raises(SpecError):
@@ -184,8 +185,10 @@ DRT73 = "5_1_grt.log: [ERROR DRT-0073] No access point for _29_/A (leap_xnor2_1)
     ({"exit_status": 2}, "flow exit status 2"),
     ({"gds": False}, "no 6_final.gds"),
     ({"errors": [DRT73]}, f"flow error: {DRT73}"),
-    ({"counts": {"leap_xor2_1": 8, "leap_xnor2_1": 0}}, "leap_xnor2_1: no instance in 6_final.v"),
-    ({"counts": {"leap_xnor2_1": 1}}, "leap_xor2_1: no instance in 6_final.v"),
+    # one shipped cell with no instance, the others used: that one alone is named
+    ({"counts": {**{c: 8 for c in build.CELLS}, "leap_xnor2_1": 0}}, "leap_xnor2_1: no instance in 6_final.v"),
+    ({"counts": {c: 1 for c in build.CELLS if c != "leap_xor2_1"}}, "leap_xor2_1: no instance in 6_final.v"),
+    ({"counts": {c: 1 for c in build.CELLS if c != "leap_mux2_1"}}, "leap_mux2_1: no instance in 6_final.v"),
     ({"drc": 1}, "detailed route: 1 DRC violations"),
     ({"drc": None}, "no detailed-route DRC count: 5_2_route.json missing"),
 ])
@@ -238,7 +241,7 @@ def test_readme_flow_writes_a_routed_gds(readme_run):
     assert readme_run.exit_status == 0 and readme_run.gds.is_file(), readme_run.summary(build.CELLS)
 
 
-def test_readme_flow_uses_both_shipped_cells(readme_run):
+def test_readme_flow_uses_every_shipped_cell(readme_run):
     missing = [c for c in build.CELLS if readme_run.cell_counts.get(c, 0) == 0]
     assert readme_run.netlist.is_file() and missing == [], readme_run.summary(build.CELLS)
 

@@ -21,6 +21,7 @@ INFO = {
     ],
     "transistors": 6,
     "width_sites": 6,
+    "bound_sites": 5,
     "kit": {"name": "sg13g2_xor2_1", "transistors": 10, "width_sites": 8},
     "leakage": {
         "typ": {"conditions": "1.20 V 25 C", "vectors": [
@@ -47,6 +48,7 @@ def test_datasheet_content(tmp_path):
     assert "| A | input | signal | 0.00400 |" in text
     assert "| Transistors | 6 | 10 |" in text
     assert "| Area (um^2) | 10.8864 | 14.5152 |" in text
+    assert "| Width (sites of 0.48 um) | 6 | 8 |\n| Width bound (sites; snippass/layout/bound.py) | 5 | - |" in text
     assert "no vector of ours above the kit cell's worst vector at that corner" in text
     assert "| A=1 B=1 | 160.000 | 194.606 |" in text
     assert "Limit 194.606 pW: **pass**" in text

@@ -228,6 +228,56 @@ def test_doubled_max_capacitance_is_caught(tmp_path, baseline):
                for m in new), new
 
 
+def test_readme_row_with_an_escaped_pipe(tmp_path):
+    """`\\|` inside a cell is an OR of the function, as GitHub shows it; an unescaped one splits
+    the row, which then has too many cells and is reported unread, never passed over."""
+    from snippass.xcheck.docs_read import read_readme
+    head = "| cell | function | transistors | width | vs kit |\n|---|---|---|---|---|\n"
+    row = "| `m` | X = (A1 & S) {} (A0 & !S) | 9 (kit: 12) | 9 sites, 4.32 um, 16.33 um^2 | - |\n"
+    (tmp_path / "good.md").write_text(head + row.format("\\|"))
+    rows, bad = read_readme(tmp_path / "good.md")
+    assert rows["m"].function == "X = (A1 & S) | (A0 & !S)" and bad == []
+    (tmp_path / "bad.md").write_text(head + row.format("|"))
+    rows, bad = read_readme(tmp_path / "bad.md")
+    assert rows == {} and len(bad) == 1
+
+
+SIZE_TABLE = """# c
+
+**Function:** `X = A`
+
+## Size
+
+| | c | k (kit) |
+|---|---|---|
+| Width (sites of 0.48 um) | 10 | 8 |
+{bound}
+"""
+
+
+@pytest.mark.parametrize("bound_row, miss", [
+    ("| Width bound (sites; snippass/layout/bound.py) | 10 | - |", None),     # equal to the width
+    ("| Width bound (sites; snippass/layout/bound.py) | 9 | - |", None),
+    ("| Width bound (sites; snippass/layout/bound.py) | 11 | - |",            # one over the width
+     "datasheets/c.md width bound: stated 11 sites, above the LEF width 4.8 um (10 sites)"),
+    ("| Width bound (sites; snippass/layout/bound.py) | 9 | 8 |",             # garbled: a kit figure
+     "datasheets/c.md: unreadable size row 'Width bound (sites; snippass/layout/bound.py)': ['9', '8']"),
+    ("| Width bound | 9 | - |",                                               # a row xcheck does not know
+     "datasheets/c.md: unreadable size row 'Width bound': ['9', '-']"),
+])
+def test_datasheet_width_bound_row(tmp_path, bound_row, miss):
+    """The bound is never above the width the LEF states; a size row xcheck cannot read is a
+    miss, never passed over."""
+    from snippass.xcheck.check_docs import CellFacts, KitFacts, check_datasheet
+    from snippass.xcheck.docs_read import read_datasheet
+    from snippass.xcheck.physical_read import Macro
+    (tmp_path / "c.md").write_text(SIZE_TABLE.format(bound=bound_row))
+    facts = CellFacts("c", ("A",), ("X",), {"X": {(0,): 0, (1,): 1}}, None, Macro(4.8, 3.78))
+    kit_facts = KitFacts({}, {"k": Macro(3.84, 3.78)}, 0.48)
+    out = check_datasheet(read_datasheet(tmp_path / "c.md"), facts, {}, kit_facts, None)
+    assert out.misses == ([] if miss is None else [miss]), out.misses
+
+
 def test_changed_datasheet_leakage_and_readme_width_are_caught(tmp_path, baseline):
     def damage(lib):
         sheet = lib / "datasheets" / f"{CELL}.md"

@@ -27,7 +27,7 @@ instances: a class model that is not DRT's fails the run.
 The OpenROAD side is pin_access_or.py: the rows are shared out over OpenROAD runs of one
 thread each (DRT finds a class's points from that instance alone and its patterns row by row,
 so the split changes no figure). DRT needs about 2 s per class of our cells (0.2 to 0.8 s for
-the kit's), so the two shipped cells (448 classes) take about 20 CPU minutes.
+the kit's), so each shipped cell (224 classes) takes about 10 CPU minutes.
 
 When a pin of some class has no access point, DRT prints DRT-0073 for it, goes on through
 every class and then stops pin_access before it stores any point: the run's counts are then

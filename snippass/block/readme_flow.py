@@ -156,28 +156,31 @@ def resolve_checkout(exports: dict[str, str], *, repo: Path | None = None,
 # --- generated design and config ----------------------------------------------------------
 
 def readme_verilog(*, design: str = DESIGN, width: int = WIDTH) -> str:
-    """Registered inputs a, b, c -> x = a ^ b, y = a ~^ c (xnor), eq = (b == c) -> registered
-    outputs. Plain behavioural Verilog: no cell named, so synthesis picks every gate."""
+    """Registered inputs a, b, c, s -> x = a ^ b, y = a ~^ c (xnor), m = s ? b : a (a 2:1
+    mux per bit), eq = (b == c) -> registered outputs. Plain behavioural Verilog: no cell named,
+    so synthesis picks every gate."""
     if not design.isidentifier():
         raise SpecError(f"readme flow: '{design}' is not a plain Verilog identifier")
     if width < 2:
         raise SpecError(f"readme flow: width must be at least 2, got {width}")
     msb = width - 1
     return "\n".join([
-        f"module {design} (clk, a, b, c, x, y, eq);",
+        f"module {design} (clk, a, b, c, s, x, y, m, eq);",
         "  input clk;",
-        f"  input [{msb}:0] a, b, c;",
-        f"  output reg [{msb}:0] x, y;",
+        f"  input [{msb}:0] a, b, c, s;",
+        f"  output reg [{msb}:0] x, y, m;",
         "  output reg eq;",
-        f"  reg [{msb}:0] a_q, b_q, c_q;",
+        f"  reg [{msb}:0] a_q, b_q, c_q, s_q;",
         "  always @(posedge clk) begin",
         "    a_q <= a;",
         "    b_q <= b;",
         "    c_q <= c;",
+        "    s_q <= s;",
         "  end",
         "  always @(posedge clk) begin",
         "    x <= a_q ^ b_q;",
         "    y <= a_q ~^ c_q;",
+        "    m <= (s_q & b_q) | (~s_q & a_q);",
         "    eq <= b_q == c_q;",
         "  end",
         "endmodule",
@@ -243,7 +246,7 @@ def route_drc_errors(log_dir: Path) -> tuple[int | None, str]:
 
 def run_readme_flow(*, readme: Path = README, run_dir: Path | None = None,
                     cores: int | None = None) -> ReadmeFlowResult:
-    """The README's how-to on a small XOR/XNOR/compare design, through ORFS to `finish`
+    """The README's how-to on a small XOR/XNOR/MUX/compare design, through ORFS to `finish`
     (6_final.gds). The result holds what the flow left; `problems()` judges it."""
     exports = resolve_checkout(howto_exports(Path(readme).read_text()))
     slots = sim.cpu_slots()

@@ -9,7 +9,8 @@ devices bring (contact stacks, gate strips, rails); see grid.py.
 
 The model (pure SAT, z3's finite-domain solver):
   - each net is a set of paths, one from its root piece to each of its other pieces: a path's
-    ends have degree one, every other point degree zero or two; so a net is one piece;
+    ends have degree one, every other point degree zero or two; so a net is one piece; an I/O
+    net may add one stub, a path from its root to a free end, to hold its access room;
   - an element carries the net of a path through it, and at most one net;
   - two elements closer than their layer's spacing carry one net (or one is unused); cuts
     (Cont, Via1) closer than their spacing are never both used; one net's elements closer than
@@ -220,7 +221,8 @@ def _not(lit: str) -> str:
 class _Model:
     """One Boolean per element and net it may carry, and per path and edge: each net is a
     set of paths from its root piece to each of its other pieces (a path: its ends of degree
-    one, every other point of degree zero or two), so a net is one piece by construction.
+    one, every other point of degree zero or two), so a net is one piece by construction;
+    an I/O net's stub (_stub) is one more path, from the root to an end of its own choosing.
     The spacing rules above are clauses on the elements the paths use. The clauses are
     written as SMT-LIB text and parsed by z3 at once (building them one by one through z3's
     Python API took most of a routing's time); literals are variable names, or true / false."""
@@ -286,6 +288,8 @@ class _Model:
                 for v in (root, sink):
                     if v not in incident:
                         add("false")  # an end nothing reaches
+            if n in p.io_nets:  # room for the block router's via off the net's own paths
+                self.path[n].append(self._stub(root, ok, edges, add, new, f"s{net_no[n]}"))
         for i, (key, e) in enumerate(E.items()):
             if is_access(key):
                 continue  # below, once the elements it needs have their literals
@@ -359,6 +363,36 @@ class _Model:
                     add(f"((_ pbge {p.access_points} {' '.join(str(w) for w, _ in terms)}) "
                         f"{' '.join(l for _, l in terms)})")
         self.s.from_string("".join(f"(declare-const {v} Bool)" for v in names) + "".join(text))
+
+    @staticmethod
+    def _stub(root: tuple, ok: list[tuple], edges: dict, add, new, prefix: str) -> dict[tuple, str]:
+        """The literals of an I/O net's stub: a path from its root piece (degree at most one)
+        to a free end (the one other point of degree one), so that its room for the block
+        router's via need not lie on the paths joining its pieces. A net of one piece (a pass
+        device's diffusion input) has no such path and would otherwise hold no wire beyond its
+        contact stack. Taken only where the access room needs it (its wiring cost keeps it
+        short)."""
+        x = {k: new(f"{prefix}_{i}") for i, k in enumerate(ok)}
+        incident: dict[tuple, list] = {}
+        for k in ok:
+            for v in edges[k]:
+                incident.setdefault(v, []).append(x[k])
+        ends = []
+        for j, (v, lits) in enumerate(incident.items()):
+            if v == root:
+                add(f"((_ at-most 1) {' '.join(lits)})")
+                continue
+            end = new(f"{prefix}_end{j}")
+            ends.append(end)
+            add(f"((_ at-most 2) {' '.join(lits)})")
+            for l in lits:  # degree one only at the end
+                add(_or([_not(l), end] + [m for m in lits if m != l]))
+            add(_or([_not(end)] + lits))
+            add(f"(=> {end} ((_ at-most 1) {' '.join(lits)}))")
+        if ends:
+            add(f"((_ at-most 1) {' '.join(ends)})")
+        add(f"(= {_or(incident.get(root, []))} {_or(ends)})")
+        return x
 
     def var(self, lit: str) -> z3.BoolRef:
         """The z3 expression of a literal."""

@@ -41,14 +41,19 @@ def _floats(attr) -> list[float]:
 
 
 def arc_table(cell_group, output: str, pin: str, when: str, table: str):
-    """(index_1, index_2, values) of one timing table of a parsed Liberty cell group."""
+    """(index_1, index_2, values) of one timing table of a parsed Liberty cell group: the arc
+    with that `when`, or, where the cell states the pin's arc once for every state of the other
+    inputs (a single arc without `when`, as the kit's mux2 does for A0 and A1), that arc."""
     opin = next((p for p in cell_group.get_groups("pin") if p.args[0] == output), None)
-    for t in (opin.get_groups("timing") if opin is not None else []):
-        if str(t["related_pin"]).strip('"') == pin and str(t.get("when", "")).strip('"') == when:
-            tab = t.get_group(table)
-            values = [[float(v) for v in row] for row in tab.get_array("values")]
-            return _floats(tab["index_1"]), _floats(tab["index_2"]), values
-    raise StageError(f"{cell_group.args[0]}: no arc {pin}->{output} when '{when}'")
+    arcs = [t for t in (opin.get_groups("timing") if opin is not None else [])
+            if str(t["related_pin"]).strip('"') == pin]
+    whens = [str(t.get("when", "")).strip('"') for t in arcs]
+    pick = [t for t, w in zip(arcs, whens) if w == when] or (arcs if whens == [""] else [])
+    if not pick:
+        raise StageError(f"{cell_group.args[0]}: no arc {pin}->{output} when '{when}'")
+    tab = pick[0].get_group(table)
+    values = [[float(v) for v in row] for row in tab.get_array("values")]
+    return _floats(tab["index_1"]), _floats(tab["index_2"]), values
 
 
 def kit_index(cell: str, corner: str | Corner, pick) -> tuple[tuple[float, ...], tuple[float, ...]]:

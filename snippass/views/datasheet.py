@@ -72,7 +72,7 @@ def _corners(cell: dict) -> list[dict]:
 def render_datasheet(cell_info: dict) -> str:
     """The datasheet text; see write_datasheet for the keys."""
     c = cell_info
-    for k in ("name", "function", "pins", "transistors", "width_sites", "kit", "delay", "drc", "lvs"):
+    for k in ("name", "function", "pins", "transistors", "width_sites", "bound_sites", "kit", "delay", "drc", "lvs"):
         _need(c, k, "")
     for k in ("name", "transistors", "width_sites"):
         _need(c["kit"], k, "kit.")
@@ -105,6 +105,7 @@ def write_datasheet(cell_info: dict, path: str | Path) -> Path:
       pins: [ {name, direction, use, capacitance_pf (optional)} ]   in the order to print
       transistors: int
       width_sites: int          area = width_sites * 0.48 um * 3.78 um
+      bound_sites: int          the width bound (layout/bound.py), printed beside the width
       kit: {name, transistors, width_sites}                 the kit's equivalent cell
       leakage: {corner: {conditions (optional str, e.g. "1.20 V 25 C"),
                          vectors: [ {vector: str, ours_pw: float, kit_pw: float|None} ],

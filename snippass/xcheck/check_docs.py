@@ -108,6 +108,12 @@ def check_datasheet(ds: Datasheet | None, facts: CellFacts, sims: dict[str, Corn
     if kits and out.expect(ds.kit_cell is not None, f"{name} size: kit figures without a kit cell name"):
         _size(out, f"{name} kit {ds.kit_cell} size", kits, kit.devices.get(ds.kit_cell),
               kit.macros.get(ds.kit_cell), kit.site_um, "the kit")
+    if ds.bound_sites is not None and facts.macro is not None:
+        # a lower bound of the width: never above the width the LEF states
+        sites = _sites(facts.macro.width_um, kit.site_um)
+        out.expect(sites is not None and int(ds.bound_sites) <= sites,
+                   f"{name} width bound: stated {ds.bound_sites} sites, above the LEF width "
+                   f"{facts.macro.width_um:g} um ({facts.macro.width_um / kit.site_um:g} sites)")
     for table in ds.leakage:
         _leakage_table(out, name, table, facts, sims)
     if ds.delay is not None:

@@ -38,13 +38,16 @@ class Datasheet:
     kit_cell: str | None = None
     pin_caps: dict[str, str] | None = None  # pin -> pF; None without a Capacitance (pF) column
     size: dict[str, tuple[str, str]] = field(default_factory=dict)  # transistors/width_sites/area -> (ours, kit)
+    bound_sites: str | None = None  # our width bound as stated (the kit column has none)
     leakage: list[LeakageTable] = field(default_factory=list)
     delay: DelayPoint | None = None
     unreadable: list[str] = field(default_factory=list)
 
 
 def _cells(line: str) -> list[str]:
-    return [c.strip() for c in line.strip().strip("|").split("|")]
+    """A Markdown table row's cells; `\\|` is a | inside a cell (as GitHub reads it)."""
+    inner = re.sub(r"^\||(?<!\\)\|$", "", line.strip())
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", inner)]
 
 
 def _is_rule(cells: list[str]) -> bool:
@@ -75,6 +78,7 @@ def _figures(row: list[str]) -> bool:
 
 
 SIZE_ROWS = {"Transistors": "transistors", "Width (sites of 0.48 um)": "width_sites", "Area (um^2)": "area_um2"}
+BOUND_ROW = "Width bound (sites; snippass/layout/bound.py)"
 NUMBER = r"-?\d+(?:\.\d+)?"
 CAP_COLUMN = "Capacitance (pF)"
 
@@ -101,7 +105,9 @@ def read_datasheet(path: Path) -> Datasheet:
             for r in rows:
                 if r[0] in SIZE_ROWS and _figures(r):
                     ds.size[SIZE_ROWS[r[0]]] = (r[1], r[2])
-                elif r[0] in SIZE_ROWS:
+                elif r[0] == BOUND_ROW and len(r) == 3 and r[1].isdigit() and r[2] == "-":
+                    ds.bound_sites = r[1]
+                else:
                     ds.unreadable.append(f"size row '{r[0]}': {r[1:]}")
         elif head.startswith("Standby leakage"):
             _leakage(ds, body)

@@ -15,12 +15,11 @@ this file alone fails CI.
 
 | id | what is missed | since |
 |----|----------------|-------|
-| `cell/leap_mux2_1` | not built yet: LEAP MUX2, drive 1 (pins as sg13g2_mux2_1) | issue 16 |
 | `cell/leap_maj3_1` | not built yet: LEAP 3-input majority, drive 1 | issue 16 |
 | `cell/cpl_xor2_1` | not built yet: CPL XOR2, drive 1 | issue 16 |
 | `cell/cpl_fa_1` | not built yet: CPL full adder, drive 1 | issue 16 |
-| `width/leap_xor2_1` | 10 sites, over its bound 9 (kit sg13g2_xor2_1 8): no placement at 9 sites routes (z3 proves each of the placer's best 4 unroutable); the cell uses 1.114 um^2 of Metal2 | issue 17 |
-| `width/leap_xnor2_1` | 11 sites, over its bound 9 (kit sg13g2_xnor2_1 8): with room for the block router's via on every pin (3 access points in every row phase, issue 26) none of the placer's best 4 routes at 9 or 10 sites (z3 proves each unroutable); the cell uses 0.64 um^2 of Metal2 | issue 17 |
+| `width/leap_xor2_1` | 10 sites, over its bound 9 (kit sg13g2_xor2_1 8): no placement at 9 sites routes (z3 proves each of the placer's best 4 unroutable); the cell uses 1.146 um^2 of Metal2 | issue 17 |
+| `width/leap_xnor2_1` | 10 sites, over its bound 9 (kit sg13g2_xnor2_1 8): with room for the block router's via on every pin (3 access points in every row phase, issue 26) none of the placer's best 4 routes at 9 sites (z3 proves each unroutable); the cell uses 1.198 um^2 of Metal2 | issue 17 |
 | `cell/leap_xor2_2` | not built yet: LEAP XOR2, drive 2 | issue 16 |
 | `cell/leap_xor2_4` | not built yet: LEAP XOR2, drive 4 | issue 16 |
 | `cell/leap_xnor2_2` | not built yet: LEAP XNOR2, drive 2 | issue 16 |
@@ -44,7 +43,6 @@ this file alone fails CI.
 | `corner/sf_1p20V_25C` | not built yet: mos_sf model (slow NMOS, fast PMOS) at 1.20 V 25 C characterised | issue 16 |
 | `corner/fs_1p20V_25C` | not built yet: mos_fs model (fast NMOS, slow PMOS) at 1.20 V 25 C characterised | issue 16 |
 | `corner/temperature_sweep` | not built yet: temperature sweep -40 to 125 C at typ models and 1.20 V | issue 16 |
-| `fault/mux2_s_a0/layout` | not built yet: S and A0 swapped on the leap_mux2_1 layout fails LVS and the extracted function check | issue 16 |
 | `fault/cpl_cut/layout/cpl_xor2_1` | not built yet: a tree node cut in the cpl_xor2_1 layout fails LVS and the extracted function check | issue 16 |
 | `fault/cpl_cut/layout/cpl_fa_1` | not built yet: a tree node cut in the cpl_fa_1 layout fails LVS and the extracted function check | issue 16 |
 | `block/rtl` | not built yet: the block holds an 8-bit ripple adder (a, b, ci -> s, co) and a 16-input parity tree | issue 16 |

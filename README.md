@@ -49,7 +49,7 @@ export ADDITIONAL_FAST_LIBS = $(SNIPPASS)/lib/snippass_fast_1p32V_m40C.lib
 # fill cells only: the kit's decap cells break M1.b beside some kit cells
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
 # optional: prefer ours for standby leakage (see below)
-export DONT_USE_CELLS       = sg13g2_xor2_1 sg13g2_xnor2_1
+export DONT_USE_CELLS       = sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_mux2_1
 ```
 
 - The flow reads Liberty only from `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` and
@@ -57,8 +57,8 @@ export DONT_USE_CELLS       = sg13g2_xor2_1 sg13g2_xnor2_1
 - abc takes one of our cells only where it wins on abc's own cost (area and delay); it knows
   nothing of standby leakage. A design that idles and wants our leakage names the kit
   counterparts in `DONT_USE_CELLS` (`sg13g2_xor2_1` for `leap_xor2_1`, `sg13g2_xnor2_1` for
-  `leap_xnor2_1`; the datasheets name each cell's counterpart), so abc maps those functions to
-  ours.
+  `leap_xnor2_1`, `sg13g2_mux2_1` for `leap_mux2_1`; the datasheets name each cell's
+  counterpart), so abc maps those functions to ours.
 - Full adders reach synthesis only through a map file: once the CPL full adder ships,
   `ADDER_MAP_FILE` (Yosys `extract_fa` + techmap) names `lib/snippass_adders.v`; until then
   there is no adder cell to map to.
@@ -70,7 +70,7 @@ export DONT_USE_CELLS       = sg13g2_xor2_1 sg13g2_xnor2_1
 - `tests/test_readme_flow.py` runs this how-to as a new user would (`snippass/block/readme_flow.py`):
   it reads the block above from this README, adds only the design's own variables (name,
   platform, Verilog, SDC, die and core, density, `OR_SEED`, `NUM_CORES`) and takes a small
-  behavioural design of XOR and XNOR words, where synthesis picks both shipped cells, from
+  behavioural design of XOR, XNOR and 2:1 MUX words, where synthesis picks every shipped cell, from
   Verilog to a routed `6_final.gds`; any `[ERROR` line (DRT-0073 among them), a shipped cell
   missing from the final netlist or a detailed-route DRC count other than 0 fails it.
 
@@ -98,7 +98,8 @@ LEF); `make xcheck` re-checks every one against those views (`snippass/xcheck/ch
 | cell | function | transistors | width | vs kit |
 |---|---|---|---|---|
 | `leap_xor2_1` | X = A ^ B | 11 (kit: 10) | 10 sites, 4.8 um, 18.14 um^2 | `sg13g2_xor2_1`: 8 sites, 14.52 um^2 |
-| `leap_xnor2_1` | Y = !(A ^ B) | 11 (kit: 10) | 11 sites, 5.28 um, 19.96 um^2 | `sg13g2_xnor2_1`: 8 sites, 14.52 um^2 |
+| `leap_xnor2_1` | Y = !(A ^ B) | 11 (kit: 10) | 10 sites, 4.8 um, 18.14 um^2 | `sg13g2_xnor2_1`: 8 sites, 14.52 um^2 |
+| `leap_mux2_1` | X = (A1 & S) \| (A0 & !S) | 9 (kit: 12) | 9 sites, 4.32 um, 16.33 um^2 | `sg13g2_mux2_1`: 10 sites, 18.14 um^2 |
 
 Width beside the width bound (`snippass/layout/bound.py`: each row's gates at the rule table's
 minimum pitches with the fewest diffusion breaks, never above the kit's own width over its 79
@@ -110,12 +111,14 @@ logic cells, as `tests/test_layout_bound.py` counts them) and beside the kit cel
 | cell | width | bound | kit |
 |---|---|---|---|
 | `leap_xor2_1` | 10 | 9 | 8 |
-| `leap_xnor2_1` | 11 | 9 | 8 |
+| `leap_xnor2_1` | 10 | 9 | 8 |
+| `leap_mux2_1` | 9 | 9 | 10 |
 
 The first six cells (`leap_xor2_1`, `leap_xnor2_1`, `leap_mux2_1`, `leap_maj3_1`, `cpl_xor2_1`,
 `cpl_fa_1`) and the chapter's `leap_fg_1` have specs in `cells/`, chosen designs and a schematic
-check beside the kit (`docs/logic.md`); `leap_xor2_1` and `leap_xnor2_1` are drawn with their
-chosen designs by the solver layout, the others are not drawn yet (gap rows `cell/<cell>`).
+check beside the kit (`docs/logic.md`); `leap_xor2_1`, `leap_xnor2_1` and `leap_mux2_1` are drawn
+with their chosen designs by the solver layout, the others are not drawn yet (gap rows
+`cell/<cell>`).
 
 ## Pipeline (one folder per stage, one run folder per stage and cell: `build/<stage>/<cell>/`)
 
@@ -254,7 +257,10 @@ all list the pins so (`tests/test_views_pin_order.py`); every positional use of 
   X of `leap_xor2_1` shrunk under Metal2 must fail, naming it (`tests/test_block_pin_access.py`).
   The router keeps the room: every I/O pin holds access elements (the platform's Via1 swept
   along its Metal1, or its own Metal2) that promise `grid.ACCESS_POINTS` = 3 access points on
-  the flow's tracks and half-tracks in any row phase (`tests/test_layout_access.py`).
+  the flow's tracks and half-tracks in any row phase (`tests/test_layout_access.py`). That room
+  need not lie on the wires joining the net's pieces: each I/O net may grow one stub, a path
+  of its own from its root to a free end (a pass device's diffusion input, such as
+  `leap_mux2_1` A0 and A1, has no other piece to be joined to and reaches its room only so).
   Least access points per pin over the 224 classes, measured by the check of commit 54d201f
   (`python -m snippass.block.pin_access --lef L CELL...`, one-thread OpenROAD runs on 8 cores
   of the `chip` machine): with `lib/snippass.lef` of commit 3e95bf5, `leap_xnor2_1` A had none

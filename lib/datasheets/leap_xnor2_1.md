@@ -12,8 +12,8 @@ In the cell's one pin order: the `.SUBCKT` line of `snippass.cdl` and the Verilo
 | Pin | Direction | Use | Capacitance (pF) |
 |-----|-----------|-----|------------------|
 | Y | output | signal | - |
-| A | input | signal | 0.00422 |
-| B | input | signal | 0.01169 |
+| A | input | signal | 0.00406 |
+| B | input | signal | 0.01187 |
 | VDD | inout | power | - |
 | VSS | inout | ground | - |
 
@@ -22,8 +22,9 @@ In the cell's one pin order: the `.SUBCKT` line of `snippass.cdl` and the Verilo
 | | leap_xnor2_1 | sg13g2_xnor2_1 (kit) |
 |---|---|---|
 | Transistors | 11 | 10 |
-| Width (sites of 0.48 um) | 11 | 8 |
-| Area (um^2) | 19.9584 | 14.5152 |
+| Width (sites of 0.48 um) | 10 | 8 |
+| Width bound (sites; snippass/layout/bound.py) | 9 | - |
+| Area (um^2) | 18.1440 | 14.5152 |
 
 ## Standby leakage per input vector (pW)
 
@@ -45,10 +46,10 @@ Limit 217.155 pW: **pass**
 
 | Vector | leap_xnor2_1 | sg13g2_xnor2_1 |
 |--------|------|------|
-| 00 | 423.109 | 271.973 |
+| 00 | 422.852 | 271.973 |
 | 01 | 1161.767 | 1055.448 |
 | 10 | 1161.615 | 1213.978 |
-| 11 | 560.990 | 856.231 |
+| 11 | 560.733 | 856.231 |
 | **worst** | 1161.767 | 1213.978 |
 
 Limit 1213.978 pW: **pass**
@@ -69,8 +70,8 @@ Limit 575.152 pW: **pass**
 
 | | leap_xnor2_1 | sg13g2_xnor2_1 |
 |---|---|---|
-| Rise (ns) | 0.5515 | 0.3374 |
-| Fall (ns) | 0.3417 | 0.2802 |
+| Rise (ns) | 0.5628 | 0.3374 |
+| Fall (ns) | 0.3463 | 0.2802 |
 
 ## Sign-off
 

@@ -12,8 +12,8 @@ In the cell's one pin order: the `.SUBCKT` line of `snippass.cdl` and the Verilo
 | Pin | Direction | Use | Capacitance (pF) |
 |-----|-----------|-----|------------------|
 | X | output | signal | - |
-| A | input | signal | 0.00496 |
-| B | input | signal | 0.01108 |
+| A | input | signal | 0.00474 |
+| B | input | signal | 0.01094 |
 | VDD | inout | power | - |
 | VSS | inout | ground | - |
 
@@ -23,6 +23,7 @@ In the cell's one pin order: the `.SUBCKT` line of `snippass.cdl` and the Verilo
 |---|---|---|
 | Transistors | 11 | 10 |
 | Width (sites of 0.48 um) | 10 | 8 |
+| Width bound (sites; snippass/layout/bound.py) | 9 | - |
 | Area (um^2) | 18.1440 | 14.5152 |
 
 ## Standby leakage per input vector (pW)
@@ -69,8 +70,8 @@ Limit 464.655 pW: **pass**
 
 | | leap_xor2_1 | sg13g2_xor2_1 |
 |---|---|---|
-| Rise (ns) | 0.5939 | 0.3566 |
-| Fall (ns) | 0.4241 | 0.2361 |
+| Rise (ns) | 0.5920 | 0.3566 |
+| Fall (ns) | 0.4210 | 0.2361 |
 
 ## Sign-off
 
