@@ -193,26 +193,23 @@ MUX = "leap_mux2_1"
 
 
 def _mux_with_s_and_a0_swapped(tmp_path) -> Path:
-    """The drawn GDS of leap_mux2_1 with its S and A0 pins exchanged: each pin's Metal1.pin
-    shape and its Metal1.text label go to the other's place, so the label S now names the
-    Metal1 that the cell's tree takes as A0, and the reverse. The drawn Metal1, the devices and
-    every other label are left as they were."""
+    """The drawn GDS of leap_mux2_1 with its S and A0 pins exchanged: the two Metal1.text labels
+    trade names, so the pin S is now the Metal1.pin shape on the Metal1 the cell's tree takes
+    as A0, and the reverse (the two pin shapes stay where they are: exchanging them as well
+    would leave the same two shapes). The drawn Metal1, the devices and every other label are
+    left as they were."""
     ly, cell = _layout(MUX)
-    pin_layer, text_layer = _layer(ly, "Metal1.pin"), _layer(ly, "Metal1.text")
+    text_layer = _layer(ly, "Metal1.text")
     labels = {s.text_string: s for s in cell.shapes(text_layer).each() if s.is_text()}
     assert {"S", "A0"} <= set(labels), sorted(labels)
-    at = {name: labels[name].text_pos for name in ("S", "A0")}
-    shapes = {name: [s for s in cell.shapes(pin_layer).each() if s.polygon.inside(at[name])]
-              for name in ("S", "A0")}
-    assert all(len(v) == 1 for v in shapes.values()), {k: len(v) for k, v in shapes.items()}
-    moved = {name: (shapes[name][0].polygon, labels[name].text_trans) for name in ("S", "A0")}
-    for name in ("S", "A0"):
-        cell.shapes(pin_layer).erase(shapes[name][0])
-        cell.shapes(text_layer).erase(labels[name])
+    pin_layer = _layer(ly, "Metal1.pin")
+    for name in ("S", "A0"):  # each label sits on a pin shape of its own
+        on = [s for s in cell.shapes(pin_layer).each() if s.polygon.inside(labels[name].text_pos)]
+        assert len(on) == 1, (name, len(on))
+    at = {name: labels[name].text_trans for name in ("S", "A0")}
     for name, other in (("S", "A0"), ("A0", "S")):
-        poly, trans = moved[other]
-        cell.shapes(pin_layer).insert(poly)
-        cell.shapes(text_layer).insert(kdb.Text(name, trans))
+        cell.shapes(text_layer).erase(labels[name])
+        cell.shapes(text_layer).insert(kdb.Text(name, at[other]))
     return _write(ly, tmp_path / "mux_s_a0.gds")
 
 

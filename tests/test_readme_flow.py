@@ -185,7 +185,7 @@ DRT73 = "5_1_grt.log: [ERROR DRT-0073] No access point for _29_/A (leap_xnor2_1)
     ({"exit_status": 2}, "flow exit status 2"),
     ({"gds": False}, "no 6_final.gds"),
     ({"errors": [DRT73]}, f"flow error: {DRT73}"),
-    # one shipped cell with no instance, the others used: that one alone is named
+    # one shipped cell with no instance (a count of 0, or none at all), the others used: it alone is named
     ({"counts": {**{c: 8 for c in build.CELLS}, "leap_xnor2_1": 0}}, "leap_xnor2_1: no instance in 6_final.v"),
     ({"counts": {c: 1 for c in build.CELLS if c != "leap_xor2_1"}}, "leap_xor2_1: no instance in 6_final.v"),
     ({"counts": {c: 1 for c in build.CELLS if c != "leap_mux2_1"}}, "leap_mux2_1: no instance in 6_final.v"),

@@ -3,21 +3,14 @@ is set beside."""
 import pytest
 
 from snippass.errors import StageError
-from snippass.verify import characterise
-from snippass.verify.kit_liberty import arc_table, kit_cell_group, kit_index, kit_table_value
-
-
-def _point() -> tuple[float, float]:
-    (si, li) = characterise.DATASHEET_POINT
-    slews, loads = kit_index("sg13g2_mux2_1", "typ", range(7))
-    return slews[si], loads[li]
+from snippass.verify.kit_liberty import arc_table, kit_cell_group, kit_table_value
 
 
 def test_a_pin_stated_once_for_every_state_gives_that_arc():
     """sg13g2_mux2_1 states A0->X once, without `when`: any state of A1 and S reads that arc."""
-    slew, load = _point()
     group = kit_cell_group("sg13g2_mux2_1", "typ")
     once = arc_table(group, "X", "A0", "", "cell_rise")
+    slew, load = once[0][2], once[1][2]  # an index point of the kit's tables
     assert arc_table(group, "X", "A0", "!A1&!S", "cell_rise") == once
     assert kit_table_value("sg13g2_mux2_1", "typ", "A0", "X", "!A1&!S", "cell_fall", slew, load) == \
         kit_table_value("sg13g2_mux2_1", "typ", "A0", "X", "", "cell_fall", slew, load)
